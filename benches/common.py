@@ -1,0 +1,118 @@
+"""Shared plumbing of the command benches: the corner's header and netlist, ngspice runs, the measurement tool."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MEASURE = ROOT / "tools" / "build" / "measure"
+
+# A log line of any of these kinds voids the run, even where ngspice exits 0.
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|Unable to open input file|^Too (few|many) parameters for subcircuit|"
+                   r"^Undefined parameter|is not a valid .* line, ignored", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set; run this bench through signoff")
+    return value
+
+
+def corner():
+    """The corner's conditions, as signoff hands them to a command bench."""
+    return {
+        "name": env("SIGNOFF_CORNER"),
+        "vdd": float(env("SIGNOFF_VDD")),
+        "temp": float(env("SIGNOFF_TEMP")),
+        "rscale": float(env("SIGNOFF_RSCALE")),
+        "cscale": float(env("SIGNOFF_CSCALE")),
+        "wire": float(env("SIGNOFF_WIRE")),
+    }
+
+
+def workdir():
+    folder = Path(env("SIGNOFF_DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def spice_environment(folder):
+    """signoff's start-up file where it gave one, else our own with the BSIM-CMG model and one thread."""
+    environment = dict(os.environ)
+    if not environment.get("SPICE_USERINIT_DIR"):
+        pdk = env("PDK_ROOT")
+        (folder / ".spiceinit").write_text(
+            f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    return environment
+
+
+def deck_head(title):
+    """Title line and the corner's header and cells, as includes."""
+    return f"* {title}\n.include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
+
+
+def include(cell):
+    """A level above the leaf cells (ring, core), included from the bench's own deck."""
+    return f".include {ROOT / 'circuits' / (cell + '.sp')}\n"
+
+
+def ngspice(deck_text, name, minutes=60):
+    """Run one deck in the bench's folder and return its log. Any error or abort raises BenchError."""
+    folder = workdir()
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=spice_environment(folder),
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice run {name} had not finished after {minutes} minutes") from None
+    log.write_text(done.stdout)
+    found = FATAL.search(done.stdout)
+    if done.returncode != 0 or found:
+        what = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice run {name} failed ({what}); see {log}")
+    return done.stdout
+
+
+def measure(*args):
+    """Run the measurement tool and return its lines as {name: value} (one value each) or raise."""
+    if not MEASURE.exists():
+        raise BenchError(f"{MEASURE} is missing; build it with make tools")
+    done = subprocess.run([str(MEASURE), *map(str, args)], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"measure {' '.join(map(str, args))} failed: {done.stderr.strip()}")
+    return done.stdout
+
+
+def values(text):
+    """The 'name = number' lines of a tool's output, as floats."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def main(benches):
+    """Dispatch on the first argument; a failure prints its reason and exits non-zero."""
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        sys.exit(f"usage: bench.py {{{'|'.join(benches)}}}")
+    try:
+        benches[sys.argv[1]]()
+    except BenchError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,121 @@
+* delay cell
+.subckt delay_cell inp inn outp outn vcn vcp band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 vdd vss
+
+* input pair and tail
+Ninp outn inp tail vss nmos_lvt l=21n nfin=48 asej=7.008e-14 adej=7.008e-14 psej=2.7e-06 pdej=2.7e-06 $ offset against crossing budget
+Ninn outp inn tail vss nmos_lvt l=21n nfin=48 asej=7.008e-14 adej=7.008e-14 psej=2.7e-06 pdej=2.7e-06 $ offset against crossing budget
+Ntail tail vcn vss vss nmos_lvt l=42n nfin=60 asej=8.76e-14 adej=8.76e-14 psej=3.348e-06 pdej=3.348e-06 $ base part, always on
+
+* base loads
+Ndiodep outp outp vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
+Nctrlp outp vcp vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
+Ncrossp outp outn vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
+Ndioden outn outn vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
+Nctrln outn vcp vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
+Ncrossn outn outp vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
+
+* leg 0, weight 1
+Ntail0 tail gt0 vss vss nmos_lvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=2.7e-07 pdej=2.7e-07
+Ntgt0n vcn band0 gt0 vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Ntgt0p vcn bandb0 gt0 vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nofft0 gt0 bandb0 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nctrl0p outp gc0 vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nctrl0n outn gc0 vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Ntgc0n vcp band0 gc0 vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Ntgc0p vcp bandb0 gc0 vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Noffc0 gc0 band0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Ndiode0p outp g0p vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Ncross0n outn g0p vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Ntg0pn outp band0 g0p vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Ntg0pp outp bandb0 g0p vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Noff0p g0p band0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Ndiode0n outn g0n vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Ncross0p outp g0n vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Ntg0nn outn band0 g0n vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Ntg0np outn bandb0 g0n vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Noff0n g0n band0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+
+* leg 1, weight 2
+Ntail1 tail gt1 vss vss nmos_lvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=4.32e-07 pdej=4.32e-07
+Ntgt1n vcn band1 gt1 vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Ntgt1p vcn bandb1 gt1 vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nofft1 gt1 bandb1 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nctrl1p outp gc1 vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Nctrl1n outn gc1 vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Ntgc1n vcp band1 gc1 vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Ntgc1p vcp bandb1 gc1 vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Noffc1 gc1 band1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Ndiode1p outp g1p vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Ncross1n outn g1p vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Ntg1pn outp band1 g1p vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Ntg1pp outp bandb1 g1p vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Noff1p g1p band1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Ndiode1n outn g1n vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Ncross1p outp g1n vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Ntg1nn outn band1 g1n vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Ntg1np outn bandb1 g1n vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Noff1n g1n band1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+
+* leg 2, weight 4
+Ntail2 tail gt2 vss vss nmos_lvt l=42n nfin=12 asej=1.752e-14 adej=1.752e-14 psej=7.56e-07 pdej=7.56e-07
+Ntgt2n vcn band2 gt2 vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Ntgt2p vcn bandb2 gt2 vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Nofft2 gt2 bandb2 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nctrl2p outp gc2 vdd vdd pmos_lvt l=21n nfin=7 asej=1.022e-14 adej=1.022e-14 psej=4.86e-07 pdej=4.86e-07
+Nctrl2n outn gc2 vdd vdd pmos_lvt l=21n nfin=7 asej=1.022e-14 adej=1.022e-14 psej=4.86e-07 pdej=4.86e-07
+Ntgc2n vcp band2 gc2 vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Ntgc2p vcp bandb2 gc2 vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Noffc2 gc2 band2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Ndiode2p outp g2p vdd vdd pmos_lvt l=21n nfin=7 asej=1.022e-14 adej=1.022e-14 psej=4.86e-07 pdej=4.86e-07
+Ncross2n outn g2p vdd vdd pmos_lvt l=21n nfin=7 asej=1.022e-14 adej=1.022e-14 psej=4.86e-07 pdej=4.86e-07
+Ntg2pn outp band2 g2p vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Ntg2pp outp bandb2 g2p vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Noff2p g2p band2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Ndiode2n outn g2n vdd vdd pmos_lvt l=21n nfin=7 asej=1.022e-14 adej=1.022e-14 psej=4.86e-07 pdej=4.86e-07
+Ncross2p outp g2n vdd vdd pmos_lvt l=21n nfin=7 asej=1.022e-14 adej=1.022e-14 psej=4.86e-07 pdej=4.86e-07
+Ntg2nn outn band2 g2n vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Ntg2np outn bandb2 g2n vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Noff2n g2n band2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+
+* leg 3, weight 8
+Ntail3 tail gt3 vss vss nmos_lvt l=42n nfin=24 asej=3.504e-14 adej=3.504e-14 psej=1.404e-06 pdej=1.404e-06
+Ntgt3n vcn band3 gt3 vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Ntgt3p vcn bandb3 gt3 vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nofft3 gt3 bandb3 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nctrl3p outp gc3 vdd vdd pmos_lvt l=21n nfin=14 asej=2.044e-14 adej=2.044e-14 psej=8.64e-07 pdej=8.64e-07
+Nctrl3n outn gc3 vdd vdd pmos_lvt l=21n nfin=14 asej=2.044e-14 adej=2.044e-14 psej=8.64e-07 pdej=8.64e-07
+Ntgc3n vcp band3 gc3 vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Ntgc3p vcp bandb3 gc3 vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Noffc3 gc3 band3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Ndiode3p outp g3p vdd vdd pmos_lvt l=21n nfin=14 asej=2.044e-14 adej=2.044e-14 psej=8.64e-07 pdej=8.64e-07
+Ncross3n outn g3p vdd vdd pmos_lvt l=21n nfin=14 asej=2.044e-14 adej=2.044e-14 psej=8.64e-07 pdej=8.64e-07
+Ntg3pn outp band3 g3p vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Ntg3pp outp bandb3 g3p vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Noff3p g3p band3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Ndiode3n outn g3n vdd vdd pmos_lvt l=21n nfin=14 asej=2.044e-14 adej=2.044e-14 psej=8.64e-07 pdej=8.64e-07
+Ncross3p outp g3n vdd vdd pmos_lvt l=21n nfin=14 asej=2.044e-14 adej=2.044e-14 psej=8.64e-07 pdej=8.64e-07
+Ntg3nn outn band3 g3n vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Ntg3np outn bandb3 g3n vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Noff3n g3n band3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+
+* wire loads
+Cw_g0n g0n vss {0.15f*cscale*wire}
+Cw_g0p g0p vss {0.15f*cscale*wire}
+Cw_g1n g1n vss {0.15f*cscale*wire}
+Cw_g1p g1p vss {0.15f*cscale*wire}
+Cw_g2n g2n vss {0.15f*cscale*wire}
+Cw_g2p g2p vss {0.15f*cscale*wire}
+Cw_g3n g3n vss {0.15f*cscale*wire}
+Cw_g3p g3p vss {0.15f*cscale*wire}
+Cw_gc0 gc0 vss {0.15f*cscale*wire}
+Cw_gc1 gc1 vss {0.15f*cscale*wire}
+Cw_gc2 gc2 vss {0.15f*cscale*wire}
+Cw_gc3 gc3 vss {0.15f*cscale*wire}
+Cw_gt0 gt0 vss {0.15f*cscale*wire}
+Cw_gt1 gt1 vss {0.15f*cscale*wire}
+Cw_gt2 gt2 vss {0.15f*cscale*wire}
+Cw_gt3 gt3 vss {0.15f*cscale*wire}
+Cw_outn outn vss {0.15f*cscale*wire}
+Cw_outp outp vss {0.15f*cscale*wire}
+Cw_tail tail vss {0.15f*cscale*wire}
+.ends

@@ -1,0 +1,66 @@
+* Octaphase core: the control path, then the clock path
+* pll_control holds what stays on transistors in every loop run: bias split, detector, pump, filter and mux.
+.subckt pll_control ref fb iref trim0 trim1 trim2 trim3 trim4 sel0 sel1 cp_en preset vtune vdd vss
+
+* bias split
+* iref is drawn out of the core; the two mirrors feed the pump's and the mux's own diodes.
+Nbias iref iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ diode, twice minimum length for matching
+Npumpbias irefpump iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ 1:1 copy to the pump
+Nmuxbias irefmux iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ 1:1 copy to the taps
+Cw_iref iref vss {0.15f*cscale*wire}
+Cw_irefpump irefpump vss {0.15f*cscale*wire}
+Cw_irefmux irefmux vss {0.15f*cscale*wire}
+
+* detector, pump, filter, mux
+xdetector ref fb up upb dn dnb vdd vss pfd
+xpump upb dn trim0 trim1 trim2 trim3 trim4 cp_en irefpump vctrl vdd vss charge_pump
+xfilter vctrl vpreset preset vss loop_filter
+xmux vctrl sel0 sel1 irefmux vtune vpreset vdd vss control_mux
+.ends pll_control
+
+.subckt pll_core ref iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb div2 band0 band1 band2 band3
++ trim0 trim1 trim2 trim3 trim4 ratio0 ratio1 sel0 sel1 cp_en preset vdd vss
+
+xcontrol ref fb iref trim0 trim1 trim2 trim3 trim4 sel0 sel1 cp_en preset vtune vdd vss pll_control
+xconverter vtune vcn vcp vdd vss converter
+
+* band complements
+Nbandn0 bandb0 band0 vss vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ static bits, small
+Nbandp0 bandb0 band0 vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nbandn1 bandb1 band1 vss vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nbandp1 bandb1 band1 vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nbandn2 bandb2 band2 vss vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nbandp2 bandb2 band2 vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nbandn3 bandb3 band3 vss vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nbandp3 bandb3 band3 vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Cw_bandb0 bandb0 vss {0.15f*cscale*wire}
+Cw_bandb1 bandb1 vss {0.15f*cscale*wire}
+Cw_bandb2 bandb2 vss {0.15f*cscale*wire}
+Cw_bandb3 bandb3 vss {0.15f*cscale*wire}
+
+* ring, nodes r0 to r7
+xring r0 r1 r2 r3 r4 r5 r6 r7 vcn vcp band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 vdd vss ring
+
+* eight phases: phase k from stage k mod 4, inverted for k = 4 to 7
+xd2s0 r0 r4 c0 vdd vss d2s
+xd2s1 r1 r5 c1 vdd vss d2s
+xd2s2 r2 r6 c2 vdd vss d2s
+xd2s3 r3 r7 c3 vdd vss d2s
+xd2s4 r4 r0 c4 vdd vss d2s
+xd2s5 r5 r1 c5 vdd vss d2s
+xd2s6 r6 r2 c6 vdd vss d2s
+xd2s7 r7 r3 c7 vdd vss d2s
+xbuffer0 c0 ph0 vdd vss phase_buffer
+xbuffer1 c1 ph1 vdd vss phase_buffer
+xbuffer2 c2 ph2 vdd vss phase_buffer
+xbuffer3 c3 ph3 vdd vss phase_buffer
+xbuffer4 c4 ph4 vdd vss phase_buffer
+xbuffer5 c5 ph5 vdd vss phase_buffer
+xbuffer6 c6 ph6 vdd vss phase_buffer
+xbuffer7 c7 ph7 vdd vss phase_buffer
+
+* divider on phase 0
+xdiv2 ph0 dividerclk div2 vdd vss tspc_div2
+xcounter dividerclk ratio0 ratio1 fb vdd vss tspc_counter
+DUMMIES
+.ends pll_core

@@ -1,0 +1,113 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst
+corner. The table keeps each finding, what was done about it, and the test or run that covers it now. Where
+the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff (passives -20%) with the loop gain 0.75 of nominal, phase margin fell to 51.6 deg and damping
+       to 0.66 with the first filter; ss failed at the high gain end.
+     - serious
+     - Filter R = 10 kOhm, C1 = 12 pF, C2 = 0.25 pF (``circuits/loop_filter.sp``); margin read with the
+       converter pole and half a reference period of delay.
+     - Filter values: now, in the loop run at tt. Bandwidth, margin and damping per corner and rate: the
+       loop model's rows, not built yet (pending).
+   * - R2
+     - Counting divider outputs over 128 cycles gave D = 11 to 31, so the trim rounding and count
+       quantisation spread the loop gain from 0.72 to 1.40 of nominal.
+     - serious
+     - Johnson count of the /2 output (D near 38 over 32 cycles), taps as iref times resistors, 5-bit trim
+       in 2 uA steps that saturates, calibration failure when D or trim leave their range.
+     - Pump steps and taps: now, in the ``pump`` and ``mux`` benches. Calibration cases: the logic bench,
+       not built yet (pending).
+   * - R3
+     - At ss with N = 18 band 15 met the range row but counted 30.5 of 32 at vmid, so the search ended too
+       slow and set cal_fail. Band 0 at ff with N = 14 is the mirror case.
+     - serious
+     - Oscillator targets at vmid (band 0 at most 3.4 GHz, band 15 at least 4.65 GHz) at every corner.
+     - Now: the ``osc`` bench prints both vmid figures, held by the project's rows ``band0_vmid`` and
+       ``band15_vmid``. The logic case at each band edge: not built yet (pending).
+   * - R4
+     - A band leg drawn at the weight of the one below still left 25% overlap, so the planted fault could
+       not fail a minimum-overlap row.
+     - serious
+     - Overlap is (top of b - bottom of b+1) / span of b, and 0 where band b+1's centre is not above band
+       b's.
+     - Now: ``measure bands`` computes it, with tests of a non-monotonic table. The planted fault itself:
+       not built yet (pending).
+   * - R5
+     - An 8-fin input pair gives about 1.0 ps per crossing, so the worst of 160 spacings would be near
+       4.7 ps against 2.5 ps.
+     - serious
+     - Input pairs of 48 fins in the ring and 64 in the D2S, mirrors to match; each seed retuned to
+       4.00 GHz before measuring.
+     - Sizing: now, in ``circuits/delay_cell.sp`` and ``circuits/d2s.sp``. The mismatch bench: not built
+       yet (pending).
+   * - R6
+     - At about 8 us per device and iteration, 400 ns of the 550-device loop was estimated at 70 minutes a
+       corner.
+     - serious (time)
+     - Measure ngspice's speed first, measure only the bands and points that a bench uses, and fall back to
+       the two-run substitute if the whole loop exceeds 30 minutes a corner.
+     - Now: the simulation cost table of the datasheet (``make speed``) and CI's wall time.
+   * - R7
+     - ngspice starts the ring balanced and the counter in any state, so the first divider edge can land
+       anywhere in the 4 ns cycle.
+     - moderate
+     - An initial condition kicks the ring, cp_en is held low for a fixed time, and the reference is
+       delayed so the PFD error is 100 ps when cp_en rises.
+     - Now: the ``loop`` bench prints that error (``start_error_ps``). Model agreement from that moment: not
+       built yet (pending).
+   * - R8
+     - Charging C1 from the vmid tap pulled vmid down 85 mV during the first band trial.
+     - moderate
+     - A separate preset leg, and preset switches on both filter nodes.
+     - Now: the ``mux`` bench prints ``tap_shift_mv`` while the preset charges, held by the project's row.
+   * - R9
+     - The search kept a band up to a full 5% step from vmid, which used half of a 20% span before any
+       drift.
+     - moderate
+     - 0.8% count resolution, a final trial of b and b+1, span of at least 25%, lock held through 8% drift,
+       loss of lock armed only after the first lock.
+     - Span: now, ``osc`` prints ``span_pct``. Search and drift cases: the logic bench, not built yet
+       (pending).
+   * - R10
+     - At ss with R = 12 kOhm at 85 C and Kv = 4 GHz/V the resistor and converter jitter lines use up the
+       stretch margin.
+     - moderate
+     - Kv near vmid held to 2.5 to 3.5 GHz/V; both lines budgeted at 1.0 ps.
+     - Kv: now, ``osc`` prints ``kv_ghz_per_v`` held by the project's rows. Jitter by source: the loop model,
+       not built yet (pending).
+
+A second reading of the plan found one more case, worked by hand. It holds for the plan as written and is
+kept here with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After a first lock, with auto_relock set, a rate write starts calibration. The pump then starts with
+       up to about 3 ns of phase error, and pulling that in shifts the first 32-cycle window by about 6 div2
+       edges. Loss of lock is still armed from the first lock, so lol is set and calibration restarts, again
+       and again, missing the 4 us lock time.
+     - serious
+     - Disarm loss-of-lock detection at the start of every calibration and arm it again only when that
+       calibration's lock is declared.
+     - The rule is in the controller's description in the datasheet. Its test (a rate change with
+       auto_relock set over a sweep of initial phases in the logic bench) is not built yet (pending).
