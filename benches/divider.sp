@@ -4,10 +4,10 @@
 .param fin=7e9
 .param tin={1/fin}
 .param edge=15p
-.param settle={20*tin}
-.param seg1={95*tin}
-.param seg2={seg1+105*tin}
-.param tstop={seg2+115*tin}
+.param settle={16*tin}
+.param seg1={88*tin}
+.param seg2={seg1+98*tin}
+.param tstop={seg2+108*tin}
 .options method=trap
 
 vsup vdd 0 {vdd}
@@ -90,6 +90,16 @@ Cfb fb vss 2f
 .meas tran errors18 param='(abs((n18e2-n18e1)/period-18) > 0.5 ? 1 : 0) + (abs((n18e3-n18e2)/period-18) > 0.5 ? 1 : 0) + (abs((n18e4-n18e3)/period-18) > 0.5 ? 1 : 0) + (abs((n18e5-n18e4)/period-18) > 0.5 ? 1 : 0)'
 
 .meas tran count_errors param='errors14+errors16+errors18'
+
+* output glitches
+* A dip of the counter's last stage at a clock edge shows on fb as a pulse that can clock the PFD.
+* The N = 18 edges are taken again at a quarter of the supply, where such a pulse splits a period.
+.meas tran low18e1 when v(fb)={vdd/4} rise=1 td={seg2+settle}
+.meas tran low18e2 when v(fb)={vdd/4} rise=2 td={seg2+settle}
+.meas tran low18e3 when v(fb)={vdd/4} rise=3 td={seg2+settle}
+.meas tran low18e4 when v(fb)={vdd/4} rise=4 td={seg2+settle}
+.meas tran low18e5 when v(fb)={vdd/4} rise=5 td={seg2+settle}
+.meas tran glitch_errors param='(abs((low18e2-low18e1)/period-18) > 0.5 ? 1 : 0) + (abs((low18e3-low18e2)/period-18) > 0.5 ? 1 : 0) + (abs((low18e4-low18e3)/period-18) > 0.5 ? 1 : 0) + (abs((low18e5-low18e4)/period-18) > 0.5 ? 1 : 0)'
 
 * counter clock to output
 * The fb edge is taken modulo the counter clock period from a known counter clock edge.

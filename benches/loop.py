@@ -27,7 +27,7 @@ SETTLE_WHOLE = 340e-9
 LOCK_CYCLES = 20
 SETTLED_PS = 5.0          # settling ends when the error stays this close to its final mean
 
-HOLD_IN_LOCK = 12e-9      # transistor run: pump off while the ring and divider start
+HOLD_IN_LOCK = 20e-9      # transistor run: pump off while the ring, divider and pump bias start
 START_ERROR_IN_LOCK = -30e-12
 CYCLES_IN_LOCK = 10
 CORRECTION_THRESHOLD = 5e-12
@@ -35,7 +35,7 @@ CORRECTION_THRESHOLD = 5e-12
 STEP_TRANSISTOR = 5e-12   # 50 steps a ring cycle
 STEP_BEHAVIOURAL = 10e-12
 
-FILTER_MIDDLE = "xcontrol.xfilter.middle"
+FILTER_MIDDLE = "xcontrol.xfilter.mid"
 
 
 # Calibration, as the controller does it: band search by counts at vmid, then the gain count between vlo and vhi
@@ -110,8 +110,11 @@ def bench_head(title, ref_delay):
             "iref iref 0 {20u/rscale}", "rirefshunt iref 0 1meg"]
 
 
-def run_lines(stop, step, probes, measures=()):
-    return [".options method=trap", f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", ".control",
+def run_lines(stop, step, probes, measures=(), cold=False):
+    """cold starts every node without an .ic at 0 V. Without it the operating point is solved with the .ic nodes
+    held, so biases start settled; the whole core's operating point does not converge, so its runs start cold."""
+    start = " uic" if cold else ""
+    return [".options method=trap", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}{start}", ".control",
             "set wr_singlescale", "set wr_vecnames", "run", *measures, f"wrdata loop.txt {' '.join(probes)}",
             ".endc", ".end"]
 
@@ -142,7 +145,7 @@ def behavioural_deck(corner, band, trim, fit, ref_delay, pump_on, stop):
               "cvtuneload vtune 0 {5f*cscale*wire}",
               f"xoscillator vtune fb vdd 0 behavioural_oscillator fmid={fit['fmid']:.6e} slope={fit['slope']:.6e} "
               f"curve={fit['curve']:.6e} vmid={VMID} n={N}",
-              f".ic v(xcontrol.vctrl)={VMID} v({FILTER_MIDDLE})={VMID}"]
+              f".ic v(xcontrol.vctrl)={VMID} v({FILTER_MIDDLE})={VMID} v(xoscillator.deviation)=0"]
     measures = [f"meas tran vctrl_end avg v(xcontrol.vctrl) from={stop - TREF:.6e} to={stop:.6e}",
                 f"meas tran middle_end avg v({FILTER_MIDDLE}) from={stop - TREF:.6e} to={stop:.6e}",
                 "echo vctrl_end = $&vctrl_end", "echo middle_end = $&middle_end"]
@@ -156,7 +159,8 @@ def whole_deck(corner, band, trim, ref_delay, pump_on, stop):
     lines += core_lines(band, trim)
     lines.append(f".ic v(xcore.r0)=0 v(xcore.r4)={corner['vdd']} v(xcore.xcontrol.vctrl)={VMID} "
                  f"v(xcore.{FILTER_MIDDLE})={VMID}")
-    lines += run_lines(stop, STEP_TRANSISTOR, ["v(ref)", "v(fb)", "v(ph0)", "v(xcore.xcontrol.vctrl)", "i(vdd)"])
+    lines += run_lines(stop, STEP_TRANSISTOR, ["v(ref)", "v(fb)", "v(ph0)", "v(xcore.xcontrol.vctrl)", "i(vdd)"],
+                       cold=True)
     return "\n".join(lines) + "\n"
 
 
@@ -168,7 +172,8 @@ def in_lock_deck(corner, band, trim, vctrl, middle, ref_delay, pump_on, stop):
     lines += core_lines(band, trim)
     lines.append(f".ic v(xcore.r0)=0 v(xcore.r4)={corner['vdd']} v(xcore.xcontrol.vctrl)={vctrl:.6f} "
                  f"v(xcore.{FILTER_MIDDLE})={middle:.6f}")
-    lines += run_lines(stop, STEP_TRANSISTOR, ["v(ref)", "v(fb)", "v(ph0)", "v(xcore.xcontrol.vctrl)", "i(vdd)"])
+    lines += run_lines(stop, STEP_TRANSISTOR, ["v(ref)", "v(fb)", "v(ph0)", "v(xcore.xcontrol.vctrl)", "i(vdd)"],
+                       cold=True)
     return "\n".join(lines) + "\n"
 
 

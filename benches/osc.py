@@ -7,8 +7,8 @@ KV_OFFSET = 0.02         # Kv from runs this far either side of vmid
 TARGET = 4e9             # the band nearest this at vmid gives Kv
 BANDS = 16
 STEP = 5e-12
-STOP = 1.4e-9
-SETTLE = 0.5e-9         # start-up, left out of the frequency
+STOP = 1.6e-9
+SETTLE = 0.8e-9          # start-up, left out of the frequency
 SIGNAL = "v(clk0)"
 
 
@@ -46,7 +46,8 @@ def deck(runs, vdd, name):
     lines = [common.deck_head(f"Octaphase oscillator bench, {name}"), common.include("ring")]
     lines += bench_cells()
 
-    # start-up kick on the first stage only
+    # Start-up from a kick on the first stage. The operating point is skipped (uic) because, with the kick
+    # held, it fails to converge in some bands at ff.
     lines += [f".ic v(ph0)={vdd:.4f} v(ph4)={vdd - 0.3:.4f}", ".options method=trap", ".control", "set wr_singlescale",
               "set wr_vecnames"]
     files = []
@@ -55,7 +56,7 @@ def deck(runs, vdd, name):
         for bit in range(4):
             lines.append(f"alter vbit{bit} dc={vdd if (band >> bit) & 1 else 0}")
         files.append(f"{name}_{index:02d}.txt")
-        lines += [f"tran {STEP:.0e} {STOP:.3e}", f"wrdata {files[-1]} {SIGNAL}", "destroy all"]
+        lines += [f"tran {STEP:.0e} {STOP:.3e} uic", f"wrdata {files[-1]} {SIGNAL}", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", files
 
@@ -64,8 +65,12 @@ def frequencies(runs, name, corner=None):
     """Frequency in Hz of each (band, vtune) run, after the start-up."""
     corner = corner or common.corner()
     text, files = deck(runs, corner["vdd"], name)
-    common.ngspice(text, name)
+
+    # a waveform left from an earlier run must never stand in for a run that failed
     folder = common.workdir()
+    for old in folder.glob(f"{name}_*.txt"):
+        old.unlink()
+    common.ngspice(text, name)
     found = []
     for (band, vtune), file in zip(runs, files):
         path = folder / file

@@ -1,21 +1,28 @@
-* delay cell
+* Octaphase ring delay cell
 .subckt delay_cell inp inn outp outn vcn vcp band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 vdd vss
 
-* input pair and tail
-Ninp outn inp tail vss nmos_lvt l=21n nfin=48 asej=7.008e-14 adej=7.008e-14 psej=2.7e-06 pdej=2.7e-06 $ offset against crossing budget
-Ninn outp inn tail vss nmos_lvt l=21n nfin=48 asej=7.008e-14 adej=7.008e-14 psej=2.7e-06 pdej=2.7e-06 $ offset against crossing budget
-Ntail tail vcn vss vss nmos_lvt l=42n nfin=60 asej=8.76e-14 adej=8.76e-14 psej=3.348e-06 pdej=3.348e-06 $ base part, always on
+* input pair and base tail
+Ninp outn inp tail vss nmos_lvt l=21n nfin=48 asej=7.008e-14 adej=7.008e-14 psej=2.7e-06 pdej=2.7e-06 $ 15 mV/sqrt(48) offset over the crossing slope stays under 0.4 ps
+Ninn outp inn tail vss nmos_lvt l=21n nfin=48 asej=7.008e-14 adej=7.008e-14 psej=2.7e-06 pdej=2.7e-06 $ matched to Ninp
+Ntail tail vcn vss vss nmos_lvt l=42n nfin=60 asej=8.76e-14 adej=8.76e-14 psej=3.348e-06 pdej=3.348e-06 $ base weight 20 at 3 fins a weight; always on, so band 0 has its own tail and loads
 
 * base loads
-Ndiodep outp outp vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
-Nctrlp outp vcp vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
-Ncrossp outp outn vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
+Ndiodep outp outp vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06 $ one load fin per three tail fins sets a swing near 0.35 V
+Nctrlp outp vcp vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06 $ mirrors the converter's vcp current
+Ncrossp outp outn vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06 $ equal to the diode; the vcp device keeps the net load positive, so the cell cannot latch
 Ndioden outn outn vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
 Nctrln outn vcp vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
 Ncrossn outn outp vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
 
+* Band legs. A leg has 3 tail fins and about 1.8 fins of each load per unit of weight, against 1.0 in
+* the base, so each load runs from 0.33 (band 0) to 0.43 (band 15) of the tail fins and the upper bands
+* keep their step. Every leg carries one extra tail fin to make up for the fixed wire and switch load
+* that it adds, so band 8 does not step further above band 7 than the other bands do. The diode of one
+* side and the cross-coupled device of the other both take their gate from the same output, so they share
+* one switched gate net, which halves that fixed load.
+
 * leg 0, weight 1
-Ntail0 tail gt0 vss vss nmos_lvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=2.7e-07 pdej=2.7e-07
+Ntail0 tail gt0 vss vss nmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
 Ntgt0n vcn band0 gt0 vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Ntgt0p vcn bandb0 gt0 vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nofft0 gt0 bandb0 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
@@ -36,7 +43,7 @@ Ntg0np outn bandb0 g0n vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 pse
 Noff0n g0n band0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 
 * leg 1, weight 2
-Ntail1 tail gt1 vss vss nmos_lvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=4.32e-07 pdej=4.32e-07
+Ntail1 tail gt1 vss vss nmos_lvt l=42n nfin=7 asej=1.022e-14 adej=1.022e-14 psej=4.86e-07 pdej=4.86e-07
 Ntgt1n vcn band1 gt1 vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Ntgt1p vcn bandb1 gt1 vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Nofft1 gt1 bandb1 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
@@ -57,7 +64,7 @@ Ntg1np outn bandb1 g1n vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 pse
 Noff1n g1n band1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 
 * leg 2, weight 4
-Ntail2 tail gt2 vss vss nmos_lvt l=42n nfin=12 asej=1.752e-14 adej=1.752e-14 psej=7.56e-07 pdej=7.56e-07
+Ntail2 tail gt2 vss vss nmos_lvt l=42n nfin=13 asej=1.898e-14 adej=1.898e-14 psej=8.1e-07 pdej=8.1e-07
 Ntgt2n vcn band2 gt2 vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
 Ntgt2p vcn bandb2 gt2 vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
 Nofft2 gt2 bandb2 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
@@ -78,7 +85,7 @@ Ntg2np outn bandb2 g2n vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 pse
 Noff2n g2n band2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 
 * leg 3, weight 8
-Ntail3 tail gt3 vss vss nmos_lvt l=42n nfin=24 asej=3.504e-14 adej=3.504e-14 psej=1.404e-06 pdej=1.404e-06
+Ntail3 tail gt3 vss vss nmos_lvt l=42n nfin=25 asej=3.65e-14 adej=3.65e-14 psej=1.458e-06 pdej=1.458e-06
 Ntgt3n vcn band3 gt3 vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Ntgt3p vcn bandb3 gt3 vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Nofft3 gt3 bandb3 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
@@ -99,23 +106,23 @@ Ntg3np outn bandb3 g3n vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 p
 Noff3n g3n band3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 
 * wire loads
-Cw_g0n g0n vss {0.15f*cscale*wire}
-Cw_g0p g0p vss {0.15f*cscale*wire}
-Cw_g1n g1n vss {0.15f*cscale*wire}
-Cw_g1p g1p vss {0.15f*cscale*wire}
-Cw_g2n g2n vss {0.15f*cscale*wire}
-Cw_g2p g2p vss {0.15f*cscale*wire}
-Cw_g3n g3n vss {0.15f*cscale*wire}
-Cw_g3p g3p vss {0.15f*cscale*wire}
-Cw_gc0 gc0 vss {0.15f*cscale*wire}
-Cw_gc1 gc1 vss {0.15f*cscale*wire}
-Cw_gc2 gc2 vss {0.15f*cscale*wire}
-Cw_gc3 gc3 vss {0.15f*cscale*wire}
+Cw_outp outp vss {0.15f*cscale*wire}
+Cw_outn outn vss {0.15f*cscale*wire}
+Cw_tail tail vss {0.15f*cscale*wire}
 Cw_gt0 gt0 vss {0.15f*cscale*wire}
 Cw_gt1 gt1 vss {0.15f*cscale*wire}
 Cw_gt2 gt2 vss {0.15f*cscale*wire}
 Cw_gt3 gt3 vss {0.15f*cscale*wire}
-Cw_outn outn vss {0.15f*cscale*wire}
-Cw_outp outp vss {0.15f*cscale*wire}
-Cw_tail tail vss {0.15f*cscale*wire}
+Cw_gc0 gc0 vss {0.15f*cscale*wire}
+Cw_gc1 gc1 vss {0.15f*cscale*wire}
+Cw_gc2 gc2 vss {0.15f*cscale*wire}
+Cw_gc3 gc3 vss {0.15f*cscale*wire}
+Cw_g0p g0p vss {0.15f*cscale*wire}
+Cw_g0n g0n vss {0.15f*cscale*wire}
+Cw_g1p g1p vss {0.15f*cscale*wire}
+Cw_g1n g1n vss {0.15f*cscale*wire}
+Cw_g2p g2p vss {0.15f*cscale*wire}
+Cw_g2n g2n vss {0.15f*cscale*wire}
+Cw_g3p g3p vss {0.15f*cscale*wire}
+Cw_g3n g3n vss {0.15f*cscale*wire}
 .ends

@@ -25,9 +25,9 @@ N14 p04 q4 p02 vdd pmos_lvt l=21n nfin=2 asej=2.920e-15 adej=2.920e-15 psej=2.16
 N15 p03 ratio0 p02 vdd pmos_lvt l=21n nfin=2 asej=2.920e-15 adej=2.920e-15 psej=2.160e-07 pdej=2.160e-07
 N16 p04 ratio1 p03 vdd pmos_lvt l=21n nfin=2 asej=2.920e-15 adej=2.920e-15 psej=2.160e-07 pdej=2.160e-07
 N17 a0 clk p04 vdd pmos_lvt l=21n nfin=2 asej=2.920e-15 adej=2.920e-15 psej=2.160e-07 pdej=2.160e-07
-N18 b0 clk vdd vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07 $ latches at minimum width, the counter clock is at most 3.5 GHz
-N19 b0 a0 m0 vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
-N20 m0 clk vss vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
+N18 b0 clk vdd vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07 $ precharge and output stages at minimum width, the counter clock is 3.5 GHz at most
+N19 b0 a0 m0 vss nmos_lvt l=21n nfin=2 asej=2.920e-15 adej=2.920e-15 psej=2.160e-07 pdej=2.160e-07 $ twice the output stack, so b falls before a high q dips far at the clock edge
+N20 m0 clk vss vss nmos_lvt l=21n nfin=2 asej=2.920e-15 adej=2.920e-15 psej=2.160e-07 pdej=2.160e-07
 N21 q0 b0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N22 q0 clk k0 vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N23 k0 b0 vss vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
@@ -37,8 +37,8 @@ N24 s1 q0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620
 N25 a1 clk s1 vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N26 a1 q0 vss vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N27 b1 clk vdd vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
-N28 b1 a1 m1 vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
-N29 m1 clk vss vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
+N28 b1 a1 m1 vss nmos_lvt l=21n nfin=2 asej=2.920e-15 adej=2.920e-15 psej=2.160e-07 pdej=2.160e-07
+N29 m1 clk vss vss nmos_lvt l=21n nfin=2 asej=2.920e-15 adej=2.920e-15 psej=2.160e-07 pdej=2.160e-07
 N30 q1 b1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N31 q1 clk k1 vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N32 k1 b1 vss vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
@@ -48,8 +48,8 @@ N33 s2 q1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620
 N34 a2 clk s2 vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N35 a2 q1 vss vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N36 b2 clk vdd vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
-N37 b2 a2 m2 vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
-N38 m2 clk vss vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
+N37 b2 a2 m2 vss nmos_lvt l=21n nfin=2 asej=2.920e-15 adej=2.920e-15 psej=2.160e-07 pdej=2.160e-07
+N38 m2 clk vss vss nmos_lvt l=21n nfin=2 asej=2.920e-15 adej=2.920e-15 psej=2.160e-07 pdej=2.160e-07
 N39 q2 b2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N40 q2 clk k2 vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N41 k2 b2 vss vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
@@ -59,19 +59,19 @@ N42 s3 q2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620
 N43 a3 clk s3 vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N44 a3 q2 vss vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N45 b3 clk vdd vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
-N46 b3 a3 m3 vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
-N47 m3 clk vss vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
+N46 b3 a3 m3 vss nmos_lvt l=21n nfin=3 asej=4.380e-15 adej=4.380e-15 psej=2.700e-07 pdej=2.700e-07 $ q3 drives out, so its dip must stay well clear of the buffer threshold
+N47 m3 clk vss vss nmos_lvt l=21n nfin=3 asej=4.380e-15 adej=4.380e-15 psej=2.700e-07 pdej=2.700e-07
 N48 q3 b3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
-N49 q3 clk k3 vss nmos_lvt l=21n nfin=2 asej=2.920e-15 adej=2.920e-15 psej=2.160e-07 pdej=2.160e-07 $ the fall of q3 makes the rising edge of out, one stack after clk
-N50 k3 b3 vss vss nmos_lvt l=21n nfin=2 asej=2.920e-15 adej=2.920e-15 psej=2.160e-07 pdej=2.160e-07
+N49 q3 clk k3 vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07 $ the fall of q3 makes the rising edge of out
+N50 k3 b3 vss vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 
 * stage 4
 N51 s4 q3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N52 a4 clk s4 vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N53 a4 q3 vss vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N54 b4 clk vdd vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
-N55 b4 a4 m4 vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
-N56 m4 clk vss vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
+N55 b4 a4 m4 vss nmos_lvt l=21n nfin=2 asej=2.920e-15 adej=2.920e-15 psej=2.160e-07 pdej=2.160e-07
+N56 m4 clk vss vss nmos_lvt l=21n nfin=2 asej=2.920e-15 adej=2.920e-15 psej=2.160e-07 pdej=2.160e-07
 N57 q4 b4 vdd vdd pmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N58 q4 clk k4 vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07
 N59 k4 b4 vss vss nmos_lvt l=21n nfin=1 asej=1.460e-15 adej=1.460e-15 psej=1.620e-07 pdej=1.620e-07

@@ -17,7 +17,7 @@ N8 q clk s3 vss nmos_lvt l=21n nfin=2 asej=2.920e-15 adej=2.920e-15 psej=2.160e-
 N9 s3 b vss vss nmos_lvt l=21n nfin=2 asej=2.920e-15 adej=2.920e-15 psej=2.160e-07 pdej=2.160e-07
 
 * counter clock buffer
-N10 out q vdd vdd pmos_lvt l=21n nfin=4 asej=5.840e-15 adej=5.840e-15 psej=3.240e-07 pdej=3.240e-07 $ 22 fins of counter clock gates and their wires
+N10 out q vdd vdd pmos_lvt l=21n nfin=4 asej=5.840e-15 adej=5.840e-15 psej=3.240e-07 pdej=3.240e-07 $ 27 fins of counter clock gates and their wires
 N11 out q vss vss nmos_lvt l=21n nfin=4 asej=5.840e-15 adej=5.840e-15 psej=3.240e-07 pdej=3.240e-07
 
 * controller copy
