@@ -114,7 +114,9 @@ def run_lines(stop, step, probes, measures=(), cold=False):
     """cold starts every node without an .ic at 0 V. Without it the operating point is solved with the .ic nodes
     held, so biases start settled; the whole core's operating point does not converge, so its runs start cold."""
     start = " uic" if cold else ""
-    return [".options method=trap", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}{start}", ".control",
+    # At the default tolerances the time step collapses at some detector resets.
+    return [".options method=trap reltol=5e-4 chgtol=1e-16", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}{start}",
+            ".control",
             "set wr_singlescale", "set wr_vecnames", "run", *measures, f"wrdata loop.txt {' '.join(probes)}",
             ".endc", ".end"]
 

@@ -1,0 +1,91 @@
+Octaphase datasheet
+===================
+
+Octaphase multiplies a 250 MHz reference by N = 14, 16 or 18 and delivers eight clock phases at 3.5, 4.0 or
+4.5 GHz to the four lanes of a quarter-rate receiver. It runs from 0.7 V ±5% over -40 to 85 °C on ASAP7's
+low-threshold FinFETs. This issue of the datasheet covers the analog core as first-cut schematics at 4 GHz
+(N = 16). Every figure names the run that made it, and all of them come from schematic simulation in ngspice
+45 with BSIM-CMG; nothing here is extracted from a layout, and no figure comes from the loop model, which is
+not built yet.
+
+Operation
+---------
+
+The ring is a four-stage differential oscillator. Each delay cell has an NMOS input pair of 48 fins, a tail
+on vcn, and a symmetric load made of a diode-connected PMOS beside a PMOS on vcp, with a cross-coupled PMOS
+pair alongside. A 4-bit band code adds legs of weight 1, 2, 4 and 8 to the tail and to all three loads at
+once. The legs switch gates only, so the stack stays three devices high. The converter turns vtune into vcn,
+which rises, and vcp, which falls, so one filter voltage moves both the tail current and the load. Eight D2S
+converters with 64-fin input pairs turn the ring nodes into CMOS clocks, and each phase buffer drives four
+lane samplers and a 5 fF route. Phase 0 also clocks the divider, and phases 1 to 7 carry an identical dummy
+of its input.
+
+The divider is a TSPC /2 followed by a TSPC /7, /8 or /9 counter. The PFD is a pair of resettable
+flip-flops with a reset delay against dead zone. The charge pump is switched at the sources of its current
+devices and gives (trim + 1) × 2 µA from iref. The filter is R = 10 kΩ in series with C1 = 12 pF, with
+C2 = 0.25 pF across, all on chip. The mux picks vtune from vctrl or from taps at 0.25, 0.35 and 0.45 V made
+as iref times resistors, and a separate leg charges the filter to vmid through the preset switches.
+
+Start-up and calibration
+------------------------
+
+At reset release the controller closes the preset, puts vmid on the mux, holds the pump off and searches the
+band by counting div2 edges over 16 reference cycles for each trial, from the top bit, then keeps the nearer
+of b and b + 1. It then counts 32 cycles with vlo and 32 with vhi. The difference D is proportional to Kv,
+and trim + 1 = round(C·N/D) (C = 36) holds the loop gain at every rate and band. Then the preset opens, the
+mux selects vctrl and the pump starts. Calibration fails when band 15 is still too slow with vhi, band 0 still
+too fast with vlo, D is below 16, or the trim would leave its range.
+
+Loss-of-lock detection is disarmed at the start of every calibration and armed again only when that
+calibration's lock is declared. Otherwise a rate change with auto_relock set can pull in a few nanoseconds of
+phase error, shift the first 32-cycle window by more than 4 counts, and restart calibration over and over.
+
+The controller itself is not built yet. The loop benches do its calibration in the bench script, with the
+same counts, from runs of the oscillator bench's deck at the corner being simulated.
+
+Results
+-------
+
+RESULTS_DETAIL
+
+Simulation cost
+---------------
+
+SPEED_TABLE
+
+Changes from the source design
+------------------------------
+
+The ring, its symmetric and cross-coupled loads and the up/down converter come from the 0.18 µm, 3.3 V design
+described in *Design of a Low-Voltage Wide-Range PLL for the Standard Mobile Imaging Architecture (SMIA)*
+(Yonsei University, M.S. thesis, 2005). What changed, and why:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Item
+     - Source design
+     - Octaphase
+   * - Reference
+     - 6 to 27 MHz crystal, prescaled to 1 MHz (section 3-3-2)
+     - 250 MHz, so the loop can be 10 MHz wide and lock in about 2 µs
+   * - Divide ratios
+     - 32, 256, 768, 1024 (section 3-1)
+     - 14, 16, 18 from a TSPC /2 and a /7 to /9 counter, for 3.5 to 4.5 GHz
+   * - Filter
+     - off chip, R = 2.07 kΩ, C1 = 14.7 nF, C2 = 1.47 nF (section 3-3-2)
+     - on chip, R = 10 kΩ, C1 = 12 pF, C2 = 0.25 pF, sized for damping of at least 0.94 over the corners
+   * - Pump
+     - 68 to 85 µA with a feedback amplifier for matching (section 3-3-2)
+     - 2 to 64 µA in 2 µA steps, trimmed per band to hold the loop gain
+   * - Bands
+     - one curve, 600 to 870 MHz/V across supplies (section 3-4)
+     - 16 bands by binary-weighted legs, Kv near 3 GHz/V, so vtune's window covers only a fraction of the range
+   * - Load stack and converter
+     - 3.3 V, with the converter extending Vcon and Vconb (section 3-4)
+     - re-derived for 0.665 V: a three-device stack with the legs switching gates, and a converter whose
+       outputs stay 50 mV inside the rails at ss
+   * - PFD reset
+     - about 375 ps through six gates (section 3-2)
+     - 40 to 80 ps target, since the pump's switches turn on in a few picoseconds here
