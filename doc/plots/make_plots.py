@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Writes doc/plots/tuning_tt.png and doc/plots/lock_tt.png from the last osc and wholeloop runs at tt.
+
+Run `make osc` and `make whole-loop` first; `make plots` then calls this script.
+"""
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+RUNS = ROOT / "build" / "signoff"
+MEASURE = ROOT / "tools" / "build" / "measure"
+HERE = Path(__file__).resolve().parent
+
+
+def need(path):
+    if not path.exists():
+        sys.exit(f"{path} is missing; run the bench that writes it first")
+    return path
+
+
+def tuning():
+    table = need(RUNS / "octaphase.sim.osc" / "spec" / "osc" / "tt" / "osc_bands.txt")
+    header = table.read_text().splitlines()[0]
+    vtune = [float(word) for word in header.split("vtune", 1)[1].split()[:3]]
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for line in table.read_text().splitlines()[1:]:
+        band, *frequencies = line.split()
+        axis.plot(vtune, [float(f) / 1e9 for f in frequencies], marker=".", linewidth=1)
+    axis.axhspan(3.5, 4.5, color="0.9", zorder=0)
+    axis.set_xlabel("vtune (V)")
+    axis.set_ylabel("ring frequency (GHz)")
+    axis.set_title("Tuning curves of bands 0 to 15, tt, schematic (osc bench)")
+    figure.tight_layout()
+    figure.savefig(HERE / "tuning_tt.png")
+
+
+def lock():
+    waves = need(RUNS / "octaphase.sim.wholeloop" / "spec" / "wholeloop" / "tt" / "loop.txt")
+    table = subprocess.run([str(MEASURE), "phase-error", str(waves), "--ref", "v(ref)", "--fb", "v(fb)", "--level",
+                            "0.35", "--table"], check=True, stdout=subprocess.PIPE, text=True).stdout
+    rows = [tuple(map(float, line.split())) for line in table.splitlines() if line.strip()]
+    times, vctrl = [], []
+    with open(waves) as stream:
+        names = stream.readline().split()
+        column = names.index("v(xcore.xcontrol.vctrl)")
+        for number, line in enumerate(stream):
+            if number % 50 == 0:
+                fields = line.split()
+                times.append(float(fields[0]) * 1e9)
+                vctrl.append(float(fields[column]))
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
+    top.plot([t * 1e9 for t, _ in rows], [e * 1e12 for _, e in rows], marker=".", linewidth=1)
+    top.set_ylabel("PFD error, fb - ref (ps)")
+    top.set_title("Lock transient, whole core on transistors, tt (wholeloop bench)")
+    bottom.plot(times, vctrl, linewidth=1)
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(HERE / "lock_tt.png")
+
+
+if __name__ == "__main__":
+    tuning()
+    lock()
