@@ -22,12 +22,12 @@ LEVEL_SHARE = 0.5         # crossings at half the supply
 HOLD = 24e-9              # cp_en low, preset closed, mux on vmid
 FIRST_REF = 8e-9          # the divider has run for two cycles before the first reference edge
 START_ERROR = -100e-12    # fb ahead of ref when cp_en rises, so the detector sees dn pulses from any start
-SETTLE_BEHAVIOURAL = 480e-9
+SETTLE_BEHAVIOURAL = 400e-9
 SETTLE_WHOLE = 340e-9
 LOCK_CYCLES = 20
 SETTLED_PS = 5.0          # settling ends when the error stays this close to its final mean
 
-HOLD_IN_LOCK = 20e-9      # transistor run: pump off while the ring, divider and pump bias start
+HOLD_IN_LOCK = 16e-9      # transistor run: pump off while the ring, divider and pump bias start
 START_ERROR_IN_LOCK = -30e-12
 CYCLES_IN_LOCK = 10
 CORRECTION_THRESHOLD = 5e-12
@@ -113,10 +113,10 @@ def bench_head(title, ref_delay):
 def run_lines(stop, step, probes, measures=(), cold=False):
     """cold starts every node without an .ic at 0 V. Without it the operating point is solved with the .ic nodes
     held, so biases start settled; the whole core's operating point does not converge, so its runs start cold."""
-    start = " uic" if cold else ""
-    # At the default tolerances the time step collapses at some detector resets.
-    return [".options method=trap reltol=5e-4 chgtol=1e-16", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}{start}",
-            ".control",
+    # From a solved operating point the time step collapsed at some detector resets at the default tolerances,
+    # so those runs are tighter. The cold transistor runs keep the defaults, which cost a third of the time.
+    start, options = (" uic", "") if cold else ("", " reltol=5e-4 chgtol=1e-16")
+    return [f".options method=trap{options}", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}{start}", ".control",
             "set wr_singlescale", "set wr_vecnames", "run", *measures, f"wrdata loop.txt {' '.join(probes)}",
             ".endc", ".end"]
 
