@@ -16,7 +16,6 @@ VMID, VLO, VHI = 0.35, 0.25, 0.45
 GAIN_CONSTANT = 36        # C of the gain calibration
 SEARCH_CYCLES = 16        # reference cycles a band trial counts
 GAIN_CYCLES = 32          # reference cycles a gain trial counts
-ROUTE = 5e-15
 LEVEL_SHARE = 0.5         # crossings at half the supply
 
 HOLD = 24e-9              # cp_en low, preset closed, mux on vmid
@@ -122,13 +121,12 @@ def run_lines(stop, step, probes, measures=(), cold=False):
 
 
 def core_lines(band, trim):
-    """The whole core with four lane samplers and the route on every phase."""
+    """The whole core with four lane samplers on every phase; the 5 fF route is inside phase_buffer."""
     phases = " ".join(f"ph{k}" for k in range(8))
     lines = [f"xcore ref iref {phases} fb div2 band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 "
              "ratio0 ratio1 sel0 sel1 cp_en preset vdd 0 pll_core", "cdiv2load div2 0 2f"]
     for k in range(8):
         lines += [f"xlane{k}_{lane} ph{k} vdd 0 sampler_load" for lane in range(4)]
-        lines.append(f"croute{k} ph{k} 0 {{{ROUTE:.0e}*cscale*wire}}")
     return lines
 
 
@@ -166,14 +164,36 @@ def whole_deck(corner, band, trim, ref_delay, pump_on, stop):
     return "\n".join(lines) + "\n"
 
 
-def in_lock_deck(corner, band, trim, vctrl, middle, ref_delay, pump_on, stop):
+def control_state(corner, trim, vctrl, middle):
+    """Every node of the control path at the locked filter voltages, pump enabled and idle, for the cold core.
+
+    The core's own operating point does not converge, and a cold pump needs longer than the run to bias up."""
+    lines = bench_head("Octaphase loop, control path operating point in lock", 1e-6)
+    static = bits("trim", trim, 5) + [("cp_en", 1), ("preset", 0), ("sel0", 0), ("sel1", 0)]
+    lines += drive(corner, static, {}, 0)
+    lines += ["vfb fb 0 0",
+              "xcontrol ref fb iref trim0 trim1 trim2 trim3 trim4 sel0 sel1 cp_en preset vtune vdd 0 pll_control",
+              "cvtuneload vtune 0 {5f*cscale*wire}",
+              f".ic v(xcontrol.vctrl)={vctrl:.6f} v({FILTER_MIDDLE})={middle:.6f}",
+              ".options method=trap reltol=5e-4 chgtol=1e-16", ".tran 1p 2p", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", "wrdata control_state.txt all", ".endc", ".end"]
+    common.ngspice("\n".join(lines) + "\n", "control_state")
+    rows = (common.workdir() / "control_state.txt").read_text().splitlines()
+    state = {name: float(value) for name, value in zip(rows[0].split(), rows[1].split())
+             if name.startswith("xcontrol.") and "#" not in name}
+    if "xcontrol.vctrl" not in state:
+        raise common.BenchError("the control path's operating point wrote no node voltages")
+    return state
+
+
+def in_lock_deck(corner, band, trim, state, ref_delay, pump_on, stop):
     lines = bench_head("Octaphase loop, whole core on transistors started in lock", ref_delay)
     static = bits("band", band, 4) + bits("trim", trim, 5) + bits("ratio", RATIO, 2) + \
         [("preset", 0), ("sel0", 0), ("sel1", 0)]
     lines += drive(corner, static, {"cp_en": (0, 1 if pump_on else 0)}, HOLD_IN_LOCK)
     lines += core_lines(band, trim)
-    lines.append(f".ic v(xcore.r0)=0 v(xcore.r4)={corner['vdd']} v(xcore.xcontrol.vctrl)={vctrl:.6f} "
-                 f"v(xcore.{FILTER_MIDDLE})={middle:.6f}")
+    lines.append(f".ic v(xcore.r0)=0 v(xcore.r4)={corner['vdd']}")
+    lines += [f".ic v(xcore.{name})={value:.6f}" for name, value in sorted(state.items())]
     lines += run_lines(stop, STEP_TRANSISTOR, ["v(ref)", "v(fb)", "v(ph0)", "v(xcore.xcontrol.vctrl)", "i(vdd)"],
                        cold=True)
     return "\n".join(lines) + "\n"
@@ -250,9 +270,9 @@ def run():
 
     # ten reference cycles of the whole core on transistors, started in lock
     stop = HOLD_IN_LOCK + (CYCLES_IN_LOCK + 0.5) * TREF
+    state = control_state(corner, trim, ends["vctrl_end"], ends["middle_end"])
     path, ref_edge, _ = open_then_closed(
-        lambda delay, pump, end: in_lock_deck(corner, band, trim, ends["vctrl_end"], ends["middle_end"], delay, pump,
-                                              end),
+        lambda delay, pump, end: in_lock_deck(corner, band, trim, state, delay, pump, end),
         "in_lock", HOLD_IN_LOCK, START_ERROR_IN_LOCK, stop, level)
     window = ["--from", HOLD_IN_LOCK, "--to", stop]
     counts = common.values(common.measure("count", path, "--clock", "v(ph0)", "--divided", "v(fb)", "--level", level,

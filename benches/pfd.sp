@@ -33,8 +33,12 @@ xpump upb dn trim0 trim1 trim2 trim3 trim4 en iref vctrl vdd 0 charge_pump
 cup up 0 {0.15f*cscale*wire}
 cdnb dnb 0 {0.15f*cscale*wire}
 
+* The run starts from uic with the flip-flops idle, because with the pump attached the operating
+* point at -40 C fails for some supplies and passive spreads.
+.ic v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd} v(xpfd.qu)=0 v(xpfd.qd)=0
+
 .options method=trap
-.tran 1p 14n 0 2p
+.tran 1p 14n 0 2p uic
 
 .meas tran up_aligned trig v(up) val={vdd/2} td=4.5n rise=1 targ v(up) val={vdd/2} td=4.5n fall=1
 .meas tran dn_aligned trig v(dn) val={vdd/2} td=4.5n rise=1 targ v(dn) val={vdd/2} td=4.5n fall=1

@@ -2,18 +2,18 @@
 .subckt charge_pump upb dn trim0 trim1 trim2 trim3 trim4 en iref vctrl vdd vss
 
 * input mirror, ten units
-Nin_a iref iref in_m vss nmos_lvt l=42n nfin=44 asej=6.424e-14 adej=6.424e-14 psej=2.484e-06 pdej=2.484e-06 $ 44 fins, not 40, centre a unit on 2 uA at vctrl = 0.35 V
-Nin_b in_m iref in_s vss nmos_lvt l=42n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
+Nin_a iref iref in_m vss nmos_lvt l=42n nfin=88 asej=1.285e-13 adej=1.285e-13 psej=4.86e-06 pdej=4.86e-06 $ 88 fins, not 80, centre a unit on 2 uA at vctrl = 0.35 V
+Nin_b in_m iref in_s vss nmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=2.268e-06 pdej=2.268e-06
 Nin_s in_s vdd vss vss nmos_lvt l=21n nfin=10 asej=1.46e-14 adej=1.46e-14 psej=6.48e-07 pdej=6.48e-07 $ closed copy of the down switch, same fins a unit
 Cbn iref vss {1p*cscale}
 
 * The replica unit and its amplifier set vbp so that one up unit matches one down
 * unit with its drain at vctrl, so up and down stay matched over the whole vctrl range.
 Nrep_sp rep_ps vss vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07 $ closed copy of the up switch
-Nrep_pb rep_pm vbp rep_ps vdd pmos_lvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Nrep_pa rep vbp rep_pm vdd pmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Nrep_na rep iref rep_nm vss nmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Nrep_nb rep_nm iref rep_ns vss nmos_lvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nrep_pb rep_pm vbp rep_ps vdd pmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Nrep_pa rep vbp rep_pm vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nrep_na rep iref rep_nm vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nrep_nb rep_nm iref rep_ns vss nmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
 Nrep_sn rep_ns vdd vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07 $ closed copy of the down switch
 Namp_t amp_t iref vss vss nmos_lvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07 $ about 1 uA tail
 Namp_p amp_d rep amp_t vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07 $ wide pair in weak inversion, works down to vctrl = 0.15 V
@@ -47,11 +47,11 @@ Nbase_tdp sd_base enb sd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 p
 Nbase_tdn sd_base en sd vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nbase_doff sd_base enb vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nbase_sn sw_n sd_base vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07 $ one fin a unit
-Nbase_nb mid_n iref sw_n vss nmos_lvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ 4 + 2 fin stack a unit, weak inversion
-Nbase_na vctrl iref mid_n vss nmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Nbase_nb mid_n iref sw_n vss nmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07 $ 8 + 4 fin stack a unit, weak inversion
+Nbase_na vctrl iref mid_n vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Nbase_sp sw_p su_base vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nbase_pb mid_p vbp sw_p vdd pmos_lvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Nbase_pa vctrl vbp mid_p vdd pmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Nbase_pb mid_p vbp sw_p vdd pmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07 $ wide enough that vbp stays in the amplifier's range
+Nbase_pa vctrl vbp mid_p vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 
 * leg t0, 1 unit
 Nt0_ep e_t0 enb trim0 vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
@@ -70,11 +70,11 @@ Nt0_tdp sd_t0 eb_t0 sd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 pse
 Nt0_tdn sd_t0 e_t0 sd vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt0_doff sd_t0 eb_t0 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt0_sn sw_n sd_t0 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nt0_nb mid_n gn_t0 sw_n vss nmos_lvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Nt0_na vctrl gn_t0 mid_n vss nmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Nt0_nb mid_n gn_t0 sw_n vss nmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Nt0_na vctrl gn_t0 mid_n vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Nt0_sp sw_p su_t0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nt0_pb mid_p gp_t0 sw_p vdd pmos_lvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Nt0_pa vctrl gp_t0 mid_p vdd pmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Nt0_pb mid_p gp_t0 sw_p vdd pmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Nt0_pa vctrl gp_t0 mid_p vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 
 * leg t1, 2 units
 Nt1_ep e_t1 enb trim1 vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
@@ -93,11 +93,11 @@ Nt1_tdp sd_t1 eb_t1 sd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 pse
 Nt1_tdn sd_t1 e_t1 sd vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt1_doff sd_t1 eb_t1 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt1_sn sw_n sd_t1 vss vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Nt1_nb mid_n gn_t1 sw_n vss nmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Nt1_na vctrl gn_t1 mid_n vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nt1_nb mid_n gn_t1 sw_n vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nt1_na vctrl gn_t1 mid_n vss nmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Nt1_sp sw_p su_t1 vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Nt1_pb mid_p gp_t1 sw_p vdd pmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Nt1_pa vctrl gp_t1 mid_p vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nt1_pb mid_p gp_t1 sw_p vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nt1_pa vctrl gp_t1 mid_p vdd pmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 
 * leg t2, 4 units
 Nt2_ep e_t2 enb trim2 vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
@@ -116,11 +116,11 @@ Nt2_tdp sd_t2 eb_t2 sd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 pse
 Nt2_tdn sd_t2 e_t2 sd vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Nt2_doff sd_t2 eb_t2 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt2_sn sw_n sd_t2 vss vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Nt2_nb mid_n gn_t2 sw_n vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Nt2_na vctrl gn_t2 mid_n vss nmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Nt2_nb mid_n gn_t2 sw_n vss nmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Nt2_na vctrl gn_t2 mid_n vss nmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Nt2_sp sw_p su_t2 vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Nt2_pb mid_p gp_t2 sw_p vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Nt2_pa vctrl gp_t2 mid_p vdd pmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Nt2_pb mid_p gp_t2 sw_p vdd pmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Nt2_pa vctrl gp_t2 mid_p vdd pmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 
 * leg t3, 8 units
 Nt3_ep e_t3 enb trim3 vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
@@ -139,11 +139,11 @@ Nt3_tdp sd_t3 eb_t3 sd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 pse
 Nt3_tdn sd_t3 e_t3 sd vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
 Nt3_doff sd_t3 eb_t3 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt3_sn sw_n sd_t3 vss vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Nt3_nb mid_n gn_t3 sw_n vss nmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nt3_na vctrl gn_t3 mid_n vss nmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Nt3_nb mid_n gn_t3 sw_n vss nmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Nt3_na vctrl gn_t3 mid_n vss nmos_lvt l=42n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Nt3_sp sw_p su_t3 vdd vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Nt3_pb mid_p gp_t3 sw_p vdd pmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nt3_pa vctrl gp_t3 mid_p vdd pmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Nt3_pb mid_p gp_t3 sw_p vdd pmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Nt3_pa vctrl gp_t3 mid_p vdd pmos_lvt l=42n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 
 * leg t4, 16 units
 Nt4_ep e_t4 enb trim4 vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
@@ -162,11 +162,11 @@ Nt4_tdp sd_t4 eb_t4 sd vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 p
 Nt4_tdn sd_t4 e_t4 sd vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Nt4_doff sd_t4 eb_t4 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt4_sn sw_n sd_t4 vss vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nt4_nb mid_n gn_t4 sw_n vss nmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
-Nt4_na vctrl gn_t4 mid_n vss nmos_lvt l=42n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
+Nt4_nb mid_n gn_t4 sw_n vss nmos_lvt l=42n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
+Nt4_na vctrl gn_t4 mid_n vss nmos_lvt l=42n nfin=128 asej=1.869e-13 adej=1.869e-13 psej=7.02e-06 pdej=7.02e-06
 Nt4_sp sw_p su_t4 vdd vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nt4_pb mid_p gp_t4 sw_p vdd pmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
-Nt4_pa vctrl gp_t4 mid_p vdd pmos_lvt l=42n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
+Nt4_pb mid_p gp_t4 sw_p vdd pmos_lvt l=42n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
+Nt4_pa vctrl gp_t4 mid_p vdd pmos_lvt l=42n nfin=128 asej=1.869e-13 adej=1.869e-13 psej=7.02e-06 pdej=7.02e-06
 
 * wire loads
 Cw_iref iref vss {0.15f*cscale*wire}

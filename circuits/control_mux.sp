@@ -28,7 +28,7 @@ Cpg pg vss {1p*cscale}
 Nfol vdd pg vpreset vss nmos_lvt l=21n nfin=400 asej=5.84e-13 adej=5.84e-13 psej=2.171e-05 pdej=2.171e-05 $ twice Nlvl at twice its current
 Rfol vpreset vss {8.75k*rscale}
 
-* select
+* select, sel0 within a pair and sel1 between the pairs
 Ns0_p sel0b sel0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Ns0_n sel0b sel0 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Ns1_p sel1b sel1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07

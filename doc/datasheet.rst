@@ -46,12 +46,151 @@ same counts, from runs of the oscillator bench's deck at the corner being simula
 Results
 -------
 
-RESULTS_DETAIL
+All figures below come from the schematic, in CI's ``signoff run`` of this landing (run folder
+``build/signoff/octaphase/spec``, figures in ``values.csv`` there). A bold figure misses its limit and stands
+in ``signoff/pending`` with its reason.
+
+Oscillator (``osc`` bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench runs the ring with its converter, eight D2S, the phase buffers and the lane samplers, every band at
+vtune = 0.15 V, vmid (0.35 V) and vdd - 0.15 V, and Kv from 20 mV either side of vmid on the band nearest
+4 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Lowest covered frequency (GHz)
+     - at most 3.5
+     - 2.933
+     - 2.935
+     - 2.515
+   * - Highest covered frequency (GHz)
+     - at least 4.5
+     - 6.054
+     - 5.541
+     - 6.247
+   * - Least adjacent-band overlap (%)
+     - at least 20
+     - 82.72
+     - 70.96
+     - 90.82
+   * - Band 0 at vmid (GHz)
+     - at most 3.4 (project)
+     - 3.351
+     - 3.216
+     - 3.165
+   * - Band 15 at vmid (GHz)
+     - at least 4.65 (project)
+     - 5.367
+     - 5.153
+     - 5.058
+   * - Kv near vmid (GHz/V)
+     - 2.5 to 3.5 (project)
+     - 3.426
+     - **2.24**
+     - **5.837**
+   * - Largest band step (%)
+     - at most 5 (project)
+     - **5.062**
+     - **5.199**
+     - 4.923
+   * - Least band span (%)
+     - at least 25 (project)
+     - 25.12
+     - **16.11**
+     - 43.78
+
+At tt with band 4 at vmid (3.99 GHz) the ring draws 0.76 mA and the rest of the phase chain 3.27 mA, and
+the crossing slope at the D2S inputs is 9.3 mV/ps differential. These three came from a scratch run of the
+ring deck at tt, not from CI. The Kv spread comes from the converter's degenerated inputs, whose slope falls
+with mobility and heat, and it also causes the narrow span at ss.
+
+Blocks (``pfd``, ``pump``, ``mux`` and ``divider`` decks)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit (project)
+     - tt
+     - ss
+     - ff
+   * - PFD pulse with ref and fb together (ps)
+     - 40 to 80
+     - 56.8
+     - 74.5
+     - 44.0
+   * - Pump up against down, vctrl 0.15 V to vdd - 0.15 V (%)
+     - at most 5
+     - 1.03
+     - 2.83
+     - 0.51
+   * - vtune's departure while the preset charges the filter (mV)
+     - at most 2
+     - 0.022
+     - 0.044
+     - 0.060
+   * - Divider periods of the wrong length at 7 GHz input, N = 14, 16, 18
+     - 0
+     - 0
+     - 0
+     - 0
+
+Loop (``loop`` bench)
+~~~~~~~~~~~~~~~~~~~~~
+
+LOOP_TABLE
+
 
 Simulation cost
 ---------------
 
-SPEED_TABLE
+ngspice's cost was measured before the blocks were sized and again on the finished core. Each figure is
+wall-clock seconds for one simulated nanosecond at tt on one core, method trap, with the maximum step given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16
+
+   * - Deck (run)
+     - FinFETs
+     - 5 ps step
+     - 1 ps step
+   * - First-guess ring of four with eight D2S loads (scratch ``speed.sp``, idle machine)
+     - 492
+     - 5.65 s/ns
+     - 19.7 s/ns
+   * - Core-sized deck: first-guess ring, D2S, buffers, lane samplers and divider (scratch, idle machine)
+     - 694
+     - 7.4 s/ns
+     - 19.4 s/ns
+   * - Finished ring with converter, D2S, buffers, samplers and band drivers (``make speed``, ``ring_*``)
+     - 554
+     - 5.4 s/ns
+     - 27.6 s/ns
+   * - Finished core with lane samplers, and 60 more in the bit drivers (``make speed``, ``core_*``)
+     - 876
+     - 12.0 s/ns
+     - 40.9 s/ns
+
+The two ``make speed`` rows were taken while CI's own run of every bench shared the 8 cores (load near 10),
+so they read high; the scratch rows were taken with the machine otherwise idle. BSIM-CMG's evaluation takes
+over 90% of the time, at 5 to 6 Newton iterations a time point.
+
+The whole loop needs about 400 ns of simulated time at a 5 ps step: a 24 ns hold, the settling from 100 ps of
+phase error and the band's offset from 4 GHz (240 ns at tt), and 20 reference cycles of held lock, plus the
+open-loop run that sets the reference delay. At 7.4 to 12 s/ns that is 50 to 80 minutes a corner, over the 30
+minutes that CI allows. CI therefore runs the two-run substitute in the ``loop`` bench, and the whole loop is
+``make whole-loop``.
 
 Changes from the source design
 ------------------------------
