@@ -228,7 +228,8 @@ def open_then_closed(make_deck, name, hold, error, stop, level):
 
 
 def settling(path, hold, ref_edge, level):
-    """Error at the first comparison with the pump on, lock error over the last cycles, settling time."""
+    """Reports the error at the first comparison with the pump on, the lock error over the last cycles and the
+    settling time, and returns the error table."""
     figures = common.values(common.measure("phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", level,
                                            "--last", LOCK_CYCLES, "--at", ref_edge))
     table = common.measure("phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", level, "--table")
@@ -236,7 +237,11 @@ def settling(path, hold, ref_edge, level):
     final = figures["mean_error_ps"]
     late = [t for t, error in rows if t > hold and abs(error * 1e12 - final) > SETTLED_PS]
     settle = (max(late) if late else hold) - hold
-    return figures, settle, rows
+    common.report("start_error_ps", figures["error_at_ps"])
+    common.report("lock_error_ps", figures["lock_error_ps"])
+    common.report("mean_error_ps", figures["mean_error_ps"])
+    common.report("settle_ns", settle * 1e9)
+    return rows
 
 
 def report_calibration(band, trim, difference, fit):
@@ -258,11 +263,7 @@ def run():
     path, ref_edge, log = open_then_closed(
         lambda delay, pump, end: behavioural_deck(corner, band, trim, fit, delay, pump, end),
         "settling", HOLD, START_ERROR, stop, level)
-    figures, settle, _ = settling(path, HOLD, ref_edge, level)
-    common.report("start_error_ps", figures["error_at_ps"])
-    common.report("lock_error_ps", figures["lock_error_ps"])
-    common.report("mean_error_ps", figures["mean_error_ps"])
-    common.report("settle_ns", settle * 1e9)
+    settling(path, HOLD, ref_edge, level)
     ends = common.values(log)
     if "vctrl_end" not in ends or "middle_end" not in ends:
         raise common.BenchError("the settling run printed no final filter voltages")
@@ -312,9 +313,5 @@ def run_whole():
     path, ref_edge, _ = open_then_closed(
         lambda delay, pump, end: whole_deck(corner, band, trim, delay, pump, end), "whole", HOLD, START_ERROR, stop,
         level)
-    figures, settle, rows = settling(path, HOLD, ref_edge, level)
-    common.report("start_error_ps", figures["error_at_ps"])
-    common.report("lock_error_ps", figures["lock_error_ps"])
-    common.report("mean_error_ps", figures["mean_error_ps"])
-    common.report("settle_ns", settle * 1e9)
+    rows = settling(path, HOLD, ref_edge, level)
     report_clock(path, corner, rows[-LOCK_CYCLES][0], stop, level)

@@ -148,7 +148,41 @@ Blocks (``pfd``, ``pump``, ``mux`` and ``divider`` decks)
 Loop (``loop`` bench)
 ~~~~~~~~~~~~~~~~~~~~~
 
-LOOP_TABLE
+CI runs the specification's two-run substitute, since the whole loop takes longer than CI allows (see
+Simulation cost). Both runs start from the calibration that the controller would make at that corner, done
+by the bench from oscillator-bench runs: the band search at vmid, then the gain count between vlo and vhi and
+the trim.
+
+The settling run keeps the detector, pump, filter and mux on transistors. The converter, ring and dividers
+are a behavioural oscillator fitted at vlo, vmid and vhi of the chosen band (a quadratic in vtune). The pump
+is held off for 24 ns with the preset closed and vmid on the mux, and the reference is delayed so that fb
+leads ref by 100 ps when cp_en rises (R7). The run goes on for 400 ns after that.
+
+The transistor run is the whole core on transistors for ten reference cycles, started at the settling
+run's final filter voltages with the control path at its operating point there, and with fb 30 ps ahead of
+ref when the pump starts after 16 ns. It counts the ring cycles in each fb period and checks that vctrl moves
+the right way in every cycle with 5 ps of error or more. Spur and power come from this run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 13 13 14
+
+   * - Figure (run)
+     - Limit
+     - tt
+     - ss
+     - ff
+LOOP_ROWS
+
+In the transistor run the ring runs about 0.6% slow at the settling run's vctrl, fb falls behind by about
+25 ps a cycle, and vctrl drifts down instead of up, so most cycles count as corrections of the wrong sign.
+The same control path corrects in the settling run. The cause is not found yet, and the spur of this run,
+which is not in lock, is not a locked spur. Both stand in ``signoff/pending``.
+
+Whole loop on transistors (``make whole-loop``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+WHOLE_LOOP
 
 
 Simulation cost

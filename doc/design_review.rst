@@ -86,8 +86,9 @@ the covering part is not built yet, the row says so and the item stands in ``sig
        stretch margin.
      - moderate
      - Kv near vmid held to 2.5 to 3.5 GHz/V; both lines budgeted at 1.0 ps.
-     - Kv: now, ``osc`` prints ``kv_ghz_per_v`` held by the project's rows. Jitter by source: the loop model,
-       not built yet (pending).
+     - Kv: now, ``osc`` prints ``kv_ghz_per_v``, held by the project's rows ``kv_low`` and ``kv_high``. It
+       misses at ss (2.24) and ff (5.84), which stands in ``signoff/pending``. Jitter by source: the loop
+       model, not built yet (pending).
 
 A second reading of the plan found one more case, worked by hand. It holds for the plan as written and is
 kept here with its fix.

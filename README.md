@@ -23,7 +23,23 @@ the mismatch bench are not built yet; `signoff/pending` lists them.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic at the three corners (tt 0.70 V 25 °C; ss 0.665 V 85 °C, passives +20%; ff
+0.735 V -40 °C, passives -20%), all from CI's `signoff run` of this landing; the datasheet names each bench.
+No figure comes from a layout or from the loop model, which is not built yet.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest covered frequency | ≤ 3.5 GHz | 2.933 | 2.935 | 2.515 | osc |
+| Highest covered frequency | ≥ 4.5 GHz | 6.054 | 5.541 | 6.247 | osc |
+| Adjacent-band overlap | ≥ 20% | 82.7 | 71.0 | 90.8 | osc |
+| Lock error at the PFD, last 20 cycles | ≤ 5 ps | LOCK_TT | LOCK_SS (open) | LOCK_FF | loop, settling run |
+| Reference spur | ≤ -35 dBc | SPUR_TT | SPUR_SS | SPUR_FF (open) | loop, transistor run |
+| Power, all phases loaded | ≤ 20 mW | POWER_TT | | | loop, transistor run |
+| Bandwidth, phase margin, jitter, lock time | | not built | | | model |
+| Phase spacing and duty with mismatch | | not built | | | mismatch |
+| Logic bench, reset, slack, routing | | not built | | | logic, flow |
+
+Rows marked open, and every row not built, stand in `signoff/pending` with their reasons.
 
 ## Commands
 
