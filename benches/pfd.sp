@@ -30,8 +30,6 @@ vctrl vctrl 0 0.35
 
 xpfd ref fb up upb dn dnb vdd 0 pfd
 xpump upb dn trim0 trim1 trim2 trim3 trim4 en iref vctrl vdd 0 charge_pump
-cup up 0 {0.15f*cscale*wire}
-cdnb dnb 0 {0.15f*cscale*wire}
 
 * The run starts from uic with the flip-flops idle, because with the pump attached the operating
 * point at -40 C fails for some supplies and passive spreads.

@@ -55,6 +55,49 @@ Lock-up in the unused ratio code
    The first feedback term left ratio 3 with a second, three-clock cycle. A different term was chosen after
    analysis of all 32 register states.
 
+Detector, pump and mux
+----------------------
+
+Up source short of headroom
+   A plain mirrored up source lost 6 to 12% at vctrl = vdd - 0.15 V at ss, with 0.15 V of headroom at 85 °C.
+   A replica unit and an amplifier now set the up-source bias so that one up unit matches one down unit with
+   its drain at vctrl.
+
+Amplifier output range
+   The amplifier cannot pull its output below about vctrl minus one gate voltage, which left 6.5 to 6.9%
+   mismatch at 0.515 V at ss with passives -20%. Doubling the unit to 8 + 4 fins moved the bias about 50 mV
+   into range (2.4% at that crossing).
+
+Floating pump nodes at ff and -40 °C
+   Per-leg switch nodes and stacked leg drivers left nodes floating with the switches open, and the operating
+   point failed. The legs now share their switch nodes and enable their switches through pass gates.
+
+Pump current against code
+   With a shared switch but no per-leg enable, the switch drop depended on the code (+8% at trim 0, -3% at
+   trim 31). Each leg's switch is now enabled with the leg, and an 88-fin input device centres the error.
+
+Net charge from a doubled up switch
+   A doubled up switch gave -0.35 fC a cycle. The up and down units are matched, one switch fin a unit.
+
+PFD pulse spread
+   A reset delay of gates alone gave 52 to 103 ps from ff to ss. Larger gates and a 33 kΩ·rscale RC in the
+   reset path bring it to 44 to 75 ps.
+
+PFD deck start-up
+   With the pump attached the operating point failed at -40 °C for some supplies and passive spreads. The
+   deck starts without an operating point, with the flip-flops set idle.
+
+vpreset starved
+   The source feeding the level shift had too little headroom, so vpreset sat 20 to 37 mV low. A 200-fin
+   level-shift device, a 400-fin follower and a 43-fin source fixed it.
+
+Taps 1.6% high
+   The mirror's drain-voltage error raised the taps. The input device is now 42 fins instead of 40.
+
+Pump deck accuracy
+   A 20 ps maximum step underestimated the net charge by about 30%. The deck runs the charge at 2 ps steps
+   and the current windows at 20 ps.
+
 Loop
 ----
 
@@ -65,10 +108,12 @@ Loop slewed the wrong way at start
    state, and the reference starts two cycles after the divider runs.
 
 Bias nodes starting at 0 V
-   Started without an operating point, the pump's bias nodes charged up during the run and pulled vctrl away
-   while the pump was off. Runs with the oscillator behavioural solve the operating point with the filter
-   held at its start voltage. The whole core's operating point does not converge (ring, TSPC nodes), so its
-   runs start cold and hold the pump off for 20 ns first.
+   Started without an operating point, the pump's bias nodes charged up during the run and vctrl moved while
+   the pump was off. Runs with the oscillator behavioural solve the operating point with the filter held at
+   its start voltage. The whole core's operating point does not converge (ring, TSPC nodes), so its runs start
+   cold. The ten-cycle transistor run sets every node of the control path to its operating point at the
+   locked filter voltages, from a separate run of the control path alone; that did not change its wrong-sign
+   corrections, whose cause is still open.
 
 Time step collapse at detector resets
    The settling run stopped with "timestep too small" at node ref, about 95 ps after a reference edge, while
