@@ -145,6 +145,17 @@ Blocks (``pfd``, ``pump``, ``mux`` and ``divider`` decks)
      - 0
      - 0
 
+The pump gives (trim + 1) × 2 µA within 0.7% at every code, from scratch runs at the three corners. Its
+net charge a cycle, with equal 40 ps pulses, stays at 0.19 fC or less between vlo and vhi but reaches 0.30
+to 0.36 fC at vctrl = 0.15 V and vdd - 0.15 V, over the 0.25 fC that the spur budget allows, because the
+source nodes keep charge when the switches open near the rails. The taps sit 2.3% low at ss with passives
+-20%, and vpreset sits up to 13 mV below vmid at ss and -40 °C.
+
+The shortest block decks were also run once by hand at the crossings (ss at -40 °C, ff at 85 °C and 0.665 V,
+and the passive spreads against the transistors): the PFD pulse stayed within 51 to 69 ps, pump matching
+within 2.4%, the tap shift under 0.07 mV, and the divider counted at 7 GHz. The oscillator and loop benches
+were not run at the crossings.
+
 Loop (``loop`` bench)
 ~~~~~~~~~~~~~~~~~~~~~
 

@@ -18,14 +18,18 @@ MEASURE = ROOT / "tools" / "build" / "measure"
 HERE = Path(__file__).resolve().parent
 
 
-def need(path):
-    if not path.exists():
-        sys.exit(f"{path} is missing; run the bench that writes it first")
-    return path
+def run_file(bench, name):
+    """The file from `signoff sim` of the bench at tt, or else from the last whole `signoff run`."""
+    for folder in (RUNS / f"octaphase.sim.{bench}" / "spec", RUNS / "octaphase" / "spec"):
+        if (folder / bench / "tt" / name).exists():
+            return folder / bench / "tt" / name
+    return None
 
 
 def tuning():
-    table = need(RUNS / "octaphase.sim.osc" / "spec" / "osc" / "tt" / "osc_bands.txt")
+    table = run_file("osc", "osc_bands.txt")
+    if table is None:
+        return "osc_bands.txt of an osc run at tt"
     header = table.read_text().splitlines()[0]
     vtune = [float(word) for word in header.split("vtune", 1)[1].split()[:3]]
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
@@ -38,10 +42,13 @@ def tuning():
     axis.set_title("Tuning curves of bands 0 to 15, tt, schematic (osc bench)")
     figure.tight_layout()
     figure.savefig(HERE / "tuning_tt.png")
+    return None
 
 
 def lock():
-    waves = need(RUNS / "octaphase.sim.wholeloop" / "spec" / "wholeloop" / "tt" / "loop.txt")
+    waves = run_file("wholeloop", "loop.txt")
+    if waves is None:
+        return "loop.txt of a wholeloop run at tt"
     table = subprocess.run([str(MEASURE), "phase-error", str(waves), "--ref", "v(ref)", "--fb", "v(fb)", "--level",
                             "0.35", "--table"], check=True, stdout=subprocess.PIPE, text=True).stdout
     rows = [tuple(map(float, line.split())) for line in table.splitlines() if line.strip()]
@@ -63,8 +70,10 @@ def lock():
     bottom.set_xlabel("time (ns)")
     figure.tight_layout()
     figure.savefig(HERE / "lock_tt.png")
+    return None
 
 
 if __name__ == "__main__":
-    tuning()
-    lock()
+    missing = [what for what in (tuning(), lock()) if what]
+    if missing:
+        sys.exit("not plotted, for want of " + " and ".join(missing))
