@@ -3,7 +3,7 @@ Octaphase datasheet
 
 Octaphase multiplies a 250 MHz reference by N = 14, 16 or 18 and delivers eight clock phases at 3.5, 4.0 or
 4.5 GHz to the four lanes of a quarter-rate receiver. It runs from 0.7 V ±5% over -40 to 85 °C on ASAP7's
-low-threshold FinFETs. This issue of the datasheet covers the analog core as first-cut schematics at 4 GHz
+low-threshold FinFETs. This edition of the datasheet covers the analog core as first-cut schematics at 4 GHz
 (N = 16). Every figure names the run that made it, and all of them come from schematic simulation in ngspice
 45 with BSIM-CMG; nothing here is extracted from a layout, and no figure comes from the loop model, which is
 not built yet.
@@ -183,7 +183,51 @@ the right way in every cycle with 5 ps of error or more. Spur and power come fro
      - tt
      - ss
      - ff
-LOOP_ROWS
+   * - Lock error, last 20 cycles, ps (settling)
+     - at most 5
+     - 0.626
+     - **13.8**
+     - 0.534
+   * - PFD error when cp_en rises, ps (settling)
+     - -100 set
+     - -93.8
+     - -97.2
+     - -109.8
+   * - Settling time to within 5 ps, ns (settling)
+     -
+     - 216
+     - 396
+     - 236
+   * - Band and trim chosen (calibration)
+     -
+     - 4, 13
+     - 5, 20
+     - 6, 7
+   * - Ring cycles in each fb period (transistor)
+     - 16
+     - 16
+     - 16
+     - 16
+   * - Cycles with vctrl moving the wrong way (transistor)
+     - 0 (project)
+     - **6 of 8**
+     - **7 of 9**
+     - **6 of 8**
+   * - Reference spur, dBc (transistor)
+     - at most -35
+     - -39.1
+     - -41.9
+     - -35.7
+   * - Supply power, all phases loaded, mW (transistor)
+     - at most 20
+     - 2.93
+     - 2.15
+     - 4.21
+   * - Output frequency over the ten cycles, GHz (transistor)
+     -
+     - 3.973
+     - 3.973
+     - 3.968
 
 In the transistor run the ring runs about 0.6% slow at the settling run's vctrl, fb falls behind by about
 25 ps a cycle, and vctrl drifts down instead of up, so most cycles count as corrections of the wrong sign.
@@ -193,7 +237,25 @@ which is not in lock, is not a locked spur. Both stand in ``signoff/pending``.
 Whole loop on transistors (``make whole-loop``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-WHOLE_LOOP
+``make whole-loop`` ran once at tt, before the last bench changes of this landing: its core then carried
+the 5 fF route twice on every phase, and the control path started cold. It did **not** lock. The figures of
+that run (``wholeloop`` bench, schematic) were band 4, trim 13, PFD error -110 ps when cp_en rose, lock error
+2368 ps over the last 20 cycles, output 3.73 GHz, spur -31.5 dBc and 2.99 mW.
+
+.. image:: plots/lock_tt.png
+
+The plot (``doc/plots/lock_tt.png``, made by ``doc/plots/make_plots.py`` from that run) shows why. While
+the preset was closed, vctrl fell from 0.35 V to 0.275 V, because the cold mux's vpreset leg started at 0 V
+and the preset switches followed it. After cp_en rose, the loop slipped cycles at 3.73 GHz, and vctrl did not
+climb although fb was slow on average. That matches the ten-cycle transistor run, where vctrl also fails to
+rise while fb falls behind. With the oscillator behavioural the same control path pulls in and locks, so the
+fault lies in how the transistor core's clock path and the control path work together (the counter's fb
+edges into the detector are the first suspect), not in the pump alone. It stands in ``signoff/pending``.
+
+The tuning curves of all bands at tt (``doc/plots/tuning_tt.png``, made by the same script from the osc
+bench's band table in CI's run) are below.
+
+.. image:: plots/tuning_tt.png
 
 
 Simulation cost

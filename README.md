@@ -32,14 +32,18 @@ No figure comes from a layout or from the loop model, which is not built yet.
 | Lowest covered frequency | ≤ 3.5 GHz | 2.933 | 2.935 | 2.515 | osc |
 | Highest covered frequency | ≥ 4.5 GHz | 6.054 | 5.541 | 6.247 | osc |
 | Adjacent-band overlap | ≥ 20% | 82.7 | 71.0 | 90.8 | osc |
-| Lock error at the PFD, last 20 cycles | ≤ 5 ps | LOCK_TT | LOCK_SS (open) | LOCK_FF | loop, settling run |
-| Reference spur | ≤ -35 dBc | SPUR_TT | SPUR_SS | SPUR_FF (open) | loop, transistor run |
-| Power, all phases loaded | ≤ 20 mW | POWER_TT | | | loop, transistor run |
+| Lock error at the PFD, last 20 cycles | ≤ 5 ps | 0.626 | 13.8 (open) | 0.534 | loop, settling run |
+| Reference spur | ≤ -35 dBc | -39.1 | -41.9 | -35.7 | loop, transistor run |
+| Power, all phases loaded | ≤ 20 mW | 2.93 | | | loop, transistor run |
 | Bandwidth, phase margin, jitter, lock time | | not built | | | model |
 | Phase spacing and duty with mismatch | | not built | | | mismatch |
 | Logic bench, reset, slack, routing | | not built | | | logic, flow |
 
-Rows marked open, and every row not built, stand in `signoff/pending` with their reasons.
+Rows marked open, and every row not built, stand in `signoff/pending` with their reasons. Two findings of
+this landing stand there too and matter more than the table: the whole loop on transistors (`make
+whole-loop`) does not lock at tt, and in the ten-cycle transistor run of the substitute vctrl moves the wrong
+way in most cycles. The same control path locks a behavioural oscillator, so the lock figure above comes
+from that settling run alone, and the spur and power come from a transistor run that is not in lock.
 
 ## Commands
 
