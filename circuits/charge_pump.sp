@@ -15,12 +15,17 @@ Nrep_pa rep vbp rep_pm vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 p
 Nrep_na rep iref rep_nm vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Nrep_nb rep_nm iref rep_ns vss nmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
 Nrep_sn rep_ns vdd vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07 $ closed copy of the down switch
-Namp_t amp_t iref vss vss nmos_lvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07 $ about 1 uA tail
-Namp_p amp_d rep amp_t vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07 $ wide pair in weak inversion, works down to vctrl = 0.15 V
-Namp_m vbp vctrl amp_t vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Namp_ld amp_d amp_d vdd vdd pmos_lvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Namp_lo vbp amp_d vdd vdd pmos_lvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Cbp vbp vdd {2p*cscale}
+Namp_t amp_t iref vss vss nmos_lvt l=42n nfin=28 asej=4.088e-14 adej=4.088e-14 psej=1.62e-06 pdej=1.62e-06 $ about 28 uA tail, slews vbp at 8 mV/ns or more
+Namp_p amp_d rep amp_t vss nmos_slvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06 $ SLVT, the tail still conducts at vctrl = 0.15 V and -40 C
+Namp_m vbp vctrl amp_t vss nmos_slvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Namp_ld amp_d amp_d vdd vdd pmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Namp_lo vbp amp_d vdd vdd pmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+
+* The replica node is a second slow pole, so Rc puts a zero in front of it and keeps the
+* phase margin above 45 degrees at every corner. Chf takes the switch kicks that Rc keeps away from Cbp.
+Rc vbp vbp_c {300*rscale}
+Cbp vbp_c vdd {2p*cscale}
+Chf vbp vdd {0.2p*cscale}
 
 * switch drivers
 Nup1_p upon upb vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ same input load as dn
@@ -180,6 +185,7 @@ Cw_rep_ns rep_ns vss {0.15f*cscale*wire}
 Cw_amp_t amp_t vss {0.15f*cscale*wire}
 Cw_amp_d amp_d vss {0.15f*cscale*wire}
 Cw_vbp vbp vss {0.15f*cscale*wire}
+Cw_vbp_c vbp_c vss {0.15f*cscale*wire}
 Cw_upon upon vss {0.15f*cscale*wire}
 Cw_su su vss {0.15f*cscale*wire}
 Cw_dnb dnb vss {0.15f*cscale*wire}

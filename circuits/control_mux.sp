@@ -24,7 +24,7 @@ Npre_a pg bp pre_m vdd pmos_lvt l=42n nfin=43 asej=6.278e-14 adej=6.278e-14 psej
 Npre_b pre_m bp vdd vdd pmos_lvt l=42n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
 Nlvl pg pg ps vss nmos_lvt l=21n nfin=200 asej=2.92e-13 adej=2.92e-13 psej=1.091e-05 pdej=1.091e-05 $ deep weak inversion keeps pg low enough for Npre at ss
 Rps ps vss {17.5k*rscale}
-Cpg pg vss {1p*cscale}
+Cpg pg vss {0.2p*cscale} $ 1 pF with Rps left vpreset 210 ns to settle at ss
 Nfol vdd pg vpreset vss nmos_lvt l=21n nfin=400 asej=5.84e-13 adej=5.84e-13 psej=2.171e-05 pdej=2.171e-05 $ twice Nlvl at twice its current
 Rfol vpreset vss {8.75k*rscale}
 
