@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Octaphase command benches: python3 benches/bench.py osc|loop|wholeloop|speed"""
+"""Octaphase command benches: python3 benches/bench.py osc|edges|loop|wholeloop|model|logic|speed"""
 import sys
 from pathlib import Path
 
@@ -13,8 +13,23 @@ def osc():
     bench.run()
 
 
+def edges():
+    import osc as bench
+    bench.run_edges()
+
+
 def loop():
     import loop as bench
+    bench.run()
+
+
+def model():
+    import model as bench
+    bench.run()
+
+
+def logic():
+    import logic as bench
     bench.run()
 
 
@@ -29,4 +44,4 @@ def wholeloop():
 
 
 if __name__ == "__main__":
-    common.main({"osc": osc, "loop": loop, "wholeloop": wholeloop, "speed": speed})
+    common.main({"osc": osc, "edges": edges, "loop": loop, "wholeloop": wholeloop, "model": model, "logic": logic, "speed": speed})

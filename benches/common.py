@@ -64,9 +64,13 @@ def include(cell):
     return f".include {ROOT / 'circuits' / (cell + '.sp')}\n"
 
 
-def ngspice(deck_text, name, minutes=60):
-    """Run one deck in the bench's folder and return its log. Any error or abort raises BenchError."""
+def ngspice(deck_text, name, minutes=60, subfolder=None):
+    """Run one deck in the bench's folder, or in a subfolder of it for a parallel worker, and return its log.
+    Any error or abort raises BenchError."""
     folder = workdir()
+    if subfolder:
+        folder = folder / subfolder
+        folder.mkdir(exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
