@@ -73,7 +73,8 @@ AnalogState evolve(const Params& params, const AnalogState& start, const Drive& 
     return end;
 }
 
-std::vector<PhaseError> pair_edges(const std::vector<double>& reference, const std::vector<double>& feedback)
+std::vector<PhaseError> pair_edges(const std::vector<double>& reference, const std::vector<double>& feedback,
+                                   double end)
 {
     std::vector<PhaseError> errors;
     if (feedback.empty())
@@ -82,6 +83,12 @@ std::vector<PhaseError> pair_edges(const std::vector<double>& reference, const s
     for (double t : reference) {
         while (k + 1 < feedback.size() && std::fabs(feedback[k + 1] - t) <= std::fabs(feedback[k] - t))
             ++k;
+
+        // Stop where the nearest feedback edge may still come after `end`. Pairing with the edge a period
+        // earlier would give a whole-period error whenever the loop settles with fb at or just after ref.
+        bool pending = feedback[k] < t && k + 1 == feedback.size() && end - t < t - feedback[k];
+        if (pending)
+            break;
         errors.push_back({t, feedback[k] - t});
     }
     return errors;

@@ -35,8 +35,10 @@ struct PhaseError {
     double error;
 };
 
-// Each reference edge with the nearest feedback edge, error = fb - ref (positive when fb is late)
-std::vector<PhaseError> pair_edges(const std::vector<double>& reference, const std::vector<double>& feedback);
+// Each reference edge with the nearest feedback edge, error = fb - ref (positive when fb is late), from edges
+// recorded up to `end`; reference edges whose nearest feedback edge may still come after `end` are left out
+std::vector<PhaseError> pair_edges(const std::vector<double>& reference, const std::vector<double>& feedback,
+                                   double end);
 
 struct StatusEvent {
     double time;

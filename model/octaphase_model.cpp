@@ -219,7 +219,7 @@ std::vector<PhaseError> step_response(const Params& params, const ControlOutputs
         reference.push_back(t + start);
     for (double t : loop.feedback_edges)
         feedback.push_back(t + start);
-    auto errors = pair_edges(reference, feedback);
+    auto errors = pair_edges(reference, feedback, loop.time() + start);
     if (errors.size() != cycles)
         throw std::runtime_error("step run gave " + std::to_string(errors.size()) + " comparisons, not " +
                                  std::to_string(cycles));

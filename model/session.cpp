@@ -60,7 +60,7 @@ LockTime lock_time(const Loop& loop, double since)
     for (double t : loop.reference_edges)
         if (t >= since)
             reference.push_back(t);
-    auto errors = pair_edges(reference, loop.feedback_edges);
+    auto errors = pair_edges(reference, loop.feedback_edges, loop.time());
     if (errors.size() < 40)
         return result;
     double sum = 0;

@@ -267,6 +267,95 @@ void test_pump_sign()
     expect_near(charge, 7.53e-15, 0.1e-15, "charge after one comparison");
 }
 
+// Pairing and lock time
+
+void test_pairing()
+{
+    // The second reference edge's feedback edge may still come at 4 ns, and a period on it cannot
+    std::vector<double> reference = {0, 4e-9}, late = {1e-12}, early = {-1e-12, 3.999e-9};
+    auto pending = pair_edges(reference, late, 4e-9);
+    expect(pending.size() == 1, std::to_string(pending.size()) + " comparisons with one pending");
+    expect_near(pending[0].error, 1e-12, 1e-18, "late error");
+    auto missed = pair_edges(reference, late, 8e-9);
+    expect(missed.size() == 2, std::to_string(missed.size()) + " comparisons a period on");
+    expect_near(missed[1].error, 1e-12 - 4e-9, 1e-18, "missed edge");
+    auto done = pair_edges(reference, early, 4.5e-9);
+    expect(done.size() == 2, std::to_string(done.size()) + " comparisons with fb early, half a period on");
+    expect_near(done[1].error, -1e-12, 1e-18, "early error");
+}
+
+// Matched pump currents without leakage leave fb a little late, so the run stops before its last edge
+void ideal_pump(Params& params)
+{
+    params.down_code = params.up_code;
+    params.leak_up = params.leak_down = 0;
+}
+
+void test_lock_ideal_pump()
+{
+    Params params = typical();
+    ideal_pump(params);
+    StandInController controller;
+    Loop loop(params, controller);
+    StartOptions options;
+    options.phase = 0.3;
+    start_from_reset(loop, params, options);
+    expect(run_to_lock(loop, 1e-6, lock_limit), "lock flag not held");
+    LockTime time = lock_time(loop, 0);
+    expect(time.locked, "phase error not settled");
+    expect(time.time() > 0.3e-6 && time.time() < 4e-6, "lock time " + std::to_string(time.time() * 1e6) + " us");
+    expect(std::fabs(time.final_error) < 1e-12, "final error " + std::to_string(time.final_error * 1e12) + " ps");
+}
+
+void test_never_locks()
+{
+    // At half speed band 15 tops out below 4 GHz, so calibration at N = 16 fails and lock is never declared
+    Params params = typical();
+    for (auto& band : params.ring_f)
+        for (double& f : band)
+            f *= 0.5;
+    StandInController controller;
+    Loop loop(params, controller);
+    start_from_reset(loop, params, StartOptions());
+    expect(!run_to_lock(loop, 1e-6, lock_limit), "lock flag held");
+    expect(!lock_time(loop, 0).locked, "lock time given");
+}
+
+// Copy of the typical file with some keys replaced
+fs::path variant(const std::string& name, const std::vector<std::pair<std::string, std::string>>& values)
+{
+    std::istringstream lines(read_text(cases / "logic_parameters.txt"));
+    fs::path path = scratch / name;
+    std::ofstream file(path);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::string key = line.substr(0, line.find(" = "));
+        for (const auto& [name, value] : values)
+            if (key == name)
+                line = key + " = " + value;
+        file << line << "\n";
+    }
+    return path;
+}
+
+void test_lock_command_ideal_pump()
+{
+    Params params = typical();
+    std::vector<std::pair<std::string, std::string>> values = {{"pump_leak_up_a", "0"}, {"pump_leak_dn_a", "0"}};
+    const char* codes[] = {"0", "1", "2", "4", "8", "16"};
+    for (std::size_t k = 0; k < params.up_code.size(); ++k) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%.9g", params.up_code[k]);
+        values.push_back({std::string("pump_dn_a_code") + codes[k], text});
+    }
+
+    Run result = run("lock " + variant("ideal_pump.txt", values).string());
+    expect(result.status == 0, "lock failed: " + result.err.substr(0, 200));
+    expect(result.figure("lock_cases") == 162, "lock cases");
+    double time = result.figure("lock_time_us");
+    expect(time > 0.5 && time < 4, "lock time " + std::to_string(time) + " us");
+}
+
 // Agreement
 
 void test_agreement()
@@ -400,6 +489,10 @@ int main(int argc, char** argv)
         {"ring_open_loop", test_ring_open_loop},
         {"pump_sign", test_pump_sign},
         {"lock_with_stand_in", test_lock_with_stand_in},
+        {"pairing", test_pairing},
+        {"lock_ideal_pump", test_lock_ideal_pump},
+        {"never_locks", test_never_locks},
+        {"lock_command_ideal_pump", test_lock_command_ideal_pump},
         {"agreement", test_agreement},
         {"step_command", test_step_command},
         {"jitter_integral", test_jitter_integral},

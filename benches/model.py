@@ -1,0 +1,652 @@
+"""Bench model: the loop model's parameters from block runs at this corner, then the C++ loop model on them."""
+import bisect
+import concurrent.futures
+import math
+import re
+import subprocess
+import threading
+from pathlib import Path
+
+import common
+import loop
+import osc
+
+WORKERS = 4               # one ngspice process a worker
+N_RATES = (14, 16, 18)
+VLO, VMID, VHI = loop.VLO, osc.VMID, loop.VHI
+TREF = loop.TREF
+PUMP_CODES = (0, 1, 2, 4, 8, 16)
+NOMINAL_TRIM = 14
+MODEL = common.ROOT / "model" / "build" / "octaphase_model"
+NOISE = common.ROOT / "benches" / "noise.py"
+
+# pump timing in ns: idle from the operating point, then up alone, then dn alone, each averaged in its window
+UP_ON, UP_OFF, UP_WINDOW = 8, 20, (14, 19.9)
+DN_ON, DN_WINDOW = 22, (28, 33.9)
+PUMP_STOP = 34
+
+# mux: preset from PRESET_AT, sel on vmid, then vlo and vhi
+PRESET_AT = 2e-9
+PRESET_END = 105e-9
+TAP_TIMES = {"vmid": 105e-9, "vlo": 125e-9, "vhi": 145e-9}
+PRESET_SETTLED = 1e-3     # vctrl against the filter's middle node at the end of the preset
+
+# pfd: ref and fb together every cycle, the last cycles measured
+PFD_CYCLES = 4
+PFD_FIRST_EDGE = 1e-9
+PFD_MEASURED = 2
+
+# converter: a small vtune step with the ring running, fitted on the converter's outputs
+POLE_STEP = 0.03
+POLE_STEP_AT = 2.5e-9
+POLE_STOP = 4.5e-9
+POLE_FIT = (0.15, 0.85)   # part of the response that the exponential is fitted on
+POLE_LEAST_MV = 1.0
+
+
+class Parameters(dict):
+    """model_params.txt in the making: values in order, and comment lines."""
+
+    def __init__(self):
+        super().__init__()
+        self.comments = []
+
+    def write(self, path):
+        lines = ["# Octaphase loop model parameters, SI units"] + [f"# {text}" for text in self.comments]
+        for name, value in self.items():
+            values = value if isinstance(value, (list, tuple)) else [value]
+            lines.append(f"{name} = " + ", ".join(f"{number:.7g}" for number in values))
+        path.write_text("\n".join(lines) + "\n")
+
+
+# Netlist reading
+
+def subcircuit(name):
+    """Lines of one cell in the corner's netlist, continuations joined."""
+    lines = []
+    inside = False
+    for raw in Path(common.env("SIGNOFF_NETLIST")).read_text().splitlines():
+        line = raw.strip()
+        if not inside:
+            inside = bool(re.match(rf"\.subckt\s+{name}\s", line, re.I))
+            if inside:
+                lines.append(line)
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+            continue
+        lines.append(line)
+        if line.lower().startswith(".ends"):
+            return lines
+    raise common.BenchError(f"cell {name} is not in {common.env('SIGNOFF_NETLIST')}")
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def element_value(text, corner):
+    """A value such as {10k*rscale}: numbers with SPICE suffixes and the corner's params, multiplied."""
+    product = 1.0
+    for factor in text.strip("{}").split("*"):
+        factor = factor.strip().lower()
+        if factor in ("rscale", "cscale", "wire"):
+            product *= corner[factor]
+            continue
+        match = re.fullmatch(r"([0-9.]+(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", factor)
+        if not match:
+            raise common.BenchError(f"cannot read the element value {text}")
+        product *= float(match[1]) * SUFFIXES.get(match[2], 1.0)
+    return product
+
+
+def filter_values(corner):
+    """R, C1 and C2 of loop_filter: R from vctrl to the middle node, C1 there to ground, C2 on vctrl."""
+    elements = [line.split() for line in subcircuit("loop_filter")[1:] if line[:1].lower() in ("r", "c")]
+    capacitors = [fields for fields in elements if fields[0][0].lower() == "c" and not fields[0].lower().startswith("cw_")]
+    resistors = [fields for fields in elements if fields[0][0].lower() == "r"]
+    if len(resistors) != 1 or len(capacitors) != 2:
+        raise common.BenchError("loop_filter does not hold one resistor and two capacitors besides its wire loads")
+    resistor = resistors[0]
+    middle = resistor[2] if resistor[1] == "vctrl" else resistor[1]
+    by_node = {fields[1]: element_value(fields[3], corner) for fields in capacitors}
+    if set(by_node) != {middle, "vctrl"}:
+        raise common.BenchError("loop_filter's capacitors are not on vctrl and the resistor's far node")
+    return element_value(resistor[3], corner), by_node[middle], by_node["vctrl"]
+
+
+def bias_split():
+    """pll_control's bias split as a cell of its own, so the block decks feed iref exactly as the core does."""
+    lines = (common.ROOT / "circuits" / "pll_core.sp").read_text().splitlines()
+    start = next((k for k, line in enumerate(lines) if line.strip().lower() == "* bias split"), None)
+    if start is None:
+        raise common.BenchError("pll_core.sp has no bias split section")
+    body = []
+    for line in lines[start + 1:]:
+        if line.startswith("*") and not line.startswith("* iref"):
+            break
+        if line[:1] in ("N", "C"):
+            body.append(line.split("$")[0].rstrip())
+    text = " ".join(body)
+    if not body or "irefpump" not in text or "irefmux" not in text:
+        raise common.BenchError("pll_core.sp's bias split does not feed irefpump and irefmux")
+    return [".subckt bias_split iref irefpump irefmux vdd vss", *body, ".ends"]
+
+
+def split_pump():
+    """charge_pump with the drains of its up half on a port of their own (vctrl_up), so a 0 V source between
+    vctrl_up and vctrl reads the up half's current. The circuit is unchanged."""
+    lines = subcircuit("charge_pump")
+    out = [lines[0].split()[0] + " charge_pump_split " + " ".join(lines[0].split()[2:]).replace(" vctrl ",
+                                                                                                 " vctrl vctrl_up ")]
+    moved = 0
+    for line in lines[1:]:
+        fields = line.split()
+        if fields and fields[0][0].lower() == "n" and len(fields) > 5 and fields[5].lower().startswith("pmos"):
+            for terminal in (1, 3):
+                if fields[terminal] == "vctrl":
+                    fields[terminal] = "vctrl_up"
+                    moved += 1
+            line = " ".join(fields)
+        out.append(line)
+    if "vctrl_up" not in out[0] or moved < 6:
+        raise common.BenchError(f"charge_pump has {moved} up devices on vctrl, fewer than its six legs")
+    return out
+
+
+# Deck pieces
+
+def supplies_and_iref():
+    return [f".include {common.ROOT / 'benches' / 'drivers.sp'}", *bias_split(),
+            "vdd vdd 0 {vdd}", "vdrive vdrive 0 {vdd}",
+            "iref iref 0 {20u/rscale}", "rirefshunt iref 0 1meg",
+            "xbias iref irefpump irefmux vdd 0 bias_split"]
+
+
+def driven(name, source):
+    """A control bit through two kit inverters."""
+    return [f"v{name}_set {name}_set 0 {source}", f"x{name}_drive {name}_set {name} vdrive 0 bit_driver"]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {level}" for time, level in points) + ")"
+
+
+def step_points(vdd, levels):
+    """pwl points for a bit from (time, level) changes with 20 ps edges, starting at level 0 or 1."""
+    points = [(0, vdd * levels[0][1])]
+    for time, level in levels[1:]:
+        points += [(time, points[-1][1]), (time + 20e-12, vdd * level)]
+    return points
+
+
+def control_block(lines):
+    return [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end"]
+
+
+def waveform(path):
+    rows = path.read_text().splitlines()
+    if not rows:
+        raise common.BenchError(f"{path} is empty")
+    names = rows[0].split()
+    columns = [[] for _ in names]
+    for row in rows[1:]:
+        fields = row.split()
+        if len(fields) == len(names):
+            for column, field in zip(columns, fields):
+                column.append(float(field))
+    return dict(zip(names, columns))
+
+
+def at(times, values, time):
+    index = bisect.bisect_left(times, time)
+    if index <= 0 or index >= len(times):
+        raise common.BenchError(f"time {time:.3e} s is outside the waveform")
+    t0, t1 = times[index - 1], times[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (time - t0) / (t1 - t0)
+
+
+def mean_over(times, values, start, stop, points=200):
+    return sum(at(times, values, start + (stop - start) * (k + 0.5) / points) for k in range(points)) / points
+
+
+def crossings(path, signal, level, edge):
+    text = common.measure("crossings", path, "--signal", signal, "--level", level, "--edge", edge)
+    return [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("crossing")]
+
+
+# Control mux and filter: preset from 0 V, then the taps
+
+def measure_mux(corner, filter_rc):
+    vdd = corner["vdd"]
+    _, c1, c2 = filter_rc
+    lines = [common.deck_head(f"Octaphase model bench, preset and taps, {corner['name']}"), *supplies_and_iref()]
+    lines += driven("preset", pwl(step_points(vdd, [(0, 0), (PRESET_AT, 1)])))
+    lines += driven("sel0", pwl(step_points(vdd, [(0, 0), (110e-9, 1), (150e-9, 0)])))
+    lines += driven("sel1", pwl(step_points(vdd, [(0, 1), (110e-9, 0), (130e-9, 1), (150e-9, 0)])))
+    lines += ["xmux vctrl sel0 sel1 irefmux vtune vpreset vdd 0 control_mux",
+              "xfilter vctrl vpreset preset 0 loop_filter",
+              "xconverter vtune vcn vcp vdd 0 converter", "cvtuneload vtune 0 {5f*cscale*wire}",
+              ".ic v(vctrl)=0 v(xfilter.mid)=0", ".tran 10p 160n"]
+    lines += control_block(["run", "wrdata mux.txt v(preset) v(vctrl) v(xfilter.mid) v(vpreset) v(vtune)"])
+    common.ngspice("\n".join(lines) + "\n", "mux", 10, "mux")
+    wave = waveform(common.workdir() / "mux" / "mux.txt")
+    times = list(wave.values())[0]
+
+    # time constant of the filter's total charge, from the preset edge to 63% of its final value
+    edges = [t for t, before, after in zip(times[1:], wave["v(preset)"], wave["v(preset)"][1:])
+             if before < vdd / 2 <= after]
+    if not edges:
+        raise common.BenchError("the preset bit never rose in the mux run")
+    start = edges[0]
+    charge = [c1 * middle + c2 * vctrl for middle, vctrl in zip(wave["v(xfilter.mid)"], wave["v(vctrl)"])]
+    final = at(times, charge, PRESET_END)
+    vctrl_end = at(times, wave["v(vctrl)"], PRESET_END)
+    middle_end = at(times, wave["v(xfilter.mid)"], PRESET_END)
+    if abs(vctrl_end - middle_end) > PRESET_SETTLED:
+        raise common.BenchError(f"the filter had not settled on the preset after {PRESET_END * 1e9:.0f} ns "
+                                f"(vctrl {vctrl_end:.4f} V, middle {middle_end:.4f} V)")
+    target = (1 - math.exp(-1)) * final
+    reached = next((t for t, q in zip(times, charge) if t > start and q >= target), None)
+    if reached is None:
+        raise common.BenchError("the filter's charge never reached 63% of its final value")
+
+    found = {"preset_tau_s": reached - start, "vpreset_v": final / (c1 + c2)}
+    for tap, time in TAP_TIMES.items():
+        found[f"{tap}_v"] = mean_over(times, wave["v(vtune)"], time - 2e-9, time)
+    return found
+
+
+# Charge pump: each code up alone and dn alone, then the leakage
+
+def measure_pump(corner, vmid):
+    vdd = corner["vdd"]
+    lines = [common.deck_head(f"Octaphase model bench, charge pump at vmid, {corner['name']}"), *supplies_and_iref(),
+             *split_pump()]
+    for bit in range(5):
+        lines += driven(f"trim{bit}", "dc 0")
+    lines += driven("en", f"dc {vdd}")
+    lines += driven("upb", pwl(step_points(vdd, [(0, 1), (UP_ON * 1e-9, 0), (UP_OFF * 1e-9, 1)])))
+    lines += driven("dn", pwl(step_points(vdd, [(0, 0), (DN_ON * 1e-9, 1)])))
+    # the taps' copy of iref is left open here; it does not load the pump's copy
+    lines += ["xpump upb dn trim0 trim1 trim2 trim3 trim4 en irefpump vctrl vctrl_up vdd 0 charge_pump_split",
+              "vsplit vctrl_up vctrl 0", f"vctrl vctrl 0 {vmid:.6f}"]
+
+    # Every operating point below starts from the nominal code's, because some codes' own fail at -40 C.
+    state = lines + control_block([*trim_alters(vdd, NOMINAL_TRIM), "op", "wrdata pump_state.txt all"])
+    common.ngspice("\n".join(state) + "\n", "pump_state", 10, "pump")
+    rows = (common.workdir() / "pump" / "pump_state.txt").read_text().splitlines()
+    if len(rows) < 2:
+        raise common.BenchError("the pump's operating point wrote no node voltages")
+    lines += [f".nodeset v({node})={float(value):.6f}" for node, value in zip(rows[0].split(), rows[1].split())
+              if "#" not in node and node != "time"]
+
+    # i(vctrl) is all the pump's current into vctrl, i(vsplit) the up half's
+    steps = []
+    for code in (*PUMP_CODES, NOMINAL_TRIM):
+        steps += trim_alters(vdd, code)
+        steps += [f"tran 1p {PUMP_STOP}n 0 20p",
+                  f"meas tran up{code} avg i(vsplit) from={UP_WINDOW[0]}n to={UP_WINDOW[1]}n",
+                  f"meas tran upall{code} avg i(vctrl) from={UP_WINDOW[0]}n to={UP_WINDOW[1]}n",
+                  f"meas tran dnup{code} avg i(vsplit) from={DN_WINDOW[0]}n to={DN_WINDOW[1]}n",
+                  f"meas tran dnall{code} avg i(vctrl) from={DN_WINDOW[0]}n to={DN_WINDOW[1]}n",
+                  *(f"echo {name}{code} = $&{name}{code}" for name in ("up", "upall", "dnup", "dnall")),
+                  "destroy all"]
+
+    # leakage at the nominal trim from operating points: enabled and idle, then cp_en low
+    for state, level in (("on", vdd), ("off", 0)):
+        steps += [f"alter ven_set dc={level}", "op", "let leakup = i(vsplit)", "let leakall = i(vctrl)",
+                  f"echo leakup_{state} = $&leakup", f"echo leakall_{state} = $&leakall", "destroy all"]
+    lines += control_block(steps)
+    found = common.values(common.ngspice("\n".join(lines) + "\n", "pump", 10, "pump"))
+
+    def value(name):
+        if name not in found:
+            raise common.BenchError(f"the pump run printed no {name}")
+        return found[name]
+
+    currents = {}
+    for code in (*PUMP_CODES, NOMINAL_TRIM):
+        currents[f"up{code}"] = value(f"up{code}")
+        currents[f"dn{code}"] = -(value(f"dnall{code}") - value(f"dnup{code}"))
+        for direction in ("up", "dn"):
+            if currents[f"{direction}{code}"] <= 0:
+                raise common.BenchError(f"the pump's {direction} current at code {code} is not positive")
+    for state in ("on", "off"):
+        currents[f"leak_up_{state}"] = value(f"leakup_{state}")
+        currents[f"leak_dn_{state}"] = value(f"leakall_{state}") - value(f"leakup_{state}")
+    return currents
+
+
+def trim_alters(vdd, code):
+    return [f"alter vtrim{bit}_set dc={vdd if (code >> bit) & 1 else 0}" for bit in range(5)]
+
+
+# Detector: ref and fb together, with the pump as its load
+
+def measure_pfd(corner, vmid):
+    vdd = corner["vdd"]
+    stop = PFD_FIRST_EDGE + PFD_CYCLES * TREF
+    clock = f"pulse(0 {{vdd}} {PFD_FIRST_EDGE:.3e} 20p 20p {TREF / 2 - 20e-12:.6e} {TREF:.3e})"
+    lines = [common.deck_head(f"Octaphase model bench, detector delay and minimum pulse, {corner['name']}"),
+             *supplies_and_iref(),
+             f"vref refsource 0 {clock}", "rref refsource ref 50",
+             f"vfb fbsource 0 {clock}", "rfb fbsource fb 50"]
+    for bit in range(5):
+        lines += driven(f"trim{bit}", f"dc {vdd if (NOMINAL_TRIM >> bit) & 1 else 0}")
+    lines += driven("en", f"dc {vdd}")
+    lines += ["xdetector ref fb up upb dn dnb vdd 0 pfd",
+              "xpump upb dn trim0 trim1 trim2 trim3 trim4 en irefpump vctrl vdd 0 charge_pump",
+              f"vctrl vctrl 0 {vmid:.6f}",
+              # The run starts from uic with the flip-flops idle, as the detector's block deck does, because the
+              # operating point with the pump attached fails at -40 C.
+              f".ic v(vdd)={vdd} v(vdrive)={vdd} v(xdetector.xu)={vdd} v(xdetector.xd)={vdd} "
+              f"v(xdetector.qbu)={vdd} v(xdetector.qbd)={vdd} v(xdetector.qu)=0 v(xdetector.qd)=0"]
+    lines += control_block([f"tran 1p {stop:.4e} 0 2p uic", "wrdata pfd.txt v(ref) v(fb) v(up) v(dn)"])
+    common.ngspice("\n".join(lines) + "\n", "pfd", 10, "pfd")
+    path = common.workdir() / "pfd" / "pfd.txt"
+
+    level = vdd / 2
+    first = PFD_FIRST_EDGE + (PFD_CYCLES - PFD_MEASURED) * TREF - TREF / 4
+    widths, delays = [], []
+    for clock_signal, output in (("v(ref)", "v(up)"), ("v(fb)", "v(dn)")):
+        edges = [t for t in crossings(path, clock_signal, level, "rise") if t > first]
+        rises = crossings(path, output, level, "rise")
+        falls = crossings(path, output, level, "fall")
+        if len(edges) < PFD_MEASURED:
+            raise common.BenchError(f"the detector run shows {len(edges)} {clock_signal} edges to measure")
+        for edge in edges:
+            rise = next((t for t in rises if t > edge), None)
+            fall = next((t for t in falls if rise is not None and t > rise), None)
+            if fall is None or rise - edge > TREF / 4:
+                raise common.BenchError(f"no {output} pulse follows the {clock_signal} edge at {edge * 1e9:.2f} ns")
+            widths.append(fall - rise)
+            if output == "v(up)":
+                delays.append(rise - edge)
+    return {"pfd_min_pulse_s": min(widths), "pfd_delay_s": sum(delays) / len(delays)}
+
+
+# Converter: a small step of vtune with the ring running on the band of N = 16
+
+def measure_pole(corner, band):
+    """The converter's pole in Hz on vcn and vcp, the slower of the two first."""
+    vdd = corner["vdd"]
+    name = "pole"
+    vcn, vcp = osc.converter_state([VMID], vdd, name)[VMID]
+    lines = [common.deck_head(f"Octaphase model bench, converter pole with the ring's load, {corner['name']}"),
+             common.include("ring"), common.include("pll_clock")]
+    lines += [line for line in osc.bench_cells() if not line.startswith("vtune ")]
+    lines += [f"vtune vtune tunestep dc {VMID}", f"vstep tunestep 0 pulse({pole_pulse(0)})",
+              f".ic v(vdd)={vdd:.4f} v(vtune)={VMID:.4f} v(xclock.vcn)={vcn:.5f} v(xclock.vcp)={vcp:.5f} "
+              f"v(xclock.r0)={vdd:.4f} v(xclock.r4)={vdd - 0.3:.4f}"]
+
+    # The same run without and with the step. Their difference is the response without the ring's ripple or
+    # the converter's own drift, which would otherwise bias a fit of a 2 mV step.
+    steps = [f"alter vbit{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
+    for run, amplitude in (("flat", 0), ("step", POLE_STEP)):
+        steps += [f"alter @vstep[pulse] = [ {pole_pulse(amplitude)} ]",
+                  f"tran {osc.STEP:.0e} {POLE_STOP:.3e} uic",
+                  f"wrdata pole_{run}.txt v(xclock.vcn) v(xclock.vcp)", "destroy all"]
+    lines += control_block(steps)
+    common.ngspice("\n".join(lines) + "\n", name, 20, name)
+    flat = waveform(common.workdir() / name / "pole_flat.txt")
+    stepped = waveform(common.workdir() / name / "pole_step.txt")
+    poles = {node: single_pole(flat, stepped, f"v(xclock.{node})", node) for node in ("vcn", "vcp")}
+    return min(poles.values()), poles
+
+
+def pole_pulse(amplitude):
+    return f"0 {amplitude} {POLE_STEP_AT:.4e} 10p 10p 1 2"
+
+
+def single_pole(flat, stepped, signal, node):
+    """Pole in Hz from an exponential fit of the step response on a 1 ps grid."""
+    flat_times, stepped_times = list(flat.values())[0], list(stepped.values())[0]
+    grid = 1e-12
+    start = POLE_STEP_AT - 0.2e-9
+    centre = [start + k * grid for k in range(int((POLE_STOP - start) / grid) - 1)]
+    response = [at(stepped_times, stepped[signal], t) - at(flat_times, flat[signal], t) for t in centre]
+
+    def mean(low, high):
+        chosen = [v for t, v in zip(centre, response) if low <= t < high]
+        return sum(chosen) / len(chosen)
+
+    before = mean(start, POLE_STEP_AT)
+    step = mean(POLE_STOP - 0.5e-9, POLE_STOP) - before
+    if abs(step) < POLE_LEAST_MV * 1e-3:
+        raise common.BenchError(f"{node} moved {step * 1e3:.2f} mV for the vtune step, too little to fit")
+
+    # least squares on log(1 - response) over the fitted part of the rise
+    points = []
+    for t, v in zip(centre, response):
+        share = (v - before) / step
+        if share > POLE_FIT[1]:
+            break
+        if t > POLE_STEP_AT and share >= POLE_FIT[0]:
+            points.append((t, math.log(1 - share)))
+    if len(points) < 10:
+        raise common.BenchError(f"the step response of {node} has too few samples to fit")
+    count = len(points)
+    mean_t = sum(t for t, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    slope = sum((t - mean_t) * (y - mean_y) for t, y in points) / sum((t - mean_t) ** 2 for t, _ in points)
+    if slope >= 0:
+        raise common.BenchError(f"the step response of {node} does not decay")
+    tau = -1 / slope
+    if POLE_STEP_AT + 5 * tau > POLE_STOP - 0.5e-9:
+        raise common.BenchError(f"{node}'s time constant {tau * 1e9:.2f} ns is too slow for the run's length")
+    return 1 / (2 * math.pi * tau)
+
+
+# Oscillator table
+
+def ring_points(vdd):
+    return [osc.MARGIN, VLO, VMID, VHI, vdd - osc.MARGIN]
+
+
+def search_band(vmid_table, n):
+    """The band that the search lands nearest to, by the count at vmid."""
+    target = loop.SEARCH_CYCLES * n // 2
+    return min(vmid_table, key=lambda band: abs(loop.search_count(vmid_table[band]) - target))
+
+
+def chunks(items, size):
+    return [items[k:k + size] for k in range(0, len(items), size)]
+
+
+def ring_tasks(runs, prefix, size):
+    """osc.frequencies calls of at most size runs at one vtune each, so each holds one ngspice at a time."""
+    tasks = []
+    for vtune in sorted({point for _, point in runs}):
+        same = [run for run in runs if run[1] == vtune]
+        for index, part in enumerate(chunks(same, size)):
+            tasks.append((part, f"{prefix}_{round(vtune * 1000)}_{index}"))
+    return tasks
+
+
+def in_parallel(jobs):
+    """Run (processes, callable) jobs in the order given, with at most WORKERS ngspice processes at once.
+    The first failure stops what has not started."""
+    slots = threading.Semaphore(WORKERS)
+
+    def held(processes, job):
+        for _ in range(processes):
+            slots.acquire()
+        try:
+            return job()
+        finally:
+            for _ in range(processes):
+                slots.release()
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(held, processes, job) for processes, job in jobs]
+        concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
+        for future in futures:
+            if future.done() and future.exception():
+                for other in futures:
+                    other.cancel()
+                raise future.exception()
+        return [future.result() for future in futures]
+
+
+def noise_sources(corner):
+    """The noise bench's files, or the reason there are none, which fails the bench once the model has run."""
+    if not NOISE.exists():
+        return f"{NOISE} is missing, so the jitter was not estimated"
+    try:
+        import noise
+        sources = noise.run(corner)
+    except Exception as error:
+        return f"the noise bench failed: {type(error).__name__}: {error}"
+    return sources or "the noise bench gave no noise files"
+
+
+def frequency_job(corner, runs, name):
+    return lambda: dict(zip(runs, osc.frequencies(runs, name, corner)))
+
+
+def write_parameters(path, corner, filter_rc, taps, pump, detector, poles, points, table, comments):
+    """model_params.txt from the block measurements and the ring table."""
+    r, c1, c2 = filter_rc
+    pole, both = poles
+    params = Parameters()
+    params.comments += comments + [
+        "pump leakage at vmid and trim 14 from operating points with the pump enabled and up and dn off; the up "
+        "half is the current of the up legs' drains, read by a 0 V source, the dn half the rest",
+        f"with cp_en low the leakage is {pump['leak_up_off']:.4g} A (up) and {pump['leak_dn_off']:.4g} A (dn)",
+        f"converter pole {both['vcn']:.4g} Hz on vcn and {both['vcp']:.4g} Hz on vcp, the slower is kept",
+    ]
+    params.update({"vdd_v": corner["vdd"], "temp_c": corner["temp"], "rscale": corner["rscale"],
+                   "cscale": corner["cscale"], "tref_s": TREF, "filter_r_ohm": r, "filter_c1_f": c1,
+                   "filter_c2_f": c2, "preset_tau_s": taps["preset_tau_s"], "vpreset_v": taps["vpreset_v"],
+                   "vlo_v": taps["vlo_v"], "vmid_v": taps["vmid_v"], "vhi_v": taps["vhi_v"]})
+    for direction in ("up", "dn"):
+        for code in PUMP_CODES:
+            params[f"pump_{direction}_a_code{code}"] = pump[f"{direction}{code}"]
+    params.update({"pump_leak_up_a": pump["leak_up_on"], "pump_leak_dn_a": pump["leak_dn_on"],
+                   "pfd_min_pulse_s": detector["pfd_min_pulse_s"], "pfd_delay_s": detector["pfd_delay_s"],
+                   "converter_pole_hz": pole, "ring_vtune_v": points})
+    for band in range(osc.BANDS):
+        params[f"ring_f_hz_band{band}"] = table[band]
+    params.write(path)
+
+
+def step_parameters(corner, band, path):
+    """Parameters for the model's phase-step run at one band, which holds that band, so only its curve is
+    measured. Each other band gets that curve times 1.05 a band, so the file is complete; no figure reads them."""
+    vdd = corner["vdd"]
+    points = ring_points(vdd)
+    filter_rc = filter_values(corner)
+
+    def control_path():
+        taps = measure_mux(corner, filter_rc)
+        return taps, measure_pump(corner, taps["vmid_v"])
+
+    runs = [(band, vtune) for vtune in points]
+    jobs = [(1, control_path), (1, lambda: measure_pfd(corner, VMID)), (1, lambda: measure_pole(corner, band))]
+    jobs += [(1, frequency_job(corner, part, name)) for part, name in ring_tasks(runs, "step_ring", 3)]
+    results = in_parallel(jobs)
+    (taps, pump), detector, poles = results[0], results[1], results[2]
+    measured = {}
+    for found in results[3:]:
+        measured.update(found)
+    curve = [measured[(band, vtune)] for vtune in points]
+    table = {other: [value * 1.05 ** (other - band) for value in curve] for other in range(osc.BANDS)}
+    comments = [f"corner {corner['name']}, phase-step run at band {band}: only band {band} is measured, at every "
+                f"vtune point; the other bands are its curve times 1.05 a band and are not used by that run"]
+    write_parameters(path, corner, filter_rc, taps, pump, detector, poles, points, table, comments)
+
+
+# Run
+
+def run():
+    corner = common.corner()
+    vdd = corner["vdd"]
+    folder = common.workdir()
+    points = ring_points(vdd)
+    filter_rc = filter_values(corner)
+
+    # vmid of every band, with the control path's blocks alongside
+    def control_path():
+        taps = measure_mux(corner, filter_rc)
+        return taps, measure_pump(corner, taps["vmid_v"])
+
+    # The noise bench runs two ngspice processes at once and needs nothing from here, so it goes first.
+    vmid_runs = ring_tasks([(band, VMID) for band in range(osc.BANDS)], "ring_vmid", 2)
+    jobs = [(2, lambda: noise_sources(corner)), (1, control_path)]
+    jobs += [(1, frequency_job(corner, runs, name)) for runs, name in vmid_runs]
+    jobs.append((1, lambda: measure_pfd(corner, VMID)))
+    results = in_parallel(jobs)
+    sources, (taps, pump), detector = results[0], results[1], results[-1]
+    measured = {}
+    for found in results[2:-1]:
+        measured.update(found)
+    vmid_table = {band: measured[(band, VMID)] for band in range(osc.BANDS)}
+
+    # Every vtune point for the bands that the search can end on at each rate, and the edge checks: band 0 at
+    # the low points and band 15 at the high points. The other bands are measured at vmid only and take the
+    # curve of the nearest fully measured band, scaled to their own vmid frequency.
+    landing = {n: search_band(vmid_table, n) for n in N_RATES}
+    full = sorted({neighbour for band in landing.values() for neighbour in (band - 1, band, band + 1)
+                   if 0 <= neighbour < osc.BANDS})
+    wanted = {(band, vtune) for band in full for vtune in points}
+    wanted |= {(0, vtune) for vtune in points if vtune < VMID}
+    wanted |= {(osc.BANDS - 1, vtune) for vtune in points if vtune > VMID}
+    wanted -= set(measured)
+    runs = sorted(wanted, key=lambda run: (run[1], run[0]))
+    jobs = [(1, lambda: measure_pole(corner, landing[16]))]
+    jobs += [(1, frequency_job(corner, part, name)) for part, name in ring_tasks(runs, "ring", 3)]
+    results = in_parallel(jobs)
+    pole, poles = results[0]
+    for found in results[1:]:
+        measured.update(found)
+
+    table = {}
+    for band in range(osc.BANDS):
+        nearest = min(full, key=lambda other: (abs(other - band), other))
+        scale = vmid_table[band] / vmid_table[nearest]
+        table[band] = [measured.get((band, vtune), measured[(nearest, vtune)] * scale) for vtune in points]
+    scaled = [band for band in range(osc.BANDS) if band not in full]
+
+    # parameter file
+    edges = [f"band {band} at the {side} points" for band, side in ((0, "low"), (osc.BANDS - 1, "high"))
+             if band not in full]
+    comments = [
+        f"corner {corner['name']}, ring table: bands {', '.join(map(str, full))} measured at every vtune point",
+        f"bands {', '.join(map(str, scaled))} measured at vmid" + (" and " + " and ".join(edges) if edges else "") +
+        ", their other points scaled from the nearest fully measured band at their own vmid frequency",
+        f"bands nearest 8 N counts at vmid: {landing[14]}, {landing[16]} and {landing[18]} at N = 14, 16 and 18"]
+    path = folder / "model_params.txt"
+    write_parameters(path, corner, filter_rc, taps, pump, detector, (pole, poles), points, table, comments)
+
+    # a few of the parameters as figures
+    band = landing[16]
+    low, high = table[band][points.index(VLO)], table[band][points.index(VHI)]
+    summed = sum(pump[f"{direction}{code}"] - pump[f"{direction}0"] for direction in ("up", "dn")
+                 for code in PUMP_CODES[1:] if NOMINAL_TRIM & code) / 2 + (pump["up0"] + pump["dn0"]) / 2
+    common.report("param_band_n16", band)
+    common.report("param_kv_vmid_n16_ghz_per_v", (high - low) / (VHI - VLO) / 1e9)
+    common.report("param_icp_trim14_ua", (pump[f"up{NOMINAL_TRIM}"] + pump[f"dn{NOMINAL_TRIM}"]) / 2 * 1e6)
+    common.report("param_icp_trim14_summed_ua", summed * 1e6)
+    common.report("param_pfd_min_pulse_ps", detector["pfd_min_pulse_s"] * 1e12)
+    common.report("param_converter_pole_mhz", pole / 1e6)
+    common.report("param_preset_tau_ns", taps["preset_tau_s"] * 1e9)
+
+    # the loop model on them
+    if not MODEL.exists():
+        raise common.BenchError(f"{MODEL} is missing, so the loop model did not run; build it with make -C model")
+    for command in ("analyse", "lock"):
+        run_model(command, path)
+    if isinstance(sources, str):
+        raise common.BenchError(sources)
+    run_model("jitter", path, *sources)
+
+
+def run_model(command, *arguments):
+    """One model command; its figures go to stdout as they are."""
+    done = subprocess.run([str(MODEL), command, *map(str, arguments)], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                          text=True, cwd=common.workdir())
+    figures = [line for line in done.stdout.splitlines() if re.fullmatch(r"\s*\w+\s*=\s*\S+\s*", line)]
+    if done.returncode != 0 or not figures:
+        raise common.BenchError(f"octaphase_model {command} failed: {done.stderr.strip() or 'no figures'}")
+    for line in figures:
+        print(line, flush=True)

@@ -32,7 +32,7 @@ make -C model test       # known-answer tests
 
 `analyse` calibrates from reset release at each rate with the RTL and reads the open loop at the locked point, L(s) = Icp/(2π) · Z(s) · 2π·Kv/s · 1/N · 1/(1 + s/ωp) · e^(−s·Tref/2). Kv is the slope of the chosen band's curve at the locked vtune and Icp the mean of the up and down currents at the chosen trim. The damping is R·C1/2 · sqrt(Icp·Kv/(N·Ct)), and the gain spread is Icp·Kv/N over the plan's 30 µA × 3 GHz/V / 16.
 
-`lock` starts from reset release at every preset band and rate with three reference phases, and changes rate both ways between every pair of rates with auto_relock set. The lock time is the later of the lock flag's last rise and the first comparison after which the PFD error stays within ±5 ps of the mean of the last 20. A case that does not lock within 20 µs fails the command.
+`lock` starts from reset release at every preset band and rate with three reference phases, and changes rate both ways between every pair of rates with auto_relock set. The lock time is the later of the lock flag's last rise and the first comparison after which the PFD error stays within ±5 ps of the mean of the last 20. A reference edge is compared only once its nearest feedback edge is known, so a run that stops on a reference edge with fb due just after it leaves that edge out. A case that does not lock within 20 µs fails the command.
 
 `step` runs the loop closed at the given band, trim and filter voltages, with the controller bypassed, so that the first comparison sees the given error (fb minus ref in ps, positive when fb is late). The table is `measure phase-error --table` output from that comparison on. The model's sequence is written as `t_ref error` rows to `--out`, by default the table's name with `.model` added.
 
