@@ -4,7 +4,11 @@ loop (CI) is the two-run substitute: the settling run with the oscillator and di
 the oscillator bench at this corner, then ten reference cycles of the whole core on transistors, started in
 lock. wholeloop runs the whole core on transistors from the preset until it holds lock.
 """
+import concurrent.futures
 import math
+import re
+import subprocess
+import sys
 
 import common
 import osc
@@ -26,15 +30,41 @@ SETTLE_WHOLE = 340e-9
 LOCK_CYCLES = 20
 SETTLED_PS = 5.0          # settling ends when the error stays this close to its final mean
 
-HOLD_IN_LOCK = 16e-9      # transistor run: pump off while the ring, divider and pump bias start
-START_ERROR_IN_LOCK = -30e-12
-CYCLES_IN_LOCK = 10
+HOLD_IN_LOCK = 16e-9      # transistor run: pump off while the ring and divider start
+WARM_CYCLES = 5           # pump running in lock before the phase step, past its start-up charge
+STEP_SHIFT = 25e-12       # the reference is delayed this much at the step, so fb leads by as much more
+CYCLES_AFTER_STEP = 18
+LOCKED_CYCLES = 10        # the last cycles of the transistor run, which must hold lock for spur and power
+LOCK_BAND = 5e-12         # in lock: every error of the window within this of the window's mean
 CORRECTION_THRESHOLD = 5e-12
+FIT_WINDOW = (8e-9, 24e-9)  # open transistor run: core frequency against the fitted oscillator
+BIAS_LIMIT = 10e-3        # biases before cp_en rises, against their operating point
+BIAS_NODES = {"vbp": "xcontrol.xpump.vbp", "bp": "xcontrol.xmux.bp", "vpreset": "xcontrol.vpreset"}
+BIAS_LEAD = 0.2e-9        # biases are read this long before the cp_en step
+CORE_NODES = {"iref": "iref", "vtune": "xcore.vtune"}   # control-path nodes outside xcontrol, as named in the core
 
 STEP_TRANSISTOR = 5e-12   # 50 steps a ring cycle
 STEP_BEHAVIOURAL = 10e-12
 
 FILTER_MIDDLE = "xcontrol.xfilter.mid"
+
+
+def filter_capacitors():
+    """C1 and C2 of the loop filter in farads at cscale = 1, read from its cell."""
+    text = (common.ROOT / "circuits" / "loop_filter.sp").read_text()
+    found = dict(re.findall(r"(?m)^(C[12]) \S+ \S+ \{([0-9.]+)p\*cscale\}", text))
+    if set(found) != {"C1", "C2"}:
+        raise common.BenchError("circuits/loop_filter.sp holds no C1 and C2 of the form {Np*cscale}")
+    return float(found["C1"]) * 1e-12, float(found["C2"]) * 1e-12
+
+
+def charge_lines(corner, prefix):
+    """The filter's charge, C1 v(mid) + C2 v(vctrl), as a vector: its change over a cycle is the pump's net charge,
+    free of the ripple that the proportional path puts on vctrl."""
+    first, second = filter_capacitors()
+    scale = corner["cscale"]
+    return [f"let filter_charge = {first * scale:.6e}*v({prefix}{FILTER_MIDDLE}) + "
+            f"{second * scale:.6e}*v({prefix}xcontrol.vctrl)"]
 
 
 # Calibration, as the controller does it: band search by counts at vmid, then the gain count between vlo and vhi
@@ -99,23 +129,37 @@ def drive(corner, static, stepped, step_at):
     return lines
 
 
-def bench_head(title, ref_delay):
+def reference_source(ref_delay, step, stop, vdd):
+    """The reference as 20 ps edges every TREF from ref_delay; step = (time, shift) delays every edge from that
+    time on by shift, a phase step."""
+    if step is None:
+        return f"vref refsource 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {TREF / 2 - 20e-12:.6e} {TREF:.6e})"
+    points = [(0.0, 0.0)]
+    edge = ref_delay
+    while edge < stop:
+        start = edge + (step[1] if edge >= step[0] else 0.0)
+        points += [(start, 0.0), (start + 20e-12, vdd), (start + TREF / 2, vdd), (start + TREF / 2 + 20e-12, 0.0)]
+        edge += TREF
+    return "vref refsource 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+
+
+def bench_head(title, ref_delay, step=None, stop=None, vdd=None):
     """Supplies, the reference through 50 ohm with 20 ps edges, and iref = 20 uA / rscale with 1 Mohm."""
-    return [common.deck_head(title), common.include("ring"), common.include("pll_core"),
+    return [common.deck_head(title), common.include("ring"), common.include("pll_clock"), common.include("pll_core"),
             f".include {common.ROOT / 'benches' / 'drivers.sp'}",
             "vdd vdd 0 {vdd}", "vdrive vdrive 0 {vdd}",
-            f"vref refsource 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {TREF / 2 - 20e-12:.6e} {TREF:.6e})",
-            "rref refsource ref 50",
+            reference_source(ref_delay, step, stop, vdd), "rref refsource ref 50",
             "iref iref 0 {20u/rscale}", "rirefshunt iref 0 1meg"]
 
 
-def run_lines(stop, step, probes, measures=(), cold=False):
-    """cold starts every node without an .ic at 0 V. Without it the operating point is solved with the .ic nodes
-    held, so biases start settled; the whole core's operating point does not converge, so its runs start cold."""
-    # From a solved operating point the time step collapsed at some detector resets at the default tolerances,
-    # so those runs are tighter. The cold transistor runs keep the defaults, which cost a third of the time.
-    start, options = (" uic", "") if cold else ("", " reltol=5e-4 chgtol=1e-16")
-    return [f".options method=trap{options}", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}{start}", ".control",
+def run_lines(stop, step, probes, measures=(), tight=False):
+    """Every run starts from the .ic set of its deck (uic), which holds the supplies and the control path's
+    operating point, because the whole core's operating point does not converge and the control path's own
+    does not at ff either, with the detector and the behavioural oscillator attached."""
+    # The settling run's time step collapsed at some detector resets at the default tolerances, so it runs
+    # tighter. The transistor runs keep the defaults, which cost a third of the time.
+    options = " reltol=5e-4 chgtol=1e-16" if tight else ""
+    return [f".options method=trap{options}", f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", ".control",
             "set wr_singlescale", "set wr_vecnames", "run", *measures, f"wrdata loop.txt {' '.join(probes)}",
             ".endc", ".end"]
 
@@ -137,7 +181,7 @@ def preset_start(corner, band, trim, pump_on):
     return drive(corner, static, stepped, HOLD)
 
 
-def behavioural_deck(corner, band, trim, fit, ref_delay, pump_on, stop):
+def behavioural_deck(corner, band, trim, fit, state, ref_delay, pump_on, stop):
     lines = bench_head("Octaphase loop, settling run with the oscillator and dividers behavioural", ref_delay)
     lines.append(f".include {common.ROOT / 'benches' / 'behavioural' / 'oscillator.sp'}")
     lines += preset_start(corner, band, trim, pump_on)
@@ -145,65 +189,121 @@ def behavioural_deck(corner, band, trim, fit, ref_delay, pump_on, stop):
               "cvtuneload vtune 0 {5f*cscale*wire}",
               f"xoscillator vtune fb vdd 0 behavioural_oscillator fmid={fit['fmid']:.6e} slope={fit['slope']:.6e} "
               f"curve={fit['curve']:.6e} vmid={VMID} n={N}",
-              f".ic v(xcontrol.vctrl)={VMID} v({FILTER_MIDDLE})={VMID} v(xoscillator.deviation)=0"]
-    measures = [f"meas tran vctrl_end avg v(xcontrol.vctrl) from={stop - TREF:.6e} to={stop:.6e}",
-                f"meas tran middle_end avg v({FILTER_MIDDLE}) from={stop - TREF:.6e} to={stop:.6e}",
-                "echo vctrl_end = $&vctrl_end", "echo middle_end = $&middle_end"]
-    lines += run_lines(stop, STEP_BEHAVIOURAL, ["v(ref)", "v(fb)", "v(xcontrol.vctrl)"], measures)
+              f".ic v(vdd)={corner['vdd']} v(vdrive)={corner['vdd']} v(xoscillator.deviation)=0"]
+    lines += [f".ic v({node})={value:.6f}" for node, value in sorted(state.items())]
+    measures = bias_measures("", HOLD - BIAS_LEAD) + [
+        f"meas tran vctrl_end avg v(xcontrol.vctrl) from={stop - TREF:.6e} to={stop:.6e}",
+        f"meas tran middle_end avg v({FILTER_MIDDLE}) from={stop - TREF:.6e} to={stop:.6e}",
+        "echo vctrl_end = $&vctrl_end", "echo middle_end = $&middle_end"]
+    lines += run_lines(stop, STEP_BEHAVIOURAL, ["v(ref)", "v(fb)", "v(xcontrol.vctrl)"], measures, tight=True)
     return "\n".join(lines) + "\n"
 
 
-def whole_deck(corner, band, trim, ref_delay, pump_on, stop):
+def start_state(corner, state):
+    """A complete and consistent start for a cold transistor core: supplies, the control path at its operating
+    point, and a kick on the ring."""
+    vdd = corner["vdd"]
+    lines = [f".ic v(vdd)={vdd} v(vdrive)={vdd} v(xcore.xclock.r0)=0 v(xcore.xclock.r4)={vdd}"]
+    for node, value in sorted(state.items()):
+        lines.append(f".ic v({CORE_NODES.get(node, 'xcore.' + node)})={value:.6f}")
+    return lines
+
+
+def whole_deck(corner, band, trim, state, ref_delay, pump_on, stop):
     lines = bench_head("Octaphase loop, whole core on transistors from the preset", ref_delay)
     lines += preset_start(corner, band, trim, pump_on)
     lines += core_lines(band, trim)
-    lines.append(f".ic v(xcore.r0)=0 v(xcore.r4)={corner['vdd']} v(xcore.xcontrol.vctrl)={VMID} "
-                 f"v(xcore.{FILTER_MIDDLE})={VMID}")
+    lines += start_state(corner, state)
     lines += run_lines(stop, STEP_TRANSISTOR, ["v(ref)", "v(fb)", "v(ph0)", "v(xcore.xcontrol.vctrl)", "i(vdd)"],
-                       cold=True)
+                       bias_measures("xcore.", HOLD - BIAS_LEAD))
     return "\n".join(lines) + "\n"
 
 
-def control_state(corner, trim, vctrl, middle):
-    """Every node of the control path at the locked filter voltages, pump enabled and idle, for the cold core.
+def control_state(corner, trim, static, filter_voltages, name, nodeset=None):
+    """Every node of the control path at its operating point with the given control bits, for the transistor
+    runs, which start from it because the whole core's operating point does not converge.
 
-    The core's own operating point does not converge, and a cold pump needs longer than the run to bias up."""
-    lines = bench_head("Octaphase loop, control path operating point in lock", 1e-6)
-    static = bits("trim", trim, 5) + [("cp_en", 1), ("preset", 0), ("sel0", 0), ("sel1", 0)]
-    lines += drive(corner, static, {}, 0)
+    filter_voltages holds vctrl and the filter's middle node while the point is solved; None leaves them free."""
+    lines = bench_head(f"Octaphase loop, control path operating point, {name}", 1e-6)
+    lines += drive(corner, bits("trim", trim, 5) + static, {}, 0)
     lines += ["vfb fb 0 0",
               "xcontrol ref fb iref trim0 trim1 trim2 trim3 trim4 sel0 sel1 cp_en preset vtune vdd 0 pll_control",
-              "cvtuneload vtune 0 {5f*cscale*wire}",
-              f".ic v(xcontrol.vctrl)={vctrl:.6f} v({FILTER_MIDDLE})={middle:.6f}",
-              ".options method=trap reltol=5e-4 chgtol=1e-16", ".tran 1p 2p", ".control", "set wr_singlescale",
-              "set wr_vecnames", "run", "wrdata control_state.txt all", ".endc", ".end"]
-    common.ngspice("\n".join(lines) + "\n", "control_state")
-    rows = (common.workdir() / "control_state.txt").read_text().splitlines()
-    state = {name: float(value) for name, value in zip(rows[0].split(), rows[1].split())
-             if name.startswith("xcontrol.") and "#" not in name}
-    if "xcontrol.vctrl" not in state:
-        raise common.BenchError("the control path's operating point wrote no node voltages")
+              "cvtuneload vtune 0 {5f*cscale*wire}"]
+    if filter_voltages:
+        vctrl, middle = filter_voltages
+        lines.append(f".ic v(xcontrol.vctrl)={vctrl:.6f} v({FILTER_MIDDLE})={middle:.6f}")
+    for node, value in sorted((nodeset or {}).items()):
+        lines.append(f".nodeset v({node})={value:.6f}")
+    lines += [".options method=trap reltol=5e-4 chgtol=1e-16", ".tran 1p 2p", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", f"wrdata {name}.txt all", ".endc", ".end"]
+    common.ngspice("\n".join(lines) + "\n", name)
+    rows = (common.workdir() / f"{name}.txt").read_text().splitlines()
+    state = {node: float(value) for node, value in zip(rows[0].split(), rows[1].split())
+             if (node.startswith("xcontrol.") or node in CORE_NODES) and "#" not in node}
+    missing = [node for node in ("xcontrol.vctrl", *BIAS_NODES.values()) if node not in state]
+    if missing:
+        raise common.BenchError(f"the control path's operating point {name} wrote no {', '.join(missing)}")
     return state
 
 
-def in_lock_deck(corner, band, trim, state, ref_delay, pump_on, stop):
-    lines = bench_head("Octaphase loop, whole core on transistors started in lock", ref_delay)
+def preset_bits(pump=0):
+    return [("cp_en", pump), ("preset", 1), ("sel0", 0), ("sel1", 1)]
+
+
+def preset_state(corner, trim):
+    """The control path with the preset closed and the pump held off. With every pump switch open its stack
+    nodes hang on leakage, and at -40 C the solver finds no operating point from scratch, so it starts from the
+    solution with the pump enabled, whose switches are open as well but whose nodes are easier to reach."""
+    hint = control_state(corner, trim, preset_bits(1), None, "state_preset_hint")
+    return control_state(corner, trim, preset_bits(), None, "state_preset", nodeset=hint)
+
+
+def locked_bits():
+    return [("cp_en", 0), ("preset", 0), ("sel0", 0), ("sel1", 0)]
+
+
+def bias_measures(prefix, at):
+    """Deck lines that print each bias just before cp_en rises."""
+    lines = []
+    for short, node in BIAS_NODES.items():
+        lines += [f"meas tran bias_{short} find v({prefix}{node}) at={at:.6e}", f"echo bias_{short} = $&bias_{short}"]
+    return lines
+
+
+def check_biases(log, state, run):
+    """Prints the largest departure of a bias from its operating point before cp_en rose; over the limit fails."""
+    found = common.values(log)
+    errors = {}
+    for short, node in BIAS_NODES.items():
+        if f"bias_{short}" not in found:
+            raise common.BenchError(f"run {run} printed no value of {node} before cp_en rose")
+        errors[short] = abs(found[f"bias_{short}"] - state[node])
+    worst = max(errors, key=errors.get)
+    common.report(f"bias_error_mv", errors[worst] * 1e3)
+    if errors[worst] > BIAS_LIMIT:
+        raise common.BenchError(f"in run {run} {BIAS_NODES[worst]} was {errors[worst] * 1e3:.1f} mV from its operating "
+                                f"point when cp_en rose, so the run did not start settled")
+
+
+def in_lock_deck(corner, band, trim, state, ref_delay, pump_on, stop, step=None):
+    lines = bench_head("Octaphase loop, whole core on transistors started in lock", ref_delay, step, stop,
+                       corner["vdd"])
     static = bits("band", band, 4) + bits("trim", trim, 5) + bits("ratio", RATIO, 2) + \
         [("preset", 0), ("sel0", 0), ("sel1", 0)]
     lines += drive(corner, static, {"cp_en": (0, 1 if pump_on else 0)}, HOLD_IN_LOCK)
     lines += core_lines(band, trim)
-    lines.append(f".ic v(xcore.r0)=0 v(xcore.r4)={corner['vdd']}")
-    lines += [f".ic v(xcore.{name})={value:.6f}" for name, value in sorted(state.items())]
-    lines += run_lines(stop, STEP_TRANSISTOR, ["v(ref)", "v(fb)", "v(ph0)", "v(xcore.xcontrol.vctrl)", "i(vdd)"],
-                       cold=True)
+    lines += start_state(corner, state)
+    lines += run_lines(stop, STEP_TRANSISTOR,
+                       ["v(ref)", "v(fb)", "v(ph0)", "v(xcore.xcontrol.vctrl)", f"v(xcore.{FILTER_MIDDLE})",
+                        "filter_charge", "i(vdd)"],
+                       bias_measures("xcore.", HOLD_IN_LOCK - BIAS_LEAD) + charge_lines(corner, "xcore."))
     return "\n".join(lines) + "\n"
 
 
 # Runs
 
-def fb_edge_after(name, time, level):
+def fb_edge_after(path, name, time, level):
     """First rising fb edge after time, from an open-loop run's waveform."""
-    path = common.workdir() / "loop.txt"
     text = common.measure("crossings", path, "--signal", "v(fb)", "--level", level, "--edge", "rise")
     edges = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("crossing")]
     later = [edge for edge in edges if edge > time]
@@ -219,29 +319,39 @@ def reference_delay(fb_edge, error):
 
 
 def open_then_closed(make_deck, name, hold, error, stop, level):
-    """An open-loop run finds the fb edge after hold; the closed run is the same deck with the pump on."""
-    common.ngspice(make_deck(FIRST_REF, False, hold + 2 * TREF), f"{name}_open")
-    fb_edge = fb_edge_after(f"{name}_open", hold + TREF / 2, level)
+    """An open-loop run finds the fb edge after hold; the closed run is the same deck with the pump on.
+    Returns the waveforms of both runs, the reference edge at which cp_en's first comparison falls, and the
+    closed run's log."""
+    folder = common.workdir()
+    common.ngspice(make_deck(FIRST_REF, False, hold + 2 * TREF, None), f"{name}_open")
+    opened = folder / f"{name}_open.txt"
+    (folder / "loop.txt").replace(opened)
+    fb_edge = fb_edge_after(opened, f"{name}_open", hold + TREF / 2, level)
     delay, ref_edge = reference_delay(fb_edge, error)
-    log = common.ngspice(make_deck(delay, True, stop), name)
-    return common.workdir() / "loop.txt", ref_edge, log
+    log = common.ngspice(make_deck(delay, True, stop(ref_edge) if callable(stop) else stop, ref_edge), name)
+    closed = folder / f"{name}.txt"
+    (folder / "loop.txt").replace(closed)
+    return opened, closed, ref_edge, log
+
+
+def error_table(path, level):
+    table = common.measure("phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", level, "--table")
+    return [tuple(map(float, line.split())) for line in table.splitlines() if line.strip()]
 
 
 def settling(path, hold, ref_edge, level):
-    """Reports the error at the first comparison with the pump on, the lock error over the last cycles and the
-    settling time, and returns the error table."""
+    """The error at the first comparison with the pump on, the lock error over the last cycles and the settling
+    time. The lock error is returned, not printed, because it stands only where the transistor run agrees."""
     figures = common.values(common.measure("phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", level,
                                            "--last", LOCK_CYCLES, "--at", ref_edge))
-    table = common.measure("phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", level, "--table")
-    rows = [tuple(map(float, line.split())) for line in table.splitlines() if line.strip()]
+    rows = error_table(path, level)
     final = figures["mean_error_ps"]
     late = [t for t, error in rows if t > hold and abs(error * 1e12 - final) > SETTLED_PS]
     settle = (max(late) if late else hold) - hold
     common.report("start_error_ps", figures["error_at_ps"])
-    common.report("lock_error_ps", figures["lock_error_ps"])
     common.report("mean_error_ps", figures["mean_error_ps"])
     common.report("settle_ns", settle * 1e9)
-    return rows
+    return figures, rows
 
 
 def report_calibration(band, trim, difference, fit):
@@ -252,6 +362,23 @@ def report_calibration(band, trim, difference, fit):
     common.report("kv_fit_ghz_per_v", fit["slope"] / 1e9)
 
 
+def fitted_frequency(fit, vtune):
+    offset = vtune - VMID
+    return fit["fmid"] + fit["slope"] * offset + fit["curve"] * offset * offset
+
+
+def locked_window(rows, start, cycles):
+    """The last cycles of an error table after start, if every error lies within LOCK_BAND of their mean."""
+    after = [(t, error) for t, error in rows if t >= start]
+    if len(after) < cycles:
+        return None
+    window = after[-cycles:]
+    mean = sum(error for _, error in window) / cycles
+    if any(abs(error - mean) > LOCK_BAND for _, error in window):
+        return None
+    return window
+
+
 def run():
     corner = common.corner()
     level = corner["vdd"] * LEVEL_SHARE
@@ -260,35 +387,136 @@ def run():
 
     # settling run, oscillator and dividers behavioural
     stop = HOLD + SETTLE_BEHAVIOURAL
-    path, ref_edge, log = open_then_closed(
-        lambda delay, pump, end: behavioural_deck(corner, band, trim, fit, delay, pump, end),
+    preset = preset_state(corner, trim)
+    _, path, ref_edge, log = open_then_closed(
+        lambda delay, pump, end, _: behavioural_deck(corner, band, trim, fit, preset, delay, pump, end),
         "settling", HOLD, START_ERROR, stop, level)
-    settling(path, HOLD, ref_edge, level)
+    check_biases(log, preset, "settling")
+    lock, _ = settling(path, HOLD, ref_edge, level)
     ends = common.values(log)
     if "vctrl_end" not in ends or "middle_end" not in ends:
         raise common.BenchError("the settling run printed no final filter voltages")
     common.report("vctrl_locked_v", ends["vctrl_end"])
 
-    # ten reference cycles of the whole core on transistors, started in lock
-    stop = HOLD_IN_LOCK + (CYCLES_IN_LOCK + 0.5) * TREF
-    state = control_state(corner, trim, ends["vctrl_end"], ends["middle_end"])
-    path, ref_edge, _ = open_then_closed(
-        lambda delay, pump, end: in_lock_deck(corner, band, trim, state, delay, pump, end),
-        "in_lock", HOLD_IN_LOCK, START_ERROR_IN_LOCK, stop, level)
-    window = ["--from", HOLD_IN_LOCK, "--to", stop]
+    # The whole core on transistors, started in lock at the settling run's filter voltages and its mean error.
+    # After WARM_CYCLES with the pump running, the reference steps back by STEP_SHIFT, and the correction and
+    # the lock figures come from the response to that step. The first cycles after cp_en rises carry the
+    # charge that the pump's idle stack nodes give up, so they are no test of the loop's sign.
+    locked = control_state(corner, trim, locked_bits(), (ends["vctrl_end"], ends["middle_end"]), "state_locked")
+
+    def step_edge(first):
+        return first + WARM_CYCLES * TREF
+
+    def in_lock_stop(first):
+        return step_edge(first) + (CYCLES_AFTER_STEP + 0.5) * TREF
+
+    # the model's parameters for the phase step, measured at this band while the transistor run goes on
+    parameters = common.workdir() / "step_params.txt"
+    import model
+    measuring = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    measured = measuring.submit(model.step_parameters, corner, band, parameters)
+
+    opened, path, ref_edge, log = open_then_closed(
+        lambda delay, pump, end, first: in_lock_deck(
+            corner, band, trim, locked, delay, pump, end,
+            (step_edge(first) - TREF / 2, STEP_SHIFT) if first is not None else None),
+        "in_lock", HOLD_IN_LOCK, lock["mean_error_ps"] * 1e-12, in_lock_stop, level)
+    check_biases(log, locked, "in_lock")
+    stop = in_lock_stop(ref_edge)
+    stepped = step_edge(ref_edge) + STEP_SHIFT
+
+    # the core's own frequency with the pump off, against the fitted oscillator
+    core = common.values(common.measure("frequency", opened, "--signal", "v(ph0)", "--level", level,
+                                        "--from", FIT_WINDOW[0], "--to", FIT_WINDOW[1]))
+    expected = fitted_frequency(fit, locked["vtune"])
+    common.report("core_open_ghz", core["frequency_hz"] / 1e9, 6)
+    common.report("fit_error_pct", 100 * abs(core["frequency_hz"] - expected) / expected)
+
     counts = common.values(common.measure("count", path, "--clock", "v(ph0)", "--divided", "v(fb)", "--level", level,
-                                          *window))
+                                          "--from", HOLD_IN_LOCK, "--to", stop))
     common.report("divide_count_min", counts["count_min"])
     common.report("divide_count_max", counts["count_max"])
     corrections = common.values(common.measure("correction", path, "--ref", "v(ref)", "--fb", "v(fb)", "--control",
-                                               "v(xcore.xcontrol.vctrl)", "--level", level, "--threshold",
-                                               CORRECTION_THRESHOLD, *window))
+                                               "filter_charge", "--level", level, "--threshold",
+                                               CORRECTION_THRESHOLD, "--from", stepped - 1.5 * TREF, "--to", stop))
     common.report("corrections_judged", corrections["judged"])
     common.report("corrections_wrong", corrections["wrong"])
-    in_lock = common.values(common.measure("phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", level,
-                                           "--last", CYCLES_IN_LOCK, "--at", ref_edge))
-    common.report("in_lock_start_error_ps", in_lock["error_at_ps"])
-    report_clock(path, corner, ref_edge, stop, level)
+    response = common.values(common.measure("phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", level,
+                                            "--last", LOCKED_CYCLES, "--at", ref_edge))
+    common.report("in_lock_start_error_ps", response["error_at_ps"])
+    after = common.values(common.measure("phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", level,
+                                         "--last", LOCKED_CYCLES, "--at", stepped))
+    common.report("step_error_ps", after["error_at_ps"])
+    common.report("in_lock_error_ps", after["lock_error_ps"])
+
+    # the loop model from the same step, against the transistors (R7)
+    measured.result()
+    measuring.shutdown()
+    agreement(parameters, path, band, trim, stepped, after["error_at_ps"], stop, level)
+
+    # Figures that stand only on a transistor run that counts right, corrects right and holds lock. Where it
+    # does not, they are left out with the reason, so their rows fail and stand in signoff/pending.
+    if counts["count_min"] != N or counts["count_max"] != N:
+        withhold(f"the transistor core counted {counts['count_min']:.0f} to {counts['count_max']:.0f} ring cycles "
+                 f"in an fb period, not {N}", "lock_error_ps, spur_dbc, power_mw")
+        return
+    if corrections["wrong"] > 0:
+        withhold(f"the transistor core corrected the wrong way in {corrections['wrong']:.0f} of "
+                 f"{corrections['judged']:.0f} cycles after the step", "lock_error_ps, spur_dbc, power_mw")
+        return
+    common.report("lock_error_ps", lock["lock_error_ps"])
+    window = locked_window(error_table(path, level), stepped, LOCKED_CYCLES)
+    if window is None:
+        withhold(f"the transistor core did not hold every error of its last {LOCKED_CYCLES} cycles within "
+                 f"{LOCK_BAND * 1e12:.0f} ps of their mean", "spur_dbc, power_mw")
+        return
+    report_clock(path, corner, window[0][0], stop, level)
+
+
+def withhold(reason, figures):
+    print(f"not given: {figures}, because {reason}", file=sys.stderr, flush=True)
+
+
+def value_at(path, signal, time):
+    """A waveform's value at a time, by linear interpolation."""
+    rows = path.read_text().split("\n")
+    column = rows[0].split().index(signal)
+    previous = None
+    for row in rows[1:]:
+        if not row.strip():
+            continue
+        fields = [float(field) for field in row.split()]
+        if fields[0] >= time:
+            if previous is None:
+                return fields[column]
+            share = (time - previous[0]) / (fields[0] - previous[0])
+            return previous[column] + share * (fields[column] - previous[column])
+        previous = fields
+    raise common.BenchError(f"{path.name} ends before {time * 1e9:.2f} ns")
+
+
+def agreement(parameters, path, band, trim, stepped, error_ps, stop, level):
+    """Runs the loop model from the filter voltages and the error of the transistor run at the step, and prints
+    the rms difference of the two error sequences over the rms of the transistors'."""
+    program = common.ROOT / "model" / "build" / "octaphase_model"
+    if not program.exists():
+        raise common.BenchError(f"{program} is missing; build it with make model")
+    before = stepped - 0.3e-9
+    vctrl = value_at(path, "v(xcore.xcontrol.vctrl)", before)
+    middle = value_at(path, f"v(xcore.{FILTER_MIDDLE})", before)
+    table = common.workdir() / "step_transistor.txt"
+    rows = [(t, error) for t, error in error_table(path, level) if t >= stepped - TREF / 2 and t <= stop]
+    table.write_text("".join(f"{t:.9e} {error:.6e}\n" for t, error in rows))
+    done = subprocess.run([str(program), "step", str(parameters), "--band", str(band), "--trim", str(trim),
+                           "--ratio", str(RATIO), "--vctrl", f"{vctrl:.6f}", "--mid", f"{middle:.6f}",
+                           "--error", f"{error_ps:.4f}", "--table", str(table),
+                           "--out", str(common.workdir() / "step_model.txt")],
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, cwd=common.workdir())
+    figures = common.values(done.stdout)
+    if done.returncode != 0 or "agreement_pct" not in figures:
+        raise common.BenchError(f"octaphase_model step failed: {done.stderr.strip() or 'no agreement figure'}")
+    common.report("agreement_pct", figures["agreement_pct"])
+    common.report("agreement_cycles", figures.get("cycles", len(rows)))
 
 
 def report_clock(path, corner, start, stop, level):
@@ -310,8 +538,15 @@ def run_whole():
     report_calibration(band, trim, difference, fit)
 
     stop = HOLD + SETTLE_WHOLE
-    path, ref_edge, _ = open_then_closed(
-        lambda delay, pump, end: whole_deck(corner, band, trim, delay, pump, end), "whole", HOLD, START_ERROR, stop,
-        level)
-    rows = settling(path, HOLD, ref_edge, level)
-    report_clock(path, corner, rows[-LOCK_CYCLES][0], stop, level)
+    preset = preset_state(corner, trim)
+    _, path, ref_edge, log = open_then_closed(
+        lambda delay, pump, end, _: whole_deck(corner, band, trim, preset, delay, pump, end), "whole", HOLD,
+        START_ERROR, stop, level)
+    check_biases(log, preset, "whole")
+    lock, rows = settling(path, HOLD, ref_edge, level)
+    window = locked_window(rows, ref_edge, LOCK_CYCLES)
+    if window is None:
+        raise common.BenchError(f"the whole loop did not hold every error of its last {LOCK_CYCLES} cycles within "
+                                f"{LOCK_BAND * 1e12:.0f} ps of their mean (lock error {lock['lock_error_ps']:.1f} ps)")
+    common.report("lock_error_ps", lock["lock_error_ps"])
+    report_clock(path, corner, window[0][0], stop, level)
