@@ -2,21 +2,29 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/octaphase.toml
 
-.PHONY: all tools test tools-test signoff loop whole-loop osc speed plots clean
+CORNER  ?= tt
 
-all: tools
+.PHONY: all tools model test tools-test model-test signoff loop whole-loop osc crossings speed plots clean
+
+all: tools model
 
 tools:
 	$(MAKE) -C tools
 
+model:
+	$(MAKE) -C model
+
 tools-test: tools
 	$(MAKE) -C tools test
 
-# The test command of the README: measurement tests, then the whole sign-off run
-test: tools-test
+model-test: model
+	$(MAKE) -C model test
+
+# The test command of the README: measurement and model tests, then the whole sign-off run
+test: tools-test model-test
 	$(SIGNOFF) run $(CONFIG)
 
-signoff: tools
+signoff: tools model
 	$(SIGNOFF) run $(CONFIG)
 
 # The loop at the typical corner as CI runs it: settling with the oscillator behavioural, then the
@@ -24,12 +32,20 @@ signoff: tools
 loop: tools
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
-# The main job: the whole transistor loop from the preset to lock at the typical corner (about an hour)
+# The main job: the whole transistor loop from the preset to lock (about an hour and a half at tt);
+# CORNER=ss or CORNER=ff runs it at another corner
 whole-loop: tools
-	$(SIGNOFF) sim $(CONFIG) wholeloop --corner tt
+	$(SIGNOFF) sim $(CONFIG) wholeloop --corner $(CORNER) --out build/signoff/wholeloop_$(CORNER)
 
 osc: tools
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt
+
+# The oscillator and loop benches at the four crossings of the corners, outside CI
+crossings: tools
+	$(SIGNOFF) sim $(CONFIG) osc loop --corner ss --at temp=-40 --out build/signoff/crossing_ss_cold
+	$(SIGNOFF) sim $(CONFIG) osc loop --corner ff --at temp=85 --at vdd=0.665 --out build/signoff/crossing_ff_hot
+	$(SIGNOFF) sim $(CONFIG) osc loop --corner ss --at rscale=0.8 --at cscale=0.8 --out build/signoff/crossing_ss_low_passives
+	$(SIGNOFF) sim $(CONFIG) osc loop --corner ff --at rscale=1.2 --at cscale=1.2 --out build/signoff/crossing_ff_high_passives
 
 # ngspice speed on the kit, for the datasheet's simulation cost table
 speed: tools
@@ -42,4 +58,5 @@ plots:
 
 clean:
 	$(MAKE) -C tools clean
+	$(MAKE) -C model clean
 	rm -rf build

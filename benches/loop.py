@@ -43,6 +43,8 @@ BIAS_NODES = {"vbp": "xcontrol.xpump.vbp", "bp": "xcontrol.xmux.bp", "vpreset": 
 BIAS_LEAD = 0.2e-9        # biases are read this long before the cp_en step
 CORE_NODES = {"iref": "iref", "vtune": "xcore.vtune"}   # control-path nodes outside xcontrol, as named in the core
 
+IN_LOCK_MINUTES = 100     # the transistor run, on a machine that CI's other benches load
+WHOLE_MINUTES = 240       # the whole loop's closed run takes 70 minutes or more on a loaded machine
 STEP_TRANSISTOR = 5e-12   # 50 steps a ring cycle
 STEP_BEHAVIOURAL = 10e-12
 
@@ -318,7 +320,7 @@ def reference_delay(fb_edge, error):
     return FIRST_REF + (edge - FIRST_REF) % TREF, edge
 
 
-def open_then_closed(make_deck, name, hold, error, stop, level):
+def open_then_closed(make_deck, name, hold, error, stop, level, minutes=60):
     """An open-loop run finds the fb edge after hold; the closed run is the same deck with the pump on.
     Returns the waveforms of both runs, the reference edge at which cp_en's first comparison falls, and the
     closed run's log."""
@@ -328,7 +330,7 @@ def open_then_closed(make_deck, name, hold, error, stop, level):
     (folder / "loop.txt").replace(opened)
     fb_edge = fb_edge_after(opened, f"{name}_open", hold + TREF / 2, level)
     delay, ref_edge = reference_delay(fb_edge, error)
-    log = common.ngspice(make_deck(delay, True, stop(ref_edge) if callable(stop) else stop, ref_edge), name)
+    log = common.ngspice(make_deck(delay, True, stop(ref_edge) if callable(stop) else stop, ref_edge), name, minutes)
     closed = folder / f"{name}.txt"
     (folder / "loop.txt").replace(closed)
     return opened, closed, ref_edge, log
@@ -420,7 +422,7 @@ def run():
         lambda delay, pump, end, first: in_lock_deck(
             corner, band, trim, locked, delay, pump, end,
             (step_edge(first) - TREF / 2, STEP_SHIFT) if first is not None else None),
-        "in_lock", HOLD_IN_LOCK, lock["mean_error_ps"] * 1e-12, in_lock_stop, level)
+        "in_lock", HOLD_IN_LOCK, lock["mean_error_ps"] * 1e-12, in_lock_stop, level, IN_LOCK_MINUTES)
     check_biases(log, locked, "in_lock")
     stop = in_lock_stop(ref_edge)
     stepped = step_edge(ref_edge) + STEP_SHIFT
@@ -541,7 +543,7 @@ def run_whole():
     preset = preset_state(corner, trim)
     _, path, ref_edge, log = open_then_closed(
         lambda delay, pump, end, _: whole_deck(corner, band, trim, preset, delay, pump, end), "whole", HOLD,
-        START_ERROR, stop, level)
+        START_ERROR, stop, level, WHOLE_MINUTES)
     check_biases(log, preset, "whole")
     lock, rows = settling(path, HOLD, ref_edge, level)
     window = locked_window(rows, ref_edge, LOCK_CYCLES)

@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst
 corner. The table keeps each finding, what was done about it, and the test or run that covers it now. Where
-the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
+the covering part is not built yet, or misses, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,23 +20,26 @@ the covering part is not built yet, the row says so and the item stands in ``sig
      - serious
      - Filter R = 10 kOhm, C1 = 12 pF, C2 = 0.25 pF (``circuits/loop_filter.sp``); margin read with the
        converter pole and half a reference period of delay.
-     - Filter values: now, in the loop run at tt. Bandwidth, margin and damping per corner and rate: the
-       loop model's rows, not built yet (pending).
+     - The ``model`` bench: bandwidth, phase margin and damping at N = 14, 16 and 18 after the trim, at
+       every corner, from block runs at that corner (rows ``bandwidth_low``, ``bandwidth_high``,
+       ``phase_margin``). The crossings: not run yet (pending).
    * - R2
      - Counting divider outputs over 128 cycles gave D = 11 to 31, so the trim rounding and count
        quantisation spread the loop gain from 0.72 to 1.40 of nominal.
      - serious
      - Johnson count of the /2 output (D near 38 over 32 cycles), taps as iref times resistors, 5-bit trim
        in 2 uA steps that saturates, calibration failure when D or trim leave their range.
-     - Pump steps and taps: now, in the ``pump`` and ``mux`` benches. Calibration cases: the logic bench,
-       not built yet (pending).
+     - Pump steps and taps: the ``pump`` and ``mux`` benches. The loop-gain spread after the trim at each
+       corner and rate: printed by the ``model`` bench (``gain_spread_min``, ``gain_spread_max``).
+       Calibration and each ``cal_fail`` condition: the ``logic`` bench.
    * - R3
      - At ss with N = 18 band 15 met the range row but counted 30.5 of 32 at vmid, so the search ended too
        slow and set cal_fail. Band 0 at ff with N = 14 is the mirror case.
      - serious
      - Oscillator targets at vmid (band 0 at most 3.4 GHz, band 15 at least 4.65 GHz) at every corner.
-     - Now: the ``osc`` bench prints both vmid figures, held by the project's rows ``band0_vmid`` and
-       ``band15_vmid``. The logic case at each band edge: not built yet (pending).
+     - The ``osc`` bench prints both vmid figures, held by the project's rows ``band0_vmid`` and
+       ``band15_vmid``, and the ``edges`` bench holds them at the crossings, where two of the four miss
+       (pending). The search at band 0 and band 15: the ``logic`` bench.
    * - R4
      - A band leg drawn at the weight of the one below still left 25% overlap, so the planted fault could
        not fail a minimum-overlap row.
@@ -66,8 +69,9 @@ the covering part is not built yet, the row says so and the item stands in ``sig
      - moderate
      - An initial condition kicks the ring, cp_en is held low for a fixed time, and the reference is
        delayed so the PFD error is 100 ps when cp_en rises.
-     - Now: the ``loop`` bench prints that error (``start_error_ps``). Model agreement from that moment: not
-       built yet (pending).
+     - The ``loop`` bench prints that error (``start_error_ps``). Its transistor run starts in lock, runs
+       the pump for five cycles and then steps the reference, and the loop model runs from the error and
+       filter voltages at that step (``agreement_pct``).
    * - R8
      - Charging C1 from the vmid tap pulled vmid down 85 mV during the first band trial.
      - moderate
@@ -79,16 +83,16 @@ the covering part is not built yet, the row says so and the item stands in ``sig
      - moderate
      - 0.8% count resolution, a final trial of b and b+1, span of at least 25%, lock held through 8% drift,
        loss of lock armed only after the first lock.
-     - Span: now, ``osc`` prints ``span_pct``. Search and drift cases: the logic bench, not built yet
-       (pending).
+     - Span: ``osc`` prints ``span_pct``. The search resolution and a drift of 8% after lock: the
+       ``logic`` bench.
    * - R10
      - At ss with R = 12 kOhm at 85 C and Kv = 4 GHz/V the resistor and converter jitter lines use up the
        stretch margin.
      - moderate
      - Kv near vmid held to 2.5 to 3.5 GHz/V; both lines budgeted at 1.0 ps.
-     - Kv: now, ``osc`` prints ``kv_ghz_per_v``, held by the project's rows ``kv_low`` and ``kv_high``. It
-       misses at ss (2.24) and ff (5.84), which stands in ``signoff/pending``. Jitter by source: the loop
-       model, not built yet (pending).
+     - Kv: ``osc`` prints ``kv_ghz_per_v``, held by the project's rows ``kv_low`` and ``kv_high``. It
+       misses at ss (2.24) and ff (5.84). Jitter by source: the ``model`` bench prints each source's share.
+       The converter's share is far over its 1.0 ps line (pending).
 
 A second reading of the plan found one more case, worked by hand. It holds for the plan as written and is
 kept here with its fix.
@@ -110,5 +114,53 @@ kept here with its fix.
      - serious
      - Disarm loss-of-lock detection at the start of every calibration and arm it again only when that
        calibration's lock is declared.
-     - The rule is in the controller's description in the datasheet. Its test (a rate change with
-       auto_relock set over a sweep of initial phases in the logic bench) is not built yet (pending).
+     - ``rtl/octaphase_ctrl.sv`` disarms loss of lock at the start of every calibration. The ``logic``
+       bench changes the rate with auto_relock set over a sweep of initial phases and fails on a repeated
+       calibration.
+
+A review of the first transistor loop reran its benches with more probes. Its findings and what now covers
+them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With ``uic`` and no ``.ic`` on vdd, the pump's vbp started at vdd + 0.4 V and its 1 µA amplifier
+       took about 1 µs to recover, so the ten-cycle transistor run corrected the wrong way.
+     - serious
+     - Every transistor run starts from the control path's solved operating point with the supplies in the
+       ``.ic`` set. The pump's amplifier and the preset leg settle within 200 ns of power-up.
+     - ``loop`` checks vbp, the mux bias and vpreset before cp_en rises (row ``loop_bias_start``), and the
+       ``startup`` deck powers the control path up and disturbs it at every corner (row ``startup_settle``).
+   * - L2
+     - Lock, spur and power figures were printed from runs that were not in lock.
+     - serious
+     - The lock error is given only when the transistor run counts right and corrects with the right sign,
+       and spur and power only from a window in which every error lies within 5 ps of the mean.
+     - ``loop`` leaves the figures out and says why, so their rows fail.
+   * - L3
+     - The oscillator bench built its own clock path, without the divider's dummy loads, and measured 0.8 ns
+       after a 0.8 ns start.
+     - moderate
+     - One ``pll_clock`` level serves the core and the bench, and each frequency is taken over ten cycles
+       or more after the converter has settled.
+     - ``loop`` compares the core's frequency with the fitted oscillator (row ``oscillator_fit``).
+   * - L4
+     - The corners hide the crossings: at ff, 85 °C and 0.665 V band 0 runs at 5 GHz, and at ss and
+       -40 °C the upper bands stall.
+     - serious
+     - Not fixed yet. A bias from iref held the frequency over temperature but follows the passive spread,
+       which the sixteen bands cannot span.
+     - ``edges`` at the four crossings (eight project rows, four of them pending).
+   * - L5
+     - The ring draws 0.76 mA, and a ring's phase noise rises as its power falls.
+     - moderate
+     - Not done yet. The jitter estimate shows the ring at 2.4 ps, over its 1.5 ps line, and the converter
+       far over its own.
+     - ``model`` prints each source's share (row ``jitter``, pending).

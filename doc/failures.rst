@@ -31,6 +31,37 @@ Uneven band steps from gate-net wiring
 D2S duty at 57%
    The mirror load was too small for the input pair. It is now 22 fins, with a 6N/4P inverter after it.
 
+Oscillator window too short to see a slow start
+   The oscillator bench measured each frequency over 0.8 ns after a 0.8 ns start, which could not tell a ring
+   that was still starting or a converter still settling from a slow ring. Each point now starts with the
+   converter outputs at their operating point, leaves out the first 1 ns, measures at least ten cycles and
+   fails when vcn or vcp moves by more than 1 mV over the window.
+
+Crossings of the corners out of range
+   At ff, 85 °C and 0.665 V the bands spanned 5.04 to 9.08 GHz, and at ss and -40 °C band 15 reached about
+   2.1 GHz, so the range rows failed there although they held at every corner. The low-threshold devices run
+   faster when hot at this supply, so process and temperature cancel at the corners (ss hot, ff cold) and add
+   at the crossings, and the converter's offset current comes from diode stacks on vdd whose current follows
+   temperature exponentially. The crossings are now project rows of a short ``edges`` bench. A first rework
+   biased the ring from iref with a replica-held swing. It held the frequency better over temperature, but
+   the frequency then follows iref and so 1/rscale, a 1.5 to 1 spread over the passive corners, and sixteen
+   binary-weighted bands with steps of 5% or less reach only about 1.75 to 1 between band 0 and band 15
+   against the 2.05 that the vmid targets need over that spread. It also left band 15 without oscillation at
+   ss and -40 °C. That rework was not adopted. The crossing rows stay open until the band range can follow
+   the passive spread (a calibrated range trim on the converter current, or a fifth band bit).
+
+Converter noise far over the jitter budget
+   The jitter estimate of the model bench gives the converter 12 to 13 ps at tt and ss against its 1.0 ps
+   line. Its noise is white from 1 to 100 MHz, so longer devices do not help. Most of it comes from the
+   vdd/3 diode stack, whose noise the 8 to 140 fin offset mirror multiplies 17.5 times, and the rest from
+   the channel noise of the offset device and the output diodes. A rework was tried on copies of the cells:
+   the offset gates behind 40 kOhm and 150 pF (about 27 kHz), every converter branch 50 times wider, resistors
+   for the degeneration devices, and a ring four times wider with a 470-fin load on each output to keep the
+   bands in place. Its estimate was 2.1 ps at tt and 2.7 ps at ss in all (converter 0.95 and 1.18 ps, ring
+   1.22 and 1.37 ps), but the converter then draws 3.75 mW, its filtered gates take about 6 us to settle
+   against the 200 ns bias start-up rule, and the largest band step rose over 5% at every corner. It was not
+   adopted, and the jitter row stays open.
+
 Operating point of the ring at ff
    With the start-up kick held, the operating point did not converge in 6 of 48 oscillator runs. The
    oscillator bench starts without an operating point (``uic``) and leaves out the first 0.8 ns.
@@ -79,6 +110,22 @@ Pump current against code
 Net charge from a doubled up switch
    A doubled up switch gave -0.35 fC a cycle. The up and down units are matched, one switch fin a unit.
 
+Slow bias start-up
+   The pump's replica amplifier ran a 1 µA tail into 2 pF, so vbp slewed at 0.5 mV/ns and needed about
+   300 ns after power-up, and its loop had only 33° of phase margin. A 28 µA tail with an SLVT pair now slews
+   vbp at 8 mV/ns or more, and a 300 Ω resistor in series with Cbp with 0.2 pF directly on vbp keeps the
+   margin at 48° or more. With LVT devices the amplifier's tail stopped conducting at vctrl = 0.15 V at ff,
+   and the pump missed matching there (6.8%). A 1 pF capacitor on the preset leg's pg node left vpreset
+   210 ns to settle at ss, and 0.2 pF brings it to 133 ns.
+
+Pump start kicked its own bias
+   The pump's enable gated each leg's current-source gates as well as its switches, so when cp_en rose the
+   legs' gates swung from the rails to vbp and iref, kicked vbp by 0.7 mV and drew about 2 fC from vctrl
+   in each of the first cycles. The enable now acts on the two switch drivers alone (a NAND for up, a NOR
+   for dn), and the trim bits select the legs directly. The stack nodes that idle while the switches are
+   open still give up about 4 fC over the first two cycles after a long hold, so the loop bench applies its
+   phase step only after five cycles of running pump.
+
 PFD pulse spread
    A reset delay of gates alone gave 52 to 103 ps from ff to ss. Larger gates and a 33 kΩ·rscale RC in the
    reset path bring it to 44 to 75 ps.
@@ -100,6 +147,28 @@ Pump deck accuracy
 
 Loop
 ----
+
+Pump bias started above the supply
+   With ``uic``, ngspice sets each capacitor's starting voltage from the ``.ic`` values of its two nodes and
+   takes 0 V for a node without one, the supply included. ``Cbp`` (vbp to vdd, 2 pF) therefore started vbp at
+   vdd + 0.4 V, and the replica amplifier's 1 µA tail slewed it back at 0.5 mV/ns, so for about a microsecond
+   the up sources gave no charge and the filter lost charge through the down half of each reset overlap.
+   That was the cause of the wrong-sign corrections of the ten-cycle transistor run, and the mux's bias
+   started the same way and pulled vpreset low in the whole-loop run. Every transistor run now starts from
+   the control path's solved operating point, with the supplies, iref and vtune in the ``.ic`` set, and the
+   loop bench checks vbp, the mux bias and vpreset against that point just before cp_en rises.
+
+Control path without an operating point at ff
+   With the pump's switches open and cp_en low, the control path's operating point at ff and -40 °C did not
+   converge once the pump's enable moved to its drivers, since the legs' stack nodes then hang on leakage.
+   The preset state is now solved from the solution with the pump enabled as the solver's first guess, and
+   the settling run starts from that state with ``uic`` like the transistor runs.
+
+Correction judged on the filter's ripple
+   The correction figure compared vctrl one cycle apart. In a cycle with a steady 20 ps error the pump's
+   net charge moves vctrl by only 0.05 mV, less than what is left of the proportional ripple at the sampling
+   points, so cycles with the right charge counted as wrong. The bench now judges the filter's charge,
+   C1 v(mid) + C2 v(vctrl), whose change over a cycle is the pump's net charge.
 
 Loop slewed the wrong way at start
    In the first bring-up the divider's power-up edge set dn before the first reference edge, so the PFD saw

@@ -20,7 +20,7 @@ HERE = Path(__file__).resolve().parent
 
 def run_file(bench, name):
     """The file from `signoff sim` of the bench at tt, or else from the last whole `signoff run`."""
-    for folder in (RUNS / f"octaphase.sim.{bench}" / "spec", RUNS / "octaphase" / "spec"):
+    for folder in (RUNS / f"octaphase.sim.{bench}" / "spec", RUNS / f"{bench}_tt" / "spec", RUNS / "octaphase" / "spec"):
         if (folder / bench / "tt" / name).exists():
             return folder / bench / "tt" / name
     return None
@@ -46,9 +46,9 @@ def tuning():
 
 
 def lock():
-    waves = run_file("wholeloop", "loop.txt")
+    waves = run_file("wholeloop", "whole.txt")
     if waves is None:
-        return "loop.txt of a wholeloop run at tt"
+        return "whole.txt of a wholeloop run at tt"
     table = subprocess.run([str(MEASURE), "phase-error", str(waves), "--ref", "v(ref)", "--fb", "v(fb)", "--level",
                             "0.35", "--table"], check=True, stdout=subprocess.PIPE, text=True).stdout
     rows = [tuple(map(float, line.split())) for line in table.splitlines() if line.strip()]
