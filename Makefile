@@ -20,9 +20,10 @@ tools-test: tools
 model-test: model
 	$(MAKE) -C model test
 
-# The test command of the README: measurement and model tests, then the whole sign-off run
+# The test command of the README: measurement and model tests, then the whole sign-off run. Twelve jobs at
+# once start the three long loop benches with the rest, so the last of them does not wait for a free slot.
 test: tools-test model-test
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j 12 $(CONFIG)
 
 signoff: tools model
 	$(SIGNOFF) run $(CONFIG)

@@ -3,10 +3,11 @@ Octaphase datasheet
 
 Octaphase multiplies a 250 MHz reference by N = 14, 16 or 18 and delivers eight clock phases at 3.5, 4.0 or
 4.5 GHz to the four lanes of a quarter-rate receiver. It runs from 0.7 V ±5% over -40 to 85 °C on ASAP7's
-low-threshold FinFETs. This edition of the datasheet covers the analog core as first-cut schematics at 4 GHz
-(N = 16). Every figure names the run that made it, and all of them come from schematic simulation in ngspice
-45 with BSIM-CMG; nothing here is extracted from a layout, and no figure comes from the loop model, which is
-not built yet.
+low-threshold FinFETs. This edition covers the analog core as schematics, the controller's RTL and the loop
+model, at 4 GHz (N = 16) on transistors and at all three rates in the model. Every figure names the bench
+that made it. The transistor figures come from schematic simulation in ngspice 45 with BSIM-CMG, and the
+bandwidth, phase margin, lock time and jitter come from the loop model fed by block runs at the same corner.
+Nothing here is extracted from a layout.
 
 Operation
 ---------
@@ -18,44 +19,127 @@ once. The legs switch gates only, so the stack stays three devices high. The con
 which rises, and vcp, which falls, so one filter voltage moves both the tail current and the load. Eight D2S
 converters with 64-fin input pairs turn the ring nodes into CMOS clocks, and each phase buffer drives four
 lane samplers and a 5 fF route. Phase 0 also clocks the divider, and phases 1 to 7 carry an identical dummy
-of its input.
+of its input. The converter, ring, phase chains and divider form one level, ``pll_clock``, which the core
+and the oscillator bench both use.
 
 The divider is a TSPC /2 followed by a TSPC /7, /8 or /9 counter. The PFD is a pair of resettable
 flip-flops with a reset delay against dead zone. The charge pump is switched at the sources of its current
-devices and gives (trim + 1) × 2 µA from iref. The filter is R = 10 kΩ in series with C1 = 12 pF, with
+devices and gives (trim + 1) × 2 µA from iref. A replica unit and an amplifier with a 28 µA tail set the up
+sources' bias so that up matches down at the filter voltage, and the pump's enable gates only the switch
+drivers, so starting the pump leaves its bias alone. The filter is R = 10 kΩ in series with C1 = 12 pF, with
 C2 = 0.25 pF across, all on chip. The mux picks vtune from vctrl or from taps at 0.25, 0.35 and 0.45 V made
 as iref times resistors, and a separate leg charges the filter to vmid through the preset switches.
 
-Start-up and calibration
-------------------------
+Controller
+----------
 
-At reset release the controller closes the preset, puts vmid on the mux, holds the pump off and searches the
-band by counting div2 edges over 16 reference cycles for each trial, from the top bit, then keeps the nearer
-of b and b + 1. It then counts 32 cycles with vlo and 32 with vhi. The difference D is proportional to Kv,
-and trim + 1 = round(C·N/D) (C = 36) holds the loop gain at every rate and band. Then the preset opens, the
-mux selects vctrl and the pump starts. Calibration fails when band 15 is still too slow with vhi, band 0 still
-too fast with vlo, D is below 16, or the trim would leave its range.
+``octaphase_ctrl`` runs on the reference. After reset release it closes the preset, puts vmid on the mux,
+holds the pump off and applies the preset band for 16 cycles. It then searches the band from the top bit,
+counting div2 edges in a 10-flop Johnson counter for 16 reference cycles after 4 cycles of settling, and
+keeps the nearer of b and b + 1 to 8·N counts. It counts 32 cycles on vlo and 32 on vhi, and the difference D
+sets trim + 1 = round(C·N/D) (C = 36). The pump then starts, at reference edge 200 after reset release, and
+lock is declared when two successive 32-cycle windows count within ±1 of 16·N edges, at edge 268 at the
+earliest (1.07 µs). Loss of lock is disarmed at the start of every calibration and armed again only on that
+calibration's lock, so a rate change with auto_relock set cannot restart calibration over and over.
+Calibration fails, holding the pump off on vmid, when band 15 is still too slow on vhi, band 0 still too
+fast on vlo, D is below 16, or the trim would leave its range.
 
-Loss-of-lock detection is disarmed at the start of every calibration and armed again only when that
-calibration's lock is declared. Otherwise a rate change with auto_relock set can pull in a few nanoseconds of
-phase error, shift the first 32-cycle window by more than 4 counts, and restart calibration over and over.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 8 64
 
-The controller itself is not built yet. The loop benches do its calibration in the bench script, with the
-same counts, from runs of the oscillator bench's deck at the corner being simulated.
+   * - Port
+     - Dir
+     - Width
+     - Meaning
+   * - clk, rst_n
+     - in
+     - 1
+     - reference clock; reset, asserted asynchronously and released synchronously
+   * - div2
+     - in
+     - 1
+     - the divider's /2 output, which clocks only the Johnson counter
+   * - reg_addr, reg_wdata, reg_we
+     - in
+     - 3, 8, 1
+     - register write port
+   * - reg_rdata
+     - out
+     - 8
+     - register read data, combinational from reg_addr
+   * - band, trim, ratio, sel
+     - out
+     - 4, 5, 2, 2
+     - to the ring, the pump, the divider (0: 14, 1: 16, 2: 18) and the mux (0: vctrl, 1: vlo, 2: vmid, 3: vhi)
+   * - cp_en, preset, lock, lol, cal_fail
+     - out
+     - 1
+     - pump enable, filter preset, status
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 52 20
+
+   * - Addr
+     - Register
+     - Fields
+     - Reset
+   * - 0
+     - control
+     - enable [0], manual [1], auto_relock [2], rate [5:4]
+     - 0x15
+   * - 1
+     - band_preset
+     - [3:0]
+     - 8
+   * - 2
+     - trim_preset
+     - [4:0]
+     - 14
+   * - 3
+     - command
+     - recalibrate [0], clear_lol [1], self-clearing
+     -
+   * - 4
+     - status (read only)
+     - lock [0], lol [1], cal_fail [2], busy [3]
+     -
+   * - 5
+     - band (read only)
+     - [3:0]
+     -
+   * - 6
+     - gain_count (read only)
+     - D, saturating at 255
+     - 0
+   * - 7
+     - gain_constant
+     - C
+     - 36
+
+A write to the rate field restarts calibration only when the rate changes, and rate code 3 is ignored. In
+manual mode band and trim come from registers 1 and 2 and the pump starts 16 cycles after the preset. The
+Icarus reset test (``logic`` bench) asserts reset between clock edges and reads every output bit, and found
+no unknown bit. Yosys maps the module to 1471 cells with 169 flip-flops and no latch.
 
 Results
 -------
 
-All figures below come from the schematic, in CI's ``signoff run`` of this landing (run folder
-``build/signoff/octaphase/spec``, figures in ``values.csv`` there). A bold figure misses its limit and stands
+Every figure below comes from the schematic unless it is marked as from the model. The oscillator figures
+and the model's at tt and ss come from a ``signoff run`` of this landing's sources in a clean clone, and the
+others from ``signoff sim`` runs of single benches on the same sources (run folders under
+``build/signoff/``). CI's ``signoff run`` recomputes each of them. A bold figure misses its limit and stands
 in ``signoff/pending`` with its reason.
 
-Oscillator (``osc`` bench)
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Oscillator (``osc`` and ``edges`` benches)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench runs the ring with its converter, eight D2S, the phase buffers and the lane samplers, every band at
+The ``osc`` bench runs the clock path (``pll_clock``) with four lane samplers on every phase, every band at
 vtune = 0.15 V, vmid (0.35 V) and vdd - 0.15 V, and Kv from 20 mV either side of vmid on the band nearest
-4 GHz.
+4 GHz. Each point starts with the converter's outputs at their operating point, leaves out the first 1 ns,
+and takes the frequency over ten cycles or more, and the bench fails if vcn or vcp moves by more than 1 mV
+over that window.
 
 .. list-table::
    :header-rows: 1
@@ -70,50 +154,90 @@ vtune = 0.15 V, vmid (0.35 V) and vdd - 0.15 V, and Kv from 20 mV either side of
      - at most 3.5
      - 2.933
      - 2.935
-     - 2.515
+     - 2.518
    * - Highest covered frequency (GHz)
      - at least 4.5
-     - 6.054
-     - 5.541
-     - 6.247
+     - 6.055
+     - 5.543
+     - 6.249
    * - Least adjacent-band overlap (%)
      - at least 20
-     - 82.72
-     - 70.96
-     - 90.82
+     - 82.8
+     - 70.9
+     - 91.2
    * - Band 0 at vmid (GHz)
      - at most 3.4 (project)
      - 3.351
      - 3.216
-     - 3.165
+     - 3.163
    * - Band 15 at vmid (GHz)
      - at least 4.65 (project)
-     - 5.367
-     - 5.153
-     - 5.058
+     - 5.368
+     - 5.156
+     - 5.055
    * - Kv near vmid (GHz/V)
      - 2.5 to 3.5 (project)
-     - 3.426
-     - **2.24**
-     - **5.837**
+     - 3.42
+     - **2.25**
+     - **5.91**
    * - Largest band step (%)
      - at most 5 (project)
-     - **5.062**
-     - **5.199**
-     - 4.923
+     - **5.05**
+     - **5.23**
+     - 4.94
    * - Least band span (%)
      - at least 25 (project)
-     - 25.12
-     - **16.11**
-     - 43.78
+     - 25.1
+     - **16.1**
+     - 43.9
+   * - Band nearest 4 GHz at vmid, and its frequency (GHz)
+     - 
+     - 4, 3.982
+     - 5, 3.958
+     - 6, 4.021
 
-At tt with band 4 at vmid (3.99 GHz) the ring draws 0.76 mA and the rest of the phase chain 3.27 mA, and
-the crossing slope at the D2S inputs is 9.3 mV/ps differential. These three came from a scratch run of the
-ring deck at tt, not from CI. The Kv spread comes from the converter's degenerated inputs, whose slope falls
-with mobility and heat, and it also causes the narrow span at ss.
+The ``edges`` bench runs bands 0 and 15 alone at the crossings of the corners, where process and
+temperature, or process and passives, add up.
 
-Blocks (``pfd``, ``pump``, ``mux`` and ``divider`` decks)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Crossing
+     - band 0 at 0.15 V (≤ 3.5)
+     - band 0 at vmid (≤ 3.4)
+     - band 15 at vmid (≥ 4.65)
+     - band 15 at vdd - 0.15 V (≥ 4.5)
+   * - ff, 85 °C, 0.665 V
+     - **5.04**
+     - **5.42**
+     - 8.63
+     - 9.08
+   * - ss, -40 °C
+     - bench stops
+     - bench stops
+     - bench stops
+     - bench stops
+   * - ss, passives -20%
+     - 2.94
+     - 3.22
+     - 5.21
+     - 5.60
+   * - ff, passives +20%
+     - 2.51
+     - 3.16
+     - 5.01
+     - 6.19
+
+At ss and -40 °C band 0 at 0.15 V runs near 0.5 GHz and its converter outputs are still moving 5 mV in the
+window, so the bench stops there. The crossings at ff hot and ss cold miss, which is the temperature
+inversion of the low-threshold devices added to the process corner (see the design failure notes).
+
+At tt with band 4 at vmid (3.98 GHz) the ring draws 0.76 mA and the rest of the phase chain 3.27 mA, from a
+scratch run of the first landing, not from CI.
+
+Blocks (``pfd``, ``pump``, ``mux``, ``divider`` and ``startup`` decks)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -131,48 +255,62 @@ Blocks (``pfd``, ``pump``, ``mux`` and ``divider`` decks)
      - 44.0
    * - Pump up against down, vctrl 0.15 V to vdd - 0.15 V (%)
      - at most 5
-     - 1.03
-     - 2.83
-     - 0.51
+     - 0.41
+     - 0.64
+     - 0.25
+   * - Pump net charge a cycle with equal 40 ps pulses, vmid (fC)
+     -
+     - 0.076
+     - 0.102
+     - 0.173
    * - vtune's departure while the preset charges the filter (mV)
      - at most 2
-     - 0.022
+     - 0.023
      - 0.044
      - 0.060
+   * - Slowest bias to settle after power-up or a disturbance (ns)
+     - at most 200
+     - 83
+     - 133
+     - 49
    * - Divider periods of the wrong length at 7 GHz input, N = 14, 16, 18
      - 0
      - 0
      - 0
      - 0
 
-The pump gives (trim + 1) × 2 µA within 0.7% at every code, from scratch runs at the three corners. Its
-net charge a cycle, with equal 40 ps pulses, stays at 0.19 fC or less between vlo and vhi but reaches 0.30
-to 0.36 fC at vctrl = 0.15 V and vdd - 0.15 V, over the 0.25 fC that the spur budget allows, because the
-source nodes keep charge when the switches open near the rails. The taps sit 2.3% low at ss with passives
--20%, and vpreset sits up to 13 mV below vmid at ss and -40 °C.
-
-The shortest block decks were also run once by hand at the crossings (ss at -40 °C, ff at 85 °C and 0.665 V,
-and the passive spreads against the transistors): the PFD pulse stayed within 51 to 69 ps, pump matching
-within 2.4%, the tap shift under 0.07 mV, and the divider counted at 7 GHz. The oscillator and loop benches
-were not run at the crossings.
+The ``startup`` deck steps vdd from 0 with every node of the control path at 0 V, then pulls 50 µA from vbp,
+5 µA from vtune and 100 µA from vpreset for 10 ns each. The slowest is vpreset at ss. vbp slews at 8.4 to
+20 mV/ns, and its loop keeps 48° of phase margin or more from an AC run with the loop broken at the amplifier
+input, over the corners, vctrl 0.2 to vdd - 0.15 V and trims 0 and 31. Run once by hand at ss with -40 °C
+and at ff with 85 °C and 0.665 V, the deck gave 57 and 117 ns.
 
 Loop (``loop`` bench)
 ~~~~~~~~~~~~~~~~~~~~~
 
 CI runs the specification's two-run substitute, since the whole loop takes longer than CI allows (see
 Simulation cost). Both runs start from the calibration that the controller would make at that corner, done
-by the bench from oscillator-bench runs: the band search at vmid, then the gain count between vlo and vhi and
-the trim.
+by the bench from oscillator runs: the band search at vmid, then the gain count between vlo and vhi and the
+trim. Every run starts from the control path's solved operating point, with the supplies in the ``.ic`` set,
+and the bench checks vbp, the mux bias and vpreset against that point just before cp_en rises.
 
 The settling run keeps the detector, pump, filter and mux on transistors. The converter, ring and dividers
 are a behavioural oscillator fitted at vlo, vmid and vhi of the chosen band (a quadratic in vtune). The pump
 is held off for 24 ns with the preset closed and vmid on the mux, and the reference is delayed so that fb
 leads ref by 100 ps when cp_en rises (R7). The run goes on for 400 ns after that.
 
-The transistor run is the whole core on transistors for ten reference cycles, started at the settling
-run's final filter voltages with the control path at its operating point there, and with fb 30 ps ahead of
-ref when the pump starts after 16 ns. It counts the ring cycles in each fb period and checks that vctrl moves
-the right way in every cycle with 5 ps of error or more. Spur and power come from this run.
+The loop runs at tt and ss below started their settling runs from a solved operating point, and the one at
+ff, like the committed bench at every corner, from the same state with ``uic``.
+
+The transistor run is the whole core on transistors, started at the settling run's final filter voltages
+and its mean phase error, with the control path at its operating point there. The pump starts after 16 ns
+and runs for five reference cycles, which carry the charge that its idle stack nodes give up. Then the
+reference steps 25 ps later, and the bench follows the response for 18 cycles. It counts the ring cycles in
+each fb period, checks that the filter's charge, C1 v(mid) + C2 v(vctrl), moves the right way in every cycle
+after the step with 5 ps of error or more, and runs the loop model from the error and filter voltages at the
+step for the agreement figure. The lock error is given only when the count is right and no correction has
+the wrong sign, and spur and power only when every error of the last 10 cycles lies within 5 ps of their
+mean.
 
 .. list-table::
    :header-rows: 1
@@ -183,77 +321,235 @@ the right way in every cycle with 5 ps of error or more. Spur and power come fro
      - tt
      - ss
      - ff
-   * - Lock error, last 20 cycles, ps (settling)
-     - at most 5
-     - 0.626
-     - **13.8**
-     - 0.534
-   * - PFD error when cp_en rises, ps (settling)
-     - -100 set
-     - -93.8
-     - -97.2
-     - -109.8
-   * - Settling time to within 5 ps, ns (settling)
-     -
-     - 216
-     - 396
-     - 236
    * - Band and trim chosen (calibration)
      -
      - 4, 13
      - 5, 20
      - 6, 7
+   * - Largest bias departure before cp_en rises, mV (both runs)
+     - at most 10 (project)
+     - 0.14
+     - 0.30
+     - 0.08
+   * - PFD error when cp_en rises, ps (settling)
+     - -100 set
+     - -93.4
+     - -97.6
+     - -110
+   * - Lock error, last 20 cycles, ps (settling)
+     - at most 5
+     - 0.50
+     - **13.9**
+     - 0.57
+   * - Settling time to within 5 ps, ns (settling)
+     -
+     - 200
+     - 396
+     - 244
+   * - Core with the pump off against the fit, % (transistor)
+     - at most 0.2 (project)
+     - 0.13
+     - **0.21**
+     - **0.29**
    * - Ring cycles in each fb period (transistor)
      - 16
      - 16
      - 16
      - 16
-   * - Cycles with vctrl moving the wrong way (transistor)
+   * - Cycles after the step with the wrong correction (transistor)
      - 0 (project)
-     - **6 of 8**
-     - **7 of 9**
-     - **6 of 8**
+     - 0 of 18
+     - 0 of 18
+     - 0 of 18
+   * - Error at the step, ps (transistor)
+     -
+     - 5.6
+     - 7.5
+     - 44.9
+   * - Largest error about the mean, last 10 cycles, ps (transistor)
+     - 5 for spur and power
+     - 1.3
+     - 1.0
+     - **6.5**
+   * - Model against transistors after the step, % (transistor and model)
+     - at most 20
+     - 19.9
+     - **56.7**
+     - 11.6
    * - Reference spur, dBc (transistor)
      - at most -35
-     - -39.1
-     - -41.9
-     - -35.7
+     - -54.2
+     - -56.3
+     - **not given**
    * - Supply power, all phases loaded, mW (transistor)
      - at most 20
-     - 2.93
-     - 2.15
-     - 4.21
-   * - Output frequency over the ten cycles, GHz (transistor)
+     - 2.98
+     - 2.19
+     - not given
+   * - Output frequency over the last 10 cycles, GHz (transistor)
      -
-     - 3.973
-     - 3.973
-     - 3.968
+     - 4.0003
+     - 4.0002
+     - not given
 
-In the transistor run the ring runs about 0.6% slow at the settling run's vctrl, fb falls behind by about
-25 ps a cycle, and vctrl drifts down instead of up, so most cycles count as corrections of the wrong sign.
-The same control path corrects in the settling run. The cause is not found yet, and the spur of this run,
-which is not in lock, is not a locked spur. Both stand in ``signoff/pending``.
+The core with the pump off runs 0.13 to 0.29% below the fitted oscillator at the same vtune, which is 5 to
+11 ps of phase a reference cycle. At ss the settling run has not settled when the transistor run takes its
+filter voltages, and at ff the core drifts from lock before the step, so the transistor run there does not
+hold lock in its last cycles and gives no spur or power. Both stand in ``signoff/pending``, with the fit
+error and the agreement at ss.
+
+Loop model (``model`` bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``model`` bench measures, at its corner, the taps and the preset leg, each pump code's up and down
+current and the leakage, the PFD's minimum pulse and delay, the converter's pole with the ring running, and
+the ring's frequency at vtune = 0.15, 0.25, 0.35, 0.45 and vdd - 0.15 V for the bands that the search can end
+on at each rate (with their neighbours), and at vmid for every band. It writes them to ``model_params.txt``
+and runs the loop model on them, with the Verilated controller calibrating at each rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Bandwidth, least over the three rates (MHz)
+     - at least 6
+     - 9.00
+     - 8.95
+     - 8.87
+   * - Bandwidth, largest over the three rates (MHz)
+     - at most 15
+     - 9.24
+     - 9.29
+     - 8.96
+   * - Phase margin, least (deg)
+     - at least 55
+     - 66.8
+     - 65.6
+     - 65.2
+   * - Damping at N = 16
+     - at least 0.707 (plan)
+     - 1.30
+     - 1.57
+     - 1.03
+   * - Icp·Kv/N after trim, against nominal
+     -
+     - 1.03 to 1.05
+     - 0.86 to 0.90
+     - 1.24 to 1.25
+   * - Band and trim at N = 14, 16, 18
+     - 
+     - 1/13, 4/13, 7/13
+     - 2/19, 5/20, 9/20
+     - 2/7, 6/7, 10/7
+   * - Lock time, worst case (us)
+     - at most 4
+     - 1.37
+     - 1.60
+     - 1.21
+
+The loop-gain figure is Icp·Kv/N against the plan's nominal 30 µA · 3 GHz/V / 16, without R. Since iref
+follows 1/rscale, the pump runs 25% high at ff and 17% low at ss by design, and R cancels that, so the
+bandwidth stays at 8.9 to 9.3 MHz at every corner. The bandwidth is the open loop's unity-gain frequency and the phase margin includes the converter's pole and
+half a reference period of sampling delay. The lock time is the worst of 162 cases: reset release from every
+preset band at each rate, and every rate change with auto_relock, each over a sweep of initial phases.
+
+Jitter is an estimate, not a simulation of noise in time: ``.noise`` of the blocks at their bias points, with
+BSIM-CMG's default flicker coefficients since the kit sets none, and the ring's impulse sensitivity from 30
+charge kicks in one transient, shaped by the model's closed loop at N = 16 and integrated from 10 kHz to
+125 MHz at 4 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Source
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - ring (ps rms)
+     - 1.5 (plan)
+     - 2.53
+     - 2.97
+     - 2.34
+   * - pump (ps rms)
+     - 1.2 (plan)
+     - 1.43
+     - 1.89
+     - 1.20
+   * - filter resistor (ps rms)
+     - 1.0 (plan)
+     - 0.73
+     - 0.59
+     - 1.01
+   * - converter, mux and bias (ps rms)
+     - 1.0 (plan)
+     - 12.48
+     - 13.19
+     - 12.29
+   * - PFD and divider (ps rms)
+     - 0.5 (plan)
+     - 0.10
+     - 0.14
+     - 0.06
+   * - D2S and phase buffers (ps rms)
+     - 0.5 (plan)
+     - 0.07
+     - 0.09
+     - 0.08
+   * - Total, estimate (ps rms)
+     - at most 4
+     - **12.83**
+     - **13.66**
+     - **12.61**
+
+The converter's line is far over its 1.0 ps budget, because its offset mirror multiplies the noise of a
+diode stack on vdd 17.5 times, and the ring's is over its 1.5 ps at 0.76 mA. A rework tried on copies of the
+cells is described in the design failure notes, with why it was not adopted.
+
+Logic (``logic`` bench)
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The self-checking bench closes the controller's loops around the loop model with a parameter set typed from
+the plan's figures (``tests/cases/model/logic_parameters.txt``, not a measurement). It runs 111 cases: a
+normal start at each rate from every preset band, rate changes with auto_relock over a sweep of initial
+phases, each ``cal_fail`` condition including a calibration that cannot succeed, loss of lock and recovery,
+a drift of ±8% after lock, and the search at band 0 and band 15. It reported no failure, and the Icarus reset
+test found no unknown output.
 
 Whole loop on transistors (``make whole-loop``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make whole-loop`` ran once at tt, before the last bench changes of this landing: its core then carried
-the 5 fF route twice on every phase, and the control path started cold. It did **not** lock. The figures of
-that run (``wholeloop`` bench, schematic) were band 4, trim 13, PFD error -110 ps when cp_en rose, lock error
-2368 ps over the last 20 cycles, output 3.73 GHz, spur -31.5 dBc and 2.99 mW.
+``make whole-loop`` runs the whole core on transistors from the preset: the bench does the controller's
+calibration from oscillator runs, holds the pump off for 24 ns with the preset closed, puts fb 100 ps ahead
+of ref when cp_en rises, and runs 340 ns more. It starts from the control path's solved operating point with
+the supplies in the ``.ic`` set, checks the biases before cp_en rises, and gives its lock error, spur and
+power only when every error of its last 20 cycles lies within 5 ps of their mean.
+
+It has not finished on this landing's design. It was started four times at tt, twice at ff and once at ss.
+Two tt runs were stopped when the pump changed under them. The ss run and one tt run reached the bench's
+limit of 60 minutes on one ngspice run (now 240 minutes) on a machine loaded to 10 and more by the other
+benches. The first ff run found no operating point for the control path (since mended), and the second, with
+the last tt run, was stopped after about 20 minutes of the closed run's CPU time to leave the cores to CI.
+The run of the first landing, which did not lock, is not repeated here because its control path
+started with vbp above the supply. The lock figure of the whole transistor loop therefore stands open, and
+the evidence of lock on transistors so far is the loop bench's transistor run above.
 
 .. image:: plots/lock_tt.png
 
-The plot (``doc/plots/lock_tt.png``, made by ``doc/plots/make_plots.py`` from that run) shows why. While
-the preset was closed, vctrl fell from 0.35 V to 0.275 V, because the cold mux's vpreset leg started at 0 V
-and the preset switches followed it. After cp_en rose, the loop slipped cycles at 3.73 GHz, and vctrl did not
-climb although fb was slow on average. That matches the ten-cycle transistor run, where vctrl also fails to
-rise while fb falls behind. With the oscillator behavioural the same control path pulls in and locks, so the
-fault lies in how the transistor core's clock path and the control path work together (the counter's fb
-edges into the detector are the first suspect), not in the pump alone. It stands in ``signoff/pending``.
+The plot (``doc/plots/lock_tt.png``, made by ``doc/plots/make_plots.py`` from the loop bench's run at tt)
+shows that transistor run with the loop model's prediction from the step. At t = 0 vctrl reads about 20 mV
+under its ``.ic`` value and recovers through R and C1 within 15 ns. After cp_en rises at 16 ns, the first
+cycles carry the charge of the pump's idle stack nodes and the core's 0.13% offset from the fitted
+oscillator, so the error climbs to 36 ps before the step takes 25 ps off it.
 
-The tuning curves of all bands at tt (``doc/plots/tuning_tt.png``, made by the same script from the osc
-bench's band table in CI's run) are below.
+The tuning curves of all bands at tt (``doc/plots/tuning_tt.png``, made by ``doc/plots/make_plots.py`` from
+the osc bench's band table) are below.
 
 .. image:: plots/tuning_tt.png
 

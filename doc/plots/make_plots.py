@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Writes doc/plots/tuning_tt.png and doc/plots/lock_tt.png from the last osc and wholeloop runs at tt.
+"""Writes doc/plots/tuning_tt.png and doc/plots/lock_tt.png from the last osc and loop runs at tt.
 
-Run `make osc` and `make whole-loop` first; `make plots` then calls this script.
+Run `make osc` and `make loop` (or the whole signoff run) first; `make plots` then calls this script.
 """
 import subprocess
 import sys
@@ -20,7 +20,7 @@ HERE = Path(__file__).resolve().parent
 
 def run_file(bench, name):
     """The file from `signoff sim` of the bench at tt, or else from the last whole `signoff run`."""
-    for folder in (RUNS / f"octaphase.sim.{bench}" / "spec", RUNS / f"{bench}_tt" / "spec", RUNS / "octaphase" / "spec"):
+    for folder in (RUNS / f"octaphase.sim.{bench}" / "spec", RUNS / "octaphase" / "spec"):
         if (folder / bench / "tt" / name).exists():
             return folder / bench / "tt" / name
     return None
@@ -46,27 +46,33 @@ def tuning():
 
 
 def lock():
-    waves = run_file("wholeloop", "whole.txt")
-    if waves is None:
-        return "whole.txt of a wholeloop run at tt"
+    waves = run_file("loop", "in_lock.txt")
+    model = run_file("loop", "step_model.txt")
+    if waves is None or model is None:
+        return "in_lock.txt and step_model.txt of a loop run at tt"
     table = subprocess.run([str(MEASURE), "phase-error", str(waves), "--ref", "v(ref)", "--fb", "v(fb)", "--level",
                             "0.35", "--table"], check=True, stdout=subprocess.PIPE, text=True).stdout
     rows = [tuple(map(float, line.split())) for line in table.splitlines() if line.strip()]
+    predicted = [tuple(map(float, line.split()[:2])) for line in model.read_text().splitlines() if line.strip()]
     times, vctrl = [], []
     with open(waves) as stream:
         names = stream.readline().split()
         column = names.index("v(xcore.xcontrol.vctrl)")
         for number, line in enumerate(stream):
-            if number % 50 == 0:
+            if number % 20 == 0:
                 fields = line.split()
                 times.append(float(fields[0]) * 1e9)
-                vctrl.append(float(fields[column]))
+                vctrl.append(float(fields[column]) * 1e3)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
-    top.plot([t * 1e9 for t, _ in rows], [e * 1e12 for _, e in rows], marker=".", linewidth=1)
+    top.plot([t * 1e9 for t, _ in rows], [e * 1e12 for _, e in rows], marker=".", linewidth=1,
+             label="transistors")
+    top.plot([t * 1e9 for t, _ in predicted], [e * 1e12 for _, e in predicted], marker="x", linewidth=1,
+             label="loop model")
     top.set_ylabel("PFD error, fb - ref (ps)")
-    top.set_title("Lock transient, whole core on transistors, tt (wholeloop bench)")
+    top.set_title("Transistor core at tt: pump start, then a 25 ps reference step (loop bench)", fontsize=9)
+    top.legend(fontsize=8)
     bottom.plot(times, vctrl, linewidth=1)
-    bottom.set_ylabel("vctrl (V)")
+    bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")
     figure.tight_layout()
     figure.savefig(HERE / "lock_tt.png")

@@ -26,7 +26,34 @@ and the loop model in `model/` runs it, Verilated, inside an event-driven model 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, or from the loop model where the run says so, and none from a
+layout. The oscillator figures and the model's at tt and ss come from a `signoff run` of this landing's
+sources in a clean clone, the model's at ff and the loop's from `signoff sim` runs of those benches on the
+same sources, and CI recomputes them all. A bold figure misses its limit.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest covered frequency (GHz) | ≤ 3.5 | 2.933 | 2.935 | 2.518 | osc, schematic |
+| Highest covered frequency (GHz) | ≥ 4.5 | 6.055 | 5.543 | 6.249 | osc, schematic |
+| Adjacent-band overlap (%) | ≥ 20 | 82.8 | 70.9 | 91.2 | osc, schematic |
+| Bandwidth over the three rates (MHz), least | ≥ 6 | 9.00 | 8.95 | 8.87 | model |
+| Bandwidth over the three rates (MHz), largest | ≤ 15 | 9.24 | 9.29 | 8.96 | model |
+| Phase margin (deg) | ≥ 55 | 66.8 | 65.6 | 65.2 | model |
+| Integrated jitter, estimate (ps rms) | ≤ 4 | **12.8** | **13.7** | **12.6** | model, from .noise and impulse sensitivity |
+| Lock time, worst case (µs) | ≤ 4 | 1.37 | 1.60 | 1.21 | model |
+| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.50 | **13.91** | 0.57 | loop, settling run, given only on a right transistor run |
+| Reference spur (dBc) | ≤ -35 | -54.2 | -56.3 | not given | loop, transistor run in lock |
+| Power, all phases loaded (mW) | ≤ 20 | 2.98 | | | loop, transistor run in lock |
+| Model against transistors after a step (%) | ≤ 20 | 19.9 | **56.7** | 11.6 | loop, transistor run and model |
+
+The lock error comes from the settling run, with the oscillator and dividers behavioural, and is given only
+when the whole core on transistors counts right and corrects with the right sign after a phase step, which
+it does at every corner. At ss the settling run has not settled after 400 ns, since Kv there is 2.2 GHz/V
+against 3.4 at tt. At ff the transistor core drifts out of lock before its step, because it runs 0.29% below
+the fitted oscillator at the same vtune, so it gives no spur there. The jitter estimate is dominated by the
+converter's noise (12.5 ps of 12.8 at tt). Whole-loop lock on transistors from the preset (`make whole-loop`)
+has not finished on this design yet. The datasheet, `doc/datasheet.rst`, gives every figure with its run.
+
 
 Rows marked open stand in `signoff/pending` with their reasons, and so does every part of the specification
 that is not built yet: the mismatch bench, the doubled-wire rerun, the controller's ORFS flow and its slack
