@@ -20,10 +20,9 @@ tools-test: tools
 model-test: model
 	$(MAKE) -C model test
 
-# The test command of the README: measurement and model tests, then the whole sign-off run. Twelve jobs at
-# once start the three long loop benches with the rest, so the last of them does not wait for a free slot.
+# The test command of the README: measurement and model tests, then the whole sign-off run
 test: tools-test model-test
-	$(SIGNOFF) run -j 12 $(CONFIG)
+	$(SIGNOFF) run $(CONFIG)
 
 signoff: tools model
 	$(SIGNOFF) run $(CONFIG)

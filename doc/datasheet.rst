@@ -126,10 +126,9 @@ no unknown bit. Yosys maps the module to 1471 cells with 169 flip-flops and no l
 Results
 -------
 
-Every figure below comes from the schematic unless it is marked as from the model. The oscillator figures
-and the model's at tt and ss come from a ``signoff run`` of this landing's sources in a clean clone, and the
-others from ``signoff sim`` runs of single benches on the same sources (run folders under
-``build/signoff/``). CI's ``signoff run`` recomputes each of them. A bold figure misses its limit and stands
+Every figure below comes from the schematic unless it is marked as from the model, and from the
+``signoff run`` of a clean-clone ``.ci/run`` of this landing's sources (run folder ``build/signoff/octaphase``)
+unless it is marked otherwise. A bold figure misses its limit and stands
 in ``signoff/pending`` with its reason.
 
 Oscillator (``osc`` and ``edges`` benches)
@@ -299,9 +298,6 @@ are a behavioural oscillator fitted at vlo, vmid and vhi of the chosen band (a q
 is held off for 24 ns with the preset closed and vmid on the mux, and the reference is delayed so that fb
 leads ref by 100 ps when cp_en rises (R7). The run goes on for 400 ns after that.
 
-The loop runs at tt and ss below started their settling runs from a solved operating point, and the one at
-ff, like the committed bench at every corner, from the same state with ``uic``.
-
 The transistor run is the whole core on transistors, started at the settling run's final filter voltages
 and its mean phase error, with the control path at its operating point there. The pump starts after 16 ns
 and runs for five reference cycles, which carry the charge that its idle stack nodes give up. Then the
@@ -333,17 +329,17 @@ mean.
      - 0.08
    * - PFD error when cp_en rises, ps (settling)
      - -100 set
-     - -93.4
-     - -97.6
+     - -84.2
+     - -88.6
      - -110
    * - Lock error, last 20 cycles, ps (settling)
      - at most 5
-     - 0.50
-     - **13.9**
+     - 0.43
+     - **14.1**
      - 0.57
    * - Settling time to within 5 ps, ns (settling)
      -
-     - 200
+     - 192
      - 396
      - 244
    * - Core with the pump off against the fit, % (transistor)
@@ -363,8 +359,8 @@ mean.
      - 0 of 18
    * - Error at the step, ps (transistor)
      -
-     - 5.6
-     - 7.5
+     - 5.5
+     - 7.8
      - 44.9
    * - Largest error about the mean, last 10 cycles, ps (transistor)
      - 5 for spur and power
@@ -373,13 +369,13 @@ mean.
      - **6.5**
    * - Model against transistors after the step, % (transistor and model)
      - at most 20
-     - 19.9
-     - **56.7**
+     - 19.95
+     - **54.95**
      - 11.6
    * - Reference spur, dBc (transistor)
      - at most -35
-     - -54.2
-     - -56.3
+     - -54.15
+     - -56.19
      - **not given**
    * - Supply power, all phases loaded, mW (transistor)
      - at most 20
@@ -543,8 +539,9 @@ the evidence of lock on transistors so far is the loop bench's transistor run ab
 .. image:: plots/lock_tt.png
 
 The plot (``doc/plots/lock_tt.png``, made by ``doc/plots/make_plots.py`` from the loop bench's run at tt)
-shows that transistor run with the loop model's prediction from the step. At t = 0 vctrl reads about 20 mV
-under its ``.ic`` value and recovers through R and C1 within 15 ns. After cp_en rises at 16 ns, the first
+shows that transistor run with the loop model's prediction from the step. At t = 0 vctrl reads 24 mV under
+its ``.ic`` value, although the ``.ic`` set holds every node of the control path, dips to 38 mV under, and
+recovers through R and C1 to within 2 mV by 16 ns. After cp_en rises at 16 ns, the first
 cycles carry the charge of the pump's idle stack nodes and the core's 0.13% offset from the fitted
 oscillator, so the error climbs to 36 ps before the step takes 25 ps off it.
 

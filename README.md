@@ -27,9 +27,8 @@ and the loop model in `model/` runs it, Verilated, inside an event-driven model 
 ## Results
 
 Every figure below comes from the schematic, or from the loop model where the run says so, and none from a
-layout. The oscillator figures and the model's at tt and ss come from a `signoff run` of this landing's
-sources in a clean clone, the model's at ff and the loop's from `signoff sim` runs of those benches on the
-same sources, and CI recomputes them all. A bold figure misses its limit.
+layout. Every figure comes from the `signoff run` of a clean-clone `.ci/run` of this landing's sources, and
+`signoff sim` runs of single benches on the same sources gave the same figures. A bold figure misses its limit.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -41,10 +40,10 @@ same sources, and CI recomputes them all. A bold figure misses its limit.
 | Phase margin (deg) | ≥ 55 | 66.8 | 65.6 | 65.2 | model |
 | Integrated jitter, estimate (ps rms) | ≤ 4 | **12.8** | **13.7** | **12.6** | model, from .noise and impulse sensitivity |
 | Lock time, worst case (µs) | ≤ 4 | 1.37 | 1.60 | 1.21 | model |
-| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.50 | **13.91** | 0.57 | loop, settling run, given only on a right transistor run |
-| Reference spur (dBc) | ≤ -35 | -54.2 | -56.3 | not given | loop, transistor run in lock |
+| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.43 | **14.1** | 0.57 | loop, settling run, given only on a right transistor run |
+| Reference spur (dBc) | ≤ -35 | -54.15 | -56.19 | not given | loop, transistor run in lock |
 | Power, all phases loaded (mW) | ≤ 20 | 2.98 | | | loop, transistor run in lock |
-| Model against transistors after a step (%) | ≤ 20 | 19.9 | **56.7** | 11.6 | loop, transistor run and model |
+| Model against transistors after a step (%) | ≤ 20 | 19.95 | **54.95** | 11.57 | loop, transistor run and model |
 
 The lock error comes from the settling run, with the oscillator and dividers behavioural, and is given only
 when the whole core on transistors counts right and corrects with the right sign after a phase step, which
@@ -84,7 +83,18 @@ corner. Then the whole core on transistors starts in lock, runs its pump for fiv
 a 25 ps step of the reference, and the loop model runs from the same step for the agreement figure. The whole
 loop on transistors is `make whole-loop`, and its recorded figures are in the datasheet.
 
-BENCH_COST
+| Bench | Runs a corner | Wall time a corner, loaded 8-core machine |
+|---|---|---|
+| `osc` | 50 oscillator points, 3 ngspice processes | about 15 minutes |
+| `edges` | 4 oscillator points at one crossing | about 4 minutes |
+| `loop` | calibration, settling run, transistor run and the model's step parameters | about 45 minutes |
+| `model` | block runs, about 55 oscillator points and the noise runs, 4 processes, then the model | about 17 minutes |
+| `logic` | Icarus reset test and 111 cases of the logic bench, one run | under a minute |
+| `pfd`, `pump`, `mux`, `divider`, `startup` | one deck each | under 2 minutes |
+
+A clean-clone run of `.ci/run` with an empty HOME took 79 minutes on this 8-core machine. signoff
+runs eight jobs at once, so about 20 ngspice processes share the cores for the first 40 minutes, and the
+last loop bench starts when the first of the others ends. CI's aim of 30 minutes is not met.
 
 ## Layout
 
