@@ -25,7 +25,7 @@ LEVEL_SHARE = 0.5         # crossings at half the supply
 HOLD = 24e-9              # cp_en low, preset closed, mux on vmid
 FIRST_REF = 8e-9          # the divider has run for two cycles before the first reference edge
 START_ERROR = -100e-12    # fb ahead of ref when cp_en rises, so the detector sees dn pulses from any start
-SETTLE_BEHAVIOURAL = 400e-9
+SETTLE_BEHAVIOURAL = 700e-9  # at ss the band sits 1% low and the error's overdamped tail needs 600 ns
 SETTLE_WHOLE = 340e-9
 LOCK_CYCLES = 20
 SETTLED_PS = 5.0          # settling ends when the error stays this close to its final mean
@@ -39,9 +39,11 @@ LOCK_BAND = 5e-12         # in lock: every error of the window within this of th
 CORRECTION_THRESHOLD = 5e-12
 FIT_WINDOW = (8e-9, 24e-9)  # open transistor run: core frequency against the fitted oscillator
 BIAS_LIMIT = 10e-3        # biases before cp_en rises, against their operating point
-BIAS_NODES = {"vbp": "xcontrol.xpump.vbp", "bp": "xcontrol.xmux.bp", "vpreset": "xcontrol.vpreset"}
+BIAS_NODES = {"vbp": "xcontrol.xpump.vbp", "bp": "xcontrol.xmux.bp", "vpreset": "xcontrol.vpreset",
+              "vctrl": "xcontrol.vctrl", "mid": "xcontrol.xfilter.mid"}
 BIAS_LEAD = 0.2e-9        # biases are read this long before the cp_en step
 CORE_NODES = {"iref": "iref", "vtune": "xcore.vtune"}   # control-path nodes outside xcontrol, as named in the core
+STATE_RELEASE = 3e-9      # the control path is held at its operating point until then
 
 IN_LOCK_MINUTES = 100     # the transistor run, on a machine that CI's other benches load
 WHOLE_MINUTES = 240       # the whole loop's closed run takes 70 minutes or more on a loaded machine
@@ -208,6 +210,16 @@ def start_state(corner, state):
     lines = [f".ic v(vdd)={vdd} v(vdrive)={vdd} v(xcore.xclock.r0)=0 v(xcore.xclock.r4)={vdd}"]
     for node, value in sorted(state.items()):
         lines.append(f".ic v({CORE_NODES.get(node, 'xcore.' + node)})={value:.6f}")
+
+    # Under uic the BSIM-CMG devices take their starting charges from 0 V, not from the .ic values, so every
+    # node that only device capacitance holds jumps at the first step. The pump's open stack nodes then refill
+    # from vctrl and take 15 fC out of the filter. Ideal switches hold each node of the state until
+    # STATE_RELEASE, so the run starts from the operating point itself.
+    lines += [f"vstate_release state_release 0 pwl(0 1 {STATE_RELEASE:.4e} 1 {STATE_RELEASE + 10e-12:.4e} 0)",
+              ".model state_hold sw vt=0.5 vh=0 ron=10 roff=1e15"]
+    for index, (node, value) in enumerate(sorted(state.items())):
+        lines += [f"vhold{index} hold{index} 0 {value:.6f}",
+                  f"shold{index} hold{index} {CORE_NODES.get(node, 'xcore.' + node)} state_release 0 state_hold"]
     return lines
 
 

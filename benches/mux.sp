@@ -22,6 +22,7 @@ xbp preset_src preset vdd 0 bit_driver
 xmux vctrl sel0 sel1 iref vtune vpreset vdd 0 control_mux
 xfilter vctrl vpreset preset 0 loop_filter
 croute vtune 0 {5f*cscale*wire}
+xconverter vtune vcn vcp vdd 0 converter
 .ic v(vctrl)=0 v(xfilter.mid)=0
 
 .options method=trap

@@ -16,7 +16,9 @@ The ring is a four-stage differential oscillator. Each delay cell has an NMOS in
 on vcn, and a symmetric load made of a diode-connected PMOS beside a PMOS on vcp, with a cross-coupled PMOS
 pair alongside. A 4-bit band code adds legs of weight 1, 2, 4 and 8 to the tail and to all three loads at
 once. The legs switch gates only, so the stack stays three devices high. The converter turns vtune into vcn,
-which rises, and vcp, which falls, so one filter voltage moves both the tail current and the load. Eight D2S
+which rises, and vcp, which falls, so one filter voltage moves both the tail current and the load. It draws
+about 8.4 mA at tt, far more than its levels need, because its channel noise referred to vtune falls only as
+the square root of its current, and every branch is 56 times as wide as the levels alone would set. Eight D2S
 converters with 64-fin input pairs turn the ring nodes into CMOS clocks, and each phase buffer drives four
 lane samplers and a 5 fF route. Phase 0 also clocks the divider, and phases 1 to 7 carry an identical dummy
 of its input. The converter, ring, phase chains and divider form one level, ``pll_clock``, which the core
@@ -291,12 +293,17 @@ CI runs the specification's two-run substitute, since the whole loop takes longe
 Simulation cost). Both runs start from the calibration that the controller would make at that corner, done
 by the bench from oscillator runs: the band search at vmid, then the gain count between vlo and vhi and the
 trim. Every run starts from the control path's solved operating point, with the supplies in the ``.ic`` set,
-and the bench checks vbp, the mux bias and vpreset against that point just before cp_en rises.
+and the bench checks vbp, the mux bias, vpreset, vctrl and the filter's middle node against that point just
+before cp_en rises. Under ``uic`` the FinFETs take their starting charge from 0 V rather than from the ``.ic``
+values, so a node held only by device capacitance jumps at the first time step. The transistor runs therefore
+hold every node of the solved state through ideal switches for the first 3 ns, which open before the first
+reference edge.
 
 The settling run keeps the detector, pump, filter and mux on transistors. The converter, ring and dividers
 are a behavioural oscillator fitted at vlo, vmid and vhi of the chosen band (a quadratic in vtune). The pump
 is held off for 24 ns with the preset closed and vmid on the mux, and the reference is delayed so that fb
-leads ref by 100 ps when cp_en rises (R7). The run goes on for 400 ns after that.
+leads ref by 100 ps when cp_en rises (R7). The run goes on for 700 ns after that, because at ss the band
+sits 1% below 4 GHz and the error's overdamped tail takes about 600 ns to come within the lock band.
 
 The transistor run is the whole core on transistors, started at the settling run's final filter voltages
 and its mean phase error, with the control path at its operating point there. The pump starts after 16 ns
@@ -504,9 +511,11 @@ charge kicks in one transient, shaped by the model's closed loop at N = 16 and i
      - **13.66**
      - **12.61**
 
-The converter's line is far over its 1.0 ps budget, because its offset mirror multiplies the noise of a
-diode stack on vdd 17.5 times, and the ring's is over its 1.5 ps at 0.76 mA. A rework tried on copies of the
-cells is described in the design failure notes, with why it was not adopted.
+The converter's share came down from 12.3 to 13.2 ps to about 1 ps when every branch was made 56 times
+wider at the same ratios and its diode stack as wide as the offset device it drives (see the design failure
+notes). That costs about 5.9 mW at tt, well over the plan's 0.8 mW for the control path, and is the largest
+power of the product. The ring's share is still over its 1.5 ps budget at 0.76 mA. Scaling the ring up would
+lower both the ring's share and the converter current needed, and is the next step for the power.
 
 Logic (``logic`` bench)
 ~~~~~~~~~~~~~~~~~~~~~~~

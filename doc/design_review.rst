@@ -92,7 +92,7 @@ the covering part is not built yet, or misses, the row says so and the item stan
      - Kv near vmid held to 2.5 to 3.5 GHz/V; both lines budgeted at 1.0 ps.
      - Kv: ``osc`` prints ``kv_ghz_per_v``, held by the project's rows ``kv_low`` and ``kv_high``. It
        misses at ss (2.24) and ff (5.84). Jitter by source: the ``model`` bench prints each source's share.
-       The converter's share is far over its 1.0 ps line (pending).
+       The converter's share is about 1.0 ps after its branches were made 56 times wider (1.04 ps at ss).
 
 A second reading of the plan found one more case, worked by hand. It holds for the plan as written and is
 kept here with its fix.
@@ -136,7 +136,8 @@ them:
      - serious
      - Every transistor run starts from the control path's solved operating point with the supplies in the
        ``.ic`` set. The pump's amplifier and the preset leg settle within 200 ns of power-up.
-     - ``loop`` checks vbp, the mux bias and vpreset before cp_en rises (row ``loop_bias_start``), and the
+     - ``loop`` checks vbp, the mux bias, vpreset, vctrl and the filter's middle node before cp_en rises (row
+       ``loop_bias_start``), and the
        ``startup`` deck powers the control path up and disturbs it at every corner (row ``startup_settle``).
    * - L2
      - Lock, spur and power figures were printed from runs that were not in lock.
@@ -161,6 +162,7 @@ them:
    * - L5
      - The ring draws 0.76 mA, and a ring's phase noise rises as its power falls.
      - moderate
-     - Not done yet. The jitter estimate shows the ring at 2.4 ps, over its 1.5 ps line, and the converter
-       far over its own.
-     - ``model`` prints each source's share (row ``jitter``, pending).
+     - The converter, which gave 12 to 13 ps, is 56 times wider and gives about 1 ps, at 5.9 mW. The ring is
+       not scaled yet and gives 2.3 to 2.9 ps, over its 1.5 ps line, and the total estimate meets 4 ps at
+       every corner but not the 3 ps stretch.
+     - ``model`` prints each source's share (row ``jitter``).

@@ -60,7 +60,16 @@ Converter noise far over the jitter budget
    bands in place. Its estimate was 2.1 ps at tt and 2.7 ps at ss in all (converter 0.95 and 1.18 ps, ring
    1.22 and 1.37 ps), but the converter then draws 3.75 mW, its filtered gates take about 6 us to settle
    against the 200 ns bias start-up rule, and the largest band step rose over 5% at every corner. It was not
-   adopted, and the jitter row stays open.
+   adopted.
+
+   The converter now keeps its structure and sizes ratios, and every branch is 56 times wider: for a given
+   Kv its tuning transconductance is a fixed fraction of its current, while weak-inversion channel noise grows
+   only as the square root of the current, so the noise referred to vtune falls as one over the square root
+   of the current. The stack is as wide as the offset device, so its noise reaches vcp at 1:1 instead of
+   17.5 times, and it settles within 1 ns of power-up with no filter. vcn and vcp keep their levels, and the
+   oscillator bench gave the same figures to four digits at tt, ss and ff. The model bench's estimate of the
+   converter and mux share fell to 1.04 ps at ss (3.65 ps in all, with the ring at 2.91 ps). The cost is
+   about 8.4 mA (5.9 mW) at tt, over the plan's 0.8 mW for the whole control path.
 
 Operating point of the ring at ff
    With the start-up kick held, the operating point did not converge in 6 of 48 oscillator runs. The
@@ -147,6 +156,24 @@ Pump deck accuracy
 
 Loop
 ----
+
+Core slower than the fitted oscillator
+   The transistor run's core, with the pump off, ran 0.13% (tt) to 0.29% (ff) below the oscillator bench's
+   fit at the same vtune. Under ``uic`` the BSIM-CMG devices take their starting charge from 0 V and not from
+   the ``.ic`` values, so every node held only by device capacitance jumped at the first time step: at ff
+   vctrl fell from 0.346 to 0.318 V and the pump's open stack nodes fell to about 0.1 V. The stack nodes then
+   refilled from vctrl and took about 15 fC out of the filter, which left vtune 1.5 to 2.9 mV below its
+   solved value for the whole run. The transistor runs now hold every node of the solved state through
+   ideal switches for the first 3 ns (at ff the fit error fell to 0.06% in a scratch run of the same
+   decks), and the bench checks vctrl and the filter's middle node with the other biases before cp_en rises.
+
+Settling run too short at ss
+   The settling run stopped 400 ns after cp_en rose, and at ss its error was still 22 ps and falling by about
+   12% every 20 ns (CI run of the previous landing). The band chosen there sits 1% below 4 GHz, so the filter
+   must move vctrl by about 19 mV, and the overdamped loop takes that up through its slow real pole, near the
+   filter zero. The lock error of the last 20 cycles was therefore the tail of the settling (14.1 ps), and
+   the transistor run started 30 ps off. The settling run now goes on for 700 ns, which the same tail
+   reaches well inside the 5 ps band.
 
 Pump bias started above the supply
    With ``uic``, ngspice sets each capacitor's starting voltage from the ``.ic`` values of its two nodes and
