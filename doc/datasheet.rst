@@ -17,7 +17,7 @@ on vcn, and a symmetric load made of a diode-connected PMOS beside a PMOS on vcp
 pair alongside. A 4-bit band code adds legs of weight 1, 2, 4 and 8 to the tail and to all three loads at
 once. The legs switch gates only, so the stack stays three devices high. The converter turns vtune into vcn,
 which rises, and vcp, which falls, so one filter voltage moves both the tail current and the load. It draws
-about 8.4 mA at tt, far more than its levels need, because its channel noise referred to vtune falls only as
+about 8.3 mA at tt, far more than its levels need, because its channel noise referred to vtune falls only as
 the square root of its current, and every branch is 56 times as wide as the levels alone would set. Eight D2S
 converters with 64-fin input pairs turn the ring nodes into CMOS clocks, and each phase buffer drives four
 lane samplers and a 5 fF route. Phase 0 also clocks the divider, and phases 1 to 7 carry an identical dummy
@@ -331,29 +331,29 @@ mean.
      - 6, 7
    * - Largest bias departure before cp_en rises, mV (both runs)
      - at most 10 (project)
-     - 0.14
-     - 0.30
      - 0.08
+     - 0.30
+     - 0.12
    * - PFD error when cp_en rises, ps (settling)
      - -100 set
      - -84.2
-     - -88.6
+     - -89.1
      - -110
    * - Lock error, last 20 cycles, ps (settling)
      - at most 5
-     - 0.43
-     - **14.1**
-     - 0.57
+     - 0.02
+     - 1.12
+     - 0.02
    * - Settling time to within 5 ps, ns (settling)
      -
-     - 192
-     - 396
-     - 244
+     - 196
+     - 540
+     - 248
    * - Core with the pump off against the fit, % (transistor)
      - at most 0.2 (project)
-     - 0.13
-     - **0.21**
-     - **0.29**
+     - 0.032
+     - 0.061
+     - 0.060
    * - Ring cycles in each fb period (transistor)
      - 16
      - 16
@@ -361,45 +361,46 @@ mean.
      - 16
    * - Cycles after the step with the wrong correction (transistor)
      - 0 (project)
+     - 0 of 7
      - 0 of 18
-     - 0 of 18
-     - 0 of 18
+     - 0 of 15
    * - Error at the step, ps (transistor)
      -
-     - 5.5
-     - 7.8
-     - 44.9
+     - -31.5
+     - -47.8
+     - -16.3
    * - Largest error about the mean, last 10 cycles, ps (transistor)
      - 5 for spur and power
-     - 1.3
-     - 1.0
-     - **6.5**
+     - 2.07
+     - 4.81
+     - 0.69
    * - Model against transistors after the step, % (transistor and model)
      - at most 20
-     - 19.95
-     - **54.95**
-     - 11.6
+     - **20.21**
+     - **56.27**
+     - **67.51**
    * - Reference spur, dBc (transistor)
      - at most -35
-     - -54.15
-     - -56.19
-     - **not given**
+     - -68.38
+     - -57.55
+     - -51.10
    * - Supply power, all phases loaded, mW (transistor)
      - at most 20
-     - 2.98
-     - 2.19
-     - not given
+     - 8.71
+     - 6.96
+     - 10.67
    * - Output frequency over the last 10 cycles, GHz (transistor)
      -
-     - 4.0003
+     - 3.9997
+     - 3.9991
      - 4.0002
-     - not given
 
-The core with the pump off runs 0.13 to 0.29% below the fitted oscillator at the same vtune, which is 5 to
-11 ps of phase a reference cycle. At ss the settling run has not settled when the transistor run takes its
-filter voltages, and at ff the core drifts from lock before the step, so the transistor run there does not
-hold lock in its last cycles and gives no spur or power. Both stand in ``signoff/pending``, with the fit
-error and the agreement at ss.
+Every transistor run now holds the lock window in its last cycles, so spur and power are given at every
+corner. The power is the whole core's, 5.8 mW of it in the converter (see Jitter). The model's agreement
+misses at every corner. At ss the transistor error falls from -47.8 to -30 ps in the first five cycles after
+the step and is still at -13 ps after 18, while the model returns to 0 within 12 cycles. At ff the step
+leaves only 16 ps of error, so small differences weigh heavily against its rms. The cause of the slower
+transistor tail is not found yet, and the row stands in ``signoff/pending``.
 
 Loop model (``model`` bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -422,42 +423,42 @@ and runs the loop model on them, with the Verilated controller calibrating at ea
    * - Bandwidth, least over the three rates (MHz)
      - at least 6
      - 9.00
-     - 8.95
-     - 8.87
+     - 8.99
+     - 8.88
    * - Bandwidth, largest over the three rates (MHz)
      - at most 15
-     - 9.24
-     - 9.29
-     - 8.96
+     - 9.25
+     - 9.77
+     - 8.97
    * - Phase margin, least (deg)
      - at least 55
-     - 66.8
-     - 65.6
-     - 65.2
+     - 67.0
+     - 65.3
+     - 65.4
    * - Damping at N = 16
      - at least 0.707 (plan)
      - 1.30
-     - 1.57
+     - 1.60
      - 1.03
    * - Icp·Kv/N after trim, against nominal
      -
-     - 1.03 to 1.05
-     - 0.86 to 0.90
+     - 1.02 to 1.05
+     - 0.87 to 0.95
      - 1.24 to 1.25
    * - Band and trim at N = 14, 16, 18
-     - 
+     -
      - 1/13, 4/13, 7/13
-     - 2/19, 5/20, 9/20
+     - 2/20, 5/21, 9/20
      - 2/7, 6/7, 10/7
    * - Lock time, worst case (us)
      - at most 4
-     - 1.37
+     - 1.38
      - 1.60
      - 1.21
 
 The loop-gain figure is Icp·Kv/N against the plan's nominal 30 µA · 3 GHz/V / 16, without R. Since iref
 follows 1/rscale, the pump runs 25% high at ff and 17% low at ss by design, and R cancels that, so the
-bandwidth stays at 8.9 to 9.3 MHz at every corner. The bandwidth is the open loop's unity-gain frequency and the phase margin includes the converter's pole and
+bandwidth stays at 8.9 to 9.8 MHz at every corner. The bandwidth is the open loop's unity-gain frequency and the phase margin includes the converter's pole and
 half a reference period of sampling delay. The lock time is the worst of 162 cases: reset release from every
 preset band at each rate, and every rate change with auto_relock, each over a sweep of initial phases.
 
@@ -478,23 +479,23 @@ charge kicks in one transient, shaped by the model's closed loop at N = 16 and i
    * - ring (ps rms)
      - 1.5 (plan)
      - 2.53
-     - 2.97
-     - 2.34
+     - 2.91
+     - 2.33
    * - pump (ps rms)
      - 1.2 (plan)
      - 1.43
-     - 1.89
-     - 1.20
+     - 1.84
+     - 1.19
    * - filter resistor (ps rms)
      - 1.0 (plan)
      - 0.73
-     - 0.59
-     - 1.01
+     - 0.57
+     - 1.00
    * - converter, mux and bias (ps rms)
      - 1.0 (plan)
-     - 12.48
-     - 13.19
-     - 12.29
+     - 1.09
+     - 1.04
+     - 1.25
    * - PFD and divider (ps rms)
      - 0.5 (plan)
      - 0.10
@@ -506,14 +507,16 @@ charge kicks in one transient, shaped by the model's closed loop at N = 16 and i
      - 0.09
      - 0.08
    * - Total, estimate (ps rms)
-     - at most 4
-     - **12.83**
-     - **13.66**
-     - **12.61**
+     - at most 4 (stretch 3)
+     - 3.19
+     - 3.65
+     - 3.07
 
-The converter's share came down from 12.3 to 13.2 ps to about 1 ps when every branch was made 56 times
+The converter's share came down from 12.3 to 13.2 ps to 1.0 to 1.3 ps when every branch was made 56 times
 wider at the same ratios and its diode stack as wide as the offset device it drives (see the design failure
-notes). That costs about 5.9 mW at tt, well over the plan's 0.8 mW for the control path, and is the largest
+notes). About 0.6 to 0.9 ps of that line is the mux's transmission gates, by a per-device split of that
+noise in scratch runs. The total meets the 4 ps limit at every corner but not the 3 ps stretch.
+That costs about 5.8 mW at tt, well over the plan's 0.8 mW for the control path, and is the largest
 power of the product. The ring's share is still over its 1.5 ps budget at 0.76 mA. Scaling the ring up would
 lower both the ring's share and the converter current needed, and is the next step for the power.
 
@@ -536,23 +539,75 @@ of ref when cp_en rises, and runs 340 ns more. It starts from the control path's
 the supplies in the ``.ic`` set, checks the biases before cp_en rises, and gives its lock error, spur and
 power only when every error of its last 20 cycles lies within 5 ps of their mean.
 
-It has not finished on this landing's design. It was started four times at tt, twice at ff and once at ss.
-Two tt runs were stopped when the pump changed under them. The ss run and one tt run reached the bench's
-limit of 60 minutes on one ngspice run (now 240 minutes) on a machine loaded to 10 and more by the other
-benches. The first ff run found no operating point for the control path (since mended), and the second, with
-the last tt run, was stopped after about 20 minutes of the closed run's CPU time to leave the cores to CI.
-The run of the first landing, which did not lock, is not repeated here because its control path
-started with vbp above the supply. The lock figure of the whole transistor loop therefore stands open, and
-the evidence of lock on transistors so far is the loop bench's transistor run above.
+The table gives four runs of it. The first three ran on the previous design, before the converter was
+widened for its noise (same levels, same oscillator figures to four digits) and before the transistor runs
+held their solved state for the first 3 ns. The last ran on the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt, design as it stands
+   * - Band and trim chosen
+     - 4, 13
+     - 5, 20
+     - 6, 7
+     - 4, 13
+   * - PFD error when cp_en rises (ps)
+     - -96.5
+     - -86.5
+     - -110.5
+     - -112.5
+   * - Settling time to within 5 ps (ns)
+     - 164
+     - not settled
+     - 228
+     - 168
+   * - Lock error, last 20 cycles (ps)
+     - 1.61
+     - **19.1, not in lock**
+     - 1.86
+     - 1.61
+   * - Reference spur (dBc)
+     - -69.2
+     - not given
+     - -57.5
+     - -69.6
+   * - Supply power, all phases loaded (mW)
+     - 2.98
+     - not given
+     - 4.26
+     - 8.71
+   * - Output frequency, last 20 cycles (GHz)
+     - 4.0001
+     - not given
+     - 3.9998
+     - 4.0001
+
+The whole loop locks from the preset at tt and ff. At ss it follows the settling run's trajectory closely
+(245 ps at 88 ns and 46 ps at 348 ns, against 250 and 43 ps in the loop bench's 400 ns settling run of
+the previous design), but the band there sits 1%
+below 4 GHz and the overdamped tail needs about 600 ns, so the 340 ns run ends 46 ps from lock and falling
+by 12% every 20 ns. A run long enough for ss takes about twice the time of these runs (about 70 minutes of
+one core each on a loaded machine) and was not made. The loop bench's settling run now runs 700 ns for the
+same reason.
+
+.. image:: plots/whole_lock_tt.png
+
+The plot (``doc/plots/whole_lock_tt.png``, made by ``doc/plots/make_plots.py`` from the last run of the
+table) shows the PFD error at each reference edge and vctrl of that run.
 
 .. image:: plots/lock_tt.png
 
 The plot (``doc/plots/lock_tt.png``, made by ``doc/plots/make_plots.py`` from the loop bench's run at tt)
-shows that transistor run with the loop model's prediction from the step. At t = 0 vctrl reads 24 mV under
-its ``.ic`` value, although the ``.ic`` set holds every node of the control path, dips to 38 mV under, and
-recovers through R and C1 to within 2 mV by 16 ns. After cp_en rises at 16 ns, the first
-cycles carry the charge of the pump's idle stack nodes and the core's 0.13% offset from the fitted
-oscillator, so the error climbs to 36 ps before the step takes 25 ps off it.
+shows that transistor run with the loop model's prediction from the step. The solved state is held for the
+first 3 ns, cp_en rises at 16 ns, and after five cycles with the pump running the reference steps 25 ps
+later. The transistor error falls a little more slowly than the model's and overshoots less (1.5 ps against
+4.0 ps after 17 cycles), which gives the 20.2% of the agreement row.
 
 The tuning curves of all bands at tt (``doc/plots/tuning_tt.png``, made by ``doc/plots/make_plots.py`` from
 the osc bench's band table) are below.

@@ -151,7 +151,8 @@ them:
      - moderate
      - One ``pll_clock`` level serves the core and the bench, and each frequency is taken over ten cycles
        or more after the converter has settled.
-     - ``loop`` compares the core's frequency with the fitted oscillator (row ``oscillator_fit``).
+     - ``loop`` compares the core's frequency with the fitted oscillator (row ``oscillator_fit``, 0.03 to
+       0.06% once the transistor runs hold their solved state for the first 3 ns).
    * - L4
      - The corners hide the crossings: at ff, 85 °C and 0.665 V band 0 runs at 5 GHz, and at ss and
        -40 °C the upper bands stall.
@@ -162,7 +163,7 @@ them:
    * - L5
      - The ring draws 0.76 mA, and a ring's phase noise rises as its power falls.
      - moderate
-     - The converter, which gave 12 to 13 ps, is 56 times wider and gives about 1 ps, at 5.9 mW. The ring is
+     - The converter, which gave 12 to 13 ps, is 56 times wider and gives about 1 ps, at 5.8 mW. The ring is
        not scaled yet and gives 2.3 to 2.9 ps, over its 1.5 ps line, and the total estimate meets 4 ps at
        every corner but not the 3 ps stretch.
      - ``model`` prints each source's share (row ``jitter``).

@@ -69,7 +69,7 @@ Converter noise far over the jitter budget
    17.5 times, and it settles within 1 ns of power-up with no filter. vcn and vcp keep their levels, and the
    oscillator bench gave the same figures to four digits at tt, ss and ff. The model bench's estimate of the
    converter and mux share fell to 1.04 ps at ss (3.65 ps in all, with the ring at 2.91 ps). The cost is
-   about 8.4 mA (5.9 mW) at tt, over the plan's 0.8 mW for the whole control path.
+   about 8.3 mA (5.8 mW) at tt, over the plan's 0.8 mW for the whole control path.
 
 Operating point of the ring at ff
    With the start-up kick held, the operating point did not converge in 6 of 48 oscillator runs. The
@@ -172,8 +172,8 @@ Settling run too short at ss
    12% every 20 ns (CI run of the previous landing). The band chosen there sits 1% below 4 GHz, so the filter
    must move vctrl by about 19 mV, and the overdamped loop takes that up through its slow real pole, near the
    filter zero. The lock error of the last 20 cycles was therefore the tail of the settling (14.1 ps), and
-   the transistor run started 30 ps off. The settling run now goes on for 700 ns, which the same tail
-   reaches well inside the 5 ps band.
+   the transistor run started 30 ps off. The settling run now goes on for 700 ns. At ss it came within 5 ps
+   of its final mean 540 ns after cp_en rose, and its lock error is 1.1 ps.
 
 Pump bias started above the supply
    With ``uic``, ngspice sets each capacitor's starting voltage from the ``.ic`` values of its two nodes and

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Writes doc/plots/tuning_tt.png and doc/plots/lock_tt.png from the last osc and loop runs at tt.
+"""Writes the tuning curves, the loop bench's lock plot and the whole loop's lock transient at tt.
 
-Run `make osc` and `make loop` (or the whole signoff run) first; `make plots` then calls this script.
+Run `make osc`, `make loop` (or the whole signoff run) and `make whole-loop` first; `make plots` then calls
+this script.
 """
 import subprocess
 import sys
@@ -45,15 +46,11 @@ def tuning():
     return None
 
 
-def lock():
-    waves = run_file("loop", "in_lock.txt")
-    model = run_file("loop", "step_model.txt")
-    if waves is None or model is None:
-        return "in_lock.txt and step_model.txt of a loop run at tt"
+def error_and_vctrl(waves):
+    """The PFD error at every reference edge, and vctrl at every twentieth time point, of a core run."""
     table = subprocess.run([str(MEASURE), "phase-error", str(waves), "--ref", "v(ref)", "--fb", "v(fb)", "--level",
                             "0.35", "--table"], check=True, stdout=subprocess.PIPE, text=True).stdout
     rows = [tuple(map(float, line.split())) for line in table.splitlines() if line.strip()]
-    predicted = [tuple(map(float, line.split()[:2])) for line in model.read_text().splitlines() if line.strip()]
     times, vctrl = [], []
     with open(waves) as stream:
         names = stream.readline().split()
@@ -63,23 +60,47 @@ def lock():
                 fields = line.split()
                 times.append(float(fields[0]) * 1e9)
                 vctrl.append(float(fields[column]) * 1e3)
+    return rows, times, vctrl
+
+
+def error_plot(waves, title, name, predicted=None):
+    """PFD error over vctrl of a core run, with the model's prediction where one is given."""
+    rows, times, vctrl = error_and_vctrl(waves)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
     top.plot([t * 1e9 for t, _ in rows], [e * 1e12 for _, e in rows], marker=".", linewidth=1,
              label="transistors")
-    top.plot([t * 1e9 for t, _ in predicted], [e * 1e12 for _, e in predicted], marker="x", linewidth=1,
-             label="loop model")
+    if predicted:
+        top.plot([t * 1e9 for t, _ in predicted], [e * 1e12 for _, e in predicted], marker="x", linewidth=1,
+                 label="loop model")
+        top.legend(fontsize=8)
     top.set_ylabel("PFD error, fb - ref (ps)")
-    top.set_title("Transistor core at tt: pump start, then a 25 ps reference step (loop bench)", fontsize=9)
-    top.legend(fontsize=8)
+    top.set_title(title, fontsize=9)
     bottom.plot(times, vctrl, linewidth=1)
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")
     figure.tight_layout()
-    figure.savefig(HERE / "lock_tt.png")
+    figure.savefig(HERE / name)
+
+
+def lock():
+    waves = run_file("loop", "in_lock.txt")
+    model = run_file("loop", "step_model.txt")
+    if waves is None or model is None:
+        return "in_lock.txt and step_model.txt of a loop run at tt"
+    predicted = [tuple(map(float, line.split()[:2])) for line in model.read_text().splitlines() if line.strip()]
+    error_plot(waves, "Transistor core at tt: pump start, then a 25 ps reference step (loop bench)", "lock_tt.png",
+               predicted)
     return None
 
 
+def whole():
+    waves = RUNS / "wholeloop_tt" / "spec" / "wholeloop" / "tt" / "whole.txt"
+    if not waves.exists():
+        return "whole.txt of make whole-loop at tt"
+    error_plot(waves, "Whole loop on transistors at tt, from the preset (make whole-loop)", "whole_lock_tt.png")
+    return None
+
 if __name__ == "__main__":
-    missing = [what for what in (tuning(), lock()) if what]
+    missing = [what for what in (tuning(), lock(), whole()) if what]
     if missing:
         sys.exit("not plotted, for want of " + " and ".join(missing))

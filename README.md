@@ -32,27 +32,31 @@ figure misses its limit.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest covered frequency (GHz) | ≤ 3.5 | 2.933 | 2.935 | 2.518 | osc, schematic |
-| Highest covered frequency (GHz) | ≥ 4.5 | 6.055 | 5.543 | 6.249 | osc, schematic |
-| Adjacent-band overlap (%) | ≥ 20 | 82.8 | 70.9 | 91.2 | osc, schematic |
-| Bandwidth over the three rates (MHz), least | ≥ 6 | 9.00 | 8.95 | 8.87 | model |
-| Bandwidth over the three rates (MHz), largest | ≤ 15 | 9.24 | 9.29 | 8.96 | model |
-| Phase margin (deg) | ≥ 55 | 66.8 | 65.6 | 65.2 | model |
-| Integrated jitter, estimate (ps rms) | ≤ 4 | **12.8** | **13.7** | **12.6** | model, from .noise and impulse sensitivity |
-| Lock time, worst case (µs) | ≤ 4 | 1.37 | 1.60 | 1.21 | model |
-| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.43 | **14.1** | 0.57 | loop, settling run, given only on a right transistor run |
-| Reference spur (dBc) | ≤ -35 | -54.15 | -56.19 | not given | loop, transistor run in lock |
-| Power, all phases loaded (mW) | ≤ 20 | 2.98 | | | loop, transistor run in lock |
-| Model against transistors after a step (%) | ≤ 20 | 19.95 | **54.95** | 11.57 | loop, transistor run and model |
+| Lowest covered frequency (GHz) | ≤ 3.5 | 2.933 | 2.939 | 2.517 | osc, schematic |
+| Highest covered frequency (GHz) | ≥ 4.5 | 6.055 | 5.545 | 6.249 | osc, schematic |
+| Adjacent-band overlap (%) | ≥ 20 | 82.8 | 71.0 | 91.2 | osc, schematic |
+| Bandwidth over the three rates (MHz), least | ≥ 6 | 9.00 | 8.99 | 8.88 | model |
+| Bandwidth over the three rates (MHz), largest | ≤ 15 | 9.25 | 9.77 | 8.97 | model |
+| Phase margin (deg) | ≥ 55 | 67.0 | 65.3 | 65.4 | model |
+| Integrated jitter, estimate (ps rms) | ≤ 4 | 3.19 | 3.65 | 3.07 | model, from .noise and impulse sensitivity |
+| Lock time, worst case (µs) | ≤ 4 | 1.38 | 1.60 | 1.21 | model |
+| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.02 | 1.12 | 0.02 | loop, settling run, given only on a right transistor run |
+| Reference spur (dBc) | ≤ -35 | -68.38 | -57.55 | -51.10 | loop, transistor run in lock |
+| Power, all phases loaded (mW) | ≤ 20 | 8.71 | | | loop, transistor run in lock |
+| Model against transistors after a step (%) | ≤ 20 | **20.21** | **56.27** | **67.51** | loop, transistor run and model |
 
 The lock error comes from the settling run, with the oscillator and dividers behavioural, and is given only
 when the whole core on transistors counts right and corrects with the right sign after a phase step, which
-it does at every corner. At ss the settling run has not settled after 400 ns, since Kv there is 2.2 GHz/V
-against 3.4 at tt. At ff the transistor core drifts out of lock before its step, because it runs 0.29% below
-the fitted oscillator at the same vtune, so it gives no spur there. The jitter estimate is dominated by the
-converter's noise (12.5 ps of 12.8 at tt). Whole-loop lock on transistors from the preset (`make whole-loop`)
-has not finished on this design yet. The datasheet, `doc/datasheet.rst`, gives every figure with its run.
+it does at every corner. Spur and power come from the transistor run's last ten cycles, which hold lock at
+every corner. The loop model's response to the step differs from the transistors' by more than 20% at every
+corner, and its cause is not found yet. The jitter estimate meets its limit at every corner since the
+converter was made 56 times wider, which costs 5.8 mW at tt, most of the power. The ring's share (2.3 to
+2.9 ps) is still over its plan budget, and the 3 ps stretch is not met.
 
+The whole loop on transistors locks from the preset at tt (`make whole-loop`: lock error 1.61 ps, spur
+-69.6 dBc, 8.71 mW, settled 168 ns after cp_en rose). On the previous design it also locked at ff, and at ss
+it had not settled when its 340 ns run ended. The datasheet, `doc/datasheet.rst`, gives every figure with its
+run.
 
 Rows marked open stand in `signoff/pending` with their reasons, and so does every part of the specification
 that is not built yet: the mismatch bench, the doubled-wire rerun, the controller's ORFS flow and its slack
@@ -83,18 +87,19 @@ corner. Then the whole core on transistors starts in lock, runs its pump for fiv
 a 25 ps step of the reference, and the loop model runs from the same step for the agreement figure. The whole
 loop on transistors is `make whole-loop`, and its recorded figures are in the datasheet.
 
-| Bench | Runs a corner | Wall time a corner, loaded 8-core machine |
+| Bench | Runs a corner | Wall time a corner in CI's run, loaded 8-core machine |
 |---|---|---|
-| `osc` | 50 oscillator points, 3 ngspice processes | about 15 minutes |
-| `edges` | 4 oscillator points at one crossing | about 4 minutes |
-| `loop` | calibration, settling run, transistor run and the model's step parameters | about 45 minutes |
-| `model` | block runs, about 55 oscillator points and the noise runs, 4 processes, then the model | about 17 minutes |
+| `osc` | 50 oscillator points, 3 ngspice processes | 35 to 40 minutes |
+| `edges` | 4 oscillator points at one crossing | about 2 minutes |
+| `loop` | calibration, 700 ns settling run, transistor run and the model's step parameters | 66 to 68 minutes |
+| `model` | block runs, about 55 oscillator points and the noise runs, 4 processes, then the model | 38 to 42 minutes |
 | `logic` | Icarus reset test and 111 cases of the logic bench, one run | under a minute |
-| `pfd`, `pump`, `mux`, `divider`, `startup` | one deck each | under 2 minutes |
+| `pfd`, `pump`, `mux`, `divider`, `startup` | one deck each | under a minute |
 
-A clean-clone run of `.ci/run` with an empty HOME took 79 minutes on this 8-core machine. signoff
-runs eight jobs at once, so about 20 ngspice processes share the cores for the first 40 minutes, and the
-last loop bench starts when the first of the others ends. CI's aim of 30 minutes is not met.
+A clean-clone run of `.ci/run` with an empty HOME took 83 minutes on this 8-core machine. signoff runs
+eight jobs at once, so about 20 ngspice processes share the cores for the first 40 minutes, and the ff loop
+bench starts only when a slot frees. CI's aim of 30 minutes is not met. `make whole-loop` took about 70
+minutes of one core a corner beside other runs.
 
 ## Layout
 
