@@ -154,38 +154,38 @@ over that window.
    * - Lowest covered frequency (GHz)
      - at most 3.5
      - 2.933
-     - 2.935
-     - 2.518
+     - 2.939
+     - 2.517
    * - Highest covered frequency (GHz)
      - at least 4.5
      - 6.055
-     - 5.543
+     - 5.545
      - 6.249
    * - Least adjacent-band overlap (%)
      - at least 20
      - 82.8
-     - 70.9
+     - 71.0
      - 91.2
    * - Band 0 at vmid (GHz)
      - at most 3.4 (project)
-     - 3.351
-     - 3.216
-     - 3.163
+     - 3.352
+     - 3.220
+     - 3.162
    * - Band 15 at vmid (GHz)
      - at least 4.65 (project)
      - 5.368
-     - 5.156
-     - 5.055
+     - 5.158
+     - 5.054
    * - Kv near vmid (GHz/V)
      - 2.5 to 3.5 (project)
      - 3.42
      - **2.25**
-     - **5.91**
+     - **5.93**
    * - Largest band step (%)
      - at most 5 (project)
      - **5.05**
      - **5.23**
-     - 4.94
+     - 4.95
    * - Least band span (%)
      - at least 25 (project)
      - 25.1
@@ -193,8 +193,8 @@ over that window.
      - 43.9
    * - Band nearest 4 GHz at vmid, and its frequency (GHz)
      - 
-     - 4, 3.982
-     - 5, 3.958
+     - 4, 3.983
+     - 5, 3.962
      - 6, 4.021
 
 The ``edges`` bench runs bands 0 and 15 alone at the crossings of the corners, where process and
@@ -210,7 +210,7 @@ temperature, or process and passives, add up.
      - band 15 at vmid (≥ 4.65)
      - band 15 at vdd - 0.15 V (≥ 4.5)
    * - ff, 85 °C, 0.665 V
-     - **5.04**
+     - **5.05**
      - **5.42**
      - 8.63
      - 9.08
@@ -220,8 +220,8 @@ temperature, or process and passives, add up.
      - bench stops
      - bench stops
    * - ss, passives -20%
-     - 2.94
-     - 3.22
+     - 2.95
+     - 3.23
      - 5.21
      - 5.60
    * - ff, passives +20%
@@ -230,8 +230,8 @@ temperature, or process and passives, add up.
      - 5.01
      - 6.19
 
-At ss and -40 °C band 0 at 0.15 V runs near 0.5 GHz and its converter outputs are still moving 5 mV in the
-window, so the bench stops there. The crossings at ff hot and ss cold miss, which is the temperature
+At ss and -40 °C band 0 at 0.15 V gives only two cycles in the bench's window, fewer than the ten it needs,
+so the bench stops there. The crossings at ff hot and ss cold miss, which is the temperature
 inversion of the low-threshold devices added to the process corner (see the design failure notes).
 
 At tt with band 4 at vmid (3.98 GHz) the ring draws 0.76 mA and the rest of the phase chain 3.27 mA, from a
