@@ -4,7 +4,7 @@ CONFIG  := signoff/octaphase.toml
 
 CORNER  ?= tt
 
-.PHONY: all tools model test tools-test model-test signoff loop whole-loop osc crossings speed plots clean
+.PHONY: all tools model test tools-test model-test signoff loop whole-loop osc mismatch crossings doubled-wire speed plots clean
 
 all: tools model
 
@@ -39,6 +39,19 @@ whole-loop: tools
 
 osc: tools
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt
+
+# Twenty fixed seeds of threshold offset on the clock path, at the typical corner
+mismatch: tools
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt
+
+# The doubled-wire rerun, outside CI: the clock path's wire loads doubled (delay cells, D2S, phase buffers and
+# their routes), then every wire load doubled for comparison, each with the whole loop at tt. A failing bench
+# does not stop the others; every figure and failure is in each folder's spec/table.md and logs.
+doubled-wire: tools model
+	-$(SIGNOFF) sim $(CONFIG) osc loop model mismatch --corner tt,ss,ff --at clkwire=2 --out build/signoff/clkwire2
+	-$(SIGNOFF) sim $(CONFIG) wholeloop --corner tt --at clkwire=2 --out build/signoff/wholeloop_clkwire2
+	-$(SIGNOFF) sim $(CONFIG) osc loop model mismatch --corner tt,ss,ff --at wire=2 --out build/signoff/wire2
+	-$(SIGNOFF) sim $(CONFIG) wholeloop --corner tt --at wire=2 --out build/signoff/wholeloop_wire2
 
 # The oscillator and loop benches at the four crossings of the corners, outside CI
 crossings: tools

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Octaphase command benches: python3 benches/bench.py osc|edges|loop|wholeloop|model|logic|speed"""
+"""Octaphase command benches: python3 benches/bench.py osc|edges|loop|wholeloop|model|mismatch|logic|speed"""
 import sys
 from pathlib import Path
 
@@ -28,6 +28,11 @@ def model():
     bench.run()
 
 
+def mismatch():
+    import mismatch as bench
+    bench.run()
+
+
 def logic():
     import logic as bench
     bench.run()
@@ -44,4 +49,4 @@ def wholeloop():
 
 
 if __name__ == "__main__":
-    common.main({"osc": osc, "edges": edges, "loop": loop, "wholeloop": wholeloop, "model": model, "logic": logic, "speed": speed})
+    common.main({"osc": osc, "edges": edges, "loop": loop, "wholeloop": wholeloop, "model": model, "mismatch": mismatch, "logic": logic, "speed": speed})

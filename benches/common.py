@@ -55,8 +55,13 @@ def spice_environment(folder):
 
 
 def deck_head(title):
-    """Title line and the corner's header and cells, as includes."""
-    return f"* {title}\n.include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
+    """Title line and the corner's header and cells, as includes. clkwire scales the wire loads of the clock
+    path alone (delay cells, D2S, phase buffers and their routes); it is 1 unless a run sets it, as the
+    doubled-wire rerun does with --at clkwire=2, which puts it in the header."""
+    head = f"* {title}\n.include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
+    if not os.environ.get("SIGNOFF_CLKWIRE"):
+        head += ".param clkwire=1\n"
+    return head
 
 
 def include(cell):

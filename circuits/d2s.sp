@@ -9,9 +9,9 @@ Nload mid mirror vdd vdd pmos_lvt l=21n nfin=22 asej=3.212e-14 adej=3.212e-14 ps
 Ninvn out mid vss vss nmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=4.32e-07 pdej=4.32e-07 $ trip point near the mirror voltage
 Ninvp out mid vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
 
-* wire loads
-Cw_mid mid vss {0.15f*cscale*wire}
-Cw_mirror mirror vss {0.15f*cscale*wire}
-Cw_tail tail vss {0.15f*cscale*wire}
-Cw_out out vss {0.15f*cscale*wire}
+* wire loads; clkwire scales the clock path's wires alone
+Cw_mid mid vss {0.15f*cscale*wire*clkwire}
+Cw_mirror mirror vss {0.15f*cscale*wire*clkwire}
+Cw_tail tail vss {0.15f*cscale*wire*clkwire}
+Cw_out out vss {0.15f*cscale*wire*clkwire}
 .ends

@@ -105,24 +105,24 @@ Ntg3nn outn band3 g3n vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 ps
 Ntg3np outn bandb3 g3n vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Noff3n g3n band3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 
-* wire loads
-Cw_outp outp vss {0.15f*cscale*wire}
-Cw_outn outn vss {0.15f*cscale*wire}
-Cw_tail tail vss {0.15f*cscale*wire}
-Cw_gt0 gt0 vss {0.15f*cscale*wire}
-Cw_gt1 gt1 vss {0.15f*cscale*wire}
-Cw_gt2 gt2 vss {0.15f*cscale*wire}
-Cw_gt3 gt3 vss {0.15f*cscale*wire}
-Cw_gc0 gc0 vss {0.15f*cscale*wire}
-Cw_gc1 gc1 vss {0.15f*cscale*wire}
-Cw_gc2 gc2 vss {0.15f*cscale*wire}
-Cw_gc3 gc3 vss {0.15f*cscale*wire}
-Cw_g0p g0p vss {0.15f*cscale*wire}
-Cw_g0n g0n vss {0.15f*cscale*wire}
-Cw_g1p g1p vss {0.15f*cscale*wire}
-Cw_g1n g1n vss {0.15f*cscale*wire}
-Cw_g2p g2p vss {0.15f*cscale*wire}
-Cw_g2n g2n vss {0.15f*cscale*wire}
-Cw_g3p g3p vss {0.15f*cscale*wire}
-Cw_g3n g3n vss {0.15f*cscale*wire}
+* wire loads; clkwire scales the clock path's wires alone (delay cells, D2S, phase buffers)
+Cw_outp outp vss {0.15f*cscale*wire*clkwire}
+Cw_outn outn vss {0.15f*cscale*wire*clkwire}
+Cw_tail tail vss {0.15f*cscale*wire*clkwire}
+Cw_gt0 gt0 vss {0.15f*cscale*wire*clkwire}
+Cw_gt1 gt1 vss {0.15f*cscale*wire*clkwire}
+Cw_gt2 gt2 vss {0.15f*cscale*wire*clkwire}
+Cw_gt3 gt3 vss {0.15f*cscale*wire*clkwire}
+Cw_gc0 gc0 vss {0.15f*cscale*wire*clkwire}
+Cw_gc1 gc1 vss {0.15f*cscale*wire*clkwire}
+Cw_gc2 gc2 vss {0.15f*cscale*wire*clkwire}
+Cw_gc3 gc3 vss {0.15f*cscale*wire*clkwire}
+Cw_g0p g0p vss {0.15f*cscale*wire*clkwire}
+Cw_g0n g0n vss {0.15f*cscale*wire*clkwire}
+Cw_g1p g1p vss {0.15f*cscale*wire*clkwire}
+Cw_g1n g1n vss {0.15f*cscale*wire*clkwire}
+Cw_g2p g2p vss {0.15f*cscale*wire*clkwire}
+Cw_g2n g2n vss {0.15f*cscale*wire*clkwire}
+Cw_g3p g3p vss {0.15f*cscale*wire*clkwire}
+Cw_g3n g3n vss {0.15f*cscale*wire*clkwire}
 .ends

@@ -1,0 +1,288 @@
+"""Bench mismatch: the clock path with its real loads and a fixed-seed threshold offset on every FinFET."""
+import concurrent.futures
+import math
+import random
+import re
+import statistics
+from pathlib import Path
+
+import common
+import osc
+
+# Twenty fixed seeds. Each FinFET gets a delvtrand drawn from a normal distribution of sigma 15 mV for one fin,
+# divided by the square root of its fin count, from a generator seeded by the seed and the device's path.
+SEEDS = tuple(range(701, 721))
+SIGMA_ONE_FIN = 15e-3
+
+TARGET = 4.00e9
+TOLERANCE = 0.002        # each seed is retuned by vtune to within this of the target
+IDEAL_PS = 31.25         # an eighth of the period at 4 GHz
+KV_OFFSET = 0.02         # nominal Kv from runs this far either side of vmid
+MOST_RUNS = 5            # retune runs a seed may take
+STEP = 2e-12
+SETTLE = 1.0e-9
+STOP = 4.0e-9            # twelve cycles at 4 GHz after the start-up
+SEARCH_STOP = 2.6e-9
+PHASES = tuple(f"v(ph{k})" for k in range(8))
+CONVERTER = ("v(xclock.vcn)", "v(xclock.vcp)")
+WORKERS = 4              # one ngspice process and one run folder a worker
+
+
+# Netlist of the clock path, each instance its own copy
+
+def definitions(text, found):
+    """Every .subckt of the text as {name: (ports, lines)}, continuations joined and comments dropped; the lines
+    outside any .subckt are returned."""
+    outside, current = [], None
+    for raw in re.sub(r"\n\+", " ", text).splitlines():
+        line = raw.split("$")[0].strip() if not raw.lstrip().startswith(".") else raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        fields = line.split()
+        if fields[0].lower() == ".subckt":
+            current = fields[1].lower()
+            found[current] = (fields[2:], [])
+        elif fields[0].lower() == ".ends":
+            current = None
+        elif current:
+            found[current][1].append(line)
+        else:
+            outside.append(line)
+    return outside
+
+
+def instance_target(fields):
+    """Index of the subcircuit's name in an X line's fields: the last field before any name=value."""
+    index = len(fields) - 1
+    while "=" in fields[index]:
+        index -= 1
+    return index
+
+
+def offset(seed, path, device, fins):
+    draw = random.Random(f"{seed}/{path}/{device.lower()}")
+    return draw.gauss(0.0, SIGMA_ONE_FIN / math.sqrt(fins))
+
+
+def uniquified(found, top, seed):
+    """A copy of every subcircuit under the top lines for each instance, with each FinFET's offset, then the top
+    lines; seed None gives the nominal circuit, with no offset. Also each device's offset and fin count."""
+    made, offsets = [], {}
+
+    def expand(name, path):
+        ports, body = found[name]
+        own = f"{name}__{path.replace('.', '_')}"
+        lines = [f".subckt {own} {' '.join(ports)}"]
+        for line in body:
+            fields = line.split()
+            kind = fields[0][0].lower()
+            if kind == "x":
+                index = instance_target(fields)
+                fields[index] = expand(fields[index].lower(), f"{path}.{fields[0].lower()}")
+            elif kind == "n" and seed is not None:
+                fins = re.search(r"\bnfin=(\d+)", line)
+                if not fins:
+                    raise common.BenchError(f"device {fields[0]} of {name} has no nfin")
+                shift = offset(seed, path, fields[0], int(fins[1]))
+                offsets[f"{path}.{fields[0].lower()}"] = (shift, int(fins[1]))
+                fields.append(f"delvtrand={shift:.6e}")
+            lines.append(" ".join(fields))
+        made.extend(lines + [f".ends {own}"])
+        return own
+
+    lines = []
+    for line in top:
+        fields = line.split()
+        if fields[0][0].lower() == "x":
+            index = instance_target(fields)
+            fields[index] = expand(fields[index].lower(), fields[0].lower())
+        lines.append(" ".join(fields))
+    return made + lines, offsets
+
+
+def clock_path():
+    """Subcircuits and top lines of the osc bench's clock path: control bits through kit inverters, the clock
+    path, four lane samplers on every phase and the divider outputs' loads."""
+    found = {}
+    definitions(Path(common.env("SIGNOFF_NETLIST")).read_text(), found)
+    for cell in ("ring", "pll_clock"):
+        definitions((common.ROOT / "circuits" / f"{cell}.sp").read_text(), found)
+    top = definitions("\n".join(osc.bench_cells()) + "\n", found)
+    return found, top
+
+
+# Runs
+
+def converter_state(netlist, vtune, vdd, name, folder):
+    """vcn and vcp of this seed's own converter at vtune, so the run starts with them settled."""
+    copies = netlist[:max(index for index, line in enumerate(netlist) if line.startswith(".ends")) + 1]
+    converter = next(line.split()[1] for line in copies if line.startswith(".subckt converter__"))
+    lines = [common.deck_head(f"Octaphase mismatch bench, converter operating point, {name}"), *copies,
+             "vsupply_op vdd_op 0 {vdd}", f"vtune_op vtune_op 0 {vtune:.5f}",
+             f"xconverter_op vtune_op vcn_op vcp_op vdd_op 0 {converter}",
+             ".control", "op", "echo state_vcn = $&v(vcn_op)", "echo state_vcp = $&v(vcp_op)", ".endc", ".end"]
+    found = common.values(common.ngspice("\n".join(lines) + "\n", f"{name}_op", 20, folder))
+    if "state_vcn" not in found or "state_vcp" not in found:
+        raise common.BenchError(f"the converter's operating point of {name} was not printed")
+    return found["state_vcn"], found["state_vcp"]
+
+
+def clock_run(netlist, band, vtune, vdd, stop, name, folder):
+    """One transient of the clock path from a kick, and the waveform file of the eight phases."""
+    vcn, vcp = converter_state(netlist, vtune, vdd, name, folder)
+    lines = [common.deck_head(f"Octaphase mismatch bench, {name}"), *netlist,
+             f".ic v(vdd)={vdd:.4f} v(vtune)={vtune:.5f} v(xclock.vcn)={vcn:.5f} v(xclock.vcp)={vcp:.5f} "
+             f"v(xclock.r0)={vdd:.4f} v(xclock.r4)={vdd - 0.3:.4f}",
+             ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"alter vtune dc={vtune:.5f}"]
+    lines += [f"alter vbit{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
+    lines += [f"tran {STEP:.0e} {stop:.3e} uic", f"wrdata {name}.txt {' '.join(PHASES + CONVERTER)}", ".endc", ".end"]
+    common.ngspice("\n".join(lines) + "\n", name, 30, folder)
+    path = common.workdir() / folder / f"{name}.txt"
+    if not path.exists():
+        raise common.BenchError(f"run {name} wrote no waveform")
+    drift = max(abs(change) for change in converter_drift(path, stop))
+    if drift > osc.CONVERTER_DRIFT:
+        raise common.BenchError(f"the converter moved {drift * 1e3:.2f} mV during the window of {name}")
+    return path
+
+
+def converter_drift(path, stop):
+    rows = [row.split() for row in path.read_text().splitlines()]
+    names = rows[0]
+    columns = [names.index(probe) for probe in CONVERTER]
+    samples = [[float(field) for field in row] for row in rows[1:] if row]
+    first = next(sample for sample in samples if sample[0] >= SETTLE)
+    return [samples[-1][column] - first[column] for column in columns]
+
+
+def frequency(path, vdd, stop):
+    figures = common.values(common.measure("frequency", path, "--signal", PHASES[0], "--level", vdd / 2,
+                                           "--from", SETTLE, "--to", stop))
+    if figures.get("cycles", 0) < 4:
+        raise common.BenchError(f"{path.name} gave fewer than four cycles after the start-up")
+    return figures["frequency_hz"]
+
+
+def band_search(nominal, vdd):
+    """The band nearest the target at vmid on the nominal circuit: from the top bit, then b or b + 1."""
+    measured = {}
+
+    def at_vmid(band):
+        if band not in measured:
+            path = clock_run(nominal, band, osc.VMID, vdd, SEARCH_STOP, f"band{band:02d}", "nominal")
+            measured[band] = frequency(path, vdd, SEARCH_STOP)
+        return measured[band]
+
+    band = 0
+    for bit in (3, 2, 1, 0):
+        if at_vmid(band | (1 << bit)) <= TARGET:
+            band |= 1 << bit
+    if band < osc.BANDS - 1 and abs(at_vmid(band + 1) - TARGET) < abs(at_vmid(band) - TARGET):
+        band += 1
+    return band
+
+
+def tuned(netlist, band, vtune, kv, vdd, name, folder):
+    """Retune by vtune until the ring runs within the tolerance of the target; the last run's file and vtune."""
+    tried = []
+    for attempt in range(MOST_RUNS):
+        path = clock_run(netlist, band, vtune, vdd, STOP, f"{name}_run{attempt}", folder)
+        found = frequency(path, vdd, STOP)
+        tried.append((vtune, found))
+        if abs(found / TARGET - 1) <= TOLERANCE:
+            return path, vtune, found, attempt + 1
+        if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
+            kv = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+        vtune += (TARGET - found) / kv
+        if not osc.MARGIN <= vtune <= vdd - osc.MARGIN:
+            raise common.BenchError(f"{name} needs vtune {vtune:.3f} V, outside the window, to reach 4.00 GHz")
+    raise common.BenchError(f"{name} was not within {TOLERANCE:.1%} of 4.00 GHz after {MOST_RUNS} runs: {tried}")
+
+
+def phase_figures(path, vdd):
+    """Spacings, worst spacing error and duty of every phase over the window."""
+    figures = common.values(common.measure("spacing", path, "--signals", ",".join(PHASES), "--level", vdd / 2,
+                                           "--ideal", IDEAL_PS * 1e-12, "--from", SETTLE, "--to", STOP))
+    spacings = [figures[f"spacing_{k}_ps"] for k in range(8)]
+    duties = []
+    for phase in PHASES:
+        own = common.values(common.measure("duty", path, "--signal", phase, "--level", vdd / 2,
+                                           "--from", SETTLE, "--to", STOP))
+        duties.append((own["duty_min_pct"], own["duty_max_pct"]))
+    return spacings, figures["spacing_error_ps"], duties
+
+
+def seed_run(found, top, seed, band, vtune, kv, vdd):
+    netlist, offsets = uniquified(found, top, seed)
+    folder = f"seed{seed}"
+    path, vtune, measured, runs = tuned(netlist, band, vtune, kv, vdd, folder, folder)
+    spacings, error, duties = phase_figures(path, vdd)
+    return {"seed": seed, "vtune": vtune, "frequency": measured, "runs": runs, "spacings": spacings,
+            "error": error, "duties": duties, "devices": len(offsets),
+            "offset_sigma": statistics.pstdev([shift * math.sqrt(fins) for shift, fins in offsets.values()])}
+
+
+def run():
+    corner = common.corner()
+    vdd = corner["vdd"]
+    found, top = clock_path()
+    nominal, _ = uniquified(found, top, None)
+
+    # nominal band and vtune for 4 GHz, and Kv there
+    band = band_search(nominal, vdd)
+    low, high = (frequency(clock_run(nominal, band, osc.VMID + side * KV_OFFSET, vdd, STOP, name, "nominal"), vdd, STOP)
+                 for side, name in ((-1, "kv_low"), (1, "kv_high")))
+    kv = (high - low) / (2 * KV_OFFSET)
+    start = osc.VMID + (TARGET - (low + high) / 2) / kv
+    path, start, _, _ = tuned(nominal, band, start, kv, vdd, "nominal", "nominal")
+    spacings, error, duties = phase_figures(path, vdd)
+    common.report("band", band)
+    common.report("kv_ghz_per_v", kv / 1e9)
+    common.report("nominal_vtune_v", start)
+    common.report("nominal_spacing_error_ps", error)
+    common.report("nominal_duty_min_pct", min(low for low, _ in duties))
+    common.report("nominal_duty_max_pct", max(high for _, high in duties))
+
+    # every seed, retuned from the nominal vtune
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda seed: seed_run(found, top, seed, band, start, kv, vdd), SEEDS))
+
+    lines = ["# seed vtune_v frequency_hz runs spacing_0..7_ps worst_error_ps duty_min_0..7_pct duty_max_0..7_pct"]
+    for result in results:
+        lines.append(" ".join([str(result["seed"]), f"{result['vtune']:.5f}", f"{result['frequency']:.6e}",
+                               str(result["runs"]), *(f"{s:.3f}" for s in result["spacings"]), f"{result['error']:.3f}",
+                               *(f"{low:.3f}" for low, _ in result["duties"]),
+                               *(f"{high:.3f}" for _, high in result["duties"])]))
+    (common.workdir() / "mismatch_seeds.txt").write_text("\n".join(lines) + "\n")
+
+    # worst cases, with their seed and phase
+    worst = max(results, key=lambda result: result["error"])
+    index = max(range(8), key=lambda k: abs(worst["spacings"][k] - IDEAL_PS))
+    common.report("spacing_error_ps", worst["error"])
+    common.report("spacing_error_seed", worst["seed"])
+    common.report("spacing_error_from_phase", index)
+    lowest = min(((result["duties"][k][0], result["seed"], k) for result in results for k in range(8)))
+    highest = max(((result["duties"][k][1], result["seed"], k) for result in results for k in range(8)))
+    common.report("duty_min_pct", lowest[0])
+    common.report("duty_min_seed", lowest[1])
+    common.report("duty_min_phase", lowest[2])
+    common.report("duty_max_pct", highest[0])
+    common.report("duty_max_seed", highest[1])
+    common.report("duty_max_phase", highest[2])
+
+    # R5's budget: the random part of each crossing and each spacing, the seeds' mean taken out
+    mean_spacing = [statistics.fmean(result["spacings"][k] for result in results) for k in range(8)]
+    spacing_spread = [result["spacings"][k] - mean_spacing[k] for result in results for k in range(8)]
+    positions = []
+    for result in results:
+        place = [sum(result["spacings"][:k]) - k * IDEAL_PS for k in range(8)]
+        centre = statistics.fmean(place)
+        positions.append([p - centre for p in place])
+    mean_position = [statistics.fmean(position[k] for position in positions) for k in range(8)]
+    crossing_spread = [position[k] - mean_position[k] for position in positions for k in range(8)]
+    common.report("spacing_sigma_ps", math.sqrt(statistics.fmean(d * d for d in spacing_spread)))
+    common.report("crossing_sigma_ps", math.sqrt(statistics.fmean(d * d for d in crossing_spread)))
+    common.report("spacing_systematic_ps", max(abs(m - IDEAL_PS) for m in mean_spacing))
+    common.report("retune_runs_max", max(result["runs"] for result in results))
+    common.report("offset_sigma_one_fin_mv", 1e3 * statistics.fmean(result["offset_sigma"] for result in results))
