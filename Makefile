@@ -4,7 +4,7 @@ CONFIG  := signoff/octaphase.toml
 
 CORNER  ?= tt
 
-.PHONY: all tools model test tools-test model-test signoff loop whole-loop osc mismatch crossings doubled-wire speed plots clean
+.PHONY: all tools model test tools-test model-test signoff loop whole-loop osc mismatch crossings doubled-wire tables speed plots clean
 
 all: tools model
 
@@ -68,6 +68,10 @@ speed: tools
 plots:
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
 	python3 doc/plots/make_plots.py
+
+# The datasheet's doubled-wire table, from CI's run folder and the make doubled-wire folders
+tables:
+	python3 doc/tables/doubled_wire.py
 
 clean:
 	$(MAKE) -C tools clean

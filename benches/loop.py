@@ -26,7 +26,7 @@ HOLD = 24e-9              # cp_en low, preset closed, mux on vmid
 FIRST_REF = 8e-9          # the divider has run for two cycles before the first reference edge
 START_ERROR = -100e-12    # fb ahead of ref when cp_en rises, so the detector sees dn pulses from any start
 SETTLE_BEHAVIOURAL = 700e-9  # at ss the band sits 1% low and the error's overdamped tail needs 600 ns
-SETTLE_WHOLE = 340e-9
+SETTLE_WHOLE = 700e-9        # as the settling run: a band 1% off 4 GHz leaves a 600 ns overdamped tail
 LOCK_CYCLES = 20
 SETTLED_PS = 5.0          # settling ends when the error stays this close to its final mean
 
@@ -46,7 +46,7 @@ CORE_NODES = {"iref": "iref", "vtune": "xcore.vtune"}   # control-path nodes out
 STATE_RELEASE = 3e-9      # the control path is held at its operating point until then
 
 IN_LOCK_MINUTES = 100     # the transistor run, on a machine that CI's other benches load
-WHOLE_MINUTES = 240       # the whole loop's closed run takes 70 minutes or more on a loaded machine
+WHOLE_MINUTES = 300       # the whole loop's 700 ns closed run takes two hours or more of one core
 STEP_TRANSISTOR = 5e-12   # 50 steps a ring cycle
 STEP_BEHAVIOURAL = 10e-12
 

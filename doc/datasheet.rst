@@ -237,6 +237,128 @@ inversion of the low-threshold devices added to the process corner (see the desi
 At tt with band 4 at vmid (3.98 GHz) the ring draws 0.76 mA and the rest of the phase chain 3.27 mA, from a
 scratch run of the first landing, not from CI.
 
+Phases under mismatch (``mismatch`` bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``mismatch`` bench runs the clock path of the ``osc`` bench (converter, ring, D2S, phase buffers, the
+divider on phase 0 with its dummies on the other phases, and four lane samplers on every phase) with a
+threshold offset on every FinFET. Each device's ``delvtrand`` is drawn from a normal distribution of sigma
+15 mV for one fin, divided by the square root of its fin count, by a generator seeded with the seed and the
+device's instance path, so a device keeps its offset when the netlist around it changes. The bench writes a
+copy of each subcircuit for each instance to carry the offsets. The twenty seeds are 701 to 720, the same at
+every corner. The drawn offsets, scaled back to one fin, have a sigma of 14.9 mV.
+
+The bench first finds the band nearest 4 GHz at vmid on the circuit without offsets, measures Kv there from
+20 mV either side of vmid, and tunes that circuit to 4.00 GHz. Each seed then starts from that vtune and is
+retuned by vtune until it runs within 0.2% of 4.00 GHz (at most three runs at any corner). Its last run is
+measured from 1 ns to 4 ns (twelve cycles): each spacing from a rise of phase k to the next rise of phase
+k + 1 against 31.25 ps, cycle by cycle, and the duty cycle of every phase in every cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 13 13 14
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Band, Kv (GHz/V) and vtune (V) at 4.00 GHz without offsets
+     -
+     - 4, 3.44, 0.353
+     - 5, 2.26, 0.364
+     - 6, 5.96, 0.345
+   * - Largest spacing error without offsets (ps)
+     -
+     - 0.067
+     - 0.080
+     - 0.044
+   * - Duty cycle without offsets (%)
+     -
+     - 49.71 to 49.73
+     - 49.60 to 49.63
+     - 50.20 to 50.22
+   * - Largest spacing error, twenty seeds (ps)
+     - at most 2.5
+     - **4.25**
+     - **3.75**
+     - **5.35**
+   * - Its seed, and the phase that the spacing starts from
+     -
+     - 701, 2
+     - 701, 2
+     - 701, 2
+   * - Lowest duty cycle (%), its seed and phase
+     - at least 45
+     - 47.60, 701, 6
+     - 47.63, 711, 3
+     - 47.70, 701, 6
+   * - Highest duty cycle (%), its seed and phase
+     - at most 55
+     - 51.87, 715, 0
+     - 51.78, 715, 0
+     - 52.42, 701, 2
+   * - Spacing sigma about the seeds' mean (ps)
+     -
+     - 1.27
+     - 1.32
+     - 1.39
+   * - Crossing sigma about the seeds' mean (ps)
+     - 0.4 (plan)
+     - 0.95
+     - 0.97
+     - 1.07
+   * - Largest departure of a spacing's mean over the seeds from 31.25 ps
+     -
+     - 0.86
+     - 0.93
+     - 0.95
+
+The duty cycle holds its limits at every corner. The spacing misses at every corner, and the row stands in
+``signoff/pending``. The spacing's mean over twenty seeds still carries about 0.3 ps of their random spread,
+so the last row is mostly that spread; the circuit's own systematic error is the run without offsets, under
+0.1 ps. Seed 701 gives the worst spacing at every corner, since the seeds draw the same offsets at each.
+
+The plan's budget took the input pairs alone (0.4 ps a crossing for 48 fins in the ring and 64 in the D2S).
+To find where the rest comes from, the tt circuit was run with offsets on one group of devices at a time,
+four seeds each (scratch runs with the bench's own functions at the nominal vtune, not part of CI):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Devices with offsets
+     - Crossing (ps rms)
+     - Spacing (ps rms)
+   * - Ring input pairs (48 fins)
+     - 0.35
+     - 0.35
+   * - Ring base loads: diode, vcp and cross-coupled devices (20 fins each)
+     - 0.74
+     - 0.91
+   * - Ring band legs (tail and loads of the enabled legs, 2 to 14 fins)
+     - 0.53
+     - 0.57
+   * - Ring tails
+     - 0.16
+     - 0.22
+   * - D2S input pairs (64 fins)
+     - 0.27
+     - 0.43
+   * - D2S mirrors (22 fins)
+     - 0.22
+     - 0.33
+   * - D2S inverters (6 and 4 fins)
+     - 0.37
+     - 0.60
+   * - Phase buffers (six seeds)
+     - 0.16
+     - 0.27
+
+The ring's loads give twice the input pairs' share. Each side has three load devices of 20 fins, and the
+enabled legs' loads of 2 to 14 fins, against one input device of 48 fins. The plan's budget for the pairs
+is met, but the loads were left out of it.
+
 Blocks (``pfd``, ``pump``, ``mux``, ``divider`` and ``startup`` decks)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -54,8 +54,11 @@ the covering part is not built yet, or misses, the row says so and the item stan
      - serious
      - Input pairs of 48 fins in the ring and 64 in the D2S, mirrors to match; each seed retuned to
        4.00 GHz before measuring.
-     - Sizing: now, in ``circuits/delay_cell.sp`` and ``circuits/d2s.sp``. The mismatch bench: not built
-       yet (pending).
+     - The ``mismatch`` bench, twenty seeds at every corner in CI, each retuned to 4.00 GHz within 0.2%.
+       Duty holds 47.6 to 52.4%. The crossing sigma is 0.95, 0.97 and 1.07 ps at tt, ss and ff against the
+       0.4 ps budget, and the worst spacing error 4.25, 3.75 and 5.35 ps against 2.5 ps (pending). The
+       pairs alone give 0.35 ps (ring) and 0.27 ps (D2S) a crossing, within the budget; the ring's load
+       devices and band legs, which the budget left out, give 0.74 and 0.53 ps.
    * - R6
      - At about 8 us per device and iteration, 400 ns of the 550-device loop was estimated at 70 minutes a
        corner.

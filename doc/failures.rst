@@ -71,6 +71,18 @@ Converter noise far over the jitter budget
    converter and mux share fell to 1.04 ps at ss (3.65 ps in all, with the ring at 2.91 ps). The cost is
    about 8.3 mA (5.8 mW) at tt, over the plan's 0.8 mW for the whole control path.
 
+Phase spacing over its limit under mismatch
+   The first run of the ``mismatch`` bench gave a worst spacing error of 4.25 ps at tt, 3.75 at ss and 5.35 at
+   ff against 2.5 ps, with each crossing moving by 0.95 to 1.07 ps rms against the plan's 0.4. The plan sized
+   the input pairs for the budget (48 fins in the ring, 64 in the D2S), and runs with offsets on one group
+   of devices at a time show that the pairs meet it (0.35 and 0.27 ps). The ring's base loads (three 20-fin
+   devices a side) give 0.74 ps and the enabled band legs' loads 0.53 ps, which the budget left out, and the
+   D2S inverters another 0.37 ps. The duty cycle holds its limits (47.6 to 52.4%). Not fixed yet. Without
+   the ring's loads the other groups still add up to 0.66 ps, so no single group's sizing reaches the budget.
+   Scaling the ring and the D2S together keeps the bands in place, but the estimate for the budget is about
+   four times their fins and their current, some 12 mA more at tt (8.4 mW), which would leave no room under
+   the 20 mW limit at ff. The row stays in ``signoff/pending``.
+
 Operating point of the ring at ff
    With the start-up kick held, the operating point did not converge in 6 of 48 oscillator runs. The
    oscillator bench starts without an operating point (``uic``) and leaves out the first 0.8 ns.

@@ -44,6 +44,9 @@ figure misses its limit.
 | Reference spur (dBc) | ≤ -35 | -68.38 | -57.55 | -51.10 | loop, transistor run in lock |
 | Power, all phases loaded (mW) | ≤ 20 | 8.71 | | | loop, transistor run in lock |
 | Model against transistors after a step (%) | ≤ 20 | **20.21** | **56.27** | **67.51** | loop, transistor run and model |
+| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | **4.25** | **3.75** | **5.35** | mismatch, schematic |
+| Lowest duty cycle, 20 seeds (%) | ≥ 45 | 47.60 | 47.63 | 47.70 | mismatch, schematic |
+| Highest duty cycle, 20 seeds (%) | ≤ 55 | 51.87 | 51.78 | 52.42 | mismatch, schematic |
 
 The lock error comes from the settling run, with the oscillator and dividers behavioural, and is given only
 when the whole core on transistors counts right and corrects with the right sign after a phase step, which
@@ -58,9 +61,14 @@ The whole loop on transistors locks from the preset at tt (`make whole-loop`: lo
 it had not settled when its 340 ns run ended. The datasheet, `doc/datasheet.rst`, gives every figure with its
 run.
 
+The `mismatch` bench runs the clock path with a fixed-seed threshold offset on every FinFET, twenty seeds a
+corner, each retuned to 4.00 GHz. The duty cycle holds its limits, but each crossing moves by about 1 ps rms
+against the plan's 0.4 ps, mostly from the ring's load devices and band legs, and the worst spacing error
+misses at every corner.
+
 Rows marked open stand in `signoff/pending` with their reasons, and so does every part of the specification
-that is not built yet: the mismatch bench, the doubled-wire rerun, the controller's ORFS flow and its slack
-and routing rows, the transistor loop at N = 14 and 18, and the four planted faults.
+that is not built yet: the controller's ORFS flow and its slack and routing rows, the transistor loop at
+N = 14 and 18, and the four planted faults.
 
 ## Commands
 
@@ -72,8 +80,11 @@ make test           # the test command: measurement and model tests, then signof
 ```
 
 `make whole-loop CORNER=ss` (or `ff`) runs the whole loop at another corner. `make loop` runs the loop bench
-as CI does at the typical corner, `make osc` the oscillator bench, `make crossings` the oscillator and loop
-benches at the four crossings of the corners, and `make speed` measures ngspice's speed on this kit.
+as CI does at the typical corner, `make osc` the oscillator bench, `make mismatch` the mismatch bench,
+`make crossings` the oscillator and loop benches at the four crossings of the corners, and `make speed`
+measures ngspice's speed on this kit. `make doubled-wire` reruns the `osc`, `loop`, `model` and `mismatch`
+benches at every corner and the whole loop at tt with the clock path's wire loads doubled, then with every
+wire load doubled, and `make tables` writes the datasheet's table of the margins' shifts from those runs.
 
 The project needs the `signoff` command, the project's sign-off tool, installed on the machine. Only its last
 line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending`, the run ends `SIGNOFF OPEN`.
