@@ -656,10 +656,11 @@ Whole loop on transistors (``make whole-loop``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make whole-loop`` runs the whole core on transistors from the preset: the bench does the controller's
-calibration from oscillator runs, holds the pump off for 24 ns with the preset closed, puts fb 100 ps ahead
-of ref when cp_en rises, and runs 340 ns more. It starts from the control path's solved operating point with
-the supplies in the ``.ic`` set, checks the biases before cp_en rises, and gives its lock error, spur and
-power only when every error of its last 20 cycles lies within 5 ps of their mean.
+calibration from oscillator runs, holds the pump off for 24 ns with the preset closed, puts fb 100 ps ahead of
+ref when cp_en rises, and runs 700 ns more (340 ns in every run recorded here). It starts from the control
+path's solved operating point with the supplies in the ``.ic`` set, checks the biases before cp_en rises, and
+gives its lock error, spur and power only when every error of its last 20 cycles lies within 5 ps of their
+mean.
 
 The table gives four runs of it. The first three ran on the previous design, before the converter was
 widened for its noise (same levels, same oscillator figures to four digits) and before the transistor runs
@@ -716,7 +717,7 @@ the previous design), but the band there sits 1%
 below 4 GHz and the overdamped tail needs about 600 ns, so the 340 ns run ends 46 ps from lock and falling
 by 12% every 20 ns. A run long enough for ss takes about twice the time of these runs (about 70 minutes of
 one core each on a loaded machine) and was not made. The loop bench's settling run now runs 700 ns for the
-same reason.
+same reason, and so does ``make whole-loop``.
 
 .. image:: plots/whole_lock_tt.png
 
@@ -736,6 +737,93 @@ the osc bench's band table) are below.
 
 .. image:: plots/tuning_tt.png
 
+
+Doubled wire loads (``make doubled-wire``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Nothing analog is drawn on this kit, so doubled wire loads on the clock path stand in for its layout. The
+parameter ``clkwire`` multiplies the 0.15 fF of every local net in the delay cells, the D2S and the phase
+buffers, and the 5 fF route of each phase, and leaves every other block as it is. ``make doubled-wire`` runs
+the ``osc``, ``loop``, ``model`` and ``mismatch`` benches at every corner and the whole loop at tt with
+``clkwire = 2``, then the same with every wire load of the design doubled (``wire = 2``) for comparison.
+CI holds the band range with the clock path's wires doubled at every corner through four rows of the
+``edges`` bench (``range_low_doubled_wires``, ``band0_vmid_doubled_wires``, ``band15_vmid_doubled_wires``
+and ``range_high_doubled_wires``).
+
+The table below is written by ``doc/tables/doubled_wire.py`` (``make tables``) from CI's run folder and the
+folders of ``make doubled-wire``. Each margin is in the row's unit and positive where the row is met, and the
+shift is the margin with the clock path's wires doubled less the normal one. A blank cell is a run that was
+not made or gave no figure (see below).
+
+.. include:: tables/doubled_wire.rst
+
+Doubling the clock path's wires slows the top bands by 2 to 3% (band 15 at vmid 5.368 to 5.237 GHz at tt,
+5.158 to 5.009 at ss) and band 0 by under 1%, so the bands still cover 3.5 to 4.5 GHz with both vmid targets
+at every corner. The band nearest 4 GHz at vmid moves up by one at tt and ss (band 5 at 4.052 GHz at tt).
+The model's bandwidth, phase margin, lock time and jitter move by under 4%, since the trim follows the
+oscillator gain that the bench measures at each corner.
+
+The loop bench with the clock path's wires doubled (run folder ``build/signoff/clkwire2``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band and trim chosen
+     - 5, 13
+     - 6, 20
+     - bench stopped
+   * - Lock error, last 20 cycles, ps (settling)
+     - 0.21
+     - not given
+     -
+   * - Settling time to within 5 ps, ns (settling)
+     - 432
+     - 500
+     -
+   * - Core with the pump off against the fit, %
+     - 0.100
+     - 0.035
+     -
+   * - Ring cycles in each fb period
+     - 16
+     - 16
+     -
+   * - Cycles after the step with the wrong correction
+     - 0 of 16
+     - **1 of 8**
+     -
+   * - Model against transistors after the step, %
+     - **52.2**
+     - 19.3
+     -
+   * - Reference spur, dBc
+     - -51.3
+     - not given
+     -
+   * - Supply power, mW
+     - 8.76
+     -
+     -
+
+At ss the transistor core corrected the wrong way in one of eight cycles after the step, so the bench gives
+no lock error, spur or power there. At ff the bench stopped before its transistor run, because the control
+path's operating point at the locked filter voltage (0.356 V) did not converge; that point is solved with no
+first guess, unlike the preset state. Both stand in ``signoff/pending`` with their figures, and their causes
+are not found yet.
+
+``make whole-loop`` at tt with the clock path's wires doubled (run folder
+``build/signoff/wholeloop_clkwire2``) chose band 5 (4.052 GHz at vmid) and trim 13. In its 340 ns run the PFD
+error fell from -250 ps to -15 ps with no overshoot, by about a quarter every 24 ns at the end, but it had not
+held within 5 ps for 20 cycles when the run ended (9.7 ps about a mean of -19.9 ps), so no lock error, spur or
+power is given. This is the overdamped tail of a band 1.3% off 4 GHz, the same as the ss run of the previous
+design. The bench's run is now 700 ns long, as the settling run is, and that longer run was not made.
+
+WIRE2_TO_COME
 
 Simulation cost
 ---------------

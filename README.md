@@ -66,6 +66,13 @@ corner, each retuned to 4.00 GHz. The duty cycle holds its limits, but each cros
 against the plan's 0.4 ps, mostly from the ring's load devices and band legs, and the worst spacing error
 misses at every corner.
 
+With the clock path's wire loads doubled (`make doubled-wire`, outside CI) the top bands slow by 2 to 3% and
+the bands still cover 3.5 to 4.5 GHz with the vmid targets at every corner, which CI also holds with four
+rows of the `edges` bench. The loop bench then locks at tt (spur -51.3 dBc, against -68.4 with the normal
+loads), corrects the wrong way in one cycle at ss, and stops at ff where a bias point does not converge;
+the whole loop at tt had not settled by the end of its 340 ns run. The datasheet tabulates every row's margin
+with the normal and the doubled loads, and the misses stand in `signoff/pending`.
+
 Rows marked open stand in `signoff/pending` with their reasons, and so does every part of the specification
 that is not built yet: the controller's ORFS flow and its slack and routing rows, the transistor loop at
 N = 14 and 18, and the four planted faults.
@@ -100,17 +107,23 @@ loop on transistors is `make whole-loop`, and its recorded figures are in the da
 
 | Bench | Runs a corner | Wall time a corner in CI's run, loaded 8-core machine |
 |---|---|---|
-| `osc` | 50 oscillator points, 3 ngspice processes | 35 to 40 minutes |
-| `edges` | 4 oscillator points at one crossing | about 2 minutes |
+| `osc` | 50 oscillator points, 3 ngspice processes | 36 to 43 minutes |
+| `edges` | 4 oscillator points at one crossing, or at one corner with the clock path's wires doubled | 2 to 3 minutes |
 | `loop` | calibration, 700 ns settling run, transistor run and the model's step parameters | 66 to 68 minutes |
-| `model` | block runs, about 55 oscillator points and the noise runs, 4 processes, then the model | 38 to 42 minutes |
+| `model` | block runs, about 55 oscillator points and the noise runs, 4 processes, then the model | 41 to 46 minutes |
+| `mismatch` | about 35 clock-path runs of 4 ns over twenty seeds, 4 processes | 35 to 48 minutes |
 | `logic` | Icarus reset test and 111 cases of the logic bench, one run | under a minute |
 | `pfd`, `pump`, `mux`, `divider`, `startup` | one deck each | under a minute |
 
-A clean-clone run of `.ci/run` with an empty HOME took 83 minutes on this 8-core machine. signoff runs
-eight jobs at once, so about 20 ngspice processes share the cores for the first 40 minutes, and the ff loop
-bench starts only when a slot frees. CI's aim of 30 minutes is not met. `make whole-loop` took about 70
-minutes of one core a corner beside other runs.
+A clean-clone run of `.ci/run` with an empty HOME took 86 minutes on this 8-core machine, with the machine
+otherwise idle. signoff runs eight jobs at once, and it starts the `osc`, `model` and `mismatch` benches
+first, so about 30 ngspice processes share the cores for the first 40 minutes and the three `loop` benches
+start only when slots free. The `mismatch` bench takes about 35 minutes of one core a corner, more than the
+20 minutes that it should, so it runs four seeds at once, each in its own folder with one ngspice thread.
+CI's run took 86 minutes, against 83 before the mismatch bench and the four doubled-wire rows were added, and
+the loop benches now start about 40 minutes in.
+CI's aim of 30 minutes is not met. `make whole-loop` took about 70 minutes of one core a corner beside other
+runs for its earlier 340 ns run, and its 700 ns run takes about twice that.
 
 ## Layout
 
