@@ -823,7 +823,15 @@ held within 5 ps for 20 cycles when the run ended (9.7 ps about a mean of -19.9 
 power is given. This is the overdamped tail of a band 1.3% off 4 GHz, the same as the ss run of the previous
 design. The bench's run is now 700 ns long, as the settling run is, and that longer run was not made.
 
-WIRE2_TO_COME
+With the clock path's wires doubled the ``mismatch`` bench (run folder ``build/signoff/clkwire2_rerun``, a
+second run of the target's mismatch benches, since the first was stopped to leave CI's run its cores) gives
+a worst spacing error of 4.40, 4.22 and 5.46 ps at tt, ss and ff and a duty cycle of 47.49 to 52.35%, so the
+duty still holds and the spacing misses as with the normal loads. The crossing sigma stays near 1 ps.
+
+With every wire load of the design doubled (``wire = 2``, run folder ``build/signoff/wire2``) the ``osc``
+bench gives the same figures as with the clock path's wires alone doubled, to within 0.1% at every corner,
+so the oscillator's shift comes from the clock path's own wires. Of the other benches with every wire
+doubled, only those in the table's last figure column were run (see ``signoff/pending``).
 
 Simulation cost
 ---------------

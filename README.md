@@ -27,8 +27,8 @@ and the loop model in `model/` runs it, Verilated, inside an event-driven model 
 ## Results
 
 Every figure below comes from the schematic, or from the loop model where the run says so, and none from a
-layout. Every figure comes from the `signoff run` of a clean-clone `.ci/run` of this landing's sources. A bold
-figure misses its limit.
+layout. Every figure in the table comes from the `signoff run` of a clean-clone `.ci/run` of this landing's
+sources. A bold figure misses its limit.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
