@@ -830,8 +830,11 @@ duty still holds and the spacing misses as with the normal loads. The crossing s
 
 With every wire load of the design doubled (``wire = 2``, run folder ``build/signoff/wire2``) the ``osc``
 bench gives the same figures as with the clock path's wires alone doubled, to within 0.1% at every corner,
-so the oscillator's shift comes from the clock path's own wires. Of the other benches with every wire
-doubled, only those in the table's last figure column were run (see ``signoff/pending``).
+so the oscillator's shift comes from the clock path's own wires. The ``model`` and ``mismatch`` benches
+with every wire doubled were run at tt only (run folder ``build/signoff/wire2_rerun``) and give the same as
+with the clock path's wires doubled to within 2% (jitter 3.25 against 3.19 ps, spacing error 4.40 ps, duty
+47.49 to 51.73%). The ``loop`` bench and the whole loop with every wire doubled, and the ``model`` and
+``mismatch`` benches at ss and ff, were not run (see ``signoff/pending``).
 
 Simulation cost
 ---------------
