@@ -4,9 +4,13 @@ CONFIG  := signoff/octaphase.toml
 
 CORNER  ?= tt
 
-.PHONY: all tools model test tools-test model-test signoff loop whole-loop osc mismatch crossings doubled-wire tables speed plots clean
+.PHONY: all setup tools model test tools-test model-test signoff loop whole-loop osc mismatch crossings doubled-wire tables speed plots clean
 
 all: tools model
+
+# Debian packages and tools that every target below uses, installed where missing
+setup:
+	bash tools/setup.sh
 
 tools:
 	$(MAKE) -C tools
@@ -21,7 +25,8 @@ model-test: model
 	$(MAKE) -C model test
 
 # The test command of the README: measurement and model tests, then the whole sign-off run
-test: tools-test model-test
+test: setup
+	$(MAKE) tools-test model-test
 	$(SIGNOFF) run $(CONFIG)
 
 signoff: tools model
@@ -34,7 +39,8 @@ loop: tools
 
 # The main job: the whole transistor loop from the preset to lock (about an hour and a half at tt);
 # CORNER=ss or CORNER=ff runs it at another corner
-whole-loop: tools
+whole-loop: setup
+	$(MAKE) tools model
 	$(SIGNOFF) sim $(CONFIG) wholeloop --corner $(CORNER) --out build/signoff/wholeloop_$(CORNER)
 
 osc: tools
@@ -53,12 +59,13 @@ doubled-wire: tools model
 	-$(SIGNOFF) sim $(CONFIG) osc loop model mismatch --corner tt,ss,ff --at wire=2 --out build/signoff/wire2
 	-$(SIGNOFF) sim $(CONFIG) wholeloop --corner tt --at wire=2 --out build/signoff/wholeloop_wire2
 
-# The oscillator and loop benches at the four crossings of the corners, outside CI
-crossings: tools
-	$(SIGNOFF) sim $(CONFIG) osc loop --corner ss --at temp=-40 --out build/signoff/crossing_ss_cold
-	$(SIGNOFF) sim $(CONFIG) osc loop --corner ff --at temp=85 --at vdd=0.665 --out build/signoff/crossing_ff_hot
-	$(SIGNOFF) sim $(CONFIG) osc loop --corner ss --at rscale=0.8 --at cscale=0.8 --out build/signoff/crossing_ss_low_passives
-	$(SIGNOFF) sim $(CONFIG) osc loop --corner ff --at rscale=1.2 --at cscale=1.2 --out build/signoff/crossing_ff_high_passives
+# The oscillator, loop and model benches at the four crossings of the corners, outside CI: the other diagonal of
+# temperature, and the passives against the process
+crossings: tools model
+	-$(SIGNOFF) sim $(CONFIG) osc loop model --corner ss --at temp=85 --out build/signoff/crossing_ss_hot
+	-$(SIGNOFF) sim $(CONFIG) osc loop model --corner ff --at temp=-40 --out build/signoff/crossing_ff_cold
+	-$(SIGNOFF) sim $(CONFIG) osc loop model --corner ss --at rscale=0.8 --at cscale=0.8 --out build/signoff/crossing_ss_low_passives
+	-$(SIGNOFF) sim $(CONFIG) osc loop model --corner ff --at rscale=1.2 --at cscale=1.2 --out build/signoff/crossing_ff_high_passives
 
 # ngspice speed on the kit, for the datasheet's simulation cost table
 speed: tools

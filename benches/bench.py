@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Octaphase command benches: python3 benches/bench.py osc|edges|loop|wholeloop|model|mismatch|logic|speed"""
+"""Octaphase command benches: python3 benches/bench.py osc|edges|order|loop|wholeloop|model|margin|mismatch|logic|speed"""
 import sys
 from pathlib import Path
 
@@ -18,6 +18,11 @@ def edges():
     bench.run_edges()
 
 
+def order():
+    import osc as bench
+    bench.run_order()
+
+
 def loop():
     import loop as bench
     bench.run()
@@ -25,6 +30,11 @@ def loop():
 
 def model():
     import model as bench
+    bench.run()
+
+
+def margin():
+    import margin as bench
     bench.run()
 
 
@@ -49,4 +59,4 @@ def wholeloop():
 
 
 if __name__ == "__main__":
-    common.main({"osc": osc, "edges": edges, "loop": loop, "wholeloop": wholeloop, "model": model, "mismatch": mismatch, "logic": logic, "speed": speed})
+    common.main({"osc": osc, "edges": edges, "order": order, "loop": loop, "wholeloop": wholeloop, "model": model, "margin": margin, "mismatch": mismatch, "logic": logic, "speed": speed})

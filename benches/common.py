@@ -1,6 +1,7 @@
 """Shared plumbing of the command benches: the corner's header and netlist, ngspice runs, the measurement tool."""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -116,8 +117,16 @@ def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
+def core_minutes():
+    """Processor time of this bench and every process it waited for, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def main(benches):
-    """Dispatch on the first argument; a failure prints its reason and exits non-zero."""
+    """Dispatch on the first argument; a failure prints its reason and exits non-zero. Either way the bench's
+    cost in core-minutes is printed last, for the README's budget table."""
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: bench.py {{{'|'.join(benches)}}}")
     try:
@@ -125,3 +134,5 @@ def main(benches):
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        report("core_minutes", core_minutes(), 3)

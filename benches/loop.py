@@ -11,15 +11,8 @@ import subprocess
 import sys
 
 import common
-import osc
+from calibration import N, RATIO, TREF, VHI, VLO, VMID, calibrate
 
-N = 16
-RATIO = 1                 # counter code of /8, so N = 16 with the /2
-TREF = 4e-9
-VMID, VLO, VHI = 0.35, 0.25, 0.45
-GAIN_CONSTANT = 36        # C of the gain calibration
-SEARCH_CYCLES = 16        # reference cycles a band trial counts
-GAIN_CYCLES = 32          # reference cycles a gain trial counts
 LEVEL_SHARE = 0.5         # crossings at half the supply
 
 HOLD = 24e-9              # cp_en low, preset closed, mux on vmid
@@ -69,49 +62,6 @@ def charge_lines(corner, prefix):
     scale = corner["cscale"]
     return [f"let filter_charge = {first * scale:.6e}*v({prefix}{FILTER_MIDDLE}) + "
             f"{second * scale:.6e}*v({prefix}xcontrol.vctrl)"]
-
-
-# Calibration, as the controller does it: band search by counts at vmid, then the gain count between vlo and vhi
-
-def search_count(frequency):
-    return math.floor(frequency / 2 * SEARCH_CYCLES * TREF)
-
-
-def gain_count(frequency):
-    return math.floor(frequency / 2 * GAIN_CYCLES * TREF)
-
-
-def calibrate():
-    target = SEARCH_CYCLES * N // 2
-    measured = {}
-
-    def count(band):
-        if band not in measured:
-            measured[band] = osc.frequencies([(band, VMID)], f"search_band{band:02d}")[0]
-        return search_count(measured[band])
-
-    # successive approximation from the top bit, then the nearer of b and b + 1
-    band = 0
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        if count(trial) <= target:
-            band = trial
-    count(band)
-    if band < 15 and abs(count(band + 1) - target) < abs(count(band) - target):
-        band += 1
-
-    low, high = osc.frequencies([(band, VLO), (band, VHI)], "gain")
-    difference = gain_count(high) - gain_count(low)
-    if difference < 16:
-        raise common.BenchError(f"calibration fails: the gain count of band {band} is {difference}, below 16")
-    trim = round(GAIN_CONSTANT * N / difference) - 1
-    if not 0 <= trim <= 31:
-        raise common.BenchError(f"calibration fails: trim {trim} of band {band} is out of range")
-
-    middle = measured[band]
-    fit = {"fmid": middle, "slope": (high - low) / (VHI - VLO),
-           "curve": (high + low - 2 * middle) / (2 * ((VHI - VLO) / 2) ** 2)}
-    return band, trim, difference, fit
 
 
 # Decks
@@ -300,6 +250,8 @@ def check_biases(log, state, run):
 
 
 def in_lock_deck(corner, band, trim, state, ref_delay, pump_on, stop, step=None):
+    """The whole core started in lock; step = (time, shift) delays the reference from that time on, and a shift of
+    0 gives the same source without the step."""
     lines = bench_head("Octaphase loop, whole core on transistors started in lock", ref_delay, step, stop,
                        corner["vdd"])
     static = bits("band", band, 4) + bits("trim", trim, 5) + bits("ratio", RATIO, 2) + \
@@ -333,18 +285,19 @@ def reference_delay(fb_edge, error):
 
 
 def open_then_closed(make_deck, name, hold, error, stop, level, minutes=60):
-    """An open-loop run finds the fb edge after hold; the closed run is the same deck with the pump on.
-    Returns the waveforms of both runs, the reference edge at which cp_en's first comparison falls, and the
-    closed run's log."""
+    """An open-loop run finds the fb edge after hold; the closed run is the same deck with the pump on. Both run in
+    their own folder, so other runs can go alongside. Returns the waveforms of both runs, the reference edge at
+    which cp_en's first comparison falls, and the closed run's log."""
     folder = common.workdir()
-    common.ngspice(make_deck(FIRST_REF, False, hold + 2 * TREF, None), f"{name}_open")
+    common.ngspice(make_deck(FIRST_REF, False, hold + 2 * TREF, None), f"{name}_open", 60, name)
     opened = folder / f"{name}_open.txt"
-    (folder / "loop.txt").replace(opened)
+    (folder / name / "loop.txt").replace(opened)
     fb_edge = fb_edge_after(opened, f"{name}_open", hold + TREF / 2, level)
     delay, ref_edge = reference_delay(fb_edge, error)
-    log = common.ngspice(make_deck(delay, True, stop(ref_edge) if callable(stop) else stop, ref_edge), name, minutes)
+    log = common.ngspice(make_deck(delay, True, stop(ref_edge) if callable(stop) else stop, ref_edge), name, minutes,
+                         name)
     closed = folder / f"{name}.txt"
-    (folder / "loop.txt").replace(closed)
+    (folder / name / "loop.txt").replace(closed)
     return opened, closed, ref_edge, log
 
 
@@ -393,30 +346,38 @@ def locked_window(rows, start, cycles):
     return window
 
 
+def lock_vtune(fit):
+    """vtune at which the fitted oscillator runs at N times the reference, the root nearest vmid."""
+    target = N / TREF
+    a, b, c = fit["curve"], fit["slope"], fit["fmid"] - target
+    if abs(a) * (VHI - VLO) < 1e-6 * abs(b):
+        return VMID - c / b
+    root = math.sqrt(max(b * b - 4 * a * c, 0.0))
+    offsets = ((-b + root) / (2 * a), (-b - root) / (2 * a))
+    return VMID + min(offsets, key=abs)
+
+
 def run():
     corner = common.corner()
     level = corner["vdd"] * LEVEL_SHARE
-    band, trim, difference, fit = calibrate()
+    band, trim, difference, fit, points = calibrate()
     report_calibration(band, trim, difference, fit)
 
-    # settling run, oscillator and dividers behavioural
-    stop = HOLD + SETTLE_BEHAVIOURAL
+    # The settling run (oscillator and dividers behavioural) and the transistor runs go at once. The transistor
+    # runs start in lock at the fitted oscillator's lock point, with vctrl and the filter's middle node where it
+    # runs at 4 GHz and no phase error, and print their own static offset. After WARM_CYCLES with the pump
+    # running, the reference steps back by STEP_SHIFT, and the correction and the lock figures come from the
+    # response to that step. The first cycles after cp_en rises carry the charge that the pump's idle stack
+    # nodes give up, so they are no test of the loop's sign.
     preset = preset_state(corner, trim)
-    _, path, ref_edge, log = open_then_closed(
-        lambda delay, pump, end, _: behavioural_deck(corner, band, trim, fit, preset, delay, pump, end),
-        "settling", HOLD, START_ERROR, stop, level)
-    check_biases(log, preset, "settling")
-    lock, _ = settling(path, HOLD, ref_edge, level)
-    ends = common.values(log)
-    if "vctrl_end" not in ends or "middle_end" not in ends:
-        raise common.BenchError("the settling run printed no final filter voltages")
-    common.report("vctrl_locked_v", ends["vctrl_end"])
+    vtune = lock_vtune(fit)
+    common.report("vctrl_locked_v", vtune)
+    locked = control_state(corner, trim, locked_bits(), (vtune, vtune), "state_locked")
 
-    # The whole core on transistors, started in lock at the settling run's filter voltages and its mean error.
-    # After WARM_CYCLES with the pump running, the reference steps back by STEP_SHIFT, and the correction and
-    # the lock figures come from the response to that step. The first cycles after cp_en rises carry the
-    # charge that the pump's idle stack nodes give up, so they are no test of the loop's sign.
-    locked = control_state(corner, trim, locked_bits(), (ends["vctrl_end"], ends["middle_end"]), "state_locked")
+    def settling_run():
+        return open_then_closed(
+            lambda delay, pump, end, _: behavioural_deck(corner, band, trim, fit, preset, delay, pump, end),
+            "settling", HOLD, START_ERROR, HOLD + SETTLE_BEHAVIOURAL, level)
 
     def step_edge(first):
         return first + WARM_CYCLES * TREF
@@ -424,26 +385,54 @@ def run():
     def in_lock_stop(first):
         return step_edge(first) + (CYCLES_AFTER_STEP + 0.5) * TREF
 
-    # the model's parameters for the phase step, measured at this band while the transistor run goes on
+    # the model's parameters for the phase step, measured at this band while the transistor runs go on; the
+    # ring's curve is the calibration's own three points
     parameters = common.workdir() / "step_params.txt"
     import model
-    measuring = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    measured = measuring.submit(model.step_parameters, corner, band, parameters)
+    background = concurrent.futures.ThreadPoolExecutor(max_workers=2)
+    measured = background.submit(model.step_parameters, corner, band,
+                                 {vtune: points[(band, vtune)] for vtune in (VLO, VMID, VHI)}, parameters)
+    settled = background.submit(settling_run)
 
-    opened, path, ref_edge, log = open_then_closed(
-        lambda delay, pump, end, first: in_lock_deck(
-            corner, band, trim, locked, delay, pump, end,
-            (step_edge(first) - TREF / 2, STEP_SHIFT) if first is not None else None),
-        "in_lock", HOLD_IN_LOCK, lock["mean_error_ps"] * 1e-12, in_lock_stop, level, IN_LOCK_MINUTES)
-    check_biases(log, locked, "in_lock")
+    # An open run finds the fb edge; then the run with the step and the run without it start together from the
+    # same state, and their difference is the transistors' step response.
+    folder = common.workdir()
+    common.ngspice(in_lock_deck(corner, band, trim, locked, FIRST_REF, False, HOLD_IN_LOCK + 2 * TREF), "in_lock_open",
+                   60, "in_lock_open")
+    opened = folder / "in_lock_open.txt"
+    (folder / "in_lock_open" / "loop.txt").replace(opened)
+    fb_edge = fb_edge_after(opened, "in_lock_open", HOLD_IN_LOCK + TREF / 2, level)
+    delay, ref_edge = reference_delay(fb_edge, 0.0)
     stop = in_lock_stop(ref_edge)
+    runs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        for name, shift in (("in_lock", STEP_SHIFT), ("in_lock_flat", 0.0)):
+            text = in_lock_deck(corner, band, trim, locked, delay, True, stop, (step_edge(ref_edge) - TREF / 2, shift))
+            runs[name] = pool.submit(common.ngspice, text, name, IN_LOCK_MINUTES, name)
+        logs = {name: future.result() for name, future in runs.items()}
+    paths = {}
+    for name in runs:
+        paths[name] = folder / f"{name}.txt"
+        (folder / name / "loop.txt").replace(paths[name])
+        check_biases(logs[name], locked, name)
+    path, flat = paths["in_lock"], paths["in_lock_flat"]
     stepped = step_edge(ref_edge) + STEP_SHIFT
+
+    # the settling run's figures
+    _, settling_path, settling_edge, settling_log = settled.result()
+    check_biases(settling_log, preset, "settling")
+    lock, _ = settling(settling_path, HOLD, settling_edge, level)
+    ends = common.values(settling_log)
+    if "vctrl_end" not in ends:
+        raise common.BenchError("the settling run printed no final filter voltage")
+    common.report("vctrl_settled_v", ends["vctrl_end"])
 
     # the core's own frequency with the pump off, against the fitted oscillator
     core = common.values(common.measure("frequency", opened, "--signal", "v(ph0)", "--level", level,
                                         "--from", FIT_WINDOW[0], "--to", FIT_WINDOW[1]))
     expected = fitted_frequency(fit, locked["vtune"])
     common.report("core_open_ghz", core["frequency_hz"] / 1e9, 6)
+    common.report("fit_offset_pct", 100 * (core["frequency_hz"] - expected) / expected)
     common.report("fit_error_pct", 100 * abs(core["frequency_hz"] - expected) / expected)
 
     counts = common.values(common.measure("count", path, "--clock", "v(ph0)", "--divided", "v(fb)", "--level", level,
@@ -462,11 +451,15 @@ def run():
                                          "--last", LOCKED_CYCLES, "--at", stepped))
     common.report("step_error_ps", after["error_at_ps"])
     common.report("in_lock_error_ps", after["lock_error_ps"])
+    unstepped = common.values(common.measure("phase-error", flat, "--ref", "v(ref)", "--fb", "v(fb)", "--level", level,
+                                             "--last", LOCKED_CYCLES, "--at", stepped - STEP_SHIFT))
+    common.report("static_offset_ps", unstepped["mean_error_ps"])
 
-    # the loop model from the same step, against the transistors (R7)
+    # the loop model's response to the same step, against the transistors'
     measured.result()
-    measuring.shutdown()
-    agreement(parameters, path, band, trim, stepped, after["error_at_ps"], stop, level)
+    background.shutdown()
+    agreement(parameters, path, flat, band, trim, stepped, after["error_at_ps"], unstepped["error_at_ps"], stop,
+              level)
 
     # Figures that stand only on a transistor run that counts right, corrects right and holds lock. Where it
     # does not, they are left out with the reason, so their rows fail and stand in signoff/pending.
@@ -509,21 +502,25 @@ def value_at(path, signal, time):
     raise common.BenchError(f"{path.name} ends before {time * 1e9:.2f} ns")
 
 
-def agreement(parameters, path, band, trim, stepped, error_ps, stop, level):
-    """Runs the loop model from the filter voltages and the error of the transistor run at the step, and prints
-    the rms difference of the two error sequences over the rms of the transistors'."""
+def agreement(parameters, path, flat, band, trim, stepped, error_ps, flat_error_ps, stop, level):
+    """The transistors' step response, the stepped run's error less the unstepped run's cycle by cycle, against the
+    model's, made the same way from the filter voltages and both errors at the step. Prints the rms difference of
+    the two responses over the rms of the transistors'."""
     program = common.ROOT / "model" / "build" / "octaphase_model"
     if not program.exists():
         raise common.BenchError(f"{program} is missing; build it with make model")
     before = stepped - 0.3e-9
     vctrl = value_at(path, "v(xcore.xcontrol.vctrl)", before)
     middle = value_at(path, f"v(xcore.{FILTER_MIDDLE})", before)
+    start = stepped - STEP_SHIFT - TREF / 2
+    stepped_rows = [(t, error) for t, error in error_table(path, level) if start <= t <= stop]
+    flat_rows = [(t, error) for t, error in error_table(flat, level) if start <= t <= stop]
+    rows = [(t, error - unstepped) for (t, error), (_, unstepped) in zip(stepped_rows, flat_rows)]
     table = common.workdir() / "step_transistor.txt"
-    rows = [(t, error) for t, error in error_table(path, level) if t >= stepped - TREF / 2 and t <= stop]
     table.write_text("".join(f"{t:.9e} {error:.6e}\n" for t, error in rows))
     done = subprocess.run([str(program), "step", str(parameters), "--band", str(band), "--trim", str(trim),
                            "--ratio", str(RATIO), "--vctrl", f"{vctrl:.6f}", "--mid", f"{middle:.6f}",
-                           "--error", f"{error_ps:.4f}", "--table", str(table),
+                           "--error", f"{error_ps:.4f}", "--baseline", f"{flat_error_ps:.4f}", "--table", str(table),
                            "--out", str(common.workdir() / "step_model.txt")],
                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, cwd=common.workdir())
     figures = common.values(done.stdout)
@@ -531,6 +528,7 @@ def agreement(parameters, path, band, trim, stepped, error_ps, stop, level):
         raise common.BenchError(f"octaphase_model step failed: {done.stderr.strip() or 'no agreement figure'}")
     common.report("agreement_pct", figures["agreement_pct"])
     common.report("agreement_cycles", figures.get("cycles", len(rows)))
+    common.report("response_first_ps", rows[0][1] * 1e12)
 
 
 def report_clock(path, corner, start, stop, level):
@@ -548,7 +546,7 @@ def report_clock(path, corner, start, stop, level):
 def run_whole():
     corner = common.corner()
     level = corner["vdd"] * LEVEL_SHARE
-    band, trim, difference, fit = calibrate()
+    band, trim, difference, fit, _ = calibrate()
     report_calibration(band, trim, difference, fit)
 
     stop = HOLD + SETTLE_WHOLE

@@ -18,8 +18,9 @@ TARGET = 4.00e9
 TOLERANCE = 0.002        # each seed is retuned by vtune to within this of the target
 IDEAL_PS = 31.25         # an eighth of the period at 4 GHz
 KV_OFFSET = 0.02         # nominal Kv from runs this far either side of vmid
-MOST_RUNS = 5            # retune runs a seed may take
-STEP = 2e-12
+MOST_RUNS = 3            # a short run, the retune by the nominal Kv, and one by the secant
+STEP = 2e-12             # runs whose phases are measured
+SEARCH_STEP = 5e-12      # runs that give a frequency alone, 50 steps a cycle at 4 GHz
 SETTLE = 1.0e-9
 STOP = 4.0e-9            # twelve cycles at 4 GHz after the start-up
 SEARCH_STOP = 2.6e-9
@@ -128,15 +129,17 @@ def converter_state(netlist, vtune, vdd, name, folder):
 
 
 def clock_run(netlist, band, vtune, vdd, stop, name, folder):
-    """One transient of the clock path from a kick, and the waveform file of the eight phases."""
+    """One transient of the clock path from a kick, and the waveform file of the eight phases. As in the osc bench,
+    the converter's outputs are held at their operating point for the first HOLD_RELEASE."""
     vcn, vcp = converter_state(netlist, vtune, vdd, name, folder)
     lines = [common.deck_head(f"Octaphase mismatch bench, {name}"), *netlist,
              f".ic v(vdd)={vdd:.4f} v(vtune)={vtune:.5f} v(xclock.vcn)={vcn:.5f} v(xclock.vcp)={vcp:.5f} "
-             f"v(xclock.r0)={vdd:.4f} v(xclock.r4)={vdd - 0.3:.4f}",
+             f"v(xclock.r0)={vdd:.4f} v(xclock.r4)={vdd - 0.3:.4f}", *osc.converter_hold(vcn, vcp),
              ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
              f"alter vtune dc={vtune:.5f}"]
     lines += [f"alter vbit{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
-    lines += [f"tran {STEP:.0e} {stop:.3e} uic", f"wrdata {name}.txt {' '.join(PHASES + CONVERTER)}", ".endc", ".end"]
+    step = STEP if stop == STOP else SEARCH_STEP
+    lines += [f"tran {step:.0e} {stop:.3e} uic", f"wrdata {name}.txt {' '.join(PHASES + CONVERTER)}", ".endc", ".end"]
     common.ngspice("\n".join(lines) + "\n", name, 30, folder)
     path = common.workdir() / folder / f"{name}.txt"
     if not path.exists():
@@ -184,19 +187,22 @@ def band_search(nominal, vdd):
 
 
 def tuned(netlist, band, vtune, kv, vdd, name, folder):
-    """Retune by vtune until the ring runs within the tolerance of the target; the last run's file and vtune."""
-    tried = []
-    for attempt in range(MOST_RUNS):
+    """A short run at the nominal vtune, then a retune by the nominal Kv to a run of full length, measured if it is
+    within the tolerance of the target; one more retune by the secant of the two is allowed. Returns the last
+    run's file, its vtune and frequency, and the number of runs."""
+    tried = [(vtune, frequency(clock_run(netlist, band, vtune, vdd, SEARCH_STOP, f"{name}_run0", folder), vdd,
+                               SEARCH_STOP))]
+    for attempt in range(1, MOST_RUNS):
+        if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
+            kv = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+        vtune = tried[-1][0] + (TARGET - tried[-1][1]) / kv
+        if not osc.MARGIN <= vtune <= vdd - osc.MARGIN:
+            raise common.BenchError(f"{name} needs vtune {vtune:.3f} V, outside the window, to reach 4.00 GHz")
         path = clock_run(netlist, band, vtune, vdd, STOP, f"{name}_run{attempt}", folder)
         found = frequency(path, vdd, STOP)
         tried.append((vtune, found))
         if abs(found / TARGET - 1) <= TOLERANCE:
             return path, vtune, found, attempt + 1
-        if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
-            kv = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
-        vtune += (TARGET - found) / kv
-        if not osc.MARGIN <= vtune <= vdd - osc.MARGIN:
-            raise common.BenchError(f"{name} needs vtune {vtune:.3f} V, outside the window, to reach 4.00 GHz")
     raise common.BenchError(f"{name} was not within {TOLERANCE:.1%} of 4.00 GHz after {MOST_RUNS} runs: {tried}")
 
 
@@ -231,8 +237,8 @@ def run():
 
     # nominal band and vtune for 4 GHz, and Kv there
     band = band_search(nominal, vdd)
-    low, high = (frequency(clock_run(nominal, band, osc.VMID + side * KV_OFFSET, vdd, STOP, name, "nominal"), vdd, STOP)
-                 for side, name in ((-1, "kv_low"), (1, "kv_high")))
+    low, high = (frequency(clock_run(nominal, band, osc.VMID + side * KV_OFFSET, vdd, SEARCH_STOP, name, "nominal"),
+                           vdd, SEARCH_STOP) for side, name in ((-1, "kv_low"), (1, "kv_high")))
     kv = (high - low) / (2 * KV_OFFSET)
     start = osc.VMID + (TARGET - (low + high) / 2) / kv
     path, start, _, _ = tuned(nominal, band, start, kv, vdd, "nominal", "nominal")

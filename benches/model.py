@@ -7,14 +7,13 @@ import subprocess
 import threading
 from pathlib import Path
 
+import calibration
 import common
-import loop
 import osc
+from calibration import TREF, VHI, VLO, VMID
 
 WORKERS = 4               # one ngspice process a worker
 N_RATES = (14, 16, 18)
-VLO, VMID, VHI = loop.VLO, osc.VMID, loop.VHI
-TREF = loop.TREF
 PUMP_CODES = (0, 1, 2, 4, 8, 16)
 NOMINAL_TRIM = 14
 MODEL = common.ROOT / "model" / "build" / "octaphase_model"
@@ -258,7 +257,8 @@ def measure_mux(corner, filter_rc):
 
 # Charge pump: each code up alone and dn alone, then the leakage
 
-def measure_pump(corner, vmid):
+def measure_pump(corner, vmid, codes=PUMP_CODES):
+    """Up and dn current of each code and of the nominal trim at vmid, and the leakage."""
     vdd = corner["vdd"]
     lines = [common.deck_head(f"Octaphase model bench, charge pump at vmid, {corner['name']}"), *supplies_and_iref(),
              *split_pump()]
@@ -282,7 +282,7 @@ def measure_pump(corner, vmid):
 
     # i(vctrl) is all the pump's current into vctrl, i(vsplit) the up half's
     steps = []
-    for code in (*PUMP_CODES, NOMINAL_TRIM):
+    for code in sorted({*codes, NOMINAL_TRIM}):
         steps += trim_alters(vdd, code)
         steps += [f"tran 1p {PUMP_STOP}n 0 20p",
                   f"meas tran up{code} avg i(vsplit) from={UP_WINDOW[0]}n to={UP_WINDOW[1]}n",
@@ -305,7 +305,7 @@ def measure_pump(corner, vmid):
         return found[name]
 
     currents = {}
-    for code in (*PUMP_CODES, NOMINAL_TRIM):
+    for code in sorted({*codes, NOMINAL_TRIM}):
         currents[f"up{code}"] = value(f"up{code}")
         currents[f"dn{code}"] = -(value(f"dnall{code}") - value(f"dnup{code}"))
         for direction in ("up", "dn"):
@@ -439,14 +439,13 @@ def single_pole(flat, stepped, signal, node):
 
 # Oscillator table
 
-def ring_points(vdd):
-    return [osc.MARGIN, VLO, VMID, VHI, vdd - osc.MARGIN]
+RING_POINTS = [VLO, VMID, VHI]   # the ring's curve through the gain count's taps and vmid
 
 
-def search_band(vmid_table, n):
-    """The band that the search lands nearest to, by the count at vmid."""
-    target = loop.SEARCH_CYCLES * n // 2
-    return min(vmid_table, key=lambda band: abs(loop.search_count(vmid_table[band]) - target))
+def by_count(vmid_table, n):
+    """Bands by how near their count at vmid lands to the search's target at N = n, nearest first."""
+    target = calibration.search_target(n)
+    return sorted(vmid_table, key=lambda band: (abs(calibration.search_count(vmid_table[band]) - target), band))
 
 
 def chunks(items, size):
@@ -488,20 +487,21 @@ def in_parallel(jobs):
         return [future.result() for future in futures]
 
 
-def noise_sources(corner):
-    """The noise bench's files, or the reason there are none, which fails the bench once the model has run."""
+def noise_sources(corner, band, frequency):
+    """The noise bench's files at the band of N = 16, or the reason there are none, which fails the bench once the
+    model has run."""
     if not NOISE.exists():
         return f"{NOISE} is missing, so the jitter was not estimated"
     try:
         import noise
-        sources = noise.run(corner)
+        sources = noise.run(corner, band, frequency)
     except Exception as error:
         return f"the noise bench failed: {type(error).__name__}: {error}"
     return sources or "the noise bench gave no noise files"
 
 
 def frequency_job(corner, runs, name):
-    return lambda: dict(zip(runs, osc.frequencies(runs, name, corner)))
+    return lambda: dict(zip(runs, osc.frequencies(runs, name, corner, dead_allowed=True)))
 
 
 def write_parameters(path, corner, filter_rc, taps, pump, detector, poles, points, table, comments):
@@ -530,106 +530,115 @@ def write_parameters(path, corner, filter_rc, taps, pump, detector, poles, point
     params.write(path)
 
 
-def step_parameters(corner, band, path):
-    """Parameters for the model's phase-step run at one band, which holds that band, so only its curve is
-    measured. Each other band gets that curve times 1.05 a band, so the file is complete; no figure reads them."""
-    vdd = corner["vdd"]
-    points = ring_points(vdd)
+def step_parameters(corner, band, curve, path):
+    """Parameters for the model's phase-step run at one band, which holds that band, so only its curve is used:
+    the calibration's own points, {vtune: Hz}. Each other band gets that curve times 1.05 a band, so the file is
+    complete; no figure reads them."""
     filter_rc = filter_values(corner)
 
     def control_path():
         taps = measure_mux(corner, filter_rc)
         return taps, measure_pump(corner, taps["vmid_v"])
 
-    runs = [(band, vtune) for vtune in points]
     jobs = [(1, control_path), (1, lambda: measure_pfd(corner, VMID)), (1, lambda: measure_pole(corner, band))]
-    jobs += [(1, frequency_job(corner, part, name)) for part, name in ring_tasks(runs, "step_ring", 3)]
-    results = in_parallel(jobs)
-    (taps, pump), detector, poles = results[0], results[1], results[2]
-    measured = {}
-    for found in results[3:]:
-        measured.update(found)
-    curve = [measured[(band, vtune)] for vtune in points]
-    table = {other: [value * 1.05 ** (other - band) for value in curve] for other in range(osc.BANDS)}
-    comments = [f"corner {corner['name']}, phase-step run at band {band}: only band {band} is measured, at every "
-                f"vtune point; the other bands are its curve times 1.05 a band and are not used by that run"]
-    write_parameters(path, corner, filter_rc, taps, pump, detector, poles, points, table, comments)
+    (taps, pump), detector, poles = in_parallel(jobs)
+    values = [curve[vtune] for vtune in RING_POINTS]
+    table = {other: [value * 1.05 ** (other - band) for value in values] for other in range(osc.BANDS)}
+    comments = [f"corner {corner['name']}, phase-step run at band {band}: only band {band} is measured, at the "
+                f"calibration's points; the other bands are its curve times 1.05 a band and are not used by that run"]
+    write_parameters(path, corner, filter_rc, taps, pump, detector, poles, RING_POINTS, table, comments)
 
 
 # Run
 
+def calibration_failure(measured, n):
+    """The controller's reason to fail calibration at N = n from the vmid table and the edge points, or None."""
+    target = calibration.search_target(n)
+    top = osc.BANDS - 1
+    count = calibration.search_count
+    if all(count(measured[(band, VMID)]) < target for band in range(osc.BANDS)) and \
+            count(measured[(top, VHI)]) < target:
+        return f"at N = {n} band {top} on vhi counts {count(measured[(top, VHI)])}, below the target {target}"
+    if all(count(measured[(band, VMID)]) > target for band in range(osc.BANDS)) and \
+            count(measured[(0, VLO)]) > target:
+        return f"at N = {n} band 0 on vlo counts {count(measured[(0, VLO)])}, above the target {target}"
+    return None
+
+
 def run():
     corner = common.corner()
-    vdd = corner["vdd"]
     folder = common.workdir()
-    points = ring_points(vdd)
     filter_rc = filter_values(corner)
 
-    # vmid of every band, with the control path's blocks alongside
+    # vmid of every band and the two edge checks, with the control path's blocks alongside
     def control_path():
         taps = measure_mux(corner, filter_rc)
         return taps, measure_pump(corner, taps["vmid_v"])
 
-    # The noise bench runs two ngspice processes at once and needs nothing from here, so it goes first.
-    vmid_runs = ring_tasks([(band, VMID) for band in range(osc.BANDS)], "ring_vmid", 2)
-    jobs = [(2, lambda: noise_sources(corner)), (1, control_path)]
-    jobs += [(1, frequency_job(corner, runs, name)) for runs, name in vmid_runs]
-    jobs.append((1, lambda: measure_pfd(corner, VMID)))
+    first = [(band, VMID) for band in range(osc.BANDS)] + [(0, VLO), (osc.BANDS - 1, VHI)]
+    jobs = [(1, control_path), (1, lambda: measure_pfd(corner, VMID))]
+    jobs += [(1, frequency_job(corner, runs, name)) for runs, name in ring_tasks(first, "ring_first", 4)]
     results = in_parallel(jobs)
-    sources, (taps, pump), detector = results[0], results[1], results[-1]
+    (taps, pump), detector = results[0], results[1]
     measured = {}
-    for found in results[2:-1]:
+    for found in results[2:]:
         measured.update(found)
+    common.report("param_icp_trim14_ua", (pump[f"up{NOMINAL_TRIM}"] + pump[f"dn{NOMINAL_TRIM}"]) / 2 * 1e6)
+    common.report("param_pfd_min_pulse_ps", detector["pfd_min_pulse_s"] * 1e12)
+    common.report("param_preset_tau_ns", taps["preset_tau_s"] * 1e9)
+
+    # The model needs a live ring at every point it reads and a calibration that can succeed at every rate.
+    dead = [value for value in measured.values() if not osc.live(value)]
+    if dead:
+        raise common.BenchError(f"{len(dead)} ring points have no oscillation, the first {dead[0]}, so the "
+                                f"model's ring table is not complete")
+    for n in N_RATES:
+        reason = calibration_failure(measured, n)
+        if reason:
+            raise common.BenchError(f"the controller's calibration fails {reason}, so the model has no locked "
+                                    f"point to analyse")
     vmid_table = {band: measured[(band, VMID)] for band in range(osc.BANDS)}
 
-    # Every vtune point for the bands that the search can end on at each rate, and the edge checks: band 0 at
-    # the low points and band 15 at the high points. The other bands are measured at vmid only and take the
-    # curve of the nearest fully measured band, scaled to their own vmid frequency.
-    landing = {n: search_band(vmid_table, n) for n in N_RATES}
-    full = sorted({neighbour for band in landing.values() for neighbour in (band - 1, band, band + 1)
-                   if 0 <= neighbour < osc.BANDS})
-    wanted = {(band, vtune) for band in full for vtune in points}
-    wanted |= {(0, vtune) for vtune in points if vtune < VMID}
-    wanted |= {(osc.BANDS - 1, vtune) for vtune in points if vtune > VMID}
-    wanted -= set(measured)
-    runs = sorted(wanted, key=lambda run: (run[1], run[0]))
-    jobs = [(1, lambda: measure_pole(corner, landing[16]))]
+    # The bands that the search can end on at each rate, the nearest count and the runner-up, at vlo and vhi as
+    # well. The other bands are measured at vmid only and take the curve of the nearest fully measured band,
+    # scaled to their own vmid frequency. The noise runs go at the band of N = 16 alongside.
+    landing = {n: by_count(vmid_table, n)[0] for n in N_RATES}
+    full = sorted({band for n in N_RATES for band in by_count(vmid_table, n)[:2]})
+    runs = sorted({(band, vtune) for band in full for vtune in (VLO, VHI)} - set(measured),
+                  key=lambda run: (run[1], run[0]))
+    band = landing[16]
+    jobs = [(2, lambda: noise_sources(corner, band, vmid_table[band])), (1, lambda: measure_pole(corner, band))]
     jobs += [(1, frequency_job(corner, part, name)) for part, name in ring_tasks(runs, "ring", 3)]
     results = in_parallel(jobs)
-    pole, poles = results[0]
-    for found in results[1:]:
+    sources, (pole, poles) = results[0], results[1]
+    for found in results[2:]:
         measured.update(found)
 
     table = {}
-    for band in range(osc.BANDS):
-        nearest = min(full, key=lambda other: (abs(other - band), other))
-        scale = vmid_table[band] / vmid_table[nearest]
-        table[band] = [measured.get((band, vtune), measured[(nearest, vtune)] * scale) for vtune in points]
-    scaled = [band for band in range(osc.BANDS) if band not in full]
+    for other in range(osc.BANDS):
+        nearest = min(full, key=lambda fully: (abs(fully - other), fully))
+        scale = vmid_table[other] / vmid_table[nearest]
+        table[other] = [measured.get((other, vtune), measured[(nearest, vtune)] * scale) for vtune in RING_POINTS]
+    scaled = [other for other in range(osc.BANDS) if other not in full]
 
     # parameter file
-    edges = [f"band {band} at the {side} points" for band, side in ((0, "low"), (osc.BANDS - 1, "high"))
-             if band not in full]
     comments = [
         f"corner {corner['name']}, ring table: bands {', '.join(map(str, full))} measured at every vtune point",
-        f"bands {', '.join(map(str, scaled))} measured at vmid" + (" and " + " and ".join(edges) if edges else "") +
-        ", their other points scaled from the nearest fully measured band at their own vmid frequency",
+        f"bands {', '.join(map(str, scaled))} measured at vmid, their other points scaled from the nearest fully "
+        f"measured band at their own vmid frequency; band 0 on vlo and band {osc.BANDS - 1} on vhi measured for the "
+        f"edge checks",
         f"bands nearest 8 N counts at vmid: {landing[14]}, {landing[16]} and {landing[18]} at N = 14, 16 and 18"]
     path = folder / "model_params.txt"
-    write_parameters(path, corner, filter_rc, taps, pump, detector, (pole, poles), points, table, comments)
+    write_parameters(path, corner, filter_rc, taps, pump, detector, (pole, poles), RING_POINTS, table, comments)
 
     # a few of the parameters as figures
-    band = landing[16]
-    low, high = table[band][points.index(VLO)], table[band][points.index(VHI)]
+    low, high = table[band][RING_POINTS.index(VLO)], table[band][RING_POINTS.index(VHI)]
     summed = sum(pump[f"{direction}{code}"] - pump[f"{direction}0"] for direction in ("up", "dn")
                  for code in PUMP_CODES[1:] if NOMINAL_TRIM & code) / 2 + (pump["up0"] + pump["dn0"]) / 2
     common.report("param_band_n16", band)
     common.report("param_kv_vmid_n16_ghz_per_v", (high - low) / (VHI - VLO) / 1e9)
-    common.report("param_icp_trim14_ua", (pump[f"up{NOMINAL_TRIM}"] + pump[f"dn{NOMINAL_TRIM}"]) / 2 * 1e6)
     common.report("param_icp_trim14_summed_ua", summed * 1e6)
-    common.report("param_pfd_min_pulse_ps", detector["pfd_min_pulse_s"] * 1e12)
     common.report("param_converter_pole_mhz", pole / 1e6)
-    common.report("param_preset_tau_ns", taps["preset_tau_s"] * 1e9)
 
     # the loop model on them
     if not MODEL.exists():

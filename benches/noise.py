@@ -13,15 +13,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import common  # noqa: E402
 import osc  # noqa: E402
+from calibration import GAIN_CONSTANT, GAIN_CYCLES, N, TREF, VHI, VLO, VMID  # noqa: E402
 
-VMID = osc.VMID
-VLO, VHI = 0.25, 0.45
 TARGET = 4e9
-FREF = 250e6
-N = 16
-BANDS = 16
-GAIN_CONSTANT = 36
-GAIN_CYCLES = 32
+FREF = 1 / TREF
+BANDS = osc.BANDS
 BOLTZMANN = 1.380649e-23
 
 # offset grid of every file
@@ -461,7 +457,9 @@ def write(name, kind, psd):
     return path
 
 
-def run(corner):
+def run(corner, band=None, frequency=None):
+    """Noise files at the given band and its frequency at vmid, or at the band that a search of the ring alone
+    finds nearest 4 GHz."""
     started = time.monotonic()
     vdd = corner["vdd"]
     kelvin = corner["temp"] + 273.15
@@ -473,7 +471,8 @@ def run(corner):
     vcn_slope = (state[vtunes[2]][0] - state[vtunes[0]][0]) / (2 * CONVERTER_STEP)
     vcp_slope = (state[vtunes[2]][1] - state[vtunes[0]][1]) / (2 * CONVERTER_STEP)
 
-    band, frequency = band_search(vdd, vcn, vcp)
+    if band is None:
+        band, frequency = band_search(vdd, vcn, vcp)
     period = 1 / frequency
     kicks, stop = kick_times(period)
     unkicked_stop = KICK_START + UNKICKED_CYCLES * period

@@ -170,3 +170,61 @@ them:
        not scaled yet and gives 2.3 to 2.9 ps, over its 1.5 ps line, and the total estimate meets 4 ps at
        every corner but not the 3 ps stretch.
      - ``model`` prints each source's share (row ``jitter``).
+
+The clock-path revision (corners ss cold and ff hot, ring currents from iref with a range field, the ring and
+D2S scaled for mismatch, agreement by superposition, a CI budget) was reviewed the same way. Its findings and
+what covers them now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At N = 18, ss and 0.665 V, a loop calibrated hot that lands 2.5% below target and is then cooled to
+       -40 °C slows by up to 14.8% if the ring may move ±8% about its 25 °C value, more than the 6.7 to
+       10.3% of tuning room left.
+     - serious
+     - The frequency at a fixed band, range and vtune moves 6% or less end to end from -40 to 85 °C.
+     - Not built yet: the iref-biased converter and its ``edges`` rows over temperature and supply, and the
+       logic bench's drift cases of 6% both ways at N = 18 (pending).
+   * - R12
+     - The headroom was budgeted at 85 °C, the old slow corner, while the slowest case is now ss, 0.665 V
+       and -40 °C with range 3 and band 15.
+     - serious
+     - Headroom budgeted at ss, 0.665 V, -40 °C, range 3, band 15, vtune at vdd - 0.15 V.
+     - The ``osc`` bench's range rows at the ss corner, which now sits at -40 °C and misses (pending). The
+       ``edges`` row at that point: not built yet.
+   * - R13
+     - The agreement's second transistor run and faults aimed at 40-minute benches push CI past 120
+       minutes.
+     - serious
+     - The step and no-step runs start together, each fault is aimed at a short bench, and the benches
+       have core-minute budgets that add up to 240.
+     - The ``loop`` bench runs both transistor runs at once, beside the settling run. The ``order`` bench
+       (bands 7 and 8 alone, row ``band_order_78``) and the ``margin`` bench (phase margin at N = 16,
+       row ``phase_margin_n16``) are the short benches for the band-leg and ripple-capacitor faults. The
+       README's bench table gives each bench's budget and measured cost, and CI's own time.
+   * - R14
+     - Six times the ring and four times the D2S leave 0.50 ps a crossing, about 2.4 ps worst spacing
+       against 2.5, and the power lines added to 20.5 mW.
+     - serious
+     - Ring eight times, D2S four times, buffers twice, each at the same current density.
+     - Not built yet: the ``mismatch`` bench at every corner and the ``power`` row on the scaled clock path.
+   * - R15
+     - A noise-filtered converter reference read before it settles mis-sets range and band, and nothing
+       recovers since loss of lock is armed only after a lock.
+     - serious
+     - The first count waits 200 ns after reset release, the filter's bypass stays closed until cp_en
+       rises, and a lock not declared within 2 µs of cp_en recalibrates once, then sets cal_fail.
+     - Not built yet: the controller's watchdog and the logic bench's cases of a slow bias and a lock that
+       never comes, and the ``startup`` deck with the converter's reference.
+   * - R16
+     - A 1 mW converter costs about 2 ps of jitter, not 1.
+     - minor
+     - The converter's jitter line is 2.0 ps and the ring's 0.9 ps, 2.8 ps in all.
+     - The ``model`` bench's jitter by source at every corner, on the revised converter: not built yet.

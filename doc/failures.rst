@@ -50,6 +50,27 @@ Crossings of the corners out of range
    ss and -40 °C. That rework was not adopted. The crossing rows stay open until the band range can follow
    the passive spread (a calibrated range trim on the converter current, or a fifth band bit).
 
+Band range lost at the true corners
+   At this supply the low-threshold devices run faster hot, so the first corners (ss at 85 °C, ff at
+   -40 °C) were the mild diagonal, where process and temperature cancel. At the true corners the ``edges``
+   bench gives 0.45 GHz (band 0 at 0.15 V) to 2.16 GHz (band 15 at vdd - 0.15 V) at ss, 0.665 V and -40 °C,
+   and 7.27 to 12.25 GHz at ff, 0.735 V and 85 °C, so neither covers 3.5 to 4.5 GHz. The converter's offset
+   current comes from diode stacks on vdd, which follow temperature and supply exponentially near threshold.
+   Not fixed yet. The clock path is to be biased from iref, with a range field on the converter for iref's
+   spread with rscale, and its rows stand in ``signoff/pending`` until then.
+
+Slow points hidden by a stopped bench
+   The ``edges`` bench stopped at the first point with fewer than ten cycles in its window, so at ss and
+   -40 °C band 0 at 0.15 V (two cycles in 4.6 ns) hid the three other points. A point with too few cycles
+   is now run again with a window sized for ten cycles at the rate it showed (up to 40 ns), and only a point
+   still short there counts as dead. Every bench prints each figure it can measure and names the point that
+   keeps any other out.
+
+Time step collapse in the longer windows
+   The first longer windows took 50 steps a cycle, 46 ps at 0.4 GHz, and at ss and -40 °C ngspice stopped
+   with "timestep too small" at the control bits' driver inverters within the first 0.3 ns. Steps of 20 ps
+   stopped the same run at 1.2 ns, and 10 ps ran it to the end. The longer windows now take at most 10 ps.
+
 Converter noise far over the jitter budget
    The jitter estimate of the model bench gives the converter 12 to 13 ps at tt and ss against its 1.0 ps
    line. Its noise is white from 1 to 100 MHz, so longer devices do not help. Most of it comes from the

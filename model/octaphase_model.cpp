@@ -1,4 +1,4 @@
-// Loop model commands: analyse, lock, step and jitter
+// Loop model commands: analyse, lock, step, jitter and margin
 #include <cmath>
 #include <cstdio>
 #include <cstring>
@@ -24,9 +24,13 @@ const char* const usage =
     "usage: octaphase_model COMMAND PARAMS [options]\n"
     "  analyse PARAMS\n"
     "  lock    PARAMS\n"
-    "  step    PARAMS --band B --trim T --ratio R --vctrl V --mid V --error PS --table FILE [--out FILE]\n"
+    "  step    PARAMS --band B --trim T --ratio R --vctrl V --mid V --error PS [--baseline PS] --table FILE\n"
+    "          [--out FILE]\n"
     "  jitter  PARAMS NOISEFILE...\n"
-    "--error is in picoseconds, fb minus ref. --ratio takes the port code (0, 1, 2) or the counter's ratio (7, 8, 9).\n";
+    "  margin  --icp A --kv HZ_PER_V --n N --r OHM --c1 F --c2 F --pole HZ --tref S\n"
+    "--error is in picoseconds, fb minus ref. --ratio takes the port code (0, 1, 2) or the counter's ratio (7, 8, 9).\n"
+    "With --baseline, the run from that error is subtracted from the run from --error, cycle by cycle, and the table\n"
+    "holds the transistors' response made the same way.\n";
 
 const double pi = 3.14159265358979323846;
 
@@ -226,30 +230,47 @@ std::vector<PhaseError> step_response(const Params& params, const ControlOutputs
     return errors;
 }
 
-int step(const Params& params, const std::vector<std::string>& options)
-{
+// --name value pairs, each name one of the allowed
+struct Options {
     std::map<std::string, std::string> values;
-    for (std::size_t k = 0; k < options.size(); k += 2) {
-        if (options[k].compare(0, 2, "--") != 0 || k + 1 >= options.size())
-            throw UsageError("bad option '" + options[k] + "'");
-        values[options[k].substr(2)] = options[k + 1];
+
+    Options(const std::vector<std::string>& words, const char* allowed)
+    {
+        for (std::size_t k = 0; k < words.size(); k += 2) {
+            if (words[k].compare(0, 2, "--") != 0 || k + 1 >= words.size())
+                throw UsageError("bad option '" + words[k] + "'");
+            values[words[k].substr(2)] = words[k + 1];
+        }
+        for (const auto& value : values)
+            if (!std::strstr(allowed, (" " + value.first + " ").c_str()))
+                throw UsageError("unknown option --" + value.first);
     }
-    auto text = [&](const char* name) {
-        if (!values.count(name))
+
+    bool has(const char* name) const { return values.count(name) != 0; }
+
+    std::string text(const char* name) const
+    {
+        if (!has(name))
             throw UsageError(std::string("--") + name + " is required");
-        return values[name];
-    };
-    auto number = [&](const char* name) {
+        return values.at(name);
+    }
+
+    double number(const char* name) const
+    {
         std::string word = text(name);
         char* end = nullptr;
         double value = std::strtod(word.c_str(), &end);
         if (word.empty() || *end || !std::isfinite(value))
             throw UsageError(std::string("--") + name + " '" + word + "' is not a number");
         return value;
-    };
-    for (const auto& value : values)
-        if (!std::strstr(" band trim ratio vctrl mid error table out ", (" " + value.first + " ").c_str()))
-            throw UsageError("unknown option --" + value.first);
+    }
+};
+
+int step(const Params& params, const std::vector<std::string>& words)
+{
+    Options options(words, " band trim ratio vctrl mid error baseline table out ");
+    auto number = [&](const char* name) { return options.number(name); };
+    auto text = [&](const char* name) { return options.text(name); };
 
     ControlOutputs held;
     held.band = int(number("band"));
@@ -266,9 +287,17 @@ int step(const Params& params, const std::vector<std::string>& options)
     std::string table = text("table");
     auto transistors = read_table(table);
     auto model = step_response(params, held, number("vctrl"), number("mid"), number("error") * 1e-12,
-                          transistors.size());
+                               transistors.size());
 
-    std::string out = values.count("out") ? values["out"] : table + ".model";
+    // superposition: the same state without the step, taken away cycle by cycle
+    if (options.has("baseline")) {
+        auto unstepped = step_response(params, held, number("vctrl"), number("mid"), number("baseline") * 1e-12,
+                                       transistors.size());
+        for (std::size_t k = 0; k < model.size(); ++k)
+            model[k].error -= unstepped[k].error;
+    }
+
+    std::string out = options.has("out") ? text("out") : table + ".model";
     std::FILE* file = std::fopen(out.c_str(), "w");
     if (!file)
         throw std::runtime_error(out + ": cannot write");
@@ -282,6 +311,31 @@ int step(const Params& params, const std::vector<std::string>& options)
 
     print("agreement_pct", agreement_pct(model_errors, transistor_errors));
     print("cycles", model.size());
+    return 0;
+}
+
+// Open-loop margin at one locked point, from figures measured on the blocks
+
+int margin(const std::vector<std::string>& words)
+{
+    Options options(words, " icp kv n r c1 c2 pole tref ");
+    LoopPoint point;
+    point.icp = options.number("icp");
+    point.kv = options.number("kv");
+    point.n = options.number("n");
+    point.r = options.number("r");
+    point.c1 = options.number("c1");
+    point.c2 = options.number("c2");
+    point.pole_hz = options.number("pole");
+    point.delay = options.number("tref") / 2;
+    if (!(point.icp > 0 && point.kv > 0 && point.n > 0 && point.r > 0 && point.c1 > 0 && point.c2 > 0 &&
+          point.pole_hz > 0 && point.delay > 0))
+        throw UsageError("margin takes positive values only");
+
+    LoopFigures figures = loop_figures(point);
+    print("bw_mhz", figures.bandwidth_hz * 1e-6);
+    print("pm_deg", figures.phase_margin_deg);
+    print("damping", figures.damping);
     return 0;
 }
 
@@ -325,6 +379,8 @@ int jitter(const Params& params, const std::vector<std::string>& files)
 int main(int argc, char** argv)
 {
     try {
+        if (argc >= 2 && std::string(argv[1]) == "margin")
+            return margin(std::vector<std::string>(argv + 2, argv + argc));
         if (argc < 3)
             throw UsageError("a command and a parameter file are required");
         std::string command = argv[1];

@@ -418,6 +418,68 @@ void test_step_command()
     expect_near(moved.figure("agreement_pct"), 100 * 5e-12 / std::sqrt(power / errors.size()), 1e-3, "5 ps offset");
 }
 
+std::vector<double> second_column(const fs::path& path)
+{
+    std::vector<double> values;
+    std::ifstream file(path);
+    double t, value;
+    while (file >> t >> value)
+        values.push_back(value);
+    return values;
+}
+
+void test_step_baseline()
+{
+    // A baseline equal to the error leaves no response; a 25 ps difference starts the response at 25 ps, which
+    // then shrinks with its sign kept, and a baseline above the error turns it over
+    fs::path table = scratch / "baseline_table.txt";
+    {
+        std::ofstream file(table);
+        for (int k = 0; k < 50; ++k)
+            file << k * 4e-9 << " " << 1e-12 << "\n";
+    }
+    std::string common = (cases / "logic_parameters.txt").string() +
+                         " --band 4 --trim 14 --ratio 8 --vctrl 0.35 --mid 0.35 --table " + table.string();
+
+    Run none = run("step " + common + " --error 100 --baseline 100 --out " + (scratch / "none.txt").string());
+    expect(none.status == 0, "step failed: " + none.err);
+    for (double value : second_column(scratch / "none.txt"))
+        expect_near(value, 0, 1e-18, "equal baseline");
+
+    Run later = run("step " + common + " --error 100 --baseline 75 --out " + (scratch / "later.txt").string());
+    expect(later.status == 0, "step failed: " + later.err);
+    auto response = second_column(scratch / "later.txt");
+    expect(response.size() == 50, "response has " + std::to_string(response.size()) + " rows");
+    expect_near(response[0], 25e-12, 0.05e-12, "first response");
+    expect(response[1] > 0 && response[1] < response[0], "the response must shrink from a late fb");
+
+    Run earlier = run("step " + common + " --error 75 --baseline 100 --out " + (scratch / "earlier.txt").string());
+    expect(earlier.status == 0, "step failed: " + earlier.err);
+    expect_near(second_column(scratch / "earlier.txt")[0], -25e-12, 0.05e-12, "first response, turned over");
+
+    Run garbled = run("step " + common + " --error 100 --baseline late --out " + (scratch / "garbled.txt").string());
+    expect(garbled.status != 0, "a baseline that is not a number must fail");
+}
+
+void test_margin_command()
+{
+    // The plan's typical loop through the command: 8.785 MHz and 65.71 degrees; the ripple capacitor typed ten
+    // times too large moves the filter's pole under the crossover and takes the margin to 34.2 degrees
+    std::string loop = "margin --icp 30e-6 --kv 3e9 --n 16 --r 10e3 --c1 12e-12 --pole 300e6 --tref 4e-9";
+    Run typical_loop = run(loop + " --c2 0.25e-12");
+    expect(typical_loop.status == 0, "margin failed: " + typical_loop.err);
+    expect_near(typical_loop.figure("bw_mhz"), 8.785, 0.005, "bandwidth");
+    expect_near(typical_loop.figure("pm_deg"), 65.71, 0.02, "phase margin");
+    Run large_ripple = run(loop + " --c2 2.5e-12");
+    expect(large_ripple.status == 0, "margin failed: " + large_ripple.err);
+    expect_near(large_ripple.figure("pm_deg"), 34.16, 0.02, "phase margin with C2 ten times larger");
+
+    expect(run(loop).status == 2, "a missing --c2 must fail");
+    expect(run(loop + " --c2 0").status == 2, "a zero C2 must fail");
+    expect(run(loop + " --c2 small").status == 2, "a C2 that is not a number must fail");
+    expect(run(loop + " --c2 0.25e-12 --c3 1e-12").status == 2, "an unknown option must fail");
+}
+
 // Jitter
 
 void test_jitter_integral()
@@ -495,6 +557,8 @@ int main(int argc, char** argv)
         {"lock_command_ideal_pump", test_lock_command_ideal_pump},
         {"agreement", test_agreement},
         {"step_command", test_step_command},
+        {"step_baseline", test_step_baseline},
+        {"margin_command", test_margin_command},
         {"jitter_integral", test_jitter_integral},
         {"parameter_faults", test_parameter_faults},
         {"noise_faults", test_noise_faults},

@@ -299,12 +299,14 @@ std::vector<Band> read_bands(const std::string& path)
         for (int i = 0; i < 4; ++i)
             if (!parse_number(fields[i], values[i]))
                 throw std::runtime_error(where + "'" + fields[i] + "' is not a number");
-        if (values[0] != double(bands.size()))
-            throw std::runtime_error(where + "expected band " + std::to_string(bands.size()) + ", found "
-                                     + fields[0]);
+        // the first row may be any band, and the rows after it follow one by one
+        int expected = bands.empty() ? int(values[0]) : bands.back().number + 1;
+        if (values[0] != double(expected) || values[0] < 0)
+            throw std::runtime_error(where + "expected band " + std::to_string(bands.empty() ? 0 : expected) +
+                                     (bands.empty() ? " or above" : "") + ", found " + fields[0]);
         if (!(values[1] > 0 && values[2] > 0 && values[3] > values[1]))
             throw std::runtime_error(where + "frequencies must be positive, with f_high above f_low");
-        bands.push_back({int(bands.size()), values[1], values[2], values[3]});
+        bands.push_back({expected, values[1], values[2], values[3]});
     }
 
     if (bands.size() < 2)
@@ -340,6 +342,6 @@ Figures band_figures(const std::vector<Band>& bands)
             {"overlap_pct", overlap},
             {"step_pct", step},
             {"span_pct", span},
-            {"band0_vmid_ghz", bands.front().middle / 1e9},
+            {"band" + std::to_string(bands.front().number) + "_vmid_ghz", bands.front().middle / 1e9},
             {"band" + std::to_string(bands.back().number) + "_vmid_ghz", bands.back().middle / 1e9}};
 }

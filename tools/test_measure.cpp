@@ -671,6 +671,17 @@ const std::vector<Case> all_cases = {
          near(result, "overlap_pct", 0, 1e-9);
          near(result, "step_pct", 100.0 * 70 / 3400, 1e-6);
      }},
+    {"bands_from_band_seven", [] {
+         Run result = succeed({"bands", committed("bands_seven_eight.txt")});
+         near(result, "bands", 2, 1e-9);
+         near(result, "overlap_pct", 100.0 * 30 / 120, 1e-6);
+         near(result, "band7_vmid_ghz", 3.92, 1e-9);
+         near(result, "band8_vmid_ghz", 3.98, 1e-9);
+     }},
+    {"bands_seven_eight_swapped", [] {
+         Run result = succeed({"bands", committed("bands_seven_eight_swapped.txt")});
+         near(result, "overlap_pct", 0, 1e-9);
+     }},
     {"bands_reversed", [] {
          Run result = succeed({"bands", committed("bands_reversed.txt")});
          near(result, "fmin_ghz", 3.34, 1e-9);
@@ -805,6 +816,7 @@ const std::vector<Case> all_cases = {
          fails({"frequency", input("square.txt"), "--signal", "v(clk)", "--level", "half"}, "half");
      }},
     {"fail_bands_out_of_order", [] { fails({"bands", committed("bands_out_of_order.txt")}, "band"); }},
+    {"fail_bands_negative_start", [] { fails({"bands", committed("bands_negative_start.txt")}, "band"); }},
     {"fail_bands_one_row", [] { fails({"bands", committed("bands_one_row.txt")}, "two bands"); }},
 };
 

@@ -1,0 +1,36 @@
+"""Bench margin: the open loop at N = 16 from the calibrated band's Kv, the pump at its trim and the filter as drawn."""
+import subprocess
+
+import common
+import model
+from calibration import N, TREF, VMID, calibrate
+
+
+def run():
+    corner = common.corner()
+    band, trim, difference, fit, _ = calibrate(corner)
+    common.report("band", band)
+    common.report("trim", trim)
+    common.report("gain_count", difference)
+    common.report("kv_ghz_per_v", fit["slope"] / 1e9)
+
+    resistance, first, ripple = model.filter_values(corner)
+    jobs = [(1, lambda: model.measure_pump(corner, VMID, codes=(trim,))), (1, lambda: model.measure_pole(corner, band))]
+    pump, (pole, _) = model.in_parallel(jobs)
+    icp = (pump[f"up{trim}"] + pump[f"dn{trim}"]) / 2
+    common.report("icp_ua", icp * 1e6)
+    common.report("converter_pole_mhz", pole / 1e6)
+    common.report("ripple_pf", ripple * 1e12)
+
+    if not model.MODEL.exists():
+        raise common.BenchError(f"{model.MODEL} is missing; build it with make -C model")
+    options = {"icp": icp, "kv": fit["slope"], "n": N, "r": resistance, "c1": first, "c2": ripple, "pole": pole,
+               "tref": TREF}
+    words = [word for name, value in options.items() for word in (f"--{name}", f"{value:.7g}")]
+    done = subprocess.run([str(model.MODEL), "margin", *words], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                          text=True, cwd=common.workdir())
+    figures = common.values(done.stdout)
+    if done.returncode != 0 or "pm_deg" not in figures:
+        raise common.BenchError(f"octaphase_model margin failed: {done.stderr.strip() or 'no margin figure'}")
+    for name in ("bw_mhz", "pm_deg", "damping"):
+        common.report(name, figures[name])

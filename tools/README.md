@@ -11,7 +11,7 @@ make -C tools test     # tools/build/test_measure, then runs it
 
 Waveform files are written by ngspice with `set wr_singlescale` and `set wr_vecnames`, for example `wrdata out.txt v(ph0) v(ph1) i(vdd)`. The first line names the columns (the time scale, then one vector each) and every following line holds one sample. Time steps need not be uniform. Signals are picked by their column name, compared without regard to case (`--signal 'v(xcore.vtune)'`). Lines starting with `#` are skipped, so a committed test file can say where it came from.
 
-The band table has one row per band, `band f_low f_mid f_high` in Hz, where f_low, f_mid and f_high are the frequencies at the bottom of the vtune window, at vmid and at the top. Rows must be bands 0, 1, 2 and so on in order, and text after `#` is a comment.
+The band table has one row per band, `band f_low f_mid f_high` in Hz, where f_low, f_mid and f_high are the frequencies at the bottom of the vtune window, at vmid and at the top. The first row may be any band, and each row after it must be the next band, so a table of bands 7 and 8 alone reads as one pair. Text after `#` is a comment.
 
 The tool fails with a message on stderr and no figure on stdout when the file is missing or empty, has no header, has a row with the wrong number of fields or a field that is not a number, or has time that does not strictly increase. It also fails on an unknown signal, command or option, and when the window holds fewer edges than the figure needs. The exit status is 1 for a fault in the input and 2 for a fault in the command line.
 
@@ -30,7 +30,7 @@ Every waveform command takes `--from T` and `--to T` in seconds to restrict the 
 | `correction FILE` | `--ref S --fb S --control C --level V --threshold SECONDS` | `judged`, the cycles with an error of at least the threshold, and `wrong`, those whose control voltage moved the wrong way (a late fb must raise it) |
 | `spur FILE` | `--signal S --level V --fref HZ` | `spur_dbc`, `ref_periods` |
 | `power FILE` | `--signal I --vdd V` | `current_a`, `power_w`, `power_mw` |
-| `bands FILE` | none | `bands`, `fmin_ghz`, `fmax_ghz`, `overlap_pct`, `step_pct`, `span_pct`, `band0_vmid_ghz`, `bandB_vmid_ghz` for the last band B |
+| `bands FILE` | none | `bands`, `fmin_ghz`, `fmax_ghz`, `overlap_pct`, `step_pct`, `span_pct`, `bandA_vmid_ghz` and `bandB_vmid_ghz` for the first band A and the last band B |
 
 ## How the figures are taken
 
