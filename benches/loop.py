@@ -18,7 +18,10 @@ LEVEL_SHARE = 0.5         # crossings at half the supply
 HOLD = 24e-9              # cp_en low, preset closed, mux on vmid
 FIRST_REF = 8e-9          # the divider has run for two cycles before the first reference edge
 START_ERROR = -100e-12    # fb ahead of ref when cp_en rises, so the detector sees dn pulses from any start
-SETTLE_BEHAVIOURAL = 700e-9  # at ss the band sits 1% low and the error's overdamped tail needs 600 ns
+# A settling run too short to settle is made again at the longer length, since a band 1% off 4 GHz leaves a
+# 600 ns overdamped tail
+SETTLE_BEHAVIOURAL = (400e-9, 700e-9)
+SETTLED_MARGIN = 10       # cycles after settling, besides the LOCK_CYCLES that the lock error is taken over
 SETTLE_WHOLE = 700e-9        # as the settling run: a band 1% off 4 GHz leaves a 600 ns overdamped tail
 LOCK_CYCLES = 20
 SETTLED_PS = 5.0          # settling ends when the error stays this close to its final mean
@@ -235,7 +238,8 @@ def bias_measures(prefix, at):
 
 
 def check_biases(log, state, run):
-    """Prints the largest departure of a bias from its operating point before cp_en rose; over the limit fails."""
+    """The largest departure of a bias from its operating point before cp_en rose, in volts; over the limit
+    fails."""
     found = common.values(log)
     errors = {}
     for short, node in BIAS_NODES.items():
@@ -243,10 +247,10 @@ def check_biases(log, state, run):
             raise common.BenchError(f"run {run} printed no value of {node} before cp_en rose")
         errors[short] = abs(found[f"bias_{short}"] - state[node])
     worst = max(errors, key=errors.get)
-    common.report(f"bias_error_mv", errors[worst] * 1e3)
     if errors[worst] > BIAS_LIMIT:
         raise common.BenchError(f"in run {run} {BIAS_NODES[worst]} was {errors[worst] * 1e3:.1f} mV from its operating "
                                 f"point when cp_en rose, so the run did not start settled")
+    return errors[worst]
 
 
 def in_lock_deck(corner, band, trim, state, ref_delay, pump_on, stop, step=None):
@@ -306,15 +310,21 @@ def error_table(path, level):
     return [tuple(map(float, line.split())) for line in table.splitlines() if line.strip()]
 
 
-def settling(path, hold, ref_edge, level):
-    """The error at the first comparison with the pump on, the lock error over the last cycles and the settling
-    time. The lock error is returned, not printed, because it stands only where the transistor run agrees."""
+def settled_after(path, hold, ref_edge, level):
+    """The phase-error figures at ref_edge and over the last cycles, the error table, and the time after hold from
+    which the error stays within SETTLED_PS of its final mean."""
     figures = common.values(common.measure("phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", level,
                                            "--last", LOCK_CYCLES, "--at", ref_edge))
     rows = error_table(path, level)
     final = figures["mean_error_ps"]
     late = [t for t, error in rows if t > hold and abs(error * 1e12 - final) > SETTLED_PS]
-    settle = (max(late) if late else hold) - hold
+    return figures, rows, (max(late) if late else hold) - hold
+
+
+def settling(path, hold, ref_edge, level):
+    """The error at the first comparison with the pump on, the lock error over the last cycles and the settling
+    time. The lock error is returned, not printed, because it stands only where the transistor run agrees."""
+    figures, rows, settle = settled_after(path, hold, ref_edge, level)
     common.report("start_error_ps", figures["error_at_ps"])
     common.report("mean_error_ps", figures["mean_error_ps"])
     common.report("settle_ns", settle * 1e9)
@@ -375,9 +385,14 @@ def run():
     locked = control_state(corner, trim, locked_bits(), (vtune, vtune), "state_locked")
 
     def settling_run():
-        return open_then_closed(
-            lambda delay, pump, end, _: behavioural_deck(corner, band, trim, fit, preset, delay, pump, end),
-            "settling", HOLD, START_ERROR, HOLD + SETTLE_BEHAVIOURAL, level)
+        for length in SETTLE_BEHAVIOURAL:
+            result = open_then_closed(
+                lambda delay, pump, end, _: behavioural_deck(corner, band, trim, fit, preset, delay, pump, end),
+                "settling", HOLD, START_ERROR, HOLD + length, level)
+            _, _, settle = settled_after(result[1], HOLD, result[2], level)
+            if settle + (LOCK_CYCLES + SETTLED_MARGIN) * TREF <= length:
+                break
+        return result
 
     def step_edge(first):
         return first + WARM_CYCLES * TREF
@@ -411,16 +426,18 @@ def run():
             runs[name] = pool.submit(common.ngspice, text, name, IN_LOCK_MINUTES, name)
         logs = {name: future.result() for name, future in runs.items()}
     paths = {}
+    bias_errors = []
     for name in runs:
         paths[name] = folder / f"{name}.txt"
         (folder / name / "loop.txt").replace(paths[name])
-        check_biases(logs[name], locked, name)
+        bias_errors.append(check_biases(logs[name], locked, name))
     path, flat = paths["in_lock"], paths["in_lock_flat"]
     stepped = step_edge(ref_edge) + STEP_SHIFT
 
     # the settling run's figures
     _, settling_path, settling_edge, settling_log = settled.result()
-    check_biases(settling_log, preset, "settling")
+    bias_errors.append(check_biases(settling_log, preset, "settling"))
+    common.report("bias_error_mv", max(bias_errors) * 1e3)
     lock, _ = settling(settling_path, HOLD, settling_edge, level)
     ends = common.values(settling_log)
     if "vctrl_end" not in ends:
@@ -554,7 +571,7 @@ def run_whole():
     _, path, ref_edge, log = open_then_closed(
         lambda delay, pump, end, _: whole_deck(corner, band, trim, preset, delay, pump, end), "whole", HOLD,
         START_ERROR, stop, level, WHOLE_MINUTES)
-    check_biases(log, preset, "whole")
+    common.report("bias_error_mv", check_biases(log, preset, "whole") * 1e3)
     lock, rows = settling(path, HOLD, ref_edge, level)
     window = locked_window(rows, ref_edge, LOCK_CYCLES)
     if window is None:

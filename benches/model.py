@@ -570,14 +570,16 @@ def run():
     folder = common.workdir()
     filter_rc = filter_values(corner)
 
-    # vmid of every band and the two edge checks, with the control path's blocks alongside
     def control_path():
         taps = measure_mux(corner, filter_rc)
         return taps, measure_pump(corner, taps["vmid_v"])
 
-    first = [(band, VMID) for band in range(osc.BANDS)] + [(0, VLO), (osc.BANDS - 1, VHI)]
+    # The edge points first, with the control path's blocks alongside: band 15 on vhi must reach the target of
+    # N = 18 and band 0 on vlo must stay under that of N = 14, or the controller's calibration fails at that rate
+    # whatever the other bands do, since the bands rise with vtune and with the band code.
+    edges = [(0, VLO), (osc.BANDS - 1, VHI)]
     jobs = [(1, control_path), (1, lambda: measure_pfd(corner, VMID))]
-    jobs += [(1, frequency_job(corner, runs, name)) for runs, name in ring_tasks(first, "ring_first", 4)]
+    jobs += [(1, frequency_job(corner, runs, name)) for runs, name in ring_tasks(edges, "ring_edge", 1)]
     results = in_parallel(jobs)
     (taps, pump), detector = results[0], results[1]
     measured = {}
@@ -586,6 +588,22 @@ def run():
     common.report("param_icp_trim14_ua", (pump[f"up{NOMINAL_TRIM}"] + pump[f"dn{NOMINAL_TRIM}"]) / 2 * 1e6)
     common.report("param_pfd_min_pulse_ps", detector["pfd_min_pulse_s"] * 1e12)
     common.report("param_preset_tau_ns", taps["preset_tau_s"] * 1e9)
+    count = calibration.search_count
+    top, bottom = measured[(osc.BANDS - 1, VHI)], measured[(0, VLO)]
+    if count(top) < calibration.search_target(max(N_RATES)):
+        raise common.BenchError(f"the controller's calibration fails at N = {max(N_RATES)}: band {osc.BANDS - 1} on "
+                                f"vhi counts {count(top)}, below the target {calibration.search_target(max(N_RATES))} "
+                                f"({calibration.describe(top)}), so the model has no locked point to analyse")
+    if count(bottom) > calibration.search_target(min(N_RATES)):
+        raise common.BenchError(f"the controller's calibration fails at N = {min(N_RATES)}: band 0 on vlo counts "
+                                f"{count(bottom)}, above the target {calibration.search_target(min(N_RATES))} "
+                                f"({calibration.describe(bottom)}), so the model has no locked point to analyse")
+
+    # vmid of every band
+    vmid_runs = [(band, VMID) for band in range(osc.BANDS)]
+    for found in in_parallel([(1, frequency_job(corner, runs, name))
+                              for runs, name in ring_tasks(vmid_runs, "ring_vmid", 4)]):
+        measured.update(found)
 
     # The model needs a live ring at every point it reads and a calibration that can succeed at every rate.
     dead = [value for value in measured.values() if not osc.live(value)]

@@ -19,6 +19,7 @@ HOLD_RELEASE = 0.3e-9    # vcn and vcp are held at their operating point until t
 SIGNAL = "v(ph0)"
 PROBES = (SIGNAL, "v(xclock.vcn)", "v(xclock.vcp)")
 WORKERS = 4
+SESSION_RUNS = 6         # runs in one ngspice session, so a vtune's sixteen bands spread over the workers
 
 # A ring with too few cycles in the window is rerun with a window sized for 1.2 times LEAST_CYCLES at the rate
 # that it showed, or LONG_STOP where it showed under two cycles; one still short of LEAST_CYCLES there is dead.
@@ -132,14 +133,16 @@ def converter_drift(path, settle):
 
 
 def sessions(runs, name, corner, state):
-    """Run {vtune: [(band, settle, stop, step)]} as one session a vtune, at most WORKERS at once, each in its own
-    folder, and return {(band, vtune): (path, settle, stop)}."""
+    """Run {vtune: [(band, settle, stop, step)]} as sessions of at most SESSION_RUNS runs at one vtune, at most
+    WORKERS at once, each in its own folder, and return {(band, vtune): (path, settle, stop)}."""
     jobs = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for group, (vtune, points) in enumerate(sorted(runs.items())):
-            session = f"{name}_v{group}"
-            text, files = deck(points, corner["vdd"], vtune, state[vtune], session)
-            jobs.append((vtune, points, session, files, pool.submit(common.ngspice, text, session, 60, session)))
+        for group, (vtune, every) in enumerate(sorted(runs.items())):
+            for part in range(0, len(every), SESSION_RUNS):
+                points = every[part:part + SESSION_RUNS]
+                session = f"{name}_v{group}" + (f"_{part // SESSION_RUNS}" if len(every) > SESSION_RUNS else "")
+                text, files = deck(points, corner["vdd"], vtune, state[vtune], session)
+                jobs.append((vtune, points, session, files, pool.submit(common.ngspice, text, session, 60, session)))
         for *_, future in jobs:
             future.result()
     found = {}
@@ -220,10 +223,11 @@ def report_point(name, value):
         withhold(name, str(value))
 
 
-def band_table(table, name, first=0):
-    """The band tool's figures of a complete table of (low, vmid, high) rows from band first on."""
+def band_table(table, name, window, first=0):
+    """The band tool's figures of a complete table of (low, vmid, high) rows from band first on, at the window's
+    three vtunes."""
     path = common.workdir() / f"{name}.txt"
-    path.write_text("# band f_low f_mid f_high (Hz)\n" +
+    path.write_text("# band f_low f_mid f_high (Hz), vtune " + " ".join(f"{v:.3f}" for v in window) + " V\n" +
                     "".join(f"{first + k} {low:.6e} {middle:.6e} {high:.6e}\n"
                             for k, (low, middle, high) in enumerate(table)))
     return common.values(common.measure("bands", path))
@@ -253,7 +257,7 @@ def run():
         withhold(", ".join(names), f"{len(dead)} of {len(found)} points have no oscillation to measure, "
                                    f"the first {dead[0]}")
     else:
-        figures = band_table([table[band] for band in range(BANDS)], "osc_bands")
+        figures = band_table([table[band] for band in range(BANDS)], "osc_bands", window)
         for name in names:
             if name not in figures:
                 raise common.BenchError(f"the band table gave no {name}")
@@ -298,7 +302,7 @@ def run_order():
     if dead:
         withhold("overlap_78_pct", str(dead[0]))
         return
-    figures = band_table([found[0:3], found[3:6]], "osc_order", first=7)
+    figures = band_table([found[0:3], found[3:6]], "osc_order", window, first=7)
     if "overlap_pct" not in figures:
         raise common.BenchError("the band table of bands 7 and 8 gave no overlap_pct")
     common.report("overlap_78_pct", figures["overlap_pct"])

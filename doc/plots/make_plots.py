@@ -63,16 +63,11 @@ def error_and_vctrl(waves):
     return rows, times, vctrl
 
 
-def error_plot(waves, title, name, predicted=None):
-    """PFD error over vctrl of a core run, with the model's prediction where one is given."""
+def error_plot(waves, title, name):
+    """PFD error over vctrl of a core run."""
     rows, times, vctrl = error_and_vctrl(waves)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
-    top.plot([t * 1e9 for t, _ in rows], [e * 1e12 for _, e in rows], marker=".", linewidth=1,
-             label="transistors")
-    if predicted:
-        top.plot([t * 1e9 for t, _ in predicted], [e * 1e12 for _, e in predicted], marker="x", linewidth=1,
-                 label="loop model")
-        top.legend(fontsize=8)
+    top.plot([t * 1e9 for t, _ in rows], [e * 1e12 for _, e in rows], marker=".", linewidth=1)
     top.set_ylabel("PFD error, fb - ref (ps)")
     top.set_title(title, fontsize=9)
     bottom.plot(times, vctrl, linewidth=1)
@@ -84,12 +79,27 @@ def error_plot(waves, title, name, predicted=None):
 
 def lock():
     waves = run_file("loop", "in_lock.txt")
+    transistors = run_file("loop", "step_transistor.txt")
     model = run_file("loop", "step_model.txt")
-    if waves is None or model is None:
-        return "in_lock.txt and step_model.txt of a loop run at tt"
-    predicted = [tuple(map(float, line.split()[:2])) for line in model.read_text().splitlines() if line.strip()]
-    error_plot(waves, "Transistor core at tt: pump start, then a 25 ps reference step (loop bench)", "lock_tt.png",
-               predicted)
+    if waves is None or transistors is None or model is None:
+        return "in_lock.txt, step_transistor.txt and step_model.txt of a loop run at tt"
+    rows, times, vctrl = error_and_vctrl(waves)
+    responses = {label: [tuple(map(float, line.split()[:2])) for line in path.read_text().splitlines() if line.strip()]
+                 for label, path in (("transistors", transistors), ("loop model", model))}
+    figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(6, 6.5), dpi=100)
+    top.plot([t * 1e9 for t, _ in rows], [e * 1e12 for _, e in rows], marker=".", linewidth=1)
+    top.set_ylabel("PFD error (ps)")
+    top.set_title("Transistor core at tt: pump start, then a 25 ps reference step (loop bench)", fontsize=9)
+    for (label, points), marker in zip(responses.items(), (".", "x")):
+        middle.plot([t * 1e9 for t, _ in points], [e * 1e12 for _, e in points], marker=marker, linewidth=1,
+                    label=label)
+    middle.set_ylabel("step response (ps)")
+    middle.legend(fontsize=8)
+    bottom.plot(times, vctrl, linewidth=1)
+    bottom.set_ylabel("vctrl (mV)")
+    bottom.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(HERE / "lock_tt.png")
     return None
 
 
