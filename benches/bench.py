@@ -25,6 +25,7 @@ def order():
 
 def loop():
     import loop as bench
+    common.NICENESS = 0
     bench.run()
 
 
@@ -50,11 +51,13 @@ def logic():
 
 def speed():
     import speed as bench
+    common.NICENESS = 0
     bench.run()
 
 
 def wholeloop():
     import loop as bench
+    common.NICENESS = 0
     bench.run_whole()
 
 

@@ -9,6 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "tools" / "build" / "measure"
 
+# The loop bench is the longest chain of runs that wait for each other, so it runs at the normal priority and
+# every other bench below it, which shortens a run of all benches on a loaded machine. It changes no result.
+NICENESS = 10
+
 # A log line of any of these kinds voids the run, even where ngspice exits 0.
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|Unable to open input file|^Too (few|many) parameters for subcircuit|"
@@ -81,7 +85,8 @@ def ngspice(deck_text, name, minutes=60, subfolder=None):
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=spice_environment(folder),
+        done = subprocess.run(["nice", "-n", str(NICENESS), "ngspice", "-b", str(deck)], cwd=folder,
+                              env=spice_environment(folder),
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice run {name} had not finished after {minutes} minutes") from None

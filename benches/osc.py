@@ -12,8 +12,8 @@ BANDS = 16
 RATIO = 1                # divider code of /8, so the divider runs as in the loop at N = 16
 STEP = 5e-12
 SETTLE = 1.0e-9          # ring start-up from the kick, left out of the frequency
-STOP = 4.2e-9            # ten cycles of a 3.1 GHz ring after SETTLE; a slower one gets a longer window
-LEAST_CYCLES = 10
+STOP = 4.2e-9            # thirteen cycles at 4 GHz after SETTLE, five down to 1.6 GHz
+LEAST_CYCLES = 5
 CONVERTER_DRIFT = 1e-3   # vcn and vcp must move less than this over the window
 HOLD_RELEASE = 0.3e-9    # vcn and vcp are held at their operating point until then
 SIGNAL = "v(ph0)"
@@ -22,10 +22,11 @@ WORKERS = 4
 SESSION_RUNS = 6         # runs in one ngspice session, so a vtune's sixteen bands spread over the workers
 
 # A ring with too few cycles in the window is rerun with a window sized for 1.2 times LEAST_CYCLES at the rate
-# that it showed, or LONG_STOP where it showed under two cycles; one still short of LEAST_CYCLES there is dead.
+# that it showed after a start of two of its cycles, or LONG_STOP where it showed under two cycles; one still
+# short of LEAST_CYCLES there is dead.
 # Those runs take 50 steps a cycle but at most LONG_STEP, because at ss and -40 C the bit drivers' nodes
 # stopped the solver (time step too small) with steps of 20 ps and more.
-LONG_STOP = 40e-9        # ten cycles down to about 0.26 GHz
+LONG_STOP = 24e-9        # five cycles down to about 0.23 GHz
 LONG_STEP = 10e-12
 STEPS_A_CYCLE = 50
 
@@ -170,9 +171,9 @@ def measured(path, band, vtune, settle, stop, level):
 
 
 def frequencies(runs, name, corner=None, dead_allowed=False):
-    """Frequency in Hz of each (band, vtune) run, after the start-up, over at least ten cycles. A run with too
-    few cycles is rerun once with a longer window; one still short is a Dead point where dead_allowed, and fails
-    the bench otherwise."""
+    """Frequency in Hz of each (band, vtune) run, after the start-up, over LEAST_CYCLES cycles or more. A run with
+    too few cycles is rerun once with a longer window; one still short is a Dead point where dead_allowed, and
+    fails the bench otherwise."""
     corner = corner or common.corner()
     folder = common.workdir()
     for old in folder.glob(f"{name}_*.txt"):

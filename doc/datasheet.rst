@@ -4,7 +4,8 @@ Octaphase datasheet
 Octaphase multiplies a 250 MHz reference by N = 14, 16 or 18 and delivers eight clock phases at 3.5, 4.0 or
 4.5 GHz to the four lanes of a quarter-rate receiver. It runs from 0.7 V ±5% over -40 to 85 °C on ASAP7's
 low-threshold FinFETs. This edition covers the analog core as schematics, the controller's RTL and the loop
-model, at 4 GHz (N = 16) on transistors and at all three rates in the model. Every figure names the bench
+model, at 4 GHz (N = 16) on transistors and at all three rates in the model. At the slow and cold and the
+fast and hot corners the clock path does not yet reach 4 GHz, so there the figures stop at the oscillator. Every figure names the bench
 that made it. The transistor figures come from schematic simulation in ngspice 45 with BSIM-CMG, and the
 bandwidth, phase margin, lock time and jitter come from the loop model fed by block runs at the same corner.
 Nothing here is extracted from a layout.
@@ -130,17 +131,31 @@ Results
 
 Every figure below comes from the schematic unless it is marked as from the model, and from the
 ``signoff run`` of a clean-clone ``.ci/run`` of this landing's sources (run folder ``build/signoff/octaphase``)
-unless it is marked otherwise. A bold figure misses its limit and stands
-in ``signoff/pending`` with its reason.
+unless it is marked otherwise. A bold figure misses its limit and stands in ``signoff/pending`` with its
+reason.
 
-Oscillator (``osc`` and ``edges`` benches)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff (0.735 V, 85 °C, passives
+-20%). At this supply the low-threshold devices run faster hot than cold, so slow is cold and fast is hot.
+The previous landings took ss at 85 °C and ff at -40 °C, the diagonal on which process and temperature
+cancel. Those two points are now crossings of the ``edges`` bench, and where a table below keeps their
+figures from the previous landing's CI run, its columns say so.
+
+On this clock path the bands do not reach 3.5 to 4.5 GHz at either true corner (0.45 to 2.16 GHz at ss, 7.27
+to 12.25 GHz at ff), because the converter takes the ring's offset current from diode stacks on vdd. Every
+bench that needs a band near 4 GHz (``model``, ``margin``, ``mismatch``, ``loop``) stops there where the
+controller's own calibration would fail, and prints why. Their figures at ss and ff read "stops" below.
+
+Oscillator (``osc``, ``edges`` and ``order`` benches)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``osc`` bench runs the clock path (``pll_clock``) with four lane samplers on every phase, every band at
 vtune = 0.15 V, vmid (0.35 V) and vdd - 0.15 V, and Kv from 20 mV either side of vmid on the band nearest
-4 GHz. Each point starts with the converter's outputs at their operating point, leaves out the first 1 ns,
-and takes the frequency over ten cycles or more, and the bench fails if vcn or vcp moves by more than 1 mV
-over that window.
+4 GHz. Each point holds the converter's outputs at their operating point through ideal switches for the
+first 0.3 ns (the FinFETs ignore ``.ic`` for their own charges), leaves out the first 1 ns, and takes the
+frequency over five cycles or more up to 4.2 ns (thirteen at 4 GHz). A ring with fewer cycles is run again
+with a window sized for six of its cycles after a start of two, up to 24 ns at steps of at most 10 ps, and
+only a ring still short of five cycles there counts as dead. The bench fails if vcn or vcp moves by more than 1 mV over a window, and it prints
+every figure whose points it could measure.
 
 .. list-table::
    :header-rows: 1
@@ -153,86 +168,105 @@ over that window.
      - ff
    * - Lowest covered frequency (GHz)
      - at most 3.5
-     - 2.933
-     - 2.939
-     - 2.517
+     - 2.931
+     - 0.446
+     - **7.272**
    * - Highest covered frequency (GHz)
      - at least 4.5
      - 6.055
-     - 5.545
-     - 6.249
+     - **2.157**
+     - 12.25
    * - Least adjacent-band overlap (%)
      - at least 20
-     - 82.8
-     - 71.0
-     - 91.2
+     - 82.7
+     - 97.7
+     - 43.8
    * - Band 0 at vmid (GHz)
      - at most 3.4 (project)
      - 3.352
-     - 3.220
-     - 3.162
+     - 0.944
+     - **7.576**
    * - Band 15 at vmid (GHz)
      - at least 4.65 (project)
      - 5.368
-     - 5.158
-     - 5.054
+     - **1.480**
+     - 11.75
    * - Kv near vmid (GHz/V)
      - 2.5 to 3.5 (project)
      - 3.42
-     - **2.25**
-     - **5.93**
+     - **5.49**
+     - **1.97**
    * - Largest band step (%)
      - at most 5 (project)
-     - **5.05**
-     - **5.23**
-     - 4.95
+     - **5.06**
+     - 4.63
+     - **5.07**
    * - Least band span (%)
      - at least 25 (project)
      - 25.1
-     - **16.1**
-     - 43.9
+     - 98.1
+     - **7.9**
    * - Band nearest 4 GHz at vmid, and its frequency (GHz)
-     - 
+     -
      - 4, 3.983
-     - 5, 3.962
-     - 6, 4.021
+     - 15, 1.480
+     - 0, 7.576
 
-The ``edges`` bench runs bands 0 and 15 alone at the crossings of the corners, where process and
-temperature, or process and passives, add up.
+The ``edges`` bench runs band 0 at 0.15 V and vmid and band 15 at vmid and vdd - 0.15 V alone, at the
+crossings of the corners and with the clock path's wires doubled.
 
 .. list-table::
    :header-rows: 1
    :widths: 36 16 16 16 16
 
-   * - Crossing
+   * - Point
      - band 0 at 0.15 V (≤ 3.5)
      - band 0 at vmid (≤ 3.4)
      - band 15 at vmid (≥ 4.65)
      - band 15 at vdd - 0.15 V (≥ 4.5)
-   * - ff, 85 °C, 0.665 V
-     - **5.05**
-     - **5.42**
-     - 8.63
-     - 9.08
-   * - ss, -40 °C
-     - bench stops
-     - bench stops
-     - bench stops
-     - bench stops
+   * - ss at 85 °C, 0.665 V
+     - 2.936
+     - 3.218
+     - 5.158
+     - 5.545
+   * - ff at -40 °C, 0.735 V
+     - 2.514
+     - 3.158
+     - 5.055
+     - 6.249
    * - ss, passives -20%
-     - 2.95
-     - 3.23
-     - 5.21
-     - 5.60
+     - 0.447
+     - 0.946
+     - **1.498**
+     - **2.182**
    * - ff, passives +20%
-     - 2.51
-     - 3.16
-     - 5.01
-     - 6.19
+     - **7.257**
+     - **7.560**
+     - 11.66
+     - 12.16
+   * - tt, clock-path wires doubled
+     - 2.914
+     - 3.333
+     - 5.237
+     - 5.911
+   * - ss, clock-path wires doubled
+     - SS_CW_LOW
+     - SS_CW_MID0
+     - **SS_CW_MID15**
+     - **SS_CW_HIGH**
+   * - ff, clock-path wires doubled
+     - **7.241**
+     - **7.543**
+     - 11.57
+     - 12.07
 
-At ss and -40 °C band 0 at 0.15 V gives only two cycles in the bench's window, fewer than the ten it needs,
-so the bench stops there. The crossings at ff hot and ss cold miss, which is the temperature
-inversion of the low-threshold devices added to the process corner (see the design failure notes).
+The band range holds on the old diagonal and misses at both true corners, with the passives either way and
+with doubled wires: the ring follows temperature and supply through its bias, and the passives barely move
+it (0.447 against 0.446 GHz at ss), since nothing in the clock path scales with iref yet.
+
+The ``order`` bench runs bands 7 and 8 alone at the three vtunes, since the largest leg alone sets them apart
+(a leg 3 drawn at the weight of leg 2 puts band 8 below band 7). Their overlap is 86.6% at tt, 97.7% at ss
+and 67.0% at ff (row ``band_order_78``, at least 20%).
 
 At tt with band 4 at vmid (3.98 GHz) the ring draws 0.76 mA and the rest of the phase chain 3.27 mA, from a
 scratch run of the first landing, not from CI.
@@ -249,10 +283,15 @@ copy of each subcircuit for each instance to carry the offsets. The twenty seeds
 every corner. The drawn offsets, scaled back to one fin, have a sigma of 14.9 mV.
 
 The bench first finds the band nearest 4 GHz at vmid on the circuit without offsets, measures Kv there from
-20 mV either side of vmid, and tunes that circuit to 4.00 GHz. Each seed then starts from that vtune and is
-retuned by vtune until it runs within 0.2% of 4.00 GHz (at most three runs at any corner). Its last run is
-measured from 1 ns to 4 ns (twelve cycles): each spacing from a rise of phase k to the next rise of phase
-k + 1 against 31.25 ps, cycle by cycle, and the duty cycle of every phase in every cycle.
+20 mV either side of vmid, and tunes that circuit to 4.00 GHz. Each seed then takes a short run (2.6 ns) at
+that vtune for its frequency, is retuned once by the nominal Kv, and its full run must lie within 0.2% of
+4.00 GHz; one more retune by the secant of the two is allowed (two runs were enough for every seed at tt).
+The full run is measured from 1 ns to 4 ns (twelve cycles): each spacing from a rise of phase k to the next
+rise of phase k + 1 against 31.25 ps, cycle by cycle, and the duty cycle of every phase in every cycle.
+
+At the true corners the bench stops before the seeds: at ss no band reaches 4 GHz (band 8 at vmid gives fewer
+than four cycles in its 1.6 ns window), and at ff the circuit without offsets would need vtune at -3.06 V.
+The ss and ff columns below are the previous landing's CI run at ss, 85 °C and ff, -40 °C.
 
 .. list-table::
    :header-rows: 1
@@ -261,26 +300,26 @@ k + 1 against 31.25 ps, cycle by cycle, and the duty cycle of every phase in eve
    * - Figure
      - Limit
      - tt
-     - ss
-     - ff
+     - ss, 85 °C (previous)
+     - ff, -40 °C (previous)
    * - Band, Kv (GHz/V) and vtune (V) at 4.00 GHz without offsets
      -
-     - 4, 3.44, 0.353
+     - 4, 3.42, 0.355
      - 5, 2.26, 0.364
      - 6, 5.96, 0.345
    * - Largest spacing error without offsets (ps)
      -
-     - 0.067
+     - 0.142
      - 0.080
      - 0.044
    * - Duty cycle without offsets (%)
      -
-     - 49.71 to 49.73
+     - 49.70 to 49.73
      - 49.60 to 49.63
      - 50.20 to 50.22
    * - Largest spacing error, twenty seeds (ps)
      - at most 2.5
-     - **4.25**
+     - **4.19**
      - **3.75**
      - **5.35**
    * - Its seed, and the phase that the spacing starts from
@@ -290,7 +329,7 @@ k + 1 against 31.25 ps, cycle by cycle, and the duty cycle of every phase in eve
      - 701, 2
    * - Lowest duty cycle (%), its seed and phase
      - at least 45
-     - 47.60, 701, 6
+     - 47.59, 701, 6
      - 47.63, 711, 3
      - 47.70, 701, 6
    * - Highest duty cycle (%), its seed and phase
@@ -300,22 +339,22 @@ k + 1 against 31.25 ps, cycle by cycle, and the duty cycle of every phase in eve
      - 52.42, 701, 2
    * - Spacing sigma about the seeds' mean (ps)
      -
-     - 1.27
+     - 1.26
      - 1.32
      - 1.39
    * - Crossing sigma about the seeds' mean (ps)
-     - 0.4 (plan)
+     - 0.45 (plan)
      - 0.95
      - 0.97
      - 1.07
    * - Largest departure of a spacing's mean over the seeds from 31.25 ps
      -
-     - 0.86
+     - 0.81
      - 0.93
      - 0.95
 
-The duty cycle holds its limits at every corner. The spacing misses at every corner, and the row stands in
-``signoff/pending``. The spacing's mean over twenty seeds still carries about 0.3 ps of their random spread,
+The duty cycle holds its limits at tt and held them at the previous corners. The spacing misses, and the row
+stands in ``signoff/pending``. The spacing's mean over twenty seeds still carries about 0.3 ps of their random spread,
 so the last row is mostly that spread; the circuit's own systematic error is the run without offsets, under
 0.1 ps. Seed 701 gives the worst spacing at every corner, since the seeds draw the same offsets at each.
 
@@ -412,126 +451,129 @@ Loop (``loop`` bench)
 ~~~~~~~~~~~~~~~~~~~~~
 
 CI runs the specification's two-run substitute, since the whole loop takes longer than CI allows (see
-Simulation cost). Both runs start from the calibration that the controller would make at that corner, done
-by the bench from oscillator runs: the band search at vmid, then the gain count between vlo and vhi and the
-trim. Every run starts from the control path's solved operating point, with the supplies in the ``.ic`` set,
-and the bench checks vbp, the mux bias, vpreset, vctrl and the filter's middle node against that point just
-before cp_en rises. Under ``uic`` the FinFETs take their starting charge from 0 V rather than from the ``.ic``
-values, so a node held only by device capacitance jumps at the first time step. The transistor runs therefore
-hold every node of the solved state through ideal switches for the first 3 ns, which open before the first
-reference edge.
+Simulation cost). Every run starts from the calibration that the controller would make at that corner, done
+by the bench from oscillator runs: the band search at vmid, the edge check of band 15 on vhi or band 0 on vlo
+where the search ends there, then the gain count between vlo and vhi and the trim. A calibration that the
+controller would fail stops the bench with its reason. Every run starts from the control path's solved
+operating point, with the supplies in the ``.ic`` set, and the bench checks vbp, the mux bias, vpreset, vctrl
+and the filter's middle node against that point just before cp_en rises. Under ``uic`` the FinFETs take
+their starting charge from 0 V rather than from the ``.ic`` values, so a node held only by device capacitance
+jumps at the first time step. The transistor runs therefore hold every node of the solved state through
+ideal switches for the first 3 ns, which open before the first reference edge.
 
 The settling run keeps the detector, pump, filter and mux on transistors. The converter, ring and dividers
 are a behavioural oscillator fitted at vlo, vmid and vhi of the chosen band (a quadratic in vtune). The pump
 is held off for 24 ns with the preset closed and vmid on the mux, and the reference is delayed so that fb
-leads ref by 100 ps when cp_en rises (R7). The run goes on for 700 ns after that, because at ss the band
-sits 1% below 4 GHz and the error's overdamped tail takes about 600 ns to come within the lock band.
+leads ref by 100 ps when cp_en rises (R7). The run goes on for 400 ns after that, and is made again at 700 ns
+where its error has not stayed within 5 ps of its final mean for 30 cycles before the end, since a band 1%
+off 4 GHz leaves an overdamped tail of about 600 ns.
 
-The transistor run is the whole core on transistors, started at the settling run's final filter voltages
-and its mean phase error, with the control path at its operating point there. The pump starts after 16 ns
-and runs for five reference cycles, which carry the charge that its idle stack nodes give up. Then the
-reference steps 25 ps later, and the bench follows the response for 18 cycles. It counts the ring cycles in
-each fb period, checks that the filter's charge, C1 v(mid) + C2 v(vctrl), moves the right way in every cycle
-after the step with 5 ps of error or more, and runs the loop model from the error and filter voltages at the
-step for the agreement figure. The lock error is given only when the count is right and no correction has
-the wrong sign, and spur and power only when every error of the last 10 cycles lies within 5 ps of their
-mean.
+Beside it, two runs of the whole core on transistors start together from the same state in lock: the fit's
+lock point (vctrl and the filter's middle node where the fitted oscillator runs at 4 GHz), no phase error,
+and the control path at its operating point there. The pump starts after 16 ns and runs for five reference
+cycles, which carry the charge that its idle stack nodes give up. Then the reference of one run steps 25 ps
+later, and both go on for 18 cycles. The stepped run's error less the unstepped run's, cycle by cycle, is the
+transistors' step response. The loop model starts from the filter voltages and the two runs' errors at the
+step and makes its own response the same way, and the agreement is the rms difference of the two responses
+over the rms of the transistors'. Comparing trajectories instead would also measure the fitted oscillator's
+offset from the core and the static phase offset, which the bench prints beside it. The stepped run also
+gives the count of ring cycles in each fb period and checks that the filter's charge, C1 v(mid) +
+C2 v(vctrl), moves the right way in every cycle after the step with 5 ps of error or more. The lock error is
+given only when the count is right and no correction has the wrong sign, and spur and power only when every
+error of the last 10 cycles lies within 5 ps of their mean.
 
 .. list-table::
    :header-rows: 1
-   :widths: 44 16 13 13 14
+   :widths: 60 20 20
 
    * - Figure (run)
      - Limit
      - tt
-     - ss
-     - ff
    * - Band and trim chosen (calibration)
      -
      - 4, 13
-     - 5, 20
-     - 6, 7
-   * - Largest bias departure before cp_en rises, mV (both runs)
+   * - Largest bias departure before cp_en rises, mV (all three runs)
      - at most 10 (project)
      - 0.08
-     - 0.30
-     - 0.12
    * - PFD error when cp_en rises, ps (settling)
      - -100 set
-     - -84.2
-     - -89.1
-     - -110
+     - -84.3
    * - Lock error, last 20 cycles, ps (settling)
      - at most 5
-     - 0.02
-     - 1.12
-     - 0.02
-   * - Settling time to within 5 ps, ns (settling)
+     - 0.38
+   * - Settling time to within 5 ps, ns (settling, 400 ns run)
      -
-     - 196
-     - 540
-     - 248
+     - 184
    * - Core with the pump off against the fit, % (transistor)
      - at most 0.2 (project)
-     - 0.032
-     - 0.061
-     - 0.060
-   * - Ring cycles in each fb period (transistor)
+     - +0.033
+   * - Static phase offset, last 10 cycles, ps (unstepped transistor run)
+     -
+     - -2.0
+   * - Ring cycles in each fb period (stepped transistor run)
      - 16
      - 16
-     - 16
-     - 16
-   * - Cycles after the step with the wrong correction (transistor)
+   * - Cycles after the step with the wrong correction (stepped transistor run)
      - 0 (project)
      - 0 of 7
-     - 0 of 18
-     - 0 of 15
-   * - Error at the step, ps (transistor)
+   * - Error at the step, ps (stepped transistor run)
      -
-     - -31.5
-     - -47.8
-     - -16.3
-   * - Largest error about the mean, last 10 cycles, ps (transistor)
-     - 5 for spur and power
-     - 2.07
-     - 4.81
-     - 0.69
-   * - Model against transistors after the step, % (transistor and model)
+     - -30.7
+   * - First cycle of the transistors' step response, ps
+     - -25 set
+     - -24.8
+   * - Model against transistors, step responses over 19 cycles, %
      - at most 20
-     - **20.21**
-     - **56.27**
-     - **67.51**
-   * - Reference spur, dBc (transistor)
+     - 4.56
+   * - Largest error about the mean, last 10 cycles, ps (stepped transistor run)
+     - 5 for spur and power
+     - 2.14
+   * - Reference spur, dBc (stepped transistor run)
      - at most -35
-     - -68.38
-     - -57.55
-     - -51.10
-   * - Supply power, all phases loaded, mW (transistor)
+     - -66.0
+   * - Supply power, all phases loaded, mW (stepped transistor run)
      - at most 20
      - 8.71
-     - 6.96
-     - 10.67
-   * - Output frequency over the last 10 cycles, GHz (transistor)
+   * - Output frequency over the last 10 cycles, GHz (stepped transistor run)
      -
      - 3.9997
-     - 3.9991
-     - 4.0002
 
-Every transistor run now holds the lock window in its last cycles, so spur and power are given at every
-corner. The power is the whole core's, 5.8 mW of it in the converter (see Jitter). The model's agreement
-misses at every corner. At ss the transistor error falls from -47.8 to -30 ps in the first five cycles after
-the step and is still at -13 ps after 18, while the model returns to 0 within 12 cycles. At ff the step
-leaves only 16 ps of error, so small differences weigh heavily against its rms. The cause of the slower
-transistor tail is not found yet, and the row stands in ``signoff/pending``.
+At ss and ff the bench stops at the calibration, as the controller would: at ss band 15 on vhi runs at
+1.95 GHz (62 counts against 128) and at ff band 0 on vlo at 7.39 GHz (236 against 128). Its rows stand in
+``signoff/pending`` until the clock path covers the range there.
+
+Agreement by superposition replaces the trajectory comparison of the previous landings, which gave 20.2% at
+tt (and 56.3% and 67.5% at the old ss and ff corners). At tt the core ran 0.033% above the fit, 1.3 ps of
+phase a reference cycle, and the static offset moved the trajectory by a few picoseconds more, neither of
+which belongs to the loop's response. The power is the whole core's, 5.8 mW of it in the converter (see
+Jitter).
+
+Margin at N = 16 (``margin`` bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``margin`` bench repeats the calibration at N = 16, measures the pump's current at the trim it sets and
+the converter's pole at that band, reads R, C1 and C2 from the filter as drawn, and takes the open loop
+through the model's analysis (``octaphase_model margin``) with the converter's pole and half a reference
+period of delay. At tt it gives band 4, trim 13, Kv 3.18 GHz/V, Icp 28.5 µA, 8.84 MHz and 67.3° (row
+``phase_margin_n16``, at least 55°). At ss and ff it stops at the calibration, as the ``loop`` bench does. It
+takes a few core-minutes a corner, so a fault in the filter moves a model row without the whole ``model``
+bench.
 
 Loop model (``model`` bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``model`` bench measures, at its corner, the taps and the preset leg, each pump code's up and down
-current and the leakage, the PFD's minimum pulse and delay, the converter's pole with the ring running, and
-the ring's frequency at vtune = 0.15, 0.25, 0.35, 0.45 and vdd - 0.15 V for the bands that the search can end
-on at each rate (with their neighbours), and at vmid for every band. It writes them to ``model_params.txt``
-and runs the loop model on them, with the Verilated controller calibrating at each rate.
+current and the leakage, the PFD's minimum pulse and delay, and band 0 on vlo and band 15 on vhi. Where
+band 15 on vhi cannot reach the target of N = 18, or band 0 on vlo stays above that of N = 14, the
+controller's calibration fails at that rate and the bench stops there with the reason. Otherwise it goes on
+to every band at vmid, vlo and vhi for the two bands nearest each rate's target count, the converter's pole
+with the ring running, and the noise runs at the band of N = 16. Each other band takes the curve of the
+nearest fully measured band, scaled to its own vmid frequency. It writes them to ``model_params.txt`` and
+runs the loop model on them, with the Verilated controller calibrating at each rate.
+
+At ss the bench stops on band 15 on vhi (1.95 GHz, 62 counts against 144 at N = 18) and at ff on band 0 on
+vlo (7.39 GHz, 236 against 112 at N = 14). The ss and ff columns below are the previous landing's CI run at
+ss, 85 °C and ff, -40 °C.
 
 .. list-table::
    :header-rows: 1
@@ -540,31 +582,31 @@ and runs the loop model on them, with the Verilated controller calibrating at ea
    * - Figure
      - Limit
      - tt
-     - ss
-     - ff
+     - ss, 85 °C (previous)
+     - ff, -40 °C (previous)
    * - Bandwidth, least over the three rates (MHz)
      - at least 6
-     - 9.00
+     - 8.61
      - 8.99
      - 8.88
    * - Bandwidth, largest over the three rates (MHz)
      - at most 15
-     - 9.25
+     - 9.01
      - 9.77
      - 8.97
    * - Phase margin, least (deg)
      - at least 55
-     - 67.0
+     - 67.2
      - 65.3
      - 65.4
    * - Damping at N = 16
      - at least 0.707 (plan)
-     - 1.30
+     - 1.29
      - 1.60
      - 1.03
    * - Icp·Kv/N after trim, against nominal
      -
-     - 1.02 to 1.05
+     - 0.98 to 1.03
      - 0.87 to 0.95
      - 1.24 to 1.25
    * - Band and trim at N = 14, 16, 18
@@ -574,7 +616,7 @@ and runs the loop model on them, with the Verilated controller calibrating at ea
      - 2/7, 6/7, 10/7
    * - Lock time, worst case (us)
      - at most 4
-     - 1.38
+     - 1.36
      - 1.60
      - 1.21
 
@@ -596,16 +638,16 @@ charge kicks in one transient, shaped by the model's closed loop at N = 16 and i
    * - Source
      - Limit
      - tt
-     - ss
-     - ff
+     - ss, 85 °C (previous)
+     - ff, -40 °C (previous)
    * - ring (ps rms)
-     - 1.5 (plan)
-     - 2.53
+     - 0.9 (plan)
+     - 2.54
      - 2.91
      - 2.33
    * - pump (ps rms)
      - 1.2 (plan)
-     - 1.43
+     - 1.41
      - 1.84
      - 1.19
    * - filter resistor (ps rms)
@@ -614,8 +656,8 @@ charge kicks in one transient, shaped by the model's closed loop at N = 16 and i
      - 0.57
      - 1.00
    * - converter, mux and bias (ps rms)
-     - 1.0 (plan)
-     - 1.09
+     - 2.0 (plan)
+     - 1.08
      - 1.04
      - 1.25
    * - PFD and divider (ps rms)
@@ -637,9 +679,10 @@ charge kicks in one transient, shaped by the model's closed loop at N = 16 and i
 The converter's share came down from 12.3 to 13.2 ps to 1.0 to 1.3 ps when every branch was made 56 times
 wider at the same ratios and its diode stack as wide as the offset device it drives (see the design failure
 notes). About 0.6 to 0.9 ps of that line is the mux's transmission gates, by a per-device split of that
-noise in scratch runs. The total meets the 4 ps limit at every corner but not the 3 ps stretch.
+noise in scratch runs. The total meets the 4 ps limit at tt and met it at the previous corners, but not
+the 3 ps stretch.
 That costs about 5.8 mW at tt, well over the plan's 0.8 mW for the control path, and is the largest
-power of the product. The ring's share is still over its 1.5 ps budget at 0.76 mA. Scaling the ring up would
+power of the product. The ring's share is still over its 0.9 ps budget at 0.76 mA. Scaling the ring up would
 lower both the ring's share and the converter current needed, and is the next step for the power.
 
 Logic (``logic`` bench)
@@ -662,7 +705,10 @@ path's solved operating point with the supplies in the ``.ic`` set, checks the b
 gives its lock error, spur and power only when every error of its last 20 cycles lies within 5 ps of their
 mean.
 
-The table gives four runs of it. The first three ran on the previous design, before the converter was
+Every run in this section was made before the corners moved, so its ss is at 85 °C and its ff at -40 °C, the
+crossings of the other diagonal now. On this clock path the whole loop cannot lock at the true ss and ff
+corners, where the calibration fails. The table gives four runs of it. The first three ran on the previous
+design, before the converter was
 widened for its noise (same levels, same oscillator figures to four digits) and before the transistor runs
 held their solved state for the first 3 ns. The last ran on the design as it stands.
 
@@ -727,10 +773,10 @@ table) shows the PFD error at each reference edge and vctrl of that run.
 .. image:: plots/lock_tt.png
 
 The plot (``doc/plots/lock_tt.png``, made by ``doc/plots/make_plots.py`` from the loop bench's run at tt)
-shows that transistor run with the loop model's prediction from the step. The solved state is held for the
-first 3 ns, cp_en rises at 16 ns, and after five cycles with the pump running the reference steps 25 ps
-later. The transistor error falls a little more slowly than the model's and overshoots less (1.5 ps against
-4.0 ps after 17 cycles), which gives the 20.2% of the agreement row.
+shows the stepped transistor run's PFD error, the step response of the transistors and of the loop model, and
+vctrl. The solved state is held for the first 3 ns, cp_en rises at 16 ns, and after five cycles with the
+pump running the reference steps 25 ps later. The two responses start at -24.8 ps and differ by 4.6% of the
+transistors' rms over 19 cycles.
 
 The tuning curves of all bands at tt (``doc/plots/tuning_tt.png``, made by ``doc/plots/make_plots.py`` from
 the osc bench's band table) are below.
@@ -742,6 +788,9 @@ Doubled wire loads (``make doubled-wire``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Nothing analog is drawn on this kit, so doubled wire loads on the clock path stand in for its layout. The
+runs of ``make doubled-wire`` below were made before the corners moved, so their ss is at 85 °C and their ff at
+-40 °C; the rerun at the true corners is not made yet (``signoff/pending``). CI's ``edges`` rows with doubled
+wires run at the true corners and are in the oscillator section. The
 parameter ``clkwire`` multiplies the 0.15 fF of every local net in the delay cells, the D2S and the phase
 buffers, and the 5 fF route of each phase, and leaves every other block as it is. ``make doubled-wire`` runs
 the ``osc``, ``loop``, ``model`` and ``mismatch`` benches at every corner and the whole loop at tt with
@@ -876,6 +925,9 @@ phase error and the band's offset from 4 GHz (240 ns at tt), and 20 reference cy
 open-loop run that sets the reference delay. At 7.4 to 12 s/ns that is 50 to 80 minutes a corner, over the 30
 minutes that CI allows. CI therefore runs the two-run substitute in the ``loop`` bench, and the whole loop is
 ``make whole-loop``.
+
+CI's cost is kept to a budget of core-minutes for each bench, with each bench's measured cost at every
+corner, in the README's table.
 
 Changes from the source design
 ------------------------------

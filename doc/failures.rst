@@ -34,8 +34,8 @@ D2S duty at 57%
 Oscillator window too short to see a slow start
    The oscillator bench measured each frequency over 0.8 ns after a 0.8 ns start, which could not tell a ring
    that was still starting or a converter still settling from a slow ring. Each point now starts with the
-   converter outputs at their operating point, leaves out the first 1 ns, measures at least ten cycles and
-   fails when vcn or vcp moves by more than 1 mV over the window.
+   converter outputs at their operating point, leaves out the first 1 ns, measures over a window of 3.2 ns or
+   more (five cycles or more, see below) and fails when vcn or vcp moves by more than 1 mV over the window.
 
 Crossings of the corners out of range
    At ff, 85 °C and 0.665 V the bands spanned 5.04 to 9.08 GHz, and at ss and -40 °C band 15 reached about
@@ -62,9 +62,11 @@ Band range lost at the true corners
 Slow points hidden by a stopped bench
    The ``edges`` bench stopped at the first point with fewer than ten cycles in its window, so at ss and
    -40 °C band 0 at 0.15 V (two cycles in 4.6 ns) hid the three other points. A point with too few cycles
-   is now run again with a window sized for ten cycles at the rate it showed (up to 40 ns), and only a point
-   still short there counts as dead. Every bench prints each figure it can measure and names the point that
-   keeps any other out.
+   is now run again with a longer window sized from the rate it showed (up to 24 ns), and only a point still
+   short there counts as dead. Every bench prints each figure it can measure and names the point that keeps
+   any other out. Sized for ten cycles, those windows cost the ``osc`` bench 62 core-minutes at ss, where
+   every point needs one, so a frequency is now taken over five cycles or more. At the ``edges`` bench's points
+   at ss that moved each figure by 0.15% or less from the ten-cycle one and cut its cost by a third.
 
 Time step collapse in the longer windows
    The first longer windows took 50 steps a cycle, 46 ps at 0.4 GHz, and at ss and -40 °C ngspice stopped
@@ -199,6 +201,15 @@ Core slower than the fitted oscillator
    solved value for the whole run. The transistor runs now hold every node of the solved state through
    ideal switches for the first 3 ns (at ff the fit error fell to 0.06% in a scratch run of the same
    decks), and the bench checks vctrl and the filter's middle node with the other biases before cp_en rises.
+
+Agreement read on trajectories
+   The loop bench compared the model's phase-error trajectory with the transistors' from the same state and
+   missed at every corner (20.2, 56.3 and 67.5%). A trajectory also carries the fitted oscillator's offset
+   from the core (0.03 to 0.06% of 4 GHz, 1.2 to 2.4 ps of phase a reference cycle, which the loop integrates
+   away slowly) and the static phase offset, neither of which is the loop's response. Two transistor runs now
+   start together from the same state, one with the step and one without, and their difference is compared
+   with the model's difference made the same way: 4.6% at tt. The core's offset from the fit (+0.033%) and the
+   static offset (-2.0 ps) are printed beside it.
 
 Settling run too short at ss
    The settling run stopped 400 ns after cp_en rose, and at ss its error was still 22 ps and falling by about
