@@ -168,17 +168,17 @@ every figure whose points it could measure.
      - ff
    * - Lowest covered frequency (GHz)
      - at most 3.5
-     - 2.931
+     - 2.933
      - 0.446
      - **7.272**
    * - Highest covered frequency (GHz)
      - at least 4.5
      - 6.055
-     - **2.157**
+     - **2.159**
      - 12.25
    * - Least adjacent-band overlap (%)
      - at least 20
-     - 82.7
+     - 82.8
      - 97.7
      - 43.8
    * - Band 0 at vmid (GHz)
@@ -194,17 +194,17 @@ every figure whose points it could measure.
    * - Kv near vmid (GHz/V)
      - 2.5 to 3.5 (project)
      - 3.42
-     - **5.49**
+     - **5.50**
      - **1.97**
    * - Largest band step (%)
      - at most 5 (project)
      - **5.06**
-     - 4.63
+     - 4.69
      - **5.07**
    * - Least band span (%)
      - at least 25 (project)
      - 25.1
-     - 98.1
+     - 98.2
      - **7.9**
    * - Band nearest 4 GHz at vmid, and its frequency (GHz)
      -
@@ -225,35 +225,35 @@ crossings of the corners and with the clock path's wires doubled.
      - band 15 at vmid (≥ 4.65)
      - band 15 at vdd - 0.15 V (≥ 4.5)
    * - ss at 85 °C, 0.665 V
-     - 2.936
-     - 3.218
+     - 2.939
+     - 3.220
      - 5.158
      - 5.545
    * - ff at -40 °C, 0.735 V
-     - 2.514
-     - 3.158
+     - 2.517
+     - 3.162
      - 5.055
      - 6.249
    * - ss, passives -20%
      - 0.447
      - 0.946
-     - **1.498**
-     - **2.182**
+     - **1.499**
+     - **2.185**
    * - ff, passives +20%
      - **7.257**
      - **7.560**
      - 11.66
      - 12.16
    * - tt, clock-path wires doubled
-     - 2.914
+     - 2.917
      - 3.333
      - 5.237
      - 5.911
    * - ss, clock-path wires doubled
-     - SS_CW_LOW
-     - SS_CW_MID0
-     - **SS_CW_MID15**
-     - **SS_CW_HIGH**
+     - 0.444
+     - 0.938
+     - **1.427**
+     - **2.084**
    * - ff, clock-path wires doubled
      - **7.241**
      - **7.543**
@@ -265,7 +265,7 @@ with doubled wires: the ring follows temperature and supply through its bias, an
 it (0.447 against 0.446 GHz at ss), since nothing in the clock path scales with iref yet.
 
 The ``order`` bench runs bands 7 and 8 alone at the three vtunes, since the largest leg alone sets them apart
-(a leg 3 drawn at the weight of leg 2 puts band 8 below band 7). Their overlap is 86.6% at tt, 97.7% at ss
+(a leg 3 drawn at the weight of leg 2 puts band 8 below band 7). Their overlap is 86.7% at tt, 97.7% at ss
 and 67.0% at ff (row ``band_order_78``, at least 20%).
 
 At tt with band 4 at vmid (3.98 GHz) the ring draws 0.76 mA and the rest of the phase chain 3.27 mA, from a
@@ -399,7 +399,7 @@ enabled legs' loads of 2 to 14 fins, against one input device of 48 fins. The pl
 is met, but the loads were left out of it.
 
 Blocks (``pfd``, ``pump``, ``mux``, ``divider`` and ``startup`` decks)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -413,39 +413,39 @@ Blocks (``pfd``, ``pump``, ``mux``, ``divider`` and ``startup`` decks)
    * - PFD pulse with ref and fb together (ps)
      - 40 to 80
      - 56.8
-     - 74.5
-     - 44.0
+     - 68.4
+     - 47.9
    * - Pump up against down, vctrl 0.15 V to vdd - 0.15 V (%)
      - at most 5
      - 0.41
-     - 0.64
-     - 0.25
+     - 1.17
+     - 0.77
    * - Pump net charge a cycle with equal 40 ps pulses, vmid (fC)
      -
      - 0.076
-     - 0.102
-     - 0.173
+     - 0.041
+     - 0.030
    * - vtune's departure while the preset charges the filter (mV)
      - at most 2
-     - 0.023
-     - 0.044
-     - 0.060
+     - 0.007
+     - 0.007
+     - 0.070
    * - Slowest bias to settle after power-up or a disturbance (ns)
      - at most 200
      - 83
-     - 133
-     - 49
+     - 116
+     - 55
    * - Divider periods of the wrong length at 7 GHz input, N = 14, 16, 18
      - 0
      - 0
      - 0
      - 0
 
-The ``startup`` deck steps vdd from 0 with every node of the control path at 0 V, then pulls 50 µA from vbp,
-5 µA from vtune and 100 µA from vpreset for 10 ns each. The slowest is vpreset at ss. vbp slews at 8.4 to
-20 mV/ns, and its loop keeps 48° of phase margin or more from an AC run with the loop broken at the amplifier
-input, over the corners, vctrl 0.2 to vdd - 0.15 V and trims 0 and 31. Run once by hand at ss with -40 °C
-and at ff with 85 °C and 0.665 V, the deck gave 57 and 117 ns.
+The control path holds every row at the true corners. The ``startup`` deck steps vdd from 0 with every node
+of the control path at 0 V, then pulls 50 µA from vbp, 5 µA from vtune and 100 µA from vpreset for 10 ns
+each. The slowest is vpreset at ss. In the first landing's runs vbp slewed at 8.4 to 20 mV/ns, and its loop
+kept 48° of phase margin or more in an AC run with the loop broken at the amplifier input, over the previous
+corners, vctrl 0.2 to vdd - 0.15 V and trims 0 and 31.
 
 Loop (``loop`` bench)
 ~~~~~~~~~~~~~~~~~~~~~
@@ -591,7 +591,7 @@ ss, 85 °C and ff, -40 °C.
      - 8.88
    * - Bandwidth, largest over the three rates (MHz)
      - at most 15
-     - 9.01
+     - 8.97
      - 9.77
      - 8.97
    * - Phase margin, least (deg)
@@ -606,7 +606,7 @@ ss, 85 °C and ff, -40 °C.
      - 1.03
    * - Icp·Kv/N after trim, against nominal
      -
-     - 0.98 to 1.03
+     - 0.98 to 1.02
      - 0.87 to 0.95
      - 1.24 to 1.25
    * - Band and trim at N = 14, 16, 18

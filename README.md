@@ -36,15 +36,15 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest covered frequency (GHz) | ≤ 3.5 | 2.931 | 0.446 | **7.272** | osc, schematic |
-| Highest covered frequency (GHz) | ≥ 4.5 | 6.055 | **2.157** | 12.25 | osc, schematic |
-| Adjacent-band overlap (%) | ≥ 20 | 82.7 | 97.7 | 43.8 | osc, schematic |
+| Lowest covered frequency (GHz) | ≤ 3.5 | 2.933 | 0.446 | **7.272** | osc, schematic |
+| Highest covered frequency (GHz) | ≥ 4.5 | 6.055 | **2.159** | 12.25 | osc, schematic |
+| Adjacent-band overlap (%) | ≥ 20 | 82.8 | 97.7 | 43.8 | osc, schematic |
 | Bandwidth over the three rates (MHz), least | ≥ 6 | 8.61 | stops | stops | model |
-| Bandwidth over the three rates (MHz), largest | ≤ 15 | 9.01 | stops | stops | model |
+| Bandwidth over the three rates (MHz), largest | ≤ 15 | 8.97 | stops | stops | model |
 | Phase margin (deg) | ≥ 55 | 67.2 | stops | stops | model |
 | Integrated jitter, estimate (ps rms) | ≤ 4 | 3.19 | stops | stops | model, from .noise and impulse sensitivity |
 | Lock time, worst case (µs) | ≤ 4 | 1.36 | stops | stops | model |
-| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.02 | stops | stops | loop, settling run, given only on a right transistor run |
+| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.38 | stops | stops | loop, settling run, given only on a right transistor run |
 | Reference spur (dBc) | ≤ -35 | -66.0 | stops | stops | loop, transistor run in lock |
 | Power, all phases loaded (mW) | ≤ 20 | 8.71 | | | loop, transistor run in lock |
 | Model against transistors, step response (%) | ≤ 20 | 4.56 | stops | stops | loop, two transistor runs and the model |
@@ -62,9 +62,9 @@ and ff at -40 °C, are now crossing rows of the `edges` bench, where the band ra
 
 The loop model's agreement is taken on the response to the step: two transistor runs start together from
 the same state, one with the 25 ps step and one without, and their difference is the transistors' response.
-The model makes its response the same way. At tt the two agree within 4.6%, against 20.2% when the
-trajectories were compared, since a trajectory also carries the fitted oscillator's offset from the core
-(+0.033% here) and the static phase offset (-2.0 ps), which the bench now prints beside it.
+The model makes its response the same way. At tt the two agree within 4.6%. The previous landing compared
+trajectories and gave 20.2% there, because a trajectory also carries the fitted oscillator's offset from the
+core (+0.033% in this run) and the static phase offset (-2.0 ps), which the bench now prints beside it.
 
 The whole loop on transistors locked from the preset at tt on this clock path (`make whole-loop`, previous
 landing: lock error 1.61 ps, spur -69.6 dBc, 8.71 mW, settled 168 ns after cp_en rose). The datasheet,
@@ -114,9 +114,34 @@ bench and every process it waited for) at every corner. The measured column is f
 
 | Bench | Runs a corner | Budget, three corners | Measured, tt + ss + ff |
 |---|---|---|---|
-BENCH_TABLE
+| `osc` | 50 oscillator points, slow rings again in a longer window, 4 processes | 60 | 18.7 + 30.6 + 21.3 = **70.6** |
+| `edges` | 4 oscillator points, at each of 4 crossings and with doubled wires at each corner | 18 | 11.8 |
+| `order` | 6 oscillator points, bands 7 and 8 | 9 | 1.6 + 3.2 + 1.9 = 6.7 |
+| `margin` | calibration (about 7 points), the pump at the trim, the converter pole, the open loop | 12 | 1.9 + 1.8 + 1.5 = 5.2 |
+| `model` | 2 edge points, then 16 at vmid, 6 to 12 more, the pole, noise and block runs, the model, 4 processes | 45 | 16.4 + 3.4 + 2.4 = 22.2 |
+| `mismatch` | nominal search and Kv, then 20 seeds of a short and a full run, 4 processes | 36 | 18.2 + 0.2 + 2.4 = 20.9 |
+| `loop` | calibration, a 400 ns settling run beside two 110 ns transistor runs, the model's step parameters | 48 | 37.5 + 2.9 + 2.6 = 43.0 |
+| `logic` | Icarus reset test and 111 cases of the logic bench | 2 | under 0.1 |
+| `pfd`, `pump`, `mux`, `divider`, `startup` | one deck each | 10 | 3.3 (wall time, an upper bound) |
+| all | | 240 | 184 |
 
-CI_TIME_TEXT
+The `edges` bench's seven runs are the four crossings (ss at 85 °C, ff at -40 °C, ss with passives -20%, ff
+with passives +20%) and the clock path's wires doubled at each corner. The loop bench's ngspice runs go at
+the normal priority and every other bench's at nice 10, since the loop bench is the longest chain of runs
+that wait for each other; that changes no figure.
+
+The clean-clone run of `.ci/run` with an empty HOME took 25 minutes on this 8-core machine, otherwise idle
+(1508 s, of which `signoff run` took 1464 s and the build and tests the rest), for 184 core-minutes in all. Only the
+`osc` bench misses its budget: at ss every point runs at 0.45 to 2.2 GHz and needs the longer window (30.6
+core-minutes there). By that count, not by a run, a 4-core machine would take about 50 minutes (184
+core-minutes over four cores, with the loop bench's chain of about 20 minutes inside it), and a 2-core one
+about 95.
+
+These costs hold while the `model`, `margin`, `mismatch` and `loop` benches stop at ss and ff. Once the
+clock path covers 4 GHz there, those benches run whole at all three corners, about 75 core-minutes more a
+corner by their costs at tt, some 330 core-minutes in all, or by the same count about 45 minutes on 8 cores,
+85 on 4 and over 120 on 2.
+The budgets will have to be drawn again with that clock path.
 
 ## Layout
 
