@@ -380,9 +380,9 @@ def run():
     # response to that step. The first cycles after cp_en rises carry the charge that the pump's idle stack
     # nodes give up, so they are no test of the loop's sign.
     preset = preset_state(corner, trim)
-    vtune = lock_vtune(fit)
-    common.report("vctrl_locked_v", vtune)
-    locked = control_state(corner, trim, locked_bits(), (vtune, vtune), "state_locked")
+    lock_point = lock_vtune(fit)
+    common.report("vctrl_locked_v", lock_point)
+    locked = control_state(corner, trim, locked_bits(), (lock_point, lock_point), "state_locked")
 
     def settling_run():
         for length in SETTLE_BEHAVIOURAL:
