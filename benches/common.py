@@ -122,6 +122,11 @@ def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
+def withhold(figures, reason):
+    """Figures that a bench leaves out, with the reason, so their rows fail and say why."""
+    print(f"not given: {figures}, because {reason}", file=sys.stderr, flush=True)
+
+
 def core_minutes():
     """Processor time of this bench and every process it waited for, in minutes."""
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -8,7 +8,6 @@ import concurrent.futures
 import math
 import re
 import subprocess
-import sys
 
 import common
 from calibration import N, RATIO, TREF, VHI, VLO, VMID, calibrate
@@ -150,8 +149,7 @@ def behavioural_deck(corner, band, trim, fit, state, ref_delay, pump_on, stop):
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(state.items())]
     measures = bias_measures("", HOLD - BIAS_LEAD) + [
         f"meas tran vctrl_end avg v(xcontrol.vctrl) from={stop - TREF:.6e} to={stop:.6e}",
-        f"meas tran middle_end avg v({FILTER_MIDDLE}) from={stop - TREF:.6e} to={stop:.6e}",
-        "echo vctrl_end = $&vctrl_end", "echo middle_end = $&middle_end"]
+        "echo vctrl_end = $&vctrl_end"]
     lines += run_lines(stop, STEP_BEHAVIOURAL, ["v(ref)", "v(fb)", "v(xcontrol.vctrl)"], measures, tight=True)
     return "\n".join(lines) + "\n"
 
@@ -288,20 +286,26 @@ def reference_delay(fb_edge, error):
     return FIRST_REF + (edge - FIRST_REF) % TREF, edge
 
 
-def open_then_closed(make_deck, name, hold, error, stop, level, minutes=60):
-    """An open-loop run finds the fb edge after hold; the closed run is the same deck with the pump on. Both run in
-    their own folder, so other runs can go alongside. Returns the waveforms of both runs, the reference edge at
-    which cp_en's first comparison falls, and the closed run's log."""
-    folder = common.workdir()
+def open_run(make_deck, name, hold, error, level):
+    """The deck with the pump off, in its own folder, up to two cycles after hold, to find the fb edge after hold.
+    Returns its waveform, the reference delay that puts a ref edge error before that fb edge, and that edge."""
     common.ngspice(make_deck(FIRST_REF, False, hold + 2 * TREF, None), f"{name}_open", 60, name)
-    opened = folder / f"{name}_open.txt"
-    (folder / name / "loop.txt").replace(opened)
+    opened = common.workdir() / f"{name}_open.txt"
+    (common.workdir() / name / "loop.txt").replace(opened)
     fb_edge = fb_edge_after(opened, f"{name}_open", hold + TREF / 2, level)
     delay, ref_edge = reference_delay(fb_edge, error)
+    return opened, delay, ref_edge
+
+
+def open_then_closed(make_deck, name, hold, error, stop, level, minutes=60):
+    """An open run finds the fb edge after hold; the closed run is the same deck with the pump on. Both run in
+    their own folder, so other runs can go alongside. Returns the waveforms of both runs, the reference edge at
+    which cp_en's first comparison falls, and the closed run's log."""
+    opened, delay, ref_edge = open_run(make_deck, name, hold, error, level)
     log = common.ngspice(make_deck(delay, True, stop(ref_edge) if callable(stop) else stop, ref_edge), name, minutes,
                          name)
-    closed = folder / f"{name}.txt"
-    (folder / name / "loop.txt").replace(closed)
+    closed = common.workdir() / f"{name}.txt"
+    (common.workdir() / name / "loop.txt").replace(closed)
     return opened, closed, ref_edge, log
 
 
@@ -412,12 +416,9 @@ def run():
     # An open run finds the fb edge; then the run with the step and the run without it start together from the
     # same state, and their difference is the transistors' step response.
     folder = common.workdir()
-    common.ngspice(in_lock_deck(corner, band, trim, locked, FIRST_REF, False, HOLD_IN_LOCK + 2 * TREF), "in_lock_open",
-                   60, "in_lock_open")
-    opened = folder / "in_lock_open.txt"
-    (folder / "in_lock_open" / "loop.txt").replace(opened)
-    fb_edge = fb_edge_after(opened, "in_lock_open", HOLD_IN_LOCK + TREF / 2, level)
-    delay, ref_edge = reference_delay(fb_edge, 0.0)
+    opened, delay, ref_edge = open_run(
+        lambda delay, pump, end, _: in_lock_deck(corner, band, trim, locked, delay, pump, end), "in_lock", HOLD_IN_LOCK,
+        0.0, level)
     stop = in_lock_stop(ref_edge)
     runs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -481,24 +482,23 @@ def run():
     # Figures that stand only on a transistor run that counts right, corrects right and holds lock. Where it
     # does not, they are left out with the reason, so their rows fail and stand in signoff/pending.
     if counts["count_min"] != N or counts["count_max"] != N:
-        withhold(f"the transistor core counted {counts['count_min']:.0f} to {counts['count_max']:.0f} ring cycles "
-                 f"in an fb period, not {N}", "lock_error_ps, spur_dbc, power_mw")
+        common.withhold("lock_error_ps, spur_dbc, power_mw",
+                        f"the transistor core counted {counts['count_min']:.0f} to {counts['count_max']:.0f} ring "
+                        f"cycles in an fb period, not {N}")
         return
     if corrections["wrong"] > 0:
-        withhold(f"the transistor core corrected the wrong way in {corrections['wrong']:.0f} of "
-                 f"{corrections['judged']:.0f} cycles after the step", "lock_error_ps, spur_dbc, power_mw")
+        common.withhold("lock_error_ps, spur_dbc, power_mw",
+                        f"the transistor core corrected the wrong way in {corrections['wrong']:.0f} of "
+                        f"{corrections['judged']:.0f} cycles after the step")
         return
     common.report("lock_error_ps", lock["lock_error_ps"])
     window = locked_window(error_table(path, level), stepped, LOCKED_CYCLES)
     if window is None:
-        withhold(f"the transistor core did not hold every error of its last {LOCKED_CYCLES} cycles within "
-                 f"{LOCK_BAND * 1e12:.0f} ps of their mean", "spur_dbc, power_mw")
+        common.withhold("spur_dbc, power_mw",
+                        f"the transistor core did not hold every error of its last {LOCKED_CYCLES} cycles within "
+                        f"{LOCK_BAND * 1e12:.0f} ps of their mean")
         return
     report_clock(path, corner, window[0][0], stop, level)
-
-
-def withhold(reason, figures):
-    print(f"not given: {figures}, because {reason}", file=sys.stderr, flush=True)
 
 
 def value_at(path, signal, time):

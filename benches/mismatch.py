@@ -128,7 +128,7 @@ def converter_state(netlist, vtune, vdd, name, folder):
     return found["state_vcn"], found["state_vcp"]
 
 
-def clock_run(netlist, band, vtune, vdd, stop, name, folder):
+def clock_run(netlist, band, vtune, vdd, stop, name, folder, step=STEP):
     """One transient of the clock path from a kick, and the waveform file of the eight phases. As in the osc bench,
     the converter's outputs are held at their operating point for the first HOLD_RELEASE."""
     vcn, vcp = converter_state(netlist, vtune, vdd, name, folder)
@@ -138,7 +138,6 @@ def clock_run(netlist, band, vtune, vdd, stop, name, folder):
              ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
              f"alter vtune dc={vtune:.5f}"]
     lines += [f"alter vbit{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
-    step = STEP if stop == STOP else SEARCH_STEP
     lines += [f"tran {step:.0e} {stop:.3e} uic", f"wrdata {name}.txt {' '.join(PHASES + CONVERTER)}", ".endc", ".end"]
     common.ngspice("\n".join(lines) + "\n", name, 30, folder)
     path = common.workdir() / folder / f"{name}.txt"
@@ -173,7 +172,7 @@ def band_search(nominal, vdd):
 
     def at_vmid(band):
         if band not in measured:
-            path = clock_run(nominal, band, osc.VMID, vdd, SEARCH_STOP, f"band{band:02d}", "nominal")
+            path = clock_run(nominal, band, osc.VMID, vdd, SEARCH_STOP, f"band{band:02d}", "nominal", SEARCH_STEP)
             measured[band] = frequency(path, vdd, SEARCH_STOP)
         return measured[band]
 
@@ -190,8 +189,8 @@ def tuned(netlist, band, vtune, kv, vdd, name, folder):
     """A short run at the nominal vtune, then a retune by the nominal Kv to a run of full length, measured if it is
     within the tolerance of the target; one more retune by the secant of the two is allowed. Returns the last
     run's file, its vtune and frequency, and the number of runs."""
-    tried = [(vtune, frequency(clock_run(netlist, band, vtune, vdd, SEARCH_STOP, f"{name}_run0", folder), vdd,
-                               SEARCH_STOP))]
+    first = clock_run(netlist, band, vtune, vdd, SEARCH_STOP, f"{name}_run0", folder, SEARCH_STEP)
+    tried = [(vtune, frequency(first, vdd, SEARCH_STOP))]
     for attempt in range(1, MOST_RUNS):
         if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
             kv = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
@@ -237,8 +236,8 @@ def run():
 
     # nominal band and vtune for 4 GHz, and Kv there
     band = band_search(nominal, vdd)
-    low, high = (frequency(clock_run(nominal, band, osc.VMID + side * KV_OFFSET, vdd, SEARCH_STOP, name, "nominal"),
-                           vdd, SEARCH_STOP) for side, name in ((-1, "kv_low"), (1, "kv_high")))
+    low, high = (frequency(clock_run(nominal, band, osc.VMID + side * KV_OFFSET, vdd, SEARCH_STOP, name, "nominal",
+                                     SEARCH_STEP), vdd, SEARCH_STOP) for side, name in ((-1, "kv_low"), (1, "kv_high")))
     kv = (high - low) / (2 * KV_OFFSET)
     start = osc.VMID + (TARGET - (low + high) / 2) / kv
     path, start, _, _ = tuned(nominal, band, start, kv, vdd, "nominal", "nominal")

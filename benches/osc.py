@@ -1,6 +1,5 @@
 """Bench osc: the clock path with its real loads, every band at both ends of the vtune window and at vmid."""
 import concurrent.futures
-import sys
 
 import common
 
@@ -40,10 +39,6 @@ class Dead:
     def __str__(self):
         return (f"band {self.band} at vtune {self.vtune:.3f} V gave {self.cycles:.0f} cycles in "
                 f"{self.window * 1e9:.1f} ns, fewer than {LEAST_CYCLES}")
-
-
-def withhold(figures, reason):
-    print(f"not given: {figures}, because {reason}", file=sys.stderr, flush=True)
 
 
 def bench_cells():
@@ -221,7 +216,7 @@ def report_point(name, value):
     if live(value):
         common.report(name, value / 1e9)
     else:
-        withhold(name, str(value))
+        common.withhold(name, str(value))
 
 
 def band_table(table, name, window, first=0):
@@ -255,7 +250,7 @@ def run():
     names = ("fmin_ghz", "fmax_ghz", "overlap_pct", "step_pct", "span_pct")
     if dead:
         common.report("dead_points", len(dead))
-        withhold(", ".join(names), f"{len(dead)} of {len(found)} points have no oscillation to measure, "
+        common.withhold(", ".join(names), f"{len(dead)} of {len(found)} points have no oscillation to measure, "
                                    f"the first {dead[0]}")
     else:
         figures = band_table([table[band] for band in range(BANDS)], "osc_bands", window)
@@ -267,7 +262,7 @@ def run():
     # Kv of the band nearest the target, from two runs either side of vmid
     candidates = [band for band in table if live(table[band][1])]
     if not candidates:
-        withhold("kv_ghz_per_v", "no band oscillates at vmid")
+        common.withhold("kv_ghz_per_v", "no band oscillates at vmid")
         return
     band = min(candidates, key=lambda b: abs(table[b][1] - TARGET))
     low, high = frequencies([(band, VMID - KV_OFFSET), (band, VMID + KV_OFFSET)], "osc_kv", corner, dead_allowed=True)
@@ -276,7 +271,7 @@ def run():
     if live(low) and live(high):
         common.report("kv_ghz_per_v", (high - low) / (2 * KV_OFFSET) / 1e9)
     else:
-        withhold("kv_ghz_per_v", str(low if not live(low) else high))
+        common.withhold("kv_ghz_per_v", str(low if not live(low) else high))
 
 
 def run_edges():
@@ -301,7 +296,7 @@ def run_order():
     report_point("band8_vmid_ghz", found[4])
     dead = [value for value in found if not live(value)]
     if dead:
-        withhold("overlap_78_pct", str(dead[0]))
+        common.withhold("overlap_78_pct", str(dead[0]))
         return
     figures = band_table([found[0:3], found[3:6]], "osc_order", window, first=7)
     if "overlap_pct" not in figures:
