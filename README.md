@@ -115,24 +115,24 @@ clean-clone run, and the last column from an earlier one.
 
 | Bench | Runs a corner | Budget, three corners | Measured, tt + ss + ff | Earlier run |
 |---|---|---|---|---|
-| `osc` | 50 oscillator points, slow rings again in a longer window, 4 processes | 60 | 11.0 + 23.0 + 12.8 = 46.8 | **70.6** |
-| `edges` | 4 oscillator points, at each of 4 crossings and with doubled wires at each corner | 18 | 7.9 | 11.8 |
-| `order` | 6 oscillator points, bands 7 and 8 | 9 | 1.3 + 2.9 + 1.5 = 5.7 | 6.7 |
-| `margin` | calibration (about 7 points), the pump at the trim, the converter pole, the open loop | 12 | 2.1 + 1.9 + 1.7 = 5.7 | 5.2 |
-| `model` | 2 edge points, then 16 at vmid, 6 to 12 more, the pole, noise and block runs, the model, 4 processes | 45 | 9.8 + 1.8 + 1.4 = 12.9 | 22.2 |
-| `mismatch` | nominal search and Kv, then 20 seeds of a short and a full run, 4 processes | 36 | 12.8 + 0.1 + 1.3 = 14.2 | 20.9 |
-| `loop` | calibration, a 400 ns settling run beside two 110 ns transistor runs, the model's step parameters | 48 | 21.6 + 1.4 + 1.2 = 24.2 | 43.0 |
+| `osc` | 50 oscillator points, slow rings again in a longer window, 4 processes | 60 | 12.5 + 23.1 + 14.5 = 50.1 | **70.6** |
+| `edges` | 4 oscillator points, at each of 4 crossings and with doubled wires at each corner | 18 | 8.5 | 11.8 |
+| `order` | 6 oscillator points, bands 7 and 8 | 9 | 1.4 + 2.8 + 1.7 = 5.9 | 6.7 |
+| `margin` | calibration (about 7 points), the pump at the trim, the converter pole, the open loop | 12 | 1.8 + 1.5 + 1.4 = 4.8 | 5.2 |
+| `model` | 2 edge points, then 16 at vmid, 6 to 12 more, the pole, noise and block runs, the model, 4 processes | 45 | 11.1 + 2.0 + 1.5 = 14.6 | 22.2 |
+| `mismatch` | nominal search and Kv, then 20 seeds of a short and a full run, 4 processes | 36 | 13.6 + 0.1 + 1.5 = 15.3 | 20.9 |
+| `loop` | calibration, a 400 ns settling run beside two 110 ns transistor runs, the model's step parameters | 48 | 24.4 + 1.7 + 1.5 = 27.7 | 43.0 |
 | `logic` | Icarus reset test and 111 cases of the logic bench | 2 | under 0.1 | under 0.1 |
-| `pfd`, `pump`, `mux`, `divider`, `startup` | one deck each | 10 | 2.4 (pfd and divider logs) | 3.3 (wall time) |
-| all | | 240 | 120 | 184 |
+| `pfd`, `pump`, `mux`, `divider`, `startup` | one deck each | 10 | 1.9 (pfd and divider logs) | 3.3 (wall time) |
+| all | | 240 | 129 | 184 |
 
 The `edges` bench's seven runs are the four crossings (ss at 85 °C, ff at -40 °C, ss with passives -20%, ff
 with passives +20%) and the clock path's wires doubled at each corner. The loop bench's ngspice runs go at
 the normal priority and every other bench's at nice 10, since the loop bench is the longest chain of runs
 that wait for each other; that changes no figure.
 
-The clean-clone run of `.ci/run` with an empty HOME of this landing took 17 minutes on this 8-core machine,
-otherwise idle (1018 s, of which `signoff run` took 984 s), for 120 core-minutes in all. An earlier clean-clone
+The clean-clone run of `.ci/run` with an empty HOME of this landing took 18 minutes on this 8-core machine,
+otherwise idle (1081 s, of which `signoff run` took 1045 s), for 129 core-minutes in all. An earlier clean-clone
 run of the same benches, which gave the same figures in every row compared (oscillator, edges, order,
 margin, model, mismatch and loop), took 25 minutes and 184 core-minutes
 on the same machine an hour before, every bench slower in about the same proportion, so a bench's processor
