@@ -2,107 +2,108 @@
 .subckt delay_cell inp inn outp outn vcn vcp band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 vdd vss
 
 * input pair and base tail
-Ninp outn inp tail vss nmos_lvt l=21n nfin=48 asej=7.008e-14 adej=7.008e-14 psej=2.7e-06 pdej=2.7e-06 $ 15 mV/sqrt(48) offset over the crossing slope stays under 0.4 ps
-Ninn outp inn tail vss nmos_lvt l=21n nfin=48 asej=7.008e-14 adej=7.008e-14 psej=2.7e-06 pdej=2.7e-06 $ matched to Ninp
-Ntail tail vcn vss vss nmos_lvt l=42n nfin=60 asej=8.76e-14 adej=8.76e-14 psej=3.348e-06 pdej=3.348e-06 $ base weight 20 at 3 fins a weight; always on, so band 0 has its own tail and loads
+Ninp outn inp tail vss nmos_lvt l=21n nfin=384 asej=5.6064e-13 adej=5.6064e-13 psej=2.0844e-05 pdej=2.0844e-05 $ eight times the first cut, for the phase-spacing budget
+Ninn outp inn tail vss nmos_lvt l=21n nfin=384 asej=5.6064e-13 adej=5.6064e-13 psej=2.0844e-05 pdej=2.0844e-05 $ matched to Ninp
+Ntail tail vcn vss vss nmos_lvt l=42n nfin=480 asej=7.008e-13 adej=7.008e-13 psej=2.6028e-05 pdej=2.6028e-05 $ base weight 20 at 24 fins a weight; always on, so band 0 has its own tail and loads
 
 * base loads
-Ndiodep outp outp vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06 $ one load fin per three tail fins sets a swing near 0.35 V
-Nctrlp outp vcp vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06 $ mirrors the converter's vcp current
-Ncrossp outp outn vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06 $ equal to the diode; the vcp device keeps the net load positive, so the cell cannot latch
-Ndioden outn outn vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
-Nctrln outn vcp vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
-Ncrossn outn outp vdd vdd pmos_lvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
+Ndiodep outp outp vdd vdd pmos_lvt l=21n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06 $ one diode fin per four tail fins, so the diode alone never holds the converter's swing at ff and 85 C
+Nctrlp outp vcp vdd vdd pmos_lvt l=21n nfin=160 asej=2.336e-13 adej=2.336e-13 psej=8.748e-06 pdej=8.748e-06 $ carries what the diode does not at the converter's swing
+Ncrossp outp outn vdd vdd pmos_lvt l=21n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06 $ equal to the diode; the vcp device keeps the net load positive, so the cell cannot latch
+Ndioden outn outn vdd vdd pmos_lvt l=21n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06
+Nctrln outn vcp vdd vdd pmos_lvt l=21n nfin=160 asej=2.336e-13 adej=2.336e-13 psej=8.748e-06 pdej=8.748e-06
+Ncrossn outn outp vdd vdd pmos_lvt l=21n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06
 
-* Band legs. A leg has 3 tail fins and about 1.8 fins of each load per unit of weight, against 1.0 in
-* the base, so each load runs from 0.33 (band 0) to 0.43 (band 15) of the tail fins and the upper bands
-* keep their step. Every leg carries one extra tail fin to make up for the fixed wire and switch load
-* that it adds, so band 8 does not step further above band 7 than the other bands do. The diode of one
-* side and the cross-coupled device of the other both take their gate from the same output, so they share
-* one switched gate net, which halves that fixed load.
+* Band legs. A leg has 24 tail fins and about 14 fins of its vcp device per unit of weight, with the
+* diode and cross-coupled devices at three quarters of that, against 8 and 6 in the base, so the loads
+* run from a quarter (band 0) to a third (band 15) of the tail fins and the upper bands keep their step.
+* Every leg carries one extra tail fin's worth (eight fins) to make up for the fixed wire and switch load
+* that it adds. The diode of one side and the cross-coupled device of the other both take their gate
+* from the same output, so they share one switched gate net, which halves that fixed load. The gate
+* switches are eight times the first cut's, so the diode legs' gate nets keep their time constant.
 
 * leg 0, weight 1
-Ntail0 tail gt0 vss vss nmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Ntgt0n vcn band0 gt0 vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ntgt0p vcn bandb0 gt0 vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Ntail0 tail gt0 vss vss nmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Ntgt0n vcn band0 gt0 vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Ntgt0p vcn bandb0 gt0 vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Nofft0 gt0 bandb0 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nctrl0p outp gc0 vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Nctrl0n outn gc0 vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Ntgc0n vcp band0 gc0 vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ntgc0p vcp bandb0 gc0 vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nctrl0p outp gc0 vdd vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Nctrl0n outn gc0 vdd vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Ntgc0n vcp band0 gc0 vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Ntgc0p vcp bandb0 gc0 vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Noffc0 gc0 band0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode0p outp g0p vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Ncross0n outn g0p vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Ntg0pn outp band0 g0p vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ntg0pp outp bandb0 g0p vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Ndiode0p outp g0p vdd vdd pmos_lvt l=21n nfin=12 asej=1.752e-14 adej=1.752e-14 psej=7.56e-07 pdej=7.56e-07
+Ncross0n outn g0p vdd vdd pmos_lvt l=21n nfin=12 asej=1.752e-14 adej=1.752e-14 psej=7.56e-07 pdej=7.56e-07
+Ntg0pn outp band0 g0p vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Ntg0pp outp bandb0 g0p vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Noff0p g0p band0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode0n outn g0n vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Ncross0p outp g0n vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Ntg0nn outn band0 g0n vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ntg0np outn bandb0 g0n vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Ndiode0n outn g0n vdd vdd pmos_lvt l=21n nfin=12 asej=1.752e-14 adej=1.752e-14 psej=7.56e-07 pdej=7.56e-07
+Ncross0p outp g0n vdd vdd pmos_lvt l=21n nfin=12 asej=1.752e-14 adej=1.752e-14 psej=7.56e-07 pdej=7.56e-07
+Ntg0nn outn band0 g0n vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Ntg0np outn bandb0 g0n vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Noff0n g0n band0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 
 * leg 1, weight 2
-Ntail1 tail gt1 vss vss nmos_lvt l=42n nfin=7 asej=1.022e-14 adej=1.022e-14 psej=4.86e-07 pdej=4.86e-07
-Ntgt1n vcn band1 gt1 vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Ntgt1p vcn bandb1 gt1 vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Ntail1 tail gt1 vss vss nmos_lvt l=42n nfin=56 asej=8.176e-14 adej=8.176e-14 psej=3.132e-06 pdej=3.132e-06
+Ntgt1n vcn band1 gt1 vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Ntgt1p vcn bandb1 gt1 vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Nofft1 gt1 bandb1 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nctrl1p outp gc1 vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Nctrl1n outn gc1 vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Ntgc1n vcp band1 gc1 vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Ntgc1p vcp bandb1 gc1 vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nctrl1p outp gc1 vdd vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Nctrl1n outn gc1 vdd vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Ntgc1n vcp band1 gc1 vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Ntgc1p vcp bandb1 gc1 vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Noffc1 gc1 band1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode1p outp g1p vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Ncross1n outn g1p vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Ntg1pn outp band1 g1p vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Ntg1pp outp bandb1 g1p vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Ndiode1p outp g1p vdd vdd pmos_lvt l=21n nfin=24 asej=3.504e-14 adej=3.504e-14 psej=1.404e-06 pdej=1.404e-06
+Ncross1n outn g1p vdd vdd pmos_lvt l=21n nfin=24 asej=3.504e-14 adej=3.504e-14 psej=1.404e-06 pdej=1.404e-06
+Ntg1pn outp band1 g1p vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Ntg1pp outp bandb1 g1p vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Noff1p g1p band1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode1n outn g1n vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Ncross1p outp g1n vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Ntg1nn outn band1 g1n vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Ntg1np outn bandb1 g1n vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Ndiode1n outn g1n vdd vdd pmos_lvt l=21n nfin=24 asej=3.504e-14 adej=3.504e-14 psej=1.404e-06 pdej=1.404e-06
+Ncross1p outp g1n vdd vdd pmos_lvt l=21n nfin=24 asej=3.504e-14 adej=3.504e-14 psej=1.404e-06 pdej=1.404e-06
+Ntg1nn outn band1 g1n vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Ntg1np outn bandb1 g1n vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Noff1n g1n band1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 
 * leg 2, weight 4
-Ntail2 tail gt2 vss vss nmos_lvt l=42n nfin=13 asej=1.898e-14 adej=1.898e-14 psej=8.1e-07 pdej=8.1e-07
-Ntgt2n vcn band2 gt2 vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Ntgt2p vcn bandb2 gt2 vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Ntail2 tail gt2 vss vss nmos_lvt l=42n nfin=104 asej=1.5184e-13 adej=1.5184e-13 psej=5.724e-06 pdej=5.724e-06
+Ntgt2n vcn band2 gt2 vss nmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Ntgt2p vcn bandb2 gt2 vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Nofft2 gt2 bandb2 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nctrl2p outp gc2 vdd vdd pmos_lvt l=21n nfin=7 asej=1.022e-14 adej=1.022e-14 psej=4.86e-07 pdej=4.86e-07
-Nctrl2n outn gc2 vdd vdd pmos_lvt l=21n nfin=7 asej=1.022e-14 adej=1.022e-14 psej=4.86e-07 pdej=4.86e-07
-Ntgc2n vcp band2 gc2 vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Ntgc2p vcp bandb2 gc2 vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Nctrl2p outp gc2 vdd vdd pmos_lvt l=21n nfin=56 asej=8.176e-14 adej=8.176e-14 psej=3.132e-06 pdej=3.132e-06
+Nctrl2n outn gc2 vdd vdd pmos_lvt l=21n nfin=56 asej=8.176e-14 adej=8.176e-14 psej=3.132e-06 pdej=3.132e-06
+Ntgc2n vcp band2 gc2 vss nmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Ntgc2p vcp bandb2 gc2 vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Noffc2 gc2 band2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode2p outp g2p vdd vdd pmos_lvt l=21n nfin=7 asej=1.022e-14 adej=1.022e-14 psej=4.86e-07 pdej=4.86e-07
-Ncross2n outn g2p vdd vdd pmos_lvt l=21n nfin=7 asej=1.022e-14 adej=1.022e-14 psej=4.86e-07 pdej=4.86e-07
-Ntg2pn outp band2 g2p vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Ntg2pp outp bandb2 g2p vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Ndiode2p outp g2p vdd vdd pmos_lvt l=21n nfin=42 asej=6.132e-14 adej=6.132e-14 psej=2.376e-06 pdej=2.376e-06
+Ncross2n outn g2p vdd vdd pmos_lvt l=21n nfin=42 asej=6.132e-14 adej=6.132e-14 psej=2.376e-06 pdej=2.376e-06
+Ntg2pn outp band2 g2p vss nmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Ntg2pp outp bandb2 g2p vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Noff2p g2p band2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode2n outn g2n vdd vdd pmos_lvt l=21n nfin=7 asej=1.022e-14 adej=1.022e-14 psej=4.86e-07 pdej=4.86e-07
-Ncross2p outp g2n vdd vdd pmos_lvt l=21n nfin=7 asej=1.022e-14 adej=1.022e-14 psej=4.86e-07 pdej=4.86e-07
-Ntg2nn outn band2 g2n vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Ntg2np outn bandb2 g2n vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Ndiode2n outn g2n vdd vdd pmos_lvt l=21n nfin=42 asej=6.132e-14 adej=6.132e-14 psej=2.376e-06 pdej=2.376e-06
+Ncross2p outp g2n vdd vdd pmos_lvt l=21n nfin=42 asej=6.132e-14 adej=6.132e-14 psej=2.376e-06 pdej=2.376e-06
+Ntg2nn outn band2 g2n vss nmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Ntg2np outn bandb2 g2n vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Noff2n g2n band2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 
 * leg 3, weight 8
-Ntail3 tail gt3 vss vss nmos_lvt l=42n nfin=25 asej=3.65e-14 adej=3.65e-14 psej=1.458e-06 pdej=1.458e-06
-Ntgt3n vcn band3 gt3 vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Ntgt3p vcn bandb3 gt3 vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Ntail3 tail gt3 vss vss nmos_lvt l=42n nfin=200 asej=2.92e-13 adej=2.92e-13 psej=1.0908e-05 pdej=1.0908e-05
+Ntgt3n vcn band3 gt3 vss nmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
+Ntgt3p vcn bandb3 gt3 vdd pmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Nofft3 gt3 bandb3 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nctrl3p outp gc3 vdd vdd pmos_lvt l=21n nfin=14 asej=2.044e-14 adej=2.044e-14 psej=8.64e-07 pdej=8.64e-07
-Nctrl3n outn gc3 vdd vdd pmos_lvt l=21n nfin=14 asej=2.044e-14 adej=2.044e-14 psej=8.64e-07 pdej=8.64e-07
-Ntgc3n vcp band3 gc3 vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Ntgc3p vcp bandb3 gc3 vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nctrl3p outp gc3 vdd vdd pmos_lvt l=21n nfin=112 asej=1.6352e-13 adej=1.6352e-13 psej=6.156e-06 pdej=6.156e-06
+Nctrl3n outn gc3 vdd vdd pmos_lvt l=21n nfin=112 asej=1.6352e-13 adej=1.6352e-13 psej=6.156e-06 pdej=6.156e-06
+Ntgc3n vcp band3 gc3 vss nmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
+Ntgc3p vcp bandb3 gc3 vdd pmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Noffc3 gc3 band3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode3p outp g3p vdd vdd pmos_lvt l=21n nfin=14 asej=2.044e-14 adej=2.044e-14 psej=8.64e-07 pdej=8.64e-07
-Ncross3n outn g3p vdd vdd pmos_lvt l=21n nfin=14 asej=2.044e-14 adej=2.044e-14 psej=8.64e-07 pdej=8.64e-07
-Ntg3pn outp band3 g3p vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Ntg3pp outp bandb3 g3p vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Ndiode3p outp g3p vdd vdd pmos_lvt l=21n nfin=84 asej=1.2264e-13 adej=1.2264e-13 psej=4.644e-06 pdej=4.644e-06
+Ncross3n outn g3p vdd vdd pmos_lvt l=21n nfin=84 asej=1.2264e-13 adej=1.2264e-13 psej=4.644e-06 pdej=4.644e-06
+Ntg3pn outp band3 g3p vss nmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
+Ntg3pp outp bandb3 g3p vdd pmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Noff3p g3p band3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode3n outn g3n vdd vdd pmos_lvt l=21n nfin=14 asej=2.044e-14 adej=2.044e-14 psej=8.64e-07 pdej=8.64e-07
-Ncross3p outp g3n vdd vdd pmos_lvt l=21n nfin=14 asej=2.044e-14 adej=2.044e-14 psej=8.64e-07 pdej=8.64e-07
-Ntg3nn outn band3 g3n vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Ntg3np outn bandb3 g3n vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Ndiode3n outn g3n vdd vdd pmos_lvt l=21n nfin=84 asej=1.2264e-13 adej=1.2264e-13 psej=4.644e-06 pdej=4.644e-06
+Ncross3p outp g3n vdd vdd pmos_lvt l=21n nfin=84 asej=1.2264e-13 adej=1.2264e-13 psej=4.644e-06 pdej=4.644e-06
+Ntg3nn outn band3 g3n vss nmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
+Ntg3np outn bandb3 g3n vdd pmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Noff3n g3n band3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 
 * wire loads; clkwire scales the clock path's wires alone (delay cells, D2S, phase buffers)

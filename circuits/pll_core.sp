@@ -1,15 +1,17 @@
 * Octaphase core: the control path around the clock path
 * pll_control holds what stays on transistors in every loop run: bias split, detector, pump, filter and mux.
-.subckt pll_control ref fb iref trim0 trim1 trim2 trim3 trim4 sel0 sel1 cp_en preset vtune vdd vss
+.subckt pll_control ref fb iref trim0 trim1 trim2 trim3 trim4 sel0 sel1 cp_en preset vtune irefclock vdd vss
 
 * bias split
-* iref is drawn out of the core; the two mirrors feed the pump's and the mux's own diodes.
+* iref is drawn out of the core; the three mirrors feed the pump's, the mux's and the converter's own diodes.
 Nbias iref iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ diode, twice minimum length for matching
 Npumpbias irefpump iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ 1:1 copy to the pump
 Nmuxbias irefmux iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ 1:1 copy to the taps
+Nclockbias irefclock iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ 1:1 copy to the converter
 Cw_iref iref vss {0.15f*cscale*wire}
 Cw_irefpump irefpump vss {0.15f*cscale*wire}
 Cw_irefmux irefmux vss {0.15f*cscale*wire}
+Cw_irefclock irefclock vss {0.15f*cscale*wire}
 
 * detector, pump, filter, mux
 xdetector ref fb up upb dn dnb vdd vss pfd
@@ -18,8 +20,9 @@ xfilter vctrl vpreset preset vss loop_filter
 xmux vctrl sel0 sel1 irefmux vtune vpreset vdd vss control_mux
 .ends pll_control
 
-.subckt pll_core ref iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb div2 band0 band1 band2 band3
+.subckt pll_core ref iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb div2 band0 band1 band2 band3 range0 range1
 + trim0 trim1 trim2 trim3 trim4 ratio0 ratio1 sel0 sel1 cp_en preset vdd vss
-xcontrol ref fb iref trim0 trim1 trim2 trim3 trim4 sel0 sel1 cp_en preset vtune vdd vss pll_control
-xclock vtune ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb div2 band0 band1 band2 band3 ratio0 ratio1 vdd vss pll_clock
+xcontrol ref fb iref trim0 trim1 trim2 trim3 trim4 sel0 sel1 cp_en preset vtune irefclock vdd vss pll_control
+xclock vtune irefclock ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb div2 band0 band1 band2 band3 range0 range1 ratio0 ratio1 vdd vss
++ pll_clock
 .ends pll_core
