@@ -1,8 +1,8 @@
 // The Octaphase controller calibrates the PLL after reset and watches it afterwards, running on the 250 MHz reference.
-// It presets the loop filter, picks the ring's band by successive approximation on counts of div2 edges, and sets
-// the pump trim from the count difference between the vlo and vhi taps.
-// It then closes the loop, declares lock after two good 32-cycle windows and flags loss of lock.
-// Register read data is combinational from reg_addr.
+// After a 200 ns wait for the biases it picks the converter's range and then the ring's band from counts of div2
+// edges, and sets the pump trim from the count difference between the vlo and vhi taps.
+// It then closes the loop, declares lock after two good 32-cycle windows and flags loss of lock, and calibrates once
+// more when lock has not come 2 us after the pump starts. Register read data is combinational from reg_addr.
 module octaphase_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -12,6 +12,7 @@ module octaphase_ctrl (
   input  logic       reg_we,
   output logic [7:0] reg_rdata,
   output logic [3:0] band,
+  output logic [1:0] range,
   output logic [4:0] trim,
   output logic [1:0] ratio,
   output logic [1:0] sel,
@@ -23,11 +24,12 @@ module octaphase_ctrl (
 );
 
   // Sequence timing in reference cycles
-  localparam int PresetCycles = 16;
-  localparam int SettleCycles = 4;
-  localparam int TrialCycles  = 16;
-  localparam int GainCycles   = 32;
-  localparam int LockCycles   = 32;
+  localparam int PresetCycles   = 50;
+  localparam int SettleCycles   = 4;
+  localparam int TrialCycles    = 16;
+  localparam int GainCycles     = 32;
+  localparam int LockCycles     = 32;
+  localparam int WatchdogCycles = 500;
 
   // Mux taps
   localparam logic [1:0] SelVctrl = 2'd0;
@@ -38,6 +40,7 @@ module octaphase_ctrl (
   typedef enum logic [3:0] {
     IDLE,
     PRESET,
+    RANGE_SEARCH,
     SEARCH,
     EDGE_CHECK,
     GAIN_LOW,
@@ -112,6 +115,7 @@ module octaphase_ctrl (
   logic       auto_relock;
   logic [1:0] rate;
   logic [3:0] band_preset;
+  logic [1:0] range_preset;
   logic [4:0] trim_preset;
   logic [7:0] gain_constant;
   logic [7:0] gain_count;
@@ -138,6 +142,7 @@ module octaphase_ctrl (
       auto_relock   <= 1'b1;
       rate          <= 2'd1;
       band_preset   <= 4'd8;
+      range_preset  <= 2'd1;
       trim_preset   <= 5'd14;
       gain_constant <= 8'd36;
     end else if (reg_we) begin
@@ -148,7 +153,10 @@ module octaphase_ctrl (
           auto_relock <= reg_wdata[2];
           if (reg_wdata[5:4] != 2'd3) rate <= reg_wdata[5:4];
         end
-        3'd1:    band_preset   <= reg_wdata[3:0];
+        3'd1: begin
+          band_preset  <= reg_wdata[3:0];
+          range_preset <= reg_wdata[5:4];
+        end
         3'd2:    trim_preset   <= reg_wdata[4:0];
         3'd7:    gain_constant <= reg_wdata;
         default: ;
@@ -161,11 +169,11 @@ module octaphase_ctrl (
   always_comb begin
     case (reg_addr)
       3'd0:    reg_rdata = {2'b00, rate, 1'b0, auto_relock, manual, enable};
-      3'd1:    reg_rdata = {4'd0, band_preset};
+      3'd1:    reg_rdata = {2'b00, range_preset, band_preset};
       3'd2:    reg_rdata = {3'd0, trim_preset};
       3'd3:    reg_rdata = 8'd0;
       3'd4:    reg_rdata = {4'd0, busy, cal_fail, lol, lock};
-      3'd5:    reg_rdata = {4'd0, band};
+      3'd5:    reg_rdata = {2'b00, range, band};
       3'd6:    reg_rdata = gain_count;
       default: reg_rdata = gain_constant;
     endcase
@@ -174,6 +182,7 @@ module octaphase_ctrl (
   // Count targets
   logic [4:0]  divide_ratio;
   logic [9:0]  trial_target;
+  logic [9:0]  range_target;
   logic [9:0]  lock_target;
 
   always_comb begin
@@ -185,6 +194,7 @@ module octaphase_ctrl (
   end
 
   assign trial_target = {2'b00, divide_ratio, 3'b000};
+  assign range_target = trial_target - {5'd0, divide_ratio};
   assign lock_target  = {1'b0, divide_ratio, 4'b0000};
 
   // Sequencer state
@@ -197,12 +207,16 @@ module octaphase_ctrl (
   logic [9:0]  count_lower;
   logic [9:0]  count_upper;
   logic        check_high;
+  logic        range_raised;
+  logic        range_lowered;
   logic [9:0]  count_vlo;
   logic [13:0] remainder;
   logic [8:0]  quotient;
   logic [3:0]  divide_step;
   logic        window_good_last;
   logic        lol_armed;
+  logic [8:0]  watchdog;
+  logic        retried;
 
   // Window arithmetic
   logic [5:0]  window_length;
@@ -210,7 +224,7 @@ module octaphase_ctrl (
   logic        window_end;
   logic [9:0]  window_count;
 
-  assign window_length = (state == SEARCH || state == EDGE_CHECK) ? 6'(TrialCycles) :
+  assign window_length = (state == RANGE_SEARCH || state == SEARCH || state == EDGE_CHECK) ? 6'(TrialCycles) :
                          (state == TRACK) ? 6'(LockCycles) : 6'(GainCycles);
   assign window_open   = timer >= 6'(SettleCycles);
   assign window_end    = timer == 6'(SettleCycles) + window_length - 6'd1;
@@ -219,6 +233,17 @@ module octaphase_ctrl (
   function automatic logic [9:0] distance(input logic [9:0] a, input logic [9:0] b);
     return (a >= b) ? a - b : b - a;
   endfunction
+
+  // Range search and edge band decisions
+  logic        range_reached;
+  logic        edge_short;
+  logic        range_last;
+  logic        range_reversal;
+
+  assign range_reached  = window_count >= range_target;
+  assign edge_short     = check_high ? (window_count < trial_target) : (window_count > trial_target);
+  assign range_last     = check_high ? (range == 2'd3) : (range == 2'd0);
+  assign range_reversal = check_high ? range_lowered : range_raised;
 
   // Band search decisions
   logic        too_fast;
@@ -268,10 +293,14 @@ module octaphase_ctrl (
   logic [9:0]  lock_error;
   logic        window_good;
   logic        window_bad;
+  logic        lock_now;
+  logic        watchdog_expired;
 
-  assign lock_error  = distance(window_count, lock_target);
-  assign window_good = lock_error <= 10'd1;
-  assign window_bad  = lock_error >= 10'd4;
+  assign lock_error       = distance(window_count, lock_target);
+  assign window_good      = lock_error <= 10'd1;
+  assign window_bad       = lock_error >= 10'd4;
+  assign lock_now         = window_end && !lock && window_good && window_good_last;
+  assign watchdog_expired = !lol_armed && (watchdog == 9'(WatchdogCycles - 1)) && !lock_now;
 
   assign busy = (state != IDLE) && (state != TRACK) && (state != FAILED);
 
@@ -287,14 +316,19 @@ module octaphase_ctrl (
       count_lower      <= '0;
       count_upper      <= '0;
       check_high       <= 1'b0;
+      range_raised     <= 1'b0;
+      range_lowered    <= 1'b0;
       count_vlo        <= '0;
       remainder        <= '0;
       quotient         <= '0;
       divide_step      <= '0;
       window_good_last <= 1'b0;
       lol_armed        <= 1'b0;
+      watchdog         <= '0;
+      retried          <= 1'b0;
       gain_count       <= '0;
       band             <= 4'd8;
+      range            <= 2'd1;
       trim             <= 5'd14;
       sel              <= SelMid;
       cp_en            <= 1'b0;
@@ -312,6 +346,7 @@ module octaphase_ctrl (
         // Parked with the filter preset
         state  <= IDLE;
         band   <= band_preset;
+        range  <= range_preset;
         trim   <= trim_preset;
         sel    <= SelMid;
         cp_en  <= 1'b0;
@@ -324,6 +359,7 @@ module octaphase_ctrl (
         state     <= PRESET;
         timer     <= '0;
         band      <= band_preset;
+        range     <= range_preset;
         trim      <= trim_preset;
         sel       <= SelMid;
         cp_en     <= 1'b0;
@@ -331,9 +367,11 @@ module octaphase_ctrl (
         lock      <= 1'b0;
         cal_fail  <= 1'b0;
         lol_armed <= 1'b0;
+        retried   <= 1'b0;
 
       end else begin
         case (state)
+          // Bias wait with the filter preset, then the range search or the manual codes
           PRESET: begin
             if (timer == 6'(PresetCycles - 1)) begin
               timer <= '0;
@@ -343,12 +381,30 @@ module octaphase_ctrl (
                 preset           <= 1'b0;
                 cp_en            <= 1'b1;
                 window_good_last <= 1'b0;
+                watchdog         <= '0;
               end else begin
+                state         <= RANGE_SEARCH;
+                range         <= 2'd0;
+                band          <= 4'b1000;
+                range_raised  <= 1'b0;
+                range_lowered <= 1'b0;
+              end
+            end
+          end
+
+          // Band 8 on vmid at each range from 0 up. Range 3 is taken without a trial once range 2
+          // falls short, since there is nothing faster to try.
+          RANGE_SEARCH: begin
+            if (window_end) begin
+              timer <= '0;
+              if (range_reached || range == 2'd2) begin
+                if (!range_reached) range <= 2'd3;
                 state       <= SEARCH;
                 search_bit  <= 2'd3;
                 final_trial <= 1'b0;
                 search_band <= '0;
-                band        <= 4'b1000;
+              end else begin
+                range <= range + 2'd1;
               end
             end
           end
@@ -388,14 +444,30 @@ module octaphase_ctrl (
             end
           end
 
-          // Edge band at the end of the tuning window
+          // Edge band at the end of the tuning window. Short of the target, the search runs again
+          // one range further out. A step back would only repeat the two ranges already tried, so
+          // then we keep the edge band and leave it to the watchdog.
           EDGE_CHECK: begin
             if (window_end) begin
               timer <= '0;
-              if (check_high ? (window_count < trial_target) : (window_count > trial_target)) begin
+              if (edge_short && range_last) begin
                 state    <= FAILED;
                 sel      <= SelMid;
                 cal_fail <= 1'b1;
+              end else if (edge_short && !range_reversal) begin
+                state       <= SEARCH;
+                sel         <= SelMid;
+                band        <= 4'b1000;
+                search_bit  <= 2'd3;
+                final_trial <= 1'b0;
+                search_band <= '0;
+                if (check_high) begin
+                  range        <= range + 2'd1;
+                  range_raised <= 1'b1;
+                end else begin
+                  range         <= range - 2'd1;
+                  range_lowered <= 1'b1;
+                end
               end else begin
                 state <= GAIN_LOW;
                 sel   <= SelLow;
@@ -446,31 +518,53 @@ module octaphase_ctrl (
                 preset           <= 1'b0;
                 cp_en            <= 1'b1;
                 window_good_last <= 1'b0;
+                watchdog         <= '0;
               end
             end
           end
 
-          // Closed loop, back-to-back windows after the first settle
+          // Closed loop, back-to-back windows after the first settle. The watchdog counts from the
+          // pump's start until this calibration first locks.
           TRACK: begin
-            if (window_end) begin
-              timer            <= 6'(SettleCycles);
-              window_good_last <= window_good;
-              if (lol_armed && window_bad) begin
-                lol  <= 1'b1;
-                lock <= 1'b0;
-                if (auto_relock) begin
-                  state     <= PRESET;
-                  timer     <= '0;
-                  band      <= band_preset;
-                  trim      <= trim_preset;
-                  sel       <= SelMid;
-                  cp_en     <= 1'b0;
-                  preset    <= 1'b1;
-                  lol_armed <= 1'b0;
+            if (watchdog_expired) begin
+              timer   <= '0;
+              sel     <= SelMid;
+              cp_en   <= 1'b0;
+              preset  <= 1'b1;
+              retried <= 1'b1;
+              if (retried) begin
+                state    <= FAILED;
+                cal_fail <= 1'b1;
+              end else begin
+                state <= PRESET;
+                band  <= band_preset;
+                range <= range_preset;
+                trim  <= trim_preset;
+              end
+            end else begin
+              if (!lol_armed) watchdog <= watchdog + 9'd1;
+              if (window_end) begin
+                timer            <= 6'(SettleCycles);
+                window_good_last <= window_good;
+                if (lol_armed && window_bad) begin
+                  lol  <= 1'b1;
+                  lock <= 1'b0;
+                  if (auto_relock) begin
+                    state     <= PRESET;
+                    timer     <= '0;
+                    band      <= band_preset;
+                    range     <= range_preset;
+                    trim      <= trim_preset;
+                    sel       <= SelMid;
+                    cp_en     <= 1'b0;
+                    preset    <= 1'b1;
+                    lol_armed <= 1'b0;
+                  end
+                end else if (lock_now) begin
+                  lock      <= 1'b1;
+                  lol_armed <= 1'b1;
+                  retried   <= 1'b0;
                 end
-              end else if (!lock && window_good && window_good_last) begin
-                lock      <= 1'b1;
-                lol_armed <= 1'b1;
               end
             end
           end

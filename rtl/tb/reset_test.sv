@@ -11,6 +11,7 @@ module reset_test;
   logic       reg_we = 1'b0;
   logic [7:0] reg_rdata;
   logic [3:0] band;
+  logic [1:0] range;
   logic [4:0] trim;
   logic [1:0] ratio;
   logic [1:0] sel;
@@ -27,12 +28,12 @@ module reset_test;
   always #0.25 div2 = ~div2;
 
   // Unknown bits, each output bit counted once
-  logic [25:0] unknown = '0;
+  logic [27:0] unknown = '0;
   int          samples = 0;
 
-  function automatic logic [25:0] unknown_bits(input logic [25:0] value);
-    logic [25:0] flags;
-    for (int i = 0; i < 26; i++) flags[i] = (value[i] !== 1'b0) && (value[i] !== 1'b1);
+  function automatic logic [27:0] unknown_bits(input logic [27:0] value);
+    logic [27:0] flags;
+    for (int i = 0; i < 28; i++) flags[i] = (value[i] !== 1'b0) && (value[i] !== 1'b1);
     return flags;
   endfunction
 
@@ -41,7 +42,7 @@ module reset_test;
     for (int address = 0; address < 8; address++) begin
       reg_addr = address[2:0];
       #0.01;
-      unknown = unknown | unknown_bits({reg_rdata, band, trim, ratio, sel, cp_en, preset, lock, lol, cal_fail});
+      unknown = unknown | unknown_bits({reg_rdata, band, range, trim, ratio, sel, cp_en, preset, lock, lol, cal_fail});
       samples++;
     end
     reg_addr = 3'd0;
@@ -80,7 +81,7 @@ module reset_test;
     sample_for(1200.0);
 
     count = 0;
-    for (int i = 0; i < 26; i++) count += unknown[i];
+    for (int i = 0; i < 28; i++) count += unknown[i];
     $display("reset_unknowns = %0d", count);
     $finish;
   end
