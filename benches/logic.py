@@ -8,6 +8,7 @@ DESIGN = common.ROOT / "rtl" / "octaphase_ctrl.sv"
 RESET_TEST = common.ROOT / "rtl" / "tb" / "reset_test.sv"
 LOGIC_BENCH = common.ROOT / "model" / "build" / "octaphase_logic_bench"
 PARAMETERS = common.ROOT / "tests" / "cases" / "model" / "logic_parameters.txt"
+LOW_SUPPLY_PARAMETERS = common.ROOT / "tests" / "cases" / "model" / "logic_parameters_low_supply.txt"
 
 
 def command(arguments, what, minutes):
@@ -42,7 +43,7 @@ def run():
     # self-checking bench around the loop model
     if not LOGIC_BENCH.exists():
         raise common.BenchError(f"{LOGIC_BENCH} is missing; build it with make model")
-    text = command([LOGIC_BENCH, PARAMETERS], "logic bench", 20)
+    text = command([LOGIC_BENCH, PARAMETERS, LOW_SUPPLY_PARAMETERS], "logic bench", 20)
     for line in text.splitlines():
         if line.startswith("case ") and " FAIL" in line:
             print(line, file=sys.stderr, flush=True)

@@ -6,7 +6,7 @@
 namespace octaphase {
 
 struct ControlOutputs {
-    int band = 0, trim = 0, ratio = 0, sel = 2;
+    int band = 0, range = 0, trim = 0, ratio = 0, sel = 2;
     bool cp_en = false, preset = true, lock = false, lol = false, cal_fail = false;
 };
 
@@ -33,6 +33,8 @@ inline int control_word(bool enable, bool manual, bool auto_relock, int rate)
 {
     return (enable ? 1 : 0) | (manual ? 2 : 0) | (auto_relock ? 4 : 0) | ((rate & 3) << 4);
 }
+
+inline int band_word(int band, int range) { return (band & 15) | ((range & 3) << 4); }
 
 inline int ratio_of_rate(int rate) { return rate == 0 ? 7 : rate == 1 ? 8 : 9; }
 

@@ -129,18 +129,25 @@ void Loop::drift(double from, double to, double factor)
     drift_factor_ = factor;
 }
 
+void Loop::settle(double from, double offset, double tau)
+{
+    settle_from_ = from;
+    settle_offset_ = offset;
+    settle_tau_ = tau;
+}
+
 Drive Loop::drive() const
 {
     // Pump: each half sources its own leakage while off
     Drive drive;
     double up = params_.pump_up(outputs_.trim), down = params_.pump_down(outputs_.trim);
-    bool up_on = outputs_.cp_en && up_;
-    bool down_on = outputs_.cp_en && down_;
+    bool up_on = outputs_.cp_en && up_ && !pump_broken;
+    bool down_on = outputs_.cp_en && down_ && !pump_broken;
     drive.current = (up_on ? up : params_.leak_up) + (down_on ? -down : params_.leak_down);
 
     drive.preset = outputs_.preset;
-    drive.follow_vctrl = outputs_.sel == 0;
-    drive.vmux = outputs_.sel == 1 ? params_.vlo : outputs_.sel == 2 ? params_.vmid : params_.vhi;
+    drive.follow_vctrl = outputs_.sel == 0 && !vctrl_open;
+    drive.vmux = outputs_.sel == 1 ? params_.vlo : outputs_.sel == 3 ? params_.vhi : params_.vmid;
     return drive;
 }
 
@@ -148,11 +155,13 @@ double Loop::pump_current() const { return drive().current; }
 
 double Loop::frequency_at(const AnalogState& state, double t) const
 {
-    double f = ring_.frequency(outputs_.band, state.vring);
+    double f = ring_.frequency(outputs_.band, outputs_.range, state.vring);
     if (t >= drift_from_) {
         double share = drift_to_ > drift_from_ ? std::min(1.0, (t - drift_from_) / (drift_to_ - drift_from_)) : 1.0;
         f *= 1 + (drift_factor_ - 1) * share;
     }
+    if (t >= settle_from_)
+        f *= 1 + settle_offset_ * std::exp(-(t - settle_from_) / settle_tau_);
     // The table is extrapolated linearly, so keep a floor far below any band
     return std::max(f, 0.05 * params_.ring_f[0][0]);
 }

@@ -58,6 +58,14 @@ public:
     // Frequency factor ramping linearly from 1 at `from` to `factor` at `to` (a jump when to == from)
     void drift(double from, double to, double factor);
 
+    // A bias settling from `from` on: the ring runs at 1 + offset*exp(-(t - from)/tau) of its frequency
+    void settle(double from, double offset, double tau);
+
+    // Faults that keep the loop from locking: no pump current, or the mux's vctrl input open so that
+    // vtune holds vmid while vctrl is selected
+    bool pump_broken = false;
+    bool vctrl_open = false;
+
     // Called after the controller has taken each reference edge
     std::function<void(Loop&)> on_reference;
 
@@ -98,6 +106,7 @@ private:
     bool up_ = false, down_ = false;
 
     double drift_from_ = never, drift_to_ = never, drift_factor_ = 1;
+    double settle_from_ = never, settle_offset_ = 0, settle_tau_ = 1;
     bool stopped_ = false;
     std::deque<std::pair<int, int>> writes_;
 

@@ -24,8 +24,8 @@ const char* const usage =
     "usage: octaphase_model COMMAND PARAMS [options]\n"
     "  analyse PARAMS\n"
     "  lock    PARAMS\n"
-    "  step    PARAMS --band B --trim T --ratio R --vctrl V --mid V --error PS [--baseline PS] --table FILE\n"
-    "          [--out FILE]\n"
+    "  step    PARAMS --band B --range C --trim T --ratio R --vctrl V --mid V --error PS [--baseline PS]\n"
+    "          --table FILE [--out FILE]\n"
     "  jitter  PARAMS NOISEFILE...\n"
     "  margin  --icp A --kv HZ_PER_V --n N --r OHM --c1 F --c2 F --pole HZ --tref S\n"
     "--error is in picoseconds, fb minus ref. --ratio takes the port code (0, 1, 2) or the counter's ratio (7, 8, 9).\n"
@@ -54,6 +54,7 @@ void analyse(const Params& params)
         std::string suffix = "_" + rate_name(rate);
 
         print("band" + suffix, locked.band);
+        print("range" + suffix, locked.range);
         print("trim" + suffix, locked.trim);
         print("gain_count" + suffix, locked.gain);
         print("vtune_v" + suffix, locked.vtune);
@@ -80,14 +81,14 @@ void analyse(const Params& params)
 // Lock time
 
 struct LockCase {
-    int from = -1, to = 0, band = 8;
+    int from = -1, to = 0, band = 8, range = 1;
     double phase = 0;
     std::string name() const
     {
-        char text[96];
+        char text[112];
         if (from < 0)
-            std::snprintf(text, sizeof text, "reset release at %s, preset band %d, phase %.2f", rate_name(to).c_str(),
-                          band, phase);
+            std::snprintf(text, sizeof text, "reset release at %s, preset band %d, range %d, phase %.2f",
+                          rate_name(to).c_str(), band, range, phase);
         else
             std::snprintf(text, sizeof text, "rate change %s to %s, phase %.2f", rate_name(from).c_str(),
                           rate_name(to).c_str(), phase);
@@ -102,6 +103,7 @@ LockTime run_lock_case(const Params& params, const LockCase& lock_case)
     StartOptions options;
     options.rate = lock_case.from < 0 ? lock_case.to : lock_case.from;
     options.preset_band = lock_case.band;
+    options.preset_range = lock_case.range;
     options.phase = lock_case.phase;
     options.auto_relock = true;
     start_from_reset(loop, params, options);
@@ -124,12 +126,13 @@ int lock(const Params& params)
     std::vector<LockCase> cases;
     for (int rate = 0; rate < 3; ++rate)
         for (int band = 0; band < band_count; ++band)
-            for (double phase : phases)
-                cases.push_back({-1, rate, band, phase});
+            for (int range = 0; range < range_count; ++range)
+                for (double phase : phases)
+                    cases.push_back({-1, rate, band, range, phase});
     const int changes[][2] = {{0, 1}, {1, 2}, {2, 0}, {1, 0}, {2, 1}, {0, 2}};
     for (const auto& change : changes)
         for (double phase : phases)
-            cases.push_back({change[0], change[1], 8, phase});
+            cases.push_back({change[0], change[1], 8, 1, phase});
 
     double worst = -1, worst_reset = 0, worst_change = 0;
     LockCase worst_case;
@@ -161,6 +164,7 @@ int lock(const Params& params)
     print("lock_worst_n", 2 * ratio_of_rate(worst_case.to));
     print("lock_worst_from_n", worst_case.from < 0 ? 0 : 2 * ratio_of_rate(worst_case.from));
     print("lock_worst_band", worst_case.band);
+    print("lock_worst_range", worst_case.range);
     print("lock_worst_phase", worst_case.phase);
     print("lock_cases", cases.size());
     return 0;
@@ -205,7 +209,7 @@ std::vector<PhaseError> step_response(const Params& params, const ControlOutputs
     // Place the ring so the divider's edge lands `error` after the reference edge at t = 0
     int ratio = ratio_of_rate(held.ratio);
     double start = std::min(0.0, error) - 20e-12;
-    double f = Ring(params).frequency(held.band, vctrl);
+    double f = Ring(params).frequency(held.band, held.range, vctrl);
     double cycles_to_edge = (error - start) * f;
     double whole = std::ceil(cycles_to_edge);
     loop.start(vctrl, vmid, whole - cycles_to_edge, -start);
@@ -268,18 +272,20 @@ struct Options {
 
 int step(const Params& params, const std::vector<std::string>& words)
 {
-    Options options(words, " band trim ratio vctrl mid error baseline table out ");
+    Options options(words, " band range trim ratio vctrl mid error baseline table out ");
     auto number = [&](const char* name) { return options.number(name); };
     auto text = [&](const char* name) { return options.text(name); };
 
     ControlOutputs held;
     held.band = int(number("band"));
+    held.range = int(number("range"));
     held.trim = int(number("trim"));
     int ratio = int(number("ratio"));
     held.ratio = ratio >= 7 ? ratio - 7 : ratio;
-    if (held.band < 0 || held.band >= band_count || held.trim < 0 || held.trim > 31 || held.ratio < 0 ||
-        held.ratio > 2 || number("band") != held.band || number("trim") != held.trim)
-        throw UsageError("--band 0..15, --trim 0..31, --ratio 0..2 or 7..9");
+    if (held.band < 0 || held.band >= band_count || held.range < 0 || held.range >= range_count || held.trim < 0 ||
+        held.trim > 31 || held.ratio < 0 || held.ratio > 2 || number("band") != held.band ||
+        number("range") != held.range || number("trim") != held.trim)
+        throw UsageError("--band 0..15, --range 0..3, --trim 0..31, --ratio 0..2 or 7..9");
     held.sel = 0;
     held.cp_en = true;
     held.preset = false;

@@ -1,5 +1,6 @@
 #include "params.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -134,6 +135,16 @@ Params read_params(const std::string& path)
     for (int band = 0; band < band_count; ++band)
         params.ring_f[band] = list("ring_f_hz_band" + std::to_string(band));
 
+    double range = scalar("ring_range");
+    if (!(range == std::floor(range) && range >= 0 && range < range_count))
+        throw std::runtime_error(path + ": ring_range must be an integer from 0 to 3");
+    params.ring_range = int(range);
+    const auto& range_f = list("ring_range_f_hz");
+    if (range_f.size() != range_count)
+        throw std::runtime_error(path + ": ring_range_f_hz needs " + std::to_string(range_count) + " values, not " +
+                                 std::to_string(range_f.size()));
+    std::copy(range_f.begin(), range_f.end(), params.ring_range_f.begin());
+
     for (const auto& pair : pairs)
         if (!used.count(pair.first))
             throw std::runtime_error(path + ": unknown key " + pair.first);
@@ -180,6 +191,14 @@ void check_params(const Params& params, const std::string& where)
         for (double value : f)
             if (!(value > 0))
                 throw std::runtime_error(where + ": ring_f_hz_band" + std::to_string(band) + " must be positive");
+    }
+
+    if (params.ring_range < 0 || params.ring_range >= range_count)
+        throw std::runtime_error(where + ": ring_range must be an integer from 0 to 3");
+    for (int range = 0; range < range_count; ++range) {
+        positive(params.ring_range_f[range], "ring_range_f_hz");
+        if (range > 0 && !(params.ring_range_f[range] > params.ring_range_f[range - 1]))
+            throw std::runtime_error(where + ": ring_range_f_hz must ascend with the range code");
     }
 }
 

@@ -9,6 +9,7 @@
 namespace octaphase {
 
 constexpr int band_count = 16;
+constexpr int range_count = 4;
 
 struct Params {
     double vdd = 0, temp_c = 0, rscale = 0, cscale = 0, tref = 0;
@@ -20,7 +21,9 @@ struct Params {
     double pfd_min_pulse = 0, pfd_delay = 0;
     double converter_pole_hz = 0;
     std::vector<double> ring_vtune;
-    std::array<std::vector<double>, band_count> ring_f;
+    std::array<std::vector<double>, band_count> ring_f;    // at range ring_range
+    int ring_range = 0;
+    std::array<double, range_count> ring_range_f{};       // band 8 at vmid, each range code
 
     double pump_up(int trim) const;
     double pump_down(int trim) const;

@@ -61,6 +61,8 @@ Ring::Ring(const Params& params)
 {
     for (int band = 0; band < band_count; ++band)
         curves_.emplace_back(params.ring_vtune, params.ring_f[band]);
+    for (int range = 0; range < range_count; ++range)
+        range_scale_[range] = params.ring_range_f[range] / params.ring_range_f[params.ring_range];
 }
 
 }

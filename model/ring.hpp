@@ -1,6 +1,7 @@
 // Tuning curves of the ring, one per band
 #pragma once
 
+#include <array>
 #include <vector>
 
 #include "params.hpp"
@@ -20,15 +21,20 @@ private:
     std::vector<double> v_, f_, d_;
 };
 
+// The band tables were measured at one range; the others scale them by the ratio of band 8's frequencies
 class Ring {
 public:
     explicit Ring(const Params& params);
 
-    double frequency(int band, double vtune) const { return curves_[band].frequency(vtune); }
-    double kv(int band, double vtune) const { return curves_[band].slope(vtune); }
+    double frequency(int band, int range, double vtune) const
+    {
+        return curves_[band].frequency(vtune) * range_scale_[range];
+    }
+    double kv(int band, int range, double vtune) const { return curves_[band].slope(vtune) * range_scale_[range]; }
 
 private:
     std::vector<TuningCurve> curves_;
+    std::array<double, range_count> range_scale_{};
 };
 
 }

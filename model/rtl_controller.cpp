@@ -79,6 +79,7 @@ public:
     {
         ControlOutputs out;
         out.band = rtl_->band;
+        out.range = rtl_->range;
         out.trim = rtl_->trim;
         out.ratio = rtl_->ratio;
         out.sel = rtl_->sel;

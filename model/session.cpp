@@ -17,9 +17,9 @@ void start_from_reset(Loop& loop, const Params& params, const StartOptions& opti
     loop.start(params.vmid, params.vmid, 0, first * params.tref);
 
     // The register port comes out of reset two cycles after rst_n, behind the synchronizer. A calibration
-    // has started by then, so a recalibrate makes it take the preset band.
+    // has started by then, so a recalibrate makes it take the preset band and range.
     loop.queue_pause(2);
-    loop.queue_write(band_preset, options.preset_band);
+    loop.queue_write(band_preset, band_word(options.preset_band, options.preset_range));
     loop.queue_write(control, control_word(true, false, options.auto_relock, options.rate));
     loop.queue_write(command, 1);
 }
@@ -108,12 +108,13 @@ LockedPoint calibrate(const Params& params, Controller& controller, int rate)
     LockedPoint point;
     const ControlOutputs& outputs = loop.control();
     point.band = outputs.band;
+    point.range = outputs.range;
     point.trim = outputs.trim;
     point.gain = controller.read(gain_count);
     std::size_t count = std::min<std::size_t>(64, vtune.size());
     for (std::size_t k = vtune.size() - count; k < vtune.size(); ++k)
         point.vtune += vtune[k] / count;
-    point.kv = Ring(params).kv(point.band, point.vtune);
+    point.kv = Ring(params).kv(point.band, point.range, point.vtune);
     point.icp = params.pump_mean(point.trim);
     point.n = 2 * ratio_of_rate(rate);
     return point;

@@ -15,6 +15,7 @@ constexpr double lock_limit = 20e-6;
 struct StartOptions {
     int rate = 1;
     int preset_band = 8;
+    int preset_range = 1;
     double phase = 0;    // first reference edge, in reference periods
     bool auto_relock = false;
 };
@@ -40,7 +41,7 @@ LockTime lock_time(const Loop& loop, double since);
 int calibrations(const Loop& loop, double since);
 
 struct LockedPoint {
-    int band = 0, trim = 0, gain = 0;
+    int band = 0, range = 0, trim = 0, gain = 0;
     double vtune = 0, kv = 0, icp = 0, n = 0;
 };
 

@@ -7,13 +7,16 @@
 
 namespace octaphase {
 
+// It does no range search and holds the range it is given, normally the one the band tables were measured at
 class StandInController : public Controller {
 public:
+    explicit StandInController(int range = 0) : range_(range) { out_.range = range; }
+
     void reset(bool asserted) override
     {
         in_reset_ = asserted;
         if (asserted) {
-            *this = StandInController();
+            *this = StandInController(range_);
             in_reset_ = true;
         }
     }
@@ -39,7 +42,7 @@ public:
         case band_preset: return band_preset_;
         case trim_preset: return trim_preset_;
         case status: return out_.lock | out_.lol << 1 | out_.cal_fail << 2 | (state_ != run && state_ != failed) << 3;
-        case band_read: return out_.band;
+        case band_read: return band_word(out_.band, out_.range);
         case gain_count: return std::min(gain_, 255);
         case gain_constant: return constant_;
         default: return 0;
@@ -70,6 +73,7 @@ public:
 private:
     enum State { search, neighbour, edge_check, gain_low, gain_high, run, failed };
 
+    int range_ = 0;
     bool in_reset_ = false, div2_ = false, pending_ = false;
     int address_ = 0, data_ = 0;
     int control_ = 1, band_preset_ = 8, trim_preset_ = 14, constant_ = 36;

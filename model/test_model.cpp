@@ -16,6 +16,7 @@
 #include "held_controller.hpp"
 #include "loop.hpp"
 #include "params.hpp"
+#include "ring.hpp"
 #include "session.hpp"
 #include "standin_controller.hpp"
 
@@ -217,10 +218,12 @@ void test_open_loop_plan()
 
 void test_ring_open_loop()
 {
-    // Pump off, vmid on the mux: band 4 runs at exactly 4 GHz, so 1 us holds 4000 edges and 250 feedback edges
+    // Pump off, vmid on the mux: band 4 runs at exactly 4 GHz at range 0, so 1 us holds 4000 edges and 250
+    // feedback edges; range 2 runs 1.44 times as fast
     Params params = typical();
     ControlOutputs held;
     held.band = 4;
+    held.range = 0;
     held.ratio = 1;
     held.sel = 2;
     held.cp_en = false;
@@ -231,15 +234,37 @@ void test_ring_open_loop()
     expect(std::labs(loop.ring_edges - 4000) <= 1, "ring edges " + std::to_string(loop.ring_edges));
     expect(std::labs(long(loop.feedback_edges.size()) - 250) <= 1,
            "feedback edges " + std::to_string(loop.feedback_edges.size()));
+
+    held.range = 2;
+    HeldController faster(held);
+    Loop range_loop(params, faster);
+    range_loop.run_until(1e-6 + 1e-12);
+    expect(std::labs(range_loop.ring_edges - 5760) <= 1, "ring edges at range 2 " + std::to_string(range_loop.ring_edges));
+}
+
+void test_ring_range()
+{
+    // The tables hold at ring_range and scale by band 8's ratios elsewhere: the low-supply file is measured at
+    // range 1, so range 0 runs at 1/1.2 and range 3 at 1.44 of the table, Kv included
+    Params params = read_params((cases / "logic_parameters_low_supply.txt").string());
+    expect(params.ring_range == 1, "ring_range " + std::to_string(params.ring_range));
+    Ring ring(params);
+    double table = params.ring_f[9][5];
+    expect_near(ring.frequency(9, 1, 0.35), table, 1e-6 * table, "range 1, the measured one");
+    expect_near(ring.frequency(9, 0, 0.35), table / 1.2, 1e-5 * table, "range 0");
+    expect_near(ring.frequency(9, 3, 0.35), table * 1.44, 1e-5 * table, "range 3");
+    expect_near(ring.kv(9, 3, 0.35) / ring.kv(9, 1, 0.35), 1.44, 1e-5, "Kv at range 3");
+    expect_near(ring.frequency(8, 2, 0.35), 5.16e9, 1e3, "band 8 at vmid, range 2");
 }
 
 void test_lock_with_stand_in()
 {
     // Calibration and lock at N = 16: band 4 is nearest to 4 GHz, D about 38, trim + 1 = round(36*16/D)
     Params params = typical();
-    StandInController controller;
+    StandInController controller(params.ring_range);
     LockedPoint point = calibrate(params, controller, 1);
-    expect(point.band == 4, "band " + std::to_string(point.band));
+    expect(point.band == 4 && point.range == 0, "band " + std::to_string(point.band) + ", range " +
+                                                    std::to_string(point.range));
     expect(point.gain >= 36 && point.gain <= 40, "gain count " + std::to_string(point.gain));
     expect(point.trim + 1 == int(std::lround(36.0 * 16 / point.gain)), "trim " + std::to_string(point.trim));
     expect_near(point.vtune, 0.35, 0.01, "locked vtune");
@@ -252,6 +277,7 @@ void test_pump_sign()
     Params params = typical();
     ControlOutputs held;
     held.band = 4;
+    held.range = 0;
     held.trim = 14;
     held.ratio = 1;
     held.sel = 0;
@@ -295,7 +321,7 @@ void test_lock_ideal_pump()
 {
     Params params = typical();
     ideal_pump(params);
-    StandInController controller;
+    StandInController controller(params.ring_range);
     Loop loop(params, controller);
     StartOptions options;
     options.phase = 0.3;
@@ -314,7 +340,7 @@ void test_never_locks()
     for (auto& band : params.ring_f)
         for (double& f : band)
             f *= 0.5;
-    StandInController controller;
+    StandInController controller(params.ring_range);
     Loop loop(params, controller);
     start_from_reset(loop, params, StartOptions());
     expect(!run_to_lock(loop, 1e-6, lock_limit), "lock flag held");
@@ -351,7 +377,7 @@ void test_lock_command_ideal_pump()
 
     Run result = run("lock " + variant("ideal_pump.txt", values).string());
     expect(result.status == 0, "lock failed: " + result.err.substr(0, 200));
-    expect(result.figure("lock_cases") == 162, "lock cases");
+    expect(result.figure("lock_cases") == 594, "lock cases");
     double time = result.figure("lock_time_us");
     expect(time > 0.5 && time < 4, "lock time " + std::to_string(time) + " us");
 }
@@ -375,6 +401,16 @@ void test_agreement()
     expect_near(agreement_pct(flipped, reference), 200, 1e-9, "flipped");
 }
 
+std::vector<double> second_column(const fs::path& path)
+{
+    std::vector<double> values;
+    std::ifstream file(path);
+    double t, value;
+    while (file >> t >> value)
+        values.push_back(value);
+    return values;
+}
+
 void test_step_command()
 {
     // The model against its own sequence agrees to 0%, and against a copy 5 ps later to 5 ps over its rms
@@ -385,7 +421,7 @@ void test_step_command()
             file << k * 4e-9 << " " << 1e-12 << "\n";
     }
     std::string common = (cases / "logic_parameters.txt").string() +
-                         " --band 4 --trim 14 --ratio 8 --vctrl 0.35 --mid 0.35 --error 100";
+                         " --band 4 --range 0 --trim 14 --ratio 8 --vctrl 0.35 --mid 0.35 --error 100";
     Run first = run("step " + common + " --table " + table.string() + " --out " + own.string());
     expect(first.status == 0, "step failed: " + first.err);
 
@@ -416,16 +452,18 @@ void test_step_command()
     Run moved = run("step " + common + " --table " + shifted.string() + " --out " + (scratch / "moved.txt").string());
     expect(moved.status == 0, "step failed: " + moved.err);
     expect_near(moved.figure("agreement_pct"), 100 * 5e-12 / std::sqrt(power / errors.size()), 1e-3, "5 ps offset");
-}
 
-std::vector<double> second_column(const fs::path& path)
-{
-    std::vector<double> values;
-    std::ifstream file(path);
-    double t, value;
-    while (file >> t >> value)
-        values.push_back(value);
-    return values;
+    // The range is required, and a faster range makes fb early on the next comparisons
+    std::string unranged = (cases / "logic_parameters.txt").string() +
+                           " --band 4 --trim 14 --ratio 8 --vctrl 0.35 --mid 0.35 --error 100 --table " + own.string();
+    expect(run("step " + unranged).status == 2, "a missing --range must fail");
+    expect(run("step " + unranged + " --range 4").status == 2, "range 4 must fail");
+    expect(run("step " + unranged + " --range 1.5").status == 2, "range 1.5 must fail");
+    fs::path faster = scratch / "faster.txt";
+    Run ranged = run("step " + unranged + " --range 1 --out " + faster.string());
+    expect(ranged.status == 0, "step at range 1 failed: " + ranged.err);
+    auto fast = second_column(faster);
+    expect(fast.size() == 50 && fast[1] < errors[1] - 100e-12, "range 1 did not speed the ring up");
 }
 
 void test_step_baseline()
@@ -439,7 +477,7 @@ void test_step_baseline()
             file << k * 4e-9 << " " << 1e-12 << "\n";
     }
     std::string common = (cases / "logic_parameters.txt").string() +
-                         " --band 4 --trim 14 --ratio 8 --vctrl 0.35 --mid 0.35 --table " + table.string();
+                         " --band 4 --range 0 --trim 14 --ratio 8 --vctrl 0.35 --mid 0.35 --table " + table.string();
 
     Run none = run("step " + common + " --error 100 --baseline 100 --out " + (scratch / "none.txt").string());
     expect(none.status == 0, "step failed: " + none.err);
@@ -516,6 +554,24 @@ void test_parameter_faults()
         thrown = std::string(error.what()).find("ring_f_hz_band7") != std::string::npos;
     }
     expect(thrown, "the missing key is not named");
+
+    // Range keys: each file must fail with the key named in its message
+    const std::pair<const char*, const char*> range_faults[] = {
+        {"params_range_missing.txt", "ring_range is missing"},
+        {"params_range_fraction.txt", "ring_range must be an integer"},
+        {"params_range_high.txt", "ring_range must be an integer"},
+        {"params_range_list_missing.txt", "ring_range_f_hz is missing"},
+        {"params_range_list_short.txt", "ring_range_f_hz needs 4 values"},
+        {"params_range_descending.txt", "ring_range_f_hz must ascend"},
+        {"params_range_zero.txt", "ring_range_f_hz must be positive"},
+    };
+    for (const auto& [name, message] : range_faults) {
+        Run result = run("analyse " + (cases / name).string());
+        expect(result.status == 1 && result.out.empty(), std::string(name) + ": exit status " +
+                                                             std::to_string(result.status) + ", expected 1");
+        expect(result.err.find(message) != std::string::npos,
+               std::string(name) + ": message '" + result.err + "' does not say '" + message + "'");
+    }
 }
 
 void test_noise_faults()
@@ -549,6 +605,7 @@ int main(int argc, char** argv)
         {"open_loop_ideal", test_open_loop_ideal},
         {"open_loop_plan", test_open_loop_plan},
         {"ring_open_loop", test_ring_open_loop},
+        {"ring_range", test_ring_range},
         {"pump_sign", test_pump_sign},
         {"lock_with_stand_in", test_lock_with_stand_in},
         {"pairing", test_pairing},
