@@ -27,47 +27,82 @@ def search_target(n=N):
     return SEARCH_CYCLES * n // 2
 
 
+def range_target(n=N):
+    """The range search keeps the first range whose band 8 on vmid counts 7/8 of the band search's target."""
+    return search_target(n) - n
+
+
+def pick_range(corner=None, n=N, measured=None):
+    """The controller's range search on transistor runs: band 8 on vmid at each range code from 0 up, keeping the
+    first that reaches range_target, or range 3 without a trial once range 2 falls short, as octaphase_ctrl does.
+    measured, {(code, band, vtune): Hz}, gains every point run."""
+    measured = {} if measured is None else measured
+    for code in range(osc.RANGES - 1):
+        key = (code, osc.SEARCH_BAND, VMID)
+        if key not in measured:
+            measured[key] = osc.frequencies([(osc.SEARCH_BAND, VMID)], f"range{code}", corner, dead_allowed=True,
+                                            code=code)[0]
+        if search_count(measured[key]) >= range_target(n):
+            return code
+    return osc.RANGES - 1
+
+
 def calibrate(corner=None):
-    """Band search by counts at vmid, the edge check of band 15 on vhi or band 0 on vlo, then the gain count
-    between vlo and vhi and the trim. Returns the band, trim, gain count, a quadratic fit of the band's
-    frequency about vmid, and every point measured, as {(band, vtune): Hz}. A calibration that the controller
-    would fail raises BenchError with the reason."""
+    """The range search, the band search by counts at vmid, the edge check of band 15 on vhi or band 0 on vlo with
+    its step to the next range, then the gain count between vlo and vhi and the trim. Returns the range code, band,
+    trim, gain count, a quadratic fit of the band's frequency about vmid, and every point measured, as
+    {(code, band, vtune): Hz}. A calibration that the controller would fail raises BenchError with the reason."""
     target = search_target()
     measured = {}
 
-    def frequency(band, vtune):
-        if (band, vtune) not in measured:
-            name = f"search_band{band:02d}" if vtune == VMID else f"edge_band{band:02d}"
-            measured[(band, vtune)] = osc.frequencies([(band, vtune)], name, corner, dead_allowed=True)[0]
-        return measured[(band, vtune)]
+    def frequency(code, band, vtune):
+        if (code, band, vtune) not in measured:
+            name = f"search_range{code}_band{band:02d}" if vtune == VMID else f"edge_range{code}_band{band:02d}"
+            measured[(code, band, vtune)] = osc.frequencies([(band, vtune)], name, corner, dead_allowed=True,
+                                                            code=code)[0]
+        return measured[(code, band, vtune)]
 
-    def count(band):
-        return search_count(frequency(band, VMID))
+    def search(code):
+        """Successive approximation from the top bit, then the nearer of b and b + 1."""
+        def count(band):
+            return search_count(frequency(code, band, VMID))
 
-    # successive approximation from the top bit, then the nearer of b and b + 1
-    band = 0
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        if count(trial) <= target:
-            band = trial
-    count(band)
-    if band < BANDS - 1 and abs(count(band + 1) - target) < abs(count(band) - target):
-        band += 1
+        band = 0
+        for bit in (3, 2, 1, 0):
+            trial = band | (1 << bit)
+            if count(trial) <= target:
+                band = trial
+        if band < BANDS - 1 and abs(count(band + 1) - target) < abs(count(band) - target):
+            band += 1
+        return band
 
-    if band == BANDS - 1 and count(band) < target and search_count(frequency(band, VHI)) < target:
-        raise common.BenchError(f"calibration fails: band {band} on vhi counts "
-                                f"{search_count(frequency(band, VHI))}, below the target {target} "
-                                f"({describe(frequency(band, VHI))})")
-    if band == 0 and count(band) > target and search_count(frequency(band, VLO)) > target:
-        raise common.BenchError(f"calibration fails: band 0 on vlo counts {search_count(frequency(band, VLO))}, "
-                                f"above the target {target} ({describe(frequency(band, VLO))})")
+    # The edge bands step the range once in each direction at most, as the controller does, and fail at the
+    # outermost range.
+    code = pick_range(corner, measured=measured)
+    stepped = set()
+    while True:
+        band = search(code)
+        short_high = band == BANDS - 1 and search_count(frequency(code, band, VMID)) < target and \
+            search_count(frequency(code, band, VHI)) < target
+        short_low = band == 0 and search_count(frequency(code, band, VMID)) > target and \
+            search_count(frequency(code, band, VLO)) > target
+        if not (short_high or short_low):
+            break
+        edge, tap, step = (band, VHI, 1) if short_high else (0, VLO, -1)
+        if code + step not in range(osc.RANGES) or -step in stepped:
+            side = "below" if short_high else "above"
+            raise common.BenchError(f"calibration fails: band {edge} on {'vhi' if short_high else 'vlo'} at range "
+                                    f"{code} counts {search_count(frequency(code, edge, tap))}, {side} the target "
+                                    f"{target} ({describe(frequency(code, edge, tap))})")
+        stepped.add(step)
+        code += step
 
     # the gain count, on one session for both taps unless the edge check measured one already
-    missing = [vtune for vtune in (VLO, VHI) if (band, vtune) not in measured]
+    missing = [vtune for vtune in (VLO, VHI) if (code, band, vtune) not in measured]
     if missing:
-        found = osc.frequencies([(band, vtune) for vtune in missing], "gain", corner, dead_allowed=True)
-        measured.update({(band, vtune): value for vtune, value in zip(missing, found)})
-    low, middle, high = (measured[(band, vtune)] for vtune in (VLO, VMID, VHI))
+        found = osc.frequencies([(band, vtune) for vtune in missing], "gain", corner, dead_allowed=True, code=code)
+        measured.update({(code, band, vtune): value for vtune, value in zip(missing, found)})
+    low, middle, high = (measured[(code, band, vtune)] for vtune in (VLO, VMID, VHI))
     for value in (low, middle, high):
         if not osc.live(value):
             raise common.BenchError(f"calibration fails: {value}")
@@ -80,7 +115,7 @@ def calibrate(corner=None):
 
     fit = {"fmid": middle, "slope": (high - low) / (VHI - VLO),
            "curve": (high + low - 2 * middle) / (2 * ((VHI - VLO) / 2) ** 2)}
-    return band, trim, difference, fit, measured
+    return code, band, trim, difference, fit, measured
 
 
 def describe(frequency):

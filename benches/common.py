@@ -59,11 +59,11 @@ def spice_environment(folder):
     return environment
 
 
-def deck_head(title):
-    """Title line and the corner's header and cells, as includes. clkwire scales the wire loads of the clock
-    path alone (delay cells, D2S, phase buffers and their routes); it is 1 unless a run sets it, as the
-    doubled-wire rerun does with --at clkwire=2, which puts it in the header."""
-    head = f"* {title}\n.include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
+def deck_head(title, header=None):
+    """Title line and the corner's header and cells, as includes; header replaces the corner's own header file.
+    clkwire scales the wire loads of the clock path alone (delay cells, D2S, phase buffers and their routes); it
+    is 1 unless a run sets it, as the doubled-wire rerun does with --at clkwire=2, which puts it in the header."""
+    head = f"* {title}\n.include {header or env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
     if not os.environ.get("SIGNOFF_CLKWIRE"):
         head += ".param clkwire=1\n"
     return head

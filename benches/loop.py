@@ -120,29 +120,29 @@ def run_lines(stop, step, probes, measures=(), tight=False):
             ".endc", ".end"]
 
 
-def core_lines(band, trim):
+def core_lines():
     """The whole core with four lane samplers on every phase; the 5 fF route is inside phase_buffer."""
     phases = " ".join(f"ph{k}" for k in range(8))
-    lines = [f"xcore ref iref {phases} fb div2 band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 "
-             "ratio0 ratio1 sel0 sel1 cp_en preset vdd 0 pll_core", "cdiv2load div2 0 2f"]
+    lines = [f"xcore ref iref {phases} fb div2 band0 band1 band2 band3 range0 range1 trim0 trim1 trim2 trim3 "
+             "trim4 ratio0 ratio1 sel0 sel1 cp_en preset vdd 0 pll_core", "cdiv2load div2 0 2f"]
     for k in range(8):
         lines += [f"xlane{k}_{lane} ph{k} vdd 0 sampler_load" for lane in range(4)]
     return lines
 
 
-def preset_start(corner, band, trim, pump_on):
+def preset_start(corner, code, band, trim, pump_on):
     """R7 start: preset closed and vmid on the mux until HOLD, then the pump takes over."""
-    static = bits("band", band, 4) + bits("trim", trim, 5) + bits("ratio", RATIO, 2)
+    static = bits("band", band, 4) + bits("range", code, 2) + bits("trim", trim, 5) + bits("ratio", RATIO, 2)
     stepped = {"cp_en": (0, 1 if pump_on else 0), "preset": (1, 0), "sel0": (0, 0), "sel1": (1, 0)}
     return drive(corner, static, stepped, HOLD)
 
 
-def behavioural_deck(corner, band, trim, fit, state, ref_delay, pump_on, stop):
+def behavioural_deck(corner, code, band, trim, fit, state, ref_delay, pump_on, stop):
     lines = bench_head("Octaphase loop, settling run with the oscillator and dividers behavioural", ref_delay)
     lines.append(f".include {common.ROOT / 'benches' / 'behavioural' / 'oscillator.sp'}")
-    lines += preset_start(corner, band, trim, pump_on)
-    lines += ["xcontrol ref fb iref trim0 trim1 trim2 trim3 trim4 sel0 sel1 cp_en preset vtune vdd 0 pll_control",
-              "cvtuneload vtune 0 {5f*cscale*wire}",
+    lines += preset_start(corner, code, band, trim, pump_on)
+    lines += ["xcontrol ref fb iref trim0 trim1 trim2 trim3 trim4 sel0 sel1 cp_en preset vtune irefclock vdd 0 "
+              "pll_control", "cvtuneload vtune 0 {5f*cscale*wire}", *CLOCK_IREF_LOAD,
               f"xoscillator vtune fb vdd 0 behavioural_oscillator fmid={fit['fmid']:.6e} slope={fit['slope']:.6e} "
               f"curve={fit['curve']:.6e} vmid={VMID} n={N}",
               f".ic v(vdd)={corner['vdd']} v(vdrive)={corner['vdd']} v(xoscillator.deviation)=0"]
@@ -174,10 +174,10 @@ def start_state(corner, state):
     return lines
 
 
-def whole_deck(corner, band, trim, state, ref_delay, pump_on, stop):
+def whole_deck(corner, code, band, trim, state, ref_delay, pump_on, stop):
     lines = bench_head("Octaphase loop, whole core on transistors from the preset", ref_delay)
-    lines += preset_start(corner, band, trim, pump_on)
-    lines += core_lines(band, trim)
+    lines += preset_start(corner, code, band, trim, pump_on)
+    lines += core_lines()
     lines += start_state(corner, state)
     lines += run_lines(stop, STEP_TRANSISTOR, ["v(ref)", "v(fb)", "v(ph0)", "v(xcore.xcontrol.vctrl)", "i(vdd)"],
                        bias_measures("xcore.", HOLD - BIAS_LEAD))
@@ -192,8 +192,8 @@ def control_state(corner, trim, static, filter_voltages, name, nodeset=None):
     lines = bench_head(f"Octaphase loop, control path operating point, {name}", 1e-6)
     lines += drive(corner, bits("trim", trim, 5) + static, {}, 0)
     lines += ["vfb fb 0 0",
-              "xcontrol ref fb iref trim0 trim1 trim2 trim3 trim4 sel0 sel1 cp_en preset vtune vdd 0 pll_control",
-              "cvtuneload vtune 0 {5f*cscale*wire}"]
+              "xcontrol ref fb iref trim0 trim1 trim2 trim3 trim4 sel0 sel1 cp_en preset vtune irefclock vdd 0 "
+              "pll_control", "cvtuneload vtune 0 {5f*cscale*wire}", *CLOCK_IREF_LOAD]
     if filter_voltages:
         vctrl, middle = filter_voltages
         lines.append(f".ic v(xcontrol.vctrl)={vctrl:.6f} v({FILTER_MIDDLE})={middle:.6f}")
@@ -251,15 +251,15 @@ def check_biases(log, state, run):
     return errors[worst]
 
 
-def in_lock_deck(corner, band, trim, state, ref_delay, pump_on, stop, step=None):
+def in_lock_deck(corner, code, band, trim, state, ref_delay, pump_on, stop, step=None):
     """The whole core started in lock; step = (time, shift) delays the reference from that time on, and a shift of
     0 gives the same source without the step."""
     lines = bench_head("Octaphase loop, whole core on transistors started in lock", ref_delay, step, stop,
                        corner["vdd"])
-    static = bits("band", band, 4) + bits("trim", trim, 5) + bits("ratio", RATIO, 2) + \
+    static = bits("band", band, 4) + bits("range", code, 2) + bits("trim", trim, 5) + bits("ratio", RATIO, 2) + \
         [("preset", 0), ("sel0", 0), ("sel1", 0)]
     lines += drive(corner, static, {"cp_en": (0, 1 if pump_on else 0)}, HOLD_IN_LOCK)
-    lines += core_lines(band, trim)
+    lines += core_lines()
     lines += start_state(corner, state)
     lines += run_lines(stop, STEP_TRANSISTOR,
                        ["v(ref)", "v(fb)", "v(ph0)", "v(xcore.xcontrol.vctrl)", f"v(xcore.{FILTER_MIDDLE})",
@@ -335,7 +335,8 @@ def settling(path, hold, ref_edge, level):
     return figures, rows
 
 
-def report_calibration(band, trim, difference, fit):
+def report_calibration(code, band, trim, difference, fit):
+    common.report("range", code)
     common.report("band", band)
     common.report("trim", trim)
     common.report("gain_count", difference)
@@ -374,8 +375,8 @@ def lock_vtune(fit):
 def run():
     corner = common.corner()
     level = corner["vdd"] * LEVEL_SHARE
-    band, trim, difference, fit, points = calibrate()
-    report_calibration(band, trim, difference, fit)
+    code, band, trim, difference, fit, points = calibrate()
+    report_calibration(code, band, trim, difference, fit)
 
     # The settling run (oscillator and dividers behavioural) and the transistor runs go at once. The transistor
     # runs start in lock at the fitted oscillator's lock point, with vctrl and the filter's middle node where it
@@ -391,7 +392,7 @@ def run():
     def settling_run():
         for length in SETTLE_BEHAVIOURAL:
             result = open_then_closed(
-                lambda delay, pump, end, _: behavioural_deck(corner, band, trim, fit, preset, delay, pump, end),
+                lambda delay, pump, end, _: behavioural_deck(corner, code, band, trim, fit, preset, delay, pump, end),
                 "settling", HOLD, START_ERROR, HOLD + length, level)
             _, _, settle = settled_after(result[1], HOLD, result[2], level)
             if settle + (LOCK_CYCLES + SETTLED_MARGIN) * TREF <= length:
@@ -409,21 +410,22 @@ def run():
     parameters = common.workdir() / "step_params.txt"
     import model
     background = concurrent.futures.ThreadPoolExecutor(max_workers=2)
-    measured = background.submit(model.step_parameters, corner, band,
-                                 {vtune: points[(band, vtune)] for vtune in (VLO, VMID, VHI)}, parameters)
+    measured = background.submit(model.step_parameters, corner, code, band,
+                                 {vtune: points[(code, band, vtune)] for vtune in (VLO, VMID, VHI)}, parameters)
     settled = background.submit(settling_run)
 
     # An open run finds the fb edge; then the run with the step and the run without it start together from the
     # same state, and their difference is the transistors' step response.
     folder = common.workdir()
     opened, delay, ref_edge = open_run(
-        lambda delay, pump, end, _: in_lock_deck(corner, band, trim, locked, delay, pump, end), "in_lock", HOLD_IN_LOCK,
+        lambda delay, pump, end, _: in_lock_deck(corner, code, band, trim, locked, delay, pump, end), "in_lock", HOLD_IN_LOCK,
         0.0, level)
     stop = in_lock_stop(ref_edge)
     runs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         for name, shift in (("in_lock", STEP_SHIFT), ("in_lock_flat", 0.0)):
-            text = in_lock_deck(corner, band, trim, locked, delay, True, stop, (step_edge(ref_edge) - TREF / 2, shift))
+            text = in_lock_deck(corner, code, band, trim, locked, delay, True, stop,
+                                (step_edge(ref_edge) - TREF / 2, shift))
             runs[name] = pool.submit(common.ngspice, text, name, IN_LOCK_MINUTES, name)
         logs = {name: future.result() for name, future in runs.items()}
     paths = {}
@@ -476,7 +478,7 @@ def run():
     # the loop model's response to the same step, against the transistors'
     measured.result()
     background.shutdown()
-    agreement(parameters, path, flat, band, trim, stepped, after["error_at_ps"], unstepped["error_at_ps"], stop,
+    agreement(parameters, path, flat, code, band, trim, stepped, after["error_at_ps"], unstepped["error_at_ps"], stop,
               level)
 
     # Figures that stand only on a transistor run that counts right, corrects right and holds lock. Where it
@@ -519,7 +521,7 @@ def value_at(path, signal, time):
     raise common.BenchError(f"{path.name} ends before {time * 1e9:.2f} ns")
 
 
-def agreement(parameters, path, flat, band, trim, stepped, error_ps, flat_error_ps, stop, level):
+def agreement(parameters, path, flat, code, band, trim, stepped, error_ps, flat_error_ps, stop, level):
     """The transistors' step response, the stepped run's error less the unstepped run's cycle by cycle, against the
     model's, made the same way from the filter voltages and both errors at the step. Prints the rms difference of
     the two responses over the rms of the transistors'."""
@@ -535,7 +537,8 @@ def agreement(parameters, path, flat, band, trim, stepped, error_ps, flat_error_
     rows = [(t, error - unstepped) for (t, error), (_, unstepped) in zip(stepped_rows, flat_rows)]
     table = common.workdir() / "step_transistor.txt"
     table.write_text("".join(f"{t:.9e} {error:.6e}\n" for t, error in rows))
-    done = subprocess.run([str(program), "step", str(parameters), "--band", str(band), "--trim", str(trim),
+    done = subprocess.run([str(program), "step", str(parameters), "--band", str(band), "--range", str(code),
+                           "--trim", str(trim),
                            "--ratio", str(RATIO), "--vctrl", f"{vctrl:.6f}", "--mid", f"{middle:.6f}",
                            "--error", f"{error_ps:.4f}", "--baseline", f"{flat_error_ps:.4f}", "--table", str(table),
                            "--out", str(common.workdir() / "step_model.txt")],
@@ -563,13 +566,13 @@ def report_clock(path, corner, start, stop, level):
 def run_whole():
     corner = common.corner()
     level = corner["vdd"] * LEVEL_SHARE
-    band, trim, difference, fit, _ = calibrate()
-    report_calibration(band, trim, difference, fit)
+    code, band, trim, difference, fit, _ = calibrate()
+    report_calibration(code, band, trim, difference, fit)
 
     stop = HOLD + SETTLE_WHOLE
     preset = preset_state(corner, trim)
     _, path, ref_edge, log = open_then_closed(
-        lambda delay, pump, end, _: whole_deck(corner, band, trim, preset, delay, pump, end), "whole", HOLD,
+        lambda delay, pump, end, _: whole_deck(corner, code, band, trim, preset, delay, pump, end), "whole", HOLD,
         START_ERROR, stop, level, WHOLE_MINUTES)
     common.report("bias_error_mv", check_biases(log, preset, "whole") * 1e3)
     lock, rows = settling(path, HOLD, ref_edge, level)

@@ -8,14 +8,15 @@ from calibration import N, TREF, VMID, calibrate
 
 def run():
     corner = common.corner()
-    band, trim, difference, fit, _ = calibrate(corner)
+    code, band, trim, difference, fit, _ = calibrate(corner)
+    common.report("range", code)
     common.report("band", band)
     common.report("trim", trim)
     common.report("gain_count", difference)
     common.report("kv_ghz_per_v", fit["slope"] / 1e9)
 
     resistance, first, ripple = model.filter_values(corner)
-    jobs = [(1, lambda: model.measure_pump(corner, VMID, codes=(trim,))), (1, lambda: model.measure_pole(corner, band))]
+    jobs = [(1, lambda: model.measure_pump(corner, VMID, codes=(trim,))), (1, lambda: model.measure_pole(corner, band, code))]
     pump, (pole, _) = model.in_parallel(jobs)
     icp = (pump[f"up{trim}"] + pump[f"dn{trim}"]) / 2
     common.report("icp_ua", icp * 1e6)

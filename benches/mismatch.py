@@ -114,30 +114,33 @@ def clock_path():
 
 # Runs
 
-def converter_state(netlist, vtune, vdd, name, folder):
-    """vcn and vcp of this seed's own converter at vtune, so the run starts with them settled."""
+def converter_state(netlist, code, vtune, vdd, name, folder):
+    """vcn and vcp of this seed's own converter at vtune and a range code, so the run starts with them settled."""
     copies = netlist[:max(index for index, line in enumerate(netlist) if line.startswith(".ends")) + 1]
     converter = next(line.split()[1] for line in copies if line.startswith(".subckt converter__"))
     lines = [common.deck_head(f"Octaphase mismatch bench, converter operating point, {name}"), *copies,
              "vsupply_op vdd_op 0 {vdd}", f"vtune_op vtune_op 0 {vtune:.5f}",
-             f"xconverter_op vtune_op vcn_op vcp_op vdd_op 0 {converter}",
-             ".control", "op", "echo state_vcn = $&v(vcn_op)", "echo state_vcp = $&v(vcp_op)", ".endc", ".end"]
+             *(line.replace("vdd", "vdd_op") for line in osc.iref_source("iref_op")),
+             *osc.range_levels(code, vdd, "range_op"),
+             f"xconverter_op vtune_op vcn_op vcp_op range_op0 range_op1 range_opb0 range_opb1 iref_op vdd_op 0 "
+             f"{converter}",
+             ".control", "op", "echo state_vcn = $&v(vcn_op)", "echo state_vcp = $&v(vcp_op)",
+             *(f"echo state_{node} = $&v(xconverter_op.{node})" for node in osc.CONVERTER_NODES), ".endc", ".end"]
     found = common.values(common.ngspice("\n".join(lines) + "\n", f"{name}_op", 20, folder))
-    if "state_vcn" not in found or "state_vcp" not in found:
-        raise common.BenchError(f"the converter's operating point of {name} was not printed")
-    return found["state_vcn"], found["state_vcp"]
+    return osc.converter_values(found, "state", vtune)
 
 
-def clock_run(netlist, band, vtune, vdd, stop, name, folder, step=STEP):
+def clock_run(netlist, code, band, vtune, vdd, stop, name, folder, step=STEP):
     """One transient of the clock path from a kick, and the waveform file of the eight phases. As in the osc bench,
     the converter's outputs are held at their operating point for the first HOLD_RELEASE."""
-    vcn, vcp = converter_state(netlist, vtune, vdd, name, folder)
+    state = converter_state(netlist, code, vtune, vdd, name, folder)
     lines = [common.deck_head(f"Octaphase mismatch bench, {name}"), *netlist,
-             f".ic v(vdd)={vdd:.4f} v(vtune)={vtune:.5f} v(xclock.vcn)={vcn:.5f} v(xclock.vcp)={vcp:.5f} "
-             f"v(xclock.r0)={vdd:.4f} v(xclock.r4)={vdd - 0.3:.4f}", *osc.converter_hold(vcn, vcp),
+             f".ic v(vdd)={vdd:.4f} v(vtune)={vtune:.5f} v(xclock.r0)={vdd:.4f} v(xclock.r4)={vdd - 0.3:.4f}",
+             *osc.converter_hold(state),
              ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
              f"alter vtune dc={vtune:.5f}"]
     lines += [f"alter vbit{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
+    lines += [f"alter vrangebit{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(2)]
     lines += [f"tran {step:.0e} {stop:.3e} uic", f"wrdata {name}.txt {' '.join(PHASES + CONVERTER)}", ".endc", ".end"]
     common.ngspice("\n".join(lines) + "\n", name, 30, folder)
     path = common.workdir() / folder / f"{name}.txt"
@@ -154,8 +157,9 @@ def converter_drift(path, stop):
     names = rows[0]
     columns = [names.index(probe) for probe in CONVERTER]
     samples = [[float(field) for field in row] for row in rows[1:] if row]
-    first = next(sample for sample in samples if sample[0] >= SETTLE)
-    return [samples[-1][column] - first[column] for column in columns]
+    window = [sample for sample in samples if sample[0] >= SETTLE]
+    return [osc.fitted_change([sample[0] for sample in window], [sample[column] for sample in window])
+            for column in columns]
 
 
 def frequency(path, vdd, stop):
@@ -167,29 +171,35 @@ def frequency(path, vdd, stop):
 
 
 def band_search(nominal, vdd):
-    """The band nearest the target at vmid on the nominal circuit: from the top bit, then b or b + 1."""
+    """The range and band nearest the target at vmid on the nominal circuit: the controller's range search at
+    N = 16, then from the top bit, then b or b + 1."""
+    import calibration
     measured = {}
 
-    def at_vmid(band):
-        if band not in measured:
-            path = clock_run(nominal, band, osc.VMID, vdd, SEARCH_STOP, f"band{band:02d}", "nominal", SEARCH_STEP)
-            measured[band] = frequency(path, vdd, SEARCH_STOP)
-        return measured[band]
+    def at_vmid(band, code=None):
+        code = chosen if code is None else code
+        if (code, band) not in measured:
+            path = clock_run(nominal, code, band, osc.VMID, vdd, SEARCH_STOP, f"range{code}_band{band:02d}",
+                             "nominal", SEARCH_STEP)
+            measured[(code, band)] = frequency(path, vdd, SEARCH_STOP)
+        return measured[(code, band)]
 
+    chosen = next((code for code in range(osc.RANGES - 1) if calibration.search_count(
+        at_vmid(osc.SEARCH_BAND, code)) >= calibration.range_target()), osc.RANGES - 1)
     band = 0
     for bit in (3, 2, 1, 0):
         if at_vmid(band | (1 << bit)) <= TARGET:
             band |= 1 << bit
     if band < osc.BANDS - 1 and abs(at_vmid(band + 1) - TARGET) < abs(at_vmid(band) - TARGET):
         band += 1
-    return band
+    return chosen, band
 
 
-def tuned(netlist, band, vtune, kv, vdd, name, folder):
+def tuned(netlist, code, band, vtune, kv, vdd, name, folder):
     """A short run at the nominal vtune, then a retune by the nominal Kv to a run of full length, measured if it is
     within the tolerance of the target; one more retune by the secant of the two is allowed. Returns the last
     run's file, its vtune and frequency, and the number of runs."""
-    first = clock_run(netlist, band, vtune, vdd, SEARCH_STOP, f"{name}_run0", folder, SEARCH_STEP)
+    first = clock_run(netlist, code, band, vtune, vdd, SEARCH_STOP, f"{name}_run0", folder, SEARCH_STEP)
     tried = [(vtune, frequency(first, vdd, SEARCH_STOP))]
     for attempt in range(1, MOST_RUNS):
         if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
@@ -197,7 +207,7 @@ def tuned(netlist, band, vtune, kv, vdd, name, folder):
         vtune = tried[-1][0] + (TARGET - tried[-1][1]) / kv
         if not osc.MARGIN <= vtune <= vdd - osc.MARGIN:
             raise common.BenchError(f"{name} needs vtune {vtune:.3f} V, outside the window, to reach 4.00 GHz")
-        path = clock_run(netlist, band, vtune, vdd, STOP, f"{name}_run{attempt}", folder)
+        path = clock_run(netlist, code, band, vtune, vdd, STOP, f"{name}_run{attempt}", folder)
         found = frequency(path, vdd, STOP)
         tried.append((vtune, found))
         if abs(found / TARGET - 1) <= TOLERANCE:
@@ -218,10 +228,10 @@ def phase_figures(path, vdd):
     return spacings, figures["spacing_error_ps"], duties
 
 
-def seed_run(found, top, seed, band, vtune, kv, vdd):
+def seed_run(found, top, seed, code, band, vtune, kv, vdd):
     netlist, offsets = uniquified(found, top, seed)
     folder = f"seed{seed}"
-    path, vtune, measured, runs = tuned(netlist, band, vtune, kv, vdd, folder, folder)
+    path, vtune, measured, runs = tuned(netlist, code, band, vtune, kv, vdd, folder, folder)
     spacings, error, duties = phase_figures(path, vdd)
     return {"seed": seed, "vtune": vtune, "frequency": measured, "runs": runs, "spacings": spacings,
             "error": error, "duties": duties, "devices": len(offsets),
@@ -235,13 +245,14 @@ def run():
     nominal, _ = uniquified(found, top, None)
 
     # nominal band and vtune for 4 GHz, and Kv there
-    band = band_search(nominal, vdd)
-    low, high = (frequency(clock_run(nominal, band, osc.VMID + side * KV_OFFSET, vdd, SEARCH_STOP, name, "nominal",
+    code, band = band_search(nominal, vdd)
+    low, high = (frequency(clock_run(nominal, code, band, osc.VMID + side * KV_OFFSET, vdd, SEARCH_STOP, name, "nominal",
                                      SEARCH_STEP), vdd, SEARCH_STOP) for side, name in ((-1, "kv_low"), (1, "kv_high")))
     kv = (high - low) / (2 * KV_OFFSET)
     start = osc.VMID + (TARGET - (low + high) / 2) / kv
-    path, start, _, _ = tuned(nominal, band, start, kv, vdd, "nominal", "nominal")
+    path, start, _, _ = tuned(nominal, code, band, start, kv, vdd, "nominal", "nominal")
     spacings, error, duties = phase_figures(path, vdd)
+    common.report("range", code)
     common.report("band", band)
     common.report("kv_ghz_per_v", kv / 1e9)
     common.report("nominal_vtune_v", start)
@@ -251,7 +262,7 @@ def run():
 
     # every seed, retuned from the nominal vtune
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda seed: seed_run(found, top, seed, band, start, kv, vdd), SEEDS))
+        results = list(pool.map(lambda seed: seed_run(found, top, seed, code, band, start, kv, vdd), SEEDS))
 
     lines = ["# seed vtune_v frequency_hz runs spacing_0..7_ps worst_error_ps duty_min_0..7_pct duty_max_0..7_pct"]
     for result in results:

@@ -126,9 +126,9 @@ def bias_split():
         if line[:1] in ("N", "C"):
             body.append(line.split("$")[0].rstrip())
     text = " ".join(body)
-    if not body or "irefpump" not in text or "irefmux" not in text:
-        raise common.BenchError("pll_core.sp's bias split does not feed irefpump and irefmux")
-    return [".subckt bias_split iref irefpump irefmux vdd vss", *body, ".ends"]
+    if not body or any(node not in text for node in ("irefpump", "irefmux", "irefclock")):
+        raise common.BenchError("pll_core.sp's bias split does not feed irefpump, irefmux and irefclock")
+    return [".subckt bias_split iref irefpump irefmux irefclock vdd vss", *body, ".ends"]
 
 
 def split_pump():
@@ -158,7 +158,7 @@ def supplies_and_iref():
     return [f".include {common.ROOT / 'benches' / 'drivers.sp'}", *bias_split(),
             "vdd vdd 0 {vdd}", "vdrive vdrive 0 {vdd}",
             "iref iref 0 {20u/rscale}", "rirefshunt iref 0 1meg",
-            "xbias iref irefpump irefmux vdd 0 bias_split"]
+            "xbias iref irefpump irefmux irefclock vdd 0 bias_split"]
 
 
 def driven(name, source):
@@ -224,7 +224,9 @@ def measure_mux(corner, filter_rc):
     lines += driven("sel1", pwl(step_points(vdd, [(0, 1), (110e-9, 0), (130e-9, 1), (150e-9, 0)])))
     lines += ["xmux vctrl sel0 sel1 irefmux vtune vpreset vdd 0 control_mux",
               "xfilter vctrl vpreset preset 0 loop_filter",
-              "xconverter vtune vcn vcp vdd 0 converter", "cvtuneload vtune 0 {5f*cscale*wire}",
+              *osc.range_levels(1, vdd),
+              "xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 irefclock vdd 0 converter",
+              "cvtuneload vtune 0 {5f*cscale*wire}",
               ".ic v(vctrl)=0 v(xfilter.mid)=0", ".tran 10p 160n"]
     lines += control_block(["run", "wrdata mux.txt v(preset) v(vctrl) v(xfilter.mid) v(vpreset) v(vtune)"])
     common.ngspice("\n".join(lines) + "\n", "mux", 10, "mux")
@@ -367,21 +369,22 @@ def measure_pfd(corner, vmid):
 
 # Converter: a small step of vtune with the ring running on the band of N = 16
 
-def measure_pole(corner, band):
+def measure_pole(corner, band, code):
     """The converter's pole in Hz on vcn and vcp, the slower of the two first."""
     vdd = corner["vdd"]
     name = "pole"
-    vcn, vcp = osc.converter_state([VMID], vdd, name)[VMID]
+    state = osc.converter_state([VMID], vdd, name, code)[VMID]
     lines = [common.deck_head(f"Octaphase model bench, converter pole with the ring's load, {corner['name']}"),
              common.include("ring"), common.include("pll_clock")]
     lines += [line for line in osc.bench_cells() if not line.startswith("vtune ")]
     lines += [f"vtune vtune tunestep dc {VMID}", f"vstep tunestep 0 pulse({pole_pulse(0)})",
-              f".ic v(vdd)={vdd:.4f} v(vtune)={VMID:.4f} v(xclock.vcn)={vcn:.5f} v(xclock.vcp)={vcp:.5f} "
-              f"v(xclock.r0)={vdd:.4f} v(xclock.r4)={vdd - 0.3:.4f}"]
+              f".ic v(vdd)={vdd:.4f} v(vtune)={VMID:.4f} v(xclock.r0)={vdd:.4f} v(xclock.r4)={vdd - 0.3:.4f}",
+              *osc.converter_hold(state)]
 
     # The same run without and with the step. Their difference is the response without the ring's ripple or
     # the converter's own drift, which would otherwise bias a fit of a 2 mV step.
     steps = [f"alter vbit{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
+    steps += [f"alter vrangebit{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(2)]
     for run, amplitude in (("flat", 0), ("step", POLE_STEP)):
         steps += [f"alter @vstep[pulse] = [ {pole_pulse(amplitude)} ]",
                   f"tran {osc.STEP:.0e} {POLE_STOP:.3e} uic",
@@ -487,24 +490,24 @@ def in_parallel(jobs):
         return [future.result() for future in futures]
 
 
-def noise_sources(corner, band, frequency):
+def noise_sources(corner, band, frequency, code):
     """The noise bench's files at the band of N = 16, or the reason there are none, which fails the bench once the
     model has run."""
     if not NOISE.exists():
         return f"{NOISE} is missing, so the jitter was not estimated"
     try:
         import noise
-        sources = noise.run(corner, band, frequency)
+        sources = noise.run(corner, band, frequency, code)
     except Exception as error:
         return f"the noise bench failed: {type(error).__name__}: {error}"
     return sources or "the noise bench gave no noise files"
 
 
-def frequency_job(corner, runs, name):
-    return lambda: dict(zip(runs, osc.frequencies(runs, name, corner, dead_allowed=True)))
+def frequency_job(corner, runs, name, code):
+    return lambda: dict(zip(runs, osc.frequencies(runs, name, corner, dead_allowed=True, code=code)))
 
 
-def write_parameters(path, corner, filter_rc, taps, pump, detector, poles, points, table, comments):
+def write_parameters(path, corner, filter_rc, taps, pump, detector, poles, points, table, ranges, comments):
     """model_params.txt from the block measurements and the ring table."""
     r, c1, c2 = filter_rc
     pole, both = poles
@@ -527,94 +530,89 @@ def write_parameters(path, corner, filter_rc, taps, pump, detector, poles, point
                    "converter_pole_hz": pole, "ring_vtune_v": points})
     for band in range(osc.BANDS):
         params[f"ring_f_hz_band{band}"] = table[band]
+    code, by_range = ranges
+    params.update({"ring_range": code, "ring_range_f_hz": by_range})
     params.write(path)
 
 
-def step_parameters(corner, band, curve, path):
-    """Parameters for the model's phase-step run at one band, which holds that band, so only its curve is used:
-    the calibration's own points, {vtune: Hz}. Each other band gets that curve times 1.05 a band, so the file is
-    complete; no figure reads them."""
+def step_parameters(corner, code, band, curve, path):
+    """Parameters for the model's phase-step run at one range and band, which it holds, so only that curve is
+    used: the calibration's own points, {vtune: Hz}. Each other band gets that curve times 1.05 a band and each
+    other range 1.2 a code, so the file is complete; no figure reads them."""
     filter_rc = filter_values(corner)
 
     def control_path():
         taps = measure_mux(corner, filter_rc)
         return taps, measure_pump(corner, taps["vmid_v"])
 
-    jobs = [(1, control_path), (1, lambda: measure_pfd(corner, VMID)), (1, lambda: measure_pole(corner, band))]
+    jobs = [(1, control_path), (1, lambda: measure_pfd(corner, VMID)), (1, lambda: measure_pole(corner, band, code))]
     (taps, pump), detector, poles = in_parallel(jobs)
     values = [curve[vtune] for vtune in RING_POINTS]
     table = {other: [value * 1.05 ** (other - band) for value in values] for other in range(osc.BANDS)}
-    comments = [f"corner {corner['name']}, phase-step run at band {band}: only band {band} is measured, at the "
-                f"calibration's points; the other bands are its curve times 1.05 a band and are not used by that run"]
-    write_parameters(path, corner, filter_rc, taps, pump, detector, poles, RING_POINTS, table, comments)
+    middle = table[8][RING_POINTS.index(VMID)]
+    ranges = (code, [middle * 1.2 ** (other - code) for other in range(osc.RANGES)])
+    comments = [f"corner {corner['name']}, phase-step run at range {code}, band {band}: only that band is measured, "
+                f"at the calibration's points; the other bands are its curve times 1.05 a band and the other ranges "
+                f"1.2 a code, and are not used by that run"]
+    write_parameters(path, corner, filter_rc, taps, pump, detector, poles, RING_POINTS, table, ranges, comments)
 
 
 # Run
-
-def calibration_failure(measured, n):
-    """The controller's reason to fail calibration at N = n from the vmid table and the edge points, or None."""
-    target = calibration.search_target(n)
-    top = osc.BANDS - 1
-    count = calibration.search_count
-    if all(count(measured[(band, VMID)]) < target for band in range(osc.BANDS)) and \
-            count(measured[(top, VHI)]) < target:
-        return f"at N = {n} band {top} on vhi counts {count(measured[(top, VHI)])}, below the target {target}"
-    if all(count(measured[(band, VMID)]) > target for band in range(osc.BANDS)) and \
-            count(measured[(0, VLO)]) > target:
-        return f"at N = {n} band 0 on vlo counts {count(measured[(0, VLO)])}, above the target {target}"
-    return None
-
 
 def run():
     corner = common.corner()
     folder = common.workdir()
     filter_rc = filter_values(corner)
+    top = osc.BANDS - 1
+    count = calibration.search_count
 
     def control_path():
         taps = measure_mux(corner, filter_rc)
         return taps, measure_pump(corner, taps["vmid_v"])
 
-    # The edge points first, with the control path's blocks alongside: band 15 on vhi must reach the target of
-    # N = 18 and band 0 on vlo must stay under that of N = 14, or the controller's calibration fails at that rate
-    # whatever the other bands do, since the bands rise with vtune and with the band code.
-    edges = [(0, VLO), (osc.BANDS - 1, VHI)]
-    jobs = [(1, control_path), (1, lambda: measure_pfd(corner, VMID))]
-    jobs += [(1, frequency_job(corner, runs, name)) for runs, name in ring_tasks(edges, "ring_edge", 1)]
+    # The edge points first, with the control path's blocks and band 8 on vmid at every range alongside: band 15
+    # at range 3 on vhi must reach the target of N = 18 and band 0 at range 0 on vlo must stay under that of
+    # N = 14, or the controller's calibration fails at that rate whatever the other bands and ranges do.
+    jobs = [(1, control_path), (1, lambda: measure_pfd(corner, VMID)),
+            (1, frequency_job(corner, [(top, VHI)], "ring_edge_high", osc.RANGES - 1)),
+            (1, frequency_job(corner, [(0, VLO)], "ring_edge_low", 0))]
+    jobs += [(1, frequency_job(corner, [(osc.SEARCH_BAND, VMID)], f"ring_range{code}", code))
+             for code in range(osc.RANGES)]
     results = in_parallel(jobs)
     (taps, pump), detector = results[0], results[1]
-    measured = {}
-    for found in results[2:]:
-        measured.update(found)
+    highest, lowest = results[2][(top, VHI)], results[3][(0, VLO)]
+    by_range = [results[4 + code][(osc.SEARCH_BAND, VMID)] for code in range(osc.RANGES)]
     common.report("param_icp_trim14_ua", (pump[f"up{NOMINAL_TRIM}"] + pump[f"dn{NOMINAL_TRIM}"]) / 2 * 1e6)
     common.report("param_pfd_min_pulse_ps", detector["pfd_min_pulse_s"] * 1e12)
     common.report("param_preset_tau_ns", taps["preset_tau_s"] * 1e9)
-    count = calibration.search_count
-    top, bottom = measured[(osc.BANDS - 1, VHI)], measured[(0, VLO)]
-    if count(top) < calibration.search_target(max(N_RATES)):
-        raise common.BenchError(f"the controller's calibration fails at N = {max(N_RATES)}: band {osc.BANDS - 1} on "
-                                f"vhi counts {count(top)}, below the target {calibration.search_target(max(N_RATES))} "
-                                f"({calibration.describe(top)}), so the model has no locked point to analyse")
-    if count(bottom) > calibration.search_target(min(N_RATES)):
-        raise common.BenchError(f"the controller's calibration fails at N = {min(N_RATES)}: band 0 on vlo counts "
-                                f"{count(bottom)}, above the target {calibration.search_target(min(N_RATES))} "
-                                f"({calibration.describe(bottom)}), so the model has no locked point to analyse")
+    if count(highest) < calibration.search_target(max(N_RATES)):
+        raise common.BenchError(f"the controller's calibration fails at N = {max(N_RATES)}: band {top} at range "
+                                f"{osc.RANGES - 1} on vhi counts {count(highest)}, below the target "
+                                f"{calibration.search_target(max(N_RATES))} ({calibration.describe(highest)}), so "
+                                f"the model has no locked point to analyse")
+    if count(lowest) > calibration.search_target(min(N_RATES)):
+        raise common.BenchError(f"the controller's calibration fails at N = {min(N_RATES)}: band 0 at range 0 on "
+                                f"vlo counts {count(lowest)}, above the target {calibration.search_target(min(N_RATES))} "
+                                f"({calibration.describe(lowest)}), so the model has no locked point to analyse")
+    dead = [value for value in by_range if not osc.live(value)]
+    if dead:
+        raise common.BenchError(f"band {osc.SEARCH_BAND} on vmid has no oscillation at one range: {dead[0]}")
 
-    # vmid of every band
-    vmid_runs = [(band, VMID) for band in range(osc.BANDS)]
-    for found in in_parallel([(1, frequency_job(corner, runs, name))
+    # the range that the search keeps at N = 16, and every band's vmid there
+    code = next((code for code in range(osc.RANGES - 1)
+                 if count(by_range[code]) >= calibration.range_target(16)), osc.RANGES - 1)
+    common.report("param_range_n16", code)
+    measured = {(osc.SEARCH_BAND, VMID): by_range[code]}
+    vmid_runs = [(band, VMID) for band in range(osc.BANDS) if band != osc.SEARCH_BAND]
+    for found in in_parallel([(1, frequency_job(corner, runs, name, code))
                               for runs, name in ring_tasks(vmid_runs, "ring_vmid", 4)]):
         measured.update(found)
 
-    # The model needs a live ring at every point it reads and a calibration that can succeed at every rate.
+    # The model needs a live ring at every point it reads.
     dead = [value for value in measured.values() if not osc.live(value)]
     if dead:
         raise common.BenchError(f"{len(dead)} ring points have no oscillation, the first {dead[0]}, so the "
                                 f"model's ring table is not complete")
-    for n in N_RATES:
-        reason = calibration_failure(measured, n)
-        if reason:
-            raise common.BenchError(f"the controller's calibration fails {reason}, so the model has no locked "
-                                    f"point to analyse")
     vmid_table = {band: measured[(band, VMID)] for band in range(osc.BANDS)}
 
     # The bands that the search can end on at each rate, the nearest count and the runner-up, at vlo and vhi as
@@ -625,8 +623,9 @@ def run():
     runs = sorted({(band, vtune) for band in full for vtune in (VLO, VHI)} - set(measured),
                   key=lambda run: (run[1], run[0]))
     band = landing[16]
-    jobs = [(2, lambda: noise_sources(corner, band, vmid_table[band])), (1, lambda: measure_pole(corner, band))]
-    jobs += [(1, frequency_job(corner, part, name)) for part, name in ring_tasks(runs, "ring", 3)]
+    jobs = [(2, lambda: noise_sources(corner, band, vmid_table[band], code)),
+            (1, lambda: measure_pole(corner, band, code))]
+    jobs += [(1, frequency_job(corner, part, name, code)) for part, name in ring_tasks(runs, "ring", 3)]
     results = in_parallel(jobs)
     sources, (pole, poles) = results[0], results[1]
     for found in results[2:]:
@@ -641,13 +640,18 @@ def run():
 
     # parameter file
     comments = [
-        f"corner {corner['name']}, ring table: bands {', '.join(map(str, full))} measured at every vtune point",
+        f"corner {corner['name']}, ring table at range {code}, the range search's choice at N = 16: bands "
+        f"{', '.join(map(str, full))} measured at every vtune point",
         f"bands {', '.join(map(str, scaled))} measured at vmid, their other points scaled from the nearest fully "
-        f"measured band at their own vmid frequency; band 0 on vlo and band {osc.BANDS - 1} on vhi measured for the "
-        f"edge checks",
-        f"bands nearest 8 N counts at vmid: {landing[14]}, {landing[16]} and {landing[18]} at N = 14, 16 and 18"]
+        f"measured band at their own vmid frequency; band 0 at range 0 on vlo and band {top} at range "
+        f"{osc.RANGES - 1} on vhi measured for the edge checks",
+        f"band {osc.SEARCH_BAND} measured on vmid at every range; another range's table is this one scaled by "
+        f"that band's ratio",
+        f"bands nearest 8 N counts at vmid at range {code}: {landing[14]}, {landing[16]} and {landing[18]} at "
+        f"N = 14, 16 and 18"]
     path = folder / "model_params.txt"
-    write_parameters(path, corner, filter_rc, taps, pump, detector, (pole, poles), RING_POINTS, table, comments)
+    write_parameters(path, corner, filter_rc, taps, pump, detector, (pole, poles), RING_POINTS, table,
+                     (code, by_range), comments)
 
     # a few of the parameters as figures
     low, high = table[band][RING_POINTS.index(VLO)], table[band][RING_POINTS.index(VHI)]

@@ -22,7 +22,13 @@ xbp preset_src preset vdd 0 bit_driver
 xmux vctrl sel0 sel1 iref vtune vpreset vdd 0 control_mux
 xfilter vctrl vpreset preset 0 loop_filter
 croute vtune 0 {5f*cscale*wire}
-xconverter vtune vcn vcp vdd 0 converter
+iclock vdd irefclock {20u/rscale}
+riclock vdd irefclock 1meg
+xbr0 vdd range0 vdd 0 bit_driver
+xbr1 0 range1 vdd 0 bit_driver
+xbrb0 0 rangeb0 vdd 0 bit_driver
+xbrb1 vdd rangeb1 vdd 0 bit_driver
+xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 irefclock vdd 0 converter
 .ic v(vctrl)=0 v(xfilter.mid)=0
 
 .options method=trap

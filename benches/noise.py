@@ -429,14 +429,16 @@ def pump_noise(vdd, trim):
     return total - flicker, flicker
 
 
-def converter_noise(vdd, weight_vcn, weight_vcp, kv):
+def converter_noise(vdd, weight_vcn, weight_vcp, kv, code):
     """Noise of the mux and converter as a voltage at vtune. In lock the mux passes vctrl, so vctrl is held at
     vmid by an ideal source and the taps stay off the path."""
     lines = [common.deck_head("Octaphase mux and converter noise referred to vtune")]
     lines += ["vsupply vdd 0 {vdd}", "iref vdd iref {20u/rscale}", "riref vdd iref 1meg noisy=0",
               "vsel0 sel0 0 0", "vsel1 sel1 0 0", f"vhold vctrl 0 {VMID} ac 1",
               "xmux vctrl sel0 sel1 iref vtune vpreset vdd 0 control_mux",
-              "xconverter vtune vcn vcp vdd 0 converter",
+              "iclock vdd irefclock {20u/rscale}", "riclock vdd irefclock 1meg noisy=0",
+              *osc.range_levels(code, vdd),
+              "xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 irefclock vdd 0 converter",
               # ideal weighting in the bench: the ring's frequency noise over Kv
               f"bsum sum 0 v = ({weight_vcn:.6e} * v(vcn) + {weight_vcp:.6e} * v(vcp)) / {kv:.6e}",
               ".options sparse", ".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
@@ -457,17 +459,17 @@ def write(name, kind, psd):
     return path
 
 
-def run(corner, band=None, frequency=None):
-    """Noise files at the given band and its frequency at vmid, or at the band that a search of the ring alone
-    finds nearest 4 GHz."""
+def run(corner, band=None, frequency=None, code=0):
+    """Noise files at the given band, range code and frequency at vmid, or at the band that a search of the ring
+    alone finds nearest 4 GHz at that range."""
     started = time.monotonic()
     vdd = corner["vdd"]
     kelvin = corner["temp"] + 273.15
 
     # converter at vmid and either side
     vtunes = (VMID - CONVERTER_STEP, VMID, VMID + CONVERTER_STEP)
-    state = osc.converter_state(vtunes, vdd, "jitter")
-    vcn, vcp = state[VMID]
+    state = osc.converter_state(vtunes, vdd, "jitter", code)
+    vcn, vcp, _ = state[VMID]
     vcn_slope = (state[vtunes[2]][0] - state[vtunes[0]][0]) / (2 * CONVERTER_STEP)
     vcp_slope = (state[vtunes[2]][1] - state[vtunes[0]][1]) / (2 * CONVERTER_STEP)
 
@@ -499,7 +501,7 @@ def run(corner, band=None, frequency=None):
 
         pulse, divider_jitter = divider_run(vdd)
         pump_white, pump_flicker = pump_noise(vdd, trim)
-        converter = converter_noise(vdd, weight_vcn, weight_vcp, kv)
+        converter = converter_noise(vdd, weight_vcn, weight_vcp, kv, code)
         kicked.result()
 
     folder = common.workdir()

@@ -32,8 +32,8 @@ def ring_deck(step):
 def core_deck(step):
     corner = common.corner()
     lines = loop.bench_head("Octaphase core, speed", loop.FIRST_REF)
-    lines += loop.preset_start(corner, 8, 14, False)
-    lines += loop.core_lines(8, 14)
+    lines += loop.preset_start(corner, 1, 8, 14, False)
+    lines += loop.core_lines()
     lines += [f".ic v(xcore.r0)=0 v(xcore.r4)={{vdd}}", ".options method=trap",
               f".tran {step:.0e} {SIMULATED:.1e} 0 {step:.0e} uic", ".control", "run", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"

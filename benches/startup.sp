@@ -11,9 +11,11 @@ vlow low 0 0
 Nbias iref iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ diode, iref drawn out of it
 Npumpbias irefpump iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ 1:1 copy to the pump
 Nmuxbias irefmux iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ 1:1 copy to the mux
+Nclockbias irefclock iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ 1:1 copy to the converter
 Cw_iref iref 0 {0.15f*cscale*wire}
 Cw_irefpump irefpump 0 {0.15f*cscale*wire}
 Cw_irefmux irefmux 0 {0.15f*cscale*wire}
+Cw_irefclock irefclock 0 {0.15f*cscale*wire}
 iref iref 0 {20u/rscale}
 riref iref 0 1meg
 
@@ -45,7 +47,12 @@ xpump upb dn trim0 trim1 trim2 trim3 trim4 cp_en irefpump vctrl vdd 0 charge_pum
 xfilter vctrl vpreset preset 0 loop_filter
 xmux vctrl sel0 sel1 irefmux vtune vpreset vdd 0 control_mux
 cvtuneload vtune 0 {5f*cscale*wire}
-xconverter vtune vcn vcp vdd 0 converter
+* the converter at range 1, the controller's reset code
+xbr0 vdd range0 vdd 0 bit_driver
+xbr1 low range1 vdd 0 bit_driver
+xbrb0 low rangeb0 vdd 0 bit_driver
+xbrb1 vdd rangeb1 vdd 0 bit_driver
+xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 irefclock vdd 0 converter
 
 * Disturbances, 10 ns each: 50 uA out of the pump's vbp at 300 ns, 5 uA out of vtune on vmid at
 * 400 ns and 100 uA out of vpreset at 500 ns. From 600 ns a 5 uA step out of vbp stays on, small
@@ -68,10 +75,14 @@ let vhi = v(xmux.vhi)
 let vmid = v(vtune)
 let vlo = v(xmux.vlo)
 let vpre = v(vpreset)
+let vref = v(xconverter.vref)
+let vswing = v(vdd) - v(xconverter.vswing)
+let vcnout = v(vcn)
+let vcpout = v(vdd) - v(vcp)
 let worst = 0
 
 * power-up at 1 ns, window to 299 ns
-foreach bias vbp vhi vmid vlo vpre
+foreach bias vbp vhi vmid vlo vpre vref vswing vcnout vcpout
   meas tran final find $bias at=299n
   let deviation = abs($bias - final)
   let t_last = 299n
@@ -105,6 +116,7 @@ end
 let vbp_settle_ns = 1e9*vbp_settle
 let taps_settle_ns = 1e9*max(vhi_settle, max(vmid_settle, vlo_settle))
 let vpreset_settle_ns = 1e9*vpre_settle
+let converter_settle_ns = 1e9*max(max(vref_settle, vswing_settle), max(vcnout_settle, vcpout_settle))
 let vbp_recover_ns = 1e9*vbp_recover
 let taps_recover_ns = 1e9*max(vhi_recover, max(vmid_recover, vlo_recover))
 let vpreset_recover_ns = 1e9*vpre_recover
@@ -125,7 +137,7 @@ meas tran step_low min vbp from=602n to=800n
 meas tran step_base avg vbp from=580n to=600n
 let vbp_ring_pct = 100*max(0, step_final - step_low)/(step_peak - step_base)
 
-print vbp_settle_ns taps_settle_ns vpreset_settle_ns vbp_recover_ns taps_recover_ns vpreset_recover_ns
+print vbp_settle_ns taps_settle_ns vpreset_settle_ns converter_settle_ns vbp_recover_ns taps_recover_ns vpreset_recover_ns
 print worst_settle_ns vbp_slew_mv_per_ns vbp_dip_mv vmid_dip_mv vpreset_dip_mv vbp_ring_pct
 .endc
 .end

@@ -8,8 +8,7 @@ Npbias pbias pbias vdd vdd pmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 ps
 
 * references, iref times a resistor, so they move with neither vdd nor rscale
 Nvref vref pbias vdd vdd pmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=2.268e-06 pdej=2.268e-06
-Rref vref vss {17.5k*rscale} $ 0.35 V, vmid of the taps
-Cref vref vss {2p*cscale} $ 35 ns, quiet against the pair and settled well inside the first 200 ns
+Rref vref vss {16k*rscale} $ 0.35 V, vmid of the taps
 Nswing vswing iref vss vss nmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=2.268e-06 pdej=2.268e-06
 Rswing vdd vswing {16.5k*rscale} $ 0.345 V below vdd, where the ring's frequency at a fixed current holds over temperature
 
@@ -50,13 +49,14 @@ Nrctrl replica vcp vdd vdd pmos_lvt l=21n nfin=10 asej=1.46e-14 adej=1.46e-14 ps
 Nrcross replica vdd vdd vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 
 * swing amplifier: vcp falls until the replica's low level sits at vswing
-Natail atail pbias vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07 $ 4 uA
+Natail atail pbias vdd vdd pmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07 $ 8 uA
 Nain amid vswing atail vdd pmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Nainb amp replica atail vdd pmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Namir amid amid vss vss nmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Namirb amp amid vss vss nmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Nvcpsink vcp amp vss vss nmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=2.268e-06 pdej=2.268e-06
-Nvcp vcp vcp vdd vdd pmos_lvt l=21n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=2.268e-06 pdej=2.268e-06
+Namir amid amid vss vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Namirb amp amid vss vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nvcpsink vcp amp vss vss nmos_lvt l=42n nfin=80 asej=1.168e-13 adej=1.168e-13 psej=4.428e-06 pdej=4.428e-06
+Nvcp vcp vcp vdd vdd pmos_lvt l=21n nfin=320 asej=4.672e-13 adej=4.672e-13 psej=1.7388e-05 pdej=1.7388e-05 $ wide, so it carries tens of uA at vcp and holds it against the ring's ripple
+Nbleed vcp iref vss vss nmos_lvt l=42n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06 $ 10 uA at least, so vcp stays stiff where the controlled loads are nearly off (hot)
 
 * wire loads
 Cw_iref iref vss {0.15f*cscale*wire}

@@ -73,6 +73,34 @@ Time step collapse in the longer windows
    with "timestep too small" at the control bits' driver inverters within the first 0.3 ns. Steps of 20 ps
    stopped the same run at 1.2 ns, and 10 ps ran it to the end. The longer windows now take at most 10 ps.
 
+Ring frequency over temperature with the bias from iref
+   With the tail current fixed from iref and vcp taken from a PMOS diode that carries a copy of it, as the
+   first cut did, band 8 at vmid ran 12% faster at 85 °C than at -40 °C at tt, 9.7% at ss and 15.7% at ff
+   (scratch runs of the ring with its loads, rscale = cscale = 1). The swing is then a diode's gate voltage,
+   which falls by some 40 mV as the threshold drops hot, and the frequency follows the swing. The converter
+   now holds the swing with a replica of one sixteenth of a cell's base and an amplifier that sets vcp, so
+   the swing is iref times a resistor.
+
+Replica swing too small for the cold ring
+   A 0.30 V swing left the diode carrying little of the tail current at -40 °C, with vcp driving the
+   controlled loads hard, and the ring ran in a small-signal mode at 0.2 V of swing: 5.08 GHz at -40 °C
+   against 3.91 at 25 °C at tt, and the D2S lost its full swing at ss. With the diode at three quarters of
+   the controlled device and the swing at 0.345 V the frequency moved 1.6% at tt, 5.7% at ss and 2.6% at
+   ff with passives -20% over -40 to 85 °C. A swing reference that partly follows a PMOS threshold
+   overshot the other way (39% faster hot at ss) and was dropped.
+
+Replica saturated at ff and 85 °C
+   Without the passive spread, at ff, 85 °C and range 0, the diode alone carries the tail current at less
+   than the replica's swing, so the amplifier runs out of range with vcp near vdd and the frequency rose
+   9.7% from -40 °C. The ff corner's own passives (-20%) raise iref by a quarter, which keeps the replica in
+   range there; the same case is held by the range search, which picks a higher range when iref is low.
+
+vcp too weak for the ring's ripple
+   The first replica drove vcp through a 40-fin diode at a few microamperes, so the ring's coupling left
+   ±4 mV of ripple on it and the replica loop took nanoseconds to settle: the osc bench saw vcp move 6 mV in
+   its window at vtune 0.15 V. The vcp diode is now 320 fins and its sink 80 fins, and the benches hold
+   every inner node of the converter at its operating point until the ring starts.
+
 Converter noise far over the jitter budget
    The jitter estimate of the model bench gives the converter 12 to 13 ps at tt and ss against its 1.0 ps
    line. Its noise is white from 1 to 100 MHz, so longer devices do not help. Most of it comes from the
