@@ -10,6 +10,7 @@ import re
 import subprocess
 
 import common
+import osc
 from calibration import N, RATIO, TREF, VHI, VLO, VMID, calibrate
 
 LEVEL_SHARE = 0.5         # crossings at half the supply
@@ -46,6 +47,10 @@ STEP_TRANSISTOR = 5e-12   # 50 steps a ring cycle
 STEP_BEHAVIOURAL = 10e-12
 
 FILTER_MIDDLE = "xcontrol.xfilter.mid"
+# The converter's iref input, which the control path's decks load with a diode of its own size, since the clock
+# path is not in them
+CLOCK_IREF_LOAD = ["Nclockload irefclock irefclock 0 0 nmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 "
+                   "psej=2.268e-06 pdej=2.268e-06"]
 
 
 def filter_capacitors():
@@ -174,11 +179,12 @@ def start_state(corner, state):
     return lines
 
 
-def whole_deck(corner, code, band, trim, state, ref_delay, pump_on, stop):
+def whole_deck(corner, code, band, trim, state, converter, ref_delay, pump_on, stop):
     lines = bench_head("Octaphase loop, whole core on transistors from the preset", ref_delay)
     lines += preset_start(corner, code, band, trim, pump_on)
     lines += core_lines()
     lines += start_state(corner, state)
+    lines += osc.converter_hold(converter, "xcore.xclock.", "converter", "xcore.irefclock")
     lines += run_lines(stop, STEP_TRANSISTOR, ["v(ref)", "v(fb)", "v(ph0)", "v(xcore.xcontrol.vctrl)", "i(vdd)"],
                        bias_measures("xcore.", HOLD - BIAS_LEAD))
     return "\n".join(lines) + "\n"
@@ -251,7 +257,7 @@ def check_biases(log, state, run):
     return errors[worst]
 
 
-def in_lock_deck(corner, code, band, trim, state, ref_delay, pump_on, stop, step=None):
+def in_lock_deck(corner, code, band, trim, state, converter, ref_delay, pump_on, stop, step=None):
     """The whole core started in lock; step = (time, shift) delays the reference from that time on, and a shift of
     0 gives the same source without the step."""
     lines = bench_head("Octaphase loop, whole core on transistors started in lock", ref_delay, step, stop,
@@ -261,6 +267,7 @@ def in_lock_deck(corner, code, band, trim, state, ref_delay, pump_on, stop, step
     lines += drive(corner, static, {"cp_en": (0, 1 if pump_on else 0)}, HOLD_IN_LOCK)
     lines += core_lines()
     lines += start_state(corner, state)
+    lines += osc.converter_hold(converter, "xcore.xclock.", "converter", "xcore.irefclock")
     lines += run_lines(stop, STEP_TRANSISTOR,
                        ["v(ref)", "v(fb)", "v(ph0)", "v(xcore.xcontrol.vctrl)", f"v(xcore.{FILTER_MIDDLE})",
                         "filter_charge", "i(vdd)"],
@@ -388,6 +395,7 @@ def run():
     lock_point = lock_vtune(fit)
     common.report("vctrl_locked_v", lock_point)
     locked = control_state(corner, trim, locked_bits(), (lock_point, lock_point), "state_locked")
+    converter = osc.converter_state([lock_point], corner["vdd"], "state_converter", code)[lock_point]
 
     def settling_run():
         for length in SETTLE_BEHAVIOURAL:
@@ -418,13 +426,13 @@ def run():
     # same state, and their difference is the transistors' step response.
     folder = common.workdir()
     opened, delay, ref_edge = open_run(
-        lambda delay, pump, end, _: in_lock_deck(corner, code, band, trim, locked, delay, pump, end), "in_lock", HOLD_IN_LOCK,
-        0.0, level)
+        lambda delay, pump, end, _: in_lock_deck(corner, code, band, trim, locked, converter, delay, pump, end), "in_lock",
+        HOLD_IN_LOCK, 0.0, level)
     stop = in_lock_stop(ref_edge)
     runs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         for name, shift in (("in_lock", STEP_SHIFT), ("in_lock_flat", 0.0)):
-            text = in_lock_deck(corner, code, band, trim, locked, delay, True, stop,
+            text = in_lock_deck(corner, code, band, trim, locked, converter, delay, True, stop,
                                 (step_edge(ref_edge) - TREF / 2, shift))
             runs[name] = pool.submit(common.ngspice, text, name, IN_LOCK_MINUTES, name)
         logs = {name: future.result() for name, future in runs.items()}
@@ -571,8 +579,10 @@ def run_whole():
 
     stop = HOLD + SETTLE_WHOLE
     preset = preset_state(corner, trim)
+    converter = osc.converter_state([VMID], corner["vdd"], "state_converter", code)[VMID]
     _, path, ref_edge, log = open_then_closed(
-        lambda delay, pump, end, _: whole_deck(corner, code, band, trim, preset, delay, pump, end), "whole", HOLD,
+        lambda delay, pump, end, _: whole_deck(corner, code, band, trim, preset, converter, delay, pump, end), "whole",
+        HOLD,
         START_ERROR, stop, level, WHOLE_MINUTES)
     common.report("bias_error_mv", check_biases(log, preset, "whole") * 1e3)
     lock, rows = settling(path, HOLD, ref_edge, level)

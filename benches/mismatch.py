@@ -18,7 +18,8 @@ TARGET = 4.00e9
 TOLERANCE = 0.002        # each seed is retuned by vtune to within this of the target
 IDEAL_PS = 31.25         # an eighth of the period at 4 GHz
 KV_OFFSET = 0.02         # nominal Kv from runs this far either side of vmid
-MOST_RUNS = 3            # a short run, the retune by the nominal Kv, and one by the secant
+MOST_RUNS = 4            # a short run, the retune by the nominal Kv, and two by the secant
+BAND_STEPS = 3           # bands a seed may move from the nominal one
 STEP = 2e-12             # runs whose phases are measured
 SEARCH_STEP = 5e-12      # runs that give a frequency alone, 50 steps a cycle at 4 GHz
 SETTLE = 1.0e-9
@@ -122,10 +123,12 @@ def converter_state(netlist, code, vtune, vdd, name, folder):
              "vsupply_op vdd_op 0 {vdd}", f"vtune_op vtune_op 0 {vtune:.5f}",
              *(line.replace("vdd", "vdd_op") for line in osc.iref_source("iref_op")),
              *osc.range_levels(code, vdd, "range_op"),
-             f"xconverter_op vtune_op vcn_op vcp_op range_op0 range_op1 range_opb0 range_opb1 iref_op vdd_op 0 "
+             "vcpen_op cpen_op 0 {vdd}",
+             f"xconverter_op vtune_op vcn_op vcp_op range_op0 range_op1 range_opb0 range_opb1 cpen_op iref_op vdd_op 0 "
              f"{converter}",
              ".control", "op", "echo state_vcn = $&v(vcn_op)", "echo state_vcp = $&v(vcp_op)",
-             *(f"echo state_{node} = $&v(xconverter_op.{node})" for node in osc.CONVERTER_NODES), ".endc", ".end"]
+             *(f"echo state_{node} = $&v(xconverter_op.{node})" for node in osc.CONVERTER_NODES),
+             "echo state_iref = $&v(iref_op)", ".endc", ".end"]
     found = common.values(common.ngspice("\n".join(lines) + "\n", f"{name}_op", 20, folder))
     return osc.converter_values(found, "state", vtune)
 
@@ -206,7 +209,8 @@ def tuned(netlist, code, band, vtune, kv, vdd, name, folder):
             kv = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
         vtune = tried[-1][0] + (TARGET - tried[-1][1]) / kv
         if not osc.MARGIN <= vtune <= vdd - osc.MARGIN:
-            raise common.BenchError(f"{name} needs vtune {vtune:.3f} V, outside the window, to reach 4.00 GHz")
+            raise OutOfWindow(f"{name} needs vtune {vtune:.3f} V at band {band}, outside the window, to reach "
+                              f"4.00 GHz", 1 if vtune > vdd - osc.MARGIN else -1)
         path = clock_run(netlist, code, band, vtune, vdd, STOP, f"{name}_run{attempt}", folder)
         found = frequency(path, vdd, STOP)
         tried.append((vtune, found))
@@ -228,12 +232,34 @@ def phase_figures(path, vdd):
     return spacings, figures["spacing_error_ps"], duties
 
 
+class OutOfWindow(common.BenchError):
+    """A seed that the retune would take outside the vtune window, and the band step that brings it back."""
+
+    def __init__(self, message, step):
+        super().__init__(message)
+        self.step = step
+
+
 def seed_run(found, top, seed, code, band, vtune, kv, vdd):
+    """One seed retuned to 4.00 GHz. The converter's mirrors move a seed's frequency by several percent, so
+    where the nominal band would need vtune outside its window the seed is retuned on the next band, up to
+    BAND_STEPS of them, as the controller's band search would place it."""
     netlist, offsets = uniquified(found, top, seed)
     folder = f"seed{seed}"
-    path, vtune, measured, runs = tuned(netlist, code, band, vtune, kv, vdd, folder, folder)
+    name = folder
+    for _ in range(BAND_STEPS + 1):
+        try:
+            path, vtune, measured, runs = tuned(netlist, code, band, vtune, kv, vdd, name, folder)
+            break
+        except OutOfWindow as error:
+            band += error.step
+            if band not in range(osc.BANDS):
+                raise
+            vtune, name = osc.VMID, f"{folder}_band{band:02d}"
+    else:
+        raise common.BenchError(f"seed {seed} needs more than {BAND_STEPS} band steps from the nominal band")
     spacings, error, duties = phase_figures(path, vdd)
-    return {"seed": seed, "vtune": vtune, "frequency": measured, "runs": runs, "spacings": spacings,
+    return {"seed": seed, "band": band, "vtune": vtune, "frequency": measured, "runs": runs, "spacings": spacings,
             "error": error, "duties": duties, "devices": len(offsets),
             "offset_sigma": statistics.pstdev([shift * math.sqrt(fins) for shift, fins in offsets.values()])}
 
@@ -264,9 +290,10 @@ def run():
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda seed: seed_run(found, top, seed, code, band, start, kv, vdd), SEEDS))
 
-    lines = ["# seed vtune_v frequency_hz runs spacing_0..7_ps worst_error_ps duty_min_0..7_pct duty_max_0..7_pct"]
+    lines = ["# seed band vtune_v frequency_hz runs spacing_0..7_ps worst_error_ps duty_min_0..7_pct "
+             "duty_max_0..7_pct (runs on the last band)"]
     for result in results:
-        lines.append(" ".join([str(result["seed"]), f"{result['vtune']:.5f}", f"{result['frequency']:.6e}",
+        lines.append(" ".join([str(result["seed"]), str(result["band"]), f"{result['vtune']:.5f}", f"{result['frequency']:.6e}",
                                str(result["runs"]), *(f"{s:.3f}" for s in result["spacings"]), f"{result['error']:.3f}",
                                *(f"{low:.3f}" for low, _ in result["duties"]),
                                *(f"{high:.3f}" for _, high in result["duties"])]))
@@ -301,4 +328,5 @@ def run():
     common.report("crossing_sigma_ps", math.sqrt(statistics.fmean(d * d for d in crossing_spread)))
     common.report("spacing_systematic_ps", max(abs(m - IDEAL_PS) for m in mean_spacing))
     common.report("retune_runs_max", max(result["runs"] for result in results))
+    common.report("seeds_on_next_band", sum(result["band"] != band for result in results))
     common.report("offset_sigma_one_fin_mv", 1e3 * statistics.fmean(result["offset_sigma"] for result in results))

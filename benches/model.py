@@ -225,7 +225,8 @@ def measure_mux(corner, filter_rc):
     lines += ["xmux vctrl sel0 sel1 irefmux vtune vpreset vdd 0 control_mux",
               "xfilter vctrl vpreset preset 0 loop_filter",
               *osc.range_levels(1, vdd),
-              "xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 irefclock vdd 0 converter",
+              "vconverter_en converter_en 0 0",
+              "xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 converter_en irefclock vdd 0 converter",
               "cvtuneload vtune 0 {5f*cscale*wire}",
               ".ic v(vctrl)=0 v(xfilter.mid)=0", ".tran 10p 160n"]
     lines += control_block(["run", "wrdata mux.txt v(preset) v(vctrl) v(xfilter.mid) v(vpreset) v(vtune)"])

@@ -17,8 +17,8 @@ RANGES = 4
 SEARCH_BAND = 8          # the range search counts band 8 on vmid
 IREF = 20e-6             # iref is 20 uA / rscale, from a source with 1 MOhm in parallel
 DRIFT_TEMPS = (-40, 25, 85)
-CONVERTER_NODES = ("amp", "amid", "atail", "replica", "rtail", "vref", "vswing", "tuned", "dummy", "sa", "sb",
-                   "pbias")
+CONVERTER_NODES = ("amp", "amid", "atail", "replica", "rtail", "vref", "vrefraw", "vswing", "vswingraw", "cp_enb",
+                   "tuned", "dummy", "sa", "sb", "pbias")
 DRIFT_SUPPLIES = (0.665, 0.70, 0.735)
 STEP = 5e-12
 SETTLE = 1.0e-9          # ring start-up from the kick, left out of the frequency
@@ -69,10 +69,11 @@ def bench_cells():
         lines += [f"vratio{bit} ratio_set{bit} 0 {{vdd*{(RATIO >> bit) & 1}}}",
                   f"xratio{bit} ratio_set{bit} ratio{bit} vdd 0 bit_driver",
                   f"vrangebit{bit} range_set{bit} 0 0", f"xrange{bit} range_set{bit} range{bit} vdd 0 bit_driver"]
+    lines += ["vcpen cp_en_set 0 {vdd}", "xcpen cp_en_set cp_en vdd 0 bit_driver"]
     lines += iref_source("iref")
 
     phases = " ".join(f"ph{k}" for k in range(8))
-    lines.append(f"xclock vtune iref {phases} fb div2 band0 band1 band2 band3 range0 range1 ratio0 ratio1 vdd 0 "
+    lines.append(f"xclock vtune iref {phases} fb div2 band0 band1 band2 band3 range0 range1 ratio0 ratio1 cp_en vdd 0 "
                  f"pll_clock")
     lines += ["cdiv2load div2 0 2f", "cfbload fb 0 2f"]
     for k in range(8):
@@ -81,8 +82,13 @@ def bench_cells():
 
 
 def iref_source(node):
-    """iref into the clock path, as the core's mirror feeds it, with the reference's 1 MOhm in parallel."""
-    return [f"iiref vdd {node} {{{IREF:g}/rscale}}", f"riref vdd {node} 1meg"]
+    """iref into the clock path through a copy of the core's bias split: the reference's 20 uA / rscale with
+    1 MOhm in parallel drawn from a PMOS diode, and the PMOS copy that feeds the converter, so the bench's
+    clock path runs on the core's own current."""
+    junctions = "asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07"
+    return [f"Nirefdiode irefsource irefsource vdd vdd pmos_lvt l=42n nfin=8 {junctions}",
+            f"iiref irefsource 0 {{{IREF:g}/rscale}}", "riref irefsource 0 1meg",
+            f"Nirefcopy {node} irefsource vdd vdd pmos_lvt l=42n nfin=8 {junctions}"]
 
 
 def range_levels(code, vdd, prefix="range"):
@@ -99,12 +105,13 @@ def converter_state(vtunes, vdd, name, code=0, header=None):
     """vcn, vcp and the inner nodes of the converter alone at each vtune and a range code, so the clock path
     starts with them settled: {vtune: (vcn, vcp, {inner node: V})}."""
     lines = [common.deck_head(f"Octaphase converter operating points, {name}", header), "vsupply vdd 0 {vdd}",
-             f"vtune vtune 0 {VMID}", *iref_source("iref"), *range_levels(code, vdd),
-             "xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 iref vdd 0 converter", ".control"]
+             f"vtune vtune 0 {VMID}", *iref_source("iref"), *range_levels(code, vdd), "vcpen cp_en 0 {vdd}",
+             "xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 cp_en iref vdd 0 converter", ".control"]
     for index, vtune in enumerate(vtunes):
         lines += [f"alter vtune dc={vtune:.4f}", "op", f"echo state{index}_vcn = $&v(vcn)",
                   f"echo state{index}_vcp = $&v(vcp)"]
         lines += [f"echo state{index}_{node} = $&v(xconverter.{node})" for node in CONVERTER_NODES]
+        lines.append(f"echo state{index}_iref = $&v(iref)")
         lines.append("destroy all")
     lines += [".endc", ".end"]
     found = common.values(common.ngspice("\n".join(lines) + "\n", f"{name}_converter"))
@@ -115,7 +122,7 @@ def converter_values(found, prefix, vtune):
     """(vcn, vcp, {inner node: V}) from the echoed figures of one operating point."""
     try:
         return (found[f"{prefix}_vcn"], found[f"{prefix}_vcp"],
-                {node: found[f"{prefix}_{node}"] for node in CONVERTER_NODES})
+                {node: found[f"{prefix}_{node}"] for node in CONVERTER_NODES + ("iref",)})
     except KeyError:
         raise common.BenchError(f"the converter's operating point at vtune {vtune:.3f} V was not printed") from None
 
@@ -144,19 +151,21 @@ def deck(runs, vdd, vtune, state, name, code=0, header=None):
     return "\n".join(lines) + "\n", files
 
 
-def converter_hold(state, prefix="xclock."):
+def converter_hold(state, prefix="xclock.", tag="c", iref="iref"):
     """.ic values and ideal switches that hold the clock path's vcn, vcp and the converter's inner nodes at their
     operating point until HOLD_RELEASE; the replica's amplifier otherwise takes nanoseconds to recover from
-    nodes that start at 0 V."""
+    nodes that start at 0 V. iref names the converter's iref input in the deck, which carries its filter
+    capacitor."""
     vcn, vcp, inner = state
     nodes = {f"{prefix}vcn": vcn, f"{prefix}vcp": vcp}
-    nodes.update({f"{prefix}xconverter.{node}": value for node, value in inner.items()})
+    nodes.update({f"{prefix}xconverter.{node}": value for node, value in inner.items() if node != "iref"})
+    nodes[iref] = inner["iref"]
     lines = [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in nodes.items()),
-             f"vhold_release hold_release 0 pwl(0 1 {HOLD_RELEASE:.3e} 1 {HOLD_RELEASE + 10e-12:.3e} 0)",
-             ".model state_hold sw vt=0.5 vh=0 ron=10 roff=1e15"]
+             f"v{tag}_release {tag}_release 0 pwl(0 1 {HOLD_RELEASE:.3e} 1 {HOLD_RELEASE + 10e-12:.3e} 0)",
+             f".model {tag}_hold sw vt=0.5 vh=0 ron=10 roff=1e15"]
     for index, (node, value) in enumerate(nodes.items()):
-        lines += [f"vhold_c{index} hold_c{index} 0 {value:.6f}",
-                  f"shold_c{index} hold_c{index} {node} hold_release 0 state_hold"]
+        lines += [f"v{tag}_hold{index} {tag}_hold{index} 0 {value:.6f}",
+                  f"s{tag}_hold{index} {tag}_hold{index} {node} {tag}_release 0 {tag}_hold"]
     return lines
 
 

@@ -47,12 +47,13 @@ xpump upb dn trim0 trim1 trim2 trim3 trim4 cp_en irefpump vctrl vdd 0 charge_pum
 xfilter vctrl vpreset preset 0 loop_filter
 xmux vctrl sel0 sel1 irefmux vtune vpreset vdd 0 control_mux
 cvtuneload vtune 0 {5f*cscale*wire}
-* the converter at range 1, the controller's reset code
+* the converter at range 1 with its filters bypassed, as the controller holds them from reset
 xbr0 vdd range0 vdd 0 bit_driver
 xbr1 low range1 vdd 0 bit_driver
 xbrb0 low rangeb0 vdd 0 bit_driver
 xbrb1 vdd rangeb1 vdd 0 bit_driver
-xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 irefclock vdd 0 converter
+xbce low converter_en vdd 0 bit_driver
+xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 converter_en irefclock vdd 0 converter
 
 * Disturbances, 10 ns each: 50 uA out of the pump's vbp at 300 ns, 5 uA out of vtune on vmid at
 * 400 ns and 100 uA out of vpreset at 500 ns. From 600 ns a 5 uA step out of vbp stays on, small

@@ -4,104 +4,103 @@
 * input pair and base tail
 Ninp outn inp tail vss nmos_lvt l=21n nfin=384 asej=5.6064e-13 adej=5.6064e-13 psej=2.0844e-05 pdej=2.0844e-05 $ eight times the first cut, for the phase-spacing budget
 Ninn outp inn tail vss nmos_lvt l=21n nfin=384 asej=5.6064e-13 adej=5.6064e-13 psej=2.0844e-05 pdej=2.0844e-05 $ matched to Ninp
-Ntail tail vcn vss vss nmos_lvt l=42n nfin=480 asej=7.008e-13 adej=7.008e-13 psej=2.6028e-05 pdej=2.6028e-05 $ base weight 20 at 24 fins a weight; always on, so band 0 has its own tail and loads
+Ntail tail vcn vss vss nmos_lvt l=42n nfin=432 asej=6.3072e-13 adej=6.3072e-13 psej=2.3436e-05 pdej=2.3436e-05 $ base weight 18 at 24 fins a weight; always on, so band 0 has its own tail and loads
 
 * base loads
-Ndiodep outp outp vdd vdd pmos_lvt l=21n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06 $ one diode fin per four tail fins, so the diode alone never holds the converter's swing at ff and 85 C
+Ndiodep outp outp vdd vdd pmos_lvt l=21n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06 $ 120 diode fins to 432 tail fins, so the diode alone never holds the converter's swing at ff and 85 C
 Nctrlp outp vcp vdd vdd pmos_lvt l=21n nfin=160 asej=2.336e-13 adej=2.336e-13 psej=8.748e-06 pdej=8.748e-06 $ carries what the diode does not at the converter's swing
 Ncrossp outp outn vdd vdd pmos_lvt l=21n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06 $ equal to the diode; the vcp device keeps the net load positive, so the cell cannot latch
 Ndioden outn outn vdd vdd pmos_lvt l=21n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06
 Nctrln outn vcp vdd vdd pmos_lvt l=21n nfin=160 asej=2.336e-13 adej=2.336e-13 psej=8.748e-06 pdej=8.748e-06
 Ncrossn outn outp vdd vdd pmos_lvt l=21n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06
 
-* Band legs. A leg has 24 tail fins and about 14 fins of its vcp device per unit of weight, with the
-* diode and cross-coupled devices at three quarters of that, against 8 and 6 in the base, so the loads
-* run from a quarter (band 0) to a third (band 15) of the tail fins and the upper bands keep their step.
-* Every leg carries one extra tail fin's worth (eight fins) to make up for the fixed wire and switch load
-* that it adds. The diode of one side and the cross-coupled device of the other both take their gate
-* from the same output, so they share one switched gate net, which halves that fixed load. The gate
-* switches are eight times the first cut's, so the diode legs' gate nets keep their time constant.
+* Band legs, binary from 24 tail fins, against 432 in the base, so the first step stays under 5%. A leg has
+* about 17 fins of its vcp device and 12.6 of the diode and the cross-coupled device per unit of weight, 1.2
+* times the base's share, so the upper bands run at a slightly smaller swing and keep more of their step.
+* The diode of one side and the cross-coupled device of the other both take their gate from the same
+* output, so they share one switched gate net, which halves that fixed load. The gate switches are eight
+* times the first cut's, so the diode legs' gate nets keep their time constant.
 
 * leg 0, weight 1
-Ntail0 tail gt0 vss vss nmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Ntail0 tail gt0 vss vss nmos_lvt l=42n nfin=24 asej=3.504e-14 adej=3.504e-14 psej=1.404e-06 pdej=1.404e-06
 Ntgt0n vcn band0 gt0 vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Ntgt0p vcn bandb0 gt0 vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Nofft0 gt0 bandb0 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nctrl0p outp gc0 vdd vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nctrl0n outn gc0 vdd vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Nctrl0p outp gc0 vdd vdd pmos_lvt l=21n nfin=17 asej=2.482e-14 adej=2.482e-14 psej=1.026e-06 pdej=1.026e-06
+Nctrl0n outn gc0 vdd vdd pmos_lvt l=21n nfin=17 asej=2.482e-14 adej=2.482e-14 psej=1.026e-06 pdej=1.026e-06
 Ntgc0n vcp band0 gc0 vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Ntgc0p vcp bandb0 gc0 vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Noffc0 gc0 band0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode0p outp g0p vdd vdd pmos_lvt l=21n nfin=12 asej=1.752e-14 adej=1.752e-14 psej=7.56e-07 pdej=7.56e-07
-Ncross0n outn g0p vdd vdd pmos_lvt l=21n nfin=12 asej=1.752e-14 adej=1.752e-14 psej=7.56e-07 pdej=7.56e-07
+Ndiode0p outp g0p vdd vdd pmos_lvt l=21n nfin=13 asej=1.898e-14 adej=1.898e-14 psej=8.1e-07 pdej=8.1e-07
+Ncross0n outn g0p vdd vdd pmos_lvt l=21n nfin=13 asej=1.898e-14 adej=1.898e-14 psej=8.1e-07 pdej=8.1e-07
 Ntg0pn outp band0 g0p vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Ntg0pp outp bandb0 g0p vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Noff0p g0p band0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode0n outn g0n vdd vdd pmos_lvt l=21n nfin=12 asej=1.752e-14 adej=1.752e-14 psej=7.56e-07 pdej=7.56e-07
-Ncross0p outp g0n vdd vdd pmos_lvt l=21n nfin=12 asej=1.752e-14 adej=1.752e-14 psej=7.56e-07 pdej=7.56e-07
+Ndiode0n outn g0n vdd vdd pmos_lvt l=21n nfin=13 asej=1.898e-14 adej=1.898e-14 psej=8.1e-07 pdej=8.1e-07
+Ncross0p outp g0n vdd vdd pmos_lvt l=21n nfin=13 asej=1.898e-14 adej=1.898e-14 psej=8.1e-07 pdej=8.1e-07
 Ntg0nn outn band0 g0n vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Ntg0np outn bandb0 g0n vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Noff0n g0n band0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 
 * leg 1, weight 2
-Ntail1 tail gt1 vss vss nmos_lvt l=42n nfin=56 asej=8.176e-14 adej=8.176e-14 psej=3.132e-06 pdej=3.132e-06
+Ntail1 tail gt1 vss vss nmos_lvt l=42n nfin=48 asej=7.008e-14 adej=7.008e-14 psej=2.7e-06 pdej=2.7e-06
 Ntgt1n vcn band1 gt1 vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Ntgt1p vcn bandb1 gt1 vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Nofft1 gt1 bandb1 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nctrl1p outp gc1 vdd vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
-Nctrl1n outn gc1 vdd vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Nctrl1p outp gc1 vdd vdd pmos_lvt l=21n nfin=34 asej=4.964e-14 adej=4.964e-14 psej=1.944e-06 pdej=1.944e-06
+Nctrl1n outn gc1 vdd vdd pmos_lvt l=21n nfin=34 asej=4.964e-14 adej=4.964e-14 psej=1.944e-06 pdej=1.944e-06
 Ntgc1n vcp band1 gc1 vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Ntgc1p vcp bandb1 gc1 vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Noffc1 gc1 band1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode1p outp g1p vdd vdd pmos_lvt l=21n nfin=24 asej=3.504e-14 adej=3.504e-14 psej=1.404e-06 pdej=1.404e-06
-Ncross1n outn g1p vdd vdd pmos_lvt l=21n nfin=24 asej=3.504e-14 adej=3.504e-14 psej=1.404e-06 pdej=1.404e-06
+Ndiode1p outp g1p vdd vdd pmos_lvt l=21n nfin=25 asej=3.65e-14 adej=3.65e-14 psej=1.458e-06 pdej=1.458e-06
+Ncross1n outn g1p vdd vdd pmos_lvt l=21n nfin=25 asej=3.65e-14 adej=3.65e-14 psej=1.458e-06 pdej=1.458e-06
 Ntg1pn outp band1 g1p vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Ntg1pp outp bandb1 g1p vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Noff1p g1p band1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode1n outn g1n vdd vdd pmos_lvt l=21n nfin=24 asej=3.504e-14 adej=3.504e-14 psej=1.404e-06 pdej=1.404e-06
-Ncross1p outp g1n vdd vdd pmos_lvt l=21n nfin=24 asej=3.504e-14 adej=3.504e-14 psej=1.404e-06 pdej=1.404e-06
+Ndiode1n outn g1n vdd vdd pmos_lvt l=21n nfin=25 asej=3.65e-14 adej=3.65e-14 psej=1.458e-06 pdej=1.458e-06
+Ncross1p outp g1n vdd vdd pmos_lvt l=21n nfin=25 asej=3.65e-14 adej=3.65e-14 psej=1.458e-06 pdej=1.458e-06
 Ntg1nn outn band1 g1n vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Ntg1np outn bandb1 g1n vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Noff1n g1n band1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 
 * leg 2, weight 4
-Ntail2 tail gt2 vss vss nmos_lvt l=42n nfin=104 asej=1.5184e-13 adej=1.5184e-13 psej=5.724e-06 pdej=5.724e-06
+Ntail2 tail gt2 vss vss nmos_lvt l=42n nfin=96 asej=1.4016e-13 adej=1.4016e-13 psej=5.292e-06 pdej=5.292e-06
 Ntgt2n vcn band2 gt2 vss nmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Ntgt2p vcn bandb2 gt2 vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Nofft2 gt2 bandb2 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nctrl2p outp gc2 vdd vdd pmos_lvt l=21n nfin=56 asej=8.176e-14 adej=8.176e-14 psej=3.132e-06 pdej=3.132e-06
-Nctrl2n outn gc2 vdd vdd pmos_lvt l=21n nfin=56 asej=8.176e-14 adej=8.176e-14 psej=3.132e-06 pdej=3.132e-06
+Nctrl2p outp gc2 vdd vdd pmos_lvt l=21n nfin=67 asej=9.782e-14 adej=9.782e-14 psej=3.726e-06 pdej=3.726e-06
+Nctrl2n outn gc2 vdd vdd pmos_lvt l=21n nfin=67 asej=9.782e-14 adej=9.782e-14 psej=3.726e-06 pdej=3.726e-06
 Ntgc2n vcp band2 gc2 vss nmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Ntgc2p vcp bandb2 gc2 vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Noffc2 gc2 band2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode2p outp g2p vdd vdd pmos_lvt l=21n nfin=42 asej=6.132e-14 adej=6.132e-14 psej=2.376e-06 pdej=2.376e-06
-Ncross2n outn g2p vdd vdd pmos_lvt l=21n nfin=42 asej=6.132e-14 adej=6.132e-14 psej=2.376e-06 pdej=2.376e-06
+Ndiode2p outp g2p vdd vdd pmos_lvt l=21n nfin=50 asej=7.3e-14 adej=7.3e-14 psej=2.808e-06 pdej=2.808e-06
+Ncross2n outn g2p vdd vdd pmos_lvt l=21n nfin=50 asej=7.3e-14 adej=7.3e-14 psej=2.808e-06 pdej=2.808e-06
 Ntg2pn outp band2 g2p vss nmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Ntg2pp outp bandb2 g2p vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Noff2p g2p band2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode2n outn g2n vdd vdd pmos_lvt l=21n nfin=42 asej=6.132e-14 adej=6.132e-14 psej=2.376e-06 pdej=2.376e-06
-Ncross2p outp g2n vdd vdd pmos_lvt l=21n nfin=42 asej=6.132e-14 adej=6.132e-14 psej=2.376e-06 pdej=2.376e-06
+Ndiode2n outn g2n vdd vdd pmos_lvt l=21n nfin=50 asej=7.3e-14 adej=7.3e-14 psej=2.808e-06 pdej=2.808e-06
+Ncross2p outp g2n vdd vdd pmos_lvt l=21n nfin=50 asej=7.3e-14 adej=7.3e-14 psej=2.808e-06 pdej=2.808e-06
 Ntg2nn outn band2 g2n vss nmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Ntg2np outn bandb2 g2n vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Noff2n g2n band2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 
 * leg 3, weight 8
-Ntail3 tail gt3 vss vss nmos_lvt l=42n nfin=200 asej=2.92e-13 adej=2.92e-13 psej=1.0908e-05 pdej=1.0908e-05
+Ntail3 tail gt3 vss vss nmos_lvt l=42n nfin=192 asej=2.8032e-13 adej=2.8032e-13 psej=1.0476e-05 pdej=1.0476e-05
 Ntgt3n vcn band3 gt3 vss nmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Ntgt3p vcn bandb3 gt3 vdd pmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Nofft3 gt3 bandb3 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nctrl3p outp gc3 vdd vdd pmos_lvt l=21n nfin=112 asej=1.6352e-13 adej=1.6352e-13 psej=6.156e-06 pdej=6.156e-06
-Nctrl3n outn gc3 vdd vdd pmos_lvt l=21n nfin=112 asej=1.6352e-13 adej=1.6352e-13 psej=6.156e-06 pdej=6.156e-06
+Nctrl3p outp gc3 vdd vdd pmos_lvt l=21n nfin=134 asej=1.9564e-13 adej=1.9564e-13 psej=7.344e-06 pdej=7.344e-06
+Nctrl3n outn gc3 vdd vdd pmos_lvt l=21n nfin=134 asej=1.9564e-13 adej=1.9564e-13 psej=7.344e-06 pdej=7.344e-06
 Ntgc3n vcp band3 gc3 vss nmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Ntgc3p vcp bandb3 gc3 vdd pmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Noffc3 gc3 band3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode3p outp g3p vdd vdd pmos_lvt l=21n nfin=84 asej=1.2264e-13 adej=1.2264e-13 psej=4.644e-06 pdej=4.644e-06
-Ncross3n outn g3p vdd vdd pmos_lvt l=21n nfin=84 asej=1.2264e-13 adej=1.2264e-13 psej=4.644e-06 pdej=4.644e-06
+Ndiode3p outp g3p vdd vdd pmos_lvt l=21n nfin=101 asej=1.4746e-13 adej=1.4746e-13 psej=5.562e-06 pdej=5.562e-06
+Ncross3n outn g3p vdd vdd pmos_lvt l=21n nfin=101 asej=1.4746e-13 adej=1.4746e-13 psej=5.562e-06 pdej=5.562e-06
 Ntg3pn outp band3 g3p vss nmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Ntg3pp outp bandb3 g3p vdd pmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Noff3p g3p band3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode3n outn g3n vdd vdd pmos_lvt l=21n nfin=84 asej=1.2264e-13 adej=1.2264e-13 psej=4.644e-06 pdej=4.644e-06
-Ncross3p outp g3n vdd vdd pmos_lvt l=21n nfin=84 asej=1.2264e-13 adej=1.2264e-13 psej=4.644e-06 pdej=4.644e-06
+Ndiode3n outn g3n vdd vdd pmos_lvt l=21n nfin=101 asej=1.4746e-13 adej=1.4746e-13 psej=5.562e-06 pdej=5.562e-06
+Ncross3p outp g3n vdd vdd pmos_lvt l=21n nfin=101 asej=1.4746e-13 adej=1.4746e-13 psej=5.562e-06 pdej=5.562e-06
 Ntg3nn outn band3 g3n vss nmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Ntg3np outn bandb3 g3n vdd pmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Noff3n g3n band3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07

@@ -1,8 +1,9 @@
 * Octaphase clock path: converter, ring, phase chains and divider
-.subckt pll_clock vtune iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb div2 band0 band1 band2 band3 range0 range1 ratio0 ratio1 vdd vss
+.subckt pll_clock vtune iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb div2 band0 band1 band2 band3 range0 range1 ratio0 ratio1
++ cp_en vdd vss
 
 * converter
-xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 iref vdd vss converter
+xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 cp_en iref vdd vss converter
 
 * band and range complements
 Nbandn0 bandb0 band0 vss vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ static bits, small

@@ -13,17 +13,25 @@ Nothing here is extracted from a layout.
 Operation
 ---------
 
-The ring is a four-stage differential oscillator. Each delay cell has an NMOS input pair of 48 fins, a tail
-on vcn, and a symmetric load made of a diode-connected PMOS beside a PMOS on vcp, with a cross-coupled PMOS
-pair alongside. A 4-bit band code adds legs of weight 1, 2, 4 and 8 to the tail and to all three loads at
-once. The legs switch gates only, so the stack stays three devices high. The converter turns vtune into vcn,
-which rises, and vcp, which falls, so one filter voltage moves both the tail current and the load. It draws
-about 8.3 mA at tt, far more than its levels need, because its channel noise referred to vtune falls only as
-the square root of its current, and every branch is 56 times as wide as the levels alone would set. Eight D2S
-converters with 64-fin input pairs turn the ring nodes into CMOS clocks, and each phase buffer drives four
-lane samplers and a 5 fF route. Phase 0 also clocks the divider, and phases 1 to 7 carry an identical dummy
-of its input. The converter, ring, phase chains and divider form one level, ``pll_clock``, which the core
-and the oscillator bench both use.
+The ring is a four-stage differential oscillator. Each delay cell has an NMOS input pair of 384 fins, a
+tail on vcn, and a symmetric load made of a diode-connected PMOS beside a PMOS on vcp, with a cross-coupled
+PMOS pair alongside. A 4-bit band code adds binary legs of 24, 48, 96 and 192 tail fins to the base's 432,
+with their loads, so the stack stays three devices high and the legs switch gates only. Every device is
+about eight times the first cut's, so that the crossings hold their spacing under mismatch.
+
+The converter takes every current of the ring from iref, never from a diode on vdd. A degenerated NMOS pair
+compares vtune with a vmid reference made as iref times a resistor and steers a fifth of the converter's
+current, so the tail current rises with vtune and splits evenly at vmid whatever the temperature. The sum is
+mirrored into the vcn diode through a 2-bit range field that scales it by 1, 1.2, 1.44 or 1.73, to cover
+iref's 1/rscale spread and the process. A replica of one eighth of a cell, fully steered, and an
+amplifier set vcp so that the replica's low level sits 0.345 V below vdd (iref times a resistor again), so
+the ring's swing, and with it the frequency at a fixed current, holds over temperature and supply. The
+references and the bias of the tuning currents pass through 200 ns RC filters against their noise, which are
+bypassed while cp_en is low, from reset and through every calibration, so they settle inside the
+controller's 200 ns wait. Eight D2S converters with 256-fin input pairs turn the ring nodes into CMOS clocks,
+and each phase buffer, twice the first cut, drives four lane samplers and a 5 fF route. Phase 0 also clocks
+the divider, and phases 1 to 7 carry an identical dummy of its input. The converter, ring, phase chains and
+divider form one level, ``pll_clock``, which the core and the oscillator bench both use.
 
 The divider is a TSPC /2 followed by a TSPC /7, /8 or /9 counter. The PFD is a pair of resettable
 flip-flops with a reset delay against dead zone. The charge pump is switched at the sources of its current
@@ -37,15 +45,19 @@ Controller
 ----------
 
 ``octaphase_ctrl`` runs on the reference. After reset release it closes the preset, puts vmid on the mux,
-holds the pump off and applies the preset band for 16 cycles. It then searches the band from the top bit,
-counting div2 edges in a 10-flop Johnson counter for 16 reference cycles after 4 cycles of settling, and
-keeps the nearer of b and b + 1 to 8·N counts. It counts 32 cycles on vlo and 32 on vhi, and the difference D
-sets trim + 1 = round(C·N/D) (C = 36). The pump then starts, at reference edge 200 after reset release, and
-lock is declared when two successive 32-cycle windows count within ±1 of 16·N edges, at edge 268 at the
-earliest (1.07 µs). Loss of lock is disarmed at the start of every calibration and armed again only on that
-calibration's lock, so a rate change with auto_relock set cannot restart calibration over and over.
-Calibration fails, holding the pump off on vmid, when band 15 is still too slow on vhi, band 0 still too
-fast on vlo, D is below 16, or the trim would leave its range.
+holds the pump off and applies the preset band and range for 50 cycles (200 ns), so the biases settle. It
+then searches the range: with band 8 on vmid it counts each range code from 0 up and keeps the first that
+reaches 7/8 of the band search's target, or range 3 once range 2 falls short. The band search follows from
+the top bit, counting div2 edges in a 10-flop Johnson counter for 16 reference cycles after 4 cycles of
+settling, and keeps the nearer of b and b + 1 to 8·N counts. Where it ends on band 15 with band 15 on vhi
+still too slow, or on band 0 with band 0 on vlo still too fast, it steps the range once in that direction
+and searches again. It counts 32 cycles on vlo and 32 on vhi, and the difference D sets
+trim + 1 = round(C·N/D) (C = 36). The pump then starts, and lock is declared when two successive 32-cycle
+windows count within ±1 of 16·N edges. If lock has not come 2 µs after cp_en rises, the controller
+calibrates once more, and sets cal_fail if that calibration does not lock either. Loss of lock is disarmed at
+the start of every calibration and armed again only on that calibration's lock. Calibration fails, holding
+the pump off on vmid, when band 15 at range 3 is still too slow on vhi, band 0 at range 0 still too fast on
+vlo, D is below 16, or the trim would leave its range.
 
 .. list-table::
    :header-rows: 1
@@ -71,10 +83,11 @@ fast on vlo, D is below 16, or the trim would leave its range.
      - out
      - 8
      - register read data, combinational from reg_addr
-   * - band, trim, ratio, sel
+   * - band, range, trim, ratio, sel
      - out
-     - 4, 5, 2, 2
-     - to the ring, the pump, the divider (0: 14, 1: 16, 2: 18) and the mux (0: vctrl, 1: vlo, 2: vmid, 3: vhi)
+     - 4, 2, 5, 2, 2
+     - to the ring, the converter, the pump, the divider (0: 14, 1: 16, 2: 18) and the mux (0: vctrl, 1: vlo,
+       2: vmid, 3: vhi)
    * - cp_en, preset, lock, lol, cal_fail
      - out
      - 1
@@ -94,8 +107,8 @@ fast on vlo, D is below 16, or the trim would leave its range.
      - 0x15
    * - 1
      - band_preset
-     - [3:0]
-     - 8
+     - band [3:0], range [5:4]
+     - 0x18
    * - 2
      - trim_preset
      - [4:0]
@@ -110,7 +123,7 @@ fast on vlo, D is below 16, or the trim would leave its range.
      -
    * - 5
      - band (read only)
-     - [3:0]
+     - band [3:0], range [5:4]
      -
    * - 6
      - gain_count (read only)
@@ -122,9 +135,9 @@ fast on vlo, D is below 16, or the trim would leave its range.
      - 36
 
 A write to the rate field restarts calibration only when the rate changes, and rate code 3 is ignored. In
-manual mode band and trim come from registers 1 and 2 and the pump starts 16 cycles after the preset. The
+manual mode band, range and trim come from registers 1 and 2 and the pump starts after the 50-cycle wait. The
 Icarus reset test (``logic`` bench) asserts reset between clock edges and reads every output bit, and found
-no unknown bit. Yosys maps the module to 1471 cells with 169 flip-flops and no latch.
+no unknown bit. Yosys (synth, generic cells) maps the module to 1635 cells with 185 flip-flops and no latch.
 
 Results
 -------
@@ -960,8 +973,10 @@ described in *Design of a Low-Voltage Wide-Range PLL for the Standard Mobile Ima
      - 16 bands by binary-weighted legs, Kv near 3 GHz/V, so vtune's window covers only a fraction of the range
    * - Load stack and converter
      - 3.3 V, with the converter extending Vcon and Vconb (section 3-4)
-     - re-derived for 0.665 V: a three-device stack with the legs switching gates, and a converter whose
-       outputs stay 50 mV inside the rails at ss
+     - re-derived for 0.665 V: a three-device stack with the legs switching gates, and a converter biased
+       from iref, with a degenerated pair for the tuning current, a 2-bit range field and a replica that
+       holds the ring's swing at 0.345 V, since at this supply a bias from diodes on vdd follows temperature
+       and supply exponentially
    * - PFD reset
      - about 375 ps through six gates (section 3-2)
      - 40 to 80 ps target, since the pump's switches turn on in a few picoseconds here

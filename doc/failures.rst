@@ -101,6 +101,24 @@ vcp too weak for the ring's ripple
    its window at vtune 0.15 V. The vcp diode is now 320 fins and its sink 80 fins, and the benches hold
    every inner node of the converter at its operating point until the ring starts.
 
+Band set too narrow for the range step
+   With the first cut's legs scaled by eight (an extra eight tail fins a leg), the bands at tt spanned only
+   1.55 to 1 from band 0 to band 15, with steps of 5.5% at the bottom and 1.1% and 2.1% where legs 3 and 2
+   come in. A range search that leaves band 8 anywhere within one 1.2 range step needs about 1.64 to 1 to
+   keep band 15 on vmid over 4.65 GHz. Scratch runs of bands 0, 1, 4, 8 and 15 over the base tail and the
+   legs' load share (tt, range 0) gave 1.49 to 1 with exactly binary legs on a 480-fin base, 1.57 on 400 and
+   1.64 with legs twice as heavy, whose first step is then 5.8%. The cell now has binary legs from 24 fins on
+   a 432-fin base, with legs 1.2 times as heavy: 1.62 to 1 and a first step of 5.07% at tt (``osc`` bench),
+   against the 5% target, which stays in ``signoff/pending``.
+
+Converter noise from the filter on the mirrors' gate line
+   The first iref-biased converter with noise filters put a 400 kΩ, 0.5 pF filter on the gate line of the
+   tuning pair's tails and the fixed current. The resistor's own noise then reached those gates in full below
+   the filter's pole, and ``.noise`` of the converter referred to vtune (3 to 100 MHz) gave half of its noise
+   to that resistor: 31.3 ps of jitter from the converter in the model at tt. Without that filter the
+   converter gives 12.3 ps. The references (vmid and the swing) keep their filters, since their resistors
+   sit after the reference and below 800 kHz, where the loop suppresses the oscillator's input noise.
+
 Converter noise far over the jitter budget
    The jitter estimate of the model bench gives the converter 12 to 13 ps at tt and ss against its 1.0 ps
    line. Its noise is white from 1 to 100 MHz, so longer devices do not help. Most of it comes from the
