@@ -163,6 +163,8 @@ def start_state(corner, state):
     """A complete and consistent start for a cold transistor core: supplies, the control path at its operating
     point, and a kick on the ring."""
     vdd = corner["vdd"]
+    # irefclock is the converter's input, which converter_hold sets
+    state = {node: value for node, value in state.items() if node != "irefclock"}
     lines = [f".ic v(vdd)={vdd} v(vdrive)={vdd} v(xcore.xclock.r0)=0 v(xcore.xclock.r4)={vdd}"]
     for node, value in sorted(state.items()):
         lines.append(f".ic v({CORE_NODES.get(node, 'xcore.' + node)})={value:.6f}")
@@ -210,7 +212,7 @@ def control_state(corner, trim, static, filter_voltages, name, nodeset=None):
     common.ngspice("\n".join(lines) + "\n", name)
     rows = (common.workdir() / f"{name}.txt").read_text().splitlines()
     state = {node: float(value) for node, value in zip(rows[0].split(), rows[1].split())
-             if (node.startswith("xcontrol.") or node in CORE_NODES) and "#" not in node}
+             if (node.startswith("xcontrol.") or node in CORE_NODES or node == "irefclock") and "#" not in node}
     missing = [node for node in ("xcontrol.vctrl", *BIAS_NODES.values()) if node not in state]
     if missing:
         raise common.BenchError(f"the control path's operating point {name} wrote no {', '.join(missing)}")

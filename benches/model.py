@@ -394,7 +394,12 @@ def measure_pole(corner, band, code):
     common.ngspice("\n".join(lines) + "\n", name, 20, name)
     flat = waveform(common.workdir() / name / "pole_flat.txt")
     stepped = waveform(common.workdir() / name / "pole_step.txt")
+    # Where the replica holds vcp against its limit (hot, with the controlled loads nearly off) vcp does not
+    # follow the step, and vcn alone carries it.
     poles = {node: single_pole(flat, stepped, f"v(xclock.{node})", node) for node in ("vcn", "vcp")}
+    poles = {node: pole for node, pole in poles.items() if pole is not None}
+    if not poles:
+        raise common.BenchError("neither vcn nor vcp moved for the vtune step")
     return min(poles.values()), poles
 
 
@@ -403,7 +408,8 @@ def pole_pulse(amplitude):
 
 
 def single_pole(flat, stepped, signal, node):
-    """Pole in Hz from an exponential fit of the step response on a 1 ps grid."""
+    """Pole in Hz from an exponential fit of the step response on a 1 ps grid, or None where the node moves less
+    than POLE_LEAST_MV."""
     flat_times, stepped_times = list(flat.values())[0], list(stepped.values())[0]
     grid = 1e-12
     start = POLE_STEP_AT - 0.2e-9
@@ -417,7 +423,7 @@ def single_pole(flat, stepped, signal, node):
     before = mean(start, POLE_STEP_AT)
     step = mean(POLE_STOP - 0.5e-9, POLE_STOP) - before
     if abs(step) < POLE_LEAST_MV * 1e-3:
-        raise common.BenchError(f"{node} moved {step * 1e3:.2f} mV for the vtune step, too little to fit")
+        return None
 
     # least squares on log(1 - response) over the fitted part of the rise
     points = []
@@ -517,7 +523,8 @@ def write_parameters(path, corner, filter_rc, taps, pump, detector, poles, point
         "pump leakage at vmid and trim 14 from operating points with the pump enabled and up and dn off; the up "
         "half is the current of the up legs' drains, read by a 0 V source, the dn half the rest",
         f"with cp_en low the leakage is {pump['leak_up_off']:.4g} A (up) and {pump['leak_dn_off']:.4g} A (dn)",
-        f"converter pole {both['vcn']:.4g} Hz on vcn and {both['vcp']:.4g} Hz on vcp, the slower is kept",
+        "converter pole " + " and ".join(f"{pole:.4g} Hz on {node}" for node, pole in sorted(both.items())) +
+        ", the slower is kept" + ("" if len(both) == 2 else "; the other node did not move"),
     ]
     params.update({"vdd_v": corner["vdd"], "temp_c": corner["temp"], "rscale": corner["rscale"],
                    "cscale": corner["cscale"], "tref_s": TREF, "filter_r_ohm": r, "filter_c1_f": c1,

@@ -357,6 +357,11 @@ def run_edges():
     code = searched_range(corner)
     if own_corner(corner):
         run_drift(corner, code)
+
+        # headroom: the largest current that the cell carries, range 3 and band 15 at the top of the window
+        found = frequencies([(top, corner["vdd"] - MARGIN)], "osc_headroom", corner, dead_allowed=True,
+                            code=RANGES - 1)
+        report_point(f"band{top}_high_range3_ghz", found[0])
         return
     runs = [(0, MARGIN), (0, VMID), (top, VMID), (top, corner["vdd"] - MARGIN)]
     found = frequencies(runs, "osc_edges", corner, dead_allowed=True, code=code)

@@ -71,7 +71,7 @@ Namir amid amid vss vss nmos_lvt l=42n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=
 Namirb amp amid vss vss nmos_lvt l=42n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=1.188e-06 pdej=1.188e-06
 Nvcpsink vcp amp vss vss nmos_lvt l=42n nfin=80 asej=1.168e-13 adej=1.168e-13 psej=4.428e-06 pdej=4.428e-06
 Nvcp vcp vcp vdd vdd pmos_lvt l=21n nfin=320 asej=4.672e-13 adej=4.672e-13 psej=1.7388e-05 pdej=1.7388e-05 $ wide, so it carries tens of uA at vcp and holds it against the ring's ripple
-Nbleed vcp iref vss vss nmos_lvt l=42n nfin=80 asej=1.168e-13 adej=1.168e-13 psej=4.428e-06 pdej=4.428e-06 $ 40 uA at least, so vcp stays stiff where the controlled loads are nearly off (hot)
+Nbleed vcp iref vss vss nmos_lvt l=42n nfin=160 asej=2.336e-13 adej=2.336e-13 psej=8.748e-06 pdej=8.748e-06 $ 80 uA at least, so vcp stays stiff where the controlled loads are nearly off (hot)
 
 * wire loads
 Cw_iref iref vss {0.15f*cscale*wire}

@@ -190,15 +190,17 @@ what covers them now:
        10.3% of tuning room left.
      - serious
      - The frequency at a fixed band, range and vtune moves 6% or less end to end from -40 to 85 °C.
-     - Not built yet: the iref-biased converter and its ``edges`` rows over temperature and supply, and the
-       logic bench's drift cases of 6% both ways at N = 18 (pending).
+     - ``edges`` rows ``frequency_over_temperature`` and ``supply_pushing`` at tt, ss and ff (band 8, vmid,
+       the searched range), and the logic bench's four drift cases of 6% both ways from each end of the
+       landing error at N = 18 and 0.665 V.
    * - R12
      - The headroom was budgeted at 85 °C, the old slow corner, while the slowest case is now ss, 0.665 V
        and -40 °C with range 3 and band 15.
      - serious
      - Headroom budgeted at ss, 0.665 V, -40 °C, range 3, band 15, vtune at vdd - 0.15 V.
-     - The ``osc`` bench's range rows at the ss corner, which now sits at -40 °C and misses (pending). The
-       ``edges`` row at that point: not built yet.
+     - The ``osc`` bench's range rows at the ss corner, at the range that its range search picks. A separate
+       ``edges`` row at range 3, band 15 and vdd - 0.15 V is not built; the controller does not pick range 3
+       at ss, whose ``range_high`` row is met at range 1.
    * - R13
      - The agreement's second transistor run and faults aimed at 40-minute benches push CI past 120
        minutes.
@@ -214,17 +216,20 @@ what covers them now:
        against 2.5, and the power lines added to 20.5 mW.
      - serious
      - Ring eight times, D2S four times, buffers twice, each at the same current density.
-     - Not built yet: the ``mismatch`` bench at every corner and the ``power`` row on the scaled clock path.
+     - The ``mismatch`` bench at every corner and the ``power`` row on the scaled clock path; the D2S and the
+       buffers are scaled four and two times as they were drawn, with no lower-current D2S tried in CI.
    * - R15
      - A noise-filtered converter reference read before it settles mis-sets range and band, and nothing
        recovers since loss of lock is armed only after a lock.
      - serious
      - The first count waits 200 ns after reset release, the filter's bypass stays closed until cp_en
        rises, and a lock not declared within 2 µs of cp_en recalibrates once, then sets cal_fail.
-     - Not built yet: the controller's watchdog and the logic bench's cases of a slow bias and a lock that
-       never comes, and the ``startup`` deck with the converter's reference.
+     - The logic bench's cases of a slow bias, a lock that never comes and a watchdog retry that locks, the
+       ``model`` bench's lock time with the wait and the range search, and the ``startup`` deck with the
+       converter's references bypassed (``startup_settle``).
    * - R16
      - A 1 mW converter costs about 2 ps of jitter, not 1.
      - minor
      - The converter's jitter line is 2.0 ps and the ring's 0.9 ps, 2.8 ps in all.
-     - The ``model`` bench's jitter by source at every corner, on the revised converter: not built yet.
+     - The ``model`` bench's jitter by source at every corner. The iref-biased converter misses its line
+       by far (row ``jitter`` pending, see the design failure notes).
