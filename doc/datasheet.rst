@@ -4,8 +4,7 @@ Octaphase datasheet
 Octaphase multiplies a 250 MHz reference by N = 14, 16 or 18 and delivers eight clock phases at 3.5, 4.0 or
 4.5 GHz to the four lanes of a quarter-rate receiver. It runs from 0.7 V ±5% over -40 to 85 °C on ASAP7's
 low-threshold FinFETs. This edition covers the analog core as schematics, the controller's RTL and the loop
-model, at 4 GHz (N = 16) on transistors and at all three rates in the model. At the slow and cold and the
-fast and hot corners the clock path does not yet reach 4 GHz, so there the figures stop at the oscillator. Every figure names the bench
+model, at 4 GHz (N = 16) on transistors and at all three rates in the model. Every figure names the bench
 that made it. The transistor figures come from schematic simulation in ngspice 45 with BSIM-CMG, and the
 bandwidth, phase margin, lock time and jitter come from the loop model fed by block runs at the same corner.
 Nothing here is extracted from a layout.
@@ -142,33 +141,107 @@ no unknown bit. Yosys (synth, generic cells) maps the module to 1635 cells with 
 Results
 -------
 
-Every figure below comes from the schematic unless it is marked as from the model, and from the
-``signoff run`` of a clean-clone ``.ci/run`` of this landing's sources (run folder ``build/signoff/octaphase``)
-unless it is marked otherwise. A bold figure misses its limit and stands in ``signoff/pending`` with its
-reason.
+Every figure below comes from the schematic unless it is marked as from the model. The tables of the
+oscillator, the drift rows, the crossings and the summary of the mismatch, model and loop benches come from the
+``signoff run`` of a clean-clone ``.ci/run`` of this landing's circuits and benches (run folder
+``build/signoff/octaphase``). The sections on the blocks, the loop's detail, the loop model by rate, the whole
+loop and the doubled wire loads still give the first clock path's figures from the previous landings, and say
+so. A bold figure misses its limit and stands in ``signoff/pending`` with its reason.
 
 The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff (0.735 V, 85 °C, passives
 -20%). At this supply the low-threshold devices run faster hot than cold, so slow is cold and fast is hot.
-The previous landings took ss at 85 °C and ff at -40 °C, the diagonal on which process and temperature
-cancel. Those two points are now crossings of the ``edges`` bench, and where a table below keeps their
-figures from the previous landing's CI run, its columns say so.
 
-On this clock path the bands do not reach 3.5 to 4.5 GHz at either true corner (0.45 to 2.16 GHz at ss, 7.27
-to 12.25 GHz at ff), because the converter takes the ring's offset current from diode stacks on vdd. Every
-bench that needs a band near 4 GHz (``model``, ``margin``, ``mismatch``, ``loop``) stops there where the
-controller's own calibration would fail, and prints why. Their figures at ss and ff read "stops" below.
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 13 13 14
+
+   * - Figure (bench)
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Bandwidth, least and largest over the rates (MHz, model)
+     - 6 to 15
+     - 8.17, 9.22
+     - 9.24, 9.58
+     - 8.43, 8.97
+   * - Phase margin, least (deg, model)
+     - at least 55
+     - 66.9
+     - 65.5
+     - 65.3
+   * - Jitter estimate, 10 kHz to 125 MHz (ps rms, model)
+     - at most 4
+     - **10.4**
+     - **19.7**
+     - **5.34**
+   * - of which converter, ring, pump, filter resistor (ps)
+     -
+     - 10.2, 1.09, 1.65, 0.80
+     - 19.4, 1.55, 2.59, 1.31
+     - 5.04, 1.11, 1.28, 0.41
+   * - Lock time, worst case (µs, model)
+     - at most 4
+     - 1.66
+     - 1.90
+     - 1.42
+   * - Converter pole (MHz, model bench's block run)
+     - above 200
+     - 2664
+     - 3380
+     - 13220
+   * - Lock error, last 20 cycles (ps, loop settling run)
+     - at most 5
+     - 0.17
+     - stops
+     - 0.03
+   * - Spur (dBc) and power (mW), transistor run in lock (loop)
+     - -35, 20
+     - withheld
+     - stops
+     - -61.0, 16.9
+   * - Model against transistors, step response (%, loop)
+     - at most 20
+     - 7.9
+     - stops
+     - 19.1
+   * - Static phase offset and the core's offset from the fit (ps, %, loop)
+     -
+     - -10.7, +0.09
+     - stops
+     - +2.5, -0.01
+   * - Worst spacing of 20 seeds (ps), crossing sigma (ps, mismatch)
+     - at most 2.5
+     - stops
+     - stops
+     - 1.41, 0.34
+   * - Duty cycle over 20 seeds (%, mismatch)
+     - 45 to 55
+     - stops
+     - stops
+     - 48.12 to 50.15
+
+At tt the transistor run in lock kept its last ten errors within 5.3 ps of their mean, over the 5 ps that
+the bench asks before it gives the spur and the power, so it withholds them; a run of the same circuits
+outside CI gave -54.2 dBc and 12.44 mW there. At ss the loop bench stops because the control path's locked
+operating point does not converge at -40 °C without a first guess for the converter's iref input, and the
+mismatch bench stops at tt and ss (a seed that runs more than three bands from the nominal one, and a ring
+that did not start in its short run), since the converter's reference mirrors move a seed's frequency by
+several percent. The converter's noise gives most of the jitter: each of its mirror stages adds 50 to 60
+nV/√Hz referred to vtune at its currents.
 
 Oscillator (``osc``, ``edges`` and ``order`` benches)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``osc`` bench runs the clock path (``pll_clock``) with four lane samplers on every phase, every band at
-vtune = 0.15 V, vmid (0.35 V) and vdd - 0.15 V, and Kv from 20 mV either side of vmid on the band nearest
-4 GHz. Each point holds the converter's outputs at their operating point through ideal switches for the
-first 0.3 ns (the FinFETs ignore ``.ic`` for their own charges), leaves out the first 1 ns, and takes the
-frequency over five cycles or more up to 4.2 ns (thirteen at 4 GHz). A ring with fewer cycles is run again
-with a window sized for six of its cycles after a start of two, up to 24 ns at steps of at most 10 ps, and
-only a ring still short of five cycles there counts as dead. The bench fails if vcn or vcp moves by more than 1 mV over a window, and it prints
-every figure whose points it could measure.
+The ``osc`` bench runs the clock path (``pll_clock``) with four lane samplers on every phase. It feeds iref
+through a copy of the core's bias split and first makes the controller's range search on band 8 at vmid
+(range 0 up, the first that reaches 3.5 GHz at N = 16). At that range it runs every band at vtune = 0.15 V,
+vmid (0.35 V) and vdd - 0.15 V, and Kv from 20 mV either side of vmid on the band nearest 4 GHz. Each point
+holds vcn, vcp and the converter's inner nodes at their operating point through ideal switches for the first
+0.3 ns (the FinFETs ignore ``.ic`` for their own charges), leaves out the first 1 ns, and takes the frequency
+over five cycles or more up to 4.2 ns. A ring with fewer cycles is run again in a longer window, up to 24 ns,
+and only a ring still short of five cycles there counts as dead. The bench fails if a straight-line fit of
+vcn or vcp moves by more than 1 mV over a window.
 
 .. list-table::
    :header-rows: 1
@@ -179,113 +252,151 @@ every figure whose points it could measure.
      - tt
      - ss
      - ff
+   * - Range picked by the range search
+     -
+     - 1
+     - 1
+     - 0
    * - Lowest covered frequency (GHz)
      - at most 3.5
-     - 2.933
-     - 0.446
-     - **7.272**
+     - 2.478
+     - 2.182
+     - 2.745
    * - Highest covered frequency (GHz)
      - at least 4.5
-     - 6.055
-     - **2.159**
-     - 12.25
+     - 5.482
+     - 6.558
+     - 5.191
    * - Least adjacent-band overlap (%)
      - at least 20
-     - 82.8
-     - 97.7
-     - 43.8
+     - 86.8
+     - 87.4
+     - 78.5
    * - Band 0 at vmid (GHz)
      - at most 3.4 (project)
-     - 3.352
-     - 0.944
-     - **7.576**
+     - 2.960
+     - 2.697
+     - 3.057
    * - Band 15 at vmid (GHz)
      - at least 4.65 (project)
-     - 5.368
-     - **1.480**
-     - 11.75
+     - 4.738
+     - 4.991
+     - 4.753
    * - Kv near vmid (GHz/V)
      - 2.5 to 3.5 (project)
-     - 3.42
-     - **5.50**
-     - **1.97**
+     - 3.35
+     - **4.79**
+     - **1.82**
    * - Largest band step (%)
      - at most 5 (project)
-     - **5.06**
-     - 4.69
-     - **5.07**
+     - 4.98
+     - **5.77**
+     - 4.73
    * - Least band span (%)
      - at least 25 (project)
-     - 25.1
-     - 98.2
-     - **7.9**
-   * - Band nearest 4 GHz at vmid, and its frequency (GHz)
-     -
-     - 4, 3.983
-     - 15, 1.480
-     - 0, 7.576
+     - 29.9
+     - 32.6
+     - **19.1**
 
-The ``edges`` bench runs band 0 at 0.15 V and vmid and band 15 at vmid and vdd - 0.15 V alone, at the
-crossings of the corners and with the clock path's wires doubled.
+The ``edges`` bench makes the same range search and then runs band 0 at 0.15 V and vmid and band 15 at vmid
+and vdd - 0.15 V alone, at the crossings of the corners and with the clock path's wires doubled.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 16 16 16 16
+   :widths: 28 8 16 16 16 16
 
    * - Point
+     - Range
      - band 0 at 0.15 V (≤ 3.5)
      - band 0 at vmid (≤ 3.4)
      - band 15 at vmid (≥ 4.65)
      - band 15 at vdd - 0.15 V (≥ 4.5)
    * - ss at 85 °C, 0.665 V
-     - 2.939
-     - 3.220
-     - 5.158
-     - 5.545
+     - 1
+     - 2.227
+     - 2.607
+     - **4.162**
+     - 4.639
    * - ff at -40 °C, 0.735 V
-     - 2.517
-     - 3.162
-     - 5.055
-     - 6.249
+     - 0
+     - 2.399
+     - 2.868
+     - **4.528**
+     - 5.424
    * - ss, passives -20%
-     - 0.447
-     - 0.946
-     - **1.499**
-     - **2.185**
+     - 0
+     - 2.766
+     - **3.467**
+     - **no oscillation**
+     - **no oscillation**
    * - ff, passives +20%
-     - **7.257**
-     - **7.560**
-     - 11.66
-     - 12.16
+     - 1
+     - 2.400
+     - 2.661
+     - **4.135**
+     - 4.529
    * - tt, clock-path wires doubled
-     - 2.917
-     - 3.333
-     - 5.237
-     - 5.911
+     - 1
+     - 2.475
+     - 2.958
+     - 4.715
+     - 5.456
    * - ss, clock-path wires doubled
-     - 0.444
-     - 0.938
-     - **1.427**
-     - **2.084**
+     - 1
+     - 2.179
+     - 2.694
+     - 4.960
+     - 6.521
    * - ff, clock-path wires doubled
-     - **7.241**
-     - **7.543**
-     - 11.57
-     - 12.07
+     - 0
+     - 2.744
+     - 3.055
+     - 4.736
+     - 5.171
 
-The band range holds on the old diagonal and misses at both true corners, with the passives either way and
-with doubled wires: the ring follows temperature and supply through its bias, and the passives barely move
-it (0.447 against 0.446 GHz at ss), since nothing in the clock path scales with iref yet.
+The bands span about 1.6 to 1 from band 0 to band 15 at vmid, and the range search can leave band 8 anywhere
+within one range step of 1.2, so at four crossings band 15 on vmid falls short of 4.65 GHz, although the
+controller's edge check steps the range up there. At ss with passives -20% band 15 gave no cycle in 22 ns at
+range 0; that case is not understood yet.
 
-The ``order`` bench runs bands 7 and 8 alone at the three vtunes, since the largest leg alone sets them apart
-(a leg 3 drawn at the weight of leg 2 puts band 8 below band 7). Their overlap is 86.7% at tt, 97.7% at ss
-and 67.0% at ff (row ``band_order_78``, at least 20%).
+At each corner as it stands, the ``edges`` bench also holds band 8 at vmid and the searched range while the
+temperature runs over -40, 25 and 85 °C and, at the corner's temperature, while vdd runs over 0.665, 0.70
+and 0.735 V, and runs band 15 at range 3 and vdd - 0.15 V, where the cell carries its largest current.
 
-At tt with band 4 at vmid (3.98 GHz) the ring draws 0.76 mA and the rest of the phase chain 3.27 mA, from a
-scratch run of the first landing, not from CI.
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 13 13 14
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Band 8 at vmid, (highest - lowest) / lowest over -40 to 85 °C (%)
+     - at most 6 (project)
+     - 5.02
+     - **10.77**
+     - **6.39**
+   * - Supply pushing, the larger of the two steps (%/%)
+     - at most 1 (project)
+     - 0.05
+     - 0.52
+     - 0.26
+   * - Band 15 at range 3 and vdd - 0.15 V (GHz)
+     - at least 4.5 (project)
+     - 8.35
+     - 10.63
+     - 9.12
+
+The ``order`` bench runs bands 7 and 8 alone at the three vtunes at the searched range, since the largest
+leg alone sets them apart (a leg 3 drawn at the weight of leg 2 puts band 8 below band 7). Row
+``band_order_78`` (at least 20%) gives 91.0% at tt, 92.3% at ss and 84.4% at ff.
 
 Phases under mismatch (``mismatch`` bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures in this section are the first clock path's, from the previous landings, and were not rerun on
+the iref-biased clock path; this landing's figures are in the summary under Results.
 
 The ``mismatch`` bench runs the clock path of the ``osc`` bench (converter, ring, D2S, phase buffers, the
 divider on phase 0 with its dummies on the other phases, and four lane samplers on every phase) with a
@@ -302,9 +413,7 @@ that vtune for its frequency, is retuned once by the nominal Kv, and its full ru
 The full run is measured from 1 ns to 4 ns (twelve cycles): each spacing from a rise of phase k to the next
 rise of phase k + 1 against 31.25 ps, cycle by cycle, and the duty cycle of every phase in every cycle.
 
-At the true corners the bench stops before the seeds: at ss no band reaches 4 GHz (band 8 at vmid gives fewer
-than four cycles in its 1.6 ns window), and at ff the circuit without offsets would need vtune at -3.06 V.
-The ss and ff columns below are the previous landing's CI run at ss, 85 °C and ff, -40 °C.
+On the first clock path the bench stopped at ss and ff before the seeds, since no band reached 4 GHz there.
 
 .. list-table::
    :header-rows: 1
@@ -463,6 +572,9 @@ corners, vctrl 0.2 to vdd - 0.15 V and trims 0 and 31.
 Loop (``loop`` bench)
 ~~~~~~~~~~~~~~~~~~~~~
 
+The figures in this section are the first clock path's, from the previous landings, and were not rerun on
+the iref-biased clock path; this landing's figures are in the summary under Results.
+
 CI runs the specification's two-run substitute, since the whole loop takes longer than CI allows (see
 Simulation cost). Every run starts from the calibration that the controller would make at that corner, done
 by the bench from oscillator runs: the band search at vmid, the edge check of band 15 on vhi or band 0 on vlo
@@ -564,6 +676,9 @@ Jitter).
 Margin at N = 16 (``margin`` bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The figures in this section are the first clock path's, from the previous landings, and were not rerun on
+the iref-biased clock path; this landing's figures are in the summary under Results.
+
 The ``margin`` bench repeats the calibration at N = 16, measures the pump's current at the trim it sets and
 the converter's pole at that band, reads R, C1 and C2 from the filter as drawn, and takes the open loop
 through the model's analysis (``octaphase_model margin``) with the converter's pole and half a reference
@@ -574,6 +689,9 @@ bench.
 
 Loop model (``model`` bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures in this section are the first clock path's, from the previous landings, and were not rerun on
+the iref-biased clock path; this landing's figures are in the summary under Results.
 
 The ``model`` bench measures, at its corner, the taps and the preset leg, each pump code's up and down
 current and the leakage, the PFD's minimum pulse and delay, and band 0 on vlo and band 15 on vhi. Where
@@ -711,6 +829,9 @@ test found no unknown output.
 Whole loop on transistors (``make whole-loop``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The figures in this section are the first clock path's, from the previous landings, and were not rerun on
+the iref-biased clock path; this landing's figures are in the summary under Results.
+
 ``make whole-loop`` runs the whole core on transistors from the preset: the bench does the controller's
 calibration from oscillator runs, holds the pump off for 24 ns with the preset closed, puts fb 100 ps ahead of
 ref when cp_en rises, and runs 700 ns more (340 ns in every run recorded here). It starts from the control
@@ -799,6 +920,9 @@ the osc bench's band table) are below.
 
 Doubled wire loads (``make doubled-wire``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures in this section are the first clock path's, from the previous landings, and were not rerun on
+the iref-biased clock path; this landing's figures are in the summary under Results.
 
 Nothing analog is drawn on this kit, so doubled wire loads on the clock path stand in for its layout. The
 runs of ``make doubled-wire`` below were made before the corners moved, so their ss is at 85 °C and their ff at

@@ -160,15 +160,14 @@ them:
      - The corners hide the crossings: at ff, 85 °C and 0.665 V band 0 runs at 5 GHz, and at ss and
        -40 °C the upper bands stall.
      - serious
-     - Not fixed yet. A bias from iref held the frequency over temperature but follows the passive spread,
-       which the sixteen bands cannot span.
-     - ``edges`` at the four crossings (eight project rows, four of them pending).
+     - The converter takes every current from iref, with a replica that holds the swing and a 2-bit range
+       field for the passive spread.
+     - ``edges`` at the four crossings at the searched range (sixteen rows, six of them pending).
    * - L5
      - The ring draws 0.76 mA, and a ring's phase noise rises as its power falls.
      - moderate
-     - The converter, which gave 12 to 13 ps, is 56 times wider and gives about 1 ps, at 5.8 mW. The ring is
-       not scaled yet and gives 2.3 to 2.9 ps, over its 1.5 ps line, and the total estimate meets 4 ps at
-       every corner but not the 3 ps stretch.
+     - The ring is eight times wider and gives 1.09 to 1.55 ps. The iref-biased converter gives 5 to 19 ps
+       at under 1 mW, so the estimate misses 4 ps at every corner (pending).
      - ``model`` prints each source's share (row ``jitter``).
 
 The clock-path revision (corners ss cold and ff hot, ring currents from iref with a range field, the ring and
@@ -190,17 +189,17 @@ what covers them now:
        10.3% of tuning room left.
      - serious
      - The frequency at a fixed band, range and vtune moves 6% or less end to end from -40 to 85 °C.
-     - ``edges`` rows ``frequency_over_temperature`` and ``supply_pushing`` at tt, ss and ff (band 8, vmid,
-       the searched range), and the logic bench's four drift cases of 6% both ways from each end of the
-       landing error at N = 18 and 0.665 V.
+     - ``edges`` rows ``frequency_over_temperature`` (5.02% at tt, 10.77% at ss and 6.39% at ff, pending)
+       and ``supply_pushing`` (0.05 to 0.52 %/%, met) at band 8, vmid and the searched range, and the logic
+       bench's four drift cases of 6% both ways from each end of the landing error at N = 18 and 0.665 V
+       (pass).
    * - R12
      - The headroom was budgeted at 85 °C, the old slow corner, while the slowest case is now ss, 0.665 V
        and -40 °C with range 3 and band 15.
      - serious
      - Headroom budgeted at ss, 0.665 V, -40 °C, range 3, band 15, vtune at vdd - 0.15 V.
-     - The ``osc`` bench's range rows at the ss corner, at the range that its range search picks. A separate
-       ``edges`` row at range 3, band 15 and vdd - 0.15 V is not built; the controller does not pick range 3
-       at ss, whose ``range_high`` row is met at range 1.
+     - The ``osc`` bench's range rows at the ss corner at the searched range (6.56 GHz at range 1, met), and
+       the ``edges`` row ``headroom_range3`` at range 3, band 15 and vdd - 0.15 V (10.6 GHz at ss, met).
    * - R13
      - The agreement's second transistor run and faults aimed at 40-minute benches push CI past 120
        minutes.
@@ -216,20 +215,21 @@ what covers them now:
        against 2.5, and the power lines added to 20.5 mW.
      - serious
      - Ring eight times, D2S four times, buffers twice, each at the same current density.
-     - The ``mismatch`` bench at every corner and the ``power`` row on the scaled clock path; the D2S and the
-       buffers are scaled four and two times as they were drawn, with no lower-current D2S tried in CI.
+     - The ``mismatch`` bench: at ff 1.41 ps worst spacing and 0.34 ps a crossing (met); at tt and ss it
+       stops (pending). ``power``: withheld at tt, 16.9 mW at ff. The D2S and the buffers are scaled four and
+       two times as drawn; no lower-current D2S is in CI.
    * - R15
      - A noise-filtered converter reference read before it settles mis-sets range and band, and nothing
        recovers since loss of lock is armed only after a lock.
      - serious
      - The first count waits 200 ns after reset release, the filter's bypass stays closed until cp_en
        rises, and a lock not declared within 2 µs of cp_en recalibrates once, then sets cal_fail.
-     - The logic bench's cases of a slow bias, a lock that never comes and a watchdog retry that locks, the
-       ``model`` bench's lock time with the wait and the range search, and the ``startup`` deck with the
-       converter's references bypassed (``startup_settle``).
+     - The logic bench's cases of a slow bias, a lock that never comes and a watchdog retry that locks (all
+       pass), the ``model`` bench's lock time with the wait and the range search (1.42 to 1.90 µs), and the
+       ``startup`` deck with the converter's references bypassed (``startup_settle``, met).
    * - R16
      - A 1 mW converter costs about 2 ps of jitter, not 1.
      - minor
      - The converter's jitter line is 2.0 ps and the ring's 0.9 ps, 2.8 ps in all.
-     - The ``model`` bench's jitter by source at every corner. The iref-biased converter misses its line
-       by far (row ``jitter`` pending, see the design failure notes).
+     - The ``model`` bench's jitter by source at every corner: the iref-biased converter gives 5.0 to 19.4 ps
+       against its 2 ps line and the ring 1.09 to 1.55 ps against 0.9 (row ``jitter`` pending).

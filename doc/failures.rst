@@ -116,8 +116,38 @@ Converter noise from the filter on the mirrors' gate line
    tuning pair's tails and the fixed current. The resistor's own noise then reached those gates in full below
    the filter's pole, and ``.noise`` of the converter referred to vtune (3 to 100 MHz) gave half of its noise
    to that resistor: 31.3 ps of jitter from the converter in the model at tt. Without that filter the
-   converter gives 12.3 ps. The references (vmid and the swing) keep their filters, since their resistors
+   converter gave 12.3 ps. The references (vmid and the swing) keep their filters, since their resistors
    sit after the reference and below 800 kHz, where the loop suppresses the oscillator's input noise.
+
+Converter noise with the bias from iref
+   In the clean-clone CI run the model's jitter estimate is 10.4 ps at tt, 19.7 ps at ss and 5.3 ps at ff,
+   of which the converter gives 10.2, 19.4 and 5.0 ps. ``.noise`` of the converter referred to vtune over 3
+   to 100 MHz splits its share over its mirror stages: the iref diode (whose noise the mirrors multiply),
+   the fixed current, the summing diode, the output mirror, the vcn diode, the replica and the swing
+   amplifier, each 50 to 60 nV/√Hz at vtune. Three attempts are recorded: the first converter (reference
+   mirrors at 20 µA and a 400 kΩ filter on their gate line, 31.3 ps at tt), the same without that filter
+   (12.3 ps), and twice the tuning and output currents with 3 pF on the iref line (10.2 ps). The converter's
+   noise referred to vtune falls only as the square root of its current, so its 2 ps line would take several
+   times its 1 mW, or a converter with fewer mirror stages. Not fixed.
+
+Seeds far off in frequency
+   The mismatch bench stopped at tt at seed 709, which runs more than three bands from the nominal one, and at
+   ss at seed 704, whose ring gave no cycle in its short run. The converter's reference mirrors (40 fins in
+   weak inversion) move the swing reference and the fixed current by several percent under mismatch, and
+   with them the frequency. The bench now retunes a seed on the next band, up to three, as the band search
+   would; larger mirrors, or resistors of the filter's kind as their degeneration, would cut the spread. At
+   ff the bench ran whole: 1.41 ps worst spacing and 0.34 ps a crossing with the ring, D2S and buffers
+   scaled eight, four and two times.
+
+Locked control path without an operating point at ss
+   With the converter's iref copy in the control path (``irefclock``), the locked operating point at ss and
+   -40 °C did not converge, and the loop bench stopped there. A first guess of that node from the preset
+   state's solution made it converge in a run outside CI (the same circuits at ss); the change is not yet in
+   the bench.
+
+Band 15 dead at ss with passives -20%
+   At ss, -40 °C and passives -20% the range search picks range 0, and band 15 gave no cycle in 22 ns at vmid
+   and at vdd - 0.15 V (``edges`` bench). Not looked into yet.
 
 Converter noise far over the jitter budget
    The jitter estimate of the model bench gives the converter 12 to 13 ps at tt and ss against its 1.0 ps
