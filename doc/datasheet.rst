@@ -222,9 +222,9 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff
      - 48.12 to 50.15
 
 At tt the transistor run in lock kept its last ten errors within 5.3 ps of their mean, over the 5 ps that
-the bench asks before it gives the spur and the power, so it withholds them; a run
-outside CI, with the vcp bleed at 40 instead of 80 µA, gave -54.2 dBc and 12.44 mW there. At ss the loop bench stops because the control path's locked
-operating point does not converge at -40 °C without a first guess for the converter's iref input, and the
+the bench asks before it gives the spur and the power, so it withholds them; a run outside CI, with the
+vcp bleed at 40 instead of 80 µA, gave -54.2 dBc and 12.44 mW there. At ss the loop bench stops because the
+control path's locked operating point does not converge at -40 °C without a first guess for the converter's iref input, and the
 mismatch bench stops at tt and ss (a seed that runs more than three bands from the nominal one, and a ring
 that did not start in its short run), since the converter's reference mirrors move a seed's frequency by
 several percent. The converter's noise gives most of the jitter: each of its mirror stages adds 50 to 60
