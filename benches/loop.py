@@ -396,7 +396,10 @@ def run():
     preset = preset_state(corner, trim)
     lock_point = lock_vtune(fit)
     common.report("vctrl_locked_v", lock_point)
-    locked = control_state(corner, trim, locked_bits(), (lock_point, lock_point), "state_locked")
+    # The converter's iref input from the preset's solution as the solver's first guess: without it the
+    # locked point does not converge at ss and -40 C.
+    locked = control_state(corner, trim, locked_bits(), (lock_point, lock_point), "state_locked",
+                           nodeset={"irefclock": preset["irefclock"]})
     converter = osc.converter_state([lock_point], corner["vdd"], "state_converter", code)[lock_point]
 
     def settling_run():

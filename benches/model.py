@@ -113,24 +113,6 @@ def filter_values(corner):
     return element_value(resistor[3], corner), by_node[middle], by_node["vctrl"]
 
 
-def bias_split():
-    """pll_control's bias split as a cell of its own, so the block decks feed iref exactly as the core does."""
-    lines = (common.ROOT / "circuits" / "pll_core.sp").read_text().splitlines()
-    start = next((k for k, line in enumerate(lines) if line.strip().lower() == "* bias split"), None)
-    if start is None:
-        raise common.BenchError("pll_core.sp has no bias split section")
-    body = []
-    for line in lines[start + 1:]:
-        if line.startswith("*") and not line.startswith("* iref"):
-            break
-        if line[:1] in ("N", "C"):
-            body.append(line.split("$")[0].rstrip())
-    text = " ".join(body)
-    if not body or any(node not in text for node in ("irefpump", "irefmux", "irefclock")):
-        raise common.BenchError("pll_core.sp's bias split does not feed irefpump, irefmux and irefclock")
-    return [".subckt bias_split iref irefpump irefmux irefclock vdd vss", *body, ".ends"]
-
-
 def split_pump():
     """charge_pump with the drains of its up half on a port of their own (vctrl_up), so a 0 V source between
     vctrl_up and vctrl reads the up half's current. The circuit is unchanged."""
@@ -155,7 +137,7 @@ def split_pump():
 # Deck pieces
 
 def supplies_and_iref():
-    return [f".include {common.ROOT / 'benches' / 'drivers.sp'}", *bias_split(),
+    return [f".include {common.ROOT / 'benches' / 'drivers.sp'}", *osc.bias_split(),
             "vdd vdd 0 {vdd}", "vdrive vdrive 0 {vdd}",
             "iref iref 0 {20u/rscale}", "rirefshunt iref 0 1meg",
             "xbias iref irefpump irefmux irefclock vdd 0 bias_split"]

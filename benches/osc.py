@@ -81,14 +81,30 @@ def bench_cells():
     return lines
 
 
+def bias_split():
+    """pll_control's bias split as a cell of its own, so the block decks feed iref exactly as the core does."""
+    lines = (common.ROOT / "circuits" / "pll_core.sp").read_text().splitlines()
+    start = next((k for k, line in enumerate(lines) if line.strip().lower() == "* bias split"), None)
+    if start is None:
+        raise common.BenchError("pll_core.sp has no bias split section")
+    body = []
+    for line in lines[start + 1:]:
+        if line.startswith("*") and not line.startswith("* iref"):
+            break
+        if line[:1] in ("N", "C"):
+            body.append(line.split("$")[0].rstrip())
+    text = " ".join(body)
+    if not body or any(node not in text for node in ("irefpump", "irefmux", "irefclock")):
+        raise common.BenchError("pll_core.sp's bias split does not feed irefpump, irefmux and irefclock")
+    return [".subckt bias_split iref irefpump irefmux irefclock vdd vss", *body, ".ends"]
+
+
 def iref_source(node):
-    """iref into the clock path through a copy of the core's bias split: the reference's 20 uA / rscale with
-    1 MOhm in parallel drawn from a PMOS diode, and the PMOS copy that feeds the converter, so the bench's
-    clock path runs on the core's own current."""
-    junctions = "asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07"
-    return [f"Nirefdiode irefsource irefsource vdd vdd pmos_lvt l=42n nfin=8 {junctions}",
-            f"iiref irefsource 0 {{{IREF:g}/rscale}}", "riref irefsource 0 1meg",
-            f"Nirefcopy {node} irefsource vdd vdd pmos_lvt l=42n nfin=8 {junctions}"]
+    """iref into the clock path through the core's own bias split, read from pll_core.sp: the reference's
+    20 uA / rscale with 1 MOhm in parallel, and the split's converter copy on node. The pump's and the mux's
+    copies run into ground, which leaves the split's diode as it is in the core."""
+    return [*bias_split(), f"iiref irefsource 0 {{{IREF:g}/rscale}}", "riref irefsource 0 1meg",
+            f"xirefsplit irefsource 0 0 {node} vdd 0 bias_split"]
 
 
 def range_levels(code, vdd, prefix="range"):
