@@ -18,7 +18,7 @@ SEARCH_BAND = 8          # the range search counts band 8 on vmid
 IREF = 20e-6             # iref is 20 uA / rscale, from a source with 1 MOhm in parallel
 DRIFT_TEMPS = (-40, 25, 85)
 CONVERTER_NODES = ("amp", "amid", "atail", "replica", "rtail", "vref", "vrefraw", "vswing", "vswingraw", "cp_enb",
-                   "tuned", "dummy", "sa", "sb", "pbias")
+                   "tuned", "dummy", "sa", "sb", "pbias", "fixraw", "fix")
 DRIFT_SUPPLIES = (0.665, 0.70, 0.735)
 STEP = 5e-12
 SETTLE = 1.0e-9          # ring start-up from the kick, left out of the frequency
@@ -373,11 +373,6 @@ def run_edges():
     code = searched_range(corner)
     if own_corner(corner):
         run_drift(corner, code)
-
-        # headroom: the largest current that the cell carries, range 3 and band 15 at the top of the window
-        found = frequencies([(top, corner["vdd"] - MARGIN)], "osc_headroom", corner, dead_allowed=True,
-                            code=RANGES - 1)
-        report_point(f"band{top}_high_range3_ghz", found[0])
         return
     runs = [(0, MARGIN), (0, VMID), (top, VMID), (top, corner["vdd"] - MARGIN)]
     found = frequencies(runs, "osc_edges", corner, dead_allowed=True, code=code)
@@ -401,7 +396,8 @@ def own_corner(corner):
 
 def run_drift(corner, code):
     """Band 8 on vmid at the searched range, held while the temperature runs over DRIFT_TEMPS and, at the corner's
-    temperature, while vdd runs over DRIFT_SUPPLIES, at the corner's process and passives."""
+    temperature, while vdd runs over DRIFT_SUPPLIES, at the corner's process and passives, with the headroom point
+    of range 3 in the same pool."""
     original = common.env("SIGNOFF_HEADER")
     text = open(original).read()
     points = sorted({(temp, corner["vdd"]) for temp in DRIFT_TEMPS} |
@@ -418,7 +414,13 @@ def run_drift(corner, code):
             setting = dict(corner, temp=temp, vdd=vdd)
             jobs[(temp, vdd)] = pool.submit(frequencies, [(SEARCH_BAND, VMID)], f"drift{index}", setting, True, code,
                                             str(header))
+
+        # headroom: the largest current that the cell carries, range 3 and band 15 at the top of the window
+        top = BANDS - 1
+        headroom = pool.submit(frequencies, [(top, corner["vdd"] - MARGIN)], "osc_headroom", corner, True,
+                               RANGES - 1)
         found = {point: job.result()[0] for point, job in jobs.items()}
+        report_point(f"band{top}_high_range3_ghz", headroom.result()[0])
     for (temp, vdd), value in sorted(found.items()):
         report_point(f"band8_vmid_{temp:g}c_{vdd * 1e3:.0f}mv_ghz", value)
     dead = [value for value in found.values() if not live(value)]

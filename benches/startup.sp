@@ -78,12 +78,13 @@ let vlo = v(xmux.vlo)
 let vpre = v(vpreset)
 let vref = v(xconverter.vref)
 let vswing = v(vdd) - v(xconverter.vswing)
+let vfix = v(vdd) - v(xconverter.fix)
 let vcnout = v(vcn)
 let vcpout = v(vdd) - v(vcp)
 let worst = 0
 
 * power-up at 1 ns, window to 299 ns
-foreach bias vbp vhi vmid vlo vpre vref vswing vcnout vcpout
+foreach bias vbp vhi vmid vlo vpre vref vswing vfix vcnout vcpout
   meas tran final find $bias at=299n
   let deviation = abs($bias - final)
   let t_last = 299n
@@ -117,7 +118,7 @@ end
 let vbp_settle_ns = 1e9*vbp_settle
 let taps_settle_ns = 1e9*max(vhi_settle, max(vmid_settle, vlo_settle))
 let vpreset_settle_ns = 1e9*vpre_settle
-let converter_settle_ns = 1e9*max(max(vref_settle, vswing_settle), max(vcnout_settle, vcpout_settle))
+let converter_settle_ns = 1e9*max(max(max(vref_settle, vswing_settle), vfix_settle), max(vcnout_settle, vcpout_settle))
 let vbp_recover_ns = 1e9*vbp_recover
 let taps_recover_ns = 1e9*max(vhi_recover, max(vmid_recover, vlo_recover))
 let vpreset_recover_ns = 1e9*vpre_recover
