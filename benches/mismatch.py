@@ -314,19 +314,26 @@ def run():
     common.report("duty_max_seed", highest[1])
     common.report("duty_max_phase", highest[2])
 
-    # R5's budget: the random part of each crossing and each spacing, the seeds' mean taken out
-    mean_spacing = [statistics.fmean(result["spacings"][k] for result in results) for k in range(8)]
-    spacing_spread = [result["spacings"][k] - mean_spacing[k] for result in results for k in range(8)]
-    positions = []
-    for result in results:
-        place = [sum(result["spacings"][:k]) - k * IDEAL_PS for k in range(8)]
-        centre = statistics.fmean(place)
-        positions.append([p - centre for p in place])
-    mean_position = [statistics.fmean(position[k] for position in positions) for k in range(8)]
-    crossing_spread = [position[k] - mean_position[k] for position in positions for k in range(8)]
-    common.report("spacing_sigma_ps", math.sqrt(statistics.fmean(d * d for d in spacing_spread)))
-    common.report("crossing_sigma_ps", math.sqrt(statistics.fmean(d * d for d in crossing_spread)))
-    common.report("spacing_systematic_ps", max(abs(m - IDEAL_PS) for m in mean_spacing))
+    # R5's budget: the random part of each crossing and each spacing, the seeds' mean taken out. Only seeds on
+    # the nominal band count, since another band brings its own systematic spacing.
+    same = [result for result in results if result["band"] == band]
+    common.report("sigma_seeds", len(same))
+    if len(same) < 2:
+        common.withhold("spacing_sigma_ps, crossing_sigma_ps, spacing_systematic_ps",
+                        f"{len(same)} seeds stayed on the nominal band")
+    else:
+        mean_spacing = [statistics.fmean(result["spacings"][k] for result in same) for k in range(8)]
+        spacing_spread = [result["spacings"][k] - mean_spacing[k] for result in same for k in range(8)]
+        positions = []
+        for result in same:
+            place = [sum(result["spacings"][:k]) - k * IDEAL_PS for k in range(8)]
+            centre = statistics.fmean(place)
+            positions.append([p - centre for p in place])
+        mean_position = [statistics.fmean(position[k] for position in positions) for k in range(8)]
+        crossing_spread = [position[k] - mean_position[k] for position in positions for k in range(8)]
+        common.report("spacing_sigma_ps", math.sqrt(statistics.fmean(d * d for d in spacing_spread)))
+        common.report("crossing_sigma_ps", math.sqrt(statistics.fmean(d * d for d in crossing_spread)))
+        common.report("spacing_systematic_ps", max(abs(m - IDEAL_PS) for m in mean_spacing))
     common.report("retune_runs_max", max(result["runs"] for result in results))
     common.report("seeds_on_next_band", sum(result["band"] != band for result in results))
     common.report("offset_sigma_one_fin_mv", 1e3 * statistics.fmean(result["offset_sigma"] for result in results))

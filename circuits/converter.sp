@@ -33,15 +33,15 @@ Nsbypassp vswingraw cp_en vswing vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=
 * tuning pair, degenerated so its gain holds over temperature; at vmid it splits evenly at any temperature
 Ntaila sa ig vss vss nmos_lvt l=42n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06 $ 60 uA a side; the converter's noise referred to vtune falls as the square root of its current
 Ntailb sb ig vss vss nmos_lvt l=42n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06
-Rdegen sa sb {3.75k*rscale} $ gm R/2 near 3.3, for Kv near 3 GHz/V
+Rdegen sa sb {4.1k*rscale} $ gm R/2 near 3.6, for Kv near 3 GHz/V
 Ntune tuned vtune sa vss nmos_lvt l=42n nfin=512 asej=7.4752e-13 adej=7.4752e-13 psej=2.7756e-05 pdej=2.7756e-05 $ wide and long against flicker; sources near 0.12 V at ss cold
 Nvmid dummy vref sb vss nmos_lvt l=42n nfin=512 asej=7.4752e-13 adej=7.4752e-13 psej=2.7756e-05 pdej=2.7756e-05
 Ndummy dummy dummy vdd vdd pmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=2.268e-06 pdej=2.268e-06 $ holds the other drain near the tuned one
 Nsum tuned tuned vdd vdd pmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=2.268e-06 pdej=2.268e-06 $ the tuning current alone, 60 uA at vmid, so its noise is a fifth of a full-current stage's
 
 * fixed current, through a PMOS line filtered against the noise of every stage before it
-Nfcopy fixraw ig vss vss nmos_lvt l=42n nfin=80 asej=1.168e-13 adej=1.168e-13 psej=4.428e-06 pdej=4.428e-06
-Nfdiode fixraw fixraw sfd vdd pmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06 $ 40 uA
+Nfcopy fixraw ig vss vss nmos_lvt l=42n nfin=84 asej=1.2264e-13 adej=1.2264e-13 psej=4.644e-06 pdej=4.644e-06 $ 42 uA, which centres the bands on 4 GHz at tt
+Nfdiode fixraw fixraw sfd vdd pmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Rsfd vdd sfd {2.16k*rscale} $ every fixed device drops 86 mV on its own resistor, which halves its noise current
 Rfix fixraw fix {5meg*rscale} $ 16 kHz with Cfix, 0.9 nV/rtHz left at 5 MHz
 Cfix fix vdd {2p*cscale} $ small, so the line settles within 200 ns through its bypass
