@@ -157,6 +157,18 @@ Seeds far off in frequency
    ff the bench ran whole: 1.41 ps worst spacing and 0.34 ps a crossing with the ring, D2S and buffers
    scaled eight, four and two times.
 
+A second oscillation mode at ss and -40 °C
+   With the converter's reference mirrors filtered and larger, the mismatch bench at ss stopped at seed 704,
+   which ran at 6.62 GHz on band 8 and still 5.13 GHz four bands lower. The seed's vcn and vcp were within
+   13 mV of the nominal ones. A rerun with the ring's nodes probed (outside CI) showed the eight phases in
+   their proper order at 6.64 GHz, but with 0.14 V of swing on each output against the nominal ring's
+   0.29 V at 4.00 GHz. The ring at ss and -40 °C has a second, small-swing mode in which the cross-coupled
+   devices never flip, and mismatch or the start-up kick can leave it there. Band 15 at ss with passives
+   -20%, which earlier gave no cycle, now runs at 9.49 GHz (``edges`` bench outside CI), 2.7 times band 0,
+   most likely in the same mode; its swing was not probed. A loop calibrated in one mode and moved to the
+   other would lose lock. The cross-coupled devices are as wide as the diodes, so only the vcp device keeps
+   the load positive, and at ss and -40 °C vcp sits near 0.33 V, where that device is weak. Not fixed.
+
 Locked control path without an operating point at ss
    With the converter's iref copy in the control path (``irefclock``), the locked operating point at ss and
    -40 °C did not converge, and the loop bench stopped there. A first guess of that node from the preset
