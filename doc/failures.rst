@@ -167,7 +167,8 @@ A second oscillation mode at ss and -40 °C
    -20%, which earlier gave no cycle, now runs at 9.49 GHz (``edges`` bench outside CI), 2.7 times band 0,
    most likely in the same mode; its swing was not probed. A loop calibrated in one mode and moved to the
    other would lose lock. The cross-coupled devices are as wide as the diodes, so only the vcp device keeps
-   the load positive, and at ss and -40 °C vcp sits near 0.33 V, where that device is weak. Not fixed.
+   the load positive, and at ss and -40 °C vcp sits near 0.33 V. Why the small-swing mode holds there was
+   not analysed. Not fixed.
 
 Locked control path without an operating point at ss
    With the converter's iref copy in the control path (``irefclock``), the locked operating point at ss and
