@@ -4,6 +4,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -53,8 +54,11 @@ def spice_environment(folder):
     environment = dict(os.environ)
     if not environment.get("SPICE_USERINIT_DIR"):
         pdk = env("PDK_ROOT")
-        (folder / ".spiceinit").write_text(
+        # written under a name of this thread's own and then renamed, since parallel runs can share a folder
+        partial = folder / f".spiceinit.{threading.get_ident()}"
+        partial.write_text(
             f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+        os.replace(partial, folder / ".spiceinit")
         environment["SPICE_USERINIT_DIR"] = str(folder)
     return environment
 
