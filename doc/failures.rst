@@ -95,6 +95,25 @@ Replica saturated at ff and 85 °C
    9.7% from -40 °C. The ff corner's own passives (-20%) raise iref by a quarter, which keeps the replica in
    range there; the same case is held by the range search, which picks a higher range when iref is low.
 
+Swing reference drifting with temperature and supply
+   The ``edges`` bench gave 10.8% at ss and 6.4% at ff over -40 to 85 °C at band 8 and vmid. Scratch runs
+   of the clock path (outside CI, on the converter before its fourth noise attempt) found three causes. The
+   swing reference (vdd minus vswing) rose about 3.7% from -40 to 85 °C at every process, 2.6% of it from
+   iref through the bias split's PMOS copy and 1 MΩ shunt and the rest from the swing mirror, whose drain
+   sits some 100 mV above iref's. At ss and -40 °C the ring sits on a cliff: below about 0.345 V of target
+   swing it no longer reaches the replica's low level (85% of the target cold against 92% hot), so it runs
+   fast cold, and a 0.30 V target stops it. At ff and 85 °C the diode alone nearly holds 0.35 V, so the
+   amplifier runs out of range and the real swing falls. An ideal, flat 0.345 V reference gave 2.7%, 1.7%
+   and 2.3% at ss, tt and ff. Seventeen attempts were recorded: a lower vcp bleed (no change at ff), wider
+   or narrower cross-coupled devices and diodes (16.6% at ss with both at three quarters), resistor-like
+   loads (7.6% at ss and 7.4% at ff), a deliberately offset amplifier pair (0.6 to 6.7% at ss but up to
+   10.8% at ff), and a cascoded swing mirror with a resistor from vdd that trims its supply dependence. The
+   last, with the swing near 0.35 V at every corner, gave 1.66%, 0.90% and 3.04% with pushing of 0.575 %/%
+   or less, but band 15 at vmid at ss fell from 4.99 to 4.40 GHz (range 1, band 8 at 3.68 GHz), below its
+   4.65 GHz limit, and so did band 15 with doubled wires at ss. It is not adopted yet. The swing that ss
+   needs for its band 15 and the flat swing that the drift needs have to be reconciled first, for example by
+   a wider band set or a range search that leaves band 8 higher in its range.
+
 vcp too weak for the ring's ripple
    The first replica drove vcp through a 40-fin diode at a few microamperes, so the ring's coupling left
    ±4 mV of ripple on it and the replica loop took nanoseconds to settle: the osc bench saw vcp move 6 mV in
