@@ -43,8 +43,8 @@ Nsum tuned tuned vdd vdd pmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 psej
 Nfcopy fixraw ig vss vss nmos_lvt l=42n nfin=84 asej=1.2264e-13 adej=1.2264e-13 psej=4.644e-06 pdej=4.644e-06 $ 42 uA, which centres the bands on 4 GHz at tt
 Nfdiode fixraw fixraw sfd vdd pmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Rsfd vdd sfd {2.16k*rscale} $ every fixed device drops 86 mV on its own resistor, which halves its noise current
-Rfix fixraw fix {5meg*rscale} $ 16 kHz with Cfix, 0.9 nV/rtHz left at 5 MHz
-Cfix fix vdd {2p*cscale} $ small, so the line settles within 200 ns through its bypass
+Rfix fixraw fix {1meg*rscale} $ 40 kHz with Cfix, 1 nV/rtHz left at 5 MHz; the PMOS gates' leakage drops 0.2 mV on it
+Cfix fix vdd {4p*cscale}
 Nfbypassn fixraw cp_enb fix vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Nfbypassp fixraw cp_en fix vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 
