@@ -18,9 +18,9 @@ LEVEL_SHARE = 0.5         # crossings at half the supply
 HOLD = 24e-9              # cp_en low, preset closed, mux on vmid
 FIRST_REF = 8e-9          # the divider has run for two cycles before the first reference edge
 START_ERROR = -100e-12    # fb ahead of ref when cp_en rises, so the detector sees dn pulses from any start
-# A settling run too short to settle is made again at the longer length, since a band 1% off 4 GHz leaves a
-# 600 ns overdamped tail
-SETTLE_BEHAVIOURAL = (400e-9, 700e-9)
+# One length at every corner: a band 1% off 4 GHz leaves a 600 ns overdamped tail, and at ss a 400 ns run
+# made first and then again at 700 ns put two of the bench's longest runs in a row
+SETTLE_BEHAVIOURAL = (700e-9,)
 SETTLED_MARGIN = 10       # cycles after settling, besides the LOCK_CYCLES that the lock error is taken over
 SETTLE_WHOLE = 700e-9        # as the settling run: a band 1% off 4 GHz leaves a 600 ns overdamped tail
 LOCK_CYCLES = 20
