@@ -27,6 +27,7 @@ const char* const usage =
     "  step    PARAMS --band B --range C --trim T --ratio R --vctrl V --mid V --error PS [--baseline PS]\n"
     "          --table FILE [--out FILE]\n"
     "  jitter  PARAMS NOISEFILE...\n"
+    "  phase-noise PARAMS NOISEFILE...\n"
     "  margin  --icp A --kv HZ_PER_V --n N --r OHM --c1 F --c2 F --pole HZ --tref S\n"
     "--error is in picoseconds, fb minus ref. --ratio takes the port code (0, 1, 2) or the counter's ratio (7, 8, 9).\n"
     "With --baseline, the run from that error is subtracted from the run from --error, cycle by cycle, and the table\n"
@@ -347,12 +348,10 @@ int margin(const std::vector<std::string>& words)
 
 // Jitter
 
-int jitter(const Params& params, const std::vector<std::string>& files)
+std::vector<std::pair<std::string, NoiseSpectrum>> read_sources(const std::vector<std::string>& files)
 {
     if (files.empty())
-        throw UsageError("jitter needs at least one noise file");
-    const double f_low = 10e3, f_high = 125e6;
-
+        throw UsageError("jitter and phase-noise need at least one noise file");
     std::vector<std::pair<std::string, NoiseSpectrum>> spectra;
     for (const std::string& path : files) {
         std::string base = path.substr(path.find_last_of('/') + 1);
@@ -360,6 +359,13 @@ int jitter(const Params& params, const std::vector<std::string>& files)
             throw UsageError(path + ": noise file must be named noise_SOURCE.txt");
         spectra.push_back({base.substr(6, base.size() - 10), read_noise(path)});
     }
+    return spectra;
+}
+
+int jitter(const Params& params, const std::vector<std::string>& files)
+{
+    const double f_low = 10e3, f_high = 125e6;
+    auto spectra = read_sources(files);
 
     LockedPoint locked = calibrate(params, *make_rtl_controller(), 1);
     LoopPoint point = loop_point(params, locked.icp, locked.kv, locked.n);
@@ -377,6 +383,45 @@ int jitter(const Params& params, const std::vector<std::string>& files)
     print("jitter_ps", std::sqrt(total) / (2 * pi * carrier) * 1e12);
     for (const auto& line : lines)
         print(line.first, line.second);
+    return 0;
+}
+
+// Output phase noise by source, L(f) in dBc/Hz on a log grid, for the datasheet's plot
+int phase_noise(const Params& params, const std::vector<std::string>& files)
+{
+    const double f_low = 10e3, f_high = 125e6;
+    const int points = 81;
+    auto spectra = read_sources(files);
+
+    LockedPoint locked = calibrate(params, *make_rtl_controller(), 1);
+    LoopPoint point = loop_point(params, locked.icp, locked.kv, locked.n);
+
+    // the whole table first, so a spectrum that does not cover the band prints nothing
+    std::ostringstream table;
+    table << "# f_hz total";
+    for (const auto& source : spectra)
+        table << " " << source.first;
+    table << "\n";
+    char field[32];
+    for (int k = 0; k < points; ++k) {
+        double f = f_low * std::pow(f_high / f_low, double(k) / (points - 1));
+        std::vector<double> shares;
+        double total = 0;
+        for (const auto& source : spectra) {
+            double share = interpolate_psd(source.second, f) * noise_gain(point, source.second.injection, f);
+            shares.push_back(share);
+            total += share;
+        }
+        // one-sided S_phi is twice L(f)
+        std::snprintf(field, sizeof field, "%.6e %.3f", f, 10 * std::log10(total / 2));
+        table << field;
+        for (double share : shares) {
+            std::snprintf(field, sizeof field, " %.3f", 10 * std::log10(share / 2));
+            table << field;
+        }
+        table << "\n";
+    }
+    std::fputs(table.str().c_str(), stdout);
     return 0;
 }
 
@@ -403,6 +448,8 @@ int main(int argc, char** argv)
             return step(params, rest);
         if (command == "jitter")
             return jitter(params, rest);
+        if (command == "phase-noise")
+            return phase_noise(params, rest);
         throw UsageError("unknown command or extra arguments");
     } catch (const UsageError& error) {
         std::fprintf(stderr, "octaphase_model: %s\n%s", error.what(), usage);

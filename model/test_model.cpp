@@ -584,6 +584,24 @@ void test_noise_faults()
     expect(result.status == 0, "jitter failed: " + result.err);
     expect_near(result.figure("jitter_ps_flat"), 0.04449, 0.0001, "flat output noise");
     expect_near(result.figure("jitter_ps"), 0.04449, 0.0001, "total of one source");
+
+    // one source: the total column equals it on every row of the grid
+    Run noise = run("phase-noise " + params + " " + (cases / "noise_flat.txt").string());
+    expect(noise.status == 0, "phase-noise failed: " + noise.err);
+    std::istringstream lines(noise.out);
+    std::string line;
+    std::getline(lines, line);
+    expect(line == "# f_hz total flat", "phase-noise header is '" + line + "'");
+    int rows = 0;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        double f, total, flat;
+        fields >> f >> total >> flat;
+        expect_near(total, flat, 0.001, "phase-noise total of one source");
+        ++rows;
+    }
+    expect(rows == 81, "phase-noise gave " + std::to_string(rows) + " rows, not 81");
+    expect_input_failure("phase-noise " + params + " " + (cases / "noise_narrow.txt").string());
 }
 
 }

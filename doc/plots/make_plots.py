@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Writes the tuning curves, the loop bench's lock plot and the whole loop's lock transient at tt.
+"""Writes the tuning curves, the loop bench's lock plot, the whole loop's lock transient and the phase noise by
+source at tt.
 
-Run `make osc`, `make loop` (or the whole signoff run) and `make whole-loop` first; `make plots` then calls
-this script.
+Run `make osc`, `make loop` and the model bench (or the whole signoff run) and `make whole-loop` first;
+`make plots` then calls this script.
 """
 import subprocess
 import sys
@@ -16,6 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "signoff"
 MEASURE = ROOT / "tools" / "build" / "measure"
+MODEL = ROOT / "model" / "build" / "octaphase_model"
 HERE = Path(__file__).resolve().parent
 
 
@@ -110,7 +112,30 @@ def whole():
     error_plot(waves, "Whole loop on transistors at tt, from the preset (make whole-loop)", "whole_lock_tt.png")
     return None
 
+def phase_noise():
+    params = run_file("model", "model_params.txt")
+    if params is None:
+        return "model_params.txt and the noise files of a model run at tt"
+    sources = sorted(params.parent.glob("noise_*.txt"))
+    table = subprocess.run([str(MODEL), "phase-noise", str(params), *map(str, sources)], check=True,
+                           stdout=subprocess.PIPE, text=True).stdout.splitlines()
+    names = table[0].split()[1:]
+    rows = [list(map(float, line.split())) for line in table[1:] if line.strip()]
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for column, name in enumerate(names[1:], start=1):
+        axis.semilogx([row[0] for row in rows], [row[column] for row in rows],
+                      linewidth=2 if name == "total" else 1, label=name)
+    axis.set_xlabel("offset from 4 GHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title("Phase noise by source at tt, estimate (model bench)", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(HERE / "phase_noise_tt.png")
+    return None
+
+
 if __name__ == "__main__":
-    missing = [what for what in (tuning(), lock(), whole()) if what]
+    missing = [what for what in (tuning(), lock(), whole(), phase_noise()) if what]
     if missing:
         sys.exit("not plotted, for want of " + " and ".join(missing))

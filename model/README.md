@@ -37,6 +37,7 @@ make -C model test       # known-answer tests
 | `octaphase_model lock PARAMS` | `lock_time_us` (worst), `lock_time_reset_us`, `lock_time_rate_change_us`, the worst case as `lock_worst_n`, `lock_worst_from_n` (0 after reset release), `lock_worst_band`, `lock_worst_range`, `lock_worst_phase`, and `lock_cases` |
 | `octaphase_model step PARAMS --band B --range C --trim T --ratio R --vctrl V --mid V --error PS [--baseline PS] --table FILE [--out FILE]` | `agreement_pct`, `cycles` |
 | `octaphase_model jitter PARAMS noise_SOURCE.txt...` | `jitter_ps` and `jitter_ps_SOURCE` per file |
+| `octaphase_model phase-noise PARAMS noise_SOURCE.txt...` | a table of L(f) in dBc/Hz, total and per file, 10 kHz to 125 MHz |
 | `octaphase_model margin --icp A --kv HZ_PER_V --n N --r OHM --c1 F --c2 F --pole HZ --tref S` | `bw_mhz`, `pm_deg`, `damping` |
 | `octaphase_logic_bench PARAMS LOW_SUPPLY_PARAMS` | one `case NAME pass\|FAIL reason` line per case, then `failures` and `cases` |
 
