@@ -195,6 +195,22 @@ Locked control path without an operating point at ss
    state's solution made it converge in a run outside CI (the same circuits at ss); the change is not yet in
    the bench.
 
+Filter leakage that the fit did not see
+   With the fixed current's line filtered through 5 MΩ, the loop bench's transistor core ran 0.40% faster
+   than the oscillator fitted to the calibration's runs at tt and ff (clean-clone CI run outside this
+   landing), against 0.09% before, and the in-lock errors spread over 11 to 12 ps. The PMOS gates on that
+   line leak about 0.2 nA, which dropped 1 mV across the resistor. The calibration's runs hold the line at
+   that open-filter value, while the core's runs start with cp_en low, so the bypass pulls the line back to
+   the diode's voltage, and the 10 µs filter keeps it there for the whole run. The filter is now 1 MΩ and
+   4 pF (0.2 mV of drop, the same corner and noise), which cut the difference in vcn and vcp between the
+   open and bypassed filter to a tenth of a millivolt.
+
+The settling run at ss written with equal times
+   At ss and -40 °C the loop bench's settling run took time steps of about 1e-17 s near 311 ns, which
+   ngspice wrote with ten digits as equal times, and the measurement refused the file. The benches' written
+   runs now carry fifteen digits. The same run did not settle within 400 ns at ss, and its 700 ns rerun made
+   the loop bench at ss the longest chain of CI, so every corner now runs the 700 ns length once.
+
 Band 15 dead at ss with passives -20%
    At ss, -40 °C and passives -20% the range search picks range 0, and band 15 gave no cycle in 22 ns at vmid
    and at vdd - 0.15 V (``edges`` bench). Not looked into yet.
