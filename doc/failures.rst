@@ -202,8 +202,8 @@ Filter leakage that the fit did not see
    line leak about 0.2 nA, which dropped 1 mV across the resistor. The calibration's runs hold the line at
    that open-filter value, while the core's runs start with cp_en low, so the bypass pulls the line back to
    the diode's voltage, and the 10 µs filter keeps it there for the whole run. The filter is now 1 MΩ and
-   4 pF (0.2 mV of drop, the same corner and noise), which cut the difference in vcn and vcp between the
-   open and bypassed filter to a tenth of a millivolt.
+   4 pF (0.2 mV of drop, a 40 kHz corner, about 1 nV/√Hz left at 5 MHz as before), which cut the difference
+   in vcn and vcp between the open and bypassed filter to a tenth of a millivolt.
 
 The settling run at ss written with equal times
    At ss and -40 °C the loop bench's settling run took time steps of about 1e-17 s near 311 ns, which
