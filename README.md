@@ -27,9 +27,10 @@ and the loop model in `model/` runs it, Verilated, inside an event-driven model 
 ## Results
 
 Every figure below comes from the schematic, or from the loop model where the run says so, and none from a
-layout. Every figure in the table comes from the `signoff run` of a clean-clone `.ci/run` of the commit before
-this landing's pending file and documents (the circuits, benches and logic are the same). A bold figure misses its limit, and "stops" names a bench that stopped before the figure, with its
-reason in `signoff/pending`.
+layout. Every figure in the table comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of
+commit 19f65d7, whose circuits and benches this landing keeps; the commits after it add the model's
+phase-noise command, its plot and the documents. A bold figure misses its limit, and "stops" names a bench
+that stopped before the figure, with its reason in `signoff/pending`.
 
 The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff (0.735 V, 85 °C, passives
 -20%). At this supply the low-threshold devices run faster hot, so slow is cold and fast is hot.
@@ -37,44 +38,53 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Range picked by the range search | | 1 | 1 | 0 | osc, schematic |
-| Lowest covered frequency (GHz) | ≤ 3.5 | 2.478 | 2.182 | 2.745 | osc, schematic |
-| Highest covered frequency (GHz) | ≥ 4.5 | 5.482 | 6.558 | 5.191 | osc, schematic |
-| Adjacent-band overlap (%) | ≥ 20 | 86.8 | 87.4 | 78.5 | osc, schematic |
-| Frequency over -40 to 85 °C at a fixed setting (%) | ≤ 6 (project) | 5.02 | **10.77** | **6.39** | edges, schematic |
-| Supply pushing (%/%) | ≤ 1 (project) | 0.05 | 0.52 | 0.26 | edges, schematic |
-| Bandwidth over the three rates (MHz), least | ≥ 6 | 8.17 | 9.24 | 8.43 | model |
-| Bandwidth over the three rates (MHz), largest | ≤ 15 | 9.22 | 9.58 | 8.97 | model |
-| Phase margin (deg) | ≥ 55 | 66.9 | 65.5 | 65.3 | model |
-| Integrated jitter, estimate (ps rms) | ≤ 4 | **10.4** | **19.7** | **5.34** | model, from .noise and impulse sensitivity |
-| Lock time, worst case (µs) | ≤ 4 | 1.66 | 1.90 | 1.42 | model |
-| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.17 | stops | 0.03 | loop, settling run |
-| Reference spur (dBc) | ≤ -35 | withheld | stops | -61.0 | loop, transistor run in lock |
-| Power, all phases loaded (mW) | ≤ 20 | withheld | | | loop, transistor run in lock |
-| Model against transistors, step response (%) | ≤ 20 | 7.9 | stops | 19.1 | loop, two transistor runs and the model |
-| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | stops | stops | 1.41 | mismatch, schematic |
-| Lowest duty cycle, 20 seeds (%) | ≥ 45 | stops | stops | 48.12 | mismatch, schematic |
-| Highest duty cycle, 20 seeds (%) | ≤ 55 | stops | stops | 50.15 | mismatch, schematic |
+| Lowest covered frequency (GHz) | ≤ 3.5 | 2.526 | 2.235 | 2.793 | osc, schematic |
+| Highest covered frequency (GHz) | ≥ 4.5 | 5.521 | 6.588 | 5.247 | osc, schematic |
+| Adjacent-band overlap (%) | ≥ 20 | 86.8 | 87.3 | 78.6 | osc, schematic |
+| Frequency over -40 to 85 °C at a fixed setting (%) | ≤ 6 (project) | **6.10** | **12.16** | 5.84 | edges, schematic |
+| Supply pushing (%/%) | ≤ 1 (project) | 0.08 | 0.57 | 0.23 | edges, schematic |
+| Bandwidth over the three rates (MHz), least | ≥ 6 | 8.68 | 8.41 | 8.25 | model |
+| Bandwidth over the three rates (MHz), largest | ≤ 15 | 9.27 | 9.01 | 8.95 | model |
+| Phase margin (deg) | ≥ 55 | 66.9 | 66.3 | 65.2 | model |
+| Integrated jitter, estimate (ps rms) | ≤ 4 | 3.98 | **8.37** | 2.40 | model, from .noise and impulse sensitivity |
+| Lock time, worst case (µs) | ≤ 4 | 1.64 | 1.94 | 1.42 | model |
+| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.02 | LSS_LOCK | 0.0005 | loop, settling run |
+| Reference spur (dBc) | ≤ -35 | -56.6 | LSS_SPUR | withheld | loop, transistor run in lock |
+| Power, all phases loaded (mW) | ≤ 20 | 10.25 | LSS_POWER | withheld | loop, transistor run in lock |
+| Model against transistors, step response (%) | ≤ 20 | 9.1 | LSS_AGREE | **28.4** | loop, two transistor runs and the model |
+| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.39 | stops | 1.46 | mismatch, schematic |
+| Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.09 | stops | 47.92 | mismatch, schematic |
+| Highest duty cycle, 20 seeds (%) | ≤ 55 | 51.67 | stops | 49.43 | mismatch, schematic |
 
-The clock path now takes every current of the ring from iref. A degenerated pair steers a fifth of the
-converter's current with vtune, a 2-bit range field scales the sum by 1, 1.2, 1.44 or 1.73, and a replica of
-one eighth of a cell holds the ring's swing at 0.345 V below vdd, so the frequency at a fixed setting holds
-over supply everywhere and over temperature at tt. The controller picks the range before it searches the
-band, and at every corner the picked range covers 3.5 to 4.5 GHz with sixteen overlapping bands. The ring is
-eight times the first cut, the D2S four times and the buffers twice, and at ff the worst spacing of twenty
-seeds is 1.41 ps with 0.34 ps rms a crossing.
+The whole loop on transistors (`make whole-loop`, same commit, outside CI) locks from the preset at every
+corner: lock error 0.009 ps at tt, 1.27 ps at ss and 0.008 ps at ff, settled 216, 545 and 276 ns after
+cp_en, with spurs of WL_SPUR_TT, -67.8 and WL_SPUR_FF dBc and WL_POWER_TT, 8.05 and WL_POWER_FF mW.
+
+The clock path takes every current of the ring from iref. Four fifths of the vcn current at vmid is a fixed
+current from a PMOS line filtered at 40 kHz, and a degenerated pair steers the rest with vtune through a
+mirror of its own. A 2-bit range field scales both by 1, 1.2, 1.44 or 1.73, and a replica of a quarter of a
+cell with an 80 µA amplifier holds the ring's swing at 0.345 V below vdd. The iref line and the swing
+reference are filtered too, and every filter is bypassed until cp_en rises. Against the previous landing this
+cut the jitter estimate from 10.4, 19.7 and 5.3 ps to 3.98, 8.37 and 2.40 ps, with the converter's share at
+3.40, 7.70 and 1.68 ps. The controller picks the range before it searches the band, and at every corner the
+picked range covers 3.5 to 4.5 GHz with sixteen overlapping bands. The ring is eight times the first cut, the
+D2S four times at a lower current (40-fin tail, about 1 mA) and the buffers twice, and the mismatch bench now
+runs whole at tt and ff: 1.39 and 1.46 ps worst spacing, 0.35 and 0.32 ps rms a crossing.
 
 What is open, each with its reason in `signoff/pending`:
-- The converter's noise: each mirror stage adds 50 to 60 nV/√Hz referred to vtune at its currents, so the
-  jitter estimate is 10 to 20 ps against 4. Meeting the converter's 2 ps line would take several times its
-  current or a different converter.
-- The ring's frequency against its current changes with temperature, so Kv spreads from 1.8 GHz/V at ff to
-  4.8 at ss, the frequency at a fixed setting moves 10.8% over temperature at ss, and band 15 at vmid misses
-  4.65 GHz at four crossings. At ss with passives -20% band 15 does not oscillate.
-- The mismatch bench stops at tt and ss (a seed more than three bands off at tt, a ring that did not start in
-  its short run at ss), since the converter's weak-inversion reference mirrors move a seed's frequency by
-  several percent. The loop bench stops at ss, where the locked control path does not converge without a
-  first guess for the converter's iref input. At tt the in-lock run's errors spread over 5.3 ps, so it
-  withholds spur and power.
+- At ss and -40 °C the ring has a second, small-swing oscillation mode (0.14 V of swing at 6.6 GHz on band 8
+  against 0.29 V at 4.0 GHz). Mismatch seed 704 starts in it, which stops the mismatch bench at ss, and band
+  15 at ss with passives -20% runs in what is most likely the same mode at 9.5 GHz. That last point meets
+  `band15_vmid` and `range_high` at that crossing only because of the mode; the oscillator benches do not
+  check the ring's swing yet.
+- The frequency at a fixed setting moves 6.1% at tt and 12.2% at ss over temperature. A swing reference with a
+  cascoded mirror and a supply trim met 6% at every corner in runs outside CI, but it moved band 15 at vmid
+  at ss below 4.65 GHz, so it is not in yet. Kv spreads from 1.79 GHz/V at ff to 4.69 at ss for the same
+  reason, and band 15 at vmid misses 4.65 GHz at three crossings.
+- The jitter estimate misses 4 ps at ss, where the ring's frequency is four times as sensitive to vcp as at
+  tt and the replica and its amplifier still give about half the converter's share.
+- At ff the in-lock run's errors spread over 5.44 ps, over the 5 ps that the loop bench needs before it gives
+  spur and power, and the model's step response differs from the transistors' by 28.4%.
 
 The loop model's agreement is taken on the response to a 25 ps step: two transistor runs start together from
 the same state, one with the step and one without, and their difference is the transistors' response. The
@@ -121,33 +131,30 @@ its recorded figures are in the datasheet.
 CI aims at 30 minutes on 8 cores, 240 core-minutes, and must stay under 60. Each bench has a budget in
 core-minutes for the three corners together, and prints its own cost (`core_minutes`, processor time of the
 bench and every process it waited for) at every corner. The measured column is from the clean-clone run of
-this landing's circuits and benches, and the last column from the previous landing's.
+commit 19f65d7, and the last column from the previous landing's.
 
 | Bench | Runs a corner | Budget, three corners | Measured, tt + ss + ff | Previous landing |
 |---|---|---|---|---|
-| `osc` | range search (1 to 3 points), 48 oscillator points, Kv, 4 processes | 60 | 13.4 + 12.2 + 12.8 = 38.4 | 50.1 |
-| `edges` | range search and 4 oscillator points at each of 4 crossings and with doubled wires, range search and 6 drift and headroom points at each corner | 18 | 16.9 | 8.5 |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 9 | 2.0 + 1.9 + 1.8 = 5.7 | 5.9 |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 12 | 2.2 + 2.0 + 1.9 = 6.1 | 4.8 |
-| `model` | 2 edge points and 4 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the model | 45 | 12.0 + 11.2 + 11.9 = 35.1 | 14.6 |
-| `mismatch` | nominal search and Kv, then 20 seeds of a short and a full run, 4 processes | 36 | **16.1 + 20.4 + 17.8 = 54.3** | 15.3 |
-| `loop` | calibration, a 400 ns settling run beside two 110 ns transistor runs, the model's step parameters | 48 | **30.5 + 1.5 + 23.9 = 55.9** | 27.7 |
-| `logic` | Icarus reset test and 275 cases of the logic bench | 2 | 0.1 | under 0.1 |
-| `pfd`, `pump`, `mux`, `divider`, `startup` | one deck each | 10 | 2.0 (pfd and divider logs) | 1.9 |
-| all | | 240 | **214** | 129 |
+| `osc` | range search (1 to 3 points), 48 oscillator points, Kv, 4 processes | 48 | 12.5 + 12.0 + 12.6 = 37.1 | 38.4 |
+| `edges` | range search and 4 oscillator points at each of 4 crossings and with doubled wires, range search and 6 drift points and the headroom point at each corner | 18 | 15.4 | 16.9 |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | 2.0 + 2.0 + 1.8 = 5.8 | 5.7 |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | 2.4 + 2.3 + 2.2 = 6.8 | 6.1 |
+| `model` | 2 edge points and 4 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the model | 40 | 11.5 + 11.2 + 11.7 = 34.4 | 35.1 |
+| `mismatch` | nominal search and Kv, then 20 seeds of a short and a full run, 4 processes | 54 | 26.3 + 13.6 + 18.7 = 58.6 | 54.3 |
+| `loop` | calibration, a 700 ns settling run beside two 110 ns transistor runs, the model's step parameters | 62 | LSS_LOOPCOST | 55.9 |
+| `logic` | Icarus reset test and 275 cases of the logic bench | 1 | 0.1 | 0.1 |
+| `pfd`, `pump`, `mux`, `divider`, `startup` | one deck each | 1 | 1.9 (pfd and divider logs) | 2.0 |
+| all | | 240 | LSS_TOTAL | 214 |
 
-The mismatch bench stopped at tt and ss before its last seeds and the loop bench stopped at ss, so a run in
-which both run whole at every corner would take some 290 core-minutes, over the 240 budgeted: the mismatch
-and loop benches now run at every corner, where they stopped at ss and ff before. The budgets are to be drawn
-again with the flow bench. The `edges` bench's ten runs are the four crossings (ss at 85 °C, ff at -40 °C, ss
-with passives -20%, ff with passives +20%), the clock path's wires doubled at each corner, and each corner as
-it stands for the drift rows. The loop bench's ngspice runs go at the normal priority and every other bench's
-at nice 10, since the loop bench is the longest chain of runs that wait for each other; that changes no figure.
+The budgets were drawn again for this landing: the mismatch bench now runs whole at tt and ff (it stops at
+ss at seed 704), and the loop bench runs at every corner with its settling run at 700 ns, so those two took
+room from the oscillator, margin, order and block budgets, which they did not use. The `edges` bench's ten
+runs are the four crossings (ss at 85 °C, ff at -40 °C, ss with passives -20%, ff with passives +20%), the
+clock path's wires doubled at each corner, and each corner as it stands for the drift rows. The loop bench's
+ngspice runs go at the normal priority and every other bench's at nice 10, since the loop bench is the
+longest chain of runs that wait for each other; that changes no figure.
 
-The clean-clone run of `.ci/run` with an empty HOME took 57 minutes on this 8-core machine, which also ran a
-whole-loop run and other simulations at the time (about 3 cores), for 214 core-minutes in all. By the count, a
-4-core machine would take about 55 minutes for 214 core-minutes, and a 2-core one about 110; a run with every
-bench whole would be over 120 minutes on 2 cores.
+LSS_CITIME
 
 ## Layout
 
