@@ -162,12 +162,14 @@ them:
      - serious
      - The converter takes every current from iref, with a replica that holds the swing and a 2-bit range
        field for the passive spread.
-     - ``edges`` at the four crossings at the searched range (sixteen rows, six of them pending).
+     - ``edges`` at the four crossings at the searched range (sixteen rows, four of them pending; two more
+       are met at ss with passives -20% only in the ring's small-swing mode).
    * - L5
      - The ring draws 0.76 mA, and a ring's phase noise rises as its power falls.
      - moderate
-     - The ring is eight times wider and gives 1.09 to 1.55 ps. The iref-biased converter gives 5 to 19 ps
-       at under 1 mW, so the estimate misses 4 ps at every corner (pending).
+     - The ring is eight times wider and gives 1.10 to 1.57 ps. The iref-biased converter with filtered
+       bias lines gives 1.68 to 7.70 ps at under 1 mW, so the estimate meets 4 ps at tt and ff and misses it
+       at ss (pending).
      - ``model`` prints each source's share (row ``jitter``).
 
 The clock-path revision (corners ss cold and ff hot, ring currents from iref with a range field, the ring and
@@ -189,8 +191,9 @@ what covers them now:
        10.3% of tuning room left.
      - serious
      - The frequency at a fixed band, range and vtune moves 6% or less end to end from -40 to 85 °C.
-     - ``edges`` rows ``frequency_over_temperature`` (5.02% at tt, 10.77% at ss and 6.39% at ff, pending)
-       and ``supply_pushing`` (0.05 to 0.52 %/%, met) at band 8, vmid and the searched range, and the logic
+     - ``edges`` rows ``frequency_over_temperature`` (6.10% at tt, 12.16% at ss, 5.84% at ff, pending with
+       seventeen recorded attempts, one of which meets 6% everywhere but costs band 15 at ss) and
+       ``supply_pushing`` (0.08 to 0.57 %/%, met) at band 8, vmid and the searched range, and the logic
        bench's four drift cases of 6% both ways from each end of the landing error at N = 18 and 0.665 V
        (pass).
    * - R12
@@ -198,8 +201,8 @@ what covers them now:
        and -40 °C with range 3 and band 15.
      - serious
      - Headroom budgeted at ss, 0.665 V, -40 °C, range 3, band 15, vtune at vdd - 0.15 V.
-     - The ``osc`` bench's range rows at the ss corner at the searched range (6.56 GHz at range 1, met), and
-       the ``edges`` row ``headroom_range3`` at range 3, band 15 and vdd - 0.15 V (10.6 GHz at ss, met).
+     - The ``osc`` bench's range rows at the ss corner at the searched range (6.59 GHz at range 1, met), and
+       the ``edges`` row ``headroom_range3`` at range 3, band 15 and vdd - 0.15 V (10.7 GHz at ss, met).
    * - R13
      - The agreement's second transistor run and faults aimed at 40-minute benches push CI past 120
        minutes.
@@ -215,9 +218,9 @@ what covers them now:
        against 2.5, and the power lines added to 20.5 mW.
      - serious
      - Ring eight times, D2S four times, buffers twice, each at the same current density.
-     - The ``mismatch`` bench: at ff 1.41 ps worst spacing and 0.34 ps a crossing (met); at tt and ss it
-       stops (pending). ``power``: withheld at tt, 16.9 mW at ff. The D2S and the buffers are scaled four and
-       two times as drawn; no lower-current D2S is in CI.
+     - The ``mismatch`` bench: 1.39 and 1.46 ps worst spacing and 0.35 and 0.32 ps a crossing at tt and ff
+       (met); at ss it stops at a seed in the ring's small-swing mode (pending). ``power``: 10.25 mW at tt
+       (met), withheld at ff. The D2S runs at a lower current (40-fin tail, about 1 mA) for the same offset.
    * - R15
      - A noise-filtered converter reference read before it settles mis-sets range and band, and nothing
        recovers since loss of lock is armed only after a lock.
@@ -225,11 +228,13 @@ what covers them now:
      - The first count waits 200 ns after reset release, the filter's bypass stays closed until cp_en
        rises, and a lock not declared within 2 µs of cp_en recalibrates once, then sets cal_fail.
      - The logic bench's cases of a slow bias, a lock that never comes and a watchdog retry that locks (all
-       pass), the ``model`` bench's lock time with the wait and the range search (1.42 to 1.90 µs), and the
-       ``startup`` deck with the converter's references bypassed (``startup_settle``, met).
+       pass), the ``model`` bench's lock time with the wait and the range search (1.42 to 1.94 µs), and the
+       ``startup`` deck with the converter's iref line, fixed-current line and references bypassed
+       (``startup_settle``, 178 ns at ss, met).
    * - R16
      - A 1 mW converter costs about 2 ps of jitter, not 1.
      - minor
      - The converter's jitter line is 2.0 ps and the ring's 0.9 ps, 2.8 ps in all.
-     - The ``model`` bench's jitter by source at every corner: the iref-biased converter gives 5.0 to 19.4 ps
-       against its 2 ps line and the ring 1.09 to 1.55 ps against 0.9 (row ``jitter`` pending).
+     - The ``model`` bench's jitter by source at every corner: the converter gives 3.40, 7.70 and 1.68 ps at
+       tt, ss and ff against its 2 ps line and the ring 1.10 to 1.57 ps against 0.9 (row ``jitter`` met at tt
+       and ff, pending at ss).
