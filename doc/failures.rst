@@ -178,7 +178,7 @@ Seeds far off in frequency
 
 A second oscillation mode at ss and -40 °C
    With the converter's reference mirrors filtered and larger, the mismatch bench at ss stopped at seed 704,
-   which ran at 6.62 GHz on band 8 and still 5.13 GHz four bands lower. The seed's vcn and vcp were within
+   which ran at 6.62 GHz on band 8 and still 5.13 GHz three bands lower. The seed's vcn and vcp were within
    13 mV of the nominal ones. A rerun with the ring's nodes probed (outside CI) showed the eight phases in
    their proper order at 6.64 GHz, but with 0.14 V of swing on each output against the nominal ring's
    0.29 V at 4.00 GHz. The ring at ss and -40 °C has a second, small-swing mode in which the cross-coupled
