@@ -57,8 +57,8 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff
 | Highest duty cycle, 20 seeds (%) | ≤ 55 | 51.67 | stops | 49.43 | mismatch, schematic |
 
 The whole loop on transistors (`make whole-loop`, same commit, outside CI) locks from the preset at every
-corner: lock error 0.009 ps at tt, 1.27 ps at ss and 0.008 ps at ff, settled 216, 545 and 276 ns after
-cp_en, with spurs of WL_SPUR_TT, -67.8 and WL_SPUR_FF dBc and WL_POWER_TT, 8.05 and WL_POWER_FF mW.
+corner: lock error 0.005 ps at tt, 1.27 ps at ss and 0.002 ps at ff, settled 224, 545 and 276 ns after
+cp_en, with spurs of -75.8, -67.8 and -67.8 dBc and 10.25, 8.05 and 13.55 mW.
 
 The clock path takes every current of the ring from iref. Four fifths of the vcn current at vmid is a fixed
 current from a PMOS line filtered at 40 kHz, and a degenerated pair steers the rest with vtune through a
