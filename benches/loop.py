@@ -118,11 +118,12 @@ def run_lines(stop, step, probes, measures=(), tight=False):
     operating point, because the whole core's operating point does not converge and the control path's own
     does not at ff either, with the detector and the behavioural oscillator attached."""
     # The settling run's time step collapsed at some detector resets at the default tolerances, so it runs
-    # tighter. The transistor runs keep the defaults, which cost a third of the time.
+    # tighter, and with gear, since at ss and -40 C trap at those tolerances crawled at femtosecond steps from
+    # the preset's release on. The transistor runs keep the defaults, which cost a third of the time.
     # Fifteen digits keep the time column increasing where the step still collapses (at ss and -40 C the
     # settling run's steps came 1e-17 s apart, which ten digits wrote as equal times).
-    options = " reltol=5e-4 chgtol=1e-16" if tight else ""
-    return [f".options method=trap{options}", f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", ".control",
+    options = " method=gear reltol=5e-4 chgtol=1e-16" if tight else " method=trap"
+    return [f".options{options}", f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", ".control",
             "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "run", *measures,
             f"wrdata loop.txt {' '.join(probes)}",
             ".endc", ".end"]
