@@ -209,7 +209,11 @@ The settling run at ss written with equal times
    At ss and -40 °C the loop bench's settling run took time steps of about 1e-17 s near 311 ns, which
    ngspice wrote with ten digits as equal times, and the measurement refused the file. The benches' written
    runs now carry fifteen digits. The same run did not settle within 400 ns at ss, and its 700 ns rerun made
-   the loop bench at ss the longest chain of CI, so every corner now runs the 700 ns length once.
+   the loop bench at ss the longest chain of CI, so every corner now runs the 700 ns length once. With the
+   next oscillator fit at ss, trap at the run's tight tolerances crawled at femtosecond steps from the
+   preset's release on: its 32 ns open run had not finished after 10 minutes of one core, where gear at the
+   same tolerances, and trap at the default ones, took about 20 s and placed the fb edges within 5 ps of each
+   other. The settling run now uses gear.
 
 Band 15 dead at ss with passives -20%
    At ss, -40 °C and passives -20% the range search picks range 0, and band 15 gave no cycle in 22 ns at vmid
