@@ -21,6 +21,7 @@ START_ERROR = -100e-12    # fb ahead of ref when cp_en rises, so the detector se
 # One length at every corner: a band 1% off 4 GHz leaves a 600 ns overdamped tail, and at ss a 400 ns run
 # made first and then again at 700 ns put two of the bench's longest runs in a row
 SETTLE_BEHAVIOURAL = (700e-9,)
+SETTLE_MINUTES = 120      # the ss run takes about 53 minutes of one core, so a slower machine must not time it out
 SETTLED_MARGIN = 10       # cycles after settling, besides the LOCK_CYCLES that the lock error is taken over
 SETTLE_WHOLE = 700e-9        # as the settling run: a band 1% off 4 GHz leaves a 600 ns overdamped tail
 LOCK_CYCLES = 20
@@ -410,7 +411,7 @@ def run():
         for length in SETTLE_BEHAVIOURAL:
             result = open_then_closed(
                 lambda delay, pump, end, _: behavioural_deck(corner, code, band, trim, fit, preset, delay, pump, end),
-                "settling", HOLD, START_ERROR, HOLD + length, level)
+                "settling", HOLD, START_ERROR, HOLD + length, level, SETTLE_MINUTES)
             _, _, settle = settled_after(result[1], HOLD, result[2], level)
             if settle + (LOCK_CYCLES + SETTLED_MARGIN) * TREF <= length:
                 break

@@ -48,10 +48,10 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff
 | Phase margin (deg) | ≥ 55 | 66.9 | 66.3 | 65.2 | model |
 | Integrated jitter, estimate (ps rms) | ≤ 4 | 3.98 | **8.37** | 2.40 | model, from .noise and impulse sensitivity |
 | Lock time, worst case (µs) | ≤ 4 | 1.64 | 1.94 | 1.42 | model |
-| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.02 | LSS_LOCK | 0.0005 | loop, settling run |
-| Reference spur (dBc) | ≤ -35 | -56.6 | LSS_SPUR | withheld | loop, transistor run in lock |
-| Power, all phases loaded (mW) | ≤ 20 | 10.25 | LSS_POWER | withheld | loop, transistor run in lock |
-| Model against transistors, step response (%) | ≤ 20 | 9.1 | LSS_AGREE | **28.4** | loop, two transistor runs and the model |
+| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.02 | 1.31 | 0.0005 | loop, settling run |
+| Reference spur (dBc) | ≤ -35 | -56.6 | withheld | withheld | loop, transistor run in lock |
+| Power, all phases loaded (mW) | ≤ 20 | 10.25 | withheld | withheld | loop, transistor run in lock |
+| Model against transistors, step response (%) | ≤ 20 | 9.1 | 7.4 | **28.4** | loop, two transistor runs and the model |
 | Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.39 | stops | 1.46 | mismatch, schematic |
 | Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.09 | stops | 47.92 | mismatch, schematic |
 | Highest duty cycle, 20 seeds (%) | ≤ 55 | 51.67 | stops | 49.43 | mismatch, schematic |
@@ -83,8 +83,10 @@ What is open, each with its reason in `signoff/pending`:
   reason, and band 15 at vmid misses 4.65 GHz at three crossings.
 - The jitter estimate misses 4 ps at ss, where the ring's frequency is four times as sensitive to vcp as at
   tt and the replica and its amplifier still give about half the converter's share.
-- At ff the in-lock run's errors spread over 5.44 ps, over the 5 ps that the loop bench needs before it gives
-  spur and power, and the model's step response differs from the transistors' by 28.4%.
+- At ss and ff the in-lock run's errors spread over 5.24 and 5.44 ps, over the 5 ps that the loop bench needs
+  before it gives spur and power, and at ff the model's step response differs from the transistors' by 28.4%.
+- CI's cost: the loop bench at ss now runs whole, and its 700 ns settling run takes 53 to 58 minutes of one
+  core, which sets CI's length (see What CI runs).
 
 The loop model's agreement is taken on the response to a 25 ps step: two transistor runs start together from
 the same state, one with the step and one without, and their difference is the transistors' response. The
@@ -141,10 +143,10 @@ commit 19f65d7, and the last column from the previous landing's.
 | `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | 2.4 + 2.3 + 2.2 = 6.8 | 6.1 |
 | `model` | 2 edge points and 4 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the model | 40 | 11.5 + 11.2 + 11.7 = 34.4 | 35.1 |
 | `mismatch` | nominal search and Kv, then 20 seeds of a short and a full run, 4 processes | 54 | 26.3 + 13.6 + 18.7 = 58.6 | 54.3 |
-| `loop` | calibration, a 700 ns settling run beside two 110 ns transistor runs, the model's step parameters | 62 | LSS_LOOPCOST | 55.9 |
+| `loop` | calibration, a 700 ns settling run beside two 110 ns transistor runs, the model's step parameters | 62 | **27.0 + 110 + 26.6 = 163.6** | 55.9 |
 | `logic` | Icarus reset test and 275 cases of the logic bench | 1 | 0.1 | 0.1 |
 | `pfd`, `pump`, `mux`, `divider`, `startup` | one deck each | 1 | 1.9 (pfd and divider logs) | 2.0 |
-| all | | 240 | LSS_TOTAL | 214 |
+| all | | 240 | **324** | 214 |
 
 The budgets were drawn again for this landing: the mismatch bench now runs whole at tt and ff (it stops at
 ss at seed 704), and the loop bench runs at every corner with its settling run at 700 ns, so those two took
@@ -154,7 +156,19 @@ clock path's wires doubled at each corner, and each corner as it stands for the 
 ngspice runs go at the normal priority and every other bench's at nice 10, since the loop bench is the
 longest chain of runs that wait for each other; that changes no figure.
 
-LSS_CITIME
+The loop bench's settling run at ss sets CI's length. The behavioural deck at ss and -40 °C takes time steps
+down to femtoseconds where the detector resets, and its 700 ns run took 58 minutes of one core with trap at
+tight tolerances in the clean-clone run (110 core-minutes for the loop bench at ss), after an open run that
+crawled for 43 minutes. With gear, which the bench now uses, the open run takes seconds and the loop bench
+at ss took 71.9 core-minutes (53 minutes for its settling run) in a `signoff sim` outside CI. So CI needs
+about 60 minutes even on 8 idle cores, twice its 30-minute aim and at its 60-minute limit, and the settling
+run's own time limit is 120 minutes so that a slower machine does not cut it off. A cheaper settling run at
+ss is the first thing to find before the flow bench adds its cost.
+
+The clean-clone run of `.ci/run` with an empty HOME (commit 19f65d7) took 123 minutes on this machine, which
+three whole-loop runs shared for its first hour, and 324 core-minutes, and ended SIGNOFF OPEN. The time is
+over CI's 120-minute hard limit on this shared machine; the same benches on an idle 8-core machine are
+bounded by the loop bench's chain at ss, about 60 minutes with gear.
 
 ## Layout
 
