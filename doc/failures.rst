@@ -191,9 +191,9 @@ A second oscillation mode at ss and -40 °C
 
 Locked control path without an operating point at ss
    With the converter's iref copy in the control path (``irefclock``), the locked operating point at ss and
-   -40 °C did not converge, and the loop bench stopped there. A first guess of that node from the preset
-   state's solution made it converge in a run outside CI (the same circuits at ss); the change is not yet in
-   the bench.
+   -40 °C did not converge, and the loop bench stopped there. The bench now takes that node from the preset
+   state's solution as the solver's first guess, and the loop bench runs whole at ss (clean-clone CI run):
+   lock error 1.31 ps, agreement 7.4%, the core 0.11% off the fit.
 
 Filter leakage that the fit did not see
    With the fixed current's line filtered through 5 MΩ, the loop bench's transistor core ran 0.40% faster
