@@ -28,8 +28,9 @@ and the loop model in `model/` runs it, Verilated, inside an event-driven model 
 
 Every figure below comes from the schematic, or from the loop model where the run says so, and none from a
 layout. Every figure in the table comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of
-commit 19f65d7, whose circuits and benches this landing keeps; the commits after it add the model's
-phase-noise command, its plot and the documents. A bold figure misses its limit, and "stops" names a bench
+commit 19f65d7, whose circuits this landing keeps. The commits after it run the loop bench's settling run
+with gear and a longer time limit (the loop bench at ss then gave the same rows, see What CI runs), add the
+model's phase-noise command and its plot, and write the documents. A bold figure misses its limit, and "stops" names a bench
 that stopped before the figure, with its reason in `signoff/pending`.
 
 The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff (0.735 V, 85 °C, passives
