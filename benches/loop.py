@@ -6,8 +6,10 @@ lock. wholeloop runs the whole core on transistors from the preset until it hold
 """
 import concurrent.futures
 import math
+import os
 import re
 import subprocess
+import threading
 
 import common
 import osc
@@ -21,7 +23,7 @@ START_ERROR = -100e-12    # fb ahead of ref when cp_en rises, so the detector se
 # One length at every corner: a band 1% off 4 GHz leaves a 600 ns overdamped tail, and at ss a 400 ns run
 # made first and then again at 700 ns put two of the bench's longest runs in a row
 SETTLE_BEHAVIOURAL = (700e-9,)
-SETTLE_MINUTES = 120      # the ss run takes about 53 minutes of one core, so a slower machine must not time it out
+SETTLE_MINUTES = 60       # the ss run takes about 20 minutes of one core, and a loaded machine must not time it out
 SETTLED_MARGIN = 10       # cycles after settling, besides the LOCK_CYCLES that the lock error is taken over
 SETTLE_WHOLE = 700e-9        # as the settling run: a band 1% off 4 GHz leaves a 600 ns overdamped tail
 LOCK_CYCLES = 20
@@ -72,6 +74,67 @@ def charge_lines(corner, prefix):
             f"{second * scale:.6e}*v({prefix}xcontrol.vctrl)"]
 
 
+# Each block's supply current, through a 0 V source from vdd, for the power table
+SUPPLY_GROUPS = {
+    "pll_clock": (("xconverter", "converter"), ("nband", "complements"), ("nrange", "complements"),
+                  ("xring", "ring"), ("xd2s", "d2s"), ("xbuffer", "buffers"), ("ndummy", "buffers"),
+                  ("xdiv2", "divider"), ("xcounter", "divider")),
+    "pll_core": (("xcontrol", "control"), ("xclock", "")),   # the clock path splits its own supply
+}
+SUPPLY_PROBES = {group: f"i(v.xcore.xclock.vsupply_{group})"
+                 for group in ("converter", "complements", "ring", "d2s", "buffers", "divider")}
+SUPPLY_PROBES.update({"control": "i(v.xcore.vsupply_control)", "lanes": "i(vsupply_lanes)"})
+SUPPLY_NODES = [f"xcore.xclock.vdd_{group}" for group in ("converter", "complements", "ring", "d2s", "buffers",
+                                                           "divider")] + ["xcore.vdd_control", "vdd_lanes"]
+
+
+def split_supplies(cell):
+    """A copy of a level above in the bench's folder, the same circuit but with each group of the cell's instances on
+    a supply node of its own, fed from vdd through a 0 V source vsupply_GROUP whose current reads as the supply's
+    does. Other cells in the file are copied as they are."""
+    joined = []
+    for line in (common.ROOT / "circuits" / f"{cell}.sp").read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    groups = SUPPLY_GROUPS[cell]
+    used = set()
+    lines = []
+    inside = False
+    for line in joined:
+        words = line.split("$")[0].split()
+        name = words[0].lower() if words else ""
+        if name == ".subckt":
+            inside = words[1] == cell
+        if name.startswith(".ends") and inside:
+            lines += [f"vsupply_{group} vdd_{group} vdd 0" for group in sorted(used)]
+            inside = False
+        if not inside or not words or name[0] not in "xn":
+            lines.append(line)
+            continue
+        group = next((group for prefix, group in groups if name.startswith(prefix)), None)
+        nodes = slice(1, len(words) - 1) if name[0] == "x" else slice(1, 5)
+        if "vdd" not in words[nodes]:
+            lines.append(line)
+            continue
+        if group is None:
+            raise common.BenchError(f"{cell}.sp: {words[0]} is on vdd but in no supply group of the power table")
+        if not group:
+            lines.append(line)
+            continue
+        used.add(group)
+        words[nodes] = [f"vdd_{group}" if word == "vdd" else word for word in words[nodes]]
+        lines.append(" ".join(words))
+    # written under a name of this thread's own and then renamed, since a run may be reading the last copy
+    path = common.workdir() / f"{cell}_supplies.sp"
+    partial = path.with_name(f"{path.name}.{threading.get_ident()}")
+    partial.write_text(f"* {cell} with its blocks on supplies of their own, written from circuits/{cell}.sp by the "
+                       "loop bench\n" + "\n".join(lines) + "\n")
+    os.replace(partial, path)
+    return path
+
+
 # Decks
 
 def bits(name, value, width):
@@ -105,9 +168,12 @@ def reference_source(ref_delay, step, stop, vdd):
     return "vref refsource 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def bench_head(title, ref_delay, step=None, stop=None, vdd=None):
-    """Supplies, the reference through 50 ohm with 20 ps edges, and iref = 20 uA / rscale with 1 Mohm."""
-    return [common.deck_head(title), common.include("ring"), common.include("pll_clock"), common.include("pll_core"),
+def bench_head(title, ref_delay, step=None, stop=None, vdd=None, split=False):
+    """Supplies, the reference through 50 ohm with 20 ps edges, and iref = 20 uA / rscale with 1 Mohm. split
+    includes the levels above with each block on a supply of its own."""
+    levels = [f".include {split_supplies(cell)}\n" if split else common.include(cell)
+              for cell in ("pll_clock", "pll_core")]
+    return [common.deck_head(title), common.include("ring"), *levels,
             f".include {common.ROOT / 'benches' / 'drivers.sp'}",
             "vdd vdd 0 {vdd}", "vdrive vdrive 0 {vdd}",
             reference_source(ref_delay, step, stop, vdd), "rref refsource ref 50",
@@ -130,13 +196,17 @@ def run_lines(stop, step, probes, measures=(), tight=False):
             ".endc", ".end"]
 
 
-def core_lines():
-    """The whole core with four lane samplers on every phase; the 5 fF route is inside phase_buffer."""
+def core_lines(split=False):
+    """The whole core with four lane samplers on every phase; the 5 fF route is inside phase_buffer. split puts the
+    samplers on a supply of their own."""
     phases = " ".join(f"ph{k}" for k in range(8))
+    lanes = "vdd_lanes" if split else "vdd"
     lines = [f"xcore ref iref {phases} fb div2 band0 band1 band2 band3 range0 range1 trim0 trim1 trim2 trim3 "
              "trim4 ratio0 ratio1 sel0 sel1 cp_en preset vdd 0 pll_core", "cdiv2load div2 0 2f"]
+    if split:
+        lines.append("vsupply_lanes vdd_lanes vdd 0")
     for k in range(8):
-        lines += [f"xlane{k}_{lane} ph{k} vdd 0 sampler_load" for lane in range(4)]
+        lines += [f"xlane{k}_{lane} ph{k} {lanes} 0 sampler_load" for lane in range(4)]
     return lines
 
 
@@ -154,7 +224,7 @@ def behavioural_deck(corner, code, band, trim, fit, state, ref_delay, pump_on, s
     lines += ["xcontrol ref fb iref trim0 trim1 trim2 trim3 trim4 sel0 sel1 cp_en preset vtune irefclock vdd 0 "
               "pll_control", "cvtuneload vtune 0 {5f*cscale*wire}", *CLOCK_IREF_LOAD,
               f"xoscillator vtune fb vdd 0 behavioural_oscillator fmid={fit['fmid']:.6e} slope={fit['slope']:.6e} "
-              f"curve={fit['curve']:.6e} vmid={VMID} n={N}",
+              f"curve={fit['curve']:.6e} vmid={VMID} n={N} flock={N / TREF:.6e}",
               f".ic v(vdd)={corner['vdd']} v(vdrive)={corner['vdd']} v(xoscillator.deviation)=0"]
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(state.items())]
     measures = bias_measures("", HOLD - BIAS_LEAD) + [
@@ -268,16 +338,18 @@ def in_lock_deck(corner, code, band, trim, state, converter, ref_delay, pump_on,
     """The whole core started in lock; step = (time, shift) delays the reference from that time on, and a shift of
     0 gives the same source without the step."""
     lines = bench_head("Octaphase loop, whole core on transistors started in lock", ref_delay, step, stop,
-                       corner["vdd"])
+                       corner["vdd"], split=True)
     static = bits("band", band, 4) + bits("range", code, 2) + bits("trim", trim, 5) + bits("ratio", RATIO, 2) + \
         [("preset", 0), ("sel0", 0), ("sel1", 0)]
     lines += drive(corner, static, {"cp_en": (0, 1 if pump_on else 0)}, HOLD_IN_LOCK)
-    lines += core_lines()
+    lines += core_lines(split=True)
     lines += start_state(corner, state)
+    # Under uic a node without an .ic starts at 0 V, and so would every capacitor to a block's own supply
+    lines.append(".ic " + " ".join(f"v({node})={corner['vdd']}" for node in SUPPLY_NODES))
     lines += osc.converter_hold(converter, "xcore.xclock.", "converter", "xcore.irefclock")
     lines += run_lines(stop, STEP_TRANSISTOR,
                        ["v(ref)", "v(fb)", "v(ph0)", "v(xcore.xcontrol.vctrl)", f"v(xcore.{FILTER_MIDDLE})",
-                        "filter_charge", "i(vdd)"],
+                        "filter_charge", "i(vdd)", *SUPPLY_PROBES.values()],
                        bias_measures("xcore.", HOLD_IN_LOCK - BIAS_LEAD) + charge_lines(corner, "xcore."))
     return "\n".join(lines) + "\n"
 
@@ -358,6 +430,12 @@ def report_calibration(code, band, trim, difference, fit):
     common.report("kv_fit_ghz_per_v", fit["slope"] / 1e9)
 
 
+def core_frequency(path, level):
+    """The transistor core's frequency with the pump off, over FIT_WINDOW of an open run."""
+    return common.values(common.measure("frequency", path, "--signal", "v(ph0)", "--level", level,
+                                        "--from", FIT_WINDOW[0], "--to", FIT_WINDOW[1]))["frequency_hz"]
+
+
 def fitted_frequency(fit, vtune):
     offset = vtune - VMID
     return fit["fmid"] + fit["slope"] * offset + fit["curve"] * offset * offset
@@ -432,12 +510,32 @@ def run():
                                  {vtune: points[(code, band, vtune)] for vtune in (VLO, VMID, VHI)}, parameters)
     settled = background.submit(settling_run)
 
-    # An open run finds the fb edge; then the run with the step and the run without it start together from the
-    # same state, and their difference is the transistors' step response.
+    # The core's own frequency with the pump off, at the fit's lock point: the fit's residual there, over Kv,
+    # moves the start, so the transistor ring starts at N times the reference. An open run from that start then
+    # finds the fb edge, and the run with the step and the run without it start together from the same state;
+    # their difference is the transistors' step response.
     folder = common.workdir()
-    opened, delay, ref_edge = open_run(
-        lambda delay, pump, end, _: in_lock_deck(corner, code, band, trim, locked, converter, delay, pump, end), "in_lock",
-        HOLD_IN_LOCK, 0.0, level)
+
+    def in_lock_open(state, converter_point, name):
+        return open_run(lambda delay, pump, end, _: in_lock_deck(corner, code, band, trim, state, converter_point,
+                                                                  delay, pump, end), name, HOLD_IN_LOCK, 0.0, level)
+
+    target = N / TREF
+    fitted, _, _ = in_lock_open(locked, converter, "fit")
+    core = core_frequency(fitted, level)
+    expected = fitted_frequency(fit, locked["vtune"])
+    common.report("core_open_ghz", core / 1e9, 6)
+    common.report("fit_offset_pct", 100 * (core - expected) / expected)
+    common.report("fit_error_pct", 100 * abs(core - expected) / expected)
+    kv = fit["slope"] + 2 * fit["curve"] * (locked["vtune"] - VMID)
+    start_point = lock_point - (core - target) / kv
+    common.report("vctrl_start_v", start_point)
+    locked = control_state(corner, trim, locked_bits(), (start_point, start_point), "state_start",
+                           nodeset={"irefclock": preset["irefclock"]})
+    converter = osc.converter_state([locked["vtune"]], corner["vdd"], "state_converter_start", code)[locked["vtune"]]
+    opened, delay, ref_edge = in_lock_open(locked, converter, "in_lock")
+    common.report("start_offset_pct", 100 * (core_frequency(opened, level) - target) / target)
+
     stop = in_lock_stop(ref_edge)
     runs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -465,14 +563,6 @@ def run():
         raise common.BenchError("the settling run printed no final filter voltage")
     common.report("vctrl_settled_v", ends["vctrl_end"])
 
-    # the core's own frequency with the pump off, against the fitted oscillator
-    core = common.values(common.measure("frequency", opened, "--signal", "v(ph0)", "--level", level,
-                                        "--from", FIT_WINDOW[0], "--to", FIT_WINDOW[1]))
-    expected = fitted_frequency(fit, locked["vtune"])
-    common.report("core_open_ghz", core["frequency_hz"] / 1e9, 6)
-    common.report("fit_offset_pct", 100 * (core["frequency_hz"] - expected) / expected)
-    common.report("fit_error_pct", 100 * abs(core["frequency_hz"] - expected) / expected)
-
     counts = common.values(common.measure("count", path, "--clock", "v(ph0)", "--divided", "v(fb)", "--level", level,
                                           "--from", HOLD_IN_LOCK, "--to", stop))
     common.report("divide_count_min", counts["count_min"])
@@ -492,6 +582,10 @@ def run():
     unstepped = common.values(common.measure("phase-error", flat, "--ref", "v(ref)", "--fb", "v(fb)", "--level", level,
                                              "--last", LOCKED_CYCLES, "--at", stepped - STEP_SHIFT))
     common.report("static_offset_ps", unstepped["mean_error_ps"])
+    common.report("static_spread_ps", unstepped["lock_error_ps"])
+    flat_rows = error_table(flat, level)
+    last = [error for _, error in flat_rows[-LOCKED_CYCLES:]]
+    common.report("static_drift_ps", (last[-1] - last[0]) * 1e12)
 
     # the loop model's response to the same step, against the transistors'
     measured.result()
@@ -512,13 +606,15 @@ def run():
                         f"{corrections['judged']:.0f} cycles after the step")
         return
     common.report("lock_error_ps", lock["lock_error_ps"])
-    window = locked_window(error_table(path, level), stepped, LOCKED_CYCLES)
+
+    # spur and power from the run without the step, whose last cycles are in lock and not a recovery
+    window = locked_window(flat_rows, ref_edge, LOCKED_CYCLES)
     if window is None:
         common.withhold("spur_dbc, power_mw",
-                        f"the transistor core did not hold every error of its last {LOCKED_CYCLES} cycles within "
-                        f"{LOCK_BAND * 1e12:.0f} ps of their mean")
+                        f"the transistor core without the step did not hold every error of its last {LOCKED_CYCLES} "
+                        f"cycles within {LOCK_BAND * 1e12:.0f} ps of their mean")
         return
-    report_clock(path, corner, window[0][0], stop, level)
+    report_clock(flat, corner, window[0][0], stop, level, blocks=True)
 
 
 def value_at(path, signal, time):
@@ -569,8 +665,9 @@ def agreement(parameters, path, flat, code, band, trim, stepped, error_ps, flat_
     common.report("response_first_ps", rows[0][1] * 1e12)
 
 
-def report_clock(path, corner, start, stop, level):
-    """Spur and supply power of the transistor core, from start to stop."""
+def report_clock(path, corner, start, stop, level, blocks=False):
+    """Spur and supply power of the transistor core, from start to stop; blocks adds the power of each block from
+    its own supply, which the in-lock runs give."""
     window = ["--from", start, "--to", stop]
     spur = common.values(common.measure("spur", path, "--signal", "v(ph0)", "--level", level, "--fref", 1 / TREF,
                                         *window))
@@ -579,6 +676,16 @@ def report_clock(path, corner, start, stop, level):
     common.report("spur_dbc", spur["spur_dbc"])
     common.report("power_mw", power["power_mw"])
     common.report("fout_ghz", frequency["frequency_hz"] / 1e9, 6)
+    if not blocks:
+        return
+    total = 0.0
+    for group, probe in SUPPLY_PROBES.items():
+        share = common.values(common.measure("power", path, "--signal", probe, "--vdd", corner["vdd"], *window))
+        common.report(f"power_{group}_mw", share["power_mw"])
+        total += share["power_mw"]
+    # the blocks' supplies carry every current of vdd, so their sum must be the whole
+    if abs(total - power["power_mw"]) > 1e-3 * abs(power["power_mw"]):
+        raise common.BenchError(f"the blocks' supplies add up to {total:.4f} mW, not the core's {power['power_mw']:.4f}")
 
 
 def run_whole():

@@ -407,3 +407,19 @@ Time step collapse at detector resets
    the reference through kit inverters). A 10 fF route capacitor on ref made it fail at the first time
    point. The loop decks now run at reltol = 5e-4 and chgtol = 1e-16, which finished the same run, and feed
    ref through the 50 Ω source alone.
+
+Settling run at ss an hour long
+   The loop bench's settling run took 57 minutes of one core at ss (81.8 core-minutes for the bench, in a
+   ``signoff sim`` of the previous landing's bench), against about 2 minutes for its first 124 ns. The
+   behavioural oscillator kept its phase as a deviation from fmid·time on a 1 F capacitor, and with the band
+   1% off 4 GHz that deviation grew to about 27 ring cycles (27 V) over the run. The solver's relative
+   tolerance on it then allowed several picoseconds of fb edge between Newton iterations, and the detector
+   nodes that follow fb took stretches of 0.3 ps steps for up to 2 ns at a time. The deviation is now kept
+   from N·fref·time, the locked ring's phase, so it stays within a few cycles, and the same 724 ns deck at ss
+   ran in 20 minutes with a lock error of 1.278 ps against 1.272 ps and the same start error (-77.0 ps).
+   Tried and not kept, each on the deck's first 124 ns at ss: a 20, 25 or 50 ps time-step limit in place of
+   10 ps (timestep too small at an fb edge or a detector reset, with gear or trap, with or without 10 fF on
+   ref), the default tolerances with gear (timestep too small at the first reference edge, and three times
+   slower where it ran), trap at the default tolerances with fb through a 10 ps RC (three times faster over
+   124 ns, then timestep too small at 125 ns of the whole run, and at 113 ns with xmu = 0.4), and gear at the
+   tight tolerances with that RC (no faster than without it).
