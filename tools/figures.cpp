@@ -155,19 +155,24 @@ Figures lock_figures(const std::vector<PhaseError>& errors, std::size_t last, st
 }
 
 // Clock edges in each period of the divided clock, counted from one divided rise to the next
-Figures divide_counts(const std::vector<double>& clock, const std::vector<double>& divided)
+Figures divide_counts(const std::vector<double>& clock, const std::vector<double>& divided, std::optional<int> expect)
 {
     require_edges(divided.size(), 2, "count, divided clock");
 
-    double fewest = infinity, most = -infinity;
+    double fewest = infinity, most = -infinity, wrong = 0;
     for (std::size_t i = 1; i < divided.size(); ++i) {
         auto first = std::lower_bound(clock.begin(), clock.end(), divided[i - 1]);
         auto last = std::lower_bound(clock.begin(), clock.end(), divided[i]);
         double count = double(last - first);
         fewest = std::min(fewest, count);
         most = std::max(most, count);
+        if (expect && count != *expect)
+            ++wrong;
     }
-    return {{"periods", double(divided.size() - 1)}, {"count_min", fewest}, {"count_max", most}};
+    Figures figures = {{"periods", double(divided.size() - 1)}, {"count_min", fewest}, {"count_max", most}};
+    if (expect)
+        figures.push_back({"wrong", wrong});
+    return figures;
 }
 
 namespace {

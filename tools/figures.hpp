@@ -28,7 +28,8 @@ struct PhaseError {
 std::vector<PhaseError> phase_errors(const std::vector<double>& reference, const std::vector<double>& feedback);
 Figures lock_figures(const std::vector<PhaseError>& errors, std::size_t last, std::optional<double> at);
 
-Figures divide_counts(const std::vector<double>& clock, const std::vector<double>& divided);
+Figures divide_counts(const std::vector<double>& clock, const std::vector<double>& divided,
+                      std::optional<int> expect = std::nullopt);
 Figures corrections(const std::vector<PhaseError>& errors, const std::vector<double>& time,
                     const std::vector<double>& control, double threshold);
 

@@ -21,7 +21,7 @@ const char* const usage =
     "  duty        FILE --signal S --level V\n"
     "  spacing     FILE --signals S0,S1,...,S7 --level V [--ideal SECONDS]\n"
     "  phase-error FILE --ref S --fb S --level V [--last K] [--at T] [--table]\n"
-    "  count       FILE --clock S --divided D --level V\n"
+    "  count       FILE --clock S --divided D --level V [--expect N]\n"
     "  correction  FILE --ref S --fb S --control C --level V --threshold SECONDS\n"
     "  spur        FILE --signal S --level V --fref HZ\n"
     "  power       FILE --signal I --vdd V\n"
@@ -206,8 +206,15 @@ void run_phase_error(const Arguments& args)
 
 void run_count(const Arguments& args)
 {
+    std::optional<double> expect = args.optional_number("expect");
+    if (expect && !(*expect >= 1 && *expect == std::floor(*expect)))
+        throw UsageError("--expect must be a whole number of clock cycles");
+
     Waveform wave = read_waveform(args.file);
-    print(divide_counts(edges(args, wave, "clock").rises, edges(args, wave, "divided").rises));
+    std::optional<int> ratio;
+    if (expect)
+        ratio = int(*expect);
+    print(divide_counts(edges(args, wave, "clock").rises, edges(args, wave, "divided").rises, ratio));
 }
 
 void run_correction(const Arguments& args)
@@ -244,7 +251,7 @@ const std::map<std::string, Command> commands = {
     {"duty", {{"signal", "level", "from", "to"}, {}, run_duty}},
     {"spacing", {{"signals", "level", "ideal", "from", "to"}, {}, run_spacing}},
     {"phase-error", {{"ref", "fb", "level", "last", "at", "from", "to"}, {"table"}, run_phase_error}},
-    {"count", {{"clock", "divided", "level", "from", "to"}, {}, run_count}},
+    {"count", {{"clock", "divided", "level", "expect", "from", "to"}, {}, run_count}},
     {"correction", {{"ref", "fb", "control", "level", "threshold", "from", "to"}, {}, run_correction}},
     {"spur", {{"signal", "level", "fref", "from", "to"}, {}, run_spur}},
     {"power", {{"signal", "vdd", "from", "to"}, {}, run_power}},

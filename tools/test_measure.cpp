@@ -724,6 +724,15 @@ const std::vector<Case> all_cases = {
          near(result, "count_min", 16, 0);
          near(result, "count_max", 16, 0);
      }},
+    {"count_wrong_periods", [] {
+         Run result = succeed({"count", input("count.txt"), "--clock", "v(clk)", "--divided", "v(short_last)",
+                               "--level", level, "--expect", "16"});
+         near(result, "periods", 7, 0);
+         near(result, "wrong", 1, 0);
+         Run even = succeed({"count", input("count.txt"), "--clock", "v(clk)", "--divided", "v(even)", "--level",
+                             level, "--expect", "16"});
+         near(even, "wrong", 0, 0);
+     }},
 
     // correction sign
     {"correction_right", [] {
@@ -756,6 +765,11 @@ const std::vector<Case> all_cases = {
          fails({"correction", input("correction.txt"), "--ref", "v(ref)", "--fb", "v(fb)", "--control", "v(right)",
                 "--level", level, "--threshold", "30e-12"},
                "no reference cycle");
+     }},
+    {"fail_count_fractional_expect", [] {
+         fails({"count", input("count.txt"), "--clock", "v(clk)", "--divided", "v(even)", "--level", level,
+                "--expect", "15.5"},
+               "whole number");
      }},
     {"fail_count_one_divided_edge", [] {
          fails({"count", input("count.txt"), "--clock", "v(clk)", "--divided", "v(even)", "--level", level, "--to",

@@ -26,7 +26,7 @@ Every waveform command takes `--from T` and `--to T` in seconds to restrict the 
 | `duty FILE` | `--signal S --level V` | `duty_pct`, `duty_min_pct`, `duty_max_pct`, `cycles` |
 | `spacing FILE` | `--signals S0,...,S7 --level V [--ideal SECONDS]` | `spacing_0_ps` to `spacing_7_ps`, `spacing_error_ps`, `period_s`, `duty_min_pct`, `duty_max_pct` |
 | `phase-error FILE` | `--ref S --fb S --level V [--last K] [--at T] [--table]` | `edges`, `mean_error_ps`, `lock_error_ps`, and `error_at_ps` with `--at` |
-| `count FILE` | `--clock S --divided D --level V` | `periods`, `count_min`, `count_max`: clock rises in each divided period |
+| `count FILE` | `--clock S --divided D --level V [--expect N]` | `periods`, `count_min`, `count_max`: clock rises in each divided period, and with `--expect`, `wrong`, the periods of any other count than N |
 | `correction FILE` | `--ref S --fb S --control C --level V --threshold SECONDS` | `judged`, the cycles with an error of at least the threshold, and `wrong`, those whose control voltage moved the wrong way (a late fb must raise it) |
 | `spur FILE` | `--signal S --level V --fref HZ` | `spur_dbc`, `ref_periods` |
 | `power FILE` | `--signal I --vdd V` | `current_a`, `power_w`, `power_mw` |
