@@ -3,48 +3,17 @@ import math
 
 import common
 import osc
+from osc import N, TREF, pick_range, range_target, search_count, search_target  # noqa: F401
 
-N = 16
 RATIO = 1                 # counter code of /8, so N = 16 with the /2
-TREF = 4e-9
 VMID, VLO, VHI = osc.VMID, 0.25, 0.45
 GAIN_CONSTANT = 36        # C of the gain calibration
-SEARCH_CYCLES = 16        # reference cycles a band trial counts
 GAIN_CYCLES = 32          # reference cycles a gain trial counts
 BANDS = osc.BANDS
 
 
-def search_count(frequency):
-    """div2 edges in one band trial; a dead ring counts none."""
-    return math.floor(frequency / 2 * SEARCH_CYCLES * TREF) if osc.live(frequency) else 0
-
-
 def gain_count(frequency):
     return math.floor(frequency / 2 * GAIN_CYCLES * TREF) if osc.live(frequency) else 0
-
-
-def search_target(n=N):
-    return SEARCH_CYCLES * n // 2
-
-
-def range_target(n=N):
-    """The range search keeps the first range whose band 8 on vmid counts 7/8 of the band search's target."""
-    return search_target(n) - n
-
-
-def pick_range(corner=None, n=N, measured=None):
-    """The controller's range search on transistor runs: band 8 on vmid at each range code from 0 up, keeping the
-    first that reaches range_target, or range 3 without a trial once range 2 falls short, as octaphase_ctrl does.
-    measured, {(code, band, vtune): Hz}, gains every point run."""
-    measured = {} if measured is None else measured
-    for code in range(osc.RANGES - 1):
-        key = (code, osc.SEARCH_BAND, VMID)
-        if key not in measured:
-            measured[key] = osc.frequencies([(osc.SEARCH_BAND, VMID)], f"range{code}", corner, dead_allowed=True,
-                                            code=code)[0]
-        if search_count(measured[key]) >= range_target(n):
-            return code
-    return osc.RANGES - 1
 
 
 def calibrate(corner=None):
@@ -63,18 +32,7 @@ def calibrate(corner=None):
         return measured[(code, band, vtune)]
 
     def search(code):
-        """Successive approximation from the top bit, then the nearer of b and b + 1."""
-        def count(band):
-            return search_count(frequency(code, band, VMID))
-
-        band = 0
-        for bit in (3, 2, 1, 0):
-            trial = band | (1 << bit)
-            if count(trial) <= target:
-                band = trial
-        if band < BANDS - 1 and abs(count(band + 1) - target) < abs(count(band) - target):
-            band += 1
-        return band
+        return osc.band_search(lambda band: search_count(frequency(code, band, VMID)), target)
 
     # The edge bands step the range once in each direction at most, as the controller does, and fail at the
     # outermost range.

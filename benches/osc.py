@@ -4,6 +4,8 @@ import concurrent.futures
 import math
 import os
 import re
+import sys
+import threading
 
 import common
 
@@ -13,6 +15,9 @@ KV_OFFSET = 0.02         # Kv from runs this far either side of vmid
 TARGET = 4e9             # the band nearest this at vmid gives Kv
 BANDS = 16
 RATIO = 1                # divider code of /8, so the divider runs as in the loop at N = 16
+N = 16
+TREF = 4e-9
+SEARCH_CYCLES = 16       # reference cycles a band trial counts
 RANGES = 4
 SEARCH_BAND = 8          # the range search counts band 8 on vmid
 IREF = 20e-6             # iref is 20 uA / rscale, from a source with 1 MOhm in parallel
@@ -40,6 +45,16 @@ LONG_STOP = 24e-9        # five cycles down to about 0.23 GHz
 LONG_STEP = 10e-12
 STEPS_A_CYCLE = 50
 
+# Where a bench judges the divider, it is held with the converter until HOLD_RELEASE in the count state just
+# before fb rises (q0 to q4 = 1 0 1 1 0 at ratio 1, the /2 with q high), so its first fb edge comes within a ring
+# cycle of the release and a complete fb period fits soon after. Started from 0 V, the counter first runs through
+# states outside its count cycle and gives its first full period only after about 32 ring cycles. Each run then
+# goes on past its stop, in the same session, until fb has risen twice after the release, or to DIVIDE_REACH
+# times its window for N + 2 cycles at LEAST_CYCLES in the window.
+DIVIDER_STATE = {"xdiv2.q": 1, "xcounter.q0": 1, "xcounter.q1": 0, "xcounter.q2": 1, "xcounter.q3": 1,
+                 "xcounter.q4": 0}
+DIVIDE_REACH = (N + 2) / LEAST_CYCLES
+
 
 class Dead:
     """A point whose ring gave too few cycles even in the longer window."""
@@ -50,6 +65,39 @@ class Dead:
     def __str__(self):
         return (f"band {self.band} at vtune {self.vtune:.3f} V gave {self.cycles:.0f} cycles in "
                 f"{self.window * 1e9:.1f} ns, fewer than {LEAST_CYCLES}")
+
+
+class Divide:
+    """The fb periods judged on the ring over the points of one bench, with the points that held no complete
+    period."""
+
+    def __init__(self):
+        self.periods = 0
+        self.wrong = 0
+        self.points = 0
+        self.short = []
+        self.lock = threading.Lock()
+
+    def add(self, band, vtune, code, figures):
+        with self.lock:
+            self.points += 1
+            if figures is None:
+                self.short.append(f"band {band} at vtune {vtune:.3f} V and range {code}")
+                return
+            self.periods += figures["periods"]
+            self.wrong += figures["wrong"]
+        if figures["wrong"]:
+            print(f"divide error: band {band} at vtune {vtune:.3f} V and range {code} gave fb periods of "
+                  f"{figures['count_min']:.0f} to {figures['count_max']:.0f} ring cycles, not {N}", file=sys.stderr,
+                  flush=True)
+
+    def report(self):
+        common.report("divide_periods", self.periods)
+        if self.short:
+            common.withhold("divide_errors", f"{len(self.short)} of {self.points} points held no complete fb "
+                            f"period, the first {self.short[0]}")
+        else:
+            common.report("divide_errors", self.wrong)
 
 
 def bench_cells():
@@ -143,9 +191,10 @@ def converter_values(found, prefix, vtune):
         raise common.BenchError(f"the converter's operating point at vtune {vtune:.3f} V was not printed") from None
 
 
-def deck(runs, vdd, vtune, state, name, code=0, header=None):
+def deck(runs, vdd, vtune, state, name, code=0, header=None, divider=False):
     """One session at one vtune and range code that steps through (band, settle, stop, step) runs and writes each
-    run's waveform to its own file."""
+    run's waveform to its own file. divider holds the divider's start state and runs each run on to two fb
+    edges."""
     lines = [common.deck_head(f"Octaphase oscillator bench, {name}", header), common.include("ring"),
              common.include("pll_clock")]
     lines += bench_cells()
@@ -154,17 +203,78 @@ def deck(runs, vdd, vtune, state, name, code=0, header=None):
     # with the kick held, it fails to converge in some bands at ff. The BSIM-CMG devices ignore .ic for their own
     # charges, so ideal switches hold vcn and vcp at the converter's operating point until HOLD_RELEASE.
     lines += [f".ic v(vdd)={vdd:.4f} v(vtune)={vtune:.4f} v(xclock.r0)={vdd:.4f} v(xclock.r4)={vdd - 0.3:.4f}",
-              *converter_hold(state), ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"alter vtune dc={vtune:.4f}"]
-    lines += [f"alter vrangebit{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(2)]
+              *converter_hold(state)]
+    if divider:
+        lines += hold({f"xclock.{node}": vdd * high for node, high in DIVIDER_STATE.items()}, "d")
+    setting = [f"alter vtune dc={vtune:.4f}"]
+    setting += [f"alter vrangebit{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(2)]
+    lines += [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
+    if not divider:
+        lines += setting
     files = []
-    for index, (band, _, stop, step) in enumerate(runs):
+    probes = PROBES + ("v(fb)",) if divider else PROBES
+    for index, (band, settle, stop, step) in enumerate(runs):
+        # A run halted by stop stays pending, and the next run's stop at its window's end would then be refused
+        # as a breakpoint in the past, so each run starts from a reset circuit with its settings made again.
+        if divider:
+            lines += (["reset"] if index else []) + setting
         for bit in range(4):
             lines.append(f"alter vbit{bit} dc={vdd if (band >> bit) & 1 else 0}")
         files.append(f"{name}_{index:02d}.txt")
-        lines += [f"tran {step:.3e} {stop:.4e} uic", f"wrdata {files[-1]} {' '.join(PROBES)}", "destroy all"]
+        if divider:
+            lines += run_to_fb_edges(step, settle, stop, vdd / 2)
+        else:
+            lines.append(f"tran {step:.3e} {stop:.4e} uic")
+        lines += [f"wrdata {files[-1]} {' '.join(probes)}", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", files
+
+
+def run_to_fb_edges(step, settle, stop, level):
+    """A transient that halts at stop and then, where the ring gave LEAST_CYCLES rises in its window, resumes
+    until fb has risen twice after HOLD_RELEASE. The halt at stop leaves every sample up to stop as a run that
+    ends there would have them. The rises are counted from the samples with vector sums, since a failed meas
+    prints an error that voids the run."""
+    reach = settle + (stop - settle) * DIVIDE_REACH
+    return [f"stop when time > {stop:.4e}",
+            f"tran {step:.3e} {max(stop, reach):.4e} uic",
+            "let samples = length(time)",
+            f"let ringhigh = v(ph0) gt {level:.4f}",
+            "let ringrise = ringhigh[1,samples-1] gt ringhigh[0,samples-2]",
+            f"let ringinside = ringrise and (time[1,samples-1] ge {settle:.4e})",
+            "let ringrises = mean(ringinside) * length(ringinside)",
+            f"let fbhigh = v(fb) gt {level:.4f}",
+            "let fbrise = fbhigh[1,samples-1] gt fbhigh[0,samples-2]",
+            f"let fbinside = fbrise and (time[1,samples-1] ge {HOLD_RELEASE:.4e})",
+            "let fbrises = mean(fbinside) * length(fbinside)",
+            f"if ringrises lt {LEAST_CYCLES - 0.5}",
+            "  let fbrises = 2",
+            "end",
+            "let fbnow = fbhigh[samples-1]",
+            "while fbrises lt 1.5",
+            "  delete all",
+            "  if fbnow gt 0.5",
+            f"    stop when v(fb) < {level:.4f}",
+            "    resume",
+            "  end",
+            "  delete all",
+            f"  stop when v(fb) > {level:.4f}",
+            "  resume",
+            "  let fbrises = fbrises + 1",
+            "  let fbnow = 1",
+            "end",
+            "delete all"]
+
+
+def hold(nodes, tag):
+    """.ic values and ideal switches that hold {node: V} until HOLD_RELEASE."""
+    lines = [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in nodes.items()),
+             f"v{tag}_release {tag}_release 0 pwl(0 1 {HOLD_RELEASE:.3e} 1 {HOLD_RELEASE + 10e-12:.3e} 0)",
+             f".model {tag}_hold sw vt=0.5 vh=0 ron=10 roff=1e15"]
+    for index, (node, value) in enumerate(nodes.items()):
+        lines += [f"v{tag}_hold{index} {tag}_hold{index} 0 {value:.6f}",
+                  f"s{tag}_hold{index} {tag}_hold{index} {node} {tag}_release 0 {tag}_hold"]
+    return lines
 
 
 def converter_hold(state, prefix="xclock.", tag="c", iref="iref"):
@@ -176,13 +286,7 @@ def converter_hold(state, prefix="xclock.", tag="c", iref="iref"):
     nodes = {f"{prefix}vcn": vcn, f"{prefix}vcp": vcp}
     nodes.update({f"{prefix}xconverter.{node}": value for node, value in inner.items() if node != "iref"})
     nodes[iref] = inner["iref"]
-    lines = [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in nodes.items()),
-             f"v{tag}_release {tag}_release 0 pwl(0 1 {HOLD_RELEASE:.3e} 1 {HOLD_RELEASE + 10e-12:.3e} 0)",
-             f".model {tag}_hold sw vt=0.5 vh=0 ron=10 roff=1e15"]
-    for index, (node, value) in enumerate(nodes.items()):
-        lines += [f"v{tag}_hold{index} {tag}_hold{index} 0 {value:.6f}",
-                  f"s{tag}_hold{index} {tag}_hold{index} {node} {tag}_release 0 {tag}_hold"]
-    return lines
+    return hold(nodes, tag)
 
 
 def converter_drift(path, settle):
@@ -206,7 +310,7 @@ def fitted_change(times, values):
     return slope * (times[-1] - times[0])
 
 
-def sessions(runs, name, corner, state, code=0, header=None):
+def sessions(runs, name, corner, state, code=0, header=None, divider=False):
     """Run {vtune: [(band, settle, stop, step)]} as sessions of at most SESSION_RUNS runs at one vtune, at most
     WORKERS at once, each in its own folder, and return {(band, vtune): (path, settle, stop)}."""
     jobs = []
@@ -215,7 +319,7 @@ def sessions(runs, name, corner, state, code=0, header=None):
             for part in range(0, len(every), SESSION_RUNS):
                 points = every[part:part + SESSION_RUNS]
                 session = f"{name}_v{group}" + (f"_{part // SESSION_RUNS}" if len(every) > SESSION_RUNS else "")
-                text, files = deck(points, corner["vdd"], vtune, state[vtune], session, code, header)
+                text, files = deck(points, corner["vdd"], vtune, state[vtune], session, code, header, divider)
                 jobs.append((vtune, points, session, files, pool.submit(common.ngspice, text, session, 60, session)))
         for *_, future in jobs:
             future.result()
@@ -243,11 +347,24 @@ def measured(path, band, vtune, settle, stop, level):
     return figures["cycles"], figures["frequency_hz"]
 
 
-def frequencies(runs, name, corner=None, dead_allowed=False, code=0, header=None):
+def divided(path, level):
+    """The count of ring cycles in each fb period after HOLD_RELEASE, or None where no period is complete."""
+    window = ("--level", level, "--from", HOLD_RELEASE)
+    if common.values(common.measure("crossings", path, "--signal", "v(fb)", *window, "--edge", "rise"))["count"] < 2:
+        return None
+    figures = common.values(common.measure("count", path, "--clock", SIGNAL, "--divided", "v(fb)", *window,
+                                           "--expect", N))
+    for name in ("periods", "wrong", "count_min", "count_max"):
+        if name not in figures:
+            raise common.BenchError(f"the divide count of {path.name} gave no {name}")
+    return figures
+
+
+def frequencies(runs, name, corner=None, dead_allowed=False, code=0, header=None, divide=None):
     """Frequency in Hz of each (band, vtune) run at range code, after the start-up, over LEAST_CYCLES cycles or
     more. A run with too few cycles is rerun once with a longer window; one still short is a Dead point where
     dead_allowed, and fails the bench otherwise. header, where given, replaces the corner's header file, and
-    corner then holds the vdd that it sets."""
+    corner then holds the vdd that it sets. divide, a Divide, judges the fb periods of every point."""
     corner = corner or common.corner()
     folder = common.workdir()
     for old in folder.glob(f"{name}_*.txt"):
@@ -259,10 +376,13 @@ def frequencies(runs, name, corner=None, dead_allowed=False, code=0, header=None
     first = {vtune: [(band, SETTLE, STOP, STEP) for band, point in runs if point == vtune] for vtune in vtunes}
     found = {}
     again = {}
-    for (band, vtune), (path, settle, stop) in sessions(first, name, corner, state, code, header).items():
+    divider = divide is not None
+    for (band, vtune), (path, settle, stop) in sessions(first, name, corner, state, code, header, divider).items():
         cycles, frequency = measured(path, band, vtune, settle, stop, level)
         if cycles >= LEAST_CYCLES:
             found[(band, vtune)] = frequency
+            if divider:
+                divide.add(band, vtune, code, divided(path, level))
             continue
         if cycles >= 2:
             period = 1 / frequency
@@ -275,9 +395,11 @@ def frequencies(runs, name, corner=None, dead_allowed=False, code=0, header=None
         again.setdefault(vtune, []).append((band, settle, stop, min(LONG_STEP, max(STEP, period / STEPS_A_CYCLE))))
 
     if again:
-        for (band, vtune), (path, settle, stop) in sessions(again, f"{name}_long", corner, state, code,
-                                                            header).items():
+        for (band, vtune), (path, settle, stop) in sessions(again, f"{name}_long", corner, state, code, header,
+                                                            divider).items():
             cycles, frequency = measured(path, band, vtune, settle, stop, level)
+            if divider:
+                divide.add(band, vtune, code, divided(path, level) if cycles >= LEAST_CYCLES else None)
             if cycles >= LEAST_CYCLES:
                 found[(band, vtune)] = frequency
             elif dead_allowed:
@@ -309,23 +431,77 @@ def band_table(table, name, window, first=0):
     return common.values(common.measure("bands", path))
 
 
-def searched_range(corner):
-    """The range code that the controller's range search picks at N = 16, printed as a figure."""
-    import calibration
-    code = calibration.pick_range(corner)
+def search_count(frequency):
+    """div2 edges in one band trial; a dead ring counts none."""
+    return math.floor(frequency / 2 * SEARCH_CYCLES * TREF) if live(frequency) else 0
+
+
+def search_target(n=N):
+    return SEARCH_CYCLES * n // 2
+
+
+def range_target(n=N):
+    """The range search keeps the first range whose band 8 on vmid counts 7/8 of the band search's target."""
+    return search_target(n) - n
+
+
+def pick_range(corner=None, n=N, measured=None, divide=None):
+    """The controller's range search on transistor runs: band 8 on vmid at each range code from 0 up, keeping the
+    first that reaches range_target, or range 3 without a trial once range 2 falls short, as octaphase_ctrl does.
+    measured, {(code, band, vtune): Hz}, gains every point run."""
+    measured = {} if measured is None else measured
+    for code in range(RANGES - 1):
+        key = (code, SEARCH_BAND, VMID)
+        if key not in measured:
+            measured[key] = frequencies([(SEARCH_BAND, VMID)], f"range{code}", corner, dead_allowed=True, code=code,
+                                        divide=divide)[0]
+        if search_count(measured[key]) >= range_target(n):
+            return code
+    return RANGES - 1
+
+
+def band_search(count, target):
+    """The controller's band search: successive approximation from the top bit on count(band), then the nearer
+    of b and b + 1 to target."""
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        if count(trial) <= target:
+            band = trial
+    if band < BANDS - 1 and abs(count(band + 1) - target) < abs(count(band) - target):
+        band += 1
+    return band
+
+
+def searched_range(corner, divide, trials):
+    """The range code that the controller's range search picks at N = 16, printed as a figure. trials,
+    {(code, band, vtune): Hz}, gains the search's trials."""
+    code = pick_range(corner, measured=trials, divide=divide)
     common.report("range", code)
     return code
+
+
+def report_trials(trials):
+    """Every search trial measured, and the fastest of them as a figure."""
+    for (code, band, vtune), value in sorted(trials.items()):
+        speed = f"{value / 1e9:.3f} GHz" if live(value) else "dead"
+        print(f"search trial: range {code}, band {band} at vtune {vtune:.3f} V, {speed}", file=sys.stderr, flush=True)
+    running = [value for value in trials.values() if live(value)]
+    if running:
+        common.report("search_fastest_ghz", max(running) / 1e9)
 
 
 def run():
     corner = common.corner()
     vdd = corner["vdd"]
     window = (MARGIN, VMID, vdd - MARGIN)
-    code = searched_range(corner)
+    divide = Divide()
+    trials = {}
+    code = searched_range(corner, divide, trials)
 
     # every band at the window's ends and at vmid
     runs = [(band, vtune) for band in range(BANDS) for vtune in window]
-    found = frequencies(runs, "osc_bands", corner, dead_allowed=True, code=code)
+    found = frequencies(runs, "osc_bands", corner, dead_allowed=True, code=code, divide=divide)
     table = {band: found[3 * band:3 * band + 3] for band in range(BANDS)}
     path = common.workdir() / "osc_points.txt"
     path.write_text("# band f_low f_mid f_high (Hz, 0 where the ring is dead), vtune " +
@@ -348,14 +524,27 @@ def run():
                 raise common.BenchError(f"the band table gave no {name}")
             common.report(name, figures[name])
 
-    # Kv of the band nearest the target, from two runs either side of vmid
+    # the band search's trials, from the bands at vmid
+    def count(band):
+        trials[(code, band, VMID)] = table[band][1]
+        return search_count(table[band][1])
+
+    band_search(count, search_target())
+    report_trials(trials)
+
     candidates = [band for band in table if live(table[band][1])]
-    if not candidates:
+    if candidates:
+        kv(corner, code, table, candidates, divide)
+    else:
         common.withhold("kv_ghz_per_v", "no band oscillates at vmid")
-        return
+    divide.report()
+
+
+def kv(corner, code, table, candidates, divide):
+    """Kv of the band nearest the target, from two runs either side of vmid."""
     band = min(candidates, key=lambda b: abs(table[b][1] - TARGET))
     low, high = frequencies([(band, VMID - KV_OFFSET), (band, VMID + KV_OFFSET)], "osc_kv", corner, dead_allowed=True,
-                            code=code)
+                            code=code, divide=divide)
     common.report("band_4ghz", band)
     common.report("f_4ghz_band_vmid_ghz", table[band][1] / 1e9)
     if live(low) and live(high):
@@ -370,14 +559,19 @@ def run_edges():
     osc bench has those points, the frequency's drift over temperature and supply instead."""
     corner = common.corner()
     top = BANDS - 1
-    code = searched_range(corner)
+    divide = Divide()
+    trials = {}
+    code = searched_range(corner, divide, trials)
+    report_trials(trials)
     if own_corner(corner):
-        run_drift(corner, code)
-        return
-    runs = [(0, MARGIN), (0, VMID), (top, VMID), (top, corner["vdd"] - MARGIN)]
-    found = frequencies(runs, "osc_edges", corner, dead_allowed=True, code=code)
-    for name, value in zip(("band0_low_ghz", "band0_vmid_ghz", f"band{top}_vmid_ghz", f"band{top}_high_ghz"), found):
-        report_point(name, value)
+        run_drift(corner, code, divide)
+    else:
+        runs = [(0, MARGIN), (0, VMID), (top, VMID), (top, corner["vdd"] - MARGIN)]
+        found = frequencies(runs, "osc_edges", corner, dead_allowed=True, code=code, divide=divide)
+        for name, value in zip(("band0_low_ghz", "band0_vmid_ghz", f"band{top}_vmid_ghz", f"band{top}_high_ghz"),
+                               found):
+            report_point(name, value)
+    divide.report()
 
 
 def own_corner(corner):
@@ -394,7 +588,7 @@ def own_corner(corner):
                 ("cscale", params.get("cscale", 1.0))))
 
 
-def run_drift(corner, code):
+def run_drift(corner, code, divide):
     """Band 8 on vmid at the searched range, held while the temperature runs over DRIFT_TEMPS and, at the corner's
     temperature, while vdd runs over DRIFT_SUPPLIES, at the corner's process and passives, with the headroom point
     of range 3 in the same pool."""
@@ -413,12 +607,12 @@ def run_drift(corner, code):
             header.write_text(f"* drift point {temp:g} C, {vdd:g} V\n" + changed)
             setting = dict(corner, temp=temp, vdd=vdd)
             jobs[(temp, vdd)] = pool.submit(frequencies, [(SEARCH_BAND, VMID)], f"drift{index}", setting, True, code,
-                                            str(header))
+                                            str(header), divide)
 
         # headroom: the largest current that the cell carries, range 3 and band 15 at the top of the window
         top = BANDS - 1
         headroom = pool.submit(frequencies, [(top, corner["vdd"] - MARGIN)], "osc_headroom", corner, True,
-                               RANGES - 1)
+                               RANGES - 1, None, divide)
         found = {point: job.result()[0] for point, job in jobs.items()}
         report_point(f"band{top}_high_range3_ghz", headroom.result()[0])
     for (temp, vdd), value in sorted(found.items()):
@@ -440,11 +634,15 @@ def run_order():
     leg 2 puts band 8 below band 7."""
     corner = common.corner()
     window = (MARGIN, VMID, corner["vdd"] - MARGIN)
-    code = searched_range(corner)
+    divide = Divide()
+    trials = {}
+    code = searched_range(corner, divide, trials)
+    report_trials(trials)
     runs = [(band, vtune) for band in (7, 8) for vtune in window]
-    found = frequencies(runs, "osc_order", corner, dead_allowed=True, code=code)
+    found = frequencies(runs, "osc_order", corner, dead_allowed=True, code=code, divide=divide)
     report_point("band7_vmid_ghz", found[1])
     report_point("band8_vmid_ghz", found[4])
+    divide.report()
     dead = [value for value in found if not live(value)]
     if dead:
         common.withhold("overlap_78_pct", str(dead[0]))
