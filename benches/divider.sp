@@ -1,7 +1,9 @@
 * TSPC divider block testbench
 
-* The input runs at 7 GHz at every corner, the fastest ring at the fast corner with 10% to spare.
-.param fin=7e9
+* The input runs at 7.17 GHz at every corner, 1.1 times the fastest trial of the controller's searches that
+* the oscillator benches measure: the range search's first trial (range 0, band 8 on vmid) at ss, -40 C and
+* passives -20%, 6.52 GHz in the ring's small-swing mode.
+.param fin=7.17e9
 .param tin={1/fin}
 .param edge=15p
 .param settle={16*tin}
