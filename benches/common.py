@@ -20,6 +20,9 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) abor
                    r"^Undefined parameter|is not a valid .* line, ignored", re.M)
 
 
+RUN_MINUTES = {}          # processor minutes of each ngspice run, by (folder, name)
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -88,18 +91,37 @@ def ngspice(deck_text, name, minutes=60, subfolder=None):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    try:
-        done = subprocess.run(["nice", "-n", str(NICENESS), "ngspice", "-b", str(deck)], cwd=folder,
-                              env=spice_environment(folder),
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice run {name} had not finished after {minutes} minutes") from None
-    log.write_text(done.stdout)
-    found = FATAL.search(done.stdout)
-    if done.returncode != 0 or found:
-        what = found.group(0).strip() if found else f"exit code {done.returncode}"
+
+    # waited for with wait4, so the run's own processor time is known even while other runs go alongside
+    process = subprocess.Popen(["nice", "-n", str(NICENESS), "ngspice", "-b", str(deck)], cwd=folder,
+                               env=spice_environment(folder), stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               text=True)
+    timer = threading.Timer(minutes * 60, process.kill)
+    timer.start()
+    output = process.stdout.read()
+    _, status, usage = os.wait4(process.pid, 0)
+    timed_out = not timer.is_alive()
+    timer.cancel()
+    process.stdout.close()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    RUN_MINUTES[(str(folder), name)] = (usage.ru_utime + usage.ru_stime) / 60
+    if timed_out:
+        raise BenchError(f"ngspice run {name} had not finished after {minutes} minutes")
+    log.write_text(output)
+    found = FATAL.search(output)
+    if process.returncode != 0 or found:
+        what = found.group(0).strip() if found else f"exit code {process.returncode}"
         raise BenchError(f"ngspice run {name} failed ({what}); see {log}")
-    return done.stdout
+    return output
+
+
+def run_minutes(name, subfolder=None):
+    """Processor minutes of one finished ngspice run of this bench, by its name and subfolder."""
+    folder = workdir() / subfolder if subfolder else workdir()
+    key = (str(folder), name)
+    if key not in RUN_MINUTES:
+        raise BenchError(f"no ngspice run {name} was made in {folder}")
+    return RUN_MINUTES[key]
 
 
 def measure(*args):

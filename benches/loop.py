@@ -552,9 +552,14 @@ def run():
         bias_errors.append(check_biases(logs[name], locked, name))
     path, flat = paths["in_lock"], paths["in_lock_flat"]
     stepped = step_edge(ref_edge) + STEP_SHIFT
+    common.report("transistor_core_minutes", sum(common.run_minutes(name, folder) for name, folder in (
+        ("fit_open", "fit"), ("in_lock_open", "in_lock"), ("in_lock", "in_lock"), ("in_lock_flat", "in_lock_flat"))),
+        3)
 
     # the settling run's figures
     _, settling_path, settling_edge, settling_log = settled.result()
+    common.report("settling_core_minutes", common.run_minutes("settling_open", "settling") +
+                  common.run_minutes("settling", "settling"), 3)
     bias_errors.append(check_biases(settling_log, preset, "settling"))
     common.report("bias_error_mv", max(bias_errors) * 1e3)
     lock, _ = settling(settling_path, HOLD, settling_edge, level)

@@ -238,3 +238,58 @@ what covers them now:
      - The ``model`` bench's jitter by source at every corner: the converter gives 3.40, 7.70 and 1.68 ps at
        tt, ss and ff against its 2 ps line and the ring 1.10 to 1.57 ps against 0.9 (row ``jitter`` met at tt
        and ff, pending at ss).
+
+The ring's regime at the slow corner was reviewed the same way, with probe runs of the clock path at ss and
+-40 °C over bands and ranges. Its findings and what covers them now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The divider deck ran 7 GHz, below 1.1 times the range search's first trial at ss, -40 °C with
+       passives -20% (6.53 GHz), and a divider that drops edges walks the search up to cal_fail.
+     - minor
+     - The oscillator benches count the divider's periods on the ring at every point, and the divider deck
+       runs at 1.1 times the fastest search trial that they measure.
+     - Rows ``osc_divide``, ``order_divide``, ``edges_divide`` and its crossing and doubled-wire rows: every fb
+       period of 16 ring cycles at every point, except two of 51 at ff in the ``osc`` bench, where the
+       bench's release of the divider's held start state falls on a ph0 edge (pending). The ``divider`` deck
+       at 7.17 GHz, 1.1 times the 6.52 GHz of that first trial (``divider_count``, met).
+   * - R18
+     - The band legs carry about 1.9 times the base's loads per tail fin, so the upper bands lose swing at
+       ss and -40 °C.
+     - serious
+     - Each leg's loads follow its tail fins in the base's proportion, and the range field steps finer.
+     - Not built yet.
+   * - R19
+     - Headroom was budgeted at the ss corner, where the current is not largest.
+     - serious
+     - Headroom budgeted at ss with passives -20% too, and the swing row over the next range up.
+     - Not built yet. The ``edges`` row ``headroom_range3`` covers the ss corner alone.
+   * - R20
+     - Spur and power were read from a run still recovering from its step, and the core started off N·fref.
+     - serious
+     - The in-lock runs start with vctrl moved by the fit's residual over Kv, and spur and power come from
+       the run with no step, with its spread and static offset printed beside them.
+     - The ``loop`` bench at every corner: the core starts within 0.02% of N·fref, and ``reference_spur``
+       (-62.4, -59.2 and -64.8 dBc, met) and the power come from the unstepped run.
+   * - R21
+     - The whole loop is about 800 devices, so CI cannot carry it, and its transistor runs had no budget of
+       their own.
+     - serious
+     - CI runs the two-run substitute at every corner with the transistor runs in their own budget line, and
+       the settling run's cost at ss is cut.
+     - The README's bench-cost table and CI's measured time. The settling run at ss fell from 57 to about
+       20 minutes of one core; the loop bench at ss still costs about 44 core-minutes against the 30 aimed at.
+   * - R22
+     - Kv at ff (1.8 to 1.9 GHz/V) is a second cause, the swing amplifier running out of range, not the slow
+       corner's.
+     - minor
+     - Its own fix in the converter.
+     - Not built yet (``kv_low`` and ``band_span`` pending).

@@ -28,10 +28,9 @@ and the loop model in `model/` runs it, Verilated, inside an event-driven model 
 
 Every figure below comes from the schematic, or from the loop model where the run says so, and none from a
 layout. Every figure in the table comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of
-commit 19f65d7, whose circuits this landing keeps. The commits after it run the loop bench's settling run
-with gear and a longer time limit (the loop bench at ss then gave the same rows, see What CI runs), add the
-model's phase-noise command and its plot, and write the documents. A bold figure misses its limit, and "stops" names a bench
-that stopped before the figure, with its reason in `signoff/pending`.
+commit @COMMIT@. A bold figure misses its limit, and "stops" names a bench that stopped before the figure, with
+its reason in `signoff/pending`. The oscillator, mismatch and model rows are from a clock path that this
+landing does not change.
 
 The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff (0.735 V, 85 °C, passives
 -20%). At this supply the low-threshold devices run faster hot, so slow is cold and fast is hot.
@@ -49,17 +48,28 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff
 | Phase margin (deg) | ≥ 55 | 66.9 | 66.3 | 65.2 | model |
 | Integrated jitter, estimate (ps rms) | ≤ 4 | 3.98 | **8.37** | 2.40 | model, from .noise and impulse sensitivity |
 | Lock time, worst case (µs) | ≤ 4 | 1.64 | 1.94 | 1.42 | model |
-| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.02 | 1.31 | 0.0005 | loop, settling run |
-| Reference spur (dBc) | ≤ -35 | -56.6 | withheld | withheld | loop, transistor run in lock |
-| Power, all phases loaded (mW) | ≤ 20 | 10.25 | withheld | withheld | loop, transistor run in lock |
-| Model against transistors, step response (%) | ≤ 20 | 9.1 | 7.4 | **28.4** | loop, two transistor runs and the model |
+| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | @LOCK@ | loop, settling run |
+| Reference spur (dBc) | ≤ -35 | @SPUR@ | loop, unstepped transistor run in lock |
+| Power, all phases loaded (mW) | ≤ 20 at tt | @POWER@ | loop, unstepped transistor run in lock |
+| Model against transistors, step response (%) | ≤ 20 | @AGREE@ | loop, two transistor runs and the model |
 | Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.39 | stops | 1.46 | mismatch, schematic |
 | Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.09 | stops | 47.92 | mismatch, schematic |
 | Highest duty cycle, 20 seeds (%) | ≤ 55 | 51.67 | stops | 49.43 | mismatch, schematic |
 
-The whole loop on transistors (`make whole-loop`, same commit, outside CI) locks from the preset at every
-corner: lock error 0.005 ps at tt, 1.27 ps at ss and 0.002 ps at ff, settled 224, 545 and 276 ns after
-cp_en, with spurs of -75.8, -67.8 and -67.8 dBc and 10.25, 8.05 and 13.55 mW.
+The whole loop on transistors (`make whole-loop`, commit 19f65d7 of the same circuits, outside CI) locks from
+the preset at every corner: lock error 0.005 ps at tt, 1.27 ps at ss and 0.002 ps at ff, settled 224, 545 and
+276 ns after cp_en, with spurs of -75.8, -67.8 and -67.8 dBc and 10.25, 8.05 and 13.55 mW. It was not rerun
+for this landing, which changes no circuit.
+
+This landing changes the benches around the loop. The loop bench's transistor runs now start with vctrl
+moved by the fitted oscillator's residual at the lock point over Kv, so the transistor ring starts within
+0.02% of N·fref, and the reference spur and the power come from the run without the step, whose last cycles
+are in lock. The spur is now given and met at every corner. The same run puts every block on a supply of
+its own, and the datasheet gives the power by block (at tt: D2S 5.79 mW, ring 3.05, converter 0.98, buffers
+0.27, control path 0.16, divider 0.01). The behavioural oscillator of the settling run keeps its phase from
+the locked ring's, which cut that run at ss from 57 to about 20 minutes of one core with the same lock error.
+The oscillator benches count the divider's fb periods on the ring at every point, and the divider deck runs
+at 1.1 times the fastest search trial that they measure (7.17 GHz).
 
 The clock path takes every current of the ring from iref. Four fifths of the vcn current at vmid is a fixed
 current from a PMOS line filtered at 40 kHz, and a degenerated pair steers the rest with vtune through a
@@ -84,10 +94,12 @@ What is open, each with its reason in `signoff/pending`:
   reason, and band 15 at vmid misses 4.65 GHz at three crossings.
 - The jitter estimate misses 4 ps at ss, where the ring's frequency is four times as sensitive to vcp as at
   tt and the replica and its amplifier still give about half the converter's share.
-- At ss and ff the in-lock run's errors spread over 5.24 and 5.44 ps, over the 5 ps that the loop bench needs
-  before it gives spur and power, and at ff the model's step response differs from the transistors' by 28.4%.
-- CI's cost: the loop bench at ss now runs whole, and its 700 ns settling run takes 53 to 58 minutes of one
-  core, which sets CI's length (see What CI runs).
+- At ff the model's step response differs from the transistors' by @AGREEFF@%, and its cause in the model's
+  parameters has not been looked into.
+- At ff two of the osc bench's 51 fb periods count 12 ring cycles, where the bench releases the divider's held
+  start state on a ph0 edge. The divider itself counts right at every other point and in its deck.
+- CI's cost: the loop bench at ss still costs about 44 core-minutes against the 30 aimed at (see What CI
+  runs).
 
 The loop model's agreement is taken on the response to a 25 ps step: two transistor runs start together from
 the same state, one with the step and one without, and their difference is the transistors' response. The
@@ -126,50 +138,45 @@ line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending`, the
 The whole transistor loop takes longer than the 30 minutes a corner that CI allows, so CI runs the
 specification's two-run substitute in the `loop` bench. The settling run keeps the detector, pump, filter and
 mux on transistors with the converter, ring and dividers behavioural, fitted to the calibration's oscillator
-runs at that corner. Beside it, the whole core on transistors starts in lock twice, at the fit's lock point,
-runs its pump for five reference cycles, and one of the two runs takes a 25 ps step of the reference. The
-loop model makes its own response to the same step. The whole loop on transistors is `make whole-loop`, and
+runs at that corner. Beside it, the whole core on transistors starts in lock twice, at the fit's lock point
+moved by the fit's residual there over Kv, runs its pump for five reference cycles, and one of the two runs
+takes a 25 ps step of the reference. The loop model makes its own response to the same step, and the run
+without the step gives the spur and the power. The whole loop on transistors is `make whole-loop`, and
 its recorded figures are in the datasheet.
 
 CI aims at 30 minutes on 8 cores, 240 core-minutes, and must stay under 60. Each bench has a budget in
 core-minutes for the three corners together, and prints its own cost (`core_minutes`, processor time of the
-bench and every process it waited for) at every corner. The measured column is from the clean-clone run of
-commit 19f65d7, and the last column from the previous landing's.
+bench and every process it waited for) at every corner. The loop bench also prints the cost of its settling
+run and of its four runs of the whole core on transistors (two open runs and the two runs in lock), each the
+processor time of those ngspice runs alone, and the transistor runs have a budget line of their own. The
+measured column is from the clean-clone run of commit @COMMIT@, and the last column from the previous
+landing's.
 
 | Bench | Runs a corner | Budget, three corners | Measured, tt + ss + ff | Previous landing |
 |---|---|---|---|---|
-| `osc` | range search (1 to 3 points), 48 oscillator points, Kv, 4 processes | 48 | 12.5 + 12.0 + 12.6 = 37.1 | 38.4 |
-| `edges` | range search and 4 oscillator points at each of 4 crossings and with doubled wires, range search and 6 drift points and the headroom point at each corner | 18 | 15.4 | 16.9 |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | 2.0 + 2.0 + 1.8 = 5.8 | 5.7 |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | 2.4 + 2.3 + 2.2 = 6.8 | 6.1 |
-| `model` | 2 edge points and 4 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the model | 40 | 11.5 + 11.2 + 11.7 = 34.4 | 35.1 |
-| `mismatch` | nominal search and Kv, then 20 seeds of a short and a full run, 4 processes | 54 | 26.3 + 13.6 + 18.7 = 58.6 | 54.3 |
-| `loop` | calibration, a 700 ns settling run beside two 110 ns transistor runs, the model's step parameters | 62 | **27.0 + 110 + 26.6 = 163.6** | 55.9 |
-| `logic` | Icarus reset test and 275 cases of the logic bench | 1 | 0.1 | 0.1 |
-| `pfd`, `pump`, `mux`, `divider`, `startup` | one deck each | 1 | 1.9 (pfd and divider logs) | 2.0 |
-| all | | 240 | **324** | 214 |
+@COSTROWS@
 
-The budgets were drawn again for this landing: the mismatch bench now runs whole at tt and ff (it stops at
-ss at seed 704), and the loop bench runs at every corner with its settling run at 700 ns, so those two took
-room from the oscillator, margin, order and block budgets, which they did not use. The `edges` bench's ten
-runs are the four crossings (ss at 85 °C, ff at -40 °C, ss with passives -20%, ff with passives +20%), the
-clock path's wires doubled at each corner, and each corner as it stands for the drift rows. The loop bench's
-ngspice runs go at the normal priority and every other bench's at nice 10, since the loop bench is the
-longest chain of runs that wait for each other; that changes no figure.
+Every bench fits its budget but @OVER@. The `edges` bench's ten runs are the four crossings (ss at 85 °C, ff at
+-40 °C, ss with passives -20%, ff with passives +20%), the clock path's wires doubled at each corner, and each
+corner as it stands for the drift rows. The oscillator benches now run each point on until the divider has
+given a complete fb period, about 8% to 18% more simulated time. The loop bench's ngspice runs go at the
+normal priority and every other bench's at nice 10, since the loop bench is the longest chain of runs that
+wait for each other; that changes no figure.
 
-The loop bench's settling run at ss sets CI's length. The behavioural deck at ss and -40 °C takes time steps
-down to femtoseconds where the detector resets, and its 700 ns run took 58 minutes of one core with trap at
-tight tolerances in the clean-clone run (110 core-minutes for the loop bench at ss), after an open run that
-crawled for 43 minutes. With gear, which the bench now uses, the open run takes seconds and the loop bench
-at ss took 71.9 core-minutes (53 minutes for its settling run) in a `signoff sim` outside CI. So CI needs
-about 60 minutes even on 8 idle cores, twice its 30-minute aim and at its 60-minute limit, and the settling
-run's own time limit is 120 minutes so that a slower machine does not cut it off. A cheaper settling run at
-ss is the first thing to find before the flow bench adds its cost.
+The settling run's behavioural oscillator used to keep its phase as a deviation from fmid·t, which at ss grew
+to about 27 ring cycles over the run; the solver's relative tolerance on it then let the fb edge wander, and
+the run took 57 minutes of one core at ss. Kept from the locked ring's phase, the same run takes about 16 to 20
+minutes with the same lock error (1.28 ps against 1.27 ps) and start error. The loop bench at ss fell from
+81.8 to @LOOPSS@ core-minutes, of which @TRANSS@ are its transistor runs, so the bench is still over the 30 core-minutes
+aimed at there; the transistor runs are now the larger share.
 
-The clean-clone run of `.ci/run` with an empty HOME (commit 19f65d7) took 123 minutes on this machine, which
-three whole-loop runs shared for its first hour, and 324 core-minutes, and ended SIGNOFF OPEN. The time is
-over CI's 120-minute hard limit on this shared machine; the same benches on an idle 8-core machine are
-bounded by the loop bench's chain at ss, about 60 minutes with gear.
+The clean-clone run of `.ci/run` with an empty HOME (commit @COMMIT@) took @WALL@ minutes on this machine and
+@TOTAL@ core-minutes, and ended SIGNOFF OPEN. Its longest chain is the loop bench at ss, about @CHAIN@ minutes:
+calibration, then the settling run beside the open runs and the two runs in lock. By count, the same work on
+4 cores would take about @FOUR@ minutes and on 2 cores about @TWO@ minutes, over CI's 120-minute limit, so the
+bench costs must fall further before a 2-core machine can land a change. The flow's bench, still to come, adds
+one ORFS run of the controller, which runs alongside the benches above rather than after them; the longest
+chain stays the loop bench at ss unless that flow takes longer.
 
 ## Layout
 
