@@ -28,7 +28,7 @@ and the loop model in `model/` runs it, Verilated, inside an event-driven model 
 
 Every figure below comes from the schematic, or from the loop model where the run says so, and none from a
 layout. Every figure in the table comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of
-commit @COMMIT@. A bold figure misses its limit, and "stops" names a bench that stopped before the figure, with
+commit 5df8e7f. A bold figure misses its limit, and "stops" names a bench that stopped before the figure, with
 its reason in `signoff/pending`. The oscillator, mismatch and model rows are from a clock path that this
 landing does not change.
 
@@ -48,10 +48,10 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff
 | Phase margin (deg) | ≥ 55 | 66.9 | 66.3 | 65.2 | model |
 | Integrated jitter, estimate (ps rms) | ≤ 4 | 3.98 | **8.37** | 2.40 | model, from .noise and impulse sensitivity |
 | Lock time, worst case (µs) | ≤ 4 | 1.64 | 1.94 | 1.42 | model |
-| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | @LOCK@ | loop, settling run |
-| Reference spur (dBc) | ≤ -35 | @SPUR@ | loop, unstepped transistor run in lock |
-| Power, all phases loaded (mW) | ≤ 20 at tt | @POWER@ | loop, unstepped transistor run in lock |
-| Model against transistors, step response (%) | ≤ 20 | @AGREE@ | loop, two transistor runs and the model |
+| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.0308 | 1.2810 | 0.0002 | loop, settling run |
+| Reference spur (dBc) | ≤ -35 | -62.4 | -59.2 | -64.8 | loop, unstepped transistor run in lock |
+| Power, all phases loaded (mW) | ≤ 20 at tt | 10.25 | 8.05 | 13.56 | loop, unstepped transistor run in lock |
+| Model against transistors, step response (%) | ≤ 20 | 11.0 | 6.5 | **23.4** | loop, two transistor runs and the model |
 | Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.39 | stops | 1.46 | mismatch, schematic |
 | Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.09 | stops | 47.92 | mismatch, schematic |
 | Highest duty cycle, 20 seeds (%) | ≤ 55 | 51.67 | stops | 49.43 | mismatch, schematic |
@@ -94,7 +94,7 @@ What is open, each with its reason in `signoff/pending`:
   reason, and band 15 at vmid misses 4.65 GHz at three crossings.
 - The jitter estimate misses 4 ps at ss, where the ring's frequency is four times as sensitive to vcp as at
   tt and the replica and its amplifier still give about half the converter's share.
-- At ff the model's step response differs from the transistors' by @AGREEFF@%, and its cause in the model's
+- At ff the model's step response differs from the transistors' by 23.4%, and its cause in the model's
   parameters has not been looked into.
 - At ff two of the osc bench's 51 fb periods count 12 ring cycles, where the bench releases the divider's held
   start state on a ph0 edge. The divider itself counts right at every other point and in its deck.
@@ -149,14 +149,28 @@ core-minutes for the three corners together, and prints its own cost (`core_minu
 bench and every process it waited for) at every corner. The loop bench also prints the cost of its settling
 run and of its four runs of the whole core on transistors (two open runs and the two runs in lock), each the
 processor time of those ngspice runs alone, and the transistor runs have a budget line of their own. The
-measured column is from the clean-clone run of commit @COMMIT@, and the last column from the previous
+measured column is from the clean-clone run of commit 5df8e7f, and the last column from the previous
 landing's.
 
 | Bench | Runs a corner | Budget, three corners | Measured, tt + ss + ff | Previous landing |
 |---|---|---|---|---|
-@COSTROWS@
+| `osc` | range search (1 to 3 points), 48 oscillator points, Kv, each on to a complete fb period, 4 processes | 48 | 16.1 + 16.2 + 15.7 = 48.0 | 37.1 |
+| `edges` | range search and 4 oscillator points at each of 4 crossings and with doubled wires, range search and 6 drift points and the headroom point at each corner, each on to a complete fb period | 18 | **24.6** | 15.4 |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **3.0 + 3.0 + 2.5 = 8.5** | 5.8 |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **2.9 + 2.9 + 2.7 = 8.5** | 6.8 |
+| `model` | 2 edge points and 4 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the model | 40 | **13.4 + 13.1 + 13.6 = 40.1** | 34.4 |
+| `mismatch` | nominal search and Kv, then 20 seeds of a short and a full run, 4 processes | 54 | **32.2 + 15.2 + 25.1 = 72.5** | 58.6 |
+| `loop`, all but the transistor runs | calibration, the 700 ns settling run (6.5 + 17.1 + 5.8 of it), the model's step parameters | 30 | **9.9 + 20.4 + 8.9 = 39.2** | 163.6 for the whole bench |
+| `loop`, transistor runs | two 24 ns open runs and two 110 ns runs in lock of the whole core | 32 | **25.5 + 24.3 + 26.9 = 76.7** |  |
+| `logic` | Icarus reset test and 275 cases of the logic bench | 1 | 0.1 | 0.1 |
+| `pfd`, `pump`, `mux`, `divider`, `startup` | one deck each | 1 | not printed | 2.0 |
+| all | | 240 | **318** (without the decks) | 324 |
 
-Every bench fits its budget but @OVER@. The `edges` bench's ten runs are the four crossings (ss at 85 °C, ff at
+Over their budgets in this run are `edges`, `order`, `margin`, `model`, `mismatch` and both lines of `loop`,
+so CI is still about a third over its 240 core-minutes. Processor time here rises with the machine's load:
+with every bench at once the load stood near 20, and the `osc` bench, for one, took 16 core-minutes a corner
+against about 13 with the machine otherwise idle. The `edges` bench's ten runs are the four crossings (ss at
+85 °C, ff at
 -40 °C, ss with passives -20%, ff with passives +20%), the clock path's wires doubled at each corner, and each
 corner as it stands for the drift rows. The oscillator benches now run each point on until the divider has
 given a complete fb period, about 8% to 18% more simulated time. The loop bench's ngspice runs go at the
@@ -167,13 +181,13 @@ The settling run's behavioural oscillator used to keep its phase as a deviation 
 to about 27 ring cycles over the run; the solver's relative tolerance on it then let the fb edge wander, and
 the run took 57 minutes of one core at ss. Kept from the locked ring's phase, the same run takes about 16 to 20
 minutes with the same lock error (1.28 ps against 1.27 ps) and start error. The loop bench at ss fell from
-81.8 to @LOOPSS@ core-minutes, of which @TRANSS@ are its transistor runs, so the bench is still over the 30 core-minutes
+81.8 to 44.7 core-minutes, of which 24.3 are its transistor runs, so the bench is still over the 30 core-minutes
 aimed at there; the transistor runs are now the larger share.
 
-The clean-clone run of `.ci/run` with an empty HOME (commit @COMMIT@) took @WALL@ minutes on this machine and
-@TOTAL@ core-minutes, and ended SIGNOFF OPEN. Its longest chain is the loop bench at ss, about @CHAIN@ minutes:
+The clean-clone run of `.ci/run` with an empty HOME (commit 5df8e7f) took 42 minutes on this machine and
+318 core-minutes, and ended SIGNOFF OPEN. Its longest chain is the loop bench at ss, about 20 minutes:
 calibration, then the settling run beside the open runs and the two runs in lock. By count, the same work on
-4 cores would take about @FOUR@ minutes and on 2 cores about @TWO@ minutes, over CI's 120-minute limit, so the
+4 cores would take about 80 minutes and on 2 cores about 159 minutes, over CI's 120-minute limit, so the
 bench costs must fall further before a 2-core machine can land a change. The flow's bench, still to come, adds
 one ORFS run of the controller, which runs alongside the benches above rather than after them; the longest
 chain stays the loop bench at ss unless that flow takes longer.
