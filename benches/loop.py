@@ -81,11 +81,11 @@ SUPPLY_GROUPS = {
                   ("xdiv2", "divider"), ("xcounter", "divider")),
     "pll_core": (("xcontrol", "control"), ("xclock", "")),   # the clock path splits its own supply
 }
-SUPPLY_PROBES = {group: f"i(v.xcore.xclock.vsupply_{group})"
-                 for group in ("converter", "complements", "ring", "d2s", "buffers", "divider")}
-SUPPLY_PROBES.update({"control": "i(v.xcore.vsupply_control)", "lanes": "i(vsupply_lanes)"})
-SUPPLY_NODES = [f"xcore.xclock.vdd_{group}" for group in ("converter", "complements", "ring", "d2s", "buffers",
-                                                           "divider")] + ["xcore.vdd_control", "vdd_lanes"]
+SUPPLY_BLOCKS = {group: "xcore.xclock." for _, group in SUPPLY_GROUPS["pll_clock"]}
+SUPPLY_BLOCKS.update(control="xcore.", lanes="")   # where each block's supply source sits in the deck
+SUPPLY_PROBES = {group: f"i(v.{path}vsupply_{group})" if path else f"i(vsupply_{group})"
+                 for group, path in SUPPLY_BLOCKS.items()}
+SUPPLY_NODES = [f"{path}vdd_{group}" for group, path in SUPPLY_BLOCKS.items()]
 
 
 def split_supplies(cell):
