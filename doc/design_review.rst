@@ -285,8 +285,9 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - serious
      - CI runs the two-run substitute at every corner with the transistor runs in their own budget line, and
        the settling run's cost at ss is cut.
-     - The README's bench-cost table and CI's measured time. The settling run at ss fell from 57 to about
-       20 minutes of one core; the loop bench at ss still costs about 44 core-minutes against the 30 aimed at.
+     - The README's bench-cost table and CI's measured time. The settling run at ss fell from 57 minutes of
+       one core (``signoff sim`` of the previous bench) to 17.1 in the clean-clone CI run of 5df8e7f, where the
+       loop bench at ss cost 44.7 core-minutes against the 30 aimed at.
    * - R22
      - Kv at ff (1.8 to 1.9 GHz/V) is a second cause, the swing amplifier running out of range, not the slow
        corner's.

@@ -276,6 +276,25 @@ Lock-up in the unused ratio code
    The first feedback term left ratio 3 with a second, three-clock cycle. A different term was chosen after
    analysis of all 32 register states.
 
+Divider judged from a fixed release
+   The oscillator benches hold the divider in the count state just before fb rises and release it at 0.3 ns
+   with the converter, so a complete fb period fits early in each run. At two ff points of the osc bench the
+   release fell while ph0 had been high for about 145 ps and was about to fall, the /2 made a runt, and the
+   counter left its count cycle for the one period judged, which came out 12 ring cycles (2 of 51 periods).
+   Open: the release must come while ph0 is low. A switch with hysteresis driven from ph0 aborted the run with
+   a sharp control and gave no clean release with a smooth one.
+
+Divider state set by .ic
+   An ``.ic`` on the counter's registers did not hold, since the FinFETs start their own charges from 0 V,
+   and the first judged period came out 14 cycles. The registers are now held through ideal switches until
+   the release, as the converter's nodes are.
+
+Runs halted to wait for fb
+   Each oscillator run halts at its window's end and resumes until fb has risen twice. The next run of the
+   same session then lost its end, refused as a breakpoint in the past, so every run now starts from a reset
+   circuit with its settings made again. The fb rises are counted with vector sums, because a ``meas`` that
+   finds nothing prints an error, which voids the run.
+
 Detector, pump and mux
 ----------------------
 
@@ -423,3 +442,11 @@ Settling run at ss an hour long
    slower where it ran), trap at the default tolerances with fb through a 10 ps RC (three times faster over
    124 ns, then timestep too small at 125 ns of the whole run, and at 113 ns with xmu = 0.4), and gear at the
    tight tolerances with that RC (no faster than without it).
+
+Block supplies starting at 0 V
+   The in-lock runs' first version of the power by block put each block on its own supply node, fed from vdd
+   through a 0 V source, without an ``.ic`` on those nodes. Under ``uic`` every capacitor to a block supply
+   then started as though that supply were at 0 V, the converter's filtered lines among them, and the core
+   ran 0.34% below the fit at ss against 0.11% above it with one supply (first ss run of the new bench). Each
+   block supply now starts at vdd in the ``.ic`` set, and the core's offset from the fit is the same as before
+   at every corner.

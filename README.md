@@ -67,7 +67,8 @@ moved by the fitted oscillator's residual at the lock point over Kv, so the tran
 are in lock. The spur is now given and met at every corner. The same run puts every block on a supply of
 its own, and the datasheet gives the power by block (at tt: D2S 5.79 mW, ring 3.05, converter 0.98, buffers
 0.27, control path 0.16, divider 0.01). The behavioural oscillator of the settling run keeps its phase from
-the locked ring's, which cut that run at ss from 57 to about 20 minutes of one core with the same lock error.
+the locked ring's, which cut that run at ss from 57 minutes of one core (a `signoff sim` of the previous
+bench, outside CI) to 17.1 in the clean-clone run, with the same lock error.
 The oscillator benches count the divider's fb periods on the ring at every point, and the divider deck runs
 at 1.1 times the fastest search trial that they measure (7.17 GHz).
 
@@ -169,20 +170,20 @@ landing's.
 Over their budgets in this run are `edges`, `order`, `margin`, `model`, `mismatch` and both lines of `loop`,
 so CI is still about a third over its 240 core-minutes. Processor time here rises with the machine's load:
 with every bench at once the load stood near 20, and the `osc` bench, for one, took 16 core-minutes a corner
-against about 13 with the machine otherwise idle. The `edges` bench's ten runs are the four crossings (ss at
-85 °C, ff at
--40 °C, ss with passives -20%, ff with passives +20%), the clock path's wires doubled at each corner, and each
-corner as it stands for the drift rows. The oscillator benches now run each point on until the divider has
-given a complete fb period, about 8% to 18% more simulated time. The loop bench's ngspice runs go at the
-normal priority and every other bench's at nice 10, since the loop bench is the longest chain of runs that
-wait for each other; that changes no figure.
+against about 13 in the oscillator benches' own runs outside CI with the machine otherwise idle. The `edges`
+bench's ten runs are the four crossings (ss at 85 °C, ff at -40 °C, ss with passives -20%, ff with passives
++20%), the clock path's wires doubled at each corner, and each corner as it stands for the drift rows. The
+oscillator benches now run each point on until the divider has given a complete fb period, about 8% to 18%
+more simulated time. The loop bench's ngspice runs go at the normal priority and every other bench's at nice
+10, since the loop bench is the longest chain of runs that wait for each other; that changes no figure.
 
 The settling run's behavioural oscillator used to keep its phase as a deviation from fmid·t, which at ss grew
 to about 27 ring cycles over the run; the solver's relative tolerance on it then let the fb edge wander, and
-the run took 57 minutes of one core at ss. Kept from the locked ring's phase, the same run takes about 16 to 20
-minutes with the same lock error (1.28 ps against 1.27 ps) and start error. The loop bench at ss fell from
-81.8 to 44.7 core-minutes, of which 24.3 are its transistor runs, so the bench is still over the 30 core-minutes
-aimed at there; the transistor runs are now the larger share.
+the run took 57 minutes of one core at ss (a `signoff sim` of the previous bench, outside CI). Kept from the
+locked ring's phase, the same run took 17.1 minutes in the clean-clone run, with the same lock error (1.281 ps
+against 1.272 ps) and start error. The loop bench at ss fell from 81.8 (that `signoff sim`) to 44.7 core-
+minutes, of which 24.3 are its transistor runs, so the bench is still over the 30 core-minutes aimed at there;
+the transistor runs are now the larger share.
 
 The clean-clone run of `.ci/run` with an empty HOME (commit 5df8e7f) took 42 minutes on this machine and
 318 core-minutes, and ended SIGNOFF OPEN. Its longest chain is the loop bench at ss, about 20 minutes:
