@@ -1,10 +1,13 @@
 """Shared plumbing of the command benches: the corner's header and netlist, ngspice runs, the measurement tool."""
+import contextlib
+import fcntl
 import os
 import re
 import resource
 import subprocess
 import sys
 import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +16,13 @@ MEASURE = ROOT / "tools" / "build" / "measure"
 # The loop bench is the longest chain of runs that wait for each other, so it runs at the normal priority and
 # every other bench below it, which shortens a run of all benches on a loaded machine. It changes no result.
 NICENESS = 10
+
+# Every ngspice run of every bench takes a slot first, one a core, so the benches of a whole run never put more
+# ngspice processes on the machine than it has cores. With every bench at once the load stood near 20, and
+# eight copies of one deck at once took 3% more processor time than one alone, twenty copies 23% more. A run of
+# the loop bench (NICENESS 0) holds the waiting file shared while it waits, and the others take no slot then.
+SLOTS = ROOT / "build" / "ngspice-slots"
+SLOT_POLL = 0.2           # seconds between tries while every slot is taken
 
 # A log line of any of these kinds voids the run, even where ngspice exits 0.
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|"
@@ -81,6 +91,47 @@ def include(cell):
     return f".include {ROOT / 'circuits' / (cell + '.sp')}\n"
 
 
+def priority_waiting(waiting):
+    """True while a run of the loop bench waits for a slot."""
+    try:
+        fcntl.flock(waiting, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        return True
+    fcntl.flock(waiting, fcntl.LOCK_UN)
+    return False
+
+
+@contextlib.contextmanager
+def slot():
+    """One of the machine's ngspice slots, held until the block ends. The locks go with the process, so a bench
+    that is killed leaves no slot taken."""
+    SLOTS.mkdir(parents=True, exist_ok=True)
+    first = NICENESS == 0
+    with open(SLOTS / "waiting", "a+") as waiting:
+        if first:
+            fcntl.flock(waiting, fcntl.LOCK_SH)
+        held = None
+        while held is None:
+            if first or not priority_waiting(waiting):
+                for index in range(len(os.sched_getaffinity(0))):
+                    handle = open(SLOTS / f"slot{index}", "a+")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        handle.close()
+                        continue
+                    held = handle
+                    break
+            if held is None:
+                time.sleep(SLOT_POLL)
+        if first:
+            fcntl.flock(waiting, fcntl.LOCK_UN)
+    try:
+        yield
+    finally:
+        held.close()
+
+
 def ngspice(deck_text, name, minutes=60, subfolder=None):
     """Run one deck in the bench's folder, or in a subfolder of it for a parallel worker, and return its log.
     Any error or abort raises BenchError."""
@@ -93,16 +144,17 @@ def ngspice(deck_text, name, minutes=60, subfolder=None):
     deck.write_text(deck_text)
 
     # waited for with wait4, so the run's own processor time is known even while other runs go alongside
-    process = subprocess.Popen(["nice", "-n", str(NICENESS), "ngspice", "-b", str(deck)], cwd=folder,
-                               env=spice_environment(folder), stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                               text=True)
-    timer = threading.Timer(minutes * 60, process.kill)
-    timer.start()
-    output = process.stdout.read()
-    _, status, usage = os.wait4(process.pid, 0)
-    timed_out = not timer.is_alive()
-    timer.cancel()
-    process.stdout.close()
+    with slot():
+        process = subprocess.Popen(["nice", "-n", str(NICENESS), "ngspice", "-b", str(deck)], cwd=folder,
+                                   env=spice_environment(folder), stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   text=True)
+        timer = threading.Timer(minutes * 60, process.kill)
+        timer.start()
+        output = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+        timed_out = not timer.is_alive()
+        timer.cancel()
+        process.stdout.close()
     process.returncode = os.waitstatus_to_exitcode(status)
     RUN_MINUTES[(str(folder), name)] = (usage.ru_utime + usage.ru_stime) / 60
     if timed_out:

@@ -189,7 +189,9 @@ def run_lines(stop, step, probes, measures=(), tight=False):
     # the preset's release on. The transistor runs keep the defaults, which cost a third of the time.
     # Fifteen digits keep the time column increasing where the step still collapses (at ss and -40 C the
     # settling run's steps came 1e-17 s apart, which ten digits wrote as equal times).
-    options = " method=gear reltol=5e-4 chgtol=1e-16" if tight else " method=trap"
+    # abstol is 10 pA, a quarter of the pump's smallest leakage (37 pA at ss and -40 C): with the default 1 pA
+    # Newton took 7.3 iterations a time point at -40 C against 3.2 at 25 C, and the run cost three times as much.
+    options = " method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-11" if tight else " method=trap"
     return [f".options{options}", f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", ".control",
             "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "run", *measures,
             f"wrdata loop.txt {' '.join(probes)}",

@@ -442,6 +442,15 @@ Settling run at ss an hour long
    slower where it ran), trap at the default tolerances with fb through a 10 ps RC (three times faster over
    124 ns, then timestep too small at 125 ns of the whole run, and at 113 ns with xmu = 0.4), and gear at the
    tight tolerances with that RC (no faster than without it).
+   The run at ss still cost 17.1 core-minutes in the clean-clone CI run of 5df8e7f, 2.6 times tt's 6.5 with
+   about the same number of time points. Rerun over its first 150 ns with ngspice's statistics (the CI deck,
+   outside CI), Newton took 7.3 iterations a time point at ss against 3.2 at tt, and 3.3 with the same deck at
+   25 °C: at -40 °C the currents of the devices that are off converged slowly against the default abstol of
+   1 pA. With abstol at 10 pA (a quarter of the pump's smallest leakage, 37 pA there) it took 3.0 iterations a
+   point and 72 s against 224 s; 100 pA was no faster, and vntol at 10 µV alone did not finish in the time the
+   others took. In a ``signoff sim`` of the loop bench at ss the settling run then cost 5.73 core-minutes,
+   with a lock error of 1.247 ps against 1.281 ps, a mean error of -4.473 ps against -4.448 ps, and the same
+   start error, settling time, final vctrl and biases.
 
 Block supplies starting at 0 V
    The in-lock runs' first version of the power by block put each block on its own supply node, fed from vdd
