@@ -18,7 +18,9 @@ TARGET = 4.00e9
 TOLERANCE = 0.002        # each seed is retuned by vtune to within this of the target
 IDEAL_PS = 31.25         # an eighth of the period at 4 GHz
 KV_OFFSET = 0.02         # nominal Kv from runs this far either side of vmid
-MOST_RUNS = 4            # a short run, the retune by the nominal Kv, and two by the secant
+CURVE_STEP = 0.1         # the nominal tuning curve's short runs, over the vtune window
+CLOSE = 0.005            # a seed's short run this near the target goes straight to a full run
+MOST_FULL_RUNS = 3
 BAND_STEPS = 3           # bands a seed may move from the nominal one
 STEP = 2e-12             # runs whose phases are measured
 SEARCH_STEP = 5e-12      # runs that give a frequency alone, 50 steps a cycle at 4 GHz
@@ -198,25 +200,74 @@ def band_search(nominal, vdd):
     return chosen, band
 
 
-def tuned(netlist, code, band, vtune, kv, vdd, name, folder):
-    """A short run at the nominal vtune, then a retune by the nominal Kv to a run of full length, measured if it is
-    within the tolerance of the target; one more retune by the secant of the two is allowed. Returns the last
-    run's file, its vtune and frequency, and the number of runs."""
-    first = clock_run(netlist, code, band, vtune, vdd, SEARCH_STOP, f"{name}_run0", folder, SEARCH_STEP)
-    tried = [(vtune, frequency(first, vdd, SEARCH_STOP))]
-    for attempt in range(1, MOST_RUNS):
-        if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
-            kv = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
-        vtune = tried[-1][0] + (TARGET - tried[-1][1]) / kv
-        if not osc.MARGIN <= vtune <= vdd - osc.MARGIN:
-            raise OutOfWindow(f"{name} needs vtune {vtune:.3f} V at band {band}, outside the window, to reach "
-                              f"4.00 GHz", 1 if vtune > vdd - osc.MARGIN else -1)
-        path = clock_run(netlist, code, band, vtune, vdd, STOP, f"{name}_run{attempt}", folder)
+def curve_points(vdd):
+    """vtunes of the nominal tuning curve: every CURVE_STEP over the window, with the two Kv runs in place of vmid."""
+    points = {osc.VMID - KV_OFFSET, osc.VMID + KV_OFFSET}
+    vtune = osc.MARGIN
+    while vtune <= vdd - osc.MARGIN + 1e-6:
+        if abs(vtune - osc.VMID) > KV_OFFSET:
+            points.add(round(vtune, 3))
+        vtune += CURVE_STEP
+    return sorted(points)
+
+
+def curve_at(curve, vtune):
+    """The nominal curve's short-run frequency at vtune, from the quadratic through its three nearest points."""
+    nearest = sorted(curve, key=lambda point: abs(point[0] - vtune))[:3]
+    total = 0.0
+    for own, found in nearest:
+        weight = found
+        for other, _ in nearest:
+            if other != own:
+                weight *= (vtune - other) / (own - other)
+        total += weight
+    return total
+
+
+def vtune_for(curve, frequency, vdd, name, band):
+    """The vtune at which the nominal curve gives frequency, by bisection over the window."""
+    low, high = osc.MARGIN, vdd - osc.MARGIN
+    if not curve_at(curve, low) <= frequency <= curve_at(curve, high):
+        step = 1 if frequency > curve_at(curve, high) else -1
+        raise OutOfWindow(f"{name} needs vtune {'above' if step > 0 else 'below'} the window at band {band} to "
+                          f"reach 4.00 GHz", step)
+    for _ in range(40):
+        middle = (low + high) / 2
+        if curve_at(curve, middle) < frequency:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def retuned(curve, points, goal, vdd, name, band):
+    """vtune for the goal. The circuit's frequency is taken as a straight line in the nominal curve's frequency,
+    which carries the curve's bend: through zero and the one point so far, or through the last two points."""
+    if not points:
+        return vtune_for(curve, goal, vdd, name, band)
+    vtune, found = points[-1]
+    nominal = curve_at(curve, vtune)
+    wanted = nominal * goal / found
+    if len(points) > 1 and points[-2][1] != found:
+        before, found_before = points[-2]
+        wanted = nominal + (goal - found) * (nominal - curve_at(curve, before)) / (found - found_before)
+    return vtune_for(curve, wanted, vdd, name, band)
+
+
+def tuned(netlist, code, band, points, curve, ratio, vdd, name, folder):
+    """Full runs, each retuned from the points so far, until one is within the tolerance of the target. A point
+    is a vtune and a short run's frequency, and a full run counts as one at its frequency over ratio, the full
+    run's frequency over a short run's at the same vtune. Returns the last run's file, vtune and frequency."""
+    goal = TARGET / ratio
+    for _ in range(MOST_FULL_RUNS):
+        vtune = retuned(curve, points, goal, vdd, name, band)
+        path = clock_run(netlist, code, band, vtune, vdd, STOP, f"{name}_run{len(points)}", folder)
         found = frequency(path, vdd, STOP)
-        tried.append((vtune, found))
+        points.append((vtune, found / ratio))
         if abs(found / TARGET - 1) <= TOLERANCE:
-            return path, vtune, found, attempt + 1
-    raise common.BenchError(f"{name} was not within {TOLERANCE:.1%} of 4.00 GHz after {MOST_RUNS} runs: {tried}")
+            return path, vtune, found
+    raise common.BenchError(f"{name} was not within {TOLERANCE:.1%} of 4.00 GHz after {MOST_FULL_RUNS} full runs: "
+                            f"{points}")
 
 
 def phase_figures(path, vdd):
@@ -240,18 +291,38 @@ class OutOfWindow(common.BenchError):
         self.step = step
 
 
-def seed_run(found, top, seed, code, band, vtune, kv, vdd):
+def seed_run(found, top, seed, code, band, vtune, nominal, vdd):
     """One seed retuned to 4.00 GHz. The converter's mirrors move a seed's frequency by several percent, so
     where the nominal band would need vtune outside its window the seed is retuned on the next band, up to
-    BAND_STEPS of them, as the controller's band search would place it."""
+    BAND_STEPS of them, as the controller's band search would place it. That step is judged from the first short
+    run by the nominal Kv.
+
+    A seed's Kv can be half the nominal one, so we take a second short run where the nominal curve, scaled through
+    the first, reaches the target, and the full run from the line through both."""
     netlist, offsets = uniquified(found, top, seed)
     folder = f"seed{seed}"
     name = folder
+    runs = 0
+    goal = TARGET / nominal["ratio"]
     for _ in range(BAND_STEPS + 1):
+        points = []
         try:
-            path, vtune, measured, runs = tuned(netlist, code, band, vtune, kv, vdd, name, folder)
+            first = clock_run(netlist, code, band, vtune, vdd, SEARCH_STOP, f"{name}_run0", folder, SEARCH_STEP)
+            points.append((vtune, frequency(first, vdd, SEARCH_STOP)))
+            linear = vtune + (TARGET - points[0][1]) / nominal["kv"]
+            if not osc.MARGIN <= linear <= vdd - osc.MARGIN:
+                raise OutOfWindow(f"{name} needs vtune {linear:.3f} V at band {band}, outside the window, to reach "
+                                  f"4.00 GHz", 1 if linear > vdd - osc.MARGIN else -1)
+            if abs(points[0][1] / goal - 1) > CLOSE:
+                vtune = retuned(nominal["curve"], points, goal, vdd, name, band)
+                second = clock_run(netlist, code, band, vtune, vdd, SEARCH_STOP, f"{name}_run1", folder, SEARCH_STEP)
+                points.append((vtune, frequency(second, vdd, SEARCH_STOP)))
+            path, vtune, measured = tuned(netlist, code, band, points, nominal["curve"], nominal["ratio"], vdd,
+                                          name, folder)
+            runs += len(points)
             break
         except OutOfWindow as error:
+            runs += len(points)
             band += error.step
             if band not in range(osc.BANDS):
                 raise
@@ -259,8 +330,8 @@ def seed_run(found, top, seed, code, band, vtune, kv, vdd):
     else:
         raise common.BenchError(f"seed {seed} needs more than {BAND_STEPS} band steps from the nominal band")
     spacings, error, duties = phase_figures(path, vdd)
-    return {"seed": seed, "band": band, "vtune": vtune, "frequency": measured, "runs": runs, "spacings": spacings,
-            "error": error, "duties": duties, "devices": len(offsets),
+    return {"seed": seed, "band": band, "vtune": vtune, "frequency": measured, "runs": len(points),
+            "all_runs": runs, "spacings": spacings, "error": error, "duties": duties, "devices": len(offsets),
             "offset_sigma": statistics.pstdev([shift * math.sqrt(fins) for shift, fins in offsets.values()])}
 
 
@@ -270,13 +341,21 @@ def run():
     found, top = clock_path()
     nominal, _ = uniquified(found, top, None)
 
-    # nominal band and vtune for 4 GHz, and Kv there
+    # nominal band, its tuning curve and Kv at vmid
     code, band = band_search(nominal, vdd)
-    low, high = (frequency(clock_run(nominal, code, band, osc.VMID + side * KV_OFFSET, vdd, SEARCH_STOP, name, "nominal",
-                                     SEARCH_STEP), vdd, SEARCH_STOP) for side, name in ((-1, "kv_low"), (1, "kv_high")))
-    kv = (high - low) / (2 * KV_OFFSET)
-    start = osc.VMID + (TARGET - (low + high) / 2) / kv
-    path, start, _, _ = tuned(nominal, code, band, start, kv, vdd, "nominal", "nominal")
+
+    def curve_run(vtune):
+        folder = f"curve_{vtune * 1e3:.0f}mv"
+        return vtune, frequency(clock_run(nominal, code, band, vtune, vdd, SEARCH_STOP, "curve", folder, SEARCH_STEP),
+                                vdd, SEARCH_STOP)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        curve = list(pool.map(curve_run, curve_points(vdd)))
+    kv = (dict(curve)[osc.VMID + KV_OFFSET] - dict(curve)[osc.VMID - KV_OFFSET]) / (2 * KV_OFFSET)
+
+    # nominal vtune for 4 GHz, and how far a full run's frequency lies above a short run's
+    path, start, measured = tuned(nominal, code, band, [], curve, 1.0, vdd, "nominal", "nominal")
+    ratio = measured / curve_at(curve, start)
     spacings, error, duties = phase_figures(path, vdd)
     common.report("range", code)
     common.report("band", band)
@@ -288,7 +367,8 @@ def run():
 
     # every seed, retuned from the nominal vtune
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda seed: seed_run(found, top, seed, code, band, start, kv, vdd), SEEDS))
+        results = list(pool.map(lambda seed: seed_run(found, top, seed, code, band, start,
+                                                      {"curve": curve, "ratio": ratio, "kv": kv}, vdd), SEEDS))
 
     lines = ["# seed band vtune_v frequency_hz runs spacing_0..7_ps worst_error_ps duty_min_0..7_pct "
              "duty_max_0..7_pct (runs on the last band)"]
@@ -335,5 +415,6 @@ def run():
         common.report("crossing_sigma_ps", math.sqrt(statistics.fmean(d * d for d in crossing_spread)))
         common.report("spacing_systematic_ps", max(abs(m - IDEAL_PS) for m in mean_spacing))
     common.report("retune_runs_max", max(result["runs"] for result in results))
+    common.report("retune_runs_total", sum(result["all_runs"] for result in results))
     common.report("seeds_on_next_band", sum(result["band"] != band for result in results))
     common.report("offset_sigma_one_fin_mv", 1e3 * statistics.fmean(result["offset_sigma"] for result in results))
