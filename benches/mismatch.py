@@ -19,7 +19,8 @@ TOLERANCE = 0.002        # each seed is retuned by vtune to within this of the t
 IDEAL_PS = 31.25         # an eighth of the period at 4 GHz
 KV_OFFSET = 0.02         # nominal Kv from runs this far either side of vmid
 CURVE_STEP = 0.1         # the nominal tuning curve's short runs, over the vtune window
-CLOSE = 0.005            # a seed's short run this near the target goes straight to a full run
+CLOSE = 0.01             # short runs are retuned until one is this near the target, then a full run
+MOST_SHORT_RUNS = 3
 MOST_FULL_RUNS = 3
 BAND_STEPS = 3           # bands a seed may move from the nominal one
 STEP = 2e-12             # runs whose phases are measured
@@ -240,34 +241,39 @@ def vtune_for(curve, frequency, vdd, name, band):
     return (low + high) / 2
 
 
-def retuned(curve, points, goal, vdd, name, band):
+def retuned(curve, shorts, last, goal, vdd, name, band):
     """vtune for the goal. The circuit's frequency is taken as a straight line in the nominal curve's frequency,
-    which carries the curve's bend: through zero and the one point so far, or through the last two points."""
-    if not points:
+    which carries the curve's bend. The line passes through the last run, with the slope of the last two short
+    runs, or through zero where there is only one. A full run's slope is never taken from runs a few millivolts
+    apart, since the short runs' own scatter of about 0.1% would swamp it."""
+    if last is None:
         return vtune_for(curve, goal, vdd, name, band)
-    vtune, found = points[-1]
+    vtune, found = last
     nominal = curve_at(curve, vtune)
     wanted = nominal * goal / found
-    if len(points) > 1 and points[-2][1] != found:
-        before, found_before = points[-2]
-        wanted = nominal + (goal - found) * (nominal - curve_at(curve, before)) / (found - found_before)
+    if len(shorts) > 1 and shorts[-1][1] != shorts[-2][1]:
+        (before, found_before), (after, found_after) = shorts[-2:]
+        slope = (curve_at(curve, after) - curve_at(curve, before)) / (found_after - found_before)
+        wanted = nominal + (goal - found) * slope
     return vtune_for(curve, wanted, vdd, name, band)
 
 
-def tuned(netlist, code, band, points, curve, ratio, vdd, name, folder):
-    """Full runs, each retuned from the points so far, until one is within the tolerance of the target. A point
-    is a vtune and a short run's frequency, and a full run counts as one at its frequency over ratio, the full
-    run's frequency over a short run's at the same vtune. Returns the last run's file, vtune and frequency."""
+def tuned(netlist, code, band, shorts, fulls, curve, ratio, vdd, name, folder):
+    """Full runs, added to fulls, each retuned from the short runs and the last run, until one is within the
+    tolerance of the target. A run is kept as its vtune and a short run's frequency, so a full run counts at its
+    frequency over ratio, the full run's frequency over a short run's at the same vtune. Returns the last run's
+    file, vtune and frequency."""
     goal = TARGET / ratio
-    for _ in range(MOST_FULL_RUNS):
-        vtune = retuned(curve, points, goal, vdd, name, band)
-        path = clock_run(netlist, code, band, vtune, vdd, STOP, f"{name}_run{len(points)}", folder)
+    while len(fulls) < MOST_FULL_RUNS:
+        last = fulls[-1] if fulls else shorts[-1] if shorts else None
+        vtune = retuned(curve, shorts, last, goal, vdd, name, band)
+        path = clock_run(netlist, code, band, vtune, vdd, STOP, f"{name}_run{len(shorts) + len(fulls)}", folder)
         found = frequency(path, vdd, STOP)
-        points.append((vtune, found / ratio))
+        fulls.append((vtune, found / ratio))
         if abs(found / TARGET - 1) <= TOLERANCE:
             return path, vtune, found
-    raise common.BenchError(f"{name} was not within {TOLERANCE:.1%} of 4.00 GHz after {MOST_FULL_RUNS} full runs: "
-                            f"{points}")
+    raise common.BenchError(f"{name} was not within {TOLERANCE:.1%} of 4.00 GHz after {MOST_FULL_RUNS} full runs at "
+                            f"{', '.join(f'{vtune:.5f}' for vtune, _ in fulls)} V")
 
 
 def phase_figures(path, vdd):
@@ -297,32 +303,34 @@ def seed_run(found, top, seed, code, band, vtune, nominal, vdd):
     BAND_STEPS of them, as the controller's band search would place it. That step is judged from the first short
     run by the nominal Kv.
 
-    A seed's Kv can be half the nominal one, so we take a second short run where the nominal curve, scaled through
-    the first, reaches the target, and the full run from the line through both."""
+    A seed's Kv can be half the nominal one, so short runs are retuned until one lands within CLOSE of the target
+    (the first by the nominal curve scaled through the first run), and the full run follows from the last two, or
+    from the first alone."""
     netlist, offsets = uniquified(found, top, seed)
     folder = f"seed{seed}"
     name = folder
     runs = 0
     goal = TARGET / nominal["ratio"]
     for _ in range(BAND_STEPS + 1):
-        points = []
+        shorts, fulls = [], []
         try:
             first = clock_run(netlist, code, band, vtune, vdd, SEARCH_STOP, f"{name}_run0", folder, SEARCH_STEP)
-            points.append((vtune, frequency(first, vdd, SEARCH_STOP)))
-            linear = vtune + (TARGET - points[0][1]) / nominal["kv"]
+            shorts.append((vtune, frequency(first, vdd, SEARCH_STOP)))
+            linear = vtune + (TARGET - shorts[0][1]) / nominal["kv"]
             if not osc.MARGIN <= linear <= vdd - osc.MARGIN:
                 raise OutOfWindow(f"{name} needs vtune {linear:.3f} V at band {band}, outside the window, to reach "
                                   f"4.00 GHz", 1 if linear > vdd - osc.MARGIN else -1)
-            if abs(points[0][1] / goal - 1) > CLOSE:
-                vtune = retuned(nominal["curve"], points, goal, vdd, name, band)
-                second = clock_run(netlist, code, band, vtune, vdd, SEARCH_STOP, f"{name}_run1", folder, SEARCH_STEP)
-                points.append((vtune, frequency(second, vdd, SEARCH_STOP)))
-            path, vtune, measured = tuned(netlist, code, band, points, nominal["curve"], nominal["ratio"], vdd,
+            while abs(shorts[-1][1] / goal - 1) > CLOSE and len(shorts) < MOST_SHORT_RUNS:
+                vtune = retuned(nominal["curve"], shorts, shorts[-1], goal, vdd, name, band)
+                short = clock_run(netlist, code, band, vtune, vdd, SEARCH_STOP, f"{name}_run{len(shorts)}", folder,
+                                  SEARCH_STEP)
+                shorts.append((vtune, frequency(short, vdd, SEARCH_STOP)))
+            path, vtune, measured = tuned(netlist, code, band, shorts, fulls, nominal["curve"], nominal["ratio"], vdd,
                                           name, folder)
-            runs += len(points)
+            runs += len(shorts) + len(fulls)
             break
         except OutOfWindow as error:
-            runs += len(points)
+            runs += len(shorts) + len(fulls)
             band += error.step
             if band not in range(osc.BANDS):
                 raise
@@ -330,7 +338,7 @@ def seed_run(found, top, seed, code, band, vtune, nominal, vdd):
     else:
         raise common.BenchError(f"seed {seed} needs more than {BAND_STEPS} band steps from the nominal band")
     spacings, error, duties = phase_figures(path, vdd)
-    return {"seed": seed, "band": band, "vtune": vtune, "frequency": measured, "runs": len(points),
+    return {"seed": seed, "band": band, "vtune": vtune, "frequency": measured, "runs": len(shorts) + len(fulls),
             "all_runs": runs, "spacings": spacings, "error": error, "duties": duties, "devices": len(offsets),
             "offset_sigma": statistics.pstdev([shift * math.sqrt(fins) for shift, fins in offsets.values()])}
 
@@ -354,7 +362,7 @@ def run():
     kv = (dict(curve)[osc.VMID + KV_OFFSET] - dict(curve)[osc.VMID - KV_OFFSET]) / (2 * KV_OFFSET)
 
     # nominal vtune for 4 GHz, and how far a full run's frequency lies above a short run's
-    path, start, measured = tuned(nominal, code, band, [], curve, 1.0, vdd, "nominal", "nominal")
+    path, start, measured = tuned(nominal, code, band, [], [], curve, 1.0, vdd, "nominal", "nominal")
     ratio = measured / curve_at(curve, start)
     spacings, error, duties = phase_figures(path, vdd)
     common.report("range", code)
