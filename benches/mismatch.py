@@ -243,16 +243,20 @@ def vtune_for(curve, frequency, vdd, name, band):
 
 def retuned(curve, shorts, last, goal, vdd, name, band):
     """vtune for the goal. The circuit's frequency is taken as a straight line in the nominal curve's frequency,
-    which carries the curve's bend. The line passes through the last run, with the slope of the last two short
-    runs, or through zero where there is only one. A full run's slope is never taken from runs a few millivolts
-    apart, since the short runs' own scatter of about 0.1% would swamp it."""
+    which carries the curve's bend. The line passes through the last run with the slope of the last two short runs
+    where there are two, since a full run lands within a few millivolts of the short run before it and the short
+    runs' own scatter of about 0.1% would swamp a slope between them. With one short run the slope is that of the
+    short run and the last run, and with one run alone the line goes through zero."""
     if last is None:
         return vtune_for(curve, goal, vdd, name, band)
     vtune, found = last
     nominal = curve_at(curve, vtune)
     wanted = nominal * goal / found
-    if len(shorts) > 1 and shorts[-1][1] != shorts[-2][1]:
+    if len(shorts) > 1:
         (before, found_before), (after, found_after) = shorts[-2:]
+    else:
+        (before, found_before), (after, found_after) = (shorts or [last])[0], last
+    if found_after != found_before:
         slope = (curve_at(curve, after) - curve_at(curve, before)) / (found_after - found_before)
         wanted = nominal + (goal - found) * slope
     return vtune_for(curve, wanted, vdd, name, band)
