@@ -307,9 +307,8 @@ def seed_run(found, top, seed, code, band, vtune, nominal, vdd):
     BAND_STEPS of them, as the controller's band search would place it. That step is judged from the first short
     run by the nominal Kv.
 
-    A seed's Kv can be half the nominal one, so short runs are retuned until one lands within CLOSE of the target
-    (the first by the nominal curve scaled through the first run), and the full run follows from the last two, or
-    from the first alone."""
+    A seed's Kv can be half the nominal one, so short runs are retuned until one lands within CLOSE of the target,
+    and only then is a full run made."""
     netlist, offsets = uniquified(found, top, seed)
     folder = f"seed{seed}"
     name = folder
