@@ -45,15 +45,21 @@ LONG_STOP = 24e-9        # five cycles down to about 0.23 GHz
 LONG_STEP = 10e-12
 STEPS_A_CYCLE = 50
 
-# Where a bench judges the divider, it is held with the converter until HOLD_RELEASE in the count state just
-# before fb rises (q0 to q4 = 1 0 1 1 0 at ratio 1, the /2 with q high), so its first fb edge comes within a ring
-# cycle of the release and a complete fb period fits soon after. Started from 0 V, the counter first runs through
-# states outside its count cycle and gives its first full period only after about 32 ring cycles. Each run then
-# goes on past its stop, in the same session, until fb has risen twice after the release, or to DIVIDE_REACH
-# times its window for N + 2 cycles at LEAST_CYCLES in the window.
+# Where a bench judges the divider, it is held in the count state just before fb rises (q0 to q4 = 1 0 1 1 0 at
+# ratio 1, the /2 with q high), so its first fb edge comes within a ring cycle of the release and a complete fb
+# period fits soon after. Started from 0 V, the counter first runs through states outside its count cycle and
+# gives its first full period only after about 32 ring cycles. Each run then goes on past its stop, in the same
+# session, until fb has risen twice after the release, or to DIVIDE_REACH times its window for N + 2 cycles at
+# LEAST_CYCLES in the window.
+# The divider's hold opens only while ph0 is well inside a low half-cycle, at HOLD_RELEASE or after it, and the
+# phases tell where that is: ph1, ph2 and ph3 fall an eighth, a quarter and three eighths of a cycle after ph0.
+# While ph0 is high the /2's output stage pulls q against its hold switch, so a release at a fixed time just
+# before ph0 fell left a runt on the counter's clock, and at ff the counter then left its count cycle for the one
+# fb period judged.
 DIVIDER_STATE = {"xdiv2.q": 1, "xcounter.q0": 1, "xcounter.q1": 0, "xcounter.q2": 1, "xcounter.q3": 1,
                  "xcounter.q4": 0}
 DIVIDE_REACH = (N + 2) / LEAST_CYCLES
+RELEASE_SEARCHES = 8     # ph2 crossings waited for before the divider is left held
 
 
 class Dead:
@@ -205,7 +211,7 @@ def deck(runs, vdd, vtune, state, name, code=0, header=None, divider=False):
     lines += [f".ic v(vdd)={vdd:.4f} v(vtune)={vtune:.4f} v(xclock.r0)={vdd:.4f} v(xclock.r4)={vdd - 0.3:.4f}",
               *converter_hold(state)]
     if divider:
-        lines += hold({f"xclock.{node}": vdd * high for node, high in DIVIDER_STATE.items()}, "d")
+        lines += hold({f"xclock.{node}": vdd * high for node, high in DIVIDER_STATE.items()}, "d", scripted=True)
     setting = [f"alter vtune dc={vtune:.4f}"]
     setting += [f"alter vrangebit{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(2)]
     lines += [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
@@ -231,13 +237,16 @@ def deck(runs, vdd, vtune, state, name, code=0, header=None, divider=False):
 
 
 def run_to_fb_edges(step, settle, stop, level):
-    """A transient that halts at stop and then, where the ring gave LEAST_CYCLES rises in its window, resumes
-    until fb has risen twice after HOLD_RELEASE. The halt at stop leaves every sample up to stop as a run that
-    ends there would have them. The rises are counted from the samples with vector sums, since a failed meas
-    prints an error that voids the run."""
+    """A transient that releases the divider on a ph0 low half-cycle, halts at stop and then, where the ring gave
+    LEAST_CYCLES rises in its window, resumes until fb has risen twice after HOLD_RELEASE. The halt at stop leaves
+    every sample up to stop as a run that ends there would have them. The rises are counted from the samples with
+    vector sums, since a failed meas prints an error that voids the run."""
     reach = settle + (stop - settle) * DIVIDE_REACH
-    return [f"stop when time > {stop:.4e}",
+    return ["alter vd_release dc=1",
+            f"stop when time > {HOLD_RELEASE:.4e}",
+            f"stop when time > {stop:.4e}",
             f"tran {step:.3e} {max(stop, reach):.4e} uic",
+            *divider_release(stop, level),
             "let samples = length(time)",
             f"let ringhigh = v(ph0) gt {level:.4f}",
             "let ringrise = ringhigh[1,samples-1] gt ringhigh[0,samples-2]",
@@ -266,10 +275,48 @@ def run_to_fb_edges(step, settle, stop, level):
             "delete all"]
 
 
-def hold(nodes, tag):
-    """.ic values and ideal switches that hold {node: V} until HOLD_RELEASE."""
+def divider_release(stop, level):
+    """From a transient halted at HOLD_RELEASE, opens the divider's hold switches at once where ph0 is in the
+    middle half of a low half-cycle (ph1 low, ph3 high), and otherwise at the next fall of ph2, the middle of ph0's
+    next low half-cycle, then runs on to stop. The halts are on voltages, since a halt on time also sets a
+    breakpoint that moves the solver's time grid and with it every interpolated crossing. A ring that gives no
+    such fall before stop leaves the divider held, so its point shows no fb period."""
+    inside = ["let samples = length(time)",
+              f"let inside = (v(ph0) lt {level:.4f}) and (v(ph1) lt {level:.4f}) and (v(ph3) gt {level:.4f})",
+              "let found = inside[samples-1]"]
+    return [*inside,
+            f"let phase2 = v(ph2) gt {level:.4f}",
+            "let searches = 0",
+            f"while (found lt 0.5) and (time[samples-1] lt {stop:.4e}) and (searches lt {RELEASE_SEARCHES})",
+            "  delete all",
+            "  if phase2[samples-1] gt 0.5",
+            f"    stop when v(ph2) < {level:.4f}",
+            "  else",
+            f"    stop when v(ph2) > {level:.4f}",
+            "  end",
+            f"  stop when time > {stop:.4e}",
+            "  resume",
+            "  let searches = searches + 1",
+            *(f"  {line}" for line in inside),
+            f"  let phase2 = v(ph2) gt {level:.4f}",
+            "end",
+            "delete all",
+            "if found gt 0.5",
+            "  alter vd_release dc=0",
+            "end",
+            f"if time[length(time)-1] lt {stop:.4e}",
+            f"  stop when time > {stop:.4e}",
+            "  resume",
+            "end",
+            "delete all"]
+
+
+def hold(nodes, tag, scripted=False):
+    """.ic values and ideal switches that hold {node: V} until HOLD_RELEASE, or, where scripted, until the control
+    script sets v{tag}_release to 0."""
+    release = "dc 1" if scripted else f"pwl(0 1 {HOLD_RELEASE:.3e} 1 {HOLD_RELEASE + 10e-12:.3e} 0)"
     lines = [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in nodes.items()),
-             f"v{tag}_release {tag}_release 0 pwl(0 1 {HOLD_RELEASE:.3e} 1 {HOLD_RELEASE + 10e-12:.3e} 0)",
+             f"v{tag}_release {tag}_release 0 {release}",
              f".model {tag}_hold sw vt=0.5 vh=0 ron=10 roff=1e15"]
     for index, (node, value) in enumerate(nodes.items()):
         lines += [f"v{tag}_hold{index} {tag}_hold{index} 0 {value:.6f}",
