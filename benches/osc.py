@@ -59,7 +59,7 @@ STEPS_A_CYCLE = 50
 DIVIDER_STATE = {"xdiv2.q": 1, "xcounter.q0": 1, "xcounter.q1": 0, "xcounter.q2": 1, "xcounter.q3": 1,
                  "xcounter.q4": 0}
 DIVIDE_REACH = (N + 2) / LEAST_CYCLES
-RELEASE_SEARCHES = 8     # ph2 crossings waited for before the divider is left held
+RELEASE_SEARCHES = 4     # ph2 crossings waited for before the release falls back on ph0 alone
 
 
 class Dead:
@@ -242,6 +242,7 @@ def run_to_fb_edges(step, settle, stop, level):
     every sample up to stop as a run that ends there would have them. The rises are counted from the samples with
     vector sums, since a failed meas prints an error that voids the run."""
     reach = settle + (stop - settle) * DIVIDE_REACH
+    # stop is set from the first step too, so the window's end is a breakpoint of the whole run
     return ["alter vd_release dc=1",
             f"stop when time > {HOLD_RELEASE:.4e}",
             f"stop when time > {stop:.4e}",
@@ -278,9 +279,11 @@ def run_to_fb_edges(step, settle, stop, level):
 def divider_release(stop, level):
     """From a transient halted at HOLD_RELEASE, opens the divider's hold switches at once where ph0 is in the
     middle half of a low half-cycle (ph1 low, ph3 high), and otherwise at the next fall of ph2, the middle of ph0's
-    next low half-cycle, then runs on to stop. The halts are on voltages, since a halt on time also sets a
-    breakpoint that moves the solver's time grid and with it every interpolated crossing. A ring that gives no
-    such fall before stop leaves the divider held, so its point shows no fb period."""
+    next low half-cycle, then runs on to stop. Where ph0's low half is too short for that (near 11 GHz its duty
+    falls to about 20%), the release comes at ph0's next fall below a quarter of vdd, where the /2's clocked
+    pull-down is off. The halts are on voltages, since a halt on time also sets a breakpoint that moves the
+    solver's time grid and with it every interpolated crossing. A ring that gives neither before stop leaves the
+    divider held, so its point shows no fb period."""
     inside = ["let samples = length(time)",
               f"let inside = (v(ph0) lt {level:.4f}) and (v(ph1) lt {level:.4f}) and (v(ph3) gt {level:.4f})",
               "let found = inside[samples-1]"]
@@ -301,6 +304,25 @@ def divider_release(stop, level):
             f"  let phase2 = v(ph2) gt {level:.4f}",
             "end",
             "delete all",
+            f"if (found lt 0.5) and (time[length(time)-1] lt {stop:.4e})",
+            "  let samples = length(time)",
+            f"  let phase0 = v(ph0) gt {level:.4f}",
+            "  if phase0[samples-1] lt 0.5",
+            f"    stop when v(ph0) > {level:.4f}",
+            f"    stop when time > {stop:.4e}",
+            "    resume",
+            "    delete all",
+            "  end",
+            f"  if time[length(time)-1] lt {stop:.4e}",
+            f"    stop when v(ph0) < {level / 2:.4f}",
+            f"    stop when time > {stop:.4e}",
+            "    resume",
+            "    delete all",
+            "    let samples = length(time)",
+            f"    let deep = (v(ph0) lt {level / 2:.4f}) and (time lt {stop:.4e})",
+            "    let found = deep[samples-1]",
+            "  end",
+            "end",
             "if found gt 0.5",
             "  alter vd_release dc=0",
             "end",
