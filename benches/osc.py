@@ -281,9 +281,9 @@ def divider_release(stop, level):
     middle half of a low half-cycle (ph1 low, ph3 high), and otherwise at the next fall of ph2, the middle of ph0's
     next low half-cycle, then runs on to stop. Where ph0's low half is too short for that (near 11 GHz its duty
     falls to about 20%), the release comes at ph0's next fall below a quarter of vdd, where the /2's clocked
-    pull-down is off. The halts are on voltages, since a halt on time also sets a breakpoint that moves the
-    solver's time grid and with it every interpolated crossing. A ring that gives neither before stop leaves the
-    divider held, so its point shows no fb period."""
+    pull-down is off. The halts that look for the release are on voltages, since a halt on time also sets a
+    breakpoint that moves the solver's time grid and with it every interpolated crossing. A ring that gives
+    neither before stop leaves the divider held, so its point shows no fb period."""
     inside = ["let samples = length(time)",
               f"let inside = (v(ph0) lt {level:.4f}) and (v(ph1) lt {level:.4f}) and (v(ph3) gt {level:.4f})",
               "let found = inside[samples-1]"]
