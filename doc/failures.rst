@@ -281,8 +281,14 @@ Divider judged from a fixed release
    with the converter, so a complete fb period fits early in each run. At two ff points of the osc bench the
    release fell while ph0 had been high for about 145 ps and was about to fall, the /2 made a runt, and the
    counter left its count cycle for the one period judged, which came out 12 ring cycles (2 of 51 periods).
-   Open: the release must come while ph0 is low. A switch with hysteresis driven from ph0 aborted the run with
-   a sharp control and gave no clean release with a smooth one.
+   A switch with hysteresis driven from ph0 aborted the run with a sharp control and gave no clean release
+   with a smooth one. The run now halts at 0.3 ns and opens the hold there only if ph0 is in the middle half of
+   a low half-cycle (ph1 low, ph3 high), and otherwise at ph2's next fall, the middle of ph0's next low half.
+   Where ph0's low half is too short for that (about 20% duty at 11.1 GHz, band 15 at ss with passives -20%)
+   it opens when ph0 next falls below a quarter of vdd. Every fb period of the osc bench at ff then counted 16
+   (0 of 51 wrong, ``signoff sim`` outside CI). A first version halted at a computed time, which put a
+   breakpoint on the 5 ps time grid, moved the interpolated crossings by up to 0.5 ps and Kv at ff from 1.787
+   to 1.828 GHz/V, so the halts are on voltages only.
 
 Divider state set by .ic
    An ``.ic`` on the counter's registers did not hold, since the FinFETs start their own charges from 0 V,
