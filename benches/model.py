@@ -24,6 +24,12 @@ UP_ON, UP_OFF, UP_WINDOW = 8, 20, (14, 19.9)
 DN_ON, DN_WINDOW = 22, (28, 33.9)
 PUMP_STOP = 34
 
+# pump through the detector: fb late, then early, by PULSE_ERROR every cycle, charge of each half over the last
+# PULSE_MEASURED cycles
+PULSE_ERROR = 25e-12
+PULSE_CYCLES = 5
+PULSE_MEASURED = 2
+
 # mux: preset from PRESET_AT, sel on vmid, then vlo and vhi
 PRESET_AT = 2e-9
 PRESET_END = 105e-9
@@ -240,10 +246,12 @@ def measure_mux(corner, filter_rc):
     return found
 
 
-# Charge pump: each code up alone and dn alone, then the leakage
+# Charge pump: each code up alone and dn alone, then the leakage, then each code through the detector
 
 def measure_pump(corner, vmid, codes=PUMP_CODES):
-    """Up and dn current of each code and of the nominal trim at vmid, and the leakage."""
+    """Up and dn current of each code and of the nominal trim at vmid, and the leakage. The currents are those of
+    the detector's short pulses in lock (up{code}, dn{code}); the currents held on are kept as held_up{code} and
+    held_dn{code}."""
     vdd = corner["vdd"]
     lines = [common.deck_head(f"Octaphase model bench, charge pump at vmid, {corner['name']}"), *supplies_and_iref(),
              *split_pump()]
@@ -291,15 +299,76 @@ def measure_pump(corner, vmid, codes=PUMP_CODES):
 
     currents = {}
     for code in sorted({*codes, NOMINAL_TRIM}):
-        currents[f"up{code}"] = value(f"up{code}")
-        currents[f"dn{code}"] = -(value(f"dnall{code}") - value(f"dnup{code}"))
+        currents[f"held_up{code}"] = value(f"up{code}")
+        currents[f"held_dn{code}"] = -(value(f"dnall{code}") - value(f"dnup{code}"))
         for direction in ("up", "dn"):
-            if currents[f"{direction}{code}"] <= 0:
+            if currents[f"held_{direction}{code}"] <= 0:
                 raise common.BenchError(f"the pump's {direction} current at code {code} is not positive")
     for state in ("on", "off"):
         currents[f"leak_up_{state}"] = value(f"leakup_{state}")
         currents[f"leak_dn_{state}"] = value(f"leakall_{state}") - value(f"leakup_{state}")
+    currents.update(measure_pulses(corner, vmid, sorted({*codes, NOMINAL_TRIM}), rows))
     return currents
+
+
+def measure_pulses(corner, vmid, codes, state):
+    """Up and dn current of each code as the loop sees it in lock: the charge that each half adds for PULSE_ERROR
+    more of the detector's pulse, over PULSE_ERROR. The pulses last the detector's minimum plus tens of ps, and
+    there a leg's bias gate, kicked by its switch through its stack, can hold the current well away from the
+    current held on, so the two differ by tens of percent at some codes."""
+    vdd = corner["vdd"]
+    stop = PFD_FIRST_EDGE + PULSE_CYCLES * TREF
+    lines = [common.deck_head(f"Octaphase model bench, charge pump through the detector, {corner['name']}"),
+             *supplies_and_iref(), *split_pump(),
+             f"vref refsource 0 pulse({clock_pulse(vdd, 0.0)})", "rref refsource ref 50",
+             f"vfb fbsource 0 pulse({clock_pulse(vdd, 0.0)})", "rfb fbsource fb 50"]
+    for bit in range(5):
+        lines += driven(f"trim{bit}", "dc 0")
+    lines += driven("en", f"dc {vdd}")
+    lines += ["xdetector ref fb up upb dn dnb vdd 0 pfd",
+              "xpump upb dn trim0 trim1 trim2 trim3 trim4 en irefpump vctrl vctrl_up vdd 0 charge_pump_split",
+              "vsplit vctrl_up vctrl 0", f"vctrl vctrl 0 {vmid:.6f}",
+              f".ic v(xdetector.xu)={vdd} v(xdetector.xd)={vdd} v(xdetector.qbu)={vdd} v(xdetector.qbd)={vdd} "
+              "v(xdetector.qu)=0 v(xdetector.qd)=0"]
+    # the pump's own operating point as the solver's first guess, as for the currents held on
+    names, numbers = state[0].split(), state[1].split()
+    lines += [f".nodeset v({node})={float(number):.6f}" for node, number in zip(names, numbers)
+              if node.startswith("xpump.") and "#" not in node]
+
+    window = f"from={stop - PULSE_MEASURED * TREF - TREF / 4:.6e} to={stop - TREF / 4:.6e}"
+    steps = []
+    for code in codes:
+        steps += trim_alters(vdd, code)
+        for name, error in (("late", PULSE_ERROR), ("early", -PULSE_ERROR)):
+            steps += [f"alter @vfb[pulse] = [ {clock_pulse(vdd, error)} ]", f"tran 1p {stop:.4e} 0 2p",
+                      f"meas tran up{name}{code} integ i(vsplit) {window}",
+                      f"meas tran all{name}{code} integ i(vctrl) {window}",
+                      f"echo up{name}{code} = $&up{name}{code}", f"echo all{name}{code} = $&all{name}{code}",
+                      "destroy all"]
+    # trap at the default tolerances collapsed its step at the first pulse at ff, as the loop bench's settling run did
+    lines += [".options method=gear reltol=5e-4 chgtol=1e-16", ".control", *steps, ".endc", ".end"]
+    found = common.values(common.ngspice("\n".join(lines) + "\n", "pump_pulses", 20, "pump"))
+
+    currents = {}
+    widened = PULSE_ERROR * PULSE_MEASURED
+    for code in codes:
+        names = [f"{kind}{name}{code}" for kind in ("up", "all") for name in ("late", "early")]
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise common.BenchError(f"the pump's pulse run printed no {missing[0]}")
+        up_late, up_early, all_late, all_early = (found[name] for name in names)
+        # fb late widens the up pulse alone and fb early the dn pulse alone
+        currents[f"up{code}"] = (up_late - up_early) / widened
+        currents[f"dn{code}"] = ((all_late - up_late) - (all_early - up_early)) / widened
+        for direction in ("up", "dn"):
+            if currents[f"{direction}{code}"] <= 0:
+                raise common.BenchError(f"the pump's {direction} current through the detector at code {code} is "
+                                        "not positive")
+    return currents
+
+
+def clock_pulse(vdd, delay):
+    return f"0 {vdd} {PFD_FIRST_EDGE + delay:.6e} 20e-12 20e-12 {TREF / 2 - 20e-12:.6e} {TREF:.3e}"
 
 
 def trim_alters(vdd, code):
@@ -505,6 +574,11 @@ def write_parameters(path, corner, filter_rc, taps, pump, detector, poles, point
         "pump leakage at vmid and trim 14 from operating points with the pump enabled and up and dn off; the up "
         "half is the current of the up legs' drains, read by a 0 V source, the dn half the rest",
         f"with cp_en low the leakage is {pump['leak_up_off']:.4g} A (up) and {pump['leak_dn_off']:.4g} A (dn)",
+        f"pump currents at vmid through the detector, from the charge that fb {PULSE_ERROR * 1e12:.0f} ps late or "
+        "early adds to each half, so as the loop sees them in lock; held on, codes " +
+        ", ".join(str(code) for code in PUMP_CODES) + " give " +
+        ", ".join(f"{pump[f'held_up{code}']:.4g}" for code in PUMP_CODES) + " A (up) and " +
+        ", ".join(f"{pump[f'held_dn{code}']:.4g}" for code in PUMP_CODES) + " A (dn)",
         "converter pole " + " and ".join(f"{pole:.4g} Hz on {node}" for node, pole in sorted(both.items())) +
         ", the slower is kept" + ("" if len(both) == 2 else "; the other node did not move"),
     ]

@@ -22,7 +22,11 @@ One text file per corner, written by the model bench, holds one `name = value` p
 | `ring_range` | the range code of the band tables, an integer from 0 to 3 |
 | `ring_range_f_hz` | band 8 with vtune at vmid at range codes 0, 1, 2 and 3, four positive values that ascend |
 
-For example, `ring_range = 1` with `ring_range_f_hz = 3.58e9, 4.30e9, 5.16e9, 6.19e9` runs the ring at range 0 at 1/1.2 of its tables. Every key is required. A missing, repeated or unknown key, a line without `=`, a value that is not a number, a band table of the wrong length, or range keys that break the rules above stop the program with a message and exit status 1.
+For example, `ring_range = 1` with `ring_range_f_hz = 3.58e9, 4.30e9, 5.16e9, 6.19e9` runs the ring at range 0 at 1/1.2 of its tables.
+
+The pump's currents `pump_up_a_codeK` and `pump_dn_a_codeK` are those of the detector's short pulses in lock: the model bench drives the pump through the detector with fb 25 ps late and then early, and divides the charge that each half gains by 25 ps. They are not the currents held on. A pulse of 50 to 80 ps ends before a leg's bias gate has recovered from its switch's kick, so at ff the 16-unit leg gives about 0.7 of its held current and the smallest codes give more than theirs, and the loop's gain follows the pulse figure. The model uses the same currents for the long pulses of pull-in, where the held currents would be nearer.
+
+Every key is required. A missing, repeated or unknown key, a line without `=`, a value that is not a number, a band table of the wrong length, or range keys that break the rules above stop the program with a message and exit status 1.
 
 ## Commands
 
