@@ -506,7 +506,7 @@ def run():
     parameters = common.workdir() / "step_params.txt"
     import model
     background = concurrent.futures.ThreadPoolExecutor(max_workers=2)
-    measured = background.submit(model.step_parameters, corner, code, band,
+    measured = background.submit(model.step_parameters, corner, code, band, trim,
                                  {vtune: points[(code, band, vtune)] for vtune in (VLO, VMID, VHI)}, parameters)
     settled = background.submit(settling_run)
 

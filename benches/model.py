@@ -246,12 +246,10 @@ def measure_mux(corner, filter_rc):
     return found
 
 
-# Charge pump: each code up alone and dn alone, then the leakage, then each code through the detector
+# Charge pump: each code up alone and dn alone, then the leakage
 
 def measure_pump(corner, vmid, codes=PUMP_CODES):
-    """Up and dn current of each code and of the nominal trim at vmid, and the leakage. The currents are those of
-    the detector's short pulses in lock (up{code}, dn{code}); the currents held on are kept as held_up{code} and
-    held_dn{code}."""
+    """Up and dn current of each code and of the nominal trim at vmid, and the leakage."""
     vdd = corner["vdd"]
     lines = [common.deck_head(f"Octaphase model bench, charge pump at vmid, {corner['name']}"), *supplies_and_iref(),
              *split_pump()]
@@ -299,23 +297,21 @@ def measure_pump(corner, vmid, codes=PUMP_CODES):
 
     currents = {}
     for code in sorted({*codes, NOMINAL_TRIM}):
-        currents[f"held_up{code}"] = value(f"up{code}")
-        currents[f"held_dn{code}"] = -(value(f"dnall{code}") - value(f"dnup{code}"))
+        currents[f"up{code}"] = value(f"up{code}")
+        currents[f"dn{code}"] = -(value(f"dnall{code}") - value(f"dnup{code}"))
         for direction in ("up", "dn"):
-            if currents[f"held_{direction}{code}"] <= 0:
+            if currents[f"{direction}{code}"] <= 0:
                 raise common.BenchError(f"the pump's {direction} current at code {code} is not positive")
     for state in ("on", "off"):
         currents[f"leak_up_{state}"] = value(f"leakup_{state}")
         currents[f"leak_dn_{state}"] = value(f"leakall_{state}") - value(f"leakup_{state}")
-    currents.update(measure_pulses(corner, vmid, sorted({*codes, NOMINAL_TRIM}), rows))
     return currents
 
 
-def measure_pulses(corner, vmid, codes, state):
-    """Up and dn current of each code as the loop sees it in lock: the charge that each half adds for PULSE_ERROR
-    more of the detector's pulse, over PULSE_ERROR. The pulses last the detector's minimum plus tens of ps, and
-    there a leg's bias gate, kicked by its switch through its stack, can hold the current well away from the
-    current held on, so the two differ by tens of percent at some codes."""
+def measure_pulses(corner, vmid, trim):
+    """Up and dn current at one trim code as the loop sees it in lock: the charge that each half gains for
+    PULSE_ERROR more of the detector's pulse, over PULSE_ERROR. Runs after measure_pump, whose operating point it
+    starts from."""
     vdd = corner["vdd"]
     stop = PFD_FIRST_EDGE + PULSE_CYCLES * TREF
     lines = [common.deck_head(f"Octaphase model bench, charge pump through the detector, {corner['name']}"),
@@ -323,52 +319,53 @@ def measure_pulses(corner, vmid, codes, state):
              f"vref refsource 0 pulse({clock_pulse(vdd, 0.0)})", "rref refsource ref 50",
              f"vfb fbsource 0 pulse({clock_pulse(vdd, 0.0)})", "rfb fbsource fb 50"]
     for bit in range(5):
-        lines += driven(f"trim{bit}", "dc 0")
+        lines += driven(f"trim{bit}", f"dc {vdd if (trim >> bit) & 1 else 0}")
     lines += driven("en", f"dc {vdd}")
     lines += ["xdetector ref fb up upb dn dnb vdd 0 pfd",
               "xpump upb dn trim0 trim1 trim2 trim3 trim4 en irefpump vctrl vctrl_up vdd 0 charge_pump_split",
               "vsplit vctrl_up vctrl 0", f"vctrl vctrl 0 {vmid:.6f}",
               f".ic v(xdetector.xu)={vdd} v(xdetector.xd)={vdd} v(xdetector.qbu)={vdd} v(xdetector.qbd)={vdd} "
               "v(xdetector.qu)=0 v(xdetector.qd)=0"]
-    # the pump's own operating point as the solver's first guess, as for the currents held on
-    names, numbers = state[0].split(), state[1].split()
-    lines += [f".nodeset v({node})={float(number):.6f}" for node, number in zip(names, numbers)
-              if node.startswith("xpump.") and "#" not in node]
+
+    # The nominal code's operating point as the solver's first guess, as for the currents held on; the drivers of
+    # upb and dn are not in this deck, where the detector drives them.
+    rows = (common.workdir() / "pump" / "pump_state.txt").read_text().splitlines()
+    lines += [f".nodeset v({node})={float(value):.6f}" for node, value in zip(rows[0].split(), rows[1].split())
+              if "#" not in node and node != "time" and not node.startswith(("xupb_drive", "xdn_drive", "upb_set",
+                                                                               "dn_set"))]
 
     window = f"from={stop - PULSE_MEASURED * TREF - TREF / 4:.6e} to={stop - TREF / 4:.6e}"
     steps = []
-    for code in codes:
-        steps += trim_alters(vdd, code)
-        for name, error in (("late", PULSE_ERROR), ("early", -PULSE_ERROR)):
-            steps += [f"alter @vfb[pulse] = [ {clock_pulse(vdd, error)} ]", f"tran 1p {stop:.4e} 0 2p",
-                      f"meas tran up{name}{code} integ i(vsplit) {window}",
-                      f"meas tran all{name}{code} integ i(vctrl) {window}",
-                      f"echo up{name}{code} = $&up{name}{code}", f"echo all{name}{code} = $&all{name}{code}",
-                      "destroy all"]
-    # trap at the default tolerances collapsed its step at the first pulse at ff, as the loop bench's settling run did
+    for name, error in (("late", PULSE_ERROR), ("early", -PULSE_ERROR)):
+        steps += [f"alter @vfb[pulse] = [ {clock_pulse(vdd, error)} ]", f"tran 1p {stop:.4e} 0 2p",
+                  f"meas tran up{name} integ i(vsplit) {window}", f"meas tran all{name} integ i(vctrl) {window}",
+                  f"echo up{name} = $&up{name}", f"echo all{name} = $&all{name}", "destroy all"]
+    # trap at the default tolerances collapsed its step at the first pulse at ff
     lines += [".options method=gear reltol=5e-4 chgtol=1e-16", ".control", *steps, ".endc", ".end"]
-    found = common.values(common.ngspice("\n".join(lines) + "\n", "pump_pulses", 20, "pump"))
+    found = common.values(common.ngspice("\n".join(lines) + "\n", "pump_pulses", 10, "pump"))
+    missing = [name for name in ("uplate", "upearly", "alllate", "allearly") if name not in found]
+    if missing:
+        raise common.BenchError(f"the pump's pulse run printed no {missing[0]}")
 
-    currents = {}
+    # fb late widens the up pulse alone, and fb early the dn pulse alone
     widened = PULSE_ERROR * PULSE_MEASURED
-    for code in codes:
-        names = [f"{kind}{name}{code}" for kind in ("up", "all") for name in ("late", "early")]
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise common.BenchError(f"the pump's pulse run printed no {missing[0]}")
-        up_late, up_early, all_late, all_early = (found[name] for name in names)
-        # fb late widens the up pulse alone and fb early the dn pulse alone
-        currents[f"up{code}"] = (up_late - up_early) / widened
-        currents[f"dn{code}"] = ((all_late - up_late) - (all_early - up_early)) / widened
-        for direction in ("up", "dn"):
-            if currents[f"{direction}{code}"] <= 0:
-                raise common.BenchError(f"the pump's {direction} current through the detector at code {code} is "
-                                        "not positive")
+    currents = {"up": (found["uplate"] - found["upearly"]) / widened,
+                "dn": ((found["alllate"] - found["uplate"]) - (found["allearly"] - found["upearly"])) / widened}
+    for direction, current in currents.items():
+        if current <= 0:
+            raise common.BenchError(f"the pump's {direction} current through the detector at code {trim} is not "
+                                    "positive")
     return currents
 
 
 def clock_pulse(vdd, delay):
     return f"0 {vdd} {PFD_FIRST_EDGE + delay:.6e} 20e-12 20e-12 {TREF / 2 - 20e-12:.6e} {TREF:.3e}"
+
+
+def held_current(pump, direction, trim):
+    """The current held on at a trim code, summed from the legs as the model sums them."""
+    return pump[f"{direction}0"] + sum(pump[f"{direction}{code}"] - pump[f"{direction}0"] for code in PUMP_CODES[1:]
+                                       if trim & code)
 
 
 def trim_alters(vdd, code):
@@ -574,11 +571,6 @@ def write_parameters(path, corner, filter_rc, taps, pump, detector, poles, point
         "pump leakage at vmid and trim 14 from operating points with the pump enabled and up and dn off; the up "
         "half is the current of the up legs' drains, read by a 0 V source, the dn half the rest",
         f"with cp_en low the leakage is {pump['leak_up_off']:.4g} A (up) and {pump['leak_dn_off']:.4g} A (dn)",
-        f"pump currents at vmid through the detector, from the charge that fb {PULSE_ERROR * 1e12:.0f} ps late or "
-        "early adds to each half, so as the loop sees them in lock; held on, codes " +
-        ", ".join(str(code) for code in PUMP_CODES) + " give " +
-        ", ".join(f"{pump[f'held_up{code}']:.4g}" for code in PUMP_CODES) + " A (up) and " +
-        ", ".join(f"{pump[f'held_dn{code}']:.4g}" for code in PUMP_CODES) + " A (dn)",
         "converter pole " + " and ".join(f"{pole:.4g} Hz on {node}" for node, pole in sorted(both.items())) +
         ", the slower is kept" + ("" if len(both) == 2 else "; the other node did not move"),
     ]
@@ -599,25 +591,37 @@ def write_parameters(path, corner, filter_rc, taps, pump, detector, poles, point
     params.write(path)
 
 
-def step_parameters(corner, code, band, curve, path):
-    """Parameters for the model's phase-step run at one range and band, which it holds, so only that curve is
+def step_parameters(corner, code, band, trim, curve, path):
+    """Parameters for the model's phase-step run at one range, band and trim, which it holds, so only that curve is
     used: the calibration's own points, {vtune: Hz}. Each other band gets that curve times 1.05 a band and each
-    other range 1.2 a code, so the file is complete; no figure reads them."""
+    other range 1.2 a code, so the file is complete; no figure reads them. The pump's currents are those of the
+    detector's pulses at the trim: every code's current held on is scaled by that trim's pulse current over its
+    held one, so the model's sum of the legs at the trim gives the pulse current."""
     filter_rc = filter_values(corner)
 
     def control_path():
         taps = measure_mux(corner, filter_rc)
-        return taps, measure_pump(corner, taps["vmid_v"])
+        pump = measure_pump(corner, taps["vmid_v"])
+        return taps, pump, measure_pulses(corner, taps["vmid_v"], trim)
 
     jobs = [(1, control_path), (1, lambda: measure_pfd(corner, VMID)), (1, lambda: measure_pole(corner, band, code))]
-    (taps, pump), detector, poles = in_parallel(jobs)
+    (taps, held, pulses), detector, poles = in_parallel(jobs)
+    pump = dict(held)
+    for direction in ("up", "dn"):
+        share = pulses[direction] / held_current(held, direction, trim)
+        for other in {*PUMP_CODES, NOMINAL_TRIM}:
+            pump[f"{direction}{other}"] = held[f"{direction}{other}"] * share
     values = [curve[vtune] for vtune in RING_POINTS]
     table = {other: [value * 1.05 ** (other - band) for value in values] for other in range(osc.BANDS)}
     middle = table[8][RING_POINTS.index(VMID)]
     ranges = (code, [middle * 1.2 ** (other - code) for other in range(osc.RANGES)])
     comments = [f"corner {corner['name']}, phase-step run at range {code}, band {band}: only that band is measured, "
                 f"at the calibration's points; the other bands are its curve times 1.05 a band and the other ranges "
-                f"1.2 a code, and are not used by that run"]
+                f"1.2 a code, and are not used by that run",
+                f"pump at trim {trim} through the detector, from the charge that fb {PULSE_ERROR * 1e12:.0f} ps late or "
+                f"early adds to each half: {pulses['up']:.4g} A (up) and {pulses['dn']:.4g} A (dn) against "
+                f"{held_current(held, 'up', trim):.4g} A and {held_current(held, 'dn', trim):.4g} A held on; every "
+                f"code's current below is its held one times that ratio"]
     write_parameters(path, corner, filter_rc, taps, pump, detector, poles, RING_POINTS, table, ranges, comments)
 
 
