@@ -498,6 +498,9 @@ def single_pole(flat, stepped, signal, node):
 # Oscillator table
 
 RING_POINTS = [VLO, VMID, VHI]   # the ring's curve through the gain count's taps and vmid
+# The phase-step run adds two points beside vmid, since the loop locks within about 50 mV of it and at ss the
+# curve bends between vlo and vmid, where three points put Kv 15% above the ring's slope at the lock point.
+NEAR_OFFSET = 0.025
 
 
 def by_count(vmid_table, n):
@@ -593,7 +596,7 @@ def write_parameters(path, corner, filter_rc, taps, pump, detector, poles, point
 
 def step_parameters(corner, code, band, trim, curve, path):
     """Parameters for the model's phase-step run at one range, band and trim, which it holds, so only that curve is
-    used: the calibration's own points, {vtune: Hz}. Each other band gets that curve times 1.05 a band and each
+    used: the calibration's own points, {vtune: Hz}, and two more beside vmid. Each other band gets that curve times 1.05 a band and each
     other range 1.2 a code, so the file is complete; no figure reads them. The pump's currents are those of the
     detector's pulses at the trim: every code's current held on is scaled by that trim's pulse current over its
     held one, so the model's sum of the legs at the trim gives the pulse current."""
@@ -604,25 +607,34 @@ def step_parameters(corner, code, band, trim, curve, path):
         pump = measure_pump(corner, taps["vmid_v"])
         return taps, pump, measure_pulses(corner, taps["vmid_v"], trim)
 
-    jobs = [(1, control_path), (1, lambda: measure_pfd(corner, VMID)), (1, lambda: measure_pole(corner, band, code))]
-    (taps, held, pulses), detector, poles = in_parallel(jobs)
+    near = [VMID - NEAR_OFFSET, VMID + NEAR_OFFSET]
+
+    def converter_and_ring():
+        poles = measure_pole(corner, band, code)
+        return poles, {vtune: osc.frequencies([(band, vtune)], f"ring_near_{round(vtune * 1000)}", corner,
+                                              code=code)[0] for vtune in near}
+
+    jobs = [(1, control_path), (1, lambda: measure_pfd(corner, VMID)), (1, converter_and_ring)]
+    (taps, held, pulses), detector, (poles, beside) = in_parallel(jobs)
     pump = dict(held)
     for direction in ("up", "dn"):
         share = pulses[direction] / held_current(held, direction, trim)
         for other in {*PUMP_CODES, NOMINAL_TRIM}:
             pump[f"{direction}{other}"] = held[f"{direction}{other}"] * share
-    values = [curve[vtune] for vtune in RING_POINTS]
+    points = sorted([*RING_POINTS, *near])
+    values = [{**curve, **beside}[vtune] for vtune in points]
     table = {other: [value * 1.05 ** (other - band) for value in values] for other in range(osc.BANDS)}
-    middle = table[8][RING_POINTS.index(VMID)]
+    middle = table[8][points.index(VMID)]
     ranges = (code, [middle * 1.2 ** (other - code) for other in range(osc.RANGES)])
     comments = [f"corner {corner['name']}, phase-step run at range {code}, band {band}: only that band is measured, "
-                f"at the calibration's points; the other bands are its curve times 1.05 a band and the other ranges "
+                f"at the calibration's points and {NEAR_OFFSET * 1e3:.0f} mV either side of vmid; the other bands are "
+                f"its curve times 1.05 a band and the other ranges "
                 f"1.2 a code, and are not used by that run",
                 f"pump at trim {trim} through the detector, from the charge that fb {PULSE_ERROR * 1e12:.0f} ps late or "
                 f"early adds to each half: {pulses['up']:.4g} A (up) and {pulses['dn']:.4g} A (dn) against "
                 f"{held_current(held, 'up', trim):.4g} A and {held_current(held, 'dn', trim):.4g} A held on; every "
                 f"code's current below is its held one times that ratio"]
-    write_parameters(path, corner, filter_rc, taps, pump, detector, poles, RING_POINTS, table, ranges, comments)
+    write_parameters(path, corner, filter_rc, taps, pump, detector, poles, points, table, ranges, comments)
 
 
 # Run
