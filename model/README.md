@@ -24,7 +24,7 @@ One text file per corner, written by the model bench, holds one `name = value` p
 
 For example, `ring_range = 1` with `ring_range_f_hz = 3.58e9, 4.30e9, 5.16e9, 6.19e9` runs the ring at range 0 at 1/1.2 of its tables.
 
-The pump's currents `pump_up_a_codeK` and `pump_dn_a_codeK` are the currents held on, as the model bench measures them. In lock the detector's pulses last 50 to 80 ps, and there the pump gives a different current: the pulse ends before the legs' bias gates and stack nodes have settled from their switches' kick, so at ff trim 23 gives 0.70 of its held current, at tt trim 13 0.93 and at ss trim 7 1.09. The pulse currents of separate codes do not add up to those of their sum, so the loop bench measures the pulse current at the trim that it runs (fb 25 ps late and then early, the charge that each half gains over 25 ps) and scales every code's held current by that trim's ratio before the `step` run.
+The pump's currents `pump_up_a_codeK` and `pump_dn_a_codeK` are the currents held on, as the model bench measures them. In lock the detector's pulses last 50 to 80 ps, and there the pump gives a different current: the pulse ends before the legs' bias gates and stack nodes have settled from their switches' kick, so at ff trim 23 gives 0.70 of its held current, at tt trim 13 0.93 and at ss trim 7 1.09. The pulse currents of separate codes do not add up to those of their sum, so the loop bench measures the pulse current at the trim that it runs (fb 25 ps late and then early, the charge that each half gains over 25 ps) and scales every code's held current by that trim's ratio before the `step` run. Its ring curve holds the chosen band at the calibration's three points and at two more 25 mV either side of vmid, because at ss the curve bends between vlo and vmid and three points put Kv at the lock point 15% high.
 
 Every key is required. A missing, repeated or unknown key, a line without `=`, a value that is not a number, a band table of the wrong length, or range keys that break the rules above stop the program with a message and exit status 1.
 
