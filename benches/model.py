@@ -24,6 +24,12 @@ UP_ON, UP_OFF, UP_WINDOW = 8, 20, (14, 19.9)
 DN_ON, DN_WINDOW = 22, (28, 33.9)
 PUMP_STOP = 34
 
+# pump through the detector: fb late, then early, by PULSE_ERROR every cycle, charge of each half over the last
+# PULSE_MEASURED cycles
+PULSE_ERROR = 25e-12
+PULSE_CYCLES = 5
+PULSE_MEASURED = 2
+
 # mux: preset from PRESET_AT, sel on vmid, then vlo and vhi
 PRESET_AT = 2e-9
 PRESET_END = 105e-9
@@ -302,6 +308,66 @@ def measure_pump(corner, vmid, codes=PUMP_CODES):
     return currents
 
 
+def measure_pulses(corner, vmid, trim):
+    """Up and dn current at one trim code as the loop sees it in lock: the charge that each half gains for
+    PULSE_ERROR more of the detector's pulse, over PULSE_ERROR. Runs after measure_pump, whose operating point it
+    starts from."""
+    vdd = corner["vdd"]
+    stop = PFD_FIRST_EDGE + PULSE_CYCLES * TREF
+    lines = [common.deck_head(f"Octaphase model bench, charge pump through the detector, {corner['name']}"),
+             *supplies_and_iref(), *split_pump(),
+             f"vref refsource 0 pulse({clock_pulse(vdd, 0.0)})", "rref refsource ref 50",
+             f"vfb fbsource 0 pulse({clock_pulse(vdd, 0.0)})", "rfb fbsource fb 50"]
+    for bit in range(5):
+        lines += driven(f"trim{bit}", f"dc {vdd if (trim >> bit) & 1 else 0}")
+    lines += driven("en", f"dc {vdd}")
+    lines += ["xdetector ref fb up upb dn dnb vdd 0 pfd",
+              "xpump upb dn trim0 trim1 trim2 trim3 trim4 en irefpump vctrl vctrl_up vdd 0 charge_pump_split",
+              "vsplit vctrl_up vctrl 0", f"vctrl vctrl 0 {vmid:.6f}",
+              f".ic v(xdetector.xu)={vdd} v(xdetector.xd)={vdd} v(xdetector.qbu)={vdd} v(xdetector.qbd)={vdd} "
+              "v(xdetector.qu)=0 v(xdetector.qd)=0"]
+
+    # The nominal code's operating point as the solver's first guess, as for the currents held on; the drivers of
+    # upb and dn are not in this deck, where the detector drives them.
+    rows = (common.workdir() / "pump" / "pump_state.txt").read_text().splitlines()
+    lines += [f".nodeset v({node})={float(value):.6f}" for node, value in zip(rows[0].split(), rows[1].split())
+              if "#" not in node and node != "time" and not node.startswith(("xupb_drive", "xdn_drive", "upb_set",
+                                                                               "dn_set"))]
+
+    window = f"from={stop - PULSE_MEASURED * TREF - TREF / 4:.6e} to={stop - TREF / 4:.6e}"
+    steps = []
+    for name, error in (("late", PULSE_ERROR), ("early", -PULSE_ERROR)):
+        steps += [f"alter @vfb[pulse] = [ {clock_pulse(vdd, error)} ]", f"tran 1p {stop:.4e} 0 2p",
+                  f"meas tran up{name} integ i(vsplit) {window}", f"meas tran all{name} integ i(vctrl) {window}",
+                  f"echo up{name} = $&up{name}", f"echo all{name} = $&all{name}", "destroy all"]
+    # trap at the default tolerances collapsed its step at the first pulse at ff
+    lines += [".options method=gear reltol=5e-4 chgtol=1e-16", ".control", *steps, ".endc", ".end"]
+    found = common.values(common.ngspice("\n".join(lines) + "\n", "pump_pulses", 10, "pump"))
+    missing = [name for name in ("uplate", "upearly", "alllate", "allearly") if name not in found]
+    if missing:
+        raise common.BenchError(f"the pump's pulse run printed no {missing[0]}")
+
+    # fb late widens the up pulse alone, and fb early the dn pulse alone
+    widened = PULSE_ERROR * PULSE_MEASURED
+    currents = {"up": (found["uplate"] - found["upearly"]) / widened,
+                "dn": ((found["alllate"] - found["uplate"]) - (found["allearly"] - found["upearly"])) / widened}
+    for direction, current in currents.items():
+        if current <= 0:
+            raise common.BenchError(f"the pump's {direction} current through the detector at code {trim} is not "
+                                    "positive")
+    return currents
+
+
+def clock_pulse(vdd, delay):
+    return f"0 {vdd} {PFD_FIRST_EDGE + delay:.6e} 20e-12 20e-12 {TREF / 2 - 20e-12:.6e} {TREF:.3e}"
+
+
+def held_current(pump, direction, trim):
+    """The current held on at a trim code, summed from the legs as the model sums them."""
+    return pump[f"{direction}0"] + sum(pump[f"{direction}{code}"] - pump[f"{direction}0"] for code in PUMP_CODES[1:]
+                                       if trim & code)
+
+
 def trim_alters(vdd, code):
     return [f"alter vtrim{bit}_set dc={vdd if (code >> bit) & 1 else 0}" for bit in range(5)]
 
@@ -432,6 +498,9 @@ def single_pole(flat, stepped, signal, node):
 # Oscillator table
 
 RING_POINTS = [VLO, VMID, VHI]   # the ring's curve through the gain count's taps and vmid
+# The phase-step run adds two points beside vmid, since the loop locks within about 50 mV of it and at ss the
+# curve bends between vlo and vmid, where three points put Kv 15% above the ring's slope at the lock point.
+NEAR_OFFSET = 0.025
 
 
 def by_count(vmid_table, n):
@@ -525,26 +594,47 @@ def write_parameters(path, corner, filter_rc, taps, pump, detector, poles, point
     params.write(path)
 
 
-def step_parameters(corner, code, band, curve, path):
-    """Parameters for the model's phase-step run at one range and band, which it holds, so only that curve is
-    used: the calibration's own points, {vtune: Hz}. Each other band gets that curve times 1.05 a band and each
-    other range 1.2 a code, so the file is complete; no figure reads them."""
+def step_parameters(corner, code, band, trim, curve, path):
+    """Parameters for the model's phase-step run at one range, band and trim, which it holds, so only that curve is
+    used: the calibration's own points, {vtune: Hz}, and two more beside vmid. Each other band gets that curve times 1.05 a band and each
+    other range 1.2 a code, so the file is complete; no figure reads them. The pump's currents are those of the
+    detector's pulses at the trim: every code's current held on is scaled by that trim's pulse current over its
+    held one, so the model's sum of the legs at the trim gives the pulse current."""
     filter_rc = filter_values(corner)
 
     def control_path():
         taps = measure_mux(corner, filter_rc)
-        return taps, measure_pump(corner, taps["vmid_v"])
+        pump = measure_pump(corner, taps["vmid_v"])
+        return taps, pump, measure_pulses(corner, taps["vmid_v"], trim)
 
-    jobs = [(1, control_path), (1, lambda: measure_pfd(corner, VMID)), (1, lambda: measure_pole(corner, band, code))]
-    (taps, pump), detector, poles = in_parallel(jobs)
-    values = [curve[vtune] for vtune in RING_POINTS]
+    near = [VMID - NEAR_OFFSET, VMID + NEAR_OFFSET]
+
+    def converter_and_ring():
+        poles = measure_pole(corner, band, code)
+        return poles, {vtune: osc.frequencies([(band, vtune)], f"ring_near_{round(vtune * 1000)}", corner,
+                                              code=code)[0] for vtune in near}
+
+    jobs = [(1, control_path), (1, lambda: measure_pfd(corner, VMID)), (1, converter_and_ring)]
+    (taps, held, pulses), detector, (poles, beside) = in_parallel(jobs)
+    pump = dict(held)
+    for direction in ("up", "dn"):
+        share = pulses[direction] / held_current(held, direction, trim)
+        for other in {*PUMP_CODES, NOMINAL_TRIM}:
+            pump[f"{direction}{other}"] = held[f"{direction}{other}"] * share
+    points = sorted([*RING_POINTS, *near])
+    values = [{**curve, **beside}[vtune] for vtune in points]
     table = {other: [value * 1.05 ** (other - band) for value in values] for other in range(osc.BANDS)}
-    middle = table[8][RING_POINTS.index(VMID)]
+    middle = table[8][points.index(VMID)]
     ranges = (code, [middle * 1.2 ** (other - code) for other in range(osc.RANGES)])
     comments = [f"corner {corner['name']}, phase-step run at range {code}, band {band}: only that band is measured, "
-                f"at the calibration's points; the other bands are its curve times 1.05 a band and the other ranges "
-                f"1.2 a code, and are not used by that run"]
-    write_parameters(path, corner, filter_rc, taps, pump, detector, poles, RING_POINTS, table, ranges, comments)
+                f"at the calibration's points and {NEAR_OFFSET * 1e3:.0f} mV either side of vmid; the other bands are "
+                f"its curve times 1.05 a band and the other ranges "
+                f"1.2 a code, and are not used by that run",
+                f"pump at trim {trim} through the detector, from the charge that fb {PULSE_ERROR * 1e12:.0f} ps late or "
+                f"early adds to each half: {pulses['up']:.4g} A (up) and {pulses['dn']:.4g} A (dn) against "
+                f"{held_current(held, 'up', trim):.4g} A and {held_current(held, 'dn', trim):.4g} A held on; every "
+                f"code's current below is its held one times that ratio"]
+    write_parameters(path, corner, filter_rc, taps, pump, detector, poles, points, table, ranges, comments)
 
 
 # Run
