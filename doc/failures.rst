@@ -304,6 +304,20 @@ Runs halted to wait for fb
 Detector, pump and mux
 ----------------------
 
+Pump current in lock at ff
+   The loop model's step response at ff moved 30% faster than the transistors' (agreement 23.4% in the
+   clean-clone CI run of 5df8e7f). Changing one model parameter at a time on that run's stored responses
+   showed only the product of Kv and the pump current mattering, and Kv from the core's own runs agreed with
+   the model's within 3%. A block run of the detector driving the pump, with fb 25 ps late and then early,
+   gave 44.0 µA at trim 23 at ff against 62.6 µA held on (0.70), 26.4 against 28.5 µA at tt (0.93) and 14.4
+   against 13.2 µA at ss (1.09). Each leg takes its bias gates through a one-fin pass device whatever its
+   size, the 16-unit leg's switches kick those gates by 35 to 50 mV, and they take 100 to 150 ps to recover,
+   longer than a pulse in lock. The loop bench's model now takes the pulse current at the trim (agreement
+   4.2% at ff in a ``signoff sim`` outside CI), and two ring points 25 mV either side of vmid, since at ss
+   three points 0.1 V apart put Kv 15% above the ring's slope at the lock point (6.0% at ff with both). The
+   pump itself is not mended yet: its bias pass devices must be sized with the leg, and the model and
+   margin benches still use held currents.
+
 Up source short of headroom
    A plain mirrored up source lost 6 to 12% at vctrl = vdd - 0.15 V at ss, with 0.15 V of headroom at 85 °C.
    A replica unit and an amplifier now set the up-source bias so that one up unit matches one down unit with
