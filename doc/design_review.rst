@@ -258,9 +258,9 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - The oscillator benches count the divider's periods on the ring at every point, and the divider deck
        runs at 1.1 times the fastest search trial that they measure.
      - Rows ``osc_divide``, ``order_divide``, ``edges_divide`` and its crossing and doubled-wire rows: every fb
-       period of 16 ring cycles at every point, except two of 51 at ff in the ``osc`` bench, where the
-       bench's release of the divider's held start state falls on a ph0 edge (pending). The ``divider`` deck
-       at 7.17 GHz, 1.1 times the 6.52 GHz of that first trial (``divider_count``, met).
+       period of 16 ring cycles at every point, at every corner and crossing (clean-clone CI run of 74b18d8,
+       with the divider's held start released while ph0 is low). The ``divider`` deck at 7.17 GHz, 1.1 times
+       the 6.52 GHz of that first trial (``divider_count``, met).
    * - R18
      - The band legs carry about 1.9 times the base's loads per tail fin, so the upper bands lose swing at
        ss and -40 °C.
@@ -286,8 +286,9 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - CI runs the two-run substitute at every corner with the transistor runs in their own budget line, and
        the settling run's cost at ss is cut.
      - The README's bench-cost table and CI's measured time. The settling run at ss fell from 57 minutes of
-       one core (``signoff sim`` of the previous bench) to 17.1 in the clean-clone CI run of 5df8e7f, where the
-       loop bench at ss cost 44.7 core-minutes against the 30 aimed at.
+       one core (``signoff sim`` of an earlier bench) to 17.1 in the clean-clone CI run of 5df8e7f and 6.37 in
+       that of 74b18d8. Not met yet: there the loop bench at ss cost 39.7 core-minutes against the 30 aimed
+       at, 28.3 of them the transistor runs, and the whole run 296 against 240.
    * - R22
      - Kv at ff (1.8 to 1.9 GHz/V) is a second cause, the swing amplifier running out of range, not the slow
        corner's.

@@ -28,7 +28,7 @@ and the loop model in `model/` runs it, Verilated, inside an event-driven model 
 
 Every figure below comes from the schematic, or from the loop model where the run says so, and none from a
 layout. Every figure in the table comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of
-commit 5df8e7f. A bold figure misses its limit, and "stops" names a bench that stopped before the figure, with
+commit 74b18d8. A bold figure misses its limit, and "stops" names a bench that stopped before the figure, with
 its reason in `signoff/pending`. The oscillator, mismatch and model rows are from a clock path that this
 landing does not change.
 
@@ -48,29 +48,30 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff
 | Phase margin (deg) | ≥ 55 | 66.9 | 66.3 | 65.2 | model |
 | Integrated jitter, estimate (ps rms) | ≤ 4 | 3.98 | **8.37** | 2.40 | model, from .noise and impulse sensitivity |
 | Lock time, worst case (µs) | ≤ 4 | 1.64 | 1.94 | 1.42 | model |
-| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.0308 | 1.2810 | 0.0002 | loop, settling run |
+| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.0376 | 1.2470 | 0.0001 | loop, settling run |
 | Reference spur (dBc) | ≤ -35 | -62.4 | -59.2 | -64.8 | loop, unstepped transistor run in lock |
 | Power, all phases loaded (mW) | ≤ 20 at tt | 10.25 | 8.05 | 13.56 | loop, unstepped transistor run in lock |
-| Model against transistors, step response (%) | ≤ 20 | 11.0 | 6.5 | **23.4** | loop, two transistor runs and the model |
-| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.39 | stops | 1.46 | mismatch, schematic |
-| Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.09 | stops | 47.92 | mismatch, schematic |
-| Highest duty cycle, 20 seeds (%) | ≤ 55 | 51.67 | stops | 49.43 | mismatch, schematic |
+| Model against transistors, step response (%) | ≤ 20 | 9.5 | 2.7 | 6.0 | loop, two transistor runs and the model |
+| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.33 | stops | 1.49 | mismatch, schematic |
+| Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.09 | stops | 47.93 | mismatch, schematic |
+| Highest duty cycle, 20 seeds (%) | ≤ 55 | 51.66 | stops | 49.40 | mismatch, schematic |
 
 The whole loop on transistors (`make whole-loop`, commit 19f65d7 of the same circuits, outside CI) locks from
 the preset at every corner: lock error 0.005 ps at tt, 1.27 ps at ss and 0.002 ps at ff, settled 224, 545 and
 276 ns after cp_en, with spurs of -75.8, -67.8 and -67.8 dBc and 10.25, 8.05 and 13.55 mW. It was not rerun
 for this landing, which changes no circuit.
 
-This landing changes the benches around the loop. The loop bench's transistor runs now start with vctrl
-moved by the fitted oscillator's residual at the lock point over Kv, so the transistor ring starts within
-0.02% of N·fref, and the reference spur and the power come from the run without the step, whose last cycles
-are in lock. The spur is now given and met at every corner. The same run puts every block on a supply of
-its own, and the datasheet gives the power by block (at tt: D2S 5.79 mW, ring 3.05, converter 0.98, buffers
-0.27, control path 0.16, divider 0.01). The behavioural oscillator of the settling run keeps its phase from
-the locked ring's, which cut that run at ss from 57 minutes of one core (a `signoff sim` of the previous
-bench, outside CI) to 17.1 in the clean-clone run, with the same lock error.
-The oscillator benches count the divider's fb periods on the ring at every point, and the divider deck runs
-at 1.1 times the fastest search trial that they measure (7.17 GHz).
+This landing changes the benches, not the circuits. The loop model of the phase-step run now takes the
+pump's current as the detector's pulses give it in lock, from a block run with fb 25 ps late and then early.
+At ff that current is 0.70 of the current held on (44.0 against 62.6 µA at trim 23), because the largest leg's
+switches kick its bias gates for longer than a lock pulse, and the model, fed the held current, moved 30%
+faster than the transistors. With the pulse current and two more ring points beside vmid, the agreement is
+9.5, 2.7 and 6.0% at tt, ss and ff, against 11.0, 6.5 and 23.4% before. The pump itself is not mended yet (see
+below). The oscillator benches release the divider's held start state only while ph0 is low, so every fb
+period on the ring counts 16 at every corner and crossing. The mismatch bench retunes each seed on the
+nominal circuit's measured tuning curve, with short runs until one lands within 1% of 4 GHz. Every ngspice run
+now takes one of the machine's slots, one a core, and the settling run at ss costs a third of what it did
+(see What CI runs).
 
 The clock path takes every current of the ring from iref. Four fifths of the vcn current at vmid is a fixed
 current from a PMOS line filtered at 40 kHz, and a degenerated pair steers the rest with vtune through a
@@ -95,12 +96,14 @@ What is open, each with its reason in `signoff/pending`:
   reason, and band 15 at vmid misses 4.65 GHz at three crossings.
 - The jitter estimate misses 4 ps at ss, where the ring's frequency is four times as sensitive to vcp as at
   tt and the replica and its amplifier still give about half the converter's share.
-- At ff the model's step response differs from the transistors' by 23.4%, and its cause in the model's
-  parameters has not been looked into.
-- At ff two of the osc bench's 51 fb periods count 12 ring cycles, where the bench releases the divider's held
-  start state on a ph0 edge. The divider itself counts right at every other point and in its deck.
-- CI's cost: the loop bench at ss still costs about 44 core-minutes against the 30 aimed at (see What CI
-  runs).
+- In lock the pump gives 0.70 of its held-on current at ff, 0.93 at tt and 1.09 at ss. Each leg takes its bias
+  gates through a one-fin pass device, and the 16-unit leg's switches kick them by 35 to 50 mV for 100 to
+  150 ps. The loop bench's model takes the pulse current, but the model and margin benches still use the
+  held currents, so their bandwidth and margin at ff are optimistic: scaled by 0.703, the ff parameters give
+  a least bandwidth of 5.96 MHz against 6 (a model-only estimate, not a bench figure). The fix is bias pass
+  devices sized with the leg.
+- CI's cost: 296 core-minutes against the 240 budgeted, and the loop bench at ss 39.7 against the 30 aimed
+  at, most of it the four runs of the whole core on transistors (see What CI runs).
 
 The loop model's agreement is taken on the response to a 25 ps step: two transistor runs start together from
 the same state, one with the step and one without, and their difference is the transistors' response. The
@@ -108,7 +111,7 @@ model makes its response the same way.
 
 Rows marked open stand in `signoff/pending` with their reasons, and so does every part of the specification
 that is not built yet: the controller's ORFS flow and its slack and routing rows, the transistor loop at
-N = 14 and 18, and the four planted faults.
+N = 14 and 18, the four planted faults, and the pump's current in lock.
 
 ## Commands
 
@@ -150,48 +153,55 @@ core-minutes for the three corners together, and prints its own cost (`core_minu
 bench and every process it waited for) at every corner. The loop bench also prints the cost of its settling
 run and of its four runs of the whole core on transistors (two open runs and the two runs in lock), each the
 processor time of those ngspice runs alone, and the transistor runs have a budget line of their own. The
-measured column is from the clean-clone run of commit 5df8e7f, and the last column from the previous
-landing's.
+measured column is from the clean-clone run of commit 74b18d8, and the last column from the previous
+landing's (commit 5df8e7f).
 
 | Bench | Runs a corner | Budget, three corners | Measured, tt + ss + ff | Previous landing |
 |---|---|---|---|---|
-| `osc` | range search (1 to 3 points), 48 oscillator points, Kv, each on to a complete fb period, 4 processes | 48 | 16.1 + 16.2 + 15.7 = 48.0 | 37.1 |
-| `edges` | range search and 4 oscillator points at each of 4 crossings and with doubled wires, range search and 6 drift points and the headroom point at each corner, each on to a complete fb period | 18 | **24.6** | 15.4 |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **3.0 + 3.0 + 2.5 = 8.5** | 5.8 |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **2.9 + 2.9 + 2.7 = 8.5** | 6.8 |
-| `model` | 2 edge points and 4 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the model | 40 | **13.4 + 13.1 + 13.6 = 40.1** | 34.4 |
-| `mismatch` | nominal search and Kv, then 20 seeds of a short and a full run, 4 processes | 54 | **32.2 + 15.2 + 25.1 = 72.5** | 58.6 |
-| `loop`, all but the transistor runs | calibration, the 700 ns settling run (6.5 + 17.1 + 5.8 of it), the model's step parameters | 30 | **9.9 + 20.4 + 8.9 = 39.2** | 163.6 for the whole bench |
-| `loop`, transistor runs | two 24 ns open runs and two 110 ns runs in lock of the whole core | 32 | **25.5 + 24.3 + 26.9 = 76.7** |  |
+| `osc` | range search (1 to 3 points), 48 oscillator points, Kv, each on to a complete fb period, 4 processes | 48 | 14.8 + 14.3 + 13.9 = 43.0 | 48.0 |
+| `edges` | range search and 4 oscillator points at each of 4 crossings and with doubled wires, range search and 6 drift points and the headroom point at each corner, each on to a complete fb period | 18 | **24.3** | 24.6 |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | 2.7 + 2.9 + 2.5 = 8.0 | 8.5 |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **3.0 + 2.9 + 2.3 = 8.2** | 8.5 |
+| `model` | 2 edge points and 4 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the model | 40 | 12.3 + 11.6 + 12.2 = 36.1 | 40.1 |
+| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs until one is within 1% of 4 GHz and then by a full run, 4 processes | 54 | **25.1 + 9.8 + 21.2 = 56.1** | 72.5 |
+| `loop`, all but the transistor runs | calibration, the 700 ns settling run (5.96 + 6.37 + 7.06 of it), the model's step parameters with the pump through the detector and two ring points beside vmid | 30 | **10.8 + 11.4 + 11.7 = 33.9** | 39.2 |
+| `loop`, transistor runs | two 24 ns open runs and two 110 ns runs in lock of the whole core | 32 | **27.6 + 28.3 + 30.3 = 86.2** | 76.7 |
 | `logic` | Icarus reset test and 275 cases of the logic bench | 1 | 0.1 | 0.1 |
-| `pfd`, `pump`, `mux`, `divider`, `startup` | one deck each | 1 | not printed | 2.0 |
-| all | | 240 | **318** (without the decks) | 324 |
+| `pfd`, `pump`, `mux`, `divider`, `startup` | one deck each | 1 | not printed | not printed |
+| all | | 240 | **296** (without the decks) | 318 |
 
-Over their budgets in this run are `edges`, `order`, `margin`, `model`, `mismatch` and both lines of `loop`,
-so CI is still about a third over its 240 core-minutes. Processor time here rises with the machine's load:
-with every bench at once the load stood near 20, and the `osc` bench, for one, took 16 core-minutes a corner
-against about 13 in the oscillator benches' own runs outside CI with the machine otherwise idle. The `edges`
-bench's ten runs are the four crossings (ss at 85 °C, ff at -40 °C, ss with passives -20%, ff with passives
-+20%), the clock path's wires doubled at each corner, and each corner as it stands for the drift rows. The
-oscillator benches now run each point on until the divider has given a complete fb period, about 8% to 18%
-more simulated time. The loop bench's ngspice runs go at the normal priority and every other bench's at nice
-10, since the loop bench is the longest chain of runs that wait for each other; that changes no figure.
+The run ended SIGNOFF OPEN with exit 0 in 39 minutes on this machine with nothing else running, and 56 of
+72 rows passed, each of the others standing in `signoff/pending`. It is still 23% over its 240 core-minutes,
+and the four transistor runs of the loop bench alone take 86 of them. The loop bench at ss cost 39.7
+core-minutes against the 30 aimed at, of which 28.3 are those runs.
 
-The settling run's behavioural oscillator used to keep its phase as a deviation from fmid·t, which at ss grew
-to about 27 ring cycles over the run; the solver's relative tolerance on it then let the fb edge wander, and
-the run took 57 minutes of one core at ss (a `signoff sim` of the previous bench, outside CI). Kept from the
-locked ring's phase, the same run took 17.1 minutes in the clean-clone run, with the same lock error (1.281 ps
-against 1.272 ps) and start error. The loop bench at ss fell from 81.8 (that `signoff sim`) to 44.7 core-
-minutes, of which 24.3 are its transistor runs, so the bench is still over the 30 core-minutes aimed at there;
-the transistor runs are now the larger share.
+Every ngspice run of every bench now first takes one of the machine's slots, one a core, and the loop
+bench's runs are served first. signoff starts eight bench corners at a time, each with up to four ngspice
+processes, and before the slots the load stood near 20; eight copies of one transistor deck at once cost 3%
+more processor time each than one alone, and twenty copies 23% more (runs outside CI). In this run the load
+stayed near 8, and the `osc` and `model` benches cost about a tenth less than before. The transistor runs did
+not: with the same 23,110 time points each, they took 27.6 to 30.3 core-minutes a corner here against 21.2
+to 22.2 in `signoff sim` runs of the same bench outside CI, where other benches shared the machine at a load
+of 5 to 15. Their processor time thus moves by about 30% with what runs beside them, and the budget has to be
+met with that margin.
 
-The clean-clone run of `.ci/run` with an empty HOME (commit 5df8e7f) took 42 minutes on this machine and
-318 core-minutes, and ended SIGNOFF OPEN. Its longest chain is the loop bench at ss, about 20 minutes:
-calibration, then the settling run beside the open runs and the two runs in lock. By count, the same work on
-4 cores would take about 80 minutes and on 2 cores about 159 minutes, over CI's 120-minute limit, so the
-bench costs must fall further before a 2-core machine can land a change. The flow's bench, still to come, adds
-one ORFS run of the controller, which runs alongside the benches above rather than after them; the longest
-chain stays the loop bench at ss unless that flow takes longer.
+The settling run at ss spent its time in Newton iterations, 7.3 a time point against 3.2 at tt with about
+the same number of points (ngspice's statistics over the deck's first 150 ns, outside CI). At -40 °C the
+currents of devices that are off converged slowly against the default abstol of 1 pA. At 10 pA, a quarter of
+the pump's smallest leakage there, it takes 3.0 iterations a point, and the run cost 6.37 core-minutes in
+this CI run against 17.1 before. The lock error moved from 1.281 to 1.247 ps at ss, 0.0308 to 0.0376 ps at tt
+and 0.0002 to 0.0001 ps at ff, and the start error, settling time, final vctrl and biases stayed the same.
+The transistor runs take 4.8 Newton iterations a time point with the time step at its 5 ps limit. In 6 ns
+probes of their deck, abstol at 100 pA cut their processor time by 8 to 12%, while a 10 ps limit or gear
+moved the ring's frequency by 0.5% and cost more; none of that is in yet.
+
+The longest chain is the loop bench at one corner: calibration, then the settling run beside the two open
+runs and the two runs in lock, 18 to 20 minutes here. signoff started the loop bench at tt and ss 9 and
+10 minutes into the run and at ff after 18, so that chain ended the run. By count, the same 296 core-minutes
+on 4 cores would take about 74 minutes and on 2 cores about 148, over CI's 120-minute limit, so a 2-core
+machine cannot land a change until the transistor runs cost less. The flow's bench, still to come, adds one
+ORFS run of the controller, which runs beside the benches above; the longest chain stays the loop bench
+unless that flow takes longer than about 20 minutes.
 
 ## Layout
 
