@@ -192,8 +192,11 @@ the pump's smallest leakage there, it takes 3.0 iterations a point, and the run 
 this CI run against 17.1 before. The lock error moved from 1.281 to 1.247 ps at ss, 0.0308 to 0.0376 ps at tt
 and 0.0002 to 0.0001 ps at ff, and the start error, settling time, final vctrl and biases stayed the same.
 The transistor runs take 4.8 Newton iterations a time point with the time step at its 5 ps limit. In 6 ns
-probes of their deck, abstol at 100 pA cut their processor time by 8 to 12%, while a 10 ps limit or gear
-moved the ring's frequency by 0.5% and cost more; none of that is in yet.
+probes of their deck, abstol at 100 pA cut their processor time by 8 to 12%, but the whole unstepped run in
+lock at tt with abstol at 10 pA took 616 s against 612 s at the default, side by side on an otherwise idle
+machine, with the same errors to 0.001 ps. A 10 ps limit or gear moved the ring's frequency by 0.5% and cost
+more. None of these is in. Seven mismatch runs beside a 6 ns probe slowed it by 4%, so which neighbour makes
+the transistor runs cost 30% more in CI is still open.
 
 The longest chain is the loop bench at one corner: calibration, then the settling run beside the two open
 runs and the two runs in lock, 18 to 20 minutes here. signoff started the loop bench at tt and ss 9 and
