@@ -218,9 +218,9 @@ what covers them now:
        against 2.5, and the power lines added to 20.5 mW.
      - serious
      - Ring eight times, D2S four times, buffers twice, each at the same current density.
-     - The ``mismatch`` bench: 1.39 and 1.46 ps worst spacing and 0.35 and 0.32 ps a crossing at tt and ff
-       (met); at ss it stops at a seed in the ring's small-swing mode (pending). ``power``: 10.25 mW at tt
-       (met), withheld at ff. The D2S runs at a lower current (40-fin tail, about 1 mA) for the same offset.
+     - The ``mismatch`` bench: 1.33 and 1.49 ps worst spacing and 0.35 and 0.32 ps a crossing at tt and ff
+       (met, clean-clone CI run of 74b18d8); at ss it stops at a seed in the ring's small-swing mode (pending).
+       ``power``: 10.25 mW at tt (met), and 8.05 and 13.56 mW at ss and ff from the unstepped run in lock. The D2S runs at a lower current (40-fin tail, about 1 mA) for the same offset.
    * - R15
      - A noise-filtered converter reference read before it settles mis-sets range and band, and nothing
        recovers since loss of lock is armed only after a lock.

@@ -82,7 +82,7 @@ cut the jitter estimate from 10.4, 19.7 and 5.3 ps to 3.98, 8.37 and 2.40 ps, wi
 3.40, 7.70 and 1.68 ps. The controller picks the range before it searches the band, and at every corner the
 picked range covers 3.5 to 4.5 GHz with sixteen overlapping bands. The ring is eight times the first cut, the
 D2S four times at a lower current (40-fin tail, about 1 mA) and the buffers twice, and the mismatch bench now
-runs whole at tt and ff: 1.39 and 1.46 ps worst spacing, 0.35 and 0.32 ps rms a crossing.
+runs whole at tt and ff: 1.33 and 1.49 ps worst spacing, 0.35 and 0.32 ps rms a crossing.
 
 What is open, each with its reason in `signoff/pending`:
 - At ss and -40 °C the ring has a second, small-swing oscillation mode (0.14 V of swing at 6.6 GHz on band 8
