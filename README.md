@@ -171,7 +171,10 @@ landing's (commit 5df8e7f).
 | all | | 240 | **296** (without the decks) | 318 |
 
 The run ended SIGNOFF OPEN with exit 0 in 39 minutes on this machine with nothing else running, and 56 of
-72 rows passed, each of the others standing in `signoff/pending`. It is still 23% over its 240 core-minutes,
+72 rows passed, each of the others standing in `signoff/pending`. A second clean-clone run of the same
+benches (commit 1f0ad68, whose changes are to the README alone) gave every figure the same in 36 minutes and
+278 core-minutes: loop 35.8 + 35.4 + 37.2 with transistor runs 25.3 + 24.3 + 26.5, mismatch 51.7, osc 46.2,
+model 37.1, edges 20.4. Between two runs of the same work the cost thus moves by about 6%. It is still 23% over its 240 core-minutes,
 and the four transistor runs of the loop bench alone take 86 of them. The loop bench at ss cost 39.7
 core-minutes against the 30 aimed at, of which 28.3 are those runs.
 
