@@ -316,16 +316,9 @@ def measure_pulses(corner, vmid, trim):
     stop = PFD_FIRST_EDGE + PULSE_CYCLES * TREF
     lines = [common.deck_head(f"Octaphase model bench, charge pump through the detector, {corner['name']}"),
              *supplies_and_iref(), *split_pump(),
-             f"vref refsource 0 pulse({clock_pulse(vdd, 0.0)})", "rref refsource ref 50",
-             f"vfb fbsource 0 pulse({clock_pulse(vdd, 0.0)})", "rfb fbsource fb 50"]
-    for bit in range(5):
-        lines += driven(f"trim{bit}", f"dc {vdd if (trim >> bit) & 1 else 0}")
-    lines += driven("en", f"dc {vdd}")
-    lines += ["xdetector ref fb up upb dn dnb vdd 0 pfd",
-              "xpump upb dn trim0 trim1 trim2 trim3 trim4 en irefpump vctrl vctrl_up vdd 0 charge_pump_split",
-              "vsplit vctrl_up vctrl 0", f"vctrl vctrl 0 {vmid:.6f}",
-              f".ic v(xdetector.xu)={vdd} v(xdetector.xd)={vdd} v(xdetector.qbu)={vdd} v(xdetector.qbd)={vdd} "
-              "v(xdetector.qu)=0 v(xdetector.qd)=0"]
+             *detector_and_pump(vdd, trim, vmid, f"pulse({clock_pulse(vdd, 0.0)})", split=True),
+             f".ic v(xdetector.xu)={vdd} v(xdetector.xd)={vdd} v(xdetector.qbu)={vdd} v(xdetector.qbd)={vdd} "
+             "v(xdetector.qu)=0 v(xdetector.qd)=0"]
 
     # The nominal code's operating point as the solver's first guess, as for the currents held on; the drivers of
     # upb and dn are not in this deck, where the detector drives them.
@@ -358,6 +351,21 @@ def measure_pulses(corner, vmid, trim):
     return currents
 
 
+def detector_and_pump(vdd, trim, vmid, clock, split=False):
+    """ref and fb through 50 ohm from one clock source each, and the detector driving the pump at a trim code into
+    vctrl held at vmid; split reads the up half through vsplit, with split_pump's cell in the deck."""
+    lines = [f"vref refsource 0 {clock}", "rref refsource ref 50", f"vfb fbsource 0 {clock}", "rfb fbsource fb 50"]
+    for bit in range(5):
+        lines += driven(f"trim{bit}", f"dc {vdd if (trim >> bit) & 1 else 0}")
+    lines += driven("en", f"dc {vdd}")
+    output = "vctrl vctrl_up vdd 0 charge_pump_split" if split else "vctrl vdd 0 charge_pump"
+    lines += ["xdetector ref fb up upb dn dnb vdd 0 pfd",
+              f"xpump upb dn trim0 trim1 trim2 trim3 trim4 en irefpump {output}"]
+    if split:
+        lines.append("vsplit vctrl_up vctrl 0")
+    return lines + [f"vctrl vctrl 0 {vmid:.6f}"]
+
+
 def clock_pulse(vdd, delay):
     return f"0 {vdd} {PFD_FIRST_EDGE + delay:.6e} 20e-12 20e-12 {TREF / 2 - 20e-12:.6e} {TREF:.3e}"
 
@@ -379,19 +387,11 @@ def measure_pfd(corner, vmid):
     stop = PFD_FIRST_EDGE + PFD_CYCLES * TREF
     clock = f"pulse(0 {{vdd}} {PFD_FIRST_EDGE:.3e} 20p 20p {TREF / 2 - 20e-12:.6e} {TREF:.3e})"
     lines = [common.deck_head(f"Octaphase model bench, detector delay and minimum pulse, {corner['name']}"),
-             *supplies_and_iref(),
-             f"vref refsource 0 {clock}", "rref refsource ref 50",
-             f"vfb fbsource 0 {clock}", "rfb fbsource fb 50"]
-    for bit in range(5):
-        lines += driven(f"trim{bit}", f"dc {vdd if (NOMINAL_TRIM >> bit) & 1 else 0}")
-    lines += driven("en", f"dc {vdd}")
-    lines += ["xdetector ref fb up upb dn dnb vdd 0 pfd",
-              "xpump upb dn trim0 trim1 trim2 trim3 trim4 en irefpump vctrl vdd 0 charge_pump",
-              f"vctrl vctrl 0 {vmid:.6f}",
-              # The run starts from uic with the flip-flops idle, as the detector's block deck does, because the
-              # operating point with the pump attached fails at -40 C.
-              f".ic v(vdd)={vdd} v(vdrive)={vdd} v(xdetector.xu)={vdd} v(xdetector.xd)={vdd} "
-              f"v(xdetector.qbu)={vdd} v(xdetector.qbd)={vdd} v(xdetector.qu)=0 v(xdetector.qd)=0"]
+             *supplies_and_iref(), *detector_and_pump(vdd, NOMINAL_TRIM, vmid, clock),
+             # The run starts from uic with the flip-flops idle, as the detector's block deck does, because the
+             # operating point with the pump attached fails at -40 C.
+             f".ic v(vdd)={vdd} v(vdrive)={vdd} v(xdetector.xu)={vdd} v(xdetector.xd)={vdd} "
+             f"v(xdetector.qbu)={vdd} v(xdetector.qbd)={vdd} v(xdetector.qu)=0 v(xdetector.qd)=0"]
     lines += control_block([f"tran 1p {stop:.4e} 0 2p uic", "wrdata pfd.txt v(ref) v(fb) v(up) v(dn)"])
     common.ngspice("\n".join(lines) + "\n", "pfd", 10, "pfd")
     path = common.workdir() / "pfd" / "pfd.txt"
@@ -596,8 +596,8 @@ def write_parameters(path, corner, filter_rc, taps, pump, detector, poles, point
 
 def step_parameters(corner, code, band, trim, curve, path):
     """Parameters for the model's phase-step run at one range, band and trim, which it holds, so only that curve is
-    used: the calibration's own points, {vtune: Hz}, and two more beside vmid. Each other band gets that curve times 1.05 a band and each
-    other range 1.2 a code, so the file is complete; no figure reads them. The pump's currents are those of the
+    used: the calibration's own points, {vtune: Hz}, and two more beside vmid. Each other band gets that curve times
+    1.05 a band and each other range 1.2 a code, so the file is complete; no figure reads them. The pump's currents are those of the
     detector's pulses at the trim: every code's current held on is scaled by that trim's pulse current over its
     held one, so the model's sum of the legs at the trim gives the pulse current."""
     filter_rc = filter_values(corner)
