@@ -174,7 +174,11 @@ The run ended SIGNOFF OPEN with exit 0 in 39 minutes on this machine with nothin
 72 rows passed, each of the others standing in `signoff/pending`. A second clean-clone run of the same
 benches (commit 1f0ad68, whose changes are to the README alone) gave every figure the same in 36 minutes and
 278 core-minutes: loop 35.8 + 35.4 + 37.2 with transistor runs 25.3 + 24.3 + 26.5, mismatch 51.7, osc 46.2,
-model 37.1, edges 20.4. Between two runs of the same work the cost thus moves by about 6%. It is still 23% over its 240 core-minutes,
+model 37.1, edges 20.4. A third, in a mktemp folder (commit 5590e8f, which builds two of the model bench's
+decks from one function with their text unchanged), again gave every figure the same, in 31 minutes and 239
+core-minutes: loop 30.7 + 30.1 + 30.6 with transistor runs 21.1 + 20.3 + 21.4, mismatch 43.2, osc 42.4,
+model 33.8, edges 16.3, order 5.9, margin 6.4. The same work thus cost from 239 to 296 core-minutes in three
+runs on this machine, so the budget is not met with any margin, and the transistor runs move most. It is still 23% over its 240 core-minutes,
 and the four transistor runs of the loop bench alone take 86 of them. The loop bench at ss cost 39.7
 core-minutes against the 30 aimed at, of which 28.3 are those runs.
 
