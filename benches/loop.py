@@ -432,10 +432,11 @@ def report_calibration(code, band, trim, difference, fit):
     common.report("kv_fit_ghz_per_v", fit["slope"] / 1e9)
 
 
-def core_frequency(path, level):
-    """The transistor core's frequency with the pump off, over FIT_WINDOW of an open run."""
+def core_frequency(path, level, window=FIT_WINDOW):
+    """The transistor core's frequency with the pump off, over a window of a run: FIT_WINDOW of an open run, or
+    the hold of a run in lock."""
     return common.values(common.measure("frequency", path, "--signal", "v(ph0)", "--level", level,
-                                        "--from", FIT_WINDOW[0], "--to", FIT_WINDOW[1]))["frequency_hz"]
+                                        "--from", window[0], "--to", window[1]))["frequency_hz"]
 
 
 def fitted_frequency(fit, vtune):
@@ -513,17 +514,14 @@ def run():
     settled = background.submit(settling_run)
 
     # The core's own frequency with the pump off, at the fit's lock point: the fit's residual there, over Kv,
-    # moves the start, so the transistor ring starts at N times the reference. An open run from that start then
-    # finds the fb edge, and the run with the step and the run without it start together from the same state;
-    # their difference is the transistors' step response.
+    # moves the start, so the transistor ring starts at N times the reference. The fb edge of that start comes
+    # from the open run's own edge, and the run with the step and the run without it start together from the
+    # same state; their difference is the transistors' step response.
     folder = common.workdir()
-
-    def in_lock_open(state, converter_point, name):
-        return open_run(lambda delay, pump, end, _: in_lock_deck(corner, code, band, trim, state, converter_point,
-                                                                  delay, pump, end), name, HOLD_IN_LOCK, 0.0, level)
-
     target = N / TREF
-    fitted, _, _ = in_lock_open(locked, converter, "fit")
+    fitted, _, fit_edge = open_run(lambda delay, pump, end, _: in_lock_deck(corner, code, band, trim, locked,
+                                                                            converter, delay, pump, end),
+                                   "fit", HOLD_IN_LOCK, 0.0, level)
     core = core_frequency(fitted, level)
     expected = fitted_frequency(fit, locked["vtune"])
     common.report("core_open_ghz", core / 1e9, 6)
@@ -535,8 +533,12 @@ def run():
     locked = control_state(corner, trim, locked_bits(), (start_point, start_point), "state_start",
                            nodeset={"irefclock": preset["irefclock"]})
     converter = osc.converter_state([locked["vtune"]], corner["vdd"], "state_converter_start", code)[locked["vtune"]]
-    opened, delay, ref_edge = in_lock_open(locked, converter, "in_lock")
-    common.report("start_offset_pct", 100 * (core_frequency(opened, level) - target) / target)
+    # The ring's phase from its start grows with its frequency, so at N times the reference the fb edge that the
+    # open run showed at fit_edge comes core / target as late. In CI's run of 5590e8f, where a second open run
+    # from the moved start found it, this put the edge within 0.4, 3.2 and 0.1 ps of that run's (tt, ss, ff);
+    # at ss the moved start still ran 0.02% fast. The in-lock runs print the error that their first comparison
+    # then sees.
+    delay, ref_edge = reference_delay(fit_edge * core / target, 0.0)
 
     stop = in_lock_stop(ref_edge)
     runs = {}
@@ -555,8 +557,9 @@ def run():
     path, flat = paths["in_lock"], paths["in_lock_flat"]
     stepped = step_edge(ref_edge) + STEP_SHIFT
     common.report("transistor_core_minutes", sum(common.run_minutes(name, folder) for name, folder in (
-        ("fit_open", "fit"), ("in_lock_open", "in_lock"), ("in_lock", "in_lock"), ("in_lock_flat", "in_lock_flat"))),
-        3)
+        ("fit_open", "fit"), ("in_lock", "in_lock"), ("in_lock_flat", "in_lock_flat"))), 3)
+    common.report("start_offset_pct", 100 * (core_frequency(flat, level, (FIT_WINDOW[0], HOLD_IN_LOCK)) - target) /
+                  target)
 
     # the settling run's figures
     _, settling_path, settling_edge, settling_log = settled.result()
