@@ -19,6 +19,7 @@ LEVEL_SHARE = 0.5         # crossings at half the supply
 
 HOLD = 24e-9              # cp_en low, preset closed, mux on vmid
 FIRST_REF = 8e-9          # the divider has run for two cycles before the first reference edge
+REF_RISE = 20e-12         # the reference's rise and fall
 START_ERROR = -100e-12    # fb ahead of ref when cp_en rises, so the detector sees dn pulses from any start
 # One length at every corner: a band 1% off 4 GHz leaves a 600 ns overdamped tail, and at ss a 400 ns run
 # made first and then again at 700 ns put two of the bench's longest runs in a row
@@ -155,15 +156,16 @@ def drive(corner, static, stepped, step_at):
 
 
 def reference_source(ref_delay, step, stop, vdd):
-    """The reference as 20 ps edges every TREF from ref_delay; step = (time, shift) delays every edge from that
-    time on by shift, a phase step."""
+    """The reference as REF_RISE edges every TREF from ref_delay; step = (time, shift) delays every edge from
+    that time on by shift, a phase step."""
+    rise = f"{REF_RISE * 1e12:.0f}p"
     if step is None:
-        return f"vref refsource 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {TREF / 2 - 20e-12:.6e} {TREF:.6e})"
+        return f"vref refsource 0 pulse(0 {{vdd}} {ref_delay:.6e} {rise} {rise} {TREF / 2 - REF_RISE:.6e} {TREF:.6e})"
     points = [(0.0, 0.0)]
     edge = ref_delay
     while edge < stop:
         start = edge + (step[1] if edge >= step[0] else 0.0)
-        points += [(start, 0.0), (start + 20e-12, vdd), (start + TREF / 2, vdd), (start + TREF / 2 + 20e-12, 0.0)]
+        points += [(start, 0.0), (start + REF_RISE, vdd), (start + TREF / 2, vdd), (start + TREF / 2 + REF_RISE, 0.0)]
         edge += TREF
     return "vref refsource 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
@@ -369,9 +371,11 @@ def fb_edge_after(path, name, time, level):
 
 
 def reference_delay(fb_edge, error):
-    """Delay of the reference source that puts a ref edge at fb_edge - error, no earlier than FIRST_REF."""
+    """Delay of the reference source that puts a ref edge at fb_edge - error, no earlier than FIRST_REF. A ref
+    edge is where the reference crosses half the supply, as the detector and the error measurement see it, half
+    way up its REF_RISE edge: aligning the edge's start there put every error about 10 ps early."""
     edge = fb_edge - error
-    return FIRST_REF + (edge - FIRST_REF) % TREF, edge
+    return FIRST_REF + (edge - REF_RISE / 2 - FIRST_REF) % TREF, edge
 
 
 def open_run(make_deck, name, hold, error, level):
