@@ -540,8 +540,8 @@ def run():
     # The ring's phase from its start grows with its frequency, so at N times the reference the fb edge that the
     # open run showed at fit_edge comes core / target as late. In CI's run of 5590e8f, where a second open run
     # from the moved start found it, this put the edge within 0.4, 3.2 and 0.1 ps of that run's (tt, ss, ff);
-    # at ss the moved start still ran 0.02% fast. The in-lock runs print the error that their first comparison
-    # then sees.
+    # at ss the moved start still ran 0.02% fast. The in-lock runs print the error at that edge
+    # (in_lock_start_error_ps).
     delay, ref_edge = reference_delay(fit_edge * core / target, 0.0)
 
     stop = in_lock_stop(ref_edge)

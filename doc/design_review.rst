@@ -277,8 +277,9 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - serious
      - The in-lock runs start with vctrl moved by the fit's residual over Kv, and spur and power come from
        the run with no step, with its spread and static offset printed beside them.
-     - The ``loop`` bench at every corner: the core starts within 0.02% of N·fref, and ``reference_spur``
-       (-62.4, -59.2 and -64.8 dBc, met) and the power come from the unstepped run.
+     - The ``loop`` bench at every corner: the core starts within 0.04% of N·fref (read over the unstepped
+       run's hold), and ``reference_spur`` (-64.5, -57.4 and -64.9 dBc, met) and the power come from the
+       unstepped run (clean-clone CI run of 7e318eb).
    * - R21
      - The whole loop is about 800 devices, so CI cannot carry it, and its transistor runs had no budget of
        their own.
@@ -287,8 +288,10 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
        the settling run's cost at ss is cut.
      - The README's bench-cost table and CI's measured time. The settling run at ss fell from 57 minutes of
        one core (``signoff sim`` of an earlier bench) to 17.1 in the clean-clone CI run of 5df8e7f and 6.37 in
-       that of 74b18d8. Not met yet: there the loop bench at ss cost 39.7 core-minutes against the 30 aimed
-       at, 28.3 of them the transistor runs, and the whole run 296 against 240.
+       that of 74b18d8, and the transistor runs are three, not four, since 71d5152. Not met: the same
+       benches cost 239 to 296 core-minutes in three runs of 5590e8f, and this work 275 to 318 in three runs
+       of 71d5152 and 7e318eb, with the machine's own speed moving by up to half between them (see the
+       README).
    * - R22
      - Kv at ff (1.8 to 1.9 GHz/V) is a second cause, the swing amplifier running out of range, not the slow
        corner's.

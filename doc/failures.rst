@@ -479,3 +479,12 @@ Block supplies starting at 0 V
    ran 0.34% below the fit at ss against 0.11% above it with one supply (first ss run of the new bench). Each
    block supply now starts at vdd in the ``.ic`` set, and the core's offset from the fit is the same as before
    at every corner.
+
+Reference aligned by the start of its edge
+   The loop bench put the start of the reference's 20 ps rise at the fb edge that it meant the reference's
+   edge to meet, so the reference crossed half the supply, where the detector and the error measurement see
+   it, about 10 ps later. Every start error then read about 10 ps more negative than set: in the transistor
+   runs in lock, set to start with no error, the comparisons before cp_en rose read -9.2 to -12.3 ps with the
+   pump off (two clean-clone CI runs of 71d5152). The bench now aligns the crossing, half way up the rise.
+   Those comparisons read -2.4 to +0.9 ps, and the settling run's first comparison, set at -100 ps, moved from
+   -82.8, -77.0 and -110.1 to -74.4, -68.3 and -100.1 ps at tt, ss and ff (clean-clone CI run of 7e318eb).

@@ -28,7 +28,7 @@ and the loop model in `model/` runs it, Verilated, inside an event-driven model 
 
 Every figure below comes from the schematic, or from the loop model where the run says so, and none from a
 layout. Every figure in the table comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of
-commit 74b18d8. A bold figure misses its limit, and "stops" names a bench that stopped before the figure, with
+commit 7e318eb. A bold figure misses its limit, and "stops" names a bench that stopped before the figure, with
 its reason in `signoff/pending`. The oscillator, mismatch and model rows are from a clock path that this
 landing does not change.
 
@@ -48,10 +48,10 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff
 | Phase margin (deg) | ≥ 55 | 66.9 | 66.3 | 65.2 | model |
 | Integrated jitter, estimate (ps rms) | ≤ 4 | 3.98 | **8.37** | 2.40 | model, from .noise and impulse sensitivity |
 | Lock time, worst case (µs) | ≤ 4 | 1.64 | 1.94 | 1.42 | model |
-| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.0376 | 1.2470 | 0.0001 | loop, settling run |
-| Reference spur (dBc) | ≤ -35 | -62.4 | -59.2 | -64.8 | loop, unstepped transistor run in lock |
+| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.0366 | 1.2700 | 0.0002 | loop, settling run |
+| Reference spur (dBc) | ≤ -35 | -64.5 | -57.4 | -64.9 | loop, unstepped transistor run in lock |
 | Power, all phases loaded (mW) | ≤ 20 at tt | 10.25 | 8.05 | 13.56 | loop, unstepped transistor run in lock |
-| Model against transistors, step response (%) | ≤ 20 | 9.5 | 2.7 | 6.0 | loop, two transistor runs and the model |
+| Model against transistors, step response (%) | ≤ 20 | 7.0 | 2.6 | 9.2 | loop, two transistor runs and the model |
 | Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.33 | stops | 1.49 | mismatch, schematic |
 | Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.09 | stops | 47.93 | mismatch, schematic |
 | Highest duty cycle, 20 seeds (%) | ≤ 55 | 51.66 | stops | 49.40 | mismatch, schematic |
@@ -61,17 +61,29 @@ the preset at every corner: lock error 0.005 ps at tt, 1.27 ps at ss and 0.002 p
 276 ns after cp_en, with spurs of -75.8, -67.8 and -67.8 dBc and 10.25, 8.05 and 13.55 mW. It was not rerun
 for this landing, which changes no circuit.
 
-This landing changes the benches, not the circuits. The loop model of the phase-step run now takes the
-pump's current as the detector's pulses give it in lock, from a block run with fb 25 ps late and then early.
-At ff that current is 0.70 of the current held on (44.0 against 62.6 µA at trim 23), because the largest leg's
-switches kick its bias gates for longer than a lock pulse, and the model, fed the held current, moved 30%
-faster than the transistors. With the pulse current and two more ring points beside vmid, the agreement is
-9.5, 2.7 and 6.0% at tt, ss and ff, against 11.0, 6.5 and 23.4% before. The pump itself is not mended yet (see
-below). The oscillator benches release the divider's held start state only while ph0 is low, so every fb
-period on the ring counts 16 at every corner and crossing. The mismatch bench retunes each seed on the
-nominal circuit's measured tuning curve, with short runs until one lands within 1% of 4 GHz. Every ngspice run
-now takes one of the machine's slots, one a core, and the settling run at ss costs a third of what it did
-(see What CI runs).
+This landing changes the loop bench, not the circuits. Its two transistor runs in lock used to wait for a
+second open run of the whole core from the moved start, which found the fb edge that the reference is aligned
+to. That edge now comes from the first open run's own edge, moved later by the core's frequency over N·fref,
+since the ring's phase from its start grows with its frequency; in the previous landing's CI run, where the
+second open run found it, this put the edge within 0.4, 3.2 and 0.1 ps of that run's at tt, ss and ff. The
+bench thus makes three runs of the whole core on transistors, not four, 9% fewer of their simulated
+nanoseconds, and its longest chain is one 24 ns run shorter. The core's frequency at the moved start is now
+read from the unstepped run's hold, 8 to 16 ns, not from a second open run's 8 to 24 ns. With that alone
+(two CI runs of commit 71d5152), the error at the reference edge aligned to fb moved from -10.7, -13.0 and
+-9.7 ps to -10.1, -15.7 and -9.8 ps, the spur from -62.4, -59.2 and -64.8 to -62.7, -59.7 and -64.8 dBc and
+the agreement from 9.5, 2.7 and 6.0% to 9.6, 2.7 and 6.0%.
+
+Those errors showed a fault of the bench: it put the start of the reference's 20 ps rise where it meant the
+reference's edge to be, so the reference crossed half the supply about 10 ps late, and the comparisons before
+cp_en rose, with the pump off, already read -9.2 to -12.3 ps. The bench now aligns the crossing (commit
+7e318eb). The comparisons before cp_en now read -2.4 to +0.9 ps and the error at the aligned edge 0.1, -6.2
+and 0.2 ps; the settling run's first comparison, set at -100 ps, reads -74.4, -68.3 and -100.1 ps against
+-82.8, -77.0 and -110.1 before, and its lock error 0.0366, 1.270 and 0.0002 ps against 0.0376, 1.247 and
+0.0001. The spur is -64.5, -57.4 and -64.9 dBc and the agreement 7.0, 2.6 and 9.2%. The unstepped run's last
+ten errors still move 1.0, 2.0 and 1.9 ps: after cp_en rises the error swings to -5.0, -12.2 and +3.0 ps over
+seven to ten cycles and then returns through the loop's slow real pole, so the tail is the loop's own start,
+not the bench's alignment (see the datasheet's loop section). This landing also measured how much CI's cost in
+core-minutes moves with the machine's speed (see What CI runs).
 
 The clock path takes every current of the ring from iref. Four fifths of the vcn current at vmid is a fixed
 current from a PMOS line filtered at 40 kHz, and a degenerated pair steers the rest with vtune through a
@@ -102,8 +114,10 @@ What is open, each with its reason in `signoff/pending`:
   held currents, so their bandwidth and margin at ff are optimistic: scaled by 0.703, the ff parameters give
   a least bandwidth of 5.96 MHz against 6 (a model-only estimate, not a bench figure). The fix is bias pass
   devices sized with the leg.
-- CI's cost: 296 core-minutes against the 240 budgeted, and the loop bench at ss 39.7 against the 30 aimed
-  at, most of it the four runs of the whole core on transistors (see What CI runs).
+- CI's cost: 275 to 318 core-minutes in this landing's three clean-clone runs against the 240 budgeted, and
+  the loop bench at ss 33.8 to 37.3 against the 30 aimed at; of the whole, 69 to 73 are the three runs of the
+  whole core on transistors. The machine's own speed moved by up to half over the same hours (see What CI
+  runs).
 
 The loop model's agreement is taken on the response to a 25 ps step: two transistor runs start together from
 the same state, one with the step and one without, and their difference is the transistors' response. The
@@ -142,76 +156,81 @@ line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending`, the
 The whole transistor loop takes longer than the 30 minutes a corner that CI allows, so CI runs the
 specification's two-run substitute in the `loop` bench. The settling run keeps the detector, pump, filter and
 mux on transistors with the converter, ring and dividers behavioural, fitted to the calibration's oscillator
-runs at that corner. Beside it, the whole core on transistors starts in lock twice, at the fit's lock point
-moved by the fit's residual there over Kv, runs its pump for five reference cycles, and one of the two runs
-takes a 25 ps step of the reference. The loop model makes its own response to the same step, and the run
-without the step gives the spur and the power. The whole loop on transistors is `make whole-loop`, and
-its recorded figures are in the datasheet.
+runs at that corner. Beside it, an open run of the whole core on transistors measures its frequency at the
+fit's lock point, and the whole core then starts in lock twice, at that point moved by the fit's residual
+there over Kv, runs its pump for five reference cycles, and one of the two runs takes a 25 ps step of the
+reference. The loop model makes its own response to the same step, and the run without the step gives the spur
+and the power. The whole loop on transistors is `make whole-loop`, and its recorded figures are in the
+datasheet.
 
 CI aims at 30 minutes on 8 cores, 240 core-minutes, and must stay under 60. Each bench has a budget in
 core-minutes for the three corners together, and prints its own cost (`core_minutes`, processor time of the
 bench and every process it waited for) at every corner. The loop bench also prints the cost of its settling
-run and of its four runs of the whole core on transistors (two open runs and the two runs in lock), each the
+run and of its three runs of the whole core on transistors (the open run and the two runs in lock), each the
 processor time of those ngspice runs alone, and the transistor runs have a budget line of their own. The
-measured column is from the clean-clone run of commit 74b18d8, and the last column from the previous
-landing's (commit 5df8e7f).
+measured column is from the clean-clone run of commit 7e318eb, and the last column from the previous
+landing's last clean-clone run (commit 5590e8f).
 
 | Bench | Runs a corner | Budget, three corners | Measured, tt + ss + ff | Previous landing |
 |---|---|---|---|---|
-| `osc` | range search (1 to 3 points), 48 oscillator points, Kv, each on to a complete fb period, 4 processes | 48 | 14.8 + 14.3 + 13.9 = 43.0 | 48.0 |
-| `edges` | range search and 4 oscillator points at each of 4 crossings and with doubled wires, range search and 6 drift points and the headroom point at each corner, each on to a complete fb period | 18 | **24.3** | 24.6 |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | 2.7 + 2.9 + 2.5 = 8.0 | 8.5 |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **3.0 + 2.9 + 2.3 = 8.2** | 8.5 |
-| `model` | 2 edge points and 4 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the model | 40 | 12.3 + 11.6 + 12.2 = 36.1 | 40.1 |
-| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs until one is within 1% of 4 GHz and then by a full run, 4 processes | 54 | **25.1 + 9.8 + 21.2 = 56.1** | 72.5 |
-| `loop`, all but the transistor runs | calibration, the 700 ns settling run (5.96 + 6.37 + 7.06 of it), the model's step parameters with the pump through the detector and two ring points beside vmid | 30 | **10.8 + 11.4 + 11.7 = 33.9** | 39.2 |
-| `loop`, transistor runs | two 24 ns open runs and two 110 ns runs in lock of the whole core | 32 | **27.6 + 28.3 + 30.3 = 86.2** | 76.7 |
+| `osc` | range search (1 to 3 points), 48 oscillator points, Kv, each on to a complete fb period, 4 processes | 48 | 15.8 + 15.4 + 15.4 = 46.6 | 42.4 |
+| `edges` | range search and 4 oscillator points at each of 4 crossings and with doubled wires, range search and 6 drift points and the headroom point at each corner, each on to a complete fb period | 18 | **19.8** | 16.3 |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | 2.3 + 2.6 + 2.1 = 7.0 | 5.9 |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **2.9 + 2.8 + 2.7 = 8.5** | 6.4 |
+| `model` | 2 edge points and 4 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the model | 40 | **14.4 + 13.5 + 13.8 = 41.7** | 33.8 |
+| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs until one is within 1% of 4 GHz and then by a full run, 4 processes | 54 | **22.5 + 13.6 + 19.5 = 55.6** | 43.1 |
+| `loop`, all but the transistor runs | calibration, the 700 ns settling run (6.0 + 6.1 + 6.2 of it), the model's step parameters with the pump through the detector and two ring points beside vmid | 30 | **11.5 + 11.1 + 11.1 = 33.7** | 28.6 |
+| `loop`, transistor runs | one 24 ns open run and two 114 ns runs in lock of the whole core (two open runs before) | 32 | **23.5 + 22.7 + 24.5 = 70.7** | 62.8 |
 | `logic` | Icarus reset test and 275 cases of the logic bench | 1 | 0.1 | 0.1 |
 | `pfd`, `pump`, `mux`, `divider`, `startup` | one deck each | 1 | not printed | not printed |
-| all | | 240 | **296** (without the decks) | 318 |
+| all | | 240 | **284** (without the decks) | 239 |
 
-The run ended SIGNOFF OPEN with exit 0 in 39 minutes on this machine with nothing else running, and 56 of
-72 rows passed, each of the others standing in `signoff/pending`. A second clean-clone run of the same
-benches (commit 1f0ad68, whose changes are to the README alone) gave every figure the same in 36 minutes and
-278 core-minutes: loop 35.8 + 35.4 + 37.2 with transistor runs 25.3 + 24.3 + 26.5, mismatch 51.7, osc 46.2,
-model 37.1, edges 20.4. A third, in a mktemp folder (commit 5590e8f, which builds two of the model bench's
-decks from one function with their text unchanged), again gave every figure the same, in 31 minutes and 239
-core-minutes: loop 30.7 + 30.1 + 30.6 with transistor runs 21.1 + 20.3 + 21.4, mismatch 43.2, osc 42.4,
-model 33.8, edges 16.3, order 5.9, margin 6.4. The same work thus cost from 239 to 296 core-minutes in three
-runs on this machine, so the budget is not met with any margin, and the transistor runs move most. It is still 23% over its 240 core-minutes,
-and the four transistor runs of the loop bench alone take 86 of them. The loop bench at ss cost 39.7
-core-minutes against the 30 aimed at, of which 28.3 are those runs.
+The run ended SIGNOFF OPEN with exit 0 in 38 minutes, with nothing else running on the machine, and 56 of 72
+rows passed, each of the others standing in `signoff/pending`. Two clean-clone runs of commit 71d5152, which
+has the three transistor runs but not the reference's alignment, gave every figure the same as each other, in
+44 minutes and 318 core-minutes and in 36 minutes and 275 core-minutes; against the previous landing's runs
+only the loop bench's in-lock figures moved. Every bench cost more than in the previous landing's last run,
+the ones that this landing does not change too: `osc` 1.10 to 1.55 times as much over the three runs, `model`
+1.17 to 1.41 and `mismatch` 1.22 to 1.33. The machine itself was slower. One fixed ngspice run (the first
+6 ns of the unstepped run in lock at tt, 1,239 time points, processor time), run alone on the otherwise idle
+machine, took 28.6 s, then 38.4, 42.3 and 34.8 s within the next 35 minutes; 32.6 s before the first CI run
+of 71d5152, 29.2 s after it, 34.1 s after the second and 42.0 s after the run of 7e318eb. The machine is a
+virtual one, and its speed moves by up to half with what its host runs, so a cost in core-minutes is a cost
+at that moment's speed. The previous landing's three runs of the same benches, 239, 278 and 296
+core-minutes, moved with it. At the speed of the fastest of them (commit 5590e8f, 239 core-minutes, 62.8 of
+them the four transistor runs), this landing's work would be about 234 core-minutes, since its three
+transistor runs are 9% fewer simulated nanoseconds than the four and nothing else changed in what is run;
+that is an estimate by count, not a run.
 
-Every ngspice run of every bench now first takes one of the machine's slots, one a core, and the loop
-bench's runs are served first. signoff starts eight bench corners at a time, each with up to four ngspice
-processes, and before the slots the load stood near 20; eight copies of one transistor deck at once cost 3%
-more processor time each than one alone, and twenty copies 23% more (runs outside CI). In this run the load
-stayed near 8, and the `osc` and `model` benches cost about a tenth less than before. The transistor runs did
-not: with the same 23,110 time points each, they took 27.6 to 30.3 core-minutes a corner here against 21.2
-to 22.2 in `signoff sim` runs of the same bench outside CI, where other benches shared the machine at a load
-of 5 to 15. Their processor time thus moves by about 30% with what runs beside them, and the budget has to be
-met with that margin.
+Every ngspice run of every bench first takes one of the machine's slots, one a core, and the loop bench's
+runs are served first. signoff starts eight bench corners at a time, each with up to four ngspice processes,
+and the slots keep the load near 8. Eight copies of that 6 ns run at once took 30.9 to 35.2 s each, against
+28.6 s for one alone shortly before, but with the machine's own speed moving as much as that, the cost of
+running side by side is not separated from it here.
+
+The transistor runs take 4.8 to 5 Newton iterations a time point with the time step at its 5 ps limit, and
+BSIM-CMG's evaluation is over 90% of their time. On the 6 ns run, abstol at 1 nA and vntol at 10 or 100 µV
+left the iterations within 6% of the default's (run side by side outside CI), and reltol at 2e-3 cut them by
+6%, which loosens the run and is not in. The whole unstepped run in lock at tt with abstol at 10 pA took 616 s
+against 612 s at the default, with the same errors to 0.001 ps. A 10 ps limit or gear moved the ring's
+frequency by 0.5% and cost more. None of these is in. The 16 ns hold before cp_en is needed at ss: there the
+converter's amplifier and replica settle over about 8 ns from their solved operating point, vcp rising by 0.18
+mV, and the ring's frequency falls 0.14% meanwhile, where at tt and ff it settles within 2 ns (the open run's
+deck of the previous landing's CI run at ss, rerun outside CI with the converter's nodes probed).
 
 The settling run at ss spent its time in Newton iterations, 7.3 a time point against 3.2 at tt with about
-the same number of points (ngspice's statistics over the deck's first 150 ns, outside CI). At -40 °C the
-currents of devices that are off converged slowly against the default abstol of 1 pA. At 10 pA, a quarter of
-the pump's smallest leakage there, it takes 3.0 iterations a point, and the run cost 6.37 core-minutes in
-this CI run against 17.1 before. The lock error moved from 1.281 to 1.247 ps at ss, 0.0308 to 0.0376 ps at tt
-and 0.0002 to 0.0001 ps at ff, and the start error, settling time, final vctrl and biases stayed the same.
-The transistor runs take 4.8 Newton iterations a time point with the time step at its 5 ps limit. In 6 ns
-probes of their deck, abstol at 100 pA cut their processor time by 8 to 12%, but the whole unstepped run in
-lock at tt with abstol at 10 pA took 616 s against 612 s at the default, side by side on an otherwise idle
-machine, with the same errors to 0.001 ps. A 10 ps limit or gear moved the ring's frequency by 0.5% and cost
-more. None of these is in. Seven mismatch runs beside a 6 ns probe slowed it by 4%, so which neighbour makes
-the transistor runs cost 30% more in CI is still open.
+the same number of points. At -40 °C the currents of devices that are off converged slowly against the
+default abstol of 1 pA; at 10 pA, a quarter of the pump's smallest leakage there, it takes 3.0 iterations a
+point, and cost 6.1 core-minutes in this CI run against 17.1 two landings ago.
 
-The longest chain is the loop bench at one corner: calibration, then the settling run beside the two open
-runs and the two runs in lock, 18 to 20 minutes here. signoff started the loop bench at tt and ss 9 and
-10 minutes into the run and at ff after 18, so that chain ended the run. By count, the same 296 core-minutes
-on 4 cores would take about 74 minutes and on 2 cores about 148, over CI's 120-minute limit, so a 2-core
-machine cannot land a change until the transistor runs cost less. The flow's bench, still to come, adds one
-ORFS run of the controller, which runs beside the benches above; the longest chain stays the loop bench
-unless that flow takes longer than about 20 minutes.
+The longest chain is the loop bench at one corner: calibration, then the settling run beside the open run and
+the two runs in lock. signoff started the loop bench at tt, ss and ff 10, 10 and 22 minutes into the run, and
+the chain at ff, 15 minutes, ended it. By count, this run's 284 core-minutes on 4 cores would take about 71
+minutes and on 2 cores about 142, over CI's 120-minute limit; at the fastest speed measured here, about 234
+core-minutes, 59 and 117 minutes. So a 2-core machine lands a change only at this machine's best speed, and
+not with the flow's bench added. The flow's bench, still to come, adds one ORFS run of the controller, which
+runs beside the benches above; the longest chain stays the loop bench unless that flow takes longer than about
+20 minutes.
 
 ## Layout
 
