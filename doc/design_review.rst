@@ -289,8 +289,8 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - The README's bench-cost table and CI's measured time. The settling run at ss fell from 57 minutes of
        one core (``signoff sim`` of an earlier bench) to 17.1 in the clean-clone CI run of 5df8e7f and 6.37 in
        that of 74b18d8, and the transistor runs are three, not four, since 71d5152. Not met: the same
-       benches cost 239 to 296 core-minutes in three runs of 5590e8f, and this work 275 to 318 in three runs
-       of 71d5152 and 7e318eb, with the machine's own speed moving by up to half between them (see the
+       benches cost 239 to 296 core-minutes in three runs of 5590e8f, and these 275 to 318 in four runs of
+       71d5152, 7e318eb and 7d8ebcb, with the machine's own speed moving by up to half between them (see the
        README).
    * - R22
      - Kv at ff (1.8 to 1.9 GHz/V) is a second cause, the swing amplifier running out of range, not the slow

@@ -114,7 +114,7 @@ What is open, each with its reason in `signoff/pending`:
   held currents, so their bandwidth and margin at ff are optimistic: scaled by 0.703, the ff parameters give
   a least bandwidth of 5.96 MHz against 6 (a model-only estimate, not a bench figure). The fix is bias pass
   devices sized with the leg.
-- CI's cost: 275 to 318 core-minutes in this landing's three clean-clone runs against the 240 budgeted, and
+- CI's cost: 275 to 318 core-minutes in this landing's four clean-clone runs against the 240 budgeted, and
   the loop bench at ss 33.8 to 37.3 against the 30 aimed at; of the whole, 69 to 73 are the three runs of the
   whole core on transistors. The machine's own speed moved by up to half over the same hours (see What CI
   runs).
@@ -200,7 +200,9 @@ at that moment's speed. The previous landing's three runs of the same benches, 2
 core-minutes, moved with it. At the speed of the fastest of them (commit 5590e8f, 239 core-minutes, 62.8 of
 them the four transistor runs), this landing's work would be about 234 core-minutes, since its three
 transistor runs are 9% fewer simulated nanoseconds than the four and nothing else changed in what is run;
-that is an estimate by count, not a run.
+that is an estimate by count, not a run. A clean-clone run of commit 7d8ebcb, which adds these documents and
+the pending list's new row to 7e318eb, gave every figure the same in 38 minutes and 290 core-minutes, with the
+same 6 ns run at 37.8 s before it and 39.1 s after.
 
 Every ngspice run of every bench first takes one of the machine's slots, one a core, and the loop bench's
 runs are served first. signoff starts eight bench corners at a time, each with up to four ngspice processes,
