@@ -373,7 +373,7 @@ def fb_edge_after(path, name, time, level):
 def reference_delay(fb_edge, error):
     """Delay of the reference source that puts a ref edge at fb_edge - error, no earlier than FIRST_REF. A ref
     edge is where the reference crosses half the supply, as the detector and the error measurement see it, half
-    way up its REF_RISE edge: aligning the edge's start there put every error about 10 ps early."""
+    way up its REF_RISE edge: aligning the edge's start there read every error about 10 ps more negative."""
     edge = fb_edge - error
     return FIRST_REF + (edge - REF_RISE / 2 - FIRST_REF) % TREF, edge
 

@@ -59,7 +59,8 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff
 The whole loop on transistors (`make whole-loop`, commit 19f65d7 of the same circuits, outside CI) locks from
 the preset at every corner: lock error 0.005 ps at tt, 1.27 ps at ss and 0.002 ps at ff, settled 224, 545 and
 276 ns after cp_en, with spurs of -75.8, -67.8 and -67.8 dBc and 10.25, 8.05 and 13.55 mW. It was not rerun
-for this landing, which changes no circuit.
+for this landing, which changes no circuit; its bench aligns the reference's edge as the loop bench now does,
+10 ps later than in that run.
 
 This landing changes the loop bench, not the circuits. Its two transistor runs in lock used to wait for a
 second open run of the whole core from the moved start, which found the fb edge that the reference is aligned
@@ -190,7 +191,7 @@ rows passed, each of the others standing in `signoff/pending`. Two clean-clone r
 has the three transistor runs but not the reference's alignment, gave every figure the same as each other, in
 44 minutes and 318 core-minutes and in 36 minutes and 275 core-minutes; against the previous landing's runs
 only the loop bench's in-lock figures moved. Every bench cost more than in the previous landing's last run,
-the ones that this landing does not change too: `osc` 1.10 to 1.55 times as much over the three runs, `model`
+the ones that this landing does not change too: `osc` 1.10 to 1.55 times as much over the four runs, `model`
 1.17 to 1.41 and `mismatch` 1.22 to 1.33. The machine itself was slower. One fixed ngspice run (the first
 6 ns of the unstepped run in lock at tt, 1,239 time points, processor time), run alone on the otherwise idle
 machine, took 28.6 s, then 38.4, 42.3 and 34.8 s within the next 35 minutes; 32.6 s before the first CI run
