@@ -1,8 +1,8 @@
 * TSPC divider block testbench
 
-* The input runs at 7.17 GHz at every corner, 1.1 times the fastest trial of the controller's searches that
-* the oscillator benches measure: the range search's first trial (range 0, band 8 on vmid) at ss, -40 C and
-* passives -20%, 6.52 GHz in the ring's small-swing mode.
+* The input runs at 7.17 GHz at every corner, over 1.1 times the fastest trial of the controller's searches
+* that the oscillator benches measure: the range search's first trial (range 4, band 8 on vmid) at ss, -40 C
+* and passives -20%, 5.73 GHz.
 .param fin=7.17e9
 .param tin={1/fin}
 .param edge=15p

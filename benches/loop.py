@@ -205,7 +205,7 @@ def core_lines(split=False):
     samplers on a supply of their own."""
     phases = " ".join(f"ph{k}" for k in range(8))
     lanes = "vdd_lanes" if split else "vdd"
-    lines = [f"xcore ref iref {phases} fb div2 band0 band1 band2 band3 range0 range1 trim0 trim1 trim2 trim3 "
+    lines = [f"xcore ref iref {phases} fb div2 band0 band1 band2 band3 range0 range1 range2 trim0 trim1 trim2 trim3 "
              "trim4 ratio0 ratio1 sel0 sel1 cp_en preset vdd 0 pll_core", "cdiv2load div2 0 2f"]
     if split:
         lines.append("vsupply_lanes vdd_lanes vdd 0")
@@ -216,7 +216,8 @@ def core_lines(split=False):
 
 def preset_start(corner, code, band, trim, pump_on):
     """R7 start: preset closed and vmid on the mux until HOLD, then the pump takes over."""
-    static = bits("band", band, 4) + bits("range", code, 2) + bits("trim", trim, 5) + bits("ratio", RATIO, 2)
+    static = bits("band", band, 4) + bits("range", code, osc.RANGE_BITS) + bits("trim", trim, 5) + \
+        bits("ratio", RATIO, 2)
     stepped = {"cp_en": (0, 1 if pump_on else 0), "preset": (1, 0), "sel0": (0, 0), "sel1": (1, 0)}
     return drive(corner, static, stepped, HOLD)
 
@@ -343,8 +344,8 @@ def in_lock_deck(corner, code, band, trim, state, converter, ref_delay, pump_on,
     0 gives the same source without the step."""
     lines = bench_head("Octaphase loop, whole core on transistors started in lock", ref_delay, step, stop,
                        corner["vdd"], split=True)
-    static = bits("band", band, 4) + bits("range", code, 2) + bits("trim", trim, 5) + bits("ratio", RATIO, 2) + \
-        [("preset", 0), ("sel0", 0), ("sel1", 0)]
+    static = bits("band", band, 4) + bits("range", code, osc.RANGE_BITS) + bits("trim", trim, 5) + \
+        bits("ratio", RATIO, 2) + [("preset", 0), ("sel0", 0), ("sel1", 0)]
     lines += drive(corner, static, {"cp_en": (0, 1 if pump_on else 0)}, HOLD_IN_LOCK)
     lines += core_lines(split=True)
     lines += start_state(corner, state)

@@ -30,6 +30,7 @@ STOP = 4.0e-9            # twelve cycles at 4 GHz after the start-up
 SEARCH_STOP = 2.6e-9
 PHASES = tuple(f"v(ph{k})" for k in range(8))
 CONVERTER = ("v(xclock.vcn)", "v(xclock.vcp)")
+RING_NODE = osc.RING_NODE
 WORKERS = 4              # one ngspice process and one run folder a worker
 
 
@@ -127,8 +128,8 @@ def converter_state(netlist, code, vtune, vdd, name, folder):
              *(line.replace("vdd", "vdd_op") for line in osc.iref_source("iref_op")),
              *osc.range_levels(code, vdd, "range_op"),
              "vcpen_op cpen_op 0 {vdd}",
-             f"xconverter_op vtune_op vcn_op vcp_op range_op0 range_op1 range_opb0 range_opb1 cpen_op iref_op vdd_op 0 "
-             f"{converter}",
+             f"xconverter_op vtune_op vcn_op vcp_op range_op0 range_op1 range_op2 range_opb0 range_opb1 range_opb2 "
+             f"cpen_op iref_op vdd_op 0 {converter}",
              ".control", "op", "echo state_vcn = $&v(vcn_op)", "echo state_vcp = $&v(vcp_op)",
              *(f"echo state_{node} = $&v(xconverter_op.{node})" for node in osc.CONVERTER_NODES),
              "echo state_iref = $&v(iref_op)", ".endc", ".end"]
@@ -146,8 +147,9 @@ def clock_run(netlist, code, band, vtune, vdd, stop, name, folder, step=STEP):
              ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
              f"alter vtune dc={vtune:.5f}"]
     lines += [f"alter vbit{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
-    lines += [f"alter vrangebit{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(2)]
-    lines += [f"tran {step:.0e} {stop:.3e} uic", f"wrdata {name}.txt {' '.join(PHASES + CONVERTER)}", ".endc", ".end"]
+    lines += [f"alter vrangebit{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(osc.RANGE_BITS)]
+    lines += [f"tran {step:.0e} {stop:.3e} uic", f"wrdata {name}.txt {' '.join(PHASES + CONVERTER + (RING_NODE,))}",
+              ".endc", ".end"]
     common.ngspice("\n".join(lines) + "\n", name, 30, folder)
     path = common.workdir() / folder / f"{name}.txt"
     if not path.exists():
@@ -190,8 +192,7 @@ def band_search(nominal, vdd):
             measured[(code, band)] = frequency(path, vdd, SEARCH_STOP)
         return measured[(code, band)]
 
-    chosen = next((code for code in range(osc.RANGES - 1) if calibration.search_count(
-        at_vmid(osc.SEARCH_BAND, code)) >= calibration.range_target()), osc.RANGES - 1)
+    chosen = osc.range_search(lambda code: calibration.search_count(at_vmid(osc.SEARCH_BAND, code)))
     band = 0
     for bit in (3, 2, 1, 0):
         if at_vmid(band | (1 << bit)) <= TARGET:
@@ -281,7 +282,8 @@ def tuned(netlist, code, band, shorts, fulls, curve, ratio, vdd, name, folder):
 
 
 def phase_figures(path, vdd):
-    """Spacings, worst spacing error and duty of every phase over the window."""
+    """Spacings, worst spacing error and duty of every phase over the window, and the ring's single-ended swing
+    (vdd less a ring node's low level), so a seed that runs outside the regime that the replica sets shows."""
     figures = common.values(common.measure("spacing", path, "--signals", ",".join(PHASES), "--level", vdd / 2,
                                            "--ideal", IDEAL_PS * 1e-12, "--from", SETTLE, "--to", STOP))
     spacings = [figures[f"spacing_{k}_ps"] for k in range(8)]
@@ -290,7 +292,15 @@ def phase_figures(path, vdd):
         own = common.values(common.measure("duty", path, "--signal", phase, "--level", vdd / 2,
                                            "--from", SETTLE, "--to", STOP))
         duties.append((own["duty_min_pct"], own["duty_max_pct"]))
-    return spacings, figures["spacing_error_ps"], duties
+    return spacings, figures["spacing_error_ps"], duties, ring_swing(path, vdd, STOP)
+
+
+def ring_swing(path, vdd, stop):
+    """vdd less the low level of a ring node after the start-up."""
+    levels = common.values(common.measure("levels", path, "--signal", RING_NODE, "--from", SETTLE, "--to", stop))
+    if "low_v" not in levels:
+        raise common.BenchError(f"the levels of {RING_NODE} in {path.name} were not printed")
+    return vdd - levels["low_v"]
 
 
 class OutOfWindow(common.BenchError):
@@ -319,6 +329,10 @@ def seed_run(found, top, seed, code, band, vtune, nominal, vdd):
         try:
             first = clock_run(netlist, code, band, vtune, vdd, SEARCH_STOP, f"{name}_run0", folder, SEARCH_STEP)
             shorts.append((vtune, frequency(first, vdd, SEARCH_STOP)))
+            swing = ring_swing(first, vdd, SEARCH_STOP)
+            if swing < osc.SWING_LEAST:
+                raise common.BenchError(f"seed {seed} runs outside the ring's regime at band {band}: "
+                                        f"{shorts[0][1] / 1e9:.3f} GHz with {swing:.3f} V of swing")
             linear = vtune + (TARGET - shorts[0][1]) / nominal["kv"]
             if not osc.MARGIN <= linear <= vdd - osc.MARGIN:
                 raise OutOfWindow(f"{name} needs vtune {linear:.3f} V at band {band}, outside the window, to reach "
@@ -340,8 +354,8 @@ def seed_run(found, top, seed, code, band, vtune, nominal, vdd):
             vtune, name = osc.VMID, f"{folder}_band{band:02d}"
     else:
         raise common.BenchError(f"seed {seed} needs more than {BAND_STEPS} band steps from the nominal band")
-    spacings, error, duties = phase_figures(path, vdd)
-    return {"seed": seed, "band": band, "vtune": vtune, "frequency": measured, "runs": len(shorts) + len(fulls),
+    spacings, error, duties, swing = phase_figures(path, vdd)
+    return {"seed": seed, "swing": swing, "band": band, "vtune": vtune, "frequency": measured, "runs": len(shorts) + len(fulls),
             "all_runs": runs, "spacings": spacings, "error": error, "duties": duties, "devices": len(offsets),
             "offset_sigma": statistics.pstdev([shift * math.sqrt(fins) for shift, fins in offsets.values()])}
 
@@ -367,7 +381,7 @@ def run():
     # nominal vtune for 4 GHz, and how far a full run's frequency lies above a short run's
     path, start, measured = tuned(nominal, code, band, [], [], curve, 1.0, vdd, "nominal", "nominal")
     ratio = measured / curve_at(curve, start)
-    spacings, error, duties = phase_figures(path, vdd)
+    spacings, error, duties, swing = phase_figures(path, vdd)
     common.report("range", code)
     common.report("band", band)
     common.report("kv_ghz_per_v", kv / 1e9)
@@ -375,22 +389,27 @@ def run():
     common.report("nominal_spacing_error_ps", error)
     common.report("nominal_duty_min_pct", min(low for low, _ in duties))
     common.report("nominal_duty_max_pct", max(high for _, high in duties))
+    common.report("nominal_swing_v", swing)
 
     # every seed, retuned from the nominal vtune
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda seed: seed_run(found, top, seed, code, band, start,
                                                       {"curve": curve, "ratio": ratio, "kv": kv}, vdd), SEEDS))
 
-    lines = ["# seed band vtune_v frequency_hz runs spacing_0..7_ps worst_error_ps duty_min_0..7_pct "
+    lines = ["# seed band vtune_v frequency_hz runs swing_v spacing_0..7_ps worst_error_ps duty_min_0..7_pct "
              "duty_max_0..7_pct (runs on the last band)"]
     for result in results:
-        lines.append(" ".join([str(result["seed"]), str(result["band"]), f"{result['vtune']:.5f}", f"{result['frequency']:.6e}",
-                               str(result["runs"]), *(f"{s:.3f}" for s in result["spacings"]), f"{result['error']:.3f}",
+        lines.append(" ".join([str(result["seed"]), str(result["band"]), f"{result['vtune']:.5f}",
+                               f"{result['frequency']:.6e}", str(result["runs"]), f"{result['swing']:.4f}",
+                               *(f"{s:.3f}" for s in result["spacings"]), f"{result['error']:.3f}",
                                *(f"{low:.3f}" for low, _ in result["duties"]),
                                *(f"{high:.3f}" for _, high in result["duties"])]))
     (common.workdir() / "mismatch_seeds.txt").write_text("\n".join(lines) + "\n")
 
     # worst cases, with their seed and phase
+    narrowest = min(results, key=lambda result: result["swing"])
+    common.report("seed_swing_min_v", narrowest["swing"])
+    common.report("seed_swing_min_seed", narrowest["seed"])
     worst = max(results, key=lambda result: result["error"])
     index = max(range(8), key=lambda k: abs(worst["spacings"][k] - IDEAL_PS))
     common.report("spacing_error_ps", worst["error"])

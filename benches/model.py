@@ -214,7 +214,8 @@ def measure_mux(corner, filter_rc):
               "xfilter vctrl vpreset preset 0 loop_filter",
               *osc.range_levels(1, vdd),
               "vconverter_en converter_en 0 0",
-              "xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 converter_en irefclock vdd 0 converter",
+              "xconverter vtune vcn vcp range0 range1 range2 rangeb0 rangeb1 rangeb2 converter_en irefclock vdd 0 "
+              "converter",
               "cvtuneload vtune 0 {5f*cscale*wire}",
               ".ic v(vctrl)=0 v(xfilter.mid)=0", ".tran 10p 160n"]
     lines += control_block(["run", "wrdata mux.txt v(preset) v(vctrl) v(xfilter.mid) v(vpreset) v(vtune)"])
@@ -597,7 +598,7 @@ def write_parameters(path, corner, filter_rc, taps, pump, detector, poles, point
 def step_parameters(corner, code, band, trim, curve, path):
     """Parameters for the model's phase-step run at one range, band and trim, which it holds, so only that curve is
     used: the calibration's own points, {vtune: Hz}, and two more beside vmid. Each other band gets that curve times
-    1.05 a band and each other range 1.2 a code, so the file is complete; no figure reads them. The pump's currents are those of the
+    1.05 a band and each other range RANGE_STEP a code, so the file is complete; no figure reads them. The pump's currents are those of the
     detector's pulses at the trim: every code's current held on is scaled by that trim's pulse current over its
     held one, so the model's sum of the legs at the trim gives the pulse current."""
     filter_rc = filter_values(corner)
@@ -625,11 +626,11 @@ def step_parameters(corner, code, band, trim, curve, path):
     values = [{**curve, **beside}[vtune] for vtune in points]
     table = {other: [value * 1.05 ** (other - band) for value in values] for other in range(osc.BANDS)}
     middle = table[8][points.index(VMID)]
-    ranges = (code, [middle * 1.2 ** (other - code) for other in range(osc.RANGES)])
+    ranges = (code, [middle * osc.RANGE_STEP ** (other - code) for other in range(osc.RANGES)])
     comments = [f"corner {corner['name']}, phase-step run at range {code}, band {band}: only that band is measured, "
                 f"at the calibration's points and {NEAR_OFFSET * 1e3:.0f} mV either side of vmid; the other bands are "
                 f"its curve times 1.05 a band and the other ranges "
-                f"1.2 a code, and are not used by that run",
+                f"{osc.RANGE_STEP} a code, and are not used by that run",
                 f"pump at trim {trim} through the detector, from the charge that fb {PULSE_ERROR * 1e12:.0f} ps late or "
                 f"early adds to each half: {pulses['up']:.4g} A (up) and {pulses['dn']:.4g} A (dn) against "
                 f"{held_current(held, 'up', trim):.4g} A and {held_current(held, 'dn', trim):.4g} A held on; every "
@@ -651,7 +652,7 @@ def run():
         return taps, measure_pump(corner, taps["vmid_v"])
 
     # The edge points first, with the control path's blocks and band 8 on vmid at every range alongside: band 15
-    # at range 3 on vhi must reach the target of N = 18 and band 0 at range 0 on vlo must stay under that of
+    # at the top range on vhi must reach the target of N = 18 and band 0 at range 0 on vlo must stay under that of
     # N = 14, or the controller's calibration fails at that rate whatever the other bands and ranges do.
     jobs = [(1, control_path), (1, lambda: measure_pfd(corner, VMID)),
             (1, frequency_job(corner, [(top, VHI)], "ring_edge_high", osc.RANGES - 1)),
@@ -679,8 +680,7 @@ def run():
         raise common.BenchError(f"band {osc.SEARCH_BAND} on vmid has no oscillation at one range: {dead[0]}")
 
     # the range that the search keeps at N = 16, and every band's vmid there
-    code = next((code for code in range(osc.RANGES - 1)
-                 if count(by_range[code]) >= calibration.range_target(16)), osc.RANGES - 1)
+    code = osc.range_search(lambda other: count(by_range[other]), 16)
     common.report("param_range_n16", code)
     measured = {(osc.SEARCH_BAND, VMID): by_range[code]}
     vmid_runs = [(band, VMID) for band in range(osc.BANDS) if band != osc.SEARCH_BAND]

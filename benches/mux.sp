@@ -28,8 +28,10 @@ xbr0 vdd range0 vdd 0 bit_driver
 xbr1 0 range1 vdd 0 bit_driver
 xbrb0 0 rangeb0 vdd 0 bit_driver
 xbrb1 vdd rangeb1 vdd 0 bit_driver
+xbr2 0 range2 vdd 0 bit_driver
+xbrb2 vdd rangeb2 vdd 0 bit_driver
 xbce 0 converter_en vdd 0 bit_driver
-xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 converter_en irefclock vdd 0 converter
+xconverter vtune vcn vcp range0 range1 range2 rangeb0 rangeb1 rangeb2 converter_en irefclock vdd 0 converter
 .ic v(vctrl)=0 v(xfilter.mid)=0
 
 .options method=trap

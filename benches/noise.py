@@ -439,7 +439,7 @@ def converter_noise(vdd, weight_vcn, weight_vcp, kv, code):
               "iclock vdd irefclock {20u/rscale}", "riclock vdd irefclock 1meg noisy=0",
               *osc.range_levels(code, vdd),
               "vcpen cp_en 0 {vdd}",
-              "xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 cp_en irefclock vdd 0 converter",
+              "xconverter vtune vcn vcp range0 range1 range2 rangeb0 rangeb1 rangeb2 cp_en irefclock vdd 0 converter",
               # ideal weighting in the bench: the ring's frequency noise over Kv
               f"bsum sum 0 v = ({weight_vcn:.6e} * v(vcn) + {weight_vcp:.6e} * v(vcp)) / {kv:.6e}",
               ".options sparse", ".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",

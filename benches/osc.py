@@ -18,7 +18,9 @@ RATIO = 1                # divider code of /8, so the divider runs as in the loo
 N = 16
 TREF = 4e-9
 SEARCH_CYCLES = 16       # reference cycles a band trial counts
-RANGES = 4
+RANGES = 8
+RANGE_BITS = 3
+RANGE_STEP = 1.08          # the converter's nominal current step from one range code to the next
 SEARCH_BAND = 8          # the range search counts band 8 on vmid
 IREF = 20e-6             # iref is 20 uA / rscale, from a source with 1 MOhm in parallel
 DRIFT_TEMPS = (-40, 25, 85)
@@ -29,10 +31,16 @@ STEP = 5e-12
 SETTLE = 1.0e-9          # ring start-up from the kick, left out of the frequency
 STOP = 4.2e-9            # thirteen cycles at 4 GHz after SETTLE, five down to 1.6 GHz
 LEAST_CYCLES = 5
+SWING_STOP = 3.0e-9      # eight cycles at 4 GHz after SETTLE, five down to 2.5 GHz
 CONVERTER_DRIFT = 1e-3   # vcn and vcp must move less than this over the window
 HOLD_RELEASE = 0.3e-9    # vcn and vcp are held at their operating point until then
 SIGNAL = "v(ph0)"
-PROBES = (SIGNAL, "v(xclock.vcn)", "v(xclock.vcp)")
+CONTROLS = ("v(xclock.vcn)", "v(xclock.vcp)")
+RING_NODE = "v(xclock.r0)"
+TAIL_NODE = "v(xclock.xring.xstage0.tail)"
+PROBES = (SIGNAL, *CONTROLS, RING_NODE, TAIL_NODE)
+SWING_TARGET = 0.345     # the replica holds the ring's low level this far below vdd
+SWING_LEAST = 0.8 * SWING_TARGET
 WORKERS = 4
 SESSION_RUNS = 6         # runs in one ngspice session, so a vtune's sixteen bands spread over the workers
 
@@ -40,9 +48,10 @@ SESSION_RUNS = 6         # runs in one ngspice session, so a vtune's sixteen ban
 # that it showed after a start of two of its cycles, or LONG_STOP where it showed under two cycles; one still
 # short of LEAST_CYCLES there is dead.
 # Those runs take 50 steps a cycle but at most LONG_STEP, because at ss and -40 C the bit drivers' nodes
-# stopped the solver (time step too small) with steps of 20 ps and more.
+# stopped the solver (time step too small) with steps of 20 ps and more, and with 10 ps on band 0 at range 0
+# on vlo.
 LONG_STOP = 24e-9        # five cycles down to about 0.23 GHz
-LONG_STEP = 10e-12
+LONG_STEP = 5e-12
 STEPS_A_CYCLE = 50
 
 # Where a bench judges the divider, it is held in the count state just before fb rises (q0 to q4 = 1 0 1 1 0 at
@@ -121,14 +130,15 @@ def bench_cells():
         lines += [f"vbit{bit} bit{bit} 0 0", f"xbit{bit} bit{bit} band{bit} vdd 0 bit_driver"]
     for bit in range(2):
         lines += [f"vratio{bit} ratio_set{bit} 0 {{vdd*{(RATIO >> bit) & 1}}}",
-                  f"xratio{bit} ratio_set{bit} ratio{bit} vdd 0 bit_driver",
-                  f"vrangebit{bit} range_set{bit} 0 0", f"xrange{bit} range_set{bit} range{bit} vdd 0 bit_driver"]
+                  f"xratio{bit} ratio_set{bit} ratio{bit} vdd 0 bit_driver"]
+    for bit in range(RANGE_BITS):
+        lines += [f"vrangebit{bit} range_set{bit} 0 0", f"xrange{bit} range_set{bit} range{bit} vdd 0 bit_driver"]
     lines += ["vcpen cp_en_set 0 {vdd}", "xcpen cp_en_set cp_en vdd 0 bit_driver"]
     lines += iref_source("iref")
 
     phases = " ".join(f"ph{k}" for k in range(8))
-    lines.append(f"xclock vtune iref {phases} fb div2 band0 band1 band2 band3 range0 range1 ratio0 ratio1 cp_en vdd 0 "
-                 f"pll_clock")
+    lines.append(f"xclock vtune iref {phases} fb div2 band0 band1 band2 band3 range0 range1 range2 ratio0 ratio1 "
+                 f"cp_en vdd 0 pll_clock")
     lines += ["cdiv2load div2 0 2f", "cfbload fb 0 2f"]
     for k in range(8):
         lines += [f"xlane{k}_{lane} ph{k} vdd 0 sampler_load" for lane in range(4)]
@@ -164,7 +174,7 @@ def iref_source(node):
 def range_levels(code, vdd, prefix="range"):
     """The range bits and their complements as ideal levels, for the converter alone."""
     lines = []
-    for bit in range(2):
+    for bit in range(RANGE_BITS):
         high = (code >> bit) & 1
         lines += [f"v{prefix}{bit} {prefix}{bit} 0 {vdd if high else 0}",
                   f"v{prefix}b{bit} {prefix}b{bit} 0 {0 if high else vdd}"]
@@ -176,7 +186,8 @@ def converter_state(vtunes, vdd, name, code=0, header=None):
     starts with them settled: {vtune: (vcn, vcp, {inner node: V})}."""
     lines = [common.deck_head(f"Octaphase converter operating points, {name}", header), "vsupply vdd 0 {vdd}",
              f"vtune vtune 0 {VMID}", *iref_source("iref"), *range_levels(code, vdd), "vcpen cp_en 0 {vdd}",
-             "xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 cp_en iref vdd 0 converter", ".control"]
+             "xconverter vtune vcn vcp range0 range1 range2 rangeb0 rangeb1 rangeb2 cp_en iref vdd 0 converter",
+             ".control"]
     for index, vtune in enumerate(vtunes):
         lines += [f"alter vtune dc={vtune:.4f}", "op", f"echo state{index}_vcn = $&v(vcn)",
                   f"echo state{index}_vcp = $&v(vcp)"]
@@ -213,7 +224,7 @@ def deck(runs, vdd, vtune, state, name, code=0, header=None, divider=False):
     if divider:
         lines += hold({f"xclock.{node}": vdd * high for node, high in DIVIDER_STATE.items()}, "d", scripted=True)
     setting = [f"alter vtune dc={vtune:.4f}"]
-    setting += [f"alter vrangebit{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(2)]
+    setting += [f"alter vrangebit{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(RANGE_BITS)]
     lines += [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
     if not divider:
         lines += setting
@@ -363,7 +374,7 @@ def converter_drift(path, settle):
     ripple on them does not count as drift."""
     rows = path.read_text().split("\n")
     names = rows[0].split()
-    columns = [names.index(probe) for probe in PROBES[1:]]
+    columns = [names.index(probe) for probe in CONTROLS]
     samples = [[float(field) for field in row.split()] for row in rows[1:] if row.strip()]
     window = [sample for sample in samples if sample[0] >= settle]
     return max(abs(fitted_change([sample[0] for sample in window], [sample[column] for sample in window]))
@@ -416,6 +427,21 @@ def measured(path, band, vtune, settle, stop, level):
     return figures["cycles"], figures["frequency_hz"]
 
 
+def ring_levels(path, settle, stop, vdd):
+    """The ring's single-ended swing (vdd less the low level of a ring node), the lowest voltage across a cell's
+    tail, and the lowest and highest of vcn and vcp over the measured window."""
+    window = ("--from", settle, "--to", stop)
+    found = {}
+    for name, probe in (("ring", RING_NODE), ("tail", TAIL_NODE), ("vcn", CONTROLS[0]), ("vcp", CONTROLS[1])):
+        figures = common.values(common.measure("levels", path, "--signal", probe, *window))
+        if "low_v" not in figures or "high_v" not in figures:
+            raise common.BenchError(f"the levels of {probe} in {path.name} were not printed")
+        found[name] = figures
+    return {"swing": vdd - found["ring"]["low_v"], "tail": found["tail"]["low_v"],
+            "control_low": min(found["vcn"]["low_v"], found["vcp"]["low_v"]),
+            "control_high": max(found["vcn"]["high_v"], found["vcp"]["high_v"])}
+
+
 def divided(path, level):
     """The count of ring cycles in each fb period after HOLD_RELEASE, or None where no period is complete."""
     window = ("--level", level, "--from", HOLD_RELEASE)
@@ -429,11 +455,14 @@ def divided(path, level):
     return figures
 
 
-def frequencies(runs, name, corner=None, dead_allowed=False, code=0, header=None, divide=None):
+def frequencies(runs, name, corner=None, dead_allowed=False, code=0, header=None, divide=None, levels=None,
+                stop=STOP):
     """Frequency in Hz of each (band, vtune) run at range code, after the start-up, over LEAST_CYCLES cycles or
     more. A run with too few cycles is rerun once with a longer window; one still short is a Dead point where
     dead_allowed, and fails the bench otherwise. header, where given, replaces the corner's header file, and
-    corner then holds the vdd that it sets. divide, a Divide, judges the fb periods of every point."""
+    corner then holds the vdd that it sets. divide, a Divide, judges the fb periods of every point. levels, a
+    dict, gains the ring_levels of every live point as {(code, band, vtune): figures}. stop ends the first
+    window."""
     corner = corner or common.corner()
     folder = common.workdir()
     for old in folder.glob(f"{name}_*.txt"):
@@ -442,7 +471,7 @@ def frequencies(runs, name, corner=None, dead_allowed=False, code=0, header=None
     vtunes = sorted({vtune for _, vtune in runs})
     state = converter_state(vtunes, corner["vdd"], name, code, header)
 
-    first = {vtune: [(band, SETTLE, STOP, STEP) for band, point in runs if point == vtune] for vtune in vtunes}
+    first = {vtune: [(band, SETTLE, stop, STEP) for band, point in runs if point == vtune] for vtune in vtunes}
     found = {}
     again = {}
     divider = divide is not None
@@ -452,13 +481,15 @@ def frequencies(runs, name, corner=None, dead_allowed=False, code=0, header=None
             found[(band, vtune)] = frequency
             if divider:
                 divide.add(band, vtune, code, divided(path, level))
+            if levels is not None:
+                levels[(code, band, vtune)] = ring_levels(path, settle, stop, corner["vdd"])
             continue
         if cycles >= 2:
             period = 1 / frequency
             settle = max(SETTLE, 2 * period)
             stop = min(LONG_STOP, settle + 1.2 * LEAST_CYCLES * period)
         else:
-            period, settle, stop = (STOP - SETTLE) / 2, 2 * SETTLE, LONG_STOP
+            period, settle, stop = (stop - SETTLE) / 2, 2 * SETTLE, LONG_STOP
         # stop as the deck writes it, so the measured window ends on the last sample
         stop = float(f"{stop:.4e}")
         again.setdefault(vtune, []).append((band, settle, stop, min(LONG_STEP, max(STEP, period / STEPS_A_CYCLE))))
@@ -471,6 +502,8 @@ def frequencies(runs, name, corner=None, dead_allowed=False, code=0, header=None
                 divide.add(band, vtune, code, divided(path, level) if cycles >= LEAST_CYCLES else None)
             if cycles >= LEAST_CYCLES:
                 found[(band, vtune)] = frequency
+                if levels is not None:
+                    levels[(code, band, vtune)] = ring_levels(path, settle, stop, corner["vdd"])
             elif dead_allowed:
                 found[(band, vtune)] = Dead(band, vtune, cycles, stop - settle)
             else:
@@ -510,23 +543,40 @@ def search_target(n=N):
 
 
 def range_target(n=N):
-    """The range search keeps the first range whose band 8 on vmid counts 7/8 of the band search's target."""
-    return search_target(n) - n
+    """The range search keeps the smallest range whose band 8 on vmid counts the band search's target and an
+    eighth of N more, about 1.5% above it, which leaves band 8 in the middle of the window that band 0 and band 15
+    at vmid allow."""
+    return search_target(n) + n // 8
+
+
+def range_search(count, n=N):
+    """The controller's range search on count(code), band 8's count on vmid: a successive approximation from the
+    top bit for the largest code that falls short, then the code above it. Code 0 is tried only when every trial
+    reached the target, and the top code is kept without a further trial when every trial fell short."""
+    code = 0
+    for bit in (4, 2, 1):
+        if count(code | bit) < range_target(n):
+            code |= bit
+    if code == RANGES - 1:
+        return code
+    if code > 0:
+        return code + 1
+    return 0 if count(0) >= range_target(n) else 1
 
 
 def pick_range(corner=None, n=N, measured=None, divide=None):
-    """The controller's range search on transistor runs: band 8 on vmid at each range code from 0 up, keeping the
-    first that reaches range_target, or range 3 without a trial once range 2 falls short, as octaphase_ctrl does.
-    measured, {(code, band, vtune): Hz}, gains every point run."""
+    """The controller's range search on transistor runs, as octaphase_ctrl makes it. measured, {(code, band, vtune):
+    Hz}, gains every point run."""
     measured = {} if measured is None else measured
-    for code in range(RANGES - 1):
+
+    def count(code):
         key = (code, SEARCH_BAND, VMID)
         if key not in measured:
             measured[key] = frequencies([(SEARCH_BAND, VMID)], f"range{code}", corner, dead_allowed=True, code=code,
                                         divide=divide)[0]
-        if search_count(measured[key]) >= range_target(n):
-            return code
-    return RANGES - 1
+        return search_count(measured[key])
+
+    return range_search(count, n)
 
 
 def band_search(count, target):
@@ -568,9 +618,15 @@ def run():
     trials = {}
     code = searched_range(corner, divide, trials)
 
-    # every band at the window's ends and at vmid
+    # every band at the window's ends and at vmid, and beside them every band at vmid one range up for the swing
     runs = [(band, vtune) for band in range(BANDS) for vtune in window]
-    found = frequencies(runs, "osc_bands", corner, dead_allowed=True, code=code, divide=divide)
+    levels = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        main = pool.submit(frequencies, runs, "osc_bands", corner, True, code, None, divide, levels)
+        upper = pool.submit(swing_points, corner, code + 1, divide, levels) if code + 1 < RANGES else None
+        found = main.result()
+        above = upper.result() if upper else []
+    report_swing(levels, [value for value in found + above if not live(value)])
     table = {band: found[3 * band:3 * band + 3] for band in range(BANDS)}
     path = common.workdir() / "osc_points.txt"
     path.write_text("# band f_low f_mid f_high (Hz, 0 where the ring is dead), vtune " +
@@ -609,6 +665,27 @@ def run():
     divide.report()
 
 
+def swing_points(corner, code, divide, levels):
+    """Every band at vmid at one range code, for the ring's swing alone, over a shorter window."""
+    return frequencies([(band, VMID) for band in range(BANDS)], f"swing_range{code}", corner, dead_allowed=True,
+                       code=code, divide=divide, levels=levels, stop=SWING_STOP)
+
+
+def report_swing(levels, dead):
+    """The lowest single-ended swing of the ring over the points in levels, with the range, band and vtune where it
+    sits. Every point must give edges at the phase buffer, so a dead one withholds the figure."""
+    if dead:
+        common.withhold("swing_min_v", f"{len(dead)} of the swing's points give no edges at the phase buffer, the "
+                        f"first {dead[0]}")
+        return
+    (code, band, vtune), lowest = min(levels.items(), key=lambda item: item[1]["swing"])
+    common.report("swing_min_v", lowest["swing"])
+    common.report("swing_range", code)
+    common.report("swing_band", band)
+    common.report("swing_vtune_v", vtune)
+    common.report("swing_max_v", max(figures["swing"] for figures in levels.values()))
+
+
 def kv(corner, code, table, candidates, divide):
     """Kv of the band nearest the target, from two runs either side of vmid."""
     band = min(candidates, key=lambda b: abs(table[b][1] - TARGET))
@@ -624,23 +701,59 @@ def kv(corner, code, table, candidates, divide):
 
 def run_edges():
     """The two ends of the band range alone, for the crossings of the corners: band 0 at the bottom of the vtune
-    window and at vmid, band 15 at vmid and at the top, at the searched range. At a corner as it stands, where the
-    osc bench has those points, the frequency's drift over temperature and supply instead."""
+    window and at vmid, band 15 at vmid and at the top, at the searched range, with the ring's swing over every band
+    at vmid of that range and the next one up. At a corner as it stands, where the osc bench has those points, the
+    frequency's drift over temperature and supply instead. The headroom point runs in both."""
     corner = common.corner()
-    top = BANDS - 1
     divide = Divide()
     trials = {}
     code = searched_range(corner, divide, trials)
     report_trials(trials)
-    if own_corner(corner):
-        run_drift(corner, code, divide)
-    else:
-        runs = [(0, MARGIN), (0, VMID), (top, VMID), (top, corner["vdd"] - MARGIN)]
-        found = frequencies(runs, "osc_edges", corner, dead_allowed=True, code=code, divide=divide)
-        for name, value in zip(("band0_low_ghz", "band0_vmid_ghz", f"band{top}_vmid_ghz", f"band{top}_high_ghz"),
-                               found):
-            report_point(name, value)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        headroom = pool.submit(run_headroom, corner, divide)
+        if own_corner(corner):
+            run_drift(corner, code, divide)
+        else:
+            run_crossing(corner, code, divide, swing=not os.environ.get("SIGNOFF_CLKWIRE"))
+        headroom.result()
     divide.report()
+
+
+def run_crossing(corner, code, divide, swing):
+    """The band range's ends at a crossing, with every band at vmid of the searched range and the next one up for
+    the ring's swing where swing is set. The doubled-wire runs take the ends alone."""
+    top = BANDS - 1
+    middle = range(BANDS) if swing else (0, top)
+    runs = [(0, MARGIN), *((band, VMID) for band in middle), (top, corner["vdd"] - MARGIN)]
+    levels = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        main = pool.submit(frequencies, runs, "osc_edges", corner, True, code, None, divide, levels)
+        upper = pool.submit(swing_points, corner, code + 1, divide, levels) if swing and code + 1 < RANGES else None
+        found = main.result()
+        above = upper.result() if upper else []
+    if swing:
+        at_vmid = {key: value for key, value in levels.items() if key[2] == VMID}
+        report_swing(at_vmid, [value for value in found[1:-1] + above if not live(value)])
+    for name, value in zip(("band0_low_ghz", "band0_vmid_ghz", f"band{top}_vmid_ghz", f"band{top}_high_ghz"),
+                           (found[0], found[1], found[-2], found[-1])):
+        report_point(name, value)
+
+
+def run_headroom(corner, divide):
+    """The largest current that the cell carries: the top range and band 15 at the top of the vtune window. The
+    ring must still reach the top of the range there with its swing, its tail and vcn and vcp inside the rails."""
+    top = BANDS - 1
+    levels = {}
+    value = frequencies([(top, corner["vdd"] - MARGIN)], "osc_headroom", corner, True, RANGES - 1, None, divide,
+                        levels)[0]
+    report_point(f"band{top}_high_top_range_ghz", value)
+    if not live(value):
+        common.withhold("headroom_swing_v, headroom_tail_v, headroom_rail_margin_v", str(value))
+        return
+    (figures,) = levels.values()
+    common.report("headroom_swing_v", figures["swing"])
+    common.report("headroom_tail_v", figures["tail"])
+    common.report("headroom_rail_margin_v", min(figures["control_low"], corner["vdd"] - figures["control_high"]))
 
 
 def own_corner(corner):
@@ -659,8 +772,7 @@ def own_corner(corner):
 
 def run_drift(corner, code, divide):
     """Band 8 on vmid at the searched range, held while the temperature runs over DRIFT_TEMPS and, at the corner's
-    temperature, while vdd runs over DRIFT_SUPPLIES, at the corner's process and passives, with the headroom point
-    of range 3 in the same pool."""
+    temperature, while vdd runs over DRIFT_SUPPLIES, at the corner's process and passives."""
     original = common.env("SIGNOFF_HEADER")
     text = open(original).read()
     points = sorted({(temp, corner["vdd"]) for temp in DRIFT_TEMPS} |
@@ -678,12 +790,7 @@ def run_drift(corner, code, divide):
             jobs[(temp, vdd)] = pool.submit(frequencies, [(SEARCH_BAND, VMID)], f"drift{index}", setting, True, code,
                                             str(header), divide)
 
-        # headroom: the largest current that the cell carries, range 3 and band 15 at the top of the window
-        top = BANDS - 1
-        headroom = pool.submit(frequencies, [(top, corner["vdd"] - MARGIN)], "osc_headroom", corner, True,
-                               RANGES - 1, None, divide)
         found = {point: job.result()[0] for point, job in jobs.items()}
-        report_point(f"band{top}_high_range3_ghz", headroom.result()[0])
     for (temp, vdd), value in sorted(found.items()):
         report_point(f"band8_vmid_{temp:g}c_{vdd * 1e3:.0f}mv_ghz", value)
     dead = [value for value in found.values() if not live(value)]

@@ -52,8 +52,10 @@ xbr0 vdd range0 vdd 0 bit_driver
 xbr1 low range1 vdd 0 bit_driver
 xbrb0 low rangeb0 vdd 0 bit_driver
 xbrb1 vdd rangeb1 vdd 0 bit_driver
+xbr2 low range2 vdd 0 bit_driver
+xbrb2 vdd rangeb2 vdd 0 bit_driver
 xbce low converter_en vdd 0 bit_driver
-xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 converter_en irefclock vdd 0 converter
+xconverter vtune vcn vcp range0 range1 range2 rangeb0 rangeb1 rangeb2 converter_en irefclock vdd 0 converter
 
 * Disturbances, 10 ns each: 50 uA out of the pump's vbp at 300 ns, 5 uA out of vtune on vmid at
 * 400 ns and 100 uA out of vpreset at 500 ns. From 600 ns a 5 uA step out of vbp stays on, small

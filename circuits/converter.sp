@@ -1,5 +1,5 @@
 * Octaphase control converter
-.subckt converter vtune vcn vcp range0 range1 rangeb0 rangeb1 cp_en iref vdd vss
+.subckt converter vtune vcn vcp range0 range1 range2 rangeb0 rangeb1 rangeb2 cp_en iref vdd vss
 
 * iref and its copies
 Nref iref iref vss vss nmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=2.268e-06 pdej=2.268e-06 $ 0.5 uA a fin keeps the tails saturated at 0.1 V
@@ -48,33 +48,36 @@ Cfix fix vdd {4p*cscale}
 Nfbypassn fixraw cp_enb fix vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Nfbypassp fixraw cp_en fix vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 
-* both currents into the vcn diode, scaled by the range code: 1, 1.2, 1.44, 1.73
+* Both currents go into the vcn diode, scaled by the range code: bits 0 and 1 add legs for 1, 1.08, 1.166 and 1.26,
+* and bit 2 takes part of the diode off for another 1.36, so each code is about 1.08 times the one below.
 * The legs are switched at their drains, since a switch in a gate line adds its own noise.
 Nfix0 vcn fix sf0 vdd pmos_lvt l=42n nfin=230 asej=3.358e-13 adej=3.358e-13 psej=1.2528e-05 pdej=1.2528e-05 $ 288 uA, four fifths of the vcn current at vmid
 Rsf0 vdd sf0 {300*rscale}
 Ntune0 vcn tuned vdd vdd pmos_lvt l=42n nfin=48 asej=7.008e-14 adej=7.008e-14 psej=2.7e-06 pdej=2.7e-06 $ 1.2 times the tuning current
-Nfix1 leg1 fix sf1 vdd pmos_lvt l=42n nfin=46 asej=6.716e-14 adej=6.716e-14 psej=2.592e-06 pdej=2.592e-06
-Rsf1 vdd sf1 {1.5k*rscale}
-Ntune1 leg1 tuned vdd vdd pmos_lvt l=42n nfin=10 asej=1.46e-14 adej=1.46e-14 psej=7.02e-07 pdej=7.02e-07
+Nfix1 leg1 fix sf1 vdd pmos_lvt l=42n nfin=18 asej=2.6280e-14 adej=2.6280e-14 psej=1.0800e-06 pdej=1.0800e-06 $ 8% of the fixed current
+Rsf1 vdd sf1 {3.83k*rscale}
+Ntune1 leg1 tuned vdd vdd pmos_lvt l=42n nfin=4 asej=5.8400e-15 adej=5.8400e-15 psej=3.2400e-07 pdej=3.2400e-07
 Nswitch1 leg1 rangeb0 vcn vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nfix2 leg2 fix sf2 vdd pmos_lvt l=42n nfin=102 asej=1.4892e-13 adej=1.4892e-13 psej=5.616e-06 pdej=5.616e-06
-Rsf2 vdd sf2 {676*rscale}
-Ntune2 leg2 tuned vdd vdd pmos_lvt l=42n nfin=21 asej=3.066e-14 adej=3.066e-14 psej=1.188e-06 pdej=1.188e-06
+Nfix2 leg2 fix sf2 vdd pmos_lvt l=42n nfin=39 asej=5.6940e-14 adej=5.6940e-14 psej=2.2140e-06 pdej=2.2140e-06 $ 16.6%
+Rsf2 vdd sf2 {1.77k*rscale}
+Ntune2 leg2 tuned vdd vdd pmos_lvt l=42n nfin=8 asej=1.1680e-14 adej=1.1680e-14 psej=5.4000e-07 pdej=5.4000e-07
 Nswitch2 leg2 rangeb1 vcn vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
-Nfix3 leg3 fix sf3 vdd pmos_lvt l=42n nfin=21 asej=3.066e-14 adej=3.066e-14 psej=1.188e-06 pdej=1.188e-06 $ on for code 3 alone, through two switches in series
-Rsf3 vdd sf3 {3.29k*rscale}
-Ntune3 leg3 tuned vdd vdd pmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Nfix3 leg3 fix sf3 vdd pmos_lvt l=42n nfin=3 asej=4.3800e-15 adej=4.3800e-15 psej=2.7000e-07 pdej=2.7000e-07 $ 1.3%, on for codes 3 and 7, through two switches in series
+Rsf3 vdd sf3 {23k*rscale}
+Ntune3 leg3 tuned vdd vdd pmos_lvt l=42n nfin=1 asej=1.4600e-15 adej=1.4600e-15 psej=1.6200e-07 pdej=1.6200e-07
 Nswitch3a leg3 rangeb0 leg3m vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Nswitch3b leg3m rangeb1 vcn vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Nvcn vcn vcn vss vss nmos_lvt l=42n nfin=256 asej=3.7376e-13 adej=3.7376e-13 psej=1.3932e-05 pdej=1.3932e-05 $ 1:1.7 to a cell's 432 base tail fins, for 3.3 GHz at band 8, range 0 and vmid
+Nvcn vcn vcn vss vss nmos_lvt l=42n nfin=212 asej=3.0952e-13 adej=3.0952e-13 psej=1.1556e-05 pdej=1.1556e-05 $ with Nvcnb 1:1.25 to a cell's 360 base tail fins, so band 8 at range 0 stays under 4.3 GHz at ss with passives -20%
+Nvcnb vcnb vcn vss vss nmos_lvt l=42n nfin=77 asej=1.1242e-13 adej=1.1242e-13 psej=4.2660e-06 pdej=4.2660e-06 $ off for range codes 4 to 7, which raises every ring current by 289/212 = 1.36
+Nvcnsw vcn rangeb2 vcnb vss nmos_lvt l=21n nfin=32 asej=4.6720e-14 adej=4.6720e-14 psej=1.8360e-06 pdej=1.8360e-06 $ in the drain, so no switch sits in the ring's gate line
 
 * replica of one quarter of a cell's base, fully steered, with the other side's cross device off
 * Its current noise moves the ring's swing as much as the same share of vcn's current would.
-Nrtail rtail vcn vss vss nmos_lvt l=42n nfin=108 asej=1.5768e-13 adej=1.5768e-13 psej=6.048e-06 pdej=6.048e-06
+Nrtail rtail vcn vss vss nmos_lvt l=42n nfin=90 asej=1.3140e-13 adej=1.3140e-13 psej=4.9680e-06 pdej=4.9680e-06 $ a quarter of the cell's 360 base tail fins
 Nrin replica vdd rtail vss nmos_lvt l=21n nfin=96 asej=1.4016e-13 adej=1.4016e-13 psej=5.4e-06 pdej=5.4e-06
-Nrdiode replica replica vdd vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.944e-06 pdej=1.944e-06
-Nrctrl replica vcp vdd vdd pmos_lvt l=21n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=2.376e-06 pdej=2.376e-06
-Nrcross replica vdd vdd vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.944e-06 pdej=1.944e-06
+Nrdiode replica replica vdd vdd pmos_lvt l=21n nfin=27 asej=3.9420e-14 adej=3.9420e-14 psej=1.5660e-06 pdej=1.5660e-06
+Nrctrl replica vcp vdd vdd pmos_lvt l=21n nfin=33 asej=4.8180e-14 adej=4.8180e-14 psej=1.8900e-06 pdej=1.8900e-06
+Nrcross replica vdd vdd vdd pmos_lvt l=21n nfin=27 asej=3.9420e-14 adej=3.9420e-14 psej=1.5660e-06 pdej=1.5660e-06
 
 * swing amplifier: vcp falls until the replica's low level sits at vswing
 Natail atail pbias vdd vdd pmos_lvt l=42n nfin=160 asej=2.336e-13 adej=2.336e-13 psej=9.072e-06 pdej=9.072e-06 $ 80 uA, against the amplifier's noise
@@ -107,6 +110,7 @@ Cw_leg1 leg1 vss {0.15f*cscale*wire}
 Cw_leg2 leg2 vss {0.15f*cscale*wire}
 Cw_leg3 leg3 vss {0.15f*cscale*wire}
 Cw_leg3m leg3m vss {0.15f*cscale*wire}
+Cw_vcnb vcnb vss {0.15f*cscale*wire}
 Cw_rtail rtail vss {0.15f*cscale*wire}
 Cw_replica replica vss {0.15f*cscale*wire}
 Cw_atail atail vss {0.15f*cscale*wire}

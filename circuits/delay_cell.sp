@@ -4,40 +4,40 @@
 * input pair and base tail
 Ninp outn inp tail vss nmos_lvt l=21n nfin=384 asej=5.6064e-13 adej=5.6064e-13 psej=2.0844e-05 pdej=2.0844e-05 $ eight times the first cut, for the phase-spacing budget
 Ninn outp inn tail vss nmos_lvt l=21n nfin=384 asej=5.6064e-13 adej=5.6064e-13 psej=2.0844e-05 pdej=2.0844e-05 $ matched to Ninp
-Ntail tail vcn vss vss nmos_lvt l=42n nfin=432 asej=6.3072e-13 adej=6.3072e-13 psej=2.3436e-05 pdej=2.3436e-05 $ base weight 18 at 24 fins a weight; always on, so band 0 has its own tail and loads
+Ntail tail vcn vss vss nmos_lvt l=42n nfin=360 asej=5.2560e-13 adej=5.2560e-13 psej=1.9548e-05 pdej=1.9548e-05 $ base weight 15 at 24 fins a weight, so the first band step stays under 5%; always on
 
 * base loads
-Ndiodep outp outp vdd vdd pmos_lvt l=21n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06 $ 120 diode fins to 432 tail fins, so the diode alone never holds the converter's swing at ff and 85 C
-Nctrlp outp vcp vdd vdd pmos_lvt l=21n nfin=160 asej=2.336e-13 adej=2.336e-13 psej=8.748e-06 pdej=8.748e-06 $ carries what the diode does not at the converter's swing
-Ncrossp outp outn vdd vdd pmos_lvt l=21n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06 $ equal to the diode; the vcp device keeps the net load positive, so the cell cannot latch
-Ndioden outn outn vdd vdd pmos_lvt l=21n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06
-Nctrln outn vcp vdd vdd pmos_lvt l=21n nfin=160 asej=2.336e-13 adej=2.336e-13 psej=8.748e-06 pdej=8.748e-06
-Ncrossn outn outp vdd vdd pmos_lvt l=21n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06
+Ndiodep outp outp vdd vdd pmos_lvt l=21n nfin=100 asej=1.4600e-13 adej=1.4600e-13 psej=5.5080e-06 pdej=5.5080e-06 $ 5 diode fins to 18 tail fins, so the diode alone never holds the converter's swing at ff and 85 C
+Nctrlp outp vcp vdd vdd pmos_lvt l=21n nfin=133 asej=1.9418e-13 adej=1.9418e-13 psej=7.2900e-06 pdej=7.2900e-06 $ carries what the diode does not at the converter's swing
+Ncrossp outp outn vdd vdd pmos_lvt l=21n nfin=100 asej=1.4600e-13 adej=1.4600e-13 psej=5.5080e-06 pdej=5.5080e-06 $ equal to the diode; the vcp device keeps the net load positive, so the cell cannot latch
+Ndioden outn outn vdd vdd pmos_lvt l=21n nfin=100 asej=1.4600e-13 adej=1.4600e-13 psej=5.5080e-06 pdej=5.5080e-06
+Nctrln outn vcp vdd vdd pmos_lvt l=21n nfin=133 asej=1.9418e-13 adej=1.9418e-13 psej=7.2900e-06 pdej=7.2900e-06
+Ncrossn outn outp vdd vdd pmos_lvt l=21n nfin=100 asej=1.4600e-13 adej=1.4600e-13 psej=5.5080e-06 pdej=5.5080e-06
 
-* Band legs, binary from 24 tail fins, against 432 in the base, so the first step stays under 5%. A leg has
-* about 17 fins of its vcp device and 12.6 of the diode and the cross-coupled device per unit of weight, 1.2
-* times the base's share, so the upper bands run at a slightly smaller swing and keep more of their step.
+* Band legs, binary from 24 tail fins. Each leg's loads follow its tail fins in the base's proportion (to the
+* nearest fin), so every band is a scaled copy of band 0 and the converter's replica of the base sets the
+* swing of all sixteen. Heavier legs let the swing fall with the band at ss and -40 C.
 * The diode of one side and the cross-coupled device of the other both take their gate from the same
-* output, so they share one switched gate net, which halves that fixed load. The gate switches are eight
-* times the first cut's, so the diode legs' gate nets keep their time constant.
+* output, so they share one switched gate net, which halves that fixed load. The gate switches carry about
+* as many fins as the gates they drive, so those nets follow the outputs within a few ps at ss and -40 C.
 
 * leg 0, weight 1
 Ntail0 tail gt0 vss vss nmos_lvt l=42n nfin=24 asej=3.504e-14 adej=3.504e-14 psej=1.404e-06 pdej=1.404e-06
 Ntgt0n vcn band0 gt0 vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Ntgt0p vcn bandb0 gt0 vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Nofft0 gt0 bandb0 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nctrl0p outp gc0 vdd vdd pmos_lvt l=21n nfin=17 asej=2.482e-14 adej=2.482e-14 psej=1.026e-06 pdej=1.026e-06
-Nctrl0n outn gc0 vdd vdd pmos_lvt l=21n nfin=17 asej=2.482e-14 adej=2.482e-14 psej=1.026e-06 pdej=1.026e-06
+Nctrl0p outp gc0 vdd vdd pmos_lvt l=21n nfin=9 asej=1.3140e-14 adej=1.3140e-14 psej=5.9400e-07 pdej=5.9400e-07
+Nctrl0n outn gc0 vdd vdd pmos_lvt l=21n nfin=9 asej=1.3140e-14 adej=1.3140e-14 psej=5.9400e-07 pdej=5.9400e-07
 Ntgc0n vcp band0 gc0 vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Ntgc0p vcp bandb0 gc0 vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Noffc0 gc0 band0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode0p outp g0p vdd vdd pmos_lvt l=21n nfin=13 asej=1.898e-14 adej=1.898e-14 psej=8.1e-07 pdej=8.1e-07
-Ncross0n outn g0p vdd vdd pmos_lvt l=21n nfin=13 asej=1.898e-14 adej=1.898e-14 psej=8.1e-07 pdej=8.1e-07
+Ndiode0p outp g0p vdd vdd pmos_lvt l=21n nfin=7 asej=1.0220e-14 adej=1.0220e-14 psej=4.8600e-07 pdej=4.8600e-07
+Ncross0n outn g0p vdd vdd pmos_lvt l=21n nfin=7 asej=1.0220e-14 adej=1.0220e-14 psej=4.8600e-07 pdej=4.8600e-07
 Ntg0pn outp band0 g0p vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Ntg0pp outp bandb0 g0p vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Noff0p g0p band0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode0n outn g0n vdd vdd pmos_lvt l=21n nfin=13 asej=1.898e-14 adej=1.898e-14 psej=8.1e-07 pdej=8.1e-07
-Ncross0p outp g0n vdd vdd pmos_lvt l=21n nfin=13 asej=1.898e-14 adej=1.898e-14 psej=8.1e-07 pdej=8.1e-07
+Ndiode0n outn g0n vdd vdd pmos_lvt l=21n nfin=7 asej=1.0220e-14 adej=1.0220e-14 psej=4.8600e-07 pdej=4.8600e-07
+Ncross0p outp g0n vdd vdd pmos_lvt l=21n nfin=7 asej=1.0220e-14 adej=1.0220e-14 psej=4.8600e-07 pdej=4.8600e-07
 Ntg0nn outn band0 g0n vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Ntg0np outn bandb0 g0n vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Noff0n g0n band0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
@@ -47,18 +47,18 @@ Ntail1 tail gt1 vss vss nmos_lvt l=42n nfin=48 asej=7.008e-14 adej=7.008e-14 pse
 Ntgt1n vcn band1 gt1 vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Ntgt1p vcn bandb1 gt1 vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Nofft1 gt1 bandb1 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nctrl1p outp gc1 vdd vdd pmos_lvt l=21n nfin=34 asej=4.964e-14 adej=4.964e-14 psej=1.944e-06 pdej=1.944e-06
-Nctrl1n outn gc1 vdd vdd pmos_lvt l=21n nfin=34 asej=4.964e-14 adej=4.964e-14 psej=1.944e-06 pdej=1.944e-06
+Nctrl1p outp gc1 vdd vdd pmos_lvt l=21n nfin=18 asej=2.6280e-14 adej=2.6280e-14 psej=1.0800e-06 pdej=1.0800e-06
+Nctrl1n outn gc1 vdd vdd pmos_lvt l=21n nfin=18 asej=2.6280e-14 adej=2.6280e-14 psej=1.0800e-06 pdej=1.0800e-06
 Ntgc1n vcp band1 gc1 vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Ntgc1p vcp bandb1 gc1 vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Noffc1 gc1 band1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode1p outp g1p vdd vdd pmos_lvt l=21n nfin=25 asej=3.65e-14 adej=3.65e-14 psej=1.458e-06 pdej=1.458e-06
-Ncross1n outn g1p vdd vdd pmos_lvt l=21n nfin=25 asej=3.65e-14 adej=3.65e-14 psej=1.458e-06 pdej=1.458e-06
+Ndiode1p outp g1p vdd vdd pmos_lvt l=21n nfin=13 asej=1.8980e-14 adej=1.8980e-14 psej=8.1000e-07 pdej=8.1000e-07
+Ncross1n outn g1p vdd vdd pmos_lvt l=21n nfin=13 asej=1.8980e-14 adej=1.8980e-14 psej=8.1000e-07 pdej=8.1000e-07
 Ntg1pn outp band1 g1p vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Ntg1pp outp bandb1 g1p vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Noff1p g1p band1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode1n outn g1n vdd vdd pmos_lvt l=21n nfin=25 asej=3.65e-14 adej=3.65e-14 psej=1.458e-06 pdej=1.458e-06
-Ncross1p outp g1n vdd vdd pmos_lvt l=21n nfin=25 asej=3.65e-14 adej=3.65e-14 psej=1.458e-06 pdej=1.458e-06
+Ndiode1n outn g1n vdd vdd pmos_lvt l=21n nfin=13 asej=1.8980e-14 adej=1.8980e-14 psej=8.1000e-07 pdej=8.1000e-07
+Ncross1p outp g1n vdd vdd pmos_lvt l=21n nfin=13 asej=1.8980e-14 adej=1.8980e-14 psej=8.1000e-07 pdej=8.1000e-07
 Ntg1nn outn band1 g1n vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Ntg1np outn bandb1 g1n vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 Noff1n g1n band1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
@@ -68,18 +68,18 @@ Ntail2 tail gt2 vss vss nmos_lvt l=42n nfin=96 asej=1.4016e-13 adej=1.4016e-13 p
 Ntgt2n vcn band2 gt2 vss nmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Ntgt2p vcn bandb2 gt2 vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Nofft2 gt2 bandb2 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nctrl2p outp gc2 vdd vdd pmos_lvt l=21n nfin=67 asej=9.782e-14 adej=9.782e-14 psej=3.726e-06 pdej=3.726e-06
-Nctrl2n outn gc2 vdd vdd pmos_lvt l=21n nfin=67 asej=9.782e-14 adej=9.782e-14 psej=3.726e-06 pdej=3.726e-06
+Nctrl2p outp gc2 vdd vdd pmos_lvt l=21n nfin=36 asej=5.2560e-14 adej=5.2560e-14 psej=2.0520e-06 pdej=2.0520e-06
+Nctrl2n outn gc2 vdd vdd pmos_lvt l=21n nfin=36 asej=5.2560e-14 adej=5.2560e-14 psej=2.0520e-06 pdej=2.0520e-06
 Ntgc2n vcp band2 gc2 vss nmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Ntgc2p vcp bandb2 gc2 vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Noffc2 gc2 band2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode2p outp g2p vdd vdd pmos_lvt l=21n nfin=50 asej=7.3e-14 adej=7.3e-14 psej=2.808e-06 pdej=2.808e-06
-Ncross2n outn g2p vdd vdd pmos_lvt l=21n nfin=50 asej=7.3e-14 adej=7.3e-14 psej=2.808e-06 pdej=2.808e-06
+Ndiode2p outp g2p vdd vdd pmos_lvt l=21n nfin=27 asej=3.9420e-14 adej=3.9420e-14 psej=1.5660e-06 pdej=1.5660e-06
+Ncross2n outn g2p vdd vdd pmos_lvt l=21n nfin=27 asej=3.9420e-14 adej=3.9420e-14 psej=1.5660e-06 pdej=1.5660e-06
 Ntg2pn outp band2 g2p vss nmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Ntg2pp outp bandb2 g2p vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Noff2p g2p band2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode2n outn g2n vdd vdd pmos_lvt l=21n nfin=50 asej=7.3e-14 adej=7.3e-14 psej=2.808e-06 pdej=2.808e-06
-Ncross2p outp g2n vdd vdd pmos_lvt l=21n nfin=50 asej=7.3e-14 adej=7.3e-14 psej=2.808e-06 pdej=2.808e-06
+Ndiode2n outn g2n vdd vdd pmos_lvt l=21n nfin=27 asej=3.9420e-14 adej=3.9420e-14 psej=1.5660e-06 pdej=1.5660e-06
+Ncross2p outp g2n vdd vdd pmos_lvt l=21n nfin=27 asej=3.9420e-14 adej=3.9420e-14 psej=1.5660e-06 pdej=1.5660e-06
 Ntg2nn outn band2 g2n vss nmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Ntg2np outn bandb2 g2n vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 Noff2n g2n band2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
@@ -89,18 +89,18 @@ Ntail3 tail gt3 vss vss nmos_lvt l=42n nfin=192 asej=2.8032e-13 adej=2.8032e-13 
 Ntgt3n vcn band3 gt3 vss nmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Ntgt3p vcn bandb3 gt3 vdd pmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Nofft3 gt3 bandb3 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nctrl3p outp gc3 vdd vdd pmos_lvt l=21n nfin=134 asej=1.9564e-13 adej=1.9564e-13 psej=7.344e-06 pdej=7.344e-06
-Nctrl3n outn gc3 vdd vdd pmos_lvt l=21n nfin=134 asej=1.9564e-13 adej=1.9564e-13 psej=7.344e-06 pdej=7.344e-06
+Nctrl3p outp gc3 vdd vdd pmos_lvt l=21n nfin=71 asej=1.0366e-13 adej=1.0366e-13 psej=3.9420e-06 pdej=3.9420e-06
+Nctrl3n outn gc3 vdd vdd pmos_lvt l=21n nfin=71 asej=1.0366e-13 adej=1.0366e-13 psej=3.9420e-06 pdej=3.9420e-06
 Ntgc3n vcp band3 gc3 vss nmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Ntgc3p vcp bandb3 gc3 vdd pmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Noffc3 gc3 band3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode3p outp g3p vdd vdd pmos_lvt l=21n nfin=101 asej=1.4746e-13 adej=1.4746e-13 psej=5.562e-06 pdej=5.562e-06
-Ncross3n outn g3p vdd vdd pmos_lvt l=21n nfin=101 asej=1.4746e-13 adej=1.4746e-13 psej=5.562e-06 pdej=5.562e-06
+Ndiode3p outp g3p vdd vdd pmos_lvt l=21n nfin=53 asej=7.7380e-14 adej=7.7380e-14 psej=2.9700e-06 pdej=2.9700e-06
+Ncross3n outn g3p vdd vdd pmos_lvt l=21n nfin=53 asej=7.7380e-14 adej=7.7380e-14 psej=2.9700e-06 pdej=2.9700e-06
 Ntg3pn outp band3 g3p vss nmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Ntg3pp outp bandb3 g3p vdd pmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Noff3p g3p band3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Ndiode3n outn g3n vdd vdd pmos_lvt l=21n nfin=101 asej=1.4746e-13 adej=1.4746e-13 psej=5.562e-06 pdej=5.562e-06
-Ncross3p outp g3n vdd vdd pmos_lvt l=21n nfin=101 asej=1.4746e-13 adej=1.4746e-13 psej=5.562e-06 pdej=5.562e-06
+Ndiode3n outn g3n vdd vdd pmos_lvt l=21n nfin=53 asej=7.7380e-14 adej=7.7380e-14 psej=2.9700e-06 pdej=2.9700e-06
+Ncross3p outp g3n vdd vdd pmos_lvt l=21n nfin=53 asej=7.7380e-14 adej=7.7380e-14 psej=2.9700e-06 pdej=2.9700e-06
 Ntg3nn outn band3 g3n vss nmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Ntg3np outn bandb3 g3n vdd pmos_lvt l=21n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 Noff3n g3n band3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07

@@ -1,9 +1,9 @@
 * Octaphase clock path: converter, ring, phase chains and divider
-.subckt pll_clock vtune iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb div2 band0 band1 band2 band3 range0 range1 ratio0 ratio1
-+ cp_en vdd vss
+.subckt pll_clock vtune iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb div2 band0 band1 band2 band3 range0 range1 range2 ratio0
++ ratio1 cp_en vdd vss
 
 * converter
-xconverter vtune vcn vcp range0 range1 rangeb0 rangeb1 cp_en iref vdd vss converter
+xconverter vtune vcn vcp range0 range1 range2 rangeb0 rangeb1 rangeb2 cp_en iref vdd vss converter
 
 * band and range complements
 Nbandn0 bandb0 band0 vss vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ static bits, small
@@ -22,8 +22,11 @@ Nrangen0 rangeb0 range0 vss vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-1
 Nrangep0 rangeb0 range0 vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Nrangen1 rangeb1 range1 vss vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Nrangep1 rangeb1 range1 vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nrangen2 rangeb2 range2 vss vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nrangep2 rangeb2 range2 vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Cw_rangeb0 rangeb0 vss {0.15f*cscale*wire}
 Cw_rangeb1 rangeb1 vss {0.15f*cscale*wire}
+Cw_rangeb2 rangeb2 vss {0.15f*cscale*wire}
 
 * ring, nodes r0 to r7
 xring r0 r1 r2 r3 r4 r5 r6 r7 vcn vcp band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 vdd vss ring

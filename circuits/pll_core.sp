@@ -21,8 +21,8 @@ xmux vctrl sel0 sel1 irefmux vtune vpreset vdd vss control_mux
 .ends pll_control
 
 .subckt pll_core ref iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb div2 band0 band1 band2 band3 range0 range1
-+ trim0 trim1 trim2 trim3 trim4 ratio0 ratio1 sel0 sel1 cp_en preset vdd vss
++ range2 trim0 trim1 trim2 trim3 trim4 ratio0 ratio1 sel0 sel1 cp_en preset vdd vss
 xcontrol ref fb iref trim0 trim1 trim2 trim3 trim4 sel0 sel1 cp_en preset vtune irefclock vdd vss pll_control
-xclock vtune irefclock ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb div2 band0 band1 band2 band3 range0 range1 ratio0 ratio1
-+ cp_en vdd vss pll_clock
+xclock vtune irefclock ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb div2 band0 band1 band2 band3 range0 range1 range2 ratio0
++ ratio1 cp_en vdd vss pll_clock
 .ends pll_core

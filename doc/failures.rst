@@ -130,6 +130,34 @@ Band set too narrow for the range step
    a 432-fin base, with legs 1.2 times as heavy: 1.62 to 1 and a first step of 5.07% at tt (``osc`` bench),
    against the 5% target, which stays in ``signoff/pending``.
 
+Band legs heavier than the base at the slow corner
+   At ss and -40 °C the first iref-biased ring lost its swing as the band rose: 0.330, 0.251 and 0.182 V at
+   bands 0, 8 and 15 at range 2 (3.37, 5.33 and 7.67 GHz), and with passives -20% at range 0 0.315, 0.198
+   and 0.137 V (3.58, 6.53 and 9.55 GHz), with the frequency rising faster than the current. These are runs
+   of the ``osc`` bench's deck on the clock path of commit 99c740e with a ring node probed, outside CI. Each
+   band leg carried about 1.9 times the base's loads per tail fin (leg 3 had 134 controlled and 101 diode
+   fins on 192 tail fins, against 160 and 120 on the base's 432), so a band's loads rose to 1.4 times the
+   base's proportion at band 15, while the converter's replica copies the base alone, and the amplifier
+   could no longer set the swing of the upper bands. The same runs with each leg's loads at the base's
+   proportion held 0.329 to 0.330 V at ss (range 2: 3.79, 4.84 and 5.53 GHz) and 0.314 to 0.315 V with
+   passives -20% (range 0: 4.03, 5.13 and 5.87 GHz), and 0.32 to 0.37 V at tt, ff and the other three
+   crossings. So the legs were the cause. Their diode and cross-coupled gate nets follow the outputs within
+   1.4 to 1.9 ps at ss and -40 °C, also with passives -20% and at 7.8 GHz (same kind of run), so the
+   switched gates are not a second cause. The cell now has every leg's loads in the base's proportion to the
+   nearest fin, and every band is a scaled copy of band 0.
+
+Band set too narrow for one range step of 1.2
+   With the legs in the base's proportion the bands at vmid spanned only 1.45 to 1.47 to 1 from band 0 to
+   band 15 on the 432-fin base, because the input pairs and the next stage's gates are a fixed load that
+   does not grow with the band. The range search leaves band 8 anywhere within one range step, and keeping
+   band 0 at vmid at most 3.4 GHz and band 15 at least 4.65 GHz takes a span of about 1.37 times the range
+   step, 1.64 to 1 for a step of 1.2. A 336-fin base gave 1.62 to 1.65 to 1 at every corner and crossing but
+   a first step of 5.0 to 5.1%, so the base is now 360 fins (15 units of 24). The range field became three
+   bits at about 1.08 a step, which the band set covers with room, and the range search became a successive
+   approximation on band 8 at vmid that keeps the smallest range whose count passes the target by N/8
+   (about 1.5%), so band 8 lands between the target and one step above it, near the middle of what band 0
+   and band 15 allow. The search takes at most four trials, as the two-bit search did.
+
 Converter noise from the filter on the mirrors' gate line
    The first iref-biased converter with noise filters put a 400 kΩ, 0.5 pF filter on the gate line of the
    tuning pair's tails and the fixed current. The resistor's own noise then reached those gates in full below

@@ -34,7 +34,11 @@ inline int control_word(bool enable, bool manual, bool auto_relock, int rate)
     return (enable ? 1 : 0) | (manual ? 2 : 0) | (auto_relock ? 4 : 0) | ((rate & 3) << 4);
 }
 
-inline int band_word(int band, int range) { return (band & 15) | ((range & 3) << 4); }
+inline int band_word(int band, int range) { return (band & 15) | ((range & 7) << 4); }
+
+// band_preset after reset
+constexpr int reset_band = 8;
+constexpr int reset_range = 3;
 
 inline int ratio_of_rate(int rate) { return rate == 0 ? 7 : rate == 1 ? 8 : 9; }
 

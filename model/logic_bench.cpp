@@ -60,21 +60,63 @@ double target_hz(const Params& params, int rate) { return 2 * ratio_of_rate(rate
 // div2 edges in a 16-cycle trial
 double trial_count(const Params& params, double f) { return f / 2 * 16 * params.tref; }
 
-// The range the search must keep: the first whose band 8 on vmid counts 7/8 of the band target, or range 3.
-// A count within one edge of the threshold may go either way, so that gives a span of ranges.
+// Band 8 on vmid must count the band target and N/8 more for the range search to keep its range
+int range_target(int rate)
+{
+    int n = 2 * ratio_of_rate(rate);
+    return 8 * n + n / 8;
+}
+
+double range_target_hz(const Params& params, int rate) { return range_target(rate) / (8 * params.tref); }
+
+// The controller's range search on reached(code): successive approximation for the largest code that falls
+// short, then the code above it. Code 0 is tried last, and only when every other trial reached the target.
+// Each code tried is appended to `trials`.
+int pick_range(const std::function<bool(int)>& reached, std::vector<int>* trials = nullptr)
+{
+    auto trial = [&](int code) {
+        if (trials)
+            trials->push_back(code);
+        return reached(code);
+    };
+    int code = 0;
+    for (int bit : {4, 2, 1})
+        if (!trial(code | bit))
+            code |= bit;
+    if (code == range_count - 1)
+        return code;
+    if (code > 0)
+        return code + 1;
+    return trial(0) ? 0 : 1;
+}
+
+// Band 8's count on vmid in one trial at `range`
+double band8_count(const Params& params, int range)
+{
+    return trial_count(params, Ring(params).frequency(8, range, params.vmid));
+}
+
+// The range the search must keep. A count within one edge of the target may go either way, so that gives a
+// span of ranges.
 std::pair<int, int> expected_ranges(const Params& params, int rate)
 {
-    Ring ring(params);
-    double threshold = 7 * 2 * ratio_of_rate(rate);
-    int low = 3, high = 3;
-    for (int range = 2; range >= 0; --range) {
-        double count = trial_count(params, ring.frequency(8, range, params.vmid));
-        if (count >= threshold - 1)
-            low = range;
-        if (count >= threshold + 1)
-            high = range;
-    }
+    double target = range_target(rate);
+    int low = pick_range([&](int range) { return band8_count(params, range) >= target - 1; });
+    int high = pick_range([&](int range) { return band8_count(params, range) >= target + 1; });
     return {low, high};
+}
+
+// The range output from reset through the search's trials to the range kept, each change once
+std::vector<int> search_ranges(const Params& params, int rate)
+{
+    std::vector<int> trials;
+    int kept = pick_range([&](int range) { return band8_count(params, range) >= range_target(rate); }, &trials);
+    std::vector<int> ranges = {reset_range};
+    trials.push_back(kept);
+    for (int range : trials)
+        if (ranges.back() != range)
+            ranges.push_back(range);
+    return ranges;
 }
 
 // Ring tables bent for the cases that must fail or sit at an edge
@@ -287,8 +329,8 @@ void calibration_failure(const std::string& name, const Params& params, int rate
     result.check(!out.lock, "lock set after the failure");
     result.check(watch.cal_fail_rises == 1, std::to_string(watch.cal_fail_rises) + " cal_fail rises");
     if (cause == "too slow")
-        result.check(out.band == 15 && out.range == 3,
-                     "band " + std::to_string(out.band) + ", range " + std::to_string(out.range) + ", expected 15 and 3");
+        result.check(out.band == 15 && out.range == 7,
+                     "band " + std::to_string(out.band) + ", range " + std::to_string(out.range) + ", expected 15 and 7");
     if (cause == "too fast")
         result.check(out.band == 0 && out.range == 0,
                      "band " + std::to_string(out.band) + ", range " + std::to_string(out.range) + ", expected 0 and 0");
@@ -413,18 +455,25 @@ void range_search(const std::string& name, const Params& params, int rate, int e
     start_from_reset(loop, params, options);
     run_to_lock(loop, 1e-6, lock_limit);
     LockTime time = lock_time(loop, 0);
+    std::vector<int> trials = search_ranges(params, rate);
     result.check(!loop.control().cal_fail, "cal_fail set");
     result.check(loop.control().range == expected,
                  "range " + std::to_string(loop.control().range) + ", expected " + std::to_string(expected));
+    result.check(watch.ranges == trials,
+                 "ranges " + sequence(watch.ranges) + " after reset, expected " + sequence(trials));
     result.check(time.locked && time.time() <= lock_budget, format("lock after %.2f us", time.time() * 1e6));
     if (time.locked)
         check_calibration(result, params, loop, rate);
-    result.note = "range " + std::to_string(loop.control().range) + ", band " + std::to_string(loop.control().band) +
+    result.note = "ranges " + sequence(watch.ranges) + ", band " + std::to_string(loop.control().band) +
                   format(", lock after %.2f us", time.time() * 1e6);
     report(result);
 }
 
-void range_step(const std::string& name, const Params& params, int rate, const std::vector<int>& ranges)
+// With `slowdown` the ring drops to that share of its speed between the range search's last count and the band
+// search's first. That is 109.5 cycles after the recalibrate command, which is followed by 50 cycles of wait and
+// three range trials of 20, with every count two cycles behind the ring through the synchronizer.
+void range_step(const std::string& name, const Params& params, int rate, const std::vector<int>& ranges,
+                double slowdown = 1)
 {
     Case result("edge_range_" + name + "_" + rate_name(rate));
     auto controller = make_rtl_controller();
@@ -434,6 +483,11 @@ void range_step(const std::string& name, const Params& params, int rate, const s
     StartOptions options;
     options.rate = rate;
     start_from_reset(loop, params, options);
+    if (slowdown != 1) {
+        loop.run_until(10 * params.tref);
+        double drop = loop.last_write_time + 109.5 * params.tref;
+        loop.drift(drop, drop, slowdown);
+    }
     run_to_lock(loop, 1e-6, lock_limit);
     LockTime time = lock_time(loop, 0);
     result.check(!loop.control().cal_fail, "cal_fail set");
@@ -441,7 +495,7 @@ void range_step(const std::string& name, const Params& params, int rate, const s
                  "ranges " + sequence(watch.ranges) + " after reset, expected " + sequence(ranges));
     result.check(time.locked && time.time() <= lock_budget, format("lock after %.2f us", time.time() * 1e6));
     if (time.locked)
-        check_calibration(result, params, loop, rate, false);
+        check_calibration(result, scaled(params, slowdown), loop, rate, false);
     result.note = "ranges " + sequence(watch.ranges) + ", band " + std::to_string(loop.control().band) +
                   format(", lock after %.2f us", time.time() * 1e6);
     report(result);
@@ -469,7 +523,8 @@ void manual(const std::string& name, const Params& params, int band, int range, 
     result.check(out.band == band && out.range == range && out.trim == trim,
                  "band " + std::to_string(out.band) + ", range " + std::to_string(out.range) + ", trim " +
                      std::to_string(out.trim));
-    result.check(watch.ranges == std::vector<int>({1, range}) || (range == 1 && watch.ranges == std::vector<int>({1})),
+    result.check(watch.ranges == std::vector<int>({reset_range, range}) ||
+                     (range == reset_range && watch.ranges == std::vector<int>({reset_range})),
                  "ranges " + sequence(watch.ranges) + " after reset");
     result.check(loop.controller().read(band_preset) == band_word(band, range), "band_preset reads back wrong");
     result.check(loop.controller().read(band_read) == band_word(band, range), "band register reads back wrong");
@@ -503,13 +558,14 @@ void range_gap(const Params& params, int rate)
     loop.run_until(10e-6);
 
     const ControlOutputs& out = loop.control();
-    result.check(watch.ranges == std::vector<int>({1, 0, 1, 0, 1, 0, 1, 0}),
-                 "ranges " + sequence(watch.ranges) + " after reset, expected two searches of 1 0 1 0 after the preset");
+    result.check(watch.ranges == std::vector<int>({3, 4, 2, 3, 2, 3, 4, 2, 3, 2}),
+                 "ranges " + sequence(watch.ranges) + " after reset, expected the preset, trials 4 2 3 and the step "
+                 "down to 2, twice");
     result.check(watch.cp_en_rises.size() == 2, std::to_string(watch.cp_en_rises.size()) + " pump starts");
     result.check(out.cal_fail && watch.cal_fail_rises == 1, "cal_fail not set once");
     result.check(!out.cp_en && out.sel == 2 && out.preset && !out.lock, "not held with the pump off on vmid");
-    result.check(out.band == 15 && out.range == 0, "band " + std::to_string(out.band) + ", range " +
-                                                       std::to_string(out.range) + ", expected 15 and 0");
+    result.check(out.band == 15 && out.range == 2, "band " + std::to_string(out.band) + ", range " +
+                                                       std::to_string(out.range) + ", expected 15 and 2");
     if (!watch.cal_fail_times.empty())
         result.note = format("cal_fail at %.2f us", watch.cal_fail_times[0] * 1e6);
     report(result);
@@ -711,9 +767,9 @@ int main(int argc, char** argv)
         for (int phase = 0; phase < 8; ++phase)
             rate_change(params, change[0], change[1], phase);
 
-    // Band 15 at range 3 with vhi 5% short of 4.5 GHz, and band 0 at range 0 with vlo 5% past 3.5 GHz
+    // Band 15 at range 7 with vhi 5% short of 4.5 GHz, and band 0 at range 0 with vlo 5% past 3.5 GHz
     calibration_failure("band15_too_slow",
-                        scaled(params, 0.95 * target_hz(params, 2) / ring.frequency(15, 3, params.vhi)), 2, "too slow");
+                        scaled(params, 0.95 * target_hz(params, 2) / ring.frequency(15, 7, params.vhi)), 2, "too slow");
     calibration_failure("band0_too_fast",
                         scaled(params, 1.05 * target_hz(params, 0) / ring.frequency(0, 0, params.vlo)), 0, "too fast");
 
@@ -733,39 +789,46 @@ int main(int argc, char** argv)
 
     // Targets just past the last band of the last range at vmid, within reach with the end taps
     edge_band("band0_N14", scaled(params, 1.01 * target_hz(params, 0) / ring.frequency(0, 0, params.vmid)), 0, 0, 0);
-    edge_band("band15_N18", scaled(params, 0.99 * target_hz(params, 2) / ring.frequency(15, 3, params.vmid)), 2, 15, 3);
+    edge_band("band15_N18", scaled(params, 0.99 * target_hz(params, 2) / ring.frequency(15, 7, params.vmid)), 2, 15, 7);
 
-    // Band 8 on vmid 5% short of 7/8 of the target at range 2, and 3% past it at range 0
+    // The range search's four endings: band 8 on vmid at range 7 3% short of the range target, so every trial
+    // falls short; at range 6 5% short, so range 7 reaches it on its own trial; at range 0 3% past it, so
+    // code 0 is tried last and kept; and at range 0 3% short, so range 1 is kept after that trial
     for (int rate = 0; rate < 3; ++rate) {
-        double threshold = 0.875 * target_hz(params, rate);
-        range_search("range3", placed(params, 2, 0.95 * threshold), rate, 3);
+        double threshold = range_target_hz(params, rate);
+        range_search("range7_every_trial_short", placed(params, 7, 0.97 * threshold), rate, 7);
+        range_search("range7", placed(params, 6, 0.95 * threshold), rate, 7);
         range_search("range0", placed(params, 0, 1.03 * threshold), rate, 0);
+        range_search("range1", placed(params, 0, 0.97 * threshold), rate, 1);
     }
 
-    // Band 15 with vhi short at the range found, so the search runs again a range up: bands 1.0% apart and half
-    // the tuning slope, band 8 at 0.89 of the target. Band 0 with vlo past the target, so it runs a range down:
-    // range 1 twice as fast as range 0 and band 8 there at 1.68 of the target.
-    range_step("up", placed(compressed(params, 0.2, 0.5), 0, 0.89 * target_hz(params, 2)), 2, {1, 0, 1});
+    // A steady ring cannot leave band 15 short with vhi at the range found, because band 8 on vmid reached the
+    // target there. Here the ring drops to 0.85 of its speed once the search has kept range 3, with bands 1.0%
+    // apart, half the tuning slope and band 8 1.5% past the range target, so the search runs again a range up.
+    range_step("up", placed(compressed(params, 0.2, 0.5), 3, 1.015 * range_target_hz(params, 2)), 2,
+               {3, 4, 2, 3, 4}, 0.85);
+
+    // Band 0 with vlo past the target at the range found, so the search runs again a range down: range 4 twice
+    // as fast as range 3 and band 8 there at 1.68 of the target
     Params doubled = params;
-    doubled.ring_range_f = {1e9, 2e9, 2.4e9, 2.88e9};
-    range_step("down", placed(doubled, 1, 1.68 * target_hz(params, 1)), 1, {1, 0, 1, 0});
+    doubled.ring_range_f = {1e9, 1.08e9, 1.1664e9, 1.2597e9, 2.5194e9, 2.7210e9, 2.9387e9, 3.1738e9};
+    range_step("down", placed(doubled, 4, 1.68 * target_hz(params, 1)), 1, {3, 4, 2, 3, 4, 3});
 
-    // Band 4 at range 0 is the search's own choice at N = 16; band 12 at range 2 runs at 1.9 times the target
+    // Band 4 at range 0 is the search's own choice at N = 16; band 11 at range 4 runs at 1.9 times the target
     manual("codes_lock", params, 4, 0, 14, true);
-    manual("codes_off_target", params, 12, 2, 9, false);
+    manual("codes_off_target", params, 11, 4, 9, false);
 
-    // Compressed bands and each range 1.6 times the one below leave the target between band 15 at range 0,
-    // even with vtune at vdd, and band 0 with vlo at range 1
+    // Compressed bands and each range 1.6 times the one below leave the target between band 15 at range 2,
+    // even with vtune at vdd, and band 0 with vlo at range 3
     Params gapped = compressed(params, 0.2, 0.7);
-    gapped.ring_range_f = {1e9, 1.6e9, 2.56e9, 4.096e9};
-    range_gap(placed(gapped, 0, 0.78 * target_hz(params, 1)), 1);
+    gapped.ring_range_f = {1e9, 1.6e9, 2.56e9, 4.096e9, 6.5536e9, 10.48576e9, 16.777216e9, 26.8435456e9};
+    range_gap(placed(gapped, 2, 0.78 * target_hz(params, 1)), 1);
 
-    // Band 8 on vmid at range 0 1.5% over 7/8 of the target with a bias starting 20% low, and 1.5% under it
-    // with one starting 20% high. Counted 100 ns after release, the bias is still about 2.5% off and either
-    // would pick another range.
-    double threshold = 0.875 * target_hz(params, 1);
-    slow_bias("low", placed(params, 0, 1.015 * threshold), 1, -0.2);
-    slow_bias("high", placed(params, 0, 0.985 * threshold), 1, 0.2);
+    // Band 8 on vmid at range 4, the first trial, 1.5% over the range target with a bias starting 20% low, and
+    // 1.5% under it with one starting 20% high
+    double threshold = range_target_hz(params, 1);
+    slow_bias("low", placed(params, 4, 1.015 * threshold), 1, -0.2);
+    slow_bias("high", placed(params, 4, 0.985 * threshold), 1, 0.2);
 
     // The nearest band 2% fast at vmid, so the loop cannot pass the lock windows without the pump
     Params off_target = scaled(params, 1.02);

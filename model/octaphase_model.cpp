@@ -82,7 +82,7 @@ void analyse(const Params& params)
 // Lock time
 
 struct LockCase {
-    int from = -1, to = 0, band = 8, range = 1;
+    int from = -1, to = 0, band = reset_band, range = reset_range;
     double phase = 0;
     std::string name() const
     {
@@ -133,7 +133,7 @@ int lock(const Params& params)
     const int changes[][2] = {{0, 1}, {1, 2}, {2, 0}, {1, 0}, {2, 1}, {0, 2}};
     for (const auto& change : changes)
         for (double phase : phases)
-            cases.push_back({change[0], change[1], 8, 1, phase});
+            cases.push_back({change[0], change[1], reset_band, reset_range, phase});
 
     double worst = -1, worst_reset = 0, worst_change = 0;
     LockCase worst_case;
@@ -286,7 +286,7 @@ int step(const Params& params, const std::vector<std::string>& words)
     if (held.band < 0 || held.band >= band_count || held.range < 0 || held.range >= range_count || held.trim < 0 ||
         held.trim > 31 || held.ratio < 0 || held.ratio > 2 || number("band") != held.band ||
         number("range") != held.range || number("trim") != held.trim)
-        throw UsageError("--band 0..15, --range 0..3, --trim 0..31, --ratio 0..2 or 7..9");
+        throw UsageError("--band 0..15, --range 0..7, --trim 0..31, --ratio 0..2 or 7..9");
     held.sel = 0;
     held.cp_en = true;
     held.preset = false;

@@ -137,7 +137,8 @@ Params read_params(const std::string& path)
 
     double range = scalar("ring_range");
     if (!(range == std::floor(range) && range >= 0 && range < range_count))
-        throw std::runtime_error(path + ": ring_range must be an integer from 0 to 3");
+        throw std::runtime_error(path + ": ring_range must be an integer from 0 to " +
+                                 std::to_string(range_count - 1));
     params.ring_range = int(range);
     const auto& range_f = list("ring_range_f_hz");
     if (range_f.size() != range_count)
@@ -194,7 +195,8 @@ void check_params(const Params& params, const std::string& where)
     }
 
     if (params.ring_range < 0 || params.ring_range >= range_count)
-        throw std::runtime_error(where + ": ring_range must be an integer from 0 to 3");
+        throw std::runtime_error(where + ": ring_range must be an integer from 0 to " +
+                                 std::to_string(range_count - 1));
     for (int range = 0; range < range_count; ++range) {
         positive(params.ring_range_f[range], "ring_range_f_hz");
         if (range > 0 && !(params.ring_range_f[range] > params.ring_range_f[range - 1]))

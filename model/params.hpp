@@ -9,7 +9,7 @@
 namespace octaphase {
 
 constexpr int band_count = 16;
-constexpr int range_count = 4;
+constexpr int range_count = 8;
 
 struct Params {
     double vdd = 0, temp_c = 0, rscale = 0, cscale = 0, tref = 0;

@@ -14,8 +14,8 @@ constexpr double lock_limit = 20e-6;
 
 struct StartOptions {
     int rate = 1;
-    int preset_band = 8;
-    int preset_range = 1;
+    int preset_band = reset_band;
+    int preset_range = reset_range;
     double phase = 0;    // first reference edge, in reference periods
     bool auto_relock = false;
 };

@@ -76,7 +76,7 @@ private:
     int range_ = 0;
     bool in_reset_ = false, div2_ = false, pending_ = false;
     int address_ = 0, data_ = 0;
-    int control_ = 1, band_preset_ = 8, trim_preset_ = 14, constant_ = 36;
+    int control_ = 1, band_preset_ = band_word(reset_band, reset_range), trim_preset_ = 14, constant_ = 36;
     int edges_ = 0, window_start_ = 0, cycle_ = 0, wait_ = 4, length_ = 16;
     State state_ = search;
     int bit_ = 3, trial_ = 8, kept_ = 0, count_kept_ = 0, count_low_ = 0, gain_ = 0, good_windows_ = 0;
@@ -88,7 +88,7 @@ private:
     ControlOutputs start_outputs() const
     {
         ControlOutputs out;
-        out.band = 8;
+        out.band = reset_band;
         out.trim = 14;
         return out;
     }
@@ -97,7 +97,7 @@ private:
     {
         switch (address_) {
         case control: control_ = data_ & 0x37; calibrate(); break;
-        case band_preset: band_preset_ = data_ & 15; break;
+        case band_preset: band_preset_ = data_ & 0x7f; break;
         case trim_preset: trim_preset_ = data_ & 31; break;
         case command:
             if (data_ & 2)
@@ -128,7 +128,7 @@ private:
         locked_once_ = false;
         good_windows_ = 0;
         if (control_ & 2) {
-            out_.band = band_preset_;
+            out_.band = band_preset_ & 15;
             out_.trim = trim_preset_;
             close_loop();
             return;

@@ -219,7 +219,7 @@ void test_open_loop_plan()
 void test_ring_open_loop()
 {
     // Pump off, vmid on the mux: band 4 runs at exactly 4 GHz at range 0, so 1 us holds 4000 edges and 250
-    // feedback edges; range 2 runs 1.44 times as fast
+    // feedback edges; range 2 runs 1.08^2 = 1.1664 times as fast
     Params params = typical();
     ControlOutputs held;
     held.band = 4;
@@ -239,22 +239,23 @@ void test_ring_open_loop()
     HeldController faster(held);
     Loop range_loop(params, faster);
     range_loop.run_until(1e-6 + 1e-12);
-    expect(std::labs(range_loop.ring_edges - 5760) <= 1, "ring edges at range 2 " + std::to_string(range_loop.ring_edges));
+    expect(std::labs(range_loop.ring_edges - 4666) <= 1, "ring edges at range 2 " + std::to_string(range_loop.ring_edges));
 }
 
 void test_ring_range()
 {
     // The tables hold at ring_range and scale by band 8's ratios elsewhere: the low-supply file is measured at
-    // range 1, so range 0 runs at 1/1.2 and range 3 at 1.44 of the table, Kv included
+    // range 1, so range 0 runs at 1/1.08, range 3 at 1.08^2 and range 7 at 1.08^6 of the table, Kv included
     Params params = read_params((cases / "logic_parameters_low_supply.txt").string());
     expect(params.ring_range == 1, "ring_range " + std::to_string(params.ring_range));
     Ring ring(params);
     double table = params.ring_f[9][5];
     expect_near(ring.frequency(9, 1, 0.35), table, 1e-6 * table, "range 1, the measured one");
-    expect_near(ring.frequency(9, 0, 0.35), table / 1.2, 1e-5 * table, "range 0");
-    expect_near(ring.frequency(9, 3, 0.35), table * 1.44, 1e-5 * table, "range 3");
-    expect_near(ring.kv(9, 3, 0.35) / ring.kv(9, 1, 0.35), 1.44, 1e-5, "Kv at range 3");
-    expect_near(ring.frequency(8, 2, 0.35), 5.16e9, 1e3, "band 8 at vmid, range 2");
+    expect_near(ring.frequency(9, 0, 0.35), table / 1.08, 1e-5 * table, "range 0");
+    expect_near(ring.frequency(9, 3, 0.35), table * 1.1664, 1e-5 * table, "range 3");
+    expect_near(ring.frequency(9, 7, 0.35), table * 1.586874, 1e-5 * table, "range 7");
+    expect_near(ring.kv(9, 3, 0.35) / ring.kv(9, 1, 0.35), 1.1664, 1e-5, "Kv at range 3");
+    expect_near(ring.frequency(8, 2, 0.35), 4.644e9, 1e3, "band 8 at vmid, range 2");
 }
 
 void test_lock_with_stand_in()
@@ -377,7 +378,7 @@ void test_lock_command_ideal_pump()
 
     Run result = run("lock " + variant("ideal_pump.txt", values).string());
     expect(result.status == 0, "lock failed: " + result.err.substr(0, 200));
-    expect(result.figure("lock_cases") == 594, "lock cases");
+    expect(result.figure("lock_cases") == 1170, "lock cases");
     double time = result.figure("lock_time_us");
     expect(time > 0.5 && time < 4, "lock time " + std::to_string(time) + " us");
 }
@@ -457,7 +458,7 @@ void test_step_command()
     std::string unranged = (cases / "logic_parameters.txt").string() +
                            " --band 4 --trim 14 --ratio 8 --vctrl 0.35 --mid 0.35 --error 100 --table " + own.string();
     expect(run("step " + unranged).status == 2, "a missing --range must fail");
-    expect(run("step " + unranged + " --range 4").status == 2, "range 4 must fail");
+    expect(run("step " + unranged + " --range 8").status == 2, "range 8 must fail");
     expect(run("step " + unranged + " --range 1.5").status == 2, "range 1.5 must fail");
     fs::path faster = scratch / "faster.txt";
     Run ranged = run("step " + unranged + " --range 1 --out " + faster.string());
@@ -561,7 +562,7 @@ void test_parameter_faults()
         {"params_range_fraction.txt", "ring_range must be an integer"},
         {"params_range_high.txt", "ring_range must be an integer"},
         {"params_range_list_missing.txt", "ring_range_f_hz is missing"},
-        {"params_range_list_short.txt", "ring_range_f_hz needs 4 values"},
+        {"params_range_list_short.txt", "ring_range_f_hz needs 8 values"},
         {"params_range_descending.txt", "ring_range_f_hz must ascend"},
         {"params_range_zero.txt", "ring_range_f_hz must be positive"},
     };

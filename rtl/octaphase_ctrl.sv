@@ -1,8 +1,8 @@
 // The Octaphase controller calibrates the PLL after reset and watches it afterwards, running on the 250 MHz reference.
-// After a 200 ns wait for the biases it picks the converter's range and then the ring's band from counts of div2
-// edges, and sets the pump trim from the count difference between the vlo and vhi taps.
-// It then closes the loop, declares lock after two good 32-cycle windows and flags loss of lock, and calibrates once
-// more when lock has not come 2 us after the pump starts. Register read data is combinational from reg_addr.
+// After a 200 ns wait for the biases it picks the converter's range and then the ring's band, each by a successive
+// approximation on counts of div2 edges, and sets the pump trim from the count difference between the vlo and vhi
+// taps. It then closes the loop, declares lock after two good 32-cycle windows and flags loss of lock, and calibrates
+// once more when lock has not come 2 us after the pump starts. Register read data is combinational from reg_addr.
 module octaphase_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -12,7 +12,7 @@ module octaphase_ctrl (
   input  logic       reg_we,
   output logic [7:0] reg_rdata,
   output logic [3:0] band,
-  output logic [1:0] range,
+  output logic [2:0] range,
   output logic [4:0] trim,
   output logic [1:0] ratio,
   output logic [1:0] sel,
@@ -115,7 +115,7 @@ module octaphase_ctrl (
   logic       auto_relock;
   logic [1:0] rate;
   logic [3:0] band_preset;
-  logic [1:0] range_preset;
+  logic [2:0] range_preset;
   logic [4:0] trim_preset;
   logic [7:0] gain_constant;
   logic [7:0] gain_count;
@@ -142,7 +142,7 @@ module octaphase_ctrl (
       auto_relock   <= 1'b1;
       rate          <= 2'd1;
       band_preset   <= 4'd8;
-      range_preset  <= 2'd1;
+      range_preset  <= 3'd3;
       trim_preset   <= 5'd14;
       gain_constant <= 8'd36;
     end else if (reg_we) begin
@@ -155,7 +155,7 @@ module octaphase_ctrl (
         end
         3'd1: begin
           band_preset  <= reg_wdata[3:0];
-          range_preset <= reg_wdata[5:4];
+          range_preset <= reg_wdata[6:4];
         end
         3'd2:    trim_preset   <= reg_wdata[4:0];
         3'd7:    gain_constant <= reg_wdata;
@@ -169,11 +169,11 @@ module octaphase_ctrl (
   always_comb begin
     case (reg_addr)
       3'd0:    reg_rdata = {2'b00, rate, 1'b0, auto_relock, manual, enable};
-      3'd1:    reg_rdata = {2'b00, range_preset, band_preset};
+      3'd1:    reg_rdata = {1'b0, range_preset, band_preset};
       3'd2:    reg_rdata = {3'd0, trim_preset};
       3'd3:    reg_rdata = 8'd0;
       3'd4:    reg_rdata = {4'd0, busy, cal_fail, lol, lock};
-      3'd5:    reg_rdata = {2'b00, range, band};
+      3'd5:    reg_rdata = {1'b0, range, band};
       3'd6:    reg_rdata = gain_count;
       default: reg_rdata = gain_constant;
     endcase
@@ -193,14 +193,18 @@ module octaphase_ctrl (
     endcase
   end
 
+  // Band 8 on vmid must pass the band target by N/8 counts (1 to 1.6%), so at the range kept the target
+  // lies a little below band 8, in the middle of the band set
   assign trial_target = {2'b00, divide_ratio, 3'b000};
-  assign range_target = trial_target - {5'd0, divide_ratio};
+  assign range_target = trial_target + 10'(divide_ratio >> 3);
   assign lock_target  = {1'b0, divide_ratio, 4'b0000};
 
   // Sequencer state
   state_t      state;
   logic [5:0]  timer;
   logic [9:0]  edge_count;
+  logic [2:0]  range_code;
+  logic [2:0]  range_bit;
   logic [1:0]  search_bit;
   logic        final_trial;
   logic [3:0]  search_band;
@@ -236,14 +240,34 @@ module octaphase_ctrl (
 
   // Range search and edge band decisions
   logic        range_reached;
+  logic [2:0]  range_kept;
+  logic [2:0]  range_next;
+  logic        range_done;
   logic        edge_short;
   logic        range_last;
   logic        range_reversal;
 
   assign range_reached  = window_count >= range_target;
+  assign range_kept     = range_reached ? range_code : range;
   assign edge_short     = check_high ? (window_count < trial_target) : (window_count > trial_target);
-  assign range_last     = check_high ? (range == 2'd3) : (range == 2'd0);
+  assign range_last     = check_high ? (range == 3'd7) : (range == 3'd0);
   assign range_reversal = check_high ? range_lowered : range_raised;
+
+  // range_kept is the code built from the trials that fell short. After the last bit the code above it was
+  // tried and reached the target, unless it is 7 (every trial short) or 0 (every trial reached, so code 0
+  // gets a trial of its own).
+  always_comb begin
+    if (range_bit == 3'd0) begin
+      range_done = 1'b1;
+      range_next = range_reached ? 3'd0 : 3'd1;
+    end else if (range_bit != 3'd1 || range_kept == 3'd0) begin
+      range_done = 1'b0;
+      range_next = range_kept | (range_bit >> 1);
+    end else begin
+      range_done = 1'b1;
+      range_next = (range_kept == 3'd7) ? 3'd7 : range_kept + 3'd1;
+    end
+  end
 
   // Band search decisions
   logic        too_fast;
@@ -310,6 +334,8 @@ module octaphase_ctrl (
       state            <= IDLE;
       timer            <= '0;
       edge_count       <= '0;
+      range_code       <= '0;
+      range_bit        <= '0;
       search_bit       <= '0;
       final_trial      <= 1'b0;
       search_band      <= '0;
@@ -328,7 +354,7 @@ module octaphase_ctrl (
       retried          <= 1'b0;
       gain_count       <= '0;
       band             <= 4'd8;
-      range            <= 2'd1;
+      range            <= 3'd3;
       trim             <= 5'd14;
       sel              <= SelMid;
       cp_en            <= 1'b0;
@@ -384,7 +410,9 @@ module octaphase_ctrl (
                 watchdog         <= '0;
               end else begin
                 state         <= RANGE_SEARCH;
-                range         <= 2'd0;
+                range         <= 3'b100;
+                range_code    <= '0;
+                range_bit     <= 3'b100;
                 band          <= 4'b1000;
                 range_raised  <= 1'b0;
                 range_lowered <= 1'b0;
@@ -392,19 +420,19 @@ module octaphase_ctrl (
             end
           end
 
-          // Band 8 on vmid at each range from 0 up. Range 3 is taken without a trial once range 2
-          // falls short, since there is nothing faster to try.
+          // Band 8 on vmid, successive approximation from the top bit for the smallest code that
+          // reaches the range target. Code 0 is tried last, and only when every other trial reached it.
           RANGE_SEARCH: begin
             if (window_end) begin
-              timer <= '0;
-              if (range_reached || range == 2'd2) begin
-                if (!range_reached) range <= 2'd3;
+              timer      <= '0;
+              range      <= range_next;
+              range_code <= range_kept;
+              range_bit  <= range_bit >> 1;
+              if (range_done) begin
                 state       <= SEARCH;
                 search_bit  <= 2'd3;
                 final_trial <= 1'b0;
                 search_band <= '0;
-              end else begin
-                range <= range + 2'd1;
               end
             end
           end
@@ -462,10 +490,10 @@ module octaphase_ctrl (
                 final_trial <= 1'b0;
                 search_band <= '0;
                 if (check_high) begin
-                  range        <= range + 2'd1;
+                  range        <= range + 3'd1;
                   range_raised <= 1'b1;
                 end else begin
-                  range         <= range - 2'd1;
+                  range         <= range - 3'd1;
                   range_lowered <= 1'b1;
                 end
               end else begin

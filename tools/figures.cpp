@@ -278,6 +278,27 @@ Figures power(const std::vector<double>& time, const std::vector<double>& curren
     return {{"current_a", average}, {"power_w", watts}, {"power_mw", 1e3 * watts}};
 }
 
+// Lowest and highest value inside the window, its ends interpolated
+Figures levels(const std::vector<double>& time, const std::vector<double>& signal, const Window& window)
+{
+    auto at = [&](double t) {
+        std::size_t i = std::upper_bound(time.begin(), time.end(), t) - time.begin();
+        i = std::clamp<std::size_t>(i, 1, time.size() - 1);
+        double fraction = (t - time[i - 1]) / (time[i] - time[i - 1]);
+        return signal[i - 1] + fraction * (signal[i] - signal[i - 1]);
+    };
+
+    double low = std::min(at(window.from), at(window.to));
+    double high = std::max(at(window.from), at(window.to));
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        if (time[i] > window.from && time[i] < window.to) {
+            low = std::min(low, signal[i]);
+            high = std::max(high, signal[i]);
+        }
+    }
+    return {{"low_v", low}, {"high_v", high}};
+}
+
 std::vector<Band> read_bands(const std::string& path)
 {
     std::ifstream file(path);

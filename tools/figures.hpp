@@ -36,6 +36,7 @@ Figures corrections(const std::vector<PhaseError>& errors, const std::vector<dou
 Figures spur(const std::vector<double>& rises, double fref);
 Figures power(const std::vector<double>& time, const std::vector<double>& current, const Window& window,
               double vdd);
+Figures levels(const std::vector<double>& time, const std::vector<double>& signal, const Window& window);
 
 struct Band {
     int number;

@@ -25,6 +25,7 @@ const char* const usage =
     "  correction  FILE --ref S --fb S --control C --level V --threshold SECONDS\n"
     "  spur        FILE --signal S --level V --fref HZ\n"
     "  power       FILE --signal I --vdd V\n"
+    "  levels      FILE --signal S\n"
     "  bands       FILE\n"
     "Every command but bands also takes --from T and --to T in seconds.\n";
 
@@ -240,6 +241,12 @@ void run_power(const Arguments& args)
     print(power(wave.time(), wave.signal(args.text("signal")), window(args, wave), args.number("vdd")));
 }
 
+void run_levels(const Arguments& args)
+{
+    Waveform wave = read_waveform(args.file);
+    print(levels(wave.time(), wave.signal(args.text("signal")), window(args, wave)));
+}
+
 void run_bands(const Arguments& args)
 {
     print(band_figures(read_bands(args.file)));
@@ -255,6 +262,7 @@ const std::map<std::string, Command> commands = {
     {"correction", {{"ref", "fb", "control", "level", "threshold", "from", "to"}, {}, run_correction}},
     {"spur", {{"signal", "level", "fref", "from", "to"}, {}, run_spur}},
     {"power", {{"signal", "vdd", "from", "to"}, {}, run_power}},
+    {"levels", {{"signal", "from", "to"}, {}, run_levels}},
     {"bands", {{}, {}, run_bands}},
 };
 

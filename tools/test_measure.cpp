@@ -428,6 +428,17 @@ void write_inputs()
         current << t << " " << -1e-3 << " " << -1e-3 - 2e-3 * t / (10 * ns) << "\n";
     }
 
+    // a ring node's single-ended levels: the low level first in one column and last in the other
+    std::ofstream ring(scratch / "levels.txt");
+    ring.precision(12);
+    ring << "time v(low_first) v(low_last)\n";
+    for (int step = 0; step <= 400; ++step) {
+        double t = step * 0.01 * ns;
+        double wave = std::sin(2 * pi * 4e9 * t);
+        double growing = t / (4 * ns);
+        ring << t << " " << 0.55 + 0.15 * wave * (1 - growing) << " " << 0.55 + 0.15 * wave * growing << "\n";
+    }
+
     std::ofstream(scratch / "empty.txt");
 }
 
@@ -643,6 +654,27 @@ const std::vector<Case> all_cases = {
          Run result = succeed({"power", input("current.txt"), "--signal", "i(ramp)", "--vdd", "0.7", "--from", "4e-9",
                                "--to", "8.5e-9"});
          near(result, "power_mw", 1.575, 1e-9);
+     }},
+
+    // single-ended levels
+    {"levels_low_first", [] {
+         Run result = succeed({"levels", input("levels.txt"), "--signal", "v(low_first)"});
+         near(result, "low_v", 0.55 - 0.15 * (1 - 0.1875 / 4), 1e-3);
+         near(result, "high_v", 0.55 + 0.15 * (1 - 0.0625 / 4), 1e-3);
+     }},
+    {"levels_low_last", [] {
+         Run result = succeed({"levels", input("levels.txt"), "--signal", "v(low_last)"});
+         near(result, "low_v", 0.55 - 0.15 * (3.9375 / 4), 1e-3);
+         near(result, "high_v", 0.55 + 0.15 * (3.8125 / 4), 1e-3);
+     }},
+    {"levels_window", [] {
+         Run result = succeed({"levels", input("levels.txt"), "--signal", "v(low_last)", "--from", "1e-9", "--to",
+                               "2e-9"});
+         near(result, "low_v", 0.55 - 0.15 * (1.9375 / 4), 1e-3);
+         near(result, "high_v", 0.55 + 0.15 * (1.8125 / 4), 1e-3);
+     }},
+    {"fail_levels_unknown_signal", [] {
+         fails({"levels", input("levels.txt"), "--signal", "v(r0)"}, "v(r0)");
      }},
 
     // oscillator bands

@@ -11,7 +11,7 @@ module reset_test;
   logic       reg_we = 1'b0;
   logic [7:0] reg_rdata;
   logic [3:0] band;
-  logic [1:0] range;
+  logic [2:0] range;
   logic [4:0] trim;
   logic [1:0] ratio;
   logic [1:0] sel;
@@ -28,12 +28,12 @@ module reset_test;
   always #0.25 div2 = ~div2;
 
   // Unknown bits, each output bit counted once
-  logic [27:0] unknown = '0;
+  logic [28:0] unknown = '0;
   int          samples = 0;
 
-  function automatic logic [27:0] unknown_bits(input logic [27:0] value);
-    logic [27:0] flags;
-    for (int i = 0; i < 28; i++) flags[i] = (value[i] !== 1'b0) && (value[i] !== 1'b1);
+  function automatic logic [28:0] unknown_bits(input logic [28:0] value);
+    logic [28:0] flags;
+    for (int i = 0; i < 29; i++) flags[i] = (value[i] !== 1'b0) && (value[i] !== 1'b1);
     return flags;
   endfunction
 
@@ -66,7 +66,7 @@ module reset_test;
 
     // Release between clock edges
     rst_n = 1'b1;
-    sample_for(400.0);
+    sample_for(600.0);
 
     // Assert during the band search, between edges
     #1.1 rst_n = 1'b0;
@@ -81,7 +81,7 @@ module reset_test;
     sample_for(1200.0);
 
     count = 0;
-    for (int i = 0; i < 28; i++) count += unknown[i];
+    for (int i = 0; i < 29; i++) count += unknown[i];
     $display("reset_unknowns = %0d", count);
     $finish;
   end

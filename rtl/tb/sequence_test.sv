@@ -11,7 +11,7 @@ module sequence_test;
   logic       reg_we = 1'b0;
   logic [7:0] reg_rdata;
   logic [3:0] band;
-  logic [1:0] range;
+  logic [2:0] range;
   logic [4:0] trim;
   logic [1:0] ratio;
   logic [1:0] sel;
@@ -25,9 +25,9 @@ module sequence_test;
 
   always #2 clk = ~clk;
 
-  // Ring model in GHz and V: band table plus a slope times the selected tap, at range 1, and 1.2 times
+  // Ring model in GHz and V: band table plus a slope times the selected tap, at range 3, and 1.08 times
   // faster for each range code above it
-  real base_frequency = 3.30;
+  real base_frequency = 3.26;
   real band_step      = 0.09;
   real gain           = 3.0;
   real offset         = 0.0;
@@ -44,12 +44,7 @@ module sequence_test;
   endfunction
 
   function automatic real range_scale();
-    case (range)
-      2'd0:    return 1.0 / 1.2;
-      2'd1:    return 1.0;
-      2'd2:    return 1.2;
-      default: return 1.44;
-    endcase
+    return 1.08 ** (int'(range) - 3);
   endfunction
 
   function automatic real ring_frequency();
@@ -126,12 +121,12 @@ module sequence_test;
     $display("N 16: pump on at rising edge %0.0f after release, band %0d, range %0d, trim %0d",
              (pump_time - first_edge) / 4 + 1, band, range, trim);
     check(cp_en && !cal_fail, "calibration at N 16 turns the pump on");
-    check(band == 4'd8 && range == 2'd1, "band 8 at range 1 at N 16");
-    check(trim >= 5'd13 && trim <= 5'd15, "trim 13 to 15 at N 16");
+    check(band == 4'd5 && range == 3'd4, "band 5 at range 4 at N 16");
+    check(trim >= 5'd12 && trim <= 5'd14, "trim 12 to 14 at N 16");
     check(sel == 2'd0 && !preset, "loop closed at N 16");
     read_register(3'd6, value);
     $display("N 16: gain_count %0d", value);
-    check(value >= 8'd37 && value <= 8'd40, "gain_count near 38 at N 16");
+    check(value >= 8'd40 && value <= 8'd43, "gain_count near 41 at N 16");
     read_register(3'd4, value);
     check(value[3] == 1'b0, "busy low after calibration");
     `WAIT_UNTIL(lock, 1000)
@@ -148,8 +143,8 @@ module sequence_test;
     $display("N 18: pump on %0.0f and lock %0.0f cycles after the write edge, band %0d, trim %0d",
              (pump_time - start_time) / 4, (lock_time - start_time) / 4, band, trim);
     check(lock && !lol && ratio == 2'd2, "lock at N 18 without loss of lock");
-    check(band == 4'd13 && range == 2'd1, "band 13 at range 1 at N 18");
-    check(trim >= 5'd15 && trim <= 5'd17, "trim 15 to 17 at N 18");
+    check(band == 4'd7 && range == 3'd5, "band 7 at range 5 at N 18");
+    check(trim >= 5'd12 && trim <= 5'd14, "trim 12 to 14 at N 18");
 
     // Loss of lock with the loop held open
     loop_closed = 1'b0;
@@ -166,48 +161,50 @@ module sequence_test;
     check(!lol, "clear_lol clears lol");
 
     // Manual band, range and trim at N 16, after the bias wait
-    write_register(3'd1, 8'h24);
+    write_register(3'd1, 8'h54);
     write_register(3'd2, 8'h09);
     write_register(3'd0, 8'h17);
     start_time = $realtime - 2;
     `WAIT_UNTIL(cp_en, 100)
-    check(cp_en && band == 4'd4 && range == 2'd2 && trim == 5'd9, "manual mode takes band, range and trim from registers");
+    check(cp_en && band == 4'd4 && range == 3'd5 && trim == 5'd9, "manual mode takes band, range and trim from registers");
     check((pump_time - start_time) / 4 == 50, "manual mode closes the loop after the 50-cycle wait");
     read_register(3'd1, value);
-    check(value == 8'h24, "band_preset reads back band and range");
+    check(value == 8'h54, "band_preset reads back band and range");
     read_register(3'd5, value);
-    check(value == 8'h24, "band register reads band and range");
+    check(value == 8'h54, "band register reads band and range");
     `WAIT_UNTIL(lock, 1000)
     check(lock, "lock in manual mode");
 
-    // Band 15 at range 3 slow at vmid but reachable
+    // Band 15 at range 7 slow at vmid but reachable
     write_register(3'd0, 8'h15);
-    offset = -2.0;
+    offset = -1.8;
     write_register(3'd3, 8'h01);
     start_time = $realtime - 2;
     `WAIT_UNTIL(lock, 2000)
-    check(lock && !cal_fail && band == 4'd15 && range == 2'd3, "band 15 at range 3 passes its vhi check");
+    check(lock && !cal_fail && band == 4'd15 && range == 3'd7, "band 15 at range 7 passes its vhi check");
     $display("band 15 checked at vhi: pump on %0.0f cycles after the write edge", (pump_time - start_time) / 4);
 
-    // Wait 50, three range trials with range 3 taken untried, four band trials, the vhi check, gain and division
+    // Wait 50, three range trials all short so range 7 is kept, four band trials, the vhi check, gain and division
     check((pump_time - start_time) / 4 == 50 + 3 * 20 + 4 * 20 + 20 + 2 * 36 + 9,
           "band 15 check takes the place of the neighbour trial");
 
     // Band 0 at range 0 fast at vmid but reachable
-    offset = 1.65;
+    offset = 1.93;
     write_register(3'd3, 8'h01);
     start_time = $realtime - 2;
     `WAIT_UNTIL(lock, 2000)
     $display("band 0 checked at vlo: pump on %0.0f cycles after the write edge", (pump_time - start_time) / 4);
-    check(lock && !cal_fail && band == 4'd0 && range == 2'd0, "band 0 at range 0 passes its vlo check");
-    check((pump_time - start_time) / 4 == 50 + 20 + 5 * 20 + 20 + 2 * 36 + 9, "band 0 check adds 20 cycles");
+    check(lock && !cal_fail && band == 4'd0 && range == 3'd0, "band 0 at range 0 passes its vlo check");
+
+    // Four range trials with code 0 last, five band trials ending on band 0, and the vlo check
+    check((pump_time - start_time) / 4 == 50 + 4 * 20 + 5 * 20 + 20 + 2 * 36 + 9, "band 0 check adds 20 cycles");
 
     // Every band too slow
     write_register(3'd0, 8'h15);
     offset = -2.5;
     write_register(3'd3, 8'h01);
     `WAIT_UNTIL(cal_fail, 2000)
-    check(cal_fail && band == 4'd15 && range == 2'd3, "band 15 at range 3 too slow with vhi fails");
+    check(cal_fail && band == 4'd15 && range == 3'd7, "band 15 at range 7 too slow with vhi fails");
     repeat (100) @(posedge clk);
     check(cal_fail && !cp_en && preset && sel == 2'd2 && !lock, "failure holds pump off on vmid");
 
@@ -216,7 +213,7 @@ module sequence_test;
     write_register(3'd3, 8'h01);
     check(!cal_fail, "recalibrate clears cal_fail");
     `WAIT_UNTIL(cal_fail, 2000)
-    check(cal_fail && band == 4'd0 && range == 2'd0, "band 0 at range 0 too fast with vlo fails");
+    check(cal_fail && band == 4'd0 && range == 3'd0, "band 0 at range 0 too fast with vlo fails");
 
     // Gain too low
     offset = 0.0;
@@ -237,11 +234,12 @@ module sequence_test;
     write_register(3'd7, 8'd36);
     write_register(3'd3, 8'h01);
     `WAIT_UNTIL(lock, 3000)
-    check(lock && !cal_fail && band == 4'd8 && range == 2'd1, "recalibration after failure locks");
+    check(lock && !cal_fail && band == 4'd5 && range == 3'd4, "recalibration after failure locks");
 
-    // No lock with the loop held open: one recalibration 500 cycles after the pump starts, then cal_fail
+    // No lock with the loop held open: one recalibration 500 cycles after the pump starts, then cal_fail.
+    // This offset puts bands 4 and 5 about 1.2% either side of the target, 3 counts a lock window.
     loop_closed = 1'b0;
-    offset = 0.1;
+    offset = 0.04;
     write_register(3'd3, 8'h01);
     `WAIT_UNTIL(cp_en, 1000)
     start_time = pump_time;
@@ -272,7 +270,7 @@ module sequence_test;
     offset = 0.0;
     `WAIT_UNTIL(lock, 1000)
     $display("N 14: band %0d, range %0d, trim %0d", band, range, trim);
-    check(lock && !lol && ratio == 2'd0 && band == 4'd10 && range == 2'd0, "lock at N 14");
+    check(lock && !lol && ratio == 2'd0 && band == 4'd6 && range == 3'd2, "lock at N 14");
 
     // Loss of lock without auto relock
     write_register(3'd0, 8'h01);

@@ -19,10 +19,10 @@ One text file per corner, written by the model bench, holds one `name = value` p
 |---|---|
 | `ring_vtune_v` | vtune points of the band tables, ascending |
 | `ring_f_hz_band0` to `ring_f_hz_band15` | frequency at each vtune point, measured at range `ring_range` |
-| `ring_range` | the range code of the band tables, an integer from 0 to 3 |
-| `ring_range_f_hz` | band 8 with vtune at vmid at range codes 0, 1, 2 and 3, four positive values that ascend |
+| `ring_range` | the range code of the band tables, an integer from 0 to 7 |
+| `ring_range_f_hz` | band 8 with vtune at vmid at range codes 0 to 7, eight positive values that ascend |
 
-For example, `ring_range = 1` with `ring_range_f_hz = 3.58e9, 4.30e9, 5.16e9, 6.19e9` runs the ring at range 0 at 1/1.2 of its tables.
+For example, `ring_range = 1` with `ring_range_f_hz = 3.98e9, 4.30e9, 4.64e9, 5.02e9, 5.42e9, 5.85e9, 6.32e9, 6.82e9` runs the ring at range 0 at 1/1.08 of its tables and at range 7 at 1.59 times them.
 
 The pump's currents `pump_up_a_codeK` and `pump_dn_a_codeK` are the currents held on, as the model bench measures them. In lock the detector's pulses last 50 to 80 ps, and there the pump gives a different current: the pulse ends before the legs' bias gates and stack nodes have settled from their switches' kick, so at ff trim 23 gives 0.70 of its held current, at tt trim 13 0.93 and at ss trim 7 1.09. The pulse currents of separate codes do not add up to those of their sum, so the loop bench measures the pulse current at the trim that it runs (fb 25 ps late and then early, the charge that each half gains over 25 ps) and scales every code's held current by that trim's ratio before the `step` run. Its ring curve holds the chosen band at the calibration's three points and at two more 25 mV either side of vmid, because at ss the curve bends between vlo and vmid and three points put Kv at the lock point 15% high.
 
@@ -65,21 +65,21 @@ make -C model test       # known-answer tests
 
 ## Logic bench
 
-The bench closes the RTL's loops around the model. Each calibration check below means a range the search must keep (the first whose band 8 at vmid counts 7/8 of the band target, either side when within one count), the band nearest the target at vmid within 1% at that range, D within ±2 of the table's, trim + 1 = round(C·N/D) and the band register reading back band and range.
+The bench closes the RTL's loops around the model. Each calibration check below means a range the search must keep (the smallest code whose band 8 at vmid counts the band target and N/8 more, in integer division, or range 7, either side when within one count), the band nearest the target at vmid within 1% at that range, D within ±2 of the table's, trim + 1 = round(C·N/D) and the band register reading back band and range.
 
 | Cases | Checks |
 |---|---|
-| start at each rate from every preset band and preset range (192) | lock within 4 µs, one pump start, no cal_fail or lol, the calibration checks |
+| start at each rate from every preset band and preset range (384) | lock within 4 µs, one pump start, no cal_fail or lol, the calibration checks |
 | rate change with auto_relock, six changes × eight phases | one calibration after the write, lock within 4 µs, no lol, the calibration checks |
-| band 15 at range 3 too slow with vhi, band 0 at range 0 too fast with vlo, D below 16, trim above 31, trim below 0 (C = 1) | cal_fail set once and held, pump off, vmid selected; the C = 1 case then locks after C = 36 and a recalibrate |
+| band 15 at range 7 too slow with vhi, band 0 at range 0 too fast with vlo, D below 16, trim above 31, trim below 0 (C = 1) | cal_fail set once and held, pump off, vmid selected; the C = 1 case then locks after C = 36 and a recalibrate |
 | loss of lock (the ring jumps to 0.6 of its frequency) | lol set once; with auto_relock one calibration and relock within 4 µs, without it lol held until clear_lol |
 | drift of ±8% over 10 µs after lock, at each rate | no lol, lock held, no recalibration |
-| targets just past band 0 at range 0 (N = 14) and band 15 at range 3 (N = 18) at vmid | the edge band is kept and locks |
-| range search at each rate, with band 8 at range 2 5% short of 7/8 of the target, and at range 0 3% past it | range 3 and range 0 kept, lock within 4 µs, the calibration checks |
-| band 15 short with vhi (compressed bands, N = 18), band 0 past the target with vlo (range 1 at twice range 0, N = 16) | ranges 1 0 1 and 1 0 1 0 from reset, so the search runs once more a range up or down, then locks within 4 µs |
+| targets just past band 0 at range 0 (N = 14) and band 15 at range 7 (N = 18) at vmid | the edge band is kept and locks |
+| range search at each rate, with band 8 at vmid 3% short of the range target at range 7, 5% short at range 6, and 3% past and 3% short at range 0 | ranges 7, 7, 0 and 1 kept, the range output through the trials of the search and no others (4 6 7, or 4 2 1 0), lock within 4 µs, the calibration checks |
+| band 15 short with vhi (compressed bands, N = 18, the ring dropping to 0.85 of its speed between the range and band searches), band 0 past the target with vlo (range 4 at twice range 3, N = 16) | ranges 3 4 2 3 4 and 3 4 2 3 4 3 from reset, so the search runs once more a range up or down, then locks within 4 µs |
 | a target between two ranges (compressed bands, ranges 1.6 apart) | the search steps down once, keeps band 15 rather than step back up, and the watchdog sets cal_fail after its retry |
 | manual mode with the codes the search would find, and with codes 1.9 times too fast | codes taken from the registers 50 cycles after the command; the first locks, the second ends in cal_fail after one retry |
-| a bias starting 20% low or high and settling with a 60 ns time constant after reset release, with band 8 at range 0 1.5% either side of 7/8 of the target | the settled ring's range and band, one pump start, lock within 4 µs |
+| a bias starting 20% low or high and settling with a 60 ns time constant after reset release, with band 8 at range 4 1.5% either side of the range target | the settled ring's range and band, one pump start, lock within 4 µs |
 | no lock (pump broken, or the mux's vctrl input open), and a pump that is mended when the retry starts | one recalibration 2 µs (500 cycles) after the pump starts; cal_fail 2 µs after the second start, held with the pump off on vmid, then a lock after a recalibrate; the mended case locks on its retry without cal_fail |
 | drift of 6% up or down over 10 µs at N = 18 and 0.665 V, from a landing 2.5% fast or slow at vmid | no lol, lock held, no recalibration, vtune within 0.15 V to vdd − 0.15 V throughout |
 
@@ -93,7 +93,7 @@ The bench exits with 0 once every case has run, because `failures` is the figure
 | phase margin, least | 65.8° |
 | damping, least | 1.25 |
 | gain spread | 0.943 to 0.991 |
-| worst lock time (reset release at N = 18) | 1.58 µs |
-| logic bench | 275 cases, 0 failures |
+| worst lock time (reset release at N = 18) | 1.82 µs |
+| logic bench | 473 cases, 0 failures |
 
-The search keeps range 0 at every rate on its first trial here, so the range search costs 80 ns of the lock time and the bias wait 200 ns. `analyse` takes under 0.1 s, `lock` about 5 s (594 cases) and the logic bench about 3 s on one core.
+The search keeps range 0 at every rate here, which takes all four of its trials, so the range search costs 320 ns of the lock time and the bias wait 200 ns. `analyse` takes under 0.1 s, `lock` about 8.5 s (1170 cases) and the logic bench about 4.5 s on one core.

@@ -30,6 +30,7 @@ Every waveform command takes `--from T` and `--to T` in seconds to restrict the 
 | `correction FILE` | `--ref S --fb S --control C --level V --threshold SECONDS` | `judged`, the cycles with an error of at least the threshold, and `wrong`, those whose control voltage moved the wrong way (a late fb must raise it) |
 | `spur FILE` | `--signal S --level V --fref HZ` | `spur_dbc`, `ref_periods` |
 | `power FILE` | `--signal I --vdd V` | `current_a`, `power_w`, `power_mw` |
+| `levels FILE` | `--signal S` | `low_v`, `high_v`: the lowest and highest value in the window |
 | `bands FILE` | none | `bands`, `fmin_ghz`, `fmax_ghz`, `overlap_pct`, `step_pct`, `span_pct`, `bandA_vmid_ghz` and `bandB_vmid_ghz` for the first band A and the last band B |
 
 ## How the figures are taken
@@ -43,6 +44,8 @@ For spacing, each rising edge of phase k is paired with the next rising edge of 
 For the phase error, each rising reference edge is paired with the nearest rising feedback edge, and the error is the feedback edge minus the reference edge, so a positive error means that the feedback is late. The mean and the lock error (the largest departure from that mean) are taken over the last K errors, 20 by default, and fewer than K edges fails. `--table` prints `t_ref error` rows in seconds instead, for plots and the comparison with the loop model.
 
 The reference spur is found from the rising edges of the output. We keep the edges that span the largest whole number of reference periods from the first one, fit a straight line t_n = t0 + n*T by least squares, and take the phase deviation phi_n = 2*pi*(t_n - t0 - n*T)/T. Its single-bin DFT at fref, with the edge times as sample times, gives the modulation index beta, and each narrow-band FM sideband is then 20*log10(beta/2) dBc. Note that the line fit absorbs a little of every tone. Over P reference periods, a tone of index beta_k at k*fref moves beta by at most about 0.6*beta_k/(k*P²). For the tone at fref itself that is 0.05 dB over 10 periods, so windows shorter than 10 reference periods should be avoided.
+
+The levels are taken over the samples inside the window and the two interpolated ends, so a ring node's low level gives its single-ended swing below vdd.
 
 Power is the mean supply current over the window, integrated by trapezoids so that uneven time steps are weighted correctly. ngspice reports the current of a supply as negative while it delivers power, so power_w = -vdd * current_a.
 
