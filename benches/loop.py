@@ -9,6 +9,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 import threading
 
 import common
@@ -46,6 +47,7 @@ CORE_NODES = {"iref": "iref", "vtune": "xcore.vtune"}   # control-path nodes out
 STATE_RELEASE = 3e-9      # the control path is held at its operating point until then
 
 IN_LOCK_MINUTES = 100     # the transistor run, on a machine that CI's other benches load
+HINT_TRIM = 7             # a trim whose locked point solves at every corner, the first guess for one that fails
 WHOLE_MINUTES = 300       # the whole loop's 700 ns closed run takes two hours or more of one core
 STEP_TRANSISTOR = 5e-12   # 50 steps a ring cycle
 STEP_BEHAVIOURAL = 10e-12
@@ -311,6 +313,22 @@ def preset_state(corner, trim):
     return control_state(corner, trim, preset_bits(), None, "state_preset", nodeset=hint)
 
 
+def locked_state(corner, trim, point, preset, name):
+    """The control path in lock with the pump held off and vctrl and the filter's middle node at point. The
+    converter's iref input comes from the preset's solution as the solver's first guess, without which the point
+    does not converge at ss and -40 C. At ss trim 10 did not converge even so, while trim 7 did, and its solution
+    as the first guess then solved trim 10, so a trim whose point fails is solved from HINT_TRIM's."""
+    guess = {"irefclock": preset["irefclock"]}
+    try:
+        return control_state(corner, trim, locked_bits(), (point, point), name, nodeset=guess)
+    except common.BenchError as error:
+        if trim == HINT_TRIM:
+            raise
+        print(f"{name} at trim {trim} solved from trim {HINT_TRIM}'s: {error}", file=sys.stderr, flush=True)
+    hint = control_state(corner, HINT_TRIM, locked_bits(), (point, point), f"{name}_hint", nodeset=guess)
+    return control_state(corner, trim, locked_bits(), (point, point), name, nodeset=hint)
+
+
 def locked_bits():
     return [("cp_en", 0), ("preset", 0), ("sel0", 0), ("sel1", 0)]
 
@@ -487,10 +505,7 @@ def run():
     preset = preset_state(corner, trim)
     lock_point = lock_vtune(fit)
     common.report("vctrl_locked_v", lock_point)
-    # The converter's iref input from the preset's solution as the solver's first guess: without it the
-    # locked point does not converge at ss and -40 C.
-    locked = control_state(corner, trim, locked_bits(), (lock_point, lock_point), "state_locked",
-                           nodeset={"irefclock": preset["irefclock"]})
+    locked = locked_state(corner, trim, lock_point, preset, "state_locked")
     converter = osc.converter_state([lock_point], corner["vdd"], "state_converter", code)[lock_point]
 
     def settling_run():
@@ -535,8 +550,7 @@ def run():
     kv = fit["slope"] + 2 * fit["curve"] * (locked["vtune"] - VMID)
     start_point = lock_point - (core - target) / kv
     common.report("vctrl_start_v", start_point)
-    locked = control_state(corner, trim, locked_bits(), (start_point, start_point), "state_start",
-                           nodeset={"irefclock": preset["irefclock"]})
+    locked = locked_state(corner, trim, start_point, preset, "state_start")
     converter = osc.converter_state([locked["vtune"]], corner["vdd"], "state_converter_start", code)[locked["vtune"]]
     # The ring's phase from its start grows with its frequency, so at N times the reference the fb edge that the
     # open run showed at fit_edge comes core / target as late. In CI's run of 5590e8f, where a second open run

@@ -265,13 +265,19 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - The band legs carry about 1.9 times the base's loads per tail fin, so the upper bands lose swing at
        ss and -40 °C.
      - serious
-     - Each leg's loads follow its tail fins in the base's proportion, and the range field steps finer.
-     - Not built yet.
+     - Each leg's loads follow its tail fins in the base's proportion on a 360-fin base, and the range field
+       has three bits at about 1.08 a step with a successive-approximation range search.
+     - Rows ``ring_swing`` (``osc``, every corner) and ``ring_swing_ss_hot``, ``ring_swing_ff_cold``,
+       ``ring_swing_ss_low_passives`` and ``ring_swing_ff_high_passives`` (``edges``): the lowest swing over the
+       sixteen bands of the searched range and the next one up, CIRUN. Under mismatch seed 709 still runs in a
+       small-swing mode at ss (pending).
    * - R19
      - Headroom was budgeted at the ss corner, where the current is not largest.
      - serious
      - Headroom budgeted at ss with passives -20% too, and the swing row over the next range up.
-     - Not built yet. The ``edges`` row ``headroom_range3`` covers the ss corner alone.
+     - The ``edges`` bench's headroom point (range 7, band 15, vtune at vdd - 0.15 V) at every corner and at
+       ss with passives -20%: rows ``headroom_top_range``, ``headroom_swing_ss``, ``headroom_tail_ss``,
+       ``headroom_rails_ss`` and their ``_low_passives`` rows, HEADROOM.
    * - R20
      - Spur and power were read from a run still recovering from its step, and the core started off N·fref.
      - serious
@@ -297,4 +303,4 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
        corner's.
      - minor
      - Its own fix in the converter.
-     - Not built yet (``kv_low`` and ``band_span`` pending).
+     - Not built yet (``kv_low`` and ``band_span`` pending, KVFF).
