@@ -47,7 +47,7 @@ CORE_NODES = {"iref": "iref", "vtune": "xcore.vtune"}   # control-path nodes out
 STATE_RELEASE = 3e-9      # the control path is held at its operating point until then
 
 IN_LOCK_MINUTES = 100     # the transistor run, on a machine that CI's other benches load
-HINT_TRIM = 7             # a trim whose locked point solves at every corner, the first guess for one that fails
+HINT_TRIM = 7             # a trim whose control points solve at ss, the first guess for one that fails
 WHOLE_MINUTES = 300       # the whole loop's 700 ns closed run takes two hours or more of one core
 STEP_TRANSISTOR = 5e-12   # 50 steps a ring cycle
 STEP_BEHAVIOURAL = 10e-12
@@ -278,7 +278,21 @@ def control_state(corner, trim, static, filter_voltages, name, nodeset=None):
     """Every node of the control path at its operating point with the given control bits, for the transistor
     runs, which start from it because the whole core's operating point does not converge.
 
-    filter_voltages holds vctrl and the filter's middle node while the point is solved; None leaves them free."""
+    filter_voltages holds vctrl and the filter's middle node while the point is solved; None leaves them free.
+    At ss and -40 C a trim with the pump's 8-unit leg on (8 and 10) found no point where trim 7 did, and trim
+    7's solution as the first guess then solved it, so a point that fails is solved from HINT_TRIM's."""
+    try:
+        return solved_state(corner, trim, static, filter_voltages, name, nodeset)
+    except common.BenchError as error:
+        if trim == HINT_TRIM:
+            raise
+        print(f"{name} at trim {trim} solved from trim {HINT_TRIM}'s: {error}", file=sys.stderr, flush=True)
+    hint = control_state(corner, HINT_TRIM, static, filter_voltages, f"{name}_trim{HINT_TRIM}", nodeset)
+    return solved_state(corner, trim, static, filter_voltages, name, {**(nodeset or {}), **hint})
+
+
+def solved_state(corner, trim, static, filter_voltages, name, nodeset):
+    """One solve of control_state's point, with nodeset as the solver's first guess."""
     lines = bench_head(f"Octaphase loop, control path operating point, {name}", 1e-6)
     lines += drive(corner, bits("trim", trim, 5) + static, {}, 0)
     lines += ["vfb fb 0 0",
@@ -316,17 +330,8 @@ def preset_state(corner, trim):
 def locked_state(corner, trim, point, preset, name):
     """The control path in lock with the pump held off and vctrl and the filter's middle node at point. The
     converter's iref input comes from the preset's solution as the solver's first guess, without which the point
-    does not converge at ss and -40 C. At ss trim 10 did not converge even so, while trim 7 did, and its solution
-    as the first guess then solved trim 10, so a trim whose point fails is solved from HINT_TRIM's."""
-    guess = {"irefclock": preset["irefclock"]}
-    try:
-        return control_state(corner, trim, locked_bits(), (point, point), name, nodeset=guess)
-    except common.BenchError as error:
-        if trim == HINT_TRIM:
-            raise
-        print(f"{name} at trim {trim} solved from trim {HINT_TRIM}'s: {error}", file=sys.stderr, flush=True)
-    hint = control_state(corner, HINT_TRIM, locked_bits(), (point, point), f"{name}_hint", nodeset=guess)
-    return control_state(corner, trim, locked_bits(), (point, point), name, nodeset=hint)
+    does not converge at ss and -40 C."""
+    return control_state(corner, trim, locked_bits(), (point, point), name, nodeset={"irefclock": preset["irefclock"]})
 
 
 def locked_bits():

@@ -158,6 +158,21 @@ Band set too narrow for one range step of 1.2
    (about 1.5%), so band 8 lands between the target and one step above it, near the middle of what band 0
    and band 15 allow. The search takes at most four trials, as the two-bit search did.
 
+Kv low at ff and 85 °C
+   At ff, 85 °C the swing holds but Kv near vmid is 1.80 GHz/V and a band spans 19% of its centre, against
+   2.5 GHz/V and 25%. Runs of the clock path outside CI found the swing amplifier's output at 0.03 to 0.10 V
+   with vcp stuck at 0.553 V, for two reasons: the 80 µA bleed on vcp holds it there, and the swing reference
+   reads 0.367 V instead of 0.345 V because the uncascoded copy of iref gives about 5% more current hot. A
+   converter with a 20 µA bleed, a cascoded copy for the swing reference and the tuning current copied at
+   1.5 with 5 kΩ of degeneration gave 2.63 GHz/V and a 27.7% span at ff in the clean-clone CI run of commit
+   8c504e0 (stopped before its end), but 3.32 GHz/V at tt and 4.17 at ss, and the model's jitter estimate
+   rose to 4.11 ps at tt (converter 3.54 ps) and 6.55 ps at ss, so tt no longer met 4 ps. It was not adopted.
+   The same converter's runs gave 4.71 GHz/V at ss with passives -20% and 3.65 at ff and -40 °C: the tuning
+   pair's tails sit at the edge of saturation when cold, which adds about 1.2 times to its slope. Wider,
+   shorter or self-cascoded pair devices, longer tails, a lower pair current and a moved vmid reference each
+   gained 1 to 4%, and a smaller vcp sink was too sensitive to adopt (60 fins gave 3.33 GHz/V at ss, 50 fins
+   2.45). Not fixed. The fix at ff needs the converter's noise to fall first.
+
 Converter noise from the filter on the mirrors' gate line
    The first iref-biased converter with noise filters put a 400 kΩ, 0.5 pF filter on the gate line of the
    tuning pair's tails and the fixed current. The resistor's own noise then reached those gates in full below
@@ -216,6 +231,22 @@ A second oscillation mode at ss and -40 °C
    other would lose lock. The cross-coupled devices are as wide as the diodes, so only the vcp device keeps
    the load positive, and at ss and -40 °C vcp sits near 0.33 V. Why the small-swing mode holds there was
    not analysed. Not fixed.
+
+Seeds outside the regime at ss with the legs in proportion
+   With every band a scaled copy of band 0, the nominal ring at ss and -40 °C holds 0.33 V of swing on every
+   band, but under mismatch two seeds still leave the regime there. In a run of the ``mismatch`` bench on
+   these circuits outside CI, before it checked the swing, seed 709 ran at 7.38 GHz on band 6 with 0.15 V of
+   swing and still 6.62 GHz three bands lower, in the small-swing mode noted below. The bench now measures
+   each seed's swing on its first run and stops at a seed under 80% of the replica's target, and in the
+   clean-clone CI run it stops at seed 704 (4.71 GHz on band 5 with 0.266 V). The cause in the cell is not
+   found yet. At tt the same bench runs whole, with the least seed swing 0.297 V (seed 709). Not fixed.
+
+Control path without an operating point at trims 8 and 10
+   At ss and -40 °C the loop bench's control points found no operating point with the pump's 8-unit leg on:
+   the locked point at trim 10 (clean-clone CI run of the first converter with three range bits), even from
+   the preset's iref guess, and the preset point with the pump enabled at trim 8 (the same run of the final
+   converter), while the same points at trim 7 converged. The bench now solves a control point that fails
+   from trim 7's solution, which then converges (both cases tried on the failing decks outside CI).
 
 Locked control path without an operating point at ss
    With the converter's iref copy in the control path (``irefclock``), the locked operating point at ss and
