@@ -269,7 +269,7 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
        has three bits at about 1.08 a step with a successive-approximation range search.
      - Rows ``ring_swing`` (``osc``, every corner) and ``ring_swing_ss_hot``, ``ring_swing_ff_cold``,
        ``ring_swing_ss_low_passives`` and ``ring_swing_ff_high_passives`` (``edges``): the lowest swing over the
-       sixteen bands of the searched range and the next one up, CIRUN. Under mismatch seed 709 still runs in a
+       sixteen bands of the searched range and the next one up, 0.355, 0.325 and 0.339 V at tt, ss and ff (clean-clone run of 3cbe542; its crossing runs did not finish). Under mismatch seed 709 still runs in a
        small-swing mode at ss (pending).
    * - R19
      - Headroom was budgeted at the ss corner, where the current is not largest.
@@ -277,7 +277,7 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - Headroom budgeted at ss with passives -20% too, and the swing row over the next range up.
      - The ``edges`` bench's headroom point (range 7, band 15, vtune at vdd - 0.15 V) at every corner and at
        ss with passives -20%: rows ``headroom_top_range``, ``headroom_swing_ss``, ``headroom_tail_ss``,
-       ``headroom_rails_ss`` and their ``_low_passives`` rows, HEADROOM.
+       ``headroom_rails_ss`` and their ``_low_passives`` rows. At ss with passives -20% (``edges`` bench outside CI): 7.82 GHz, 0.362 V of swing, 0.169 V across the tail, vcn and vcp 0.27 V inside the rails.
    * - R20
      - Spur and power were read from a run still recovering from its step, and the core started off N·fref.
      - serious
@@ -303,4 +303,4 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
        corner's.
      - minor
      - Its own fix in the converter.
-     - Not built yet (``kv_low`` and ``band_span`` pending, KVFF).
+     - Not built yet (``kv_low`` and ``band_span`` pending: 1.79 GHz/V at ff in the clean-clone run of 3cbe542). A fix in the converter raised the jitter at tt over 4 ps and was not adopted.
