@@ -32,7 +32,7 @@ findings and `doc/failures.rst` the design failures met so far.
 
 Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit 3cbe542, from
 the schematic or, where the run says so, from the loop model; none comes from a layout. A bold figure misses
-its limit, and each stands in `signoff/pending` with its
+its limit, "n/a" marks a bench that stopped before the figure, and each stands in `signoff/pending` with its
 reason. The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff (0.735 V, 85 °C,
 passives -20%); at this supply the low-threshold devices run faster hot, so slow is cold and fast is hot.
 
@@ -45,40 +45,36 @@ passives -20%); at this supply the low-threshold devices run faster hot, so slow
 | Ring's lowest single-ended swing (V) | ≥ 0.276 (project) | 0.355 | 0.325 | 0.339 | osc, schematic |
 | Largest band step (%) | ≤ 5 (project) | 4.59 | 4.60 | 4.55 | osc, schematic |
 | Kv near vmid (GHz/V) | 2.5 to 3.5 (project) | 2.94 | **3.62** | **1.79** | osc, schematic |
-| Frequency over -40 to 85 °C at a fixed setting (%) | ≤ 6 (project) | n/a | n/a | n/a | edges, schematic |
-| Supply pushing (%/%) | ≤ 1 (project) | n/a | n/a | n/a | edges, schematic |
+| Frequency over -40 to 85 °C at a fixed setting (%) | ≤ 6 (project) | 3.72 | **7.51** | 4.66 | edges, schematic |
+| Supply pushing (%/%) | ≤ 1 (project) | 0.04 | 0.19 | 0.21 | edges, schematic |
 | Bandwidth over the three rates (MHz), least | ≥ 6 | 8.11 | 7.91 | 8.26 | model |
 | Bandwidth over the three rates (MHz), largest | ≤ 15 | 8.44 | 9.14 | 9.36 | model |
 | Phase margin (deg) | ≥ 55 | 67.4 | 66.1 | 65.3 | model |
 | Integrated jitter, estimate (ps rms) | ≤ 4 | 3.64 | **5.32** | 2.37 | model, from .noise and impulse sensitivity |
 | Lock time, worst case (µs) | ≤ 4 | 1.73 | 1.99 | 1.66 | model |
-| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.1489 | 2.8520 | n/a | loop, settling run |
-| Reference spur (dBc) | ≤ -35 | -60.7 | -60.1 | n/a | loop, unstepped transistor run in lock |
-| Power, all phases loaded (mW) | ≤ 20 at tt | 9.70 | 7.61 | n/a | loop, unstepped transistor run in lock |
-| Model against transistors, step response (%) | ≤ 20 | 10.5 | 3.8 | n/a | loop, two transistor runs and the model |
-| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.73 | n/a | n/a | mismatch, schematic |
-| Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.10 | n/a | n/a | mismatch, schematic |
-| Highest duty cycle, 20 seeds (%) | ≤ 55 | 50.89 | n/a | n/a | mismatch, schematic |
-| Lowest swing of the 20 seeds (V) | ≥ 0.276 (project) | 0.297 | n/a | n/a | mismatch, schematic |
+| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.1489 | 2.8520 | 0.0095 | loop, settling run |
+| Reference spur (dBc) | ≤ -35 | -60.7 | -60.1 | -66.3 | loop, unstepped transistor run in lock |
+| Power, all phases loaded (mW) | ≤ 20 at tt | 9.70 | 7.61 | 12.97 | loop, unstepped transistor run in lock |
+| Model against transistors, step response (%) | ≤ 20 | 10.5 | 3.8 | 6.0 | loop, two transistor runs and the model |
+| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.73 | n/a | 1.45 | mismatch, schematic |
+| Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.10 | n/a | 47.93 | mismatch, schematic |
+| Highest duty cycle, 20 seeds (%) | ≤ 55 | 50.89 | n/a | 49.40 | mismatch, schematic |
+| Lowest swing of the 20 seeds (V) | ≥ 0.276 (project) | 0.297 | n/a | 0.333 | mismatch, schematic |
 
 The model's agreement is taken on the response to a 25 ps step: two transistor runs of the whole core start
 together in lock, one with the step and one without, and their difference is the transistors' response,
 which the model makes the same way.
 
-The run was stopped after 37 minutes, when the time for this landing ran out, before the `edges`, `order`
-and `margin` benches and the `loop` and `mismatch` benches at ff had finished, so those cells read n/a and
-have no figure from this clock path yet. In that run the mismatch bench stopped at ss, at seed 704
-(4.71 GHz on band 5 with 0.266 V of swing).
+The run ended SIGNOFF OPEN with exit 0 in 46 minutes, 73 of 85 spec items passed, and the failing items are exactly the rows in `signoff/pending`. The mismatch bench stops at ss at seed 704 (4.71 GHz on band 5 with 0.266 V of swing).
 
 What is open, each with its reason in `signoff/pending`:
-
 - Kv near vmid is 1.80 GHz/V at ff (a band spans 18.8% of its centre) because the swing amplifier runs out of
   range there, and 3.62 GHz/V at ss. A converter that fixed ff raised the jitter estimate at tt over 4 ps and
   was not adopted (see the design failure notes).
 - The jitter estimate is 5.32 ps at ss, where the converter gives most of it; tt and ff meet 4 ps.
 - Under mismatch at ss some seeds leave the regime that the replica sets (seed 704 at 0.266 V, seed 709 in a
   small-swing mode at 7.38 GHz in a run outside CI), so the mismatch bench stops there.
-- The frequency at a fixed setting moves more than 6% over temperature at ss (about 7.1% in runs outside CI).
+- The frequency at a fixed setting moves more than 6% over temperature at ss (7.52%; 3.72% at tt, 4.66% at ff).
 - In lock the pump gives 0.70 of its held-on current at ff; the model and margin benches still use the held
   currents.
 - CI's cost is over the 240 core-minutes aimed at (the benches that finished cost the figures below).
@@ -131,15 +127,15 @@ slots, one a core, and the loop bench's runs are served first. The measured colu
 | Bench | Runs a corner | Budget, three corners | Measured |
 |---|---|---|---|
 | `osc` | range search (3 or 4 points), 48 oscillator points and 16 one range up, Kv, each on to a complete fb period | 48 | **23.0 + 25.2 + 25.0 = 73.2** |
-| `edges` | range search, band ends and the swing over 32 bands at 4 crossings, band ends with doubled wires at 3 corners, 6 drift points at each corner, the headroom point in every run (7 runs) | 18 | 2.1 |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | n/a |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | n/a |
+| `edges` | range search, band ends and the swing over 32 bands at 4 crossings, band ends with doubled wires at 3 corners, 6 drift points at each corner, the headroom point in every run (10 runs) | 18 | **56.2** |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | 2.4 + 2.7 + 2.5 = 7.6 |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | 2.8 + 2.6 + 2.6 = 8.0 |
 | `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the model | 40 | **16.6 + 15.3 + 15.6 = 47.5** |
-| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 54 | 23.2 + 10.1 + n/a = 33.3 |
-| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | 11.8 + 13.4 + n/a = 25.2 |
-| `loop`, transistor runs | one 24 ns open run and two 114 ns runs in lock of the whole core | 32 | **24.0 + 23.6 + n/a = 47.6** |
+| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 54 | 23.2 + 10.1 + 19.6 = 52.9 |
+| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **11.8 + 13.4 + 11.3 = 36.5** |
+| `loop`, transistor runs | one 24 ns open run and two 114 ns runs in lock of the whole core | 32 | **24.0 + 23.6 + 21.9 = 69.5** |
 | `logic` | Icarus reset test and 473 cases of the logic bench | 1 | 0.1 |
-| all | | 240 | 229 for what finished (without the block decks); the whole run was stopped after 37 minutes |
+| all (the whole run, 46 minutes) | | 240 | **352** (without the block decks) |
 
 ## Layout
 
