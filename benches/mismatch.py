@@ -355,7 +355,8 @@ def seed_run(found, top, seed, code, band, vtune, nominal, vdd):
     else:
         raise common.BenchError(f"seed {seed} needs more than {BAND_STEPS} band steps from the nominal band")
     spacings, error, duties, swing = phase_figures(path, vdd)
-    return {"seed": seed, "swing": swing, "band": band, "vtune": vtune, "frequency": measured, "runs": len(shorts) + len(fulls),
+    return {"seed": seed, "swing": swing, "band": band, "vtune": vtune, "frequency": measured,
+            "runs": len(shorts) + len(fulls),
             "all_runs": runs, "spacings": spacings, "error": error, "duties": duties, "devices": len(offsets),
             "offset_sigma": statistics.pstdev([shift * math.sqrt(fins) for shift, fins in offsets.values()])}
 

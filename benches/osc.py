@@ -47,12 +47,9 @@ SESSION_RUNS = 6         # runs in one ngspice session, so a vtune's sixteen ban
 # A ring with too few cycles in the window is rerun with a window sized for 1.2 times LEAST_CYCLES at the rate
 # that it showed after a start of two of its cycles, or LONG_STOP where it showed under two cycles; one still
 # short of LEAST_CYCLES there is dead.
-# Those runs take 50 steps a cycle but at most LONG_STEP, because at ss and -40 C the bit drivers' nodes
-# stopped the solver (time step too small) with steps of 20 ps and more, and with 10 ps on band 0 at range 0
-# on vlo.
+# Those runs keep the 5 ps step, because at ss and -40 C the bit drivers' nodes stopped the solver (time step
+# too small) with steps of 20 ps and more, and with 10 ps on band 0 at range 0 on vlo.
 LONG_STOP = 24e-9        # five cycles down to about 0.23 GHz
-LONG_STEP = 5e-12
-STEPS_A_CYCLE = 50
 
 # Where a bench judges the divider, it is held in the count state just before fb rises (q0 to q4 = 1 0 1 1 0 at
 # ratio 1, the /2 with q high), so its first fb edge comes within a ring cycle of the release and a complete fb
@@ -489,10 +486,10 @@ def frequencies(runs, name, corner=None, dead_allowed=False, code=0, header=None
             settle = max(SETTLE, 2 * period)
             stop = min(LONG_STOP, settle + 1.2 * LEAST_CYCLES * period)
         else:
-            period, settle, stop = (stop - SETTLE) / 2, 2 * SETTLE, LONG_STOP
+            settle, stop = 2 * SETTLE, LONG_STOP
         # stop as the deck writes it, so the measured window ends on the last sample
         stop = float(f"{stop:.4e}")
-        again.setdefault(vtune, []).append((band, settle, stop, min(LONG_STEP, max(STEP, period / STEPS_A_CYCLE))))
+        again.setdefault(vtune, []).append((band, settle, stop, STEP))
 
     if again:
         for (band, vtune), (path, settle, stop) in sessions(again, f"{name}_long", corner, state, code, header,

@@ -71,7 +71,9 @@ Slow points hidden by a stopped bench
 Time step collapse in the longer windows
    The first longer windows took 50 steps a cycle, 46 ps at 0.4 GHz, and at ss and -40 °C ngspice stopped
    with "timestep too small" at the control bits' driver inverters within the first 0.3 ns. Steps of 20 ps
-   stopped the same run at 1.2 ns, and 10 ps ran it to the end. The longer windows now take at most 10 ps.
+   stopped the same run at 1.2 ns, and 10 ps ran it to the end. With three range bits the model bench's
+   band 0 at range 0 on vlo at ss stopped at 10 ps too (at 0.92 ns), so the longer windows now keep the
+   5 ps step of the first one.
 
 Ring frequency over temperature with the bias from iref
    With the tail current fixed from iref and vcp taken from a PMOS diode that carries a copy of it, as the
