@@ -53,10 +53,20 @@ STEP_TRANSISTOR = 5e-12   # 50 steps a ring cycle
 STEP_BEHAVIOURAL = 10e-12
 
 FILTER_MIDDLE = "xcontrol.xfilter.mid"
-# The converter's iref input, which the control path's decks load with a diode of its own size, since the clock
-# path is not in them
-CLOCK_IREF_LOAD = ["Nclockload irefclock irefclock 0 0 nmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 "
-                   "psej=2.268e-06 pdej=2.268e-06"]
+
+
+def clock_iref_load():
+    """The converter's iref input, which the control path's decks load with a copy of the converter's own iref
+    diode, read from its cell, since the clock path is not in them."""
+    for line in (common.ROOT / "circuits" / "converter.sp").read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0] == "Nref":
+            return [" ".join(["Nclockload", "irefclock", "irefclock", "0", "0", *fields[5:]])]
+    raise common.BenchError("converter.sp has no Nref diode")
+
+
+# The converter's iref input, loaded with the converter's own diode
+CLOCK_IREF_LOAD = clock_iref_load()
 
 
 def filter_capacitors():

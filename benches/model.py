@@ -4,6 +4,7 @@ import concurrent.futures
 import math
 import re
 import subprocess
+import sys
 import threading
 from pathlib import Path
 
@@ -434,7 +435,7 @@ def measure_pole(corner, band, code):
     # The same run without and with the step. Their difference is the response without the ring's ripple or
     # the converter's own drift, which would otherwise bias a fit of a 2 mV step.
     steps = [f"alter vbit{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
-    steps += [f"alter vrangebit{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(2)]
+    steps += [f"alter vrangebit{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(osc.RANGE_BITS)]
     for run, amplitude in (("flat", 0), ("step", POLE_STEP)):
         steps += [f"alter @vstep[pulse] = [ {pole_pulse(amplitude)} ]",
                   f"tran {osc.STEP:.0e} {POLE_STOP:.3e} uic",
@@ -483,7 +484,16 @@ def single_pole(flat, stepped, signal, node):
         if t > POLE_STEP_AT and share >= POLE_FIT[0]:
             points.append((t, math.log(1 - share)))
     if len(points) < 10:
-        raise common.BenchError(f"the step response of {node} has too few samples to fit")
+        # The rise is faster than the fit resolves (a converter whose pair tails load its degenerated sources
+        # heavily reached 85% of its step within 10 ps and overshot it). The time from the step's start to 63% of the step, which includes the
+        # step's own 10 ps edge, is then taken as the time constant: an upper bound, so the pole is a lower bound.
+        crossing = next((t for t, v in zip(centre, response)
+                         if t > POLE_STEP_AT and (v - before) / step >= 1 - math.exp(-1)), None)
+        if crossing is None:
+            raise common.BenchError(f"the step response of {node} has too few samples to fit and never reaches 63%")
+        print(f"{node}: rise faster than the fit resolves; the pole is a lower bound from the 63% crossing",
+              file=sys.stderr, flush=True)
+        return 1 / (2 * math.pi * (crossing - POLE_STEP_AT))
     count = len(points)
     mean_t = sum(t for t, _ in points) / count
     mean_y = sum(y for _, y in points) / count

@@ -243,6 +243,36 @@ Seeds outside the regime at ss with the legs in proportion
    clean-clone CI run it stops at seed 704 (4.71 GHz on band 5 with 0.266 V). The cause in the cell is not
    found yet. At tt the same bench runs whole, with the least seed swing 0.297 V (seed 709). Not fixed.
 
+Swing target set by 40-fin mirrors
+   The seeds that leave the regime at ss are the converter's, not the cell's. Short runs of the mismatch
+   bench's clock path outside CI (ss, range 6, band 5, vtune at vmid, offsets on a subset of devices) gave
+   seed 704 4.64 GHz and 0.271 V of swing with offsets on the converter alone, and 3.99 GHz and 0.327 V with
+   offsets everywhere else; seed 709 7.11 GHz and 0.157 V, against 3.97 GHz and 0.331 V. Inside the converter
+   the iref diode and the swing reference's copy did it, 40 fins each (15 mV over the square root of the fins,
+   2.4 mV): seed 709's 3.0 mV on the diode alone moved every copy of iref by about 9%, the swing target to
+   0.310 V and vref by 30 mV, and gave 4.83 GHz and 0.242 V; its 1.8 mV on the copy alone gave 4.56 GHz and
+   0.283 V. At ss and -40 °C a swing target 5% lower (Rswing at 0.95) raised the ring's frequency by 12% and
+   lowered its swing by 11%, against 6.6% and 5.5% at tt; the cross-coupled devices at 0.8 of the diode's
+   fins and the input pair at 1.5 or 0.67 of its fins gave the same at ss, so the cell passes the reference's
+   error on doubled. Of the twenty seeds at that setting five ran under 0.276 V (the least 0.153 V); with every
+   mirror of iref and of pbias at 8 times its fins and the core's bias split at 32 fins none did (the least
+   0.292 V), and at 16 times the least was 0.318 V. 16 times alone took the mirrors into weak inversion, where
+   their drain voltages moved the copies' ratio: vref rose from 0.357 to 0.403 V at tt and spread 86 mV over
+   the corners; at twice the length the spread was 56 mV, and Rref at 14.8 kΩ brought vref back to 0.36 V at
+   tt. With Rswing kept at 16.5 kΩ (the target about 0.37 V below vdd at tt and 0.35 V at ss; 15.7 kΩ put
+   seed 709 at 0.254 V again), a run of the whole sign-off on the working tree outside CI ran the mismatch
+   bench whole at ss (least seed swing 0.316 V, seed 709; worst spacing 1.87 ps; duty 48.05 to 50.38%) and
+   gave Kv 3.27 GHz/V at ss, but the drift over temperature at ff rose from 4.66 to 13.4%, since the higher
+   target moves the regulated frequency at ff and -40 °C while the swing amplifier rails above 25 °C (R22),
+   and in the ``loop`` bench the core at ff ran 1.32% below the fitted oscillator (the ``oscillator_fit`` limit
+   is 0.2%; 0.09% at tt, 0.06% at ss). The mirrors' gates leak through the iref line's 4 MΩ filter: the
+   converter's operating point at ff put ig 1.1 mV higher, vcn 1.4 mV higher and the swing reference 12 mV
+   nearer vdd with cp_en high (filter in) than with it low (filter bypassed), against 0.03 mV for the 40-fin
+   mirrors, so the ring's current moved when the pump started. Its tails of 1920 fins also load the tuning
+   pair's degenerated sources enough that vcn follows a vtune step within about 20 ps with an overshoot,
+   faster than the model bench's pole fit resolved. This converter was not adopted. The bias split's 8-fin
+   devices, which set every current of the clock path, are a further source that these seeds did not stress.
+
 Control path without an operating point at trims 8 and 10
    At ss and -40 °C the loop bench's control points found no operating point with the pump's 8-unit leg on:
    the locked point at trim 10 (clean-clone CI run of the first converter with three range bits), even from
@@ -549,3 +579,16 @@ Reference aligned by the start of its edge
    pump off (two clean-clone CI runs of 71d5152). The bench now aligns the crossing, half way up the rise.
    Those comparisons read -2.4 to +0.9 ps, and the settling run's first comparison, set at -100 ps, moved from
    -82.8, -77.0 and -110.1 to -74.4, -68.3 and -100.1 ps at tt, ss and ff (clean-clone CI run of 7e318eb).
+
+Converter's iref input loaded with a diode of the old size
+   The loop bench's control-path decks, which leave the clock path out, load the converter's iref input
+   with a copy of the converter's iref diode, typed into the bench as 40 fins. With the trial converter's
+   diode at 640 fins and twice the length (above) the control path's operating point at ss found no solution
+   at trim 11 nor at trim 7 (run of the working tree outside CI). The bench now reads the diode's line from
+   the converter's cell, and with that the trial's point solved.
+
+Converter pole measured on the wrong range code
+   The model bench's converter-pole deck set range bits 0 and 1 only, a leftover of the two-bit field, so at
+   ss (range 6) and any code from 4 up its pole came from the code four lower. The deck now sets every range
+   bit. Where a step response rises faster than the fit resolves, as the trial converter's did, the bench
+   takes the time to 63% of the step as the time constant, which bounds the pole from below.
