@@ -269,8 +269,9 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
        has three bits at about 1.08 a step with a successive-approximation range search.
      - Rows ``ring_swing`` (``osc``, every corner) and ``ring_swing_ss_hot``, ``ring_swing_ff_cold``,
        ``ring_swing_ss_low_passives`` and ``ring_swing_ff_high_passives`` (``edges``): the lowest swing over the
-       sixteen bands of the searched range and the next one up, 0.355, 0.325 and 0.339 V at tt, ss and ff (clean-clone run of 3cbe542); 0.355, 0.357, 0.315 and 0.358 V at ss hot, ff cold, ss with passives -20% and ff with passives +20%. Under mismatch seed 709 still runs in a
-       small-swing mode at ss (pending).
+       sixteen bands of the searched range and the next one up, 0.355, 0.325 and 0.339 V at tt, ss and ff (clean-clone run of 3e97fa7); 0.355, 0.356, 0.315 and 0.358 V at ss hot, ff cold, ss with passives -20% and ff with passives +20%. Under mismatch at ss seeds 704 and 709
+       leave the regime through the converter's 40-fin iref diode and swing-reference copy, not the cell
+       (probe runs outside CI, design failure notes; pending).
    * - R19
      - Headroom was budgeted at the ss corner, where the current is not largest.
      - serious
@@ -303,4 +304,4 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
        corner's.
      - minor
      - Its own fix in the converter.
-     - Not built yet (``kv_low`` and ``band_span`` pending: 1.79 GHz/V at ff in the clean-clone run of 3cbe542). A fix in the converter raised the jitter at tt over 4 ps and was not adopted.
+     - Not built yet (``kv_low`` and ``band_span`` pending: 1.79 GHz/V at ff in the clean-clone run of 3e97fa7). A fix in the converter raised the jitter at tt over 4 ps and was not adopted.
