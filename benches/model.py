@@ -4,7 +4,6 @@ import concurrent.futures
 import math
 import re
 import subprocess
-import sys
 import threading
 from pathlib import Path
 
@@ -484,16 +483,7 @@ def single_pole(flat, stepped, signal, node):
         if t > POLE_STEP_AT and share >= POLE_FIT[0]:
             points.append((t, math.log(1 - share)))
     if len(points) < 10:
-        # The rise is faster than the fit resolves (a converter whose pair tails load its degenerated sources
-        # heavily reached 85% of its step within 10 ps and overshot it). The time from the step's start to 63% of the step, which includes the
-        # step's own 10 ps edge, is then taken as the time constant: an upper bound, so the pole is a lower bound.
-        crossing = next((t for t, v in zip(centre, response)
-                         if t > POLE_STEP_AT and (v - before) / step >= 1 - math.exp(-1)), None)
-        if crossing is None:
-            raise common.BenchError(f"the step response of {node} has too few samples to fit and never reaches 63%")
-        print(f"{node}: rise faster than the fit resolves; the pole is a lower bound from the 63% crossing",
-              file=sys.stderr, flush=True)
-        return 1 / (2 * math.pi * (crossing - POLE_STEP_AT))
+        raise common.BenchError(f"the step response of {node} has too few samples to fit")
     count = len(points)
     mean_t = sum(t for t, _ in points) / count
     mean_y = sum(y for _, y in points) / count

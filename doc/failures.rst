@@ -270,7 +270,8 @@ Swing target set by 40-fin mirrors
    nearer vdd with cp_en high (filter in) than with it low (filter bypassed), against 0.03 mV for the 40-fin
    mirrors, so the ring's current moved when the pump started. Its tails of 1920 fins also load the tuning
    pair's degenerated sources enough that vcn follows a vtune step within about 20 ps with an overshoot,
-   faster than the model bench's pole fit resolved. This converter was not adopted. The bias split's 8-fin
+   faster than the model bench's pole fit resolves, so that bench stopped at every corner. This converter was
+   not adopted. The bias split's 8-fin
    devices, which set every current of the clock path, are a further source that these seeds did not stress.
 
 Control path without an operating point at trims 8 and 10
@@ -590,5 +591,4 @@ Converter's iref input loaded with a diode of the old size
 Converter pole measured on the wrong range code
    The model bench's converter-pole deck set range bits 0 and 1 only, a leftover of the two-bit field, so at
    ss (range 6) and any code from 4 up its pole came from the code four lower. The deck now sets every range
-   bit. Where a step response rises faster than the fit resolves, as the trial converter's did, the bench
-   takes the time to 63% of the step as the time constant, which bounds the pole from below.
+   bit.
