@@ -142,11 +142,15 @@ def split_pump():
 
 # Deck pieces
 
-def supplies_and_iref():
+def supplies_and_iref(used=("irefpump",)):
+    """Supplies and iref through the core's bias split. The copies that the deck's blocks leave unused run into
+    ground, as in the oscillator benches, since the converter's floating 1024-fin copy left the pump deck without
+    an operating point at ss."""
+    copies = " ".join(copy if copy in used else "0" for copy in ("irefpump", "irefmux", "irefclock"))
     return [f".include {common.ROOT / 'benches' / 'drivers.sp'}", *osc.bias_split(),
             "vdd vdd 0 {vdd}", "vdrive vdrive 0 {vdd}",
             "iref iref 0 {20u/rscale}", "rirefshunt iref 0 1meg",
-            "xbias iref irefpump irefmux irefclock vdd 0 bias_split"]
+            f"xbias iref {copies} vdd 0 bias_split"]
 
 
 def driven(name, source):
@@ -206,7 +210,8 @@ def crossings(path, signal, level, edge):
 def measure_mux(corner, filter_rc):
     vdd = corner["vdd"]
     _, c1, c2 = filter_rc
-    lines = [common.deck_head(f"Octaphase model bench, preset and taps, {corner['name']}"), *supplies_and_iref()]
+    lines = [common.deck_head(f"Octaphase model bench, preset and taps, {corner['name']}"),
+             *supplies_and_iref(("irefmux", "irefclock"))]
     lines += driven("preset", pwl(step_points(vdd, [(0, 0), (PRESET_AT, 1)])))
     lines += driven("sel0", pwl(step_points(vdd, [(0, 0), (110e-9, 1), (150e-9, 0)])))
     lines += driven("sel1", pwl(step_points(vdd, [(0, 1), (110e-9, 0), (130e-9, 1), (150e-9, 0)])))
@@ -750,6 +755,29 @@ def run():
     if isinstance(sources, str):
         raise common.BenchError(sources)
     run_model("jitter", path, *sources)
+    converter_by_device(path)
+
+
+def converter_by_device(path):
+    """The converter's jitter share split by device, from the loop model on each device's noise at vtune, as a
+    table in the bench's folder and the largest ten in the log. The split must add up to the converter's share."""
+    import noise
+    done = subprocess.run([str(MODEL), "jitter", str(path), *map(str, noise.DEVICE_PATHS)], stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE, text=True, cwd=common.workdir())
+    shares = {}
+    for line in done.stdout.splitlines():
+        found = re.fullmatch(r"\s*jitter_ps_(\w+)\s*=\s*(\S+)\s*", line)
+        if found:
+            shares[found[1]] = float(found[2])
+    if done.returncode != 0 or len(shares) != len(noise.DEVICE_PATHS):
+        raise common.BenchError(f"octaphase_model jitter by device failed: {done.stderr.strip() or 'no figures'}")
+    ranked = sorted(shares.items(), key=lambda item: -item[1])
+    (common.workdir() / "converter_jitter_by_device.txt").write_text(
+        "# device jitter_ps, the converter's and mux's share of the model's jitter, one device at a time\n" +
+        "".join(f"{name} {value:.4f}\n" for name, value in ranked))
+    common.report("converter_devices_jitter_ps", math.sqrt(sum(value ** 2 for value in shares.values())))
+    print("converter jitter by device: " + ", ".join(f"{name} {value:.2f} ps" for name, value in ranked[:10]),
+          flush=True)
 
 
 def run_model(command, *arguments):

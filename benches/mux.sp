@@ -22,7 +22,8 @@ xbp preset_src preset vdd 0 bit_driver
 xmux vctrl sel0 sel1 iref vtune vpreset vdd 0 control_mux
 xfilter vctrl vpreset preset 0 loop_filter
 croute vtune 0 {5f*cscale*wire}
-iclock vdd irefclock {20u/rscale}
+* the bias split's 1:16 copy of iref into the converter
+iclock vdd irefclock {320u/rscale}
 riclock vdd irefclock 1meg
 xbr0 vdd range0 vdd 0 bit_driver
 xbr1 0 range1 vdd 0 bit_driver

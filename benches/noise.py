@@ -57,6 +57,8 @@ DIVIDER_CHAIN = ("fb", "xcounter.q3", "dividerclk", "xdiv2.q")
 RUNS, KICKED, BIAS, EDGES = "noise_runs", "noise_kicked", "noise_bias", "noise_edges"
 
 FIGURES = {}
+DEVICE_PATHS = []      # the converter and mux noise at vtune, one file a device
+DEVICES = "converter_devices"
 
 
 # Netlist helpers
@@ -430,32 +432,55 @@ def pump_noise(vdd, trim):
 
 
 def converter_noise(vdd, weight_vcn, weight_vcp, kv, code):
-    """Noise of the mux and converter as a voltage at vtune. In lock the mux passes vctrl, so vctrl is held at
-    vmid by an ideal source and the taps stay off the path."""
+    """Noise of the mux and converter as a voltage at vtune, in all and by device. In lock the mux passes vctrl,
+    so vctrl is held at vmid by an ideal source and the taps stay off the path."""
+    sources = noisy_devices("converter", "xconverter") + noisy_devices("control_mux", "xmux")
     lines = [common.deck_head("Octaphase mux and converter noise referred to vtune")]
     lines += ["vsupply vdd 0 {vdd}", "iref vdd iref {20u/rscale}", "riref vdd iref 1meg noisy=0",
               "vsel0 sel0 0 0", "vsel1 sel1 0 0", f"vhold vctrl 0 {VMID} ac 1",
               "xmux vctrl sel0 sel1 iref vtune vpreset vdd 0 control_mux",
-              "iclock vdd irefclock {20u/rscale}", "riclock vdd irefclock 1meg noisy=0",
+              f"iclock vdd irefclock {{{osc.clock_iref():g}/rscale}}", "riclock vdd irefclock 1meg noisy=0",
               *osc.range_levels(code, vdd),
               "vcpen cp_en 0 {vdd}",
               "xconverter vtune vcn vcp range0 range1 range2 rangeb0 rangeb1 rangeb2 cp_en irefclock vdd 0 converter",
               # ideal weighting in the bench: the ring's frequency noise over Kv
               f"bsum sum 0 v = ({weight_vcn:.6e} * v(vcn) + {weight_vcp:.6e} * v(vcp)) / {kv:.6e}",
               ".options sparse", ".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
-              f"noise v(sum) vhold {NOISE_SWEEP}", "setplot noise1", "wrdata converter_noise.txt onoise_spectrum",
-              ".endc", ".end"]
+              f"noise v(sum) vhold {NOISE_SWEEP} 1", "setplot noise1", "wrdata converter_noise.txt onoise_spectrum",
+              "wrdata converter_devices.txt " + " ".join(vector for vector, _ in sources), ".endc", ".end"]
     common.ngspice("\n".join(lines) + "\n", "vtune", 10, RUNS)
     spectra = table(common.workdir() / RUNS / "converter_noise.txt")
-    return log_interpolate(spectra["frequency"], spectra["onoise_spectrum"])
+    total = log_interpolate(spectra["frequency"], spectra["onoise_spectrum"])
+    by_device = table(common.workdir() / RUNS / "converter_devices.txt")
+    missing = [vector for vector, _ in sources if vector not in by_device]
+    if missing:
+        raise common.BenchError(f"the converter's noise run wrote no spectrum for {', '.join(missing)}")
+    devices = {name: log_interpolate(by_device["frequency"], np.maximum(by_device[vector], 1e-40))
+               for vector, name in sources}
+    # ngspice's device spectra add up to the output's, so a device left out shows here
+    summed = sum(devices.values())
+    if np.max(np.abs(summed / total - 1)) > 0.01:
+        raise common.BenchError("the converter's device spectra do not add up to its output noise")
+    return total, devices
+
+
+def noisy_devices(cell, instance):
+    """(ngspice noise vector, name) of every FinFET and resistor of a cell under its instance name."""
+    _, finfets = subckt_devices(cell)
+    text = re.sub(r"\n\+", " ", Path(common.env("SIGNOFF_NETLIST")).read_text())
+    body = re.search(rf"^\.subckt\s+{cell}\s.*?$(.*?)^\.ends", text, re.M | re.S | re.I)[1]
+    resistors = [line.split()[0].lower() for line in body.splitlines() if line[:1] in ("R", "r")]
+    prefix = "" if cell == "converter" else "mux_"
+    return ([(f"onoise_n.{instance}.{name}", prefix + name) for name, _, _, _ in finfets] +
+            [(f"onoise_r.{instance}.{name}", prefix + name) for name in resistors])
 
 
 # Files
 
-def write(name, kind, psd):
+def write(name, kind, psd, folder=None):
     if not np.all(np.isfinite(psd)) or np.any(psd <= 0):
         raise common.BenchError(f"the {name} spectrum has values that are not finite and positive")
-    path = common.workdir() / f"noise_{name}.txt"
+    path = (folder or common.workdir()) / f"noise_{name}.txt"
     path.write_text(f"# injection = {kind}\n" + "".join(f"{f:.6e} {s:.6e}\n" for f, s in zip(GRID, psd)))
     return path
 
@@ -502,7 +527,7 @@ def run(corner, band=None, frequency=None, code=0):
 
         pulse, divider_jitter = divider_run(vdd)
         pump_white, pump_flicker = pump_noise(vdd, trim)
-        converter = converter_noise(vdd, weight_vcn, weight_vcp, kv, code)
+        converter, converter_devices = converter_noise(vdd, weight_vcn, weight_vcp, kv, code)
         kicked.result()
 
     folder = common.workdir()
@@ -542,6 +567,11 @@ def run(corner, band=None, frequency=None, code=0):
              write("converter", "vtune_voltage", converter),
              write("divider", "reference_phase", divider),
              write("buffers", "output_phase", buffers)]
+
+    (folder / DEVICES).mkdir(exist_ok=True)
+    DEVICE_PATHS.clear()
+    DEVICE_PATHS.extend(write(f"{name}", "vtune_voltage", psd, folder / DEVICES)
+                        for name, psd in sorted(converter_devices.items()))
 
     gamma = points["r0"][:, 1] * qmax
     FIGURES.clear()

@@ -160,6 +160,20 @@ def bias_split():
     return [".subckt bias_split iref irefpump irefmux irefclock vdd vss", *body, ".ends"]
 
 
+def clock_iref():
+    """The converter's input current at rscale 1: IREF times the bias split's ratio of its converter copy's fins
+    to its diode's, for the decks that feed the converter from an ideal source."""
+    fins = {}
+    for line in bias_split()[1:-1]:
+        fields = line.split()
+        found = re.search(r"nfin=(\d+)", line)
+        if found:
+            fins[fields[0].lower()] = int(found.group(1))
+    if "nbias" not in fins or "nclockbias" not in fins:
+        raise common.BenchError("pll_core.sp's bias split has no Nbias or Nclockbias with a fin count")
+    return IREF * fins["nclockbias"] / fins["nbias"]
+
+
 def iref_source(node):
     """iref into the clock path through the core's own bias split, read from pll_core.sp: the reference's
     20 uA / rscale with 1 MOhm in parallel, and the split's converter copy on node. The pump's and the mux's

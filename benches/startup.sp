@@ -8,10 +8,10 @@ vsup vdd 0 pwl(0 0 1n 0
 vlow low 0 0
 
 * bias split of pll_control, which signoff does not hand to a deck
-Nbias iref iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ diode, iref drawn out of it
-Npumpbias irefpump iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ 1:1 copy to the pump
-Nmuxbias irefmux iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ 1:1 copy to the mux
-Nclockbias irefclock iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ 1:1 copy to the converter
+Nbias iref iref vdd vdd pmos_lvt l=84n nfin=64 asej=9.3440e-14 adej=9.3440e-14 psej=3.5640e-06 pdej=3.5640e-06 $ diode, iref drawn out of it; 64 fins against offset; four times minimum length, whose weaker DIBL keeps the copies' ratio over temperature
+Npumpbias irefpump iref vdd vdd pmos_lvt l=84n nfin=64 asej=9.3440e-14 adej=9.3440e-14 psej=3.5640e-06 pdej=3.5640e-06 $ 1:1 copy to the pump
+Nmuxbias irefmux iref vdd vdd pmos_lvt l=84n nfin=64 asej=9.3440e-14 adej=9.3440e-14 psej=3.5640e-06 pdej=3.5640e-06 $ 1:1 copy to the mux
+Nclockbias irefclock iref vdd vdd pmos_lvt l=84n nfin=1024 asej=1.4950e-12 adej=1.4950e-12 psej=5.5404e-05 pdej=5.5404e-05 $ 1:16 copy to the converter's 640-fin diode
 Cw_iref iref 0 {0.15f*cscale*wire}
 Cw_irefpump irefpump 0 {0.15f*cscale*wire}
 Cw_irefmux irefmux 0 {0.15f*cscale*wire}

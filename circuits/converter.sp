@@ -1,93 +1,96 @@
 * Octaphase control converter
 .subckt converter vtune vcn vcp range0 range1 range2 rangeb0 rangeb1 rangeb2 cp_en iref vdd vss
 
+* Every branch after the iref diode is four times the size that vcn and vcp need, since the noise referred
+* to vtune falls as the square root of the current (about 7.8 mA at tt).
+
 * iref and its copies
-Nref iref iref vss vss nmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=2.268e-06 pdej=2.268e-06 $ 0.5 uA a fin keeps the tails saturated at 0.1 V
-Rig iref ig {4meg*rscale} $ 27 kHz with Cig; the mirrors see 1.4 nV/rtHz of it at 5 MHz
-Cig ig vss {1.5p*cscale}
-Nigbypassn iref cp_enb ig vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nigbypassp iref cp_en ig vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Npcopy pbias ig vss vss nmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=2.268e-06 pdej=2.268e-06
-Npbias pbias pbias vdd vdd pmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=2.268e-06 pdej=2.268e-06 $ sources for the references and the amplifier
+Nref iref iref vss vss nmos_lvt l=42n nfin=640 asej=9.3440e-13 adej=9.3440e-13 psej=3.4668e-05 pdej=3.4668e-05 $ 320 uA at 0.5 uA a fin, the copies' density, which keeps the tails saturated at 0.1 V; its offset moves every copy
+Rig iref ig {1meg*rscale} $ 27 kHz with Cig; the mirrors see 0.7 nV/rtHz of it at 5 MHz
+Cig ig vss {6p*cscale}
+Nigbypassn iref cp_enb ig vss nmos_lvt l=21n nfin=64 asej=9.3440e-14 adej=9.3440e-14 psej=3.5640e-06 pdej=3.5640e-06
+Nigbypassp iref cp_en ig vdd pmos_lvt l=21n nfin=64 asej=9.3440e-14 adej=9.3440e-14 psej=3.5640e-06 pdej=3.5640e-06
+Npcopy pbias ig vss vss nmos_lvt l=42n nfin=160 asej=2.3360e-13 adej=2.3360e-13 psej=8.7480e-06 pdej=8.7480e-06
+Npbias pbias pbias vdd vdd pmos_lvt l=42n nfin=160 asej=2.3360e-13 adej=2.3360e-13 psej=8.7480e-06 pdej=8.7480e-06 $ sources for the references and the amplifier
 
 * Noise filters on the references, each bypassed from reset and every recalibration until cp_en rises, so
 * they settle within the controller's 200 ns wait. The mirrors' gate line is left unfiltered, since a
 * filter resistor there adds more noise than it removes.
-Ninvn cp_enb cp_en vss vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Ninvp cp_enb cp_en vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Ninvn cp_enb cp_en vss vss nmos_lvt l=21n nfin=8 asej=1.1680e-14 adej=1.1680e-14 psej=5.4000e-07 pdej=5.4000e-07
+Ninvp cp_enb cp_en vdd vdd pmos_lvt l=21n nfin=8 asej=1.1680e-14 adej=1.1680e-14 psej=5.4000e-07 pdej=5.4000e-07
 
 * references, iref times a resistor, so they move with neither vdd nor rscale
-Nvref vrefraw pbias vdd vdd pmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=2.268e-06 pdej=2.268e-06
-Rref vrefraw vss {16k*rscale} $ 0.35 V, vmid of the taps
-Rvref vrefraw vref {200k*rscale} $ 200 ns with Cvref, a pole well under the loop bandwidth
-Cvref vref vss {1p*cscale} $ small, so the reference settles fast when bypassed; large against the switches' charge
-Nvbypassn vrefraw cp_enb vref vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nvbypassp vrefraw cp_en vref vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nswing vswingraw ig vss vss nmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=2.268e-06 pdej=2.268e-06
-Rswing vdd vswingraw {16.5k*rscale} $ 0.345 V below vdd, where the ring's frequency at a fixed current holds over temperature
-Rvswing vswingraw vswing {4meg*rscale} $ 40 kHz with Cvswing; the ring's frequency follows this reference as closely as vcn
-Cvswing vswing vdd {1p*cscale} $ to vdd, as the swing is taken from vdd
-Nsbypassn vswingraw cp_enb vswing vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nsbypassp vswingraw cp_en vswing vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Nvref vrefraw pbias vdd vdd pmos_lvt l=42n nfin=160 asej=2.3360e-13 adej=2.3360e-13 psej=8.7480e-06 pdej=8.7480e-06
+Rref vrefraw vss {4k*rscale} $ 0.35 V, vmid of the taps
+Rvref vrefraw vref {50k*rscale} $ 200 ns with Cvref, a pole well under the loop bandwidth
+Cvref vref vss {4p*cscale} $ small, so the reference settles fast when bypassed; large against the switches' charge
+Nvbypassn vrefraw cp_enb vref vss nmos_lvt l=21n nfin=64 asej=9.3440e-14 adej=9.3440e-14 psej=3.5640e-06 pdej=3.5640e-06
+Nvbypassp vrefraw cp_en vref vdd pmos_lvt l=21n nfin=64 asej=9.3440e-14 adej=9.3440e-14 psej=3.5640e-06 pdej=3.5640e-06
+Nswing vswingraw ig vss vss nmos_lvt l=42n nfin=2560 asej=3.7376e-12 adej=3.7376e-12 psej=1.3835e-04 pdej=1.3835e-04 $ 1.28 mA at Nref's density, so its offset moves the swing target an eighth as much as at 40 fins
+Rswing vdd vswingraw {257.8125*rscale} $ 0.345 V below vdd, where the ring's frequency at a fixed current holds over temperature
+Rvswing vswingraw vswing {1meg*rscale} $ 40 kHz with Cvswing; the ring's frequency follows this reference as closely as vcn
+Cvswing vswing vdd {4p*cscale} $ to vdd, as the swing is taken from vdd
+Nsbypassn vswingraw cp_enb vswing vss nmos_lvt l=21n nfin=64 asej=9.3440e-14 adej=9.3440e-14 psej=3.5640e-06 pdej=3.5640e-06
+Nsbypassp vswingraw cp_en vswing vdd pmos_lvt l=21n nfin=64 asej=9.3440e-14 adej=9.3440e-14 psej=3.5640e-06 pdej=3.5640e-06
 
 * tuning pair, degenerated so its gain holds over temperature; at vmid it splits evenly at any temperature
-Ntaila sa ig vss vss nmos_lvt l=42n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06 $ 60 uA a side; the converter's noise referred to vtune falls as the square root of its current
-Ntailb sb ig vss vss nmos_lvt l=42n nfin=120 asej=1.752e-13 adej=1.752e-13 psej=6.588e-06 pdej=6.588e-06
-Rdegen sa sb {4.1k*rscale} $ gm R/2 near 3.6, for Kv near 3 GHz/V
-Ntune tuned vtune sa vss nmos_lvt l=42n nfin=512 asej=7.4752e-13 adej=7.4752e-13 psej=2.7756e-05 pdej=2.7756e-05 $ wide and long against flicker; sources near 0.12 V at ss cold
-Nvmid dummy vref sb vss nmos_lvt l=42n nfin=512 asej=7.4752e-13 adej=7.4752e-13 psej=2.7756e-05 pdej=2.7756e-05
-Ndummy dummy dummy vdd vdd pmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=2.268e-06 pdej=2.268e-06 $ holds the other drain near the tuned one
-Nsum tuned tuned vdd vdd pmos_lvt l=42n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=2.268e-06 pdej=2.268e-06 $ the tuning current alone, 60 uA at vmid, so its noise is a fifth of a full-current stage's
+Ntaila sa ig vss vss nmos_lvt l=42n nfin=480 asej=7.0080e-13 adej=7.0080e-13 psej=2.6028e-05 pdej=2.6028e-05 $ 240 uA a side; the converter's noise referred to vtune falls as the square root of its current
+Ntailb sb ig vss vss nmos_lvt l=42n nfin=480 asej=7.0080e-13 adej=7.0080e-13 psej=2.6028e-05 pdej=2.6028e-05
+Rdegen sa sb {1.025k*rscale} $ gm R/2 near 3.6, for Kv near 3 GHz/V
+Ntune tuned vtune sa vss nmos_lvt l=42n nfin=2048 asej=2.9901e-12 adej=2.9901e-12 psej=1.1070e-04 pdej=1.1070e-04 $ wide and long against flicker; sources near 0.12 V at ss cold
+Nvmid dummy vref sb vss nmos_lvt l=42n nfin=2048 asej=2.9901e-12 adej=2.9901e-12 psej=1.1070e-04 pdej=1.1070e-04
+Ndummy dummy dummy vdd vdd pmos_lvt l=42n nfin=160 asej=2.3360e-13 adej=2.3360e-13 psej=8.7480e-06 pdej=8.7480e-06 $ holds the other drain near the tuned one
+Nsum tuned tuned vdd vdd pmos_lvt l=42n nfin=160 asej=2.3360e-13 adej=2.3360e-13 psej=8.7480e-06 pdej=8.7480e-06 $ the tuning current alone, 240 uA at vmid, so its noise is a fifth of a full-current stage's
 
 * fixed current, through a PMOS line filtered against the noise of every stage before it
-Nfcopy fixraw ig vss vss nmos_lvt l=42n nfin=84 asej=1.2264e-13 adej=1.2264e-13 psej=4.644e-06 pdej=4.644e-06 $ 42 uA, which centres the bands on 4 GHz at tt
-Nfdiode fixraw fixraw sfd vdd pmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
-Rsfd vdd sfd {2.16k*rscale} $ every fixed device drops 86 mV on its own resistor, which halves its noise current
-Rfix fixraw fix {1meg*rscale} $ 40 kHz with Cfix, 1 nV/rtHz left at 5 MHz; the PMOS gates' leakage drops 0.2 mV on it
-Cfix fix vdd {4p*cscale}
-Nfbypassn fixraw cp_enb fix vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nfbypassp fixraw cp_en fix vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Nfcopy fixraw ig vss vss nmos_lvt l=42n nfin=336 asej=4.9056e-13 adej=4.9056e-13 psej=1.8252e-05 pdej=1.8252e-05 $ 168 uA, which centres the bands on 4 GHz at tt
+Nfdiode fixraw fixraw sfd vdd pmos_lvt l=42n nfin=128 asej=1.8688e-13 adej=1.8688e-13 psej=7.0200e-06 pdej=7.0200e-06
+Rsfd vdd sfd {0.54k*rscale} $ every fixed device drops 86 mV on its own resistor, which halves its noise current
+Rfix fixraw fix {0.25meg*rscale} $ 40 kHz with Cfix, 1 nV/rtHz left at 5 MHz; the PMOS gates' leakage drops 0.2 mV on it
+Cfix fix vdd {16p*cscale}
+Nfbypassn fixraw cp_enb fix vss nmos_lvt l=21n nfin=64 asej=9.3440e-14 adej=9.3440e-14 psej=3.5640e-06 pdej=3.5640e-06
+Nfbypassp fixraw cp_en fix vdd pmos_lvt l=21n nfin=64 asej=9.3440e-14 adej=9.3440e-14 psej=3.5640e-06 pdej=3.5640e-06
 
 * Both currents go into the vcn diode, scaled by the range code: bits 0 and 1 add legs for 1, 1.08, 1.166 and 1.26,
 * and bit 2 takes part of the diode off for another 1.36, so each code is about 1.08 times the one below.
 * The legs are switched at their drains, since a switch in a gate line adds its own noise.
-Nfix0 vcn fix sf0 vdd pmos_lvt l=42n nfin=230 asej=3.358e-13 adej=3.358e-13 psej=1.2528e-05 pdej=1.2528e-05 $ 288 uA, four fifths of the vcn current at vmid
-Rsf0 vdd sf0 {300*rscale}
-Ntune0 vcn tuned vdd vdd pmos_lvt l=42n nfin=48 asej=7.008e-14 adej=7.008e-14 psej=2.7e-06 pdej=2.7e-06 $ 1.2 times the tuning current
-Nfix1 leg1 fix sf1 vdd pmos_lvt l=42n nfin=18 asej=2.6280e-14 adej=2.6280e-14 psej=1.0800e-06 pdej=1.0800e-06 $ 8% of the fixed current
-Rsf1 vdd sf1 {3.83k*rscale}
-Ntune1 leg1 tuned vdd vdd pmos_lvt l=42n nfin=4 asej=5.8400e-15 adej=5.8400e-15 psej=3.2400e-07 pdej=3.2400e-07
-Nswitch1 leg1 rangeb0 vcn vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nfix2 leg2 fix sf2 vdd pmos_lvt l=42n nfin=39 asej=5.6940e-14 adej=5.6940e-14 psej=2.2140e-06 pdej=2.2140e-06 $ 16.6%
-Rsf2 vdd sf2 {1.77k*rscale}
-Ntune2 leg2 tuned vdd vdd pmos_lvt l=42n nfin=8 asej=1.1680e-14 adej=1.1680e-14 psej=5.4000e-07 pdej=5.4000e-07
-Nswitch2 leg2 rangeb1 vcn vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
-Nfix3 leg3 fix sf3 vdd pmos_lvt l=42n nfin=3 asej=4.3800e-15 adej=4.3800e-15 psej=2.7000e-07 pdej=2.7000e-07 $ 1.3%, on for codes 3 and 7, through two switches in series
-Rsf3 vdd sf3 {23k*rscale}
-Ntune3 leg3 tuned vdd vdd pmos_lvt l=42n nfin=1 asej=1.4600e-15 adej=1.4600e-15 psej=1.6200e-07 pdej=1.6200e-07
-Nswitch3a leg3 rangeb0 leg3m vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Nswitch3b leg3m rangeb1 vcn vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Nvcn vcn vcn vss vss nmos_lvt l=42n nfin=212 asej=3.0952e-13 adej=3.0952e-13 psej=1.1556e-05 pdej=1.1556e-05 $ with Nvcnb 1:1.25 to a cell's 360 base tail fins, so band 8 at range 0 stays under 4.3 GHz at ss with passives -20%
-Nvcnb vcnb vcn vss vss nmos_lvt l=42n nfin=77 asej=1.1242e-13 adej=1.1242e-13 psej=4.2660e-06 pdej=4.2660e-06 $ off for range codes 4 to 7, which raises every ring current by 289/212 = 1.36
-Nvcnsw vcn rangeb2 vcnb vss nmos_lvt l=21n nfin=32 asej=4.6720e-14 adej=4.6720e-14 psej=1.8360e-06 pdej=1.8360e-06 $ in the drain, so no switch sits in the ring's gate line
+Nfix0 vcn fix sf0 vdd pmos_lvt l=42n nfin=920 asej=1.3432e-12 adej=1.3432e-12 psej=4.9788e-05 pdej=4.9788e-05 $ 1.15 mA, four fifths of the vcn current at vmid
+Rsf0 vdd sf0 {75*rscale}
+Ntune0 vcn tuned vdd vdd pmos_lvt l=42n nfin=192 asej=2.8032e-13 adej=2.8032e-13 psej=1.0476e-05 pdej=1.0476e-05 $ 1.2 times the tuning current
+Nfix1 leg1 fix sf1 vdd pmos_lvt l=42n nfin=72 asej=1.0512e-13 adej=1.0512e-13 psej=3.9960e-06 pdej=3.9960e-06 $ 8% of the fixed current
+Rsf1 vdd sf1 {0.9575k*rscale}
+Ntune1 leg1 tuned vdd vdd pmos_lvt l=42n nfin=16 asej=2.3360e-14 adej=2.3360e-14 psej=9.7200e-07 pdej=9.7200e-07
+Nswitch1 leg1 rangeb0 vcn vdd pmos_lvt l=21n nfin=64 asej=9.3440e-14 adej=9.3440e-14 psej=3.5640e-06 pdej=3.5640e-06
+Nfix2 leg2 fix sf2 vdd pmos_lvt l=42n nfin=156 asej=2.2776e-13 adej=2.2776e-13 psej=8.5320e-06 pdej=8.5320e-06 $ 16.6%
+Rsf2 vdd sf2 {0.4425k*rscale}
+Ntune2 leg2 tuned vdd vdd pmos_lvt l=42n nfin=32 asej=4.6720e-14 adej=4.6720e-14 psej=1.8360e-06 pdej=1.8360e-06
+Nswitch2 leg2 rangeb1 vcn vdd pmos_lvt l=21n nfin=128 asej=1.8688e-13 adej=1.8688e-13 psej=7.0200e-06 pdej=7.0200e-06
+Nfix3 leg3 fix sf3 vdd pmos_lvt l=42n nfin=12 asej=1.7520e-14 adej=1.7520e-14 psej=7.5600e-07 pdej=7.5600e-07 $ 1.3%, on for codes 3 and 7, through two switches in series
+Rsf3 vdd sf3 {5.75k*rscale}
+Ntune3 leg3 tuned vdd vdd pmos_lvt l=42n nfin=4 asej=5.8400e-15 adej=5.8400e-15 psej=3.2400e-07 pdej=3.2400e-07
+Nswitch3a leg3 rangeb0 leg3m vdd pmos_lvt l=21n nfin=32 asej=4.6720e-14 adej=4.6720e-14 psej=1.8360e-06 pdej=1.8360e-06
+Nswitch3b leg3m rangeb1 vcn vdd pmos_lvt l=21n nfin=32 asej=4.6720e-14 adej=4.6720e-14 psej=1.8360e-06 pdej=1.8360e-06
+Nvcn vcn vcn vss vss nmos_lvt l=42n nfin=848 asej=1.2381e-12 adej=1.2381e-12 psej=4.5900e-05 pdej=4.5900e-05 $ with Nvcnb 3.2 times a cell's 360 base tail fins, so band 8 at range 0 stays under 4.3 GHz at ss with passives -20%
+Nvcnb vcnb vcn vss vss nmos_lvt l=42n nfin=308 asej=4.4968e-13 adej=4.4968e-13 psej=1.6740e-05 pdej=1.6740e-05 $ off for range codes 4 to 7, which raises every ring current by 1156/848 = 1.36
+Nvcnsw vcn rangeb2 vcnb vss nmos_lvt l=21n nfin=128 asej=1.8688e-13 adej=1.8688e-13 psej=7.0200e-06 pdej=7.0200e-06 $ in the drain, so no switch sits in the ring's gate line
 
-* replica of one quarter of a cell's base, fully steered, with the other side's cross device off
+* replica of a cell's base, fully steered, with the other side's cross device off
 * Its current noise moves the ring's swing as much as the same share of vcn's current would.
-Nrtail rtail vcn vss vss nmos_lvt l=42n nfin=90 asej=1.3140e-13 adej=1.3140e-13 psej=4.9680e-06 pdej=4.9680e-06 $ a quarter of the cell's 360 base tail fins
-Nrin replica vdd rtail vss nmos_lvt l=21n nfin=96 asej=1.4016e-13 adej=1.4016e-13 psej=5.4e-06 pdej=5.4e-06
-Nrdiode replica replica vdd vdd pmos_lvt l=21n nfin=27 asej=3.9420e-14 adej=3.9420e-14 psej=1.5660e-06 pdej=1.5660e-06
-Nrctrl replica vcp vdd vdd pmos_lvt l=21n nfin=33 asej=4.8180e-14 adej=4.8180e-14 psej=1.8900e-06 pdej=1.8900e-06
-Nrcross replica vdd vdd vdd pmos_lvt l=21n nfin=27 asej=3.9420e-14 adej=3.9420e-14 psej=1.5660e-06 pdej=1.5660e-06
+Nrtail rtail vcn vss vss nmos_lvt l=42n nfin=360 asej=5.2560e-13 adej=5.2560e-13 psej=1.9548e-05 pdej=1.9548e-05 $ a cell's 360 base tail fins
+Nrin replica vdd rtail vss nmos_lvt l=21n nfin=384 asej=5.6064e-13 adej=5.6064e-13 psej=2.0844e-05 pdej=2.0844e-05
+Nrdiode replica replica vdd vdd pmos_lvt l=21n nfin=108 asej=1.5768e-13 adej=1.5768e-13 psej=5.9400e-06 pdej=5.9400e-06
+Nrctrl replica vcp vdd vdd pmos_lvt l=21n nfin=132 asej=1.9272e-13 adej=1.9272e-13 psej=7.2360e-06 pdej=7.2360e-06
+Nrcross replica vdd vdd vdd pmos_lvt l=21n nfin=108 asej=1.5768e-13 adej=1.5768e-13 psej=5.9400e-06 pdej=5.9400e-06
 
 * swing amplifier: vcp falls until the replica's low level sits at vswing
-Natail atail pbias vdd vdd pmos_lvt l=42n nfin=160 asej=2.336e-13 adej=2.336e-13 psej=9.072e-06 pdej=9.072e-06 $ 80 uA, against the amplifier's noise
-Nain amid vswing atail vdd pmos_lvt l=42n nfin=256 asej=3.7376e-13 adej=3.7376e-13 psej=1.4256e-05 pdej=1.4256e-05
-Nainb amp replica atail vdd pmos_lvt l=42n nfin=256 asej=3.7376e-13 adej=3.7376e-13 psej=1.4256e-05 pdej=1.4256e-05
-Namir amid amid vss vss nmos_lvt l=42n nfin=80 asej=1.168e-13 adej=1.168e-13 psej=4.752e-06 pdej=4.752e-06
-Namirb amp amid vss vss nmos_lvt l=42n nfin=80 asej=1.168e-13 adej=1.168e-13 psej=4.752e-06 pdej=4.752e-06
-Nvcpsink vcp amp vss vss nmos_lvt l=42n nfin=80 asej=1.168e-13 adej=1.168e-13 psej=4.428e-06 pdej=4.428e-06
-Nvcp vcp vcp vdd vdd pmos_lvt l=21n nfin=320 asej=4.672e-13 adej=4.672e-13 psej=1.7388e-05 pdej=1.7388e-05 $ wide, so it carries tens of uA at vcp and holds it against the ring's ripple
-Nbleed vcp ig vss vss nmos_lvt l=42n nfin=160 asej=2.336e-13 adej=2.336e-13 psej=8.748e-06 pdej=8.748e-06 $ 80 uA at least, so vcp stays stiff where the controlled loads are nearly off (hot)
+Natail atail pbias vdd vdd pmos_lvt l=42n nfin=640 asej=9.3440e-13 adej=9.3440e-13 psej=3.4668e-05 pdej=3.4668e-05 $ 320 uA, against the amplifier's noise
+Nain amid vswing atail vdd pmos_lvt l=42n nfin=1024 asej=1.4950e-12 adej=1.4950e-12 psej=5.5404e-05 pdej=5.5404e-05
+Nainb amp replica atail vdd pmos_lvt l=42n nfin=1024 asej=1.4950e-12 adej=1.4950e-12 psej=5.5404e-05 pdej=5.5404e-05
+Namir amid amid vss vss nmos_lvt l=42n nfin=320 asej=4.6720e-13 adej=4.6720e-13 psej=1.7388e-05 pdej=1.7388e-05
+Namirb amp amid vss vss nmos_lvt l=42n nfin=320 asej=4.6720e-13 adej=4.6720e-13 psej=1.7388e-05 pdej=1.7388e-05
+Nvcpsink vcp amp vss vss nmos_lvt l=42n nfin=320 asej=4.6720e-13 adej=4.6720e-13 psej=1.7388e-05 pdej=1.7388e-05
+Nvcp vcp vcp vdd vdd pmos_lvt l=21n nfin=1280 asej=1.8688e-12 adej=1.8688e-12 psej=6.9228e-05 pdej=6.9228e-05 $ wide, so it carries tens of uA at vcp and holds it against the ring's ripple
+Nbleed vcp ig vss vss nmos_lvt l=42n nfin=640 asej=9.3440e-13 adej=9.3440e-13 psej=3.4668e-05 pdej=3.4668e-05 $ 320 uA at least, so vcp stays stiff where the controlled loads are nearly off (hot)
 
 * wire loads
 Cw_iref iref vss {0.15f*cscale*wire}

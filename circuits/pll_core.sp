@@ -4,10 +4,10 @@
 
 * bias split
 * iref is drawn out of the core; the three mirrors feed the pump's, the mux's and the converter's own diodes.
-Nbias iref iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ diode, twice minimum length for matching
-Npumpbias irefpump iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ 1:1 copy to the pump
-Nmuxbias irefmux iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ 1:1 copy to the taps
-Nclockbias irefclock iref vdd vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.40e-07 pdej=5.40e-07 $ 1:1 copy to the converter
+Nbias iref iref vdd vdd pmos_lvt l=84n nfin=64 asej=9.3440e-14 adej=9.3440e-14 psej=3.5640e-06 pdej=3.5640e-06 $ 64 fins against offset; four times minimum length, whose weaker DIBL keeps the copies' ratio over temperature
+Npumpbias irefpump iref vdd vdd pmos_lvt l=84n nfin=64 asej=9.3440e-14 adej=9.3440e-14 psej=3.5640e-06 pdej=3.5640e-06 $ 1:1 copy to the pump
+Nmuxbias irefmux iref vdd vdd pmos_lvt l=84n nfin=64 asej=9.3440e-14 adej=9.3440e-14 psej=3.5640e-06 pdej=3.5640e-06 $ 1:1 copy to the taps
+Nclockbias irefclock iref vdd vdd pmos_lvt l=84n nfin=1024 asej=1.4950e-12 adej=1.4950e-12 psej=5.5404e-05 pdej=5.5404e-05 $ 1:16 copy to the converter's 640-fin diode
 Cw_iref iref vss {0.15f*cscale*wire}
 Cw_irefpump irefpump vss {0.15f*cscale*wire}
 Cw_irefmux irefmux vss {0.15f*cscale*wire}

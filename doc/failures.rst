@@ -274,6 +274,62 @@ Swing target set by 40-fin mirrors
    not adopted. The bias split's 8-fin
    devices, which set every current of the clock path, are a further source that these seeds did not stress.
 
+Swing target under mismatch, and the converter's noise at ss
+   The converter's iref diode now has 640 fins at 0.5 µA a fin, fed by a 1:16 copy in the core's bias split,
+   whose diode and copies are 64 fins at four times the minimum length, and every branch after that diode
+   is four times the size that vcn and vcp need, the swing reference's copy 2560 fins. Short runs
+   of the mismatch bench's clock path outside CI (ss, range 6, band 5, vmid, the first run of each seed, where
+   the bench checks the regime) gave the least swing over the twenty seeds as below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Converter and split
+        - Least swing (V)
+        - Drift at tt / ss / ff (%)
+      * - 40-fin diode and copy, 8-fin split (as before)
+        - 0.153 (seed 709, 7.26 GHz)
+        - 3.7 / 7.6 / 4.6
+      * - diode and copy at 320 fins and 160 µA, split as before
+        - 0.258 (seed 709)
+        -
+      * - the same with the split at 64 fins, twice minimum length
+        - 0.292
+        - ff 7.4
+      * - the split at four times minimum length
+        - 0.278
+        - 3.2 / 6.6 / 5.1
+      * - diode and copy at 640 fins and 320 µA
+        - 0.295
+        - 3.2 / 6.6 / 5.2
+      * - every branch after the diode four times that (adopted)
+        - seed 709 0.312, 704 0.323, 714 0.326
+        - ff 5.0
+
+   The drift is the frequency at the searched range, band 8 and vmid from -40 to 85 °C in the same short runs.
+   The split's 8-fin diode (5.3 mV of offset sigma) moved every copy as much as the converter's own diode did.
+   At 0.31 µA a fin and twice the minimum length its devices run in weak inversion, where the drain-voltage
+   difference between the diode and the converter's copy (about 0.15 V) moves their ratio with temperature,
+   so the frequency at ff rose 7.4% from -40 to 85 °C against 4.6%; at four times the length that rise is 5.1%.
+   With offsets on single devices of seed 709 (320-fin diode and copy), the diode alone gave 0.318 V, the copy
+   0.326 V, the vcn diode 0.336 V and the replica's controlled device 0.331 V, so what is left is spread.
+
+   ``.noise`` of the converter referred to vtune, weighted by the loop model at each corner's parameters and
+   split by device (the model bench now prints this split), put the converter's share at ss at 4.45 ps with
+   the 640-fin diode: the vcn diode 1.9 ps, the replica's tail, controlled device and diode 1.7, 1.3 and
+   1.0 ps, the tuning tails 1.05 ps, each of the amplifier's four devices 0.86 to 0.99 ps and the fixed
+   current's degeneration resistor 0.95 ps, so no one device sets it. With every device's fins times k, every
+   resistor over k and every capacitor times k, vcn, vcp and the ring's frequency stay within 0.1% at tt, ss and
+   ff and the noise at vtune falls as 1/k: the share at ss was 3.22 ps for k = 2 and 2.69 ps for k = 3, and at
+   tt 2.93, 2.11 and 1.76 ps for k = 1, 2 and 3. The filters keep their corners, and their resistors' drop
+   from the mirrors' gate leakage stays as it was, since the leakage rises by k as the resistance falls by k.
+   At k = 4 with the diode scaled too, the split's 4096-fin copy left the pump deck without an operating point
+   at ss even with its drain grounded (1024 fins solved), and the loop bench's settling run started with the
+   filter's middle node 12 to 18 mV off its operating point at ss and ff. The diode therefore stays at 640
+   fins and 320 µA and feeds the copies at their own density. The converter then draws 7.8 mA at tt against
+   2.3 mA, within the power limit, and its share of the jitter is 2.38 ps at ss and 1.56 ps at tt in the same
+   weighting.
+
 Control path without an operating point at trims 8 and 10
    At ss and -40 °C the loop bench's control points found no operating point with the pump's 8-unit leg on:
    the locked point at trim 10 (clean-clone CI run of the first converter with three range bits), even from
@@ -592,3 +648,10 @@ Converter pole measured on the wrong range code
    The model bench's converter-pole deck set range bits 0 and 1 only, a leftover of the two-bit field, so at
    ss (range 6) and any code from 4 up its pole came from the code four lower. The deck now sets every range
    bit.
+
+Pump deck without an operating point after the bias split grew
+   The model bench's block decks feed iref through the core's bias split and left the copies that their blocks
+   do not use floating. With the converter's copy at 1024 fins the pump deck found no operating point at ss
+   (transient op, time step too small), in the model bench and in the loop bench's step parameters, which
+   stopped both. The unused copies now run into ground, as in the oscillator benches, and the same deck then
+   solved (rerun outside CI).
