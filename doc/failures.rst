@@ -326,9 +326,11 @@ Swing target under mismatch, and the converter's noise at ss
    At k = 4 with the diode scaled too, the split's 4096-fin copy left the pump deck without an operating point
    at ss even with its drain grounded (1024 fins solved), and the loop bench's settling run started with the
    filter's middle node 12 to 18 mV off its operating point at ss and ff. The diode therefore stays at 640
-   fins and 320 µA and feeds the copies at their own density. The converter then draws 7.8 mA at tt against
-   2.3 mA, within the power limit, and its share of the jitter is 2.38 ps at ss and 1.56 ps at tt in the same
-   weighting.
+   fins and 320 µA and feeds the copies at their own density. The converter then draws 4.8 mW at tt against
+   about 1.0 mW before (loop bench), within the power limit, and its share of the jitter is 2.38 ps at ss and
+   1.56 ps at tt in the same weighting. In the clean-clone CI run of 38fda52 the mismatch bench runs whole
+   at every corner, with a least swing of 0.317 V at ss (seed 709) and a worst spacing of 2.02 ps there, and
+   the model bench gives the converter 1.61, 2.42 and 1.02 ps of 2.61, 3.66 and 2.01 ps at tt, ss and ff.
 
 Control path without an operating point at trims 8 and 10
    At ss and -40 °C the loop bench's control points found no operating point with the pump's 8-unit leg on:

@@ -30,64 +30,57 @@ findings and `doc/failures.rst` the design failures met so far.
 
 ## Results
 
-Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit 3e97fa7, from
+Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit 38fda52, from
 the schematic or, where the run says so, from the loop model; none comes from a layout. A bold figure misses
-its limit, "n/a" marks a bench that stopped before the figure, and each stands in `signoff/pending` with its
-reason. The corners are tt (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff (0.735 V, 85 °C,
-passives -20%); at this supply the low-threshold devices run faster hot, so slow is cold and fast is hot.
+its limit and stands in `signoff/pending` with its reason. The corners are tt (0.70 V, 25 °C), ss (0.665 V,
+-40 °C, passives +20%) and ff (0.735 V, 85 °C, passives -20%); at this supply the low-threshold devices run
+faster hot, so slow is cold and fast is hot.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Range picked by the range search |  | 5 | 6 | 2 | osc, schematic |
-| Lowest covered frequency (GHz) | ≤ 3.5 | 2.648 | 2.593 | 2.758 | osc, schematic |
-| Highest covered frequency (GHz) | ≥ 4.5 | 5.665 | 5.753 | 5.233 | osc, schematic |
-| Adjacent-band overlap (%) | ≥ 20 | 87.0 | 88.7 | 79.2 | osc, schematic |
-| Ring's lowest single-ended swing (V) | ≥ 0.276 (project) | 0.355 | 0.325 | 0.339 | osc, schematic |
-| Largest band step (%) | ≤ 5 (project) | 4.59 | 4.60 | 4.55 | osc, schematic |
-| Kv near vmid (GHz/V) | 2.5 to 3.5 (project) | 2.94 | **3.62** | **1.79** | osc, schematic |
-| Band span (% of its centre) | ≥ 25 (project) | 29.4 | 31.7 | **18.8** | osc, schematic |
-| Frequency over -40 to 85 °C at a fixed setting (%) | ≤ 6 (project) | 3.72 | **7.51** | 4.66 | edges, schematic |
-| Supply pushing (%/%) | ≤ 1 (project) | 0.04 | 0.19 | 0.21 | edges, schematic |
-| Bandwidth over the three rates (MHz), least | ≥ 6 | 8.11 | 7.91 | 8.26 | model |
-| Bandwidth over the three rates (MHz), largest | ≤ 15 | 8.44 | 9.14 | 9.36 | model |
-| Phase margin (deg) | ≥ 55 | 67.5 | 66.1 | 65.3 | model |
-| Integrated jitter, estimate (ps rms) | ≤ 4 | 3.64 | **5.32** | 2.37 | model, from .noise and impulse sensitivity |
-| Lock time, worst case (µs) | ≤ 4 | 1.73 | 1.99 | 1.66 | model |
-| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.1489 | 2.8520 | 0.0095 | loop, settling run |
-| Reference spur (dBc) | ≤ -35 | -60.7 | -60.1 | -66.3 | loop, unstepped transistor run in lock |
-| Power, all phases loaded (mW) | ≤ 20 at tt | 9.70 | 7.61 | 12.97 | loop, unstepped transistor run in lock |
-| Model against transistors, step response (%) | ≤ 20 | 10.5 | 3.8 | 6.0 | loop, two transistor runs and the model |
-| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.73 | n/a | 1.45 | mismatch, schematic |
-| Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.10 | n/a | 47.93 | mismatch, schematic |
-| Highest duty cycle, 20 seeds (%) | ≤ 55 | 50.89 | n/a | 49.40 | mismatch, schematic |
-| Lowest swing of the 20 seeds (V) | ≥ 0.276 (project) | 0.297 | n/a | 0.333 | mismatch, schematic |
+| Lowest covered frequency (GHz) | ≤ 3.5 | 2.643 | 2.567 | 2.772 | osc, schematic |
+| Highest covered frequency (GHz) | ≥ 4.5 | 5.621 | 5.659 | 5.251 | osc, schematic |
+| Adjacent-band overlap (%) | ≥ 20 | 86.9 | 88.3 | 79.0 | osc, schematic |
+| Ring's lowest single-ended swing (V) | ≥ 0.276 (project) | 0.359 | 0.334 | 0.340 | osc, schematic |
+| Largest band step (%) | ≤ 5 (project) | 4.65 | 4.59 | 4.57 | osc, schematic |
+| Kv near vmid (GHz/V) | 2.5 to 3.5 (project) | 2.92 | **3.62** | **1.81** | osc, schematic |
+| Band span (% of its centre) | ≥ 25 (project) | 29.0 | 31.1 | **18.8** | osc, schematic |
+| Frequency over -40 to 85 °C at a fixed setting (%) | ≤ 6 (project) | 3.16 | **6.57** | 5.26 | edges, schematic |
+| Supply pushing (%/%) | ≤ 1 (project) | 0.01 | 0.12 | 0.18 | edges, schematic |
+| Bandwidth over the three rates (MHz), least | ≥ 6 | 8.12 | 8.52 | 8.22 | model |
+| Bandwidth over the three rates (MHz), largest | ≤ 15 | 9.34 | 9.33 | 9.49 | model |
+| Phase margin (deg) | ≥ 55 | 66.9 | 65.9 | 65.3 | model |
+| Integrated jitter, estimate (ps rms) | ≤ 4 (stretch 3) | 2.61 | 3.66 | 2.01 | model, from .noise and impulse sensitivity |
+| Lock time, worst case (µs) | ≤ 4 | 1.73 | 1.95 | 1.66 | model |
+| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.0828 | 1.0620 | 0.0099 | loop, settling run |
+| Reference spur (dBc) | ≤ -35 | -64.6 | -63.9 | -65.8 | loop, unstepped transistor run in lock |
+| Power, all phases loaded (mW) | ≤ 20 at tt | 13.73 | 11.60 | 17.41 | loop, unstepped transistor run in lock |
+| Model against transistors, step response (%) | ≤ 20 | 7.4 | 6.5 | 6.8 | loop, two transistor runs and the model |
+| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.395 | 2.02 | 1.435 | mismatch, schematic |
+| Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.07 | 48.16 | 47.93 | mismatch, schematic |
+| Highest duty cycle, 20 seeds (%) | ≤ 55 | 49.65 | 50.62 | 49.41 | mismatch, schematic |
+| Lowest swing of the 20 seeds (V) | ≥ 0.276 (project) | 0.349 | 0.317 | 0.352 | mismatch, schematic |
 
 The model's agreement is taken on the response to a 25 ps step: two transistor runs of the whole core start
-together in lock, one with the step and one without, and their difference is the transistors' response,
-which the model makes the same way.
+together in lock, one with the step and one without, and their difference over the ten reference cycles
+after the step is the transistors' response, which the model makes the same way.
 
-The run ended SIGNOFF OPEN with exit 0 in 88 minutes, 73 of 85 spec items passed, and the failing items are exactly the rows in `signoff/pending`. The mismatch bench stops at ss at seed 704 (4.71 GHz on band 5 with 0.266 V of swing).
+The run ended SIGNOFF OPEN with exit 0 in 48 minutes: the lock check passed, 78 of 85 spec items passed,
+and the failing items are exactly the rows in `signoff/pending`.
 
 What is open, each with its reason in `signoff/pending`:
-- Kv near vmid is 1.79 GHz/V at ff (a band spans 18.8% of its centre) because the swing
-  amplifier runs out of range there, and 3.62 GHz/V at ss. A converter that fixed ff raised the jitter
-  estimate at tt over 4 ps and was not adopted (see the design failure notes).
-- The jitter estimate is 5.32 ps at ss, where the converter gives 4.61 ps of it.
-- Under mismatch at ss two seeds leave the regime that the replica sets (seed 704 at 0.266 V), so the
-  mismatch bench stops there. The cause is the converter's 40-fin iref diode and swing-reference copy, whose
-  offsets move the swing target, which the ring at ss passes on doubled (probe runs outside CI). A converter
-  with 16 times the mirror fins ran the bench whole at ss, but its gates' leakage through the iref line's
-  filter moved the core off its fitted oscillator at ff, and it was not adopted.
-- The frequency at a fixed setting moves more than 6% over temperature at ss (7.51%; 3.72% at tt,
-  4.66% at ff).
+- Kv near vmid is 1.81 GHz/V at ff (so a band spans 18.8% of its centre) because the swing amplifier runs
+  out of range there (R22), and 3.62 GHz/V at ss, where the ring at -40 °C is more sensitive to vcp.
+- The frequency at a fixed setting moves 6.57% over temperature at ss (3.16% at tt, 5.26% at ff).
 - In lock the pump gives 0.70 of its held-on current at ff; the model and margin benches still use the held
   currents.
-- CI's cost is over the 240 core-minutes aimed at (the benches' own figures below).
+- CI's cost, 368 core-minutes, is over the 240 aimed at (the benches' own figures below).
+- The controller's ORFS flow with its slack and routing rows, the transistor loop at N = 14 and 18, and the
+  four planted faults are not built yet; the oscillator, loop and model benches have not been run whole at
+  the crossings on this clock path (`make crossings`), nor has `make doubled-wire`.
 
-The whole loop on transistors (`make whole-loop`) was last run on the previous clock path (commit 19f65d7),
-where it locked from the preset at every corner; it has not been run on this one. The controller's ORFS flow
-with its slack and routing rows, the transistor loop at N = 14 and 18, and the four planted faults are not
-built yet.
+WHOLE_LOOP_PLACEHOLDER
 
 ## Commands
 
@@ -131,21 +124,18 @@ slots, one a core, and the loop bench's runs are served first. The measured colu
 
 | Bench | Runs a corner | Budget, three corners | Measured |
 |---|---|---|---|
-| `osc` | range search (3 or 4 points), 48 oscillator points and 16 one range up, Kv, each on to a complete fb period | 48 | **44.1 + 45.1 + 44.6 = 133.8** |
-| `edges` | range search, band ends and the swing over 32 bands at 4 crossings, band ends with doubled wires at 3 corners, 6 drift points at each corner, the headroom point in every run (10 runs) | 18 | **116.1** |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **5.2 + 5.2 + 5.0 = 15.5** |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **4.9 + 4.8 + 4.8 = 14.4** |
-| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the model | 40 | **30.7 + 30.1 + 30.7 = 91.5** |
-| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 54 | **43.7 + 19.2 + 38.8 = 101.7** |
-| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **25.1 + 29.0 + 24.2 = 78.3** |
-| `loop`, transistor runs | one 24 ns open run and two 114 ns runs in lock of the whole core | 32 | **45.5 + 43.9 + 44.0 = 133.4** |
-| `logic` | Icarus reset test and 473 cases of the logic bench | 1 | 0.2 |
-| all (the whole run, 88 minutes) | | 240 | **685** (without the block decks) |
+| `osc` | range search (3 or 4 points), 48 oscillator points and 16 one range up, Kv, each on to a complete fb period | 48 | **21.8 + 23.4 + 22.4 = 67.6** |
+| `edges` | range search, band ends and the swing over 32 bands at 4 crossings, band ends with doubled wires at 3 corners, 6 drift points at each corner, the headroom point in every run (10 runs) | 18 | **58.4** |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **3.7 + 3.5 + 3.7 = 10.8** |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **3.8 + 3.7 + 3.8 = 11.2** |
+| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the model | 40 | **16.2 + 16.7 + 15.9 = 48.8** |
+| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 54 | **22.6 + 22.5 + 19.3 = 64.4** |
+| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **14.9 + 14.8 + 14.0 = 43.7** |
+| `loop`, transistor runs | one 24 ns open run and two 82 ns runs in lock of the whole core | 32 | **20.7 + 21.1 + 21.3 = 63.1** |
+| `logic` | Icarus reset test and 473 cases of the logic bench | 1 | 0.1 |
+| all (the whole run, 48 minutes) | | 240 | **368** (without the block decks) |
 
-The same benches on the same clock path cost 352 core-minutes in 46 minutes in the clean-clone run of
-3cbe542. In this run the machine ran them about 1.9 times slower (the `osc` bench, which simulates the same
-points and gave the same figures, cost 133.8 against 73.2), so the run took 88 minutes, over the 60 that CI
-must stay under.
+The run took 48 minutes on 8 cores, under the 60 that CI must stay under and over the 30 aimed at.
 
 ## Layout
 
