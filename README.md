@@ -80,7 +80,8 @@ What is open, each with its reason in `signoff/pending`:
   four planted faults are not built yet; the oscillator, loop and model benches have not been run whole at
   the crossings on this clock path (`make crossings`), nor has `make doubled-wire`.
 
-WHOLE_LOOP_PLACEHOLDER
+The whole loop on transistors (`make whole-loop`) was last run on the first iref-biased clock path (commit
+19f65d7), where it locked from the preset at every corner; it has not been run on this one.
 
 ## Commands
 
