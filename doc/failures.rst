@@ -464,9 +464,17 @@ Pump current in lock at ff
    size, the 16-unit leg's switches kick those gates by 35 to 50 mV, and they take 100 to 150 ps to recover,
    longer than a pulse in lock. The loop bench's model now takes the pulse current at the trim (agreement
    4.2% at ff in a ``signoff sim`` outside CI), and two ring points 25 mV either side of vmid, since at ss
-   three points 0.1 V apart put Kv 15% above the ring's slope at the lock point (6.0% at ff with both). The
-   pump itself is not mended yet: its bias pass devices must be sized with the leg, and the model and
-   margin benches still use held currents.
+   three points 0.1 V apart put Kv 15% above the ring's slope at the lock point (6.0% at ff with both).
+   Sizing the bias pass devices with their legs brought trim 24 at ff to 1.00 and 1.02 of its held-on
+   current in block runs outside CI, but the low codes then gave more than theirs (1.14 at trim 14 and 3.1 at
+   trim 0 at ff), because the stack nodes that all 32 units shared recharged between pulses. Each leg now has
+   its own switch and stack nodes, its bias gates sit on iref and vbp, and its trim bit acts on its switch
+   gates alone. Those nodes hang on leakage while the switch is open, and the operating point then failed at
+   -40 °C as it had with the first per-leg nodes. A 300 MΩ bleeder on each leg's source node to its rail
+   holds it (1 GΩ still failed at ss). The pump deck's new in-lock row gives 2.6, 3.0 and 2.9% from the
+   held-on current at tt, ss and ff (``signoff sim`` outside CI), and the model and margin benches take the
+   current through the detector. Trims 0 to 2 still give 6 to 10% more than held on the up side, which the
+   calibration does not pick (pending).
 
 Up source short of headroom
    A plain mirrored up source lost 6 to 12% at vctrl = vdd - 0.15 V at ss, with 0.15 V of headroom at 85 °C.
@@ -480,7 +488,8 @@ Amplifier output range
 
 Floating pump nodes at ff and -40 °C
    Per-leg switch nodes and stacked leg drivers left nodes floating with the switches open, and the operating
-   point failed. The legs now share their switch nodes and enable their switches through pass gates.
+   point failed. The legs then shared their switch nodes and enabled their switches through pass gates, until
+   the pump's current in lock needed per-leg nodes again, now held by bleeders (Pump current in lock at ff).
 
 Pump current against code
    With a shared switch but no per-leg enable, the switch drop depended on the code (+8% at trim 0, -3% at
@@ -576,6 +585,15 @@ Correction judged on the filter's ripple
    points, so cycles with the right charge counted as wrong. The bench now judges the filter's charge,
    C1 v(mid) + C2 v(vctrl), whose change over a cycle is the pump's net charge.
 
+Correction judged against zero
+   The correction figure took the sign of each cycle's error against zero. Once the loop's static offset
+   passed the 5 ps threshold, a smooth recovery that overshot past that offset read as wrong corrections: at
+   ss, 85 °C on the first clock path the last three cycles of a recovery from -33.0 to -5.2 ps were judged
+   wrong while the run without the step sat at -7.2 ps, and lock, spur and power were withheld. The bench now
+   judges each cycle's error less the unstepped run's against the difference of the two runs' filter charges.
+   The tools' tests hold a case of a -12 ps offset with an overshoot past it (the rule against zero counts 5
+   wrong, the new rule none) and a case of a real wrong-way correction.
+
 Loop slewed the wrong way at start
    In the first bring-up the divider's power-up edge set dn before the first reference edge, so the PFD saw
    fb a whole cycle early (dn high for 3.9 ns a cycle) and the loop slewed through a cycle slip. The loop
@@ -657,3 +675,11 @@ Pump deck without an operating point after the bias split grew
    (transient op, time step too small), in the model bench and in the loop bench's step parameters, which
    stopped both. The unused copies now run into ground, as in the oscillator benches, and the same deck then
    solved (rerun outside CI).
+
+Converter pole too fast to fit at ss with low passives
+   At ss with rscale and cscale at 0.8, vcn reached 85% of its step about 16 ps after the middle of the
+   vtune ramp, too few samples for the fit, and the loop bench stopped in its step parameters although vcp's
+   pole (8.4 GHz) had fitted (``signoff sim`` outside CI). A node that rises too fast for the fit now gives a
+   lower bound from its 85% crossing, and is set aside only where that bound is at least twice the other
+   node's fitted pole (17.8 GHz there); a fast node alone, or one near the fitted pole, still stops the
+   bench. The rerun at that crossing completed.
