@@ -175,6 +175,23 @@ Kv low at ff and 85 °C
    gained 1 to 4%, and a smaller vcp sink was too sensitive to adopt (60 fins gave 3.33 GHz/V at ss, 50 fins
    2.45). Not fixed. The fix at ff needs the converter's noise to fall first.
 
+   On the present converter (four times the current) the causes were split further on the converter alone.
+   The swing copy's drain sat 0.13 V above Nref's at ff, so the reference read 0.370 V (0.357 and 0.345 V at
+   tt and ss) and the amplifier railed with vcp held by the bleed. The converter's own tuning slope was 14%
+   above tt's at ss and 11% below at ff, from the lvt pair's tails near 0.1 V when cold, the pair's gm·R
+   falling hot, and the fixed-current copy running 5% low at ss and 6% high at ff. The ring's frequency falls
+   with a higher swing target most at ss and least at ff. Five attempts on scratch runs of the osc bench's deck
+   at the picked range and band gave Kv at ff, tt and ss of 2.28, 3.09 and 3.78 GHz/V (cascoded swing copy,
+   bleed 640 to 160 fins), 2.19, 2.87 and 3.25 (with an slvt pair), 2.22, 2.81 and 3.29 (bleed 40 fins), 2.17
+   to 2.75 at ff and 2.65 to 3.62 at ss (the pair's currents fed crosswise into the swing amplifier so the
+   target rises with vtune, degeneration cut), and 2.69, 3.02 and 3.09 (that feed with the tuning legs at
+   1.625 times and the fixed legs cut). The last, made up as the cell (``signoff sim`` outside CI), gave Kv
+   2.81, 3.01 and 2.67 GHz/V and spans of 28.3, 31.5 and 25.9% at tt, ss and ff with every osc row met, and
+   with 0.3 pF on the pair's outputs, against a vcn overshoot that the pole fit could not resolve at ss, a
+   jitter of 2.55 ps at tt and 2.99 ps at ss and a drift of 6.31% at ss. It lost the mismatch bench's seed
+   swing at ss, 0.268 V against 0.276 V: with the lower Kv the seeds' vtune spread from 0.213 to 0.451 V, where
+   their swing followed vtune at about 0.40 V/V, and the cascoded reference read 0.340 V at ss.
+
 Converter noise from the filter on the mirrors' gate line
    The first iref-biased converter with noise filters put a 400 kΩ, 0.5 pF filter on the gate line of the
    tuning pair's tails and the fixed current. The resistor's own noise then reached those gates in full below
