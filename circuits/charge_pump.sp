@@ -148,20 +148,20 @@ Nt4_pa vctrl vbp mid_p_t4 vdd pmos_lvt l=42n nfin=128 asej=1.869e-13 adej=1.869e
 
 
 * An open switch leaves its leg's source node on leakage alone, and then the operating point
-* fails at -40 C. A bleeder to the rail holds each one, and it raises the idle leakage at tt
-* from 0.3 to 0.8 nA.
-Rb_sw_n_base sw_n_base vss {300meg*rscale} $ about 1 nA at the idle node, below the pump's leakage at ff
-Rb_sw_p_base sw_p_base vdd {300meg*rscale}
-Rb_sw_n_t0 sw_n_t0 vss {300meg*rscale}
-Rb_sw_p_t0 sw_p_t0 vdd {300meg*rscale}
-Rb_sw_n_t1 sw_n_t1 vss {300meg*rscale}
-Rb_sw_p_t1 sw_p_t1 vdd {300meg*rscale}
-Rb_sw_n_t2 sw_n_t2 vss {300meg*rscale}
-Rb_sw_p_t2 sw_p_t2 vdd {300meg*rscale}
-Rb_sw_n_t3 sw_n_t3 vss {300meg*rscale}
-Rb_sw_p_t3 sw_p_t3 vdd {300meg*rscale}
-Rb_sw_n_t4 sw_n_t4 vss {300meg*rscale}
-Rb_sw_p_t4 sw_p_t4 vdd {300meg*rscale}
+* fails at -40 C. A bleeder to the rail holds each one. 300 Mohm still left the loop bench's
+* preset state without an operating point at ss.
+Rb_sw_n_base sw_n_base vss {100meg*rscale} $ a few nA at the idle node, below the pump's leakage at ff
+Rb_sw_p_base sw_p_base vdd {100meg*rscale}
+Rb_sw_n_t0 sw_n_t0 vss {100meg*rscale}
+Rb_sw_p_t0 sw_p_t0 vdd {100meg*rscale}
+Rb_sw_n_t1 sw_n_t1 vss {100meg*rscale}
+Rb_sw_p_t1 sw_p_t1 vdd {100meg*rscale}
+Rb_sw_n_t2 sw_n_t2 vss {100meg*rscale}
+Rb_sw_p_t2 sw_p_t2 vdd {100meg*rscale}
+Rb_sw_n_t3 sw_n_t3 vss {100meg*rscale}
+Rb_sw_p_t3 sw_p_t3 vdd {100meg*rscale}
+Rb_sw_n_t4 sw_n_t4 vss {100meg*rscale}
+Rb_sw_p_t4 sw_p_t4 vdd {100meg*rscale}
 
 * wire loads
 Cw_iref iref vss {0.15f*cscale*wire}

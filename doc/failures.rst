@@ -114,7 +114,9 @@ Swing reference drifting with temperature and supply
    or less, but band 15 at vmid at ss fell from 4.99 to 4.40 GHz (range 1, band 8 at 3.68 GHz), below its
    4.65 GHz limit, and so did band 15 with doubled wires at ss. It is not adopted yet. The swing that ss
    needs for its band 15 and the flat swing that the drift needs have to be reconciled first, for example by
-   a wider band set or a range search that leaves band 8 higher in its range.
+   a wider band set or a range search that leaves band 8 higher in its range. The converter that mended Kv
+   at ff (Kv low at ff and 85 °C) also brought the drift under 6%: its cascoded swing copy follows Nref's
+   drain, and its swing target rising with vtune offsets the ring's cold speed-up at ss.
 
 vcp too weak for the ring's ripple
    The first replica drove vcp through a 40-fin diode at a few microamperes, so the ring's coupling left
@@ -190,7 +192,11 @@ Kv low at ff and 85 °C
    with 0.3 pF on the pair's outputs, against a vcn overshoot that the pole fit could not resolve at ss, a
    jitter of 2.55 ps at tt and 2.99 ps at ss and a drift of 6.31% at ss. It lost the mismatch bench's seed
    swing at ss, 0.268 V against 0.276 V: with the lower Kv the seeds' vtune spread from 0.213 to 0.451 V, where
-   their swing followed vtune at about 0.40 V/V, and the cascoded reference read 0.340 V at ss.
+   their swing followed vtune at about 0.40 V/V, and the cascoded reference read 0.340 V at ss. Rswing 1.5%
+   higher brought the target back to 0.345 V at ss (0.360 V at ff), and seed 709 then swung 0.2915 V with
+   every mismatch row met at ss. That converter is the present one: outside CI it gave Kv 2.96, 3.15 and
+   2.70 GHz/V and spans of 28.5, 32.4 and 26.0%, a jitter of 2.91 ps at ss, and a drift over temperature of
+   5.26% at ss and 0.51% at ff.
 
 Converter noise from the filter on the mirrors' gate line
    The first iref-biased converter with noise filters put a 400 kΩ, 0.5 pF filter on the gate line of the
@@ -487,8 +493,8 @@ Pump current in lock at ff
    trim 0 at ff), because the stack nodes that all 32 units shared recharged between pulses. Each leg now has
    its own switch and stack nodes, its bias gates sit on iref and vbp, and its trim bit acts on its switch
    gates alone. Those nodes hang on leakage while the switch is open, and the operating point then failed at
-   -40 °C as it had with the first per-leg nodes. A 300 MΩ bleeder on each leg's source node to its rail
-   holds it (1 GΩ still failed at ss). The pump deck's new in-lock row gives 2.6, 3.0 and 2.9% from the
+   -40 °C as it had with the first per-leg nodes. A 100 MΩ bleeder on each leg's source node to its rail
+   holds it (1 GΩ failed in the pump deck at ss, and 300 MΩ in the loop bench's preset state at ss). The pump deck's new in-lock row gives 2.6, 3.0 and 2.9% from the
    held-on current at tt, ss and ff (``signoff sim`` outside CI), and the model and margin benches take the
    current through the detector. Trims 0 to 2 still give 6 to 10% more than held on the up side, which the
    calibration does not pick (pending).
