@@ -4,7 +4,6 @@ import concurrent.futures
 import math
 import re
 import subprocess
-import sys
 import threading
 from pathlib import Path
 
@@ -45,11 +44,9 @@ PFD_MEASURED = 2
 # converter: a small vtune step with the ring running, fitted on the converter's outputs
 POLE_STEP = 0.03
 POLE_STEP_AT = 2.5e-9
-POLE_EDGE = 10e-12
 POLE_STOP = 4.5e-9
 POLE_FIT = (0.15, 0.85)   # part of the response that the exponential is fitted on
 POLE_LEAST_MV = 1.0
-FAST_MARGIN = 2.0         # a node too fast to fit is set aside only this far above the other node's pole
 
 
 class Parameters(dict):
@@ -317,7 +314,7 @@ def measure_pump(corner, vmid, codes=PUMP_CODES):
     return currents
 
 
-def measure_pulses(corner, vmid, trim, run_name="pump_pulses"):
+def measure_pulses(corner, vmid, trim):
     """Up and dn current at one trim code as the loop sees it in lock: the charge that each half gains for
     PULSE_ERROR more of the detector's pulse, over PULSE_ERROR. Runs after measure_pump, whose operating point it
     starts from."""
@@ -344,7 +341,7 @@ def measure_pulses(corner, vmid, trim, run_name="pump_pulses"):
                   f"echo up{name} = $&up{name}", f"echo all{name} = $&all{name}", "destroy all"]
     # trap at the default tolerances collapsed its step at the first pulse at ff
     lines += [".options method=gear reltol=5e-4 chgtol=1e-16", ".control", *steps, ".endc", ".end"]
-    found = common.values(common.ngspice("\n".join(lines) + "\n", run_name, 10, "pump"))
+    found = common.values(common.ngspice("\n".join(lines) + "\n", "pump_pulses", 10, "pump"))
     missing = [name for name in ("uplate", "upearly", "alllate", "allearly") if name not in found]
     if missing:
         raise common.BenchError(f"the pump's pulse run printed no {missing[0]}")
@@ -453,39 +450,15 @@ def measure_pole(corner, band, code):
     stepped = waveform(common.workdir() / name / "pole_step.txt")
     # Where the replica holds vcp against its limit (hot, with the controlled loads nearly off) vcp does not
     # follow the step, and vcn alone carries it.
-    poles, fast = {}, {}
-    for node in ("vcn", "vcp"):
-        try:
-            pole = single_pole(flat, stepped, f"v(xclock.{node})", node)
-        except FastRise as rise:
-            fast[node] = rise
-            continue
-        if pole is not None:
-            poles[node] = pole
-    if not poles and not fast:
+    poles = {node: single_pole(flat, stepped, f"v(xclock.{node})", node) for node in ("vcn", "vcp")}
+    poles = {node: pole for node, pole in poles.items() if pole is not None}
+    if not poles:
         raise common.BenchError("neither vcn nor vcp moved for the vtune step")
-
-    # At ss with the passives 20% low vcn settles within about 20 ps, too fast to fit, while vcp's pole
-    # is fitted. The model keeps the slower pole, so a node whose bound lies well above the fitted one is set
-    # aside; on its own, or near the fitted pole, it still stops the bench.
-    for node, rise in fast.items():
-        if not poles or rise.least_hz < FAST_MARGIN * min(poles.values()):
-            raise rise
-        print(f"{rise}; the slower pole is kept", file=sys.stderr, flush=True)
     return min(poles.values()), poles
 
 
-class FastRise(common.BenchError):
-    """A step response that reaches 85% of its step too soon for the fit, with the least pole that allows."""
-
-    def __init__(self, node, least_hz):
-        super().__init__(f"the step response of {node} rises too fast to fit, with a pole above "
-                         f"{least_hz / 1e9:.3g} GHz")
-        self.least_hz = least_hz
-
-
 def pole_pulse(amplitude):
-    return f"0 {amplitude} {POLE_STEP_AT:.4e} {POLE_EDGE:.0e} {POLE_EDGE:.0e} 1 2"
+    return f"0 {amplitude} {POLE_STEP_AT:.4e} 10p 10p 1 2"
 
 
 def single_pole(flat, stepped, signal, node):
@@ -515,14 +488,7 @@ def single_pole(flat, stepped, signal, node):
         if t > POLE_STEP_AT and share >= POLE_FIT[0]:
             points.append((t, math.log(1 - share)))
     if len(points) < 10:
-        # A single pole driven by the step's ramp is at 85% of its step no sooner than 1.9 time constants after
-        # the ramp's middle, so the time from there to that crossing bounds the pole from below.
-        crossing = next((t for t, v in zip(centre, response)
-                         if t > POLE_STEP_AT and (v - before) / step > POLE_FIT[1]), None)
-        if crossing is None:
-            raise common.BenchError(f"the step response of {node} has too few samples to fit")
-        rise = crossing - POLE_STEP_AT - POLE_EDGE / 2
-        raise FastRise(node, math.log(1 / (1 - POLE_FIT[1])) / (2 * math.pi * rise))
+        raise common.BenchError(f"the step response of {node} has too few samples to fit")
     count = len(points)
     mean_t = sum(t for t, _ in points) / count
     mean_y = sum(y for _, y in points) / count
@@ -615,8 +581,7 @@ def write_parameters(path, corner, filter_rc, taps, pump, detector, poles, point
         "half is the current of the up legs' drains, read by a 0 V source, the dn half the rest",
         f"with cp_en low the leakage is {pump['leak_up_off']:.4g} A (up) and {pump['leak_dn_off']:.4g} A (dn)",
         "converter pole " + " and ".join(f"{pole:.4g} Hz on {node}" for node, pole in sorted(both.items())) +
-        ", the slower is kept" + ("" if len(both) == 2 else "; the other node did not move or rose faster than "
-                                 "the fit resolves"),
+        ", the slower is kept" + ("" if len(both) == 2 else "; the other node did not move"),
     ]
     params.update({"vdd_v": corner["vdd"], "temp_c": corner["temp"], "rscale": corner["rscale"],
                    "cscale": corner["cscale"], "tref_s": TREF, "filter_r_ohm": r, "filter_c1_f": c1,
@@ -758,13 +723,6 @@ def run():
         table[other] = [measured.get((other, vtune), measured[(nearest, vtune)] * scale) for vtune in RING_POINTS]
     scaled = [other for other in range(osc.BANDS) if other not in full]
 
-    # the trims that the model's calibration picks, from a first parameter file on the held currents
-    path = folder / "model_params.txt"
-    write_parameters(path, corner, filter_rc, taps, pump, detector, (pole, poles), RING_POINTS, table,
-                     (code, by_range), [])
-    picked = model_trims(path)
-    pump, shares = pulse_table(corner, taps["vmid_v"], pump, picked)
-
     # parameter file
     comments = [
         f"corner {corner['name']}, ring table at range {code}, the range search's choice at N = 16: bands "
@@ -775,12 +733,8 @@ def run():
         f"band {osc.SEARCH_BAND} measured on vmid at every range; another range's table is this one scaled by "
         f"that band's ratio",
         f"bands nearest 8 N counts at vmid at range {code}: {landing[14]}, {landing[16]} and {landing[18]} at "
-        f"N = 14, 16 and 18",
-        "pump in lock: every code's held-on current times the mean over trims " +
-        " and ".join(str(trim) for trim in shares) + " (the lowest and highest that the calibration picks) of the "
-        f"current of both halves through the detector, fb {PULSE_ERROR * 1e12:.0f} ps late or early, over the held "
-        "one; by half: " +
-        "; ".join(f"trim {trim} {ratios['up']:.4f} (up) and {ratios['dn']:.4f} (dn)" for trim, ratios in shares.items())]
+        f"N = 14, 16 and 18"]
+    path = folder / "model_params.txt"
     write_parameters(path, corner, filter_rc, taps, pump, detector, (pole, poles), RING_POINTS, table,
                      (code, by_range), comments)
 
@@ -802,43 +756,6 @@ def run():
         raise common.BenchError(sources)
     run_model("jitter", path, *sources)
     converter_by_device(path)
-
-
-def model_trims(path):
-    """The trims that the model's calibration picks at N = 14, 16 and 18 from a parameter file."""
-    done = subprocess.run([str(MODEL), "analyse", str(path)], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                          cwd=common.workdir())
-    figures = common.values(done.stdout)
-    names = [f"trim_N{n}" for n in N_RATES]
-    if done.returncode != 0 or any(name not in figures for name in names):
-        raise common.BenchError(f"octaphase_model analyse gave no trims: {done.stderr.strip() or 'no figures'}")
-    return [int(figures[name]) for name in names]
-
-
-def pulse_table(corner, vmid, held, picked):
-    """The pump table as the loop sees it in lock. The currents through the detector are measured at the lowest and
-    highest trim that the calibration picks, and every code's held-on current is scaled by the mean ratio of the two
-    halves together to their held ones. Returns the table and the ratios by trim.
-
-    One ratio for both halves keeps the held currents' matching. Split by half, the pulse run's figures differ from
-    the pump deck's by about 4% at tt, with opposite signs for up and dn, while the sum agrees within 0.3%."""
-    trims = sorted({min(picked), max(picked)})
-    found = in_parallel([(1, lambda trim=trim: measure_pulses(corner, vmid, trim, f"pump_pulses_trim{trim}"))
-                         for trim in trims])
-    shares = {trim: {direction: pulses[direction] / held_current(held, direction, trim) for direction in ("up", "dn")}
-              for trim, pulses in zip(trims, found)}
-    sums = [(pulses["up"] + pulses["dn"]) / (held_current(held, "up", trim) + held_current(held, "dn", trim))
-            for trim, pulses in zip(trims, found)]
-    scale = sum(sums) / len(sums)
-    common.report("param_pulse_scale", scale)
-    pump = dict(held)
-    for direction in ("up", "dn"):
-        for other in {*PUMP_CODES, NOMINAL_TRIM}:
-            pump[f"{direction}{other}"] = held[f"{direction}{other}"] * scale
-    for trim, ratios in shares.items():
-        print(f"pump through the detector at trim {trim}: {ratios['up']:.4f} (up) and {ratios['dn']:.4f} (dn) of the "
-              "held-on current", flush=True)
-    return pump, shares
 
 
 def converter_by_device(path):

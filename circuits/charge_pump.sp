@@ -43,14 +43,12 @@ Ndn2_ne sd enb vss vss nmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=4.
 Nen_p enb en vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nen_n enb en vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 
-* Each leg has its own switch and stack nodes, and its bias gates sit on iref and vbp
-* directly. A trim bit acts on the leg's switch gates alone, passed from the driver or parked
-* off, so the switch fins per unit never change with the code. Two earlier forms failed in the
-* short pulses of lock. With nodes shared by all legs, a low code charged the stack of all
-* 32 units and gave up to three times its held-on current. With bias gates behind one-fin
-* pass devices, the switches kicked those gates for longer than a pulse. The enable acts on
-* the drivers alone: gating the legs' bias gates with it kicked vbp and drew 2 to 3 fC from
-* vctrl a cycle for the first three cycles after the pump started.
+* All legs share the switch and stack nodes. A leg's switch gate is passed from the
+* driver or parked off by its trim bit, so the switch fins per unit never change with the
+* code. Separate nodes for each leg float when the switches are open, and then ngspice
+* cannot find the operating point at -40 C. The enable acts on the drivers alone: gating
+* the legs' bias gates with it kicked vbp and drew 2 to 3 fC from vctrl a cycle for the
+* first three cycles after the pump started.
 
 * leg base, 1 unit
 Nbase_tup su_base vss su vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
@@ -59,109 +57,112 @@ Nbase_uoff su_base vdd vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15
 Nbase_tdp sd_base vss sd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nbase_tdn sd_base vdd sd vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nbase_doff sd_base vss vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07 $ off, as Nbase_uoff
-Nbase_sn sw_n_base sd_base vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07 $ one fin a unit
-Nbase_nb mid_n_base iref sw_n_base vss nmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07 $ 8 + 4 fin stack a unit, weak inversion
-Nbase_na vctrl iref mid_n_base vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Nbase_sp sw_p_base su_base vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nbase_pb mid_p_base vbp sw_p_base vdd pmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07 $ wide enough that vbp stays in the amplifier's range
-Nbase_pa vctrl vbp mid_p_base vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nbase_sn sw_n sd_base vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07 $ one fin a unit
+Nbase_nb mid_n iref sw_n vss nmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07 $ 8 + 4 fin stack a unit, weak inversion
+Nbase_na vctrl iref mid_n vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nbase_sp sw_p su_base vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nbase_pb mid_p vbp sw_p vdd pmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07 $ wide enough that vbp stays in the amplifier's range
+Nbase_pa vctrl vbp mid_p vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 
 * leg t0, 1 unit
 Nt0_ebp eb_t0 trim0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt0_ebn eb_t0 trim0 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt0_gn gn_t0 trim0 iref vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt0_gnoff gn_t0 eb_t0 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt0_gp gp_t0 eb_t0 vbp vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt0_gpoff gp_t0 trim0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt0_tup su_t0 eb_t0 su vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt0_tun su_t0 trim0 su vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt0_uoff su_t0 trim0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt0_tdp sd_t0 eb_t0 sd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt0_tdn sd_t0 trim0 sd vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt0_doff sd_t0 eb_t0 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nt0_sn sw_n_t0 sd_t0 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nt0_nb mid_n_t0 iref sw_n_t0 vss nmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Nt0_na vctrl iref mid_n_t0 vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Nt0_sp sw_p_t0 su_t0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nt0_pb mid_p_t0 vbp sw_p_t0 vdd pmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Nt0_pa vctrl vbp mid_p_t0 vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nt0_sn sw_n sd_t0 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt0_nb mid_n gn_t0 sw_n vss nmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Nt0_na vctrl gn_t0 mid_n vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nt0_sp sw_p su_t0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt0_pb mid_p gp_t0 sw_p vdd pmos_lvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Nt0_pa vctrl gp_t0 mid_p vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 
 * leg t1, 2 units
 Nt1_ebp eb_t1 trim1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt1_ebn eb_t1 trim1 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt1_gn gn_t1 trim1 iref vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt1_gnoff gn_t1 eb_t1 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt1_gp gp_t1 eb_t1 vbp vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt1_gpoff gp_t1 trim1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt1_tup su_t1 eb_t1 su vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt1_tun su_t1 trim1 su vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt1_uoff su_t1 trim1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt1_tdp sd_t1 eb_t1 sd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt1_tdn sd_t1 trim1 sd vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt1_doff sd_t1 eb_t1 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nt1_sn sw_n_t1 sd_t1 vss vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Nt1_nb mid_n_t1 iref sw_n_t1 vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Nt1_na vctrl iref mid_n_t1 vss nmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nt1_sp sw_p_t1 su_t1 vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Nt1_pb mid_p_t1 vbp sw_p_t1 vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Nt1_pa vctrl vbp mid_p_t1 vdd pmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Nt1_sn sw_n sd_t1 vss vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nt1_nb mid_n gn_t1 sw_n vss nmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nt1_na vctrl gn_t1 mid_n vss nmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Nt1_sp sw_p su_t1 vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nt1_pb mid_p gp_t1 sw_p vdd pmos_lvt l=42n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nt1_pa vctrl gp_t1 mid_p vdd pmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
 
 * leg t2, 4 units
 Nt2_ebp eb_t2 trim2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt2_ebn eb_t2 trim2 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt2_gn gn_t2 trim2 iref vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt2_gnoff gn_t2 eb_t2 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt2_gp gp_t2 eb_t2 vbp vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt2_gpoff gp_t2 trim2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt2_tup su_t2 eb_t2 su vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Nt2_tun su_t2 trim2 su vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Nt2_uoff su_t2 trim2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt2_tdp sd_t2 eb_t2 sd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Nt2_tdn sd_t2 trim2 sd vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Nt2_doff sd_t2 eb_t2 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nt2_sn sw_n_t2 sd_t2 vss vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Nt2_nb mid_n_t2 iref sw_n_t2 vss nmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nt2_na vctrl iref mid_n_t2 vss nmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
-Nt2_sp sw_p_t2 su_t2 vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
-Nt2_pb mid_p_t2 vbp sw_p_t2 vdd pmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nt2_pa vctrl vbp mid_p_t2 vdd pmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Nt2_sn sw_n sd_t2 vss vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Nt2_nb mid_n gn_t2 sw_n vss nmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Nt2_na vctrl gn_t2 mid_n vss nmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Nt2_sp sw_p su_t2 vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
+Nt2_pb mid_p gp_t2 sw_p vdd pmos_lvt l=42n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Nt2_pa vctrl gp_t2 mid_p vdd pmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
 
 * leg t3, 8 units
 Nt3_ebp eb_t3 trim3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt3_ebn eb_t3 trim3 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt3_gn gn_t3 trim3 iref vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt3_gnoff gn_t3 eb_t3 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt3_gp gp_t3 eb_t3 vbp vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt3_gpoff gp_t3 trim3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt3_tup su_t3 eb_t3 su vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
 Nt3_tun su_t3 trim3 su vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
 Nt3_uoff su_t3 trim3 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt3_tdp sd_t3 eb_t3 sd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
 Nt3_tdn sd_t3 trim3 sd vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=3.24e-07 pdej=3.24e-07
 Nt3_doff sd_t3 eb_t3 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nt3_sn sw_n_t3 sd_t3 vss vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Nt3_nb mid_n_t3 iref sw_n_t3 vss nmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
-Nt3_na vctrl iref mid_n_t3 vss nmos_lvt l=42n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
-Nt3_sp sw_p_t3 su_t3 vdd vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
-Nt3_pb mid_p_t3 vbp sw_p_t3 vdd pmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
-Nt3_pa vctrl vbp mid_p_t3 vdd pmos_lvt l=42n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
+Nt3_sn sw_n sd_t3 vss vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nt3_nb mid_n gn_t3 sw_n vss nmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Nt3_na vctrl gn_t3 mid_n vss nmos_lvt l=42n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
+Nt3_sp sw_p su_t3 vdd vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
+Nt3_pb mid_p gp_t3 sw_p vdd pmos_lvt l=42n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=1.836e-06 pdej=1.836e-06
+Nt3_pa vctrl gp_t3 mid_p vdd pmos_lvt l=42n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
 
 * leg t4, 16 units
 Nt4_ebp eb_t4 trim4 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt4_ebn eb_t4 trim4 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt4_gn gn_t4 trim4 iref vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt4_gnoff gn_t4 eb_t4 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt4_gp gp_t4 eb_t4 vbp vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
+Nt4_gpoff gp_t4 trim4 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt4_tup su_t4 eb_t4 su vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07 $ pass gate scaled with the leg, same RC on every switch gate
 Nt4_tun su_t4 trim4 su vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Nt4_uoff su_t4 trim4 vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
 Nt4_tdp sd_t4 eb_t4 sd vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Nt4_tdn sd_t4 trim4 sd vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=5.4e-07 pdej=5.4e-07
 Nt4_doff sd_t4 eb_t4 vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.62e-07 pdej=1.62e-07
-Nt4_sn sw_n_t4 sd_t4 vss vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nt4_nb mid_n_t4 iref sw_n_t4 vss nmos_lvt l=42n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
-Nt4_na vctrl iref mid_n_t4 vss nmos_lvt l=42n nfin=128 asej=1.869e-13 adej=1.869e-13 psej=7.02e-06 pdej=7.02e-06
-Nt4_sp sw_p_t4 su_t4 vdd vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
-Nt4_pb mid_p_t4 vbp sw_p_t4 vdd pmos_lvt l=42n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
-Nt4_pa vctrl vbp mid_p_t4 vdd pmos_lvt l=42n nfin=128 asej=1.869e-13 adej=1.869e-13 psej=7.02e-06 pdej=7.02e-06
-
-
-* An open switch leaves its leg's source node on leakage alone, and then the operating point
-* fails at -40 C. A bleeder to the rail holds each one. 300 Mohm still left the loop bench's
-* preset state without an operating point at ss.
-Rb_sw_n_base sw_n_base vss {100meg*rscale} $ a few nA at the idle node, below the pump's leakage at ff
-Rb_sw_p_base sw_p_base vdd {100meg*rscale}
-Rb_sw_n_t0 sw_n_t0 vss {100meg*rscale}
-Rb_sw_p_t0 sw_p_t0 vdd {100meg*rscale}
-Rb_sw_n_t1 sw_n_t1 vss {100meg*rscale}
-Rb_sw_p_t1 sw_p_t1 vdd {100meg*rscale}
-Rb_sw_n_t2 sw_n_t2 vss {100meg*rscale}
-Rb_sw_p_t2 sw_p_t2 vdd {100meg*rscale}
-Rb_sw_n_t3 sw_n_t3 vss {100meg*rscale}
-Rb_sw_p_t3 sw_p_t3 vdd {100meg*rscale}
-Rb_sw_n_t4 sw_n_t4 vss {100meg*rscale}
-Rb_sw_p_t4 sw_p_t4 vdd {100meg*rscale}
+Nt4_sn sw_n sd_t4 vss vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Nt4_nb mid_n gn_t4 sw_n vss nmos_lvt l=42n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
+Nt4_na vctrl gn_t4 mid_n vss nmos_lvt l=42n nfin=128 asej=1.869e-13 adej=1.869e-13 psej=7.02e-06 pdej=7.02e-06
+Nt4_sp sw_p su_t4 vdd vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=9.72e-07 pdej=9.72e-07
+Nt4_pb mid_p gp_t4 sw_p vdd pmos_lvt l=42n nfin=64 asej=9.344e-14 adej=9.344e-14 psej=3.564e-06 pdej=3.564e-06
+Nt4_pa vctrl gp_t4 mid_p vdd pmos_lvt l=42n nfin=128 asej=1.869e-13 adej=1.869e-13 psej=7.02e-06 pdej=7.02e-06
 
 * wire loads
 Cw_iref iref vss {0.15f*cscale*wire}
@@ -186,43 +187,33 @@ Cw_enb enb vss {0.15f*cscale*wire}
 Cw_su_base su_base vss {0.15f*cscale*wire}
 Cw_sd_base sd_base vss {0.15f*cscale*wire}
 Cw_eb_t0 eb_t0 vss {0.15f*cscale*wire}
+Cw_gn_t0 gn_t0 vss {0.15f*cscale*wire}
+Cw_gp_t0 gp_t0 vss {0.15f*cscale*wire}
 Cw_su_t0 su_t0 vss {0.15f*cscale*wire}
 Cw_sd_t0 sd_t0 vss {0.15f*cscale*wire}
 Cw_eb_t1 eb_t1 vss {0.15f*cscale*wire}
+Cw_gn_t1 gn_t1 vss {0.15f*cscale*wire}
+Cw_gp_t1 gp_t1 vss {0.15f*cscale*wire}
 Cw_su_t1 su_t1 vss {0.15f*cscale*wire}
 Cw_sd_t1 sd_t1 vss {0.15f*cscale*wire}
 Cw_eb_t2 eb_t2 vss {0.15f*cscale*wire}
+Cw_gn_t2 gn_t2 vss {0.15f*cscale*wire}
+Cw_gp_t2 gp_t2 vss {0.15f*cscale*wire}
 Cw_su_t2 su_t2 vss {0.15f*cscale*wire}
 Cw_sd_t2 sd_t2 vss {0.15f*cscale*wire}
 Cw_eb_t3 eb_t3 vss {0.15f*cscale*wire}
+Cw_gn_t3 gn_t3 vss {0.15f*cscale*wire}
+Cw_gp_t3 gp_t3 vss {0.15f*cscale*wire}
 Cw_su_t3 su_t3 vss {0.15f*cscale*wire}
 Cw_sd_t3 sd_t3 vss {0.15f*cscale*wire}
 Cw_eb_t4 eb_t4 vss {0.15f*cscale*wire}
+Cw_gn_t4 gn_t4 vss {0.15f*cscale*wire}
+Cw_gp_t4 gp_t4 vss {0.15f*cscale*wire}
 Cw_su_t4 su_t4 vss {0.15f*cscale*wire}
 Cw_sd_t4 sd_t4 vss {0.15f*cscale*wire}
-Cw_sw_n_base sw_n_base vss {0.15f*cscale*wire}
-Cw_sw_n_t0 sw_n_t0 vss {0.15f*cscale*wire}
-Cw_sw_n_t1 sw_n_t1 vss {0.15f*cscale*wire}
-Cw_sw_n_t2 sw_n_t2 vss {0.15f*cscale*wire}
-Cw_sw_n_t3 sw_n_t3 vss {0.15f*cscale*wire}
-Cw_sw_n_t4 sw_n_t4 vss {0.15f*cscale*wire}
-Cw_mid_n_base mid_n_base vss {0.15f*cscale*wire}
-Cw_mid_n_t0 mid_n_t0 vss {0.15f*cscale*wire}
-Cw_mid_n_t1 mid_n_t1 vss {0.15f*cscale*wire}
-Cw_mid_n_t2 mid_n_t2 vss {0.15f*cscale*wire}
-Cw_mid_n_t3 mid_n_t3 vss {0.15f*cscale*wire}
-Cw_mid_n_t4 mid_n_t4 vss {0.15f*cscale*wire}
-Cw_sw_p_base sw_p_base vss {0.15f*cscale*wire}
-Cw_sw_p_t0 sw_p_t0 vss {0.15f*cscale*wire}
-Cw_sw_p_t1 sw_p_t1 vss {0.15f*cscale*wire}
-Cw_sw_p_t2 sw_p_t2 vss {0.15f*cscale*wire}
-Cw_sw_p_t3 sw_p_t3 vss {0.15f*cscale*wire}
-Cw_sw_p_t4 sw_p_t4 vss {0.15f*cscale*wire}
-Cw_mid_p_base mid_p_base vss {0.15f*cscale*wire}
-Cw_mid_p_t0 mid_p_t0 vss {0.15f*cscale*wire}
-Cw_mid_p_t1 mid_p_t1 vss {0.15f*cscale*wire}
-Cw_mid_p_t2 mid_p_t2 vss {0.15f*cscale*wire}
-Cw_mid_p_t3 mid_p_t3 vss {0.15f*cscale*wire}
-Cw_mid_p_t4 mid_p_t4 vss {0.15f*cscale*wire}
+Cw_sw_n sw_n vss {0.15f*cscale*wire}
+Cw_mid_n mid_n vss {0.15f*cscale*wire}
+Cw_sw_p sw_p vss {0.15f*cscale*wire}
+Cw_mid_p mid_p vss {0.15f*cscale*wire}
 Cw_vctrl vctrl vss {0.15f*cscale*wire}
 .ends charge_pump

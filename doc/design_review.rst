@@ -310,13 +310,3 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - Not built yet (``kv_low`` and ``band_span`` pending: 1.81 GHz/V and 18.8% at ff in the clean-clone CI
        run of 38fda52). A fix in the converter raised the jitter at tt over 4 ps when the converter ran at a
        quarter of its present current and was not adopted; it has not been tried on the present converter.
-   * - R23
-     - In lock the pump gave 0.70 of its held-on current at ff (trim 23), so the model's bandwidth at ff
-       stood on a current that the loop does not see.
-     - serious
-     - Each leg on its own switch and stack nodes with its bias gates on iref and vbp, the trim acting on
-       the switch gates alone; the model and margin benches take the current through the detector.
-     - The ``pump`` deck's row ``pump_pulse_current`` (trims 14 and 24, fb 25 ps late and early) at every
-       corner, and ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` judged on that current.
-       Trims 0 to 2, which the calibration does not pick, still give 6 to 10% more than held
-       (``pump_low_codes`` pending).

@@ -114,9 +114,7 @@ Swing reference drifting with temperature and supply
    or less, but band 15 at vmid at ss fell from 4.99 to 4.40 GHz (range 1, band 8 at 3.68 GHz), below its
    4.65 GHz limit, and so did band 15 with doubled wires at ss. It is not adopted yet. The swing that ss
    needs for its band 15 and the flat swing that the drift needs have to be reconciled first, for example by
-   a wider band set or a range search that leaves band 8 higher in its range. The converter that mended Kv
-   at ff (Kv low at ff and 85 °C) also brought the drift under 6%: its cascoded swing copy follows Nref's
-   drain, and its swing target rising with vtune offsets the ring's cold speed-up at ss.
+   a wider band set or a range search that leaves band 8 higher in its range.
 
 vcp too weak for the ring's ripple
    The first replica drove vcp through a 40-fin diode at a few microamperes, so the ring's coupling left
@@ -177,26 +175,19 @@ Kv low at ff and 85 °C
    gained 1 to 4%, and a smaller vcp sink was too sensitive to adopt (60 fins gave 3.33 GHz/V at ss, 50 fins
    2.45). Not fixed. The fix at ff needs the converter's noise to fall first.
 
-   On the present converter (four times the current) the causes were split further on the converter alone.
-   The swing copy's drain sat 0.13 V above Nref's at ff, so the reference read 0.370 V (0.357 and 0.345 V at
-   tt and ss) and the amplifier railed with vcp held by the bleed. The converter's own tuning slope was 14%
-   above tt's at ss and 11% below at ff, from the lvt pair's tails near 0.1 V when cold, the pair's gm·R
-   falling hot, and the fixed-current copy running 5% low at ss and 6% high at ff. The ring's frequency falls
-   with a higher swing target most at ss and least at ff. Five attempts on scratch runs of the osc bench's deck
-   at the picked range and band gave Kv at ff, tt and ss of 2.28, 3.09 and 3.78 GHz/V (cascoded swing copy,
-   bleed 640 to 160 fins), 2.19, 2.87 and 3.25 (with an slvt pair), 2.22, 2.81 and 3.29 (bleed 40 fins), 2.17
-   to 2.75 at ff and 2.65 to 3.62 at ss (the pair's currents fed crosswise into the swing amplifier so the
-   target rises with vtune, degeneration cut), and 2.69, 3.02 and 3.09 (that feed with the tuning legs at
-   1.625 times and the fixed legs cut). The last, made up as the cell (``signoff sim`` outside CI), gave Kv
-   2.81, 3.01 and 2.67 GHz/V and spans of 28.3, 31.5 and 25.9% at tt, ss and ff with every osc row met, and
-   with 0.3 pF on the pair's outputs, against a vcn overshoot that the pole fit could not resolve at ss, a
-   jitter of 2.55 ps at tt and 2.99 ps at ss and a drift of 6.31% at ss. It lost the mismatch bench's seed
-   swing at ss, 0.268 V against 0.276 V: with the lower Kv the seeds' vtune spread from 0.213 to 0.451 V, where
-   their swing followed vtune at about 0.40 V/V, and the cascoded reference read 0.340 V at ss. Rswing 1.5%
-   higher brought the target back to 0.345 V at ss (0.360 V at ff), and seed 709 then swung 0.2915 V with
-   every mismatch row met at ss. That converter is the present one: outside CI it gave Kv 2.96, 3.15 and
-   2.70 GHz/V and spans of 28.5, 32.4 and 26.0%, a jitter of 2.91 ps at ss, and a drift over temperature of
-   5.26% at ss and 0.51% at ff.
+   On the present converter (four times the current) the causes were split further on the converter alone:
+   the swing copy's drain sat 0.13 V above Nref's at ff, so the reference read 0.370 V and the amplifier
+   railed with vcp held by the bleed, and the converter's own tuning slope was 14% above tt's at ss and 11%
+   below at ff. Five attempts on scratch runs of the osc bench's deck gave Kv at ff, tt and ss of 2.28, 3.09
+   and 3.78 GHz/V (cascoded swing copy, smaller bleed), 2.19, 2.87 and 3.25 (with an slvt pair), 2.22, 2.81 and
+   3.29 (a 20 µA bleed), 2.17 to 2.75 at ff and 2.65 to 3.62 at ss (the pair's currents fed crosswise into the
+   swing amplifier, so the target rises with vtune), and 2.69, 3.02 and 3.09 (that feed with tuning legs 1.625
+   times larger). Made up as the cell with 0.3 pF on the pair's outputs, it lost the mismatch bench's seed
+   swing at ss (0.268 V, the reference reading 0.340 V there); with Rswing 1.5% higher it gave, in
+   ``signoff sim`` outside CI, Kv 2.96, 3.15 and 2.70 GHz/V, spans of 28.5, 32.4 and 26.0%, seed swing 0.2915 V
+   at ss, jitter 2.91 ps at ss, drift 5.26% at ss and 0.51% at ff, and every loop row at ff. Its clean-clone
+   CI run stopped on the pump tried beside it (Pump legs on their own nodes without an operating point), so it
+   is not landed yet.
 
 Converter noise from the filter on the mirrors' gate line
    The first iref-biased converter with noise filters put a 400 kΩ, 0.5 pF filter on the gate line of the
@@ -487,17 +478,23 @@ Pump current in lock at ff
    size, the 16-unit leg's switches kick those gates by 35 to 50 mV, and they take 100 to 150 ps to recover,
    longer than a pulse in lock. The loop bench's model now takes the pulse current at the trim (agreement
    4.2% at ff in a ``signoff sim`` outside CI), and two ring points 25 mV either side of vmid, since at ss
-   three points 0.1 V apart put Kv 15% above the ring's slope at the lock point (6.0% at ff with both).
-   Sizing the bias pass devices with their legs brought trim 24 at ff to 1.00 and 1.02 of its held-on
-   current in block runs outside CI, but the low codes then gave more than theirs (1.14 at trim 14 and 3.1 at
-   trim 0 at ff), because the stack nodes that all 32 units shared recharged between pulses. Each leg now has
-   its own switch and stack nodes, its bias gates sit on iref and vbp, and its trim bit acts on its switch
-   gates alone. Those nodes hang on leakage while the switch is open, and the operating point then failed at
-   -40 °C as it had with the first per-leg nodes. A 100 MΩ bleeder on each leg's source node to its rail
-   holds it (1 GΩ failed in the pump deck at ss, and 300 MΩ in the loop bench's preset state at ss). The pump deck's new in-lock row gives 2.6, 3.0 and 2.9% from the
-   held-on current at tt, ss and ff (``signoff sim`` outside CI), and the model and margin benches take the
-   current through the detector. Trims 0 to 2 still give 6 to 10% more than held on the up side, which the
-   calibration does not pick (pending).
+   three points 0.1 V apart put Kv 15% above the ring's slope at the lock point (6.0% at ff with both). The
+   pump itself is not mended yet: its bias pass devices must be sized with the leg, and the model and
+   margin benches still use held currents.
+
+Pump legs on their own nodes without an operating point
+   Sizing each leg's bias pass devices with the leg brought trim 24 at ff to 1.00 and 1.02 of its held-on
+   current in lock (block runs of the detector and pump outside CI), but the low codes then gave more than
+   theirs (1.14 at trim 14 and 3.1 at trim 0), because the stack nodes that all 32 units share recharge
+   between pulses. A pump with each leg on its own switch and stack nodes, its bias gates on iref and vbp and
+   its trim bit on its switch gates alone gave 2.6, 3.0 and 2.9% from the held-on current at trims 14 and 24
+   at tt, ss and ff (``signoff sim`` of a pump deck with the detector, outside CI), with trims 0 to 2 still 6
+   to 10% high. Its idle source nodes hang on leakage, and ngspice found no operating point at -40 °C
+   without a bleeder to the rail on each: 1 GΩ failed in the pump deck at ss, 300 MΩ in the loop bench's
+   preset state at ss (clean-clone CI run of a working tree, stopped there), and 100 MΩ in the model bench's
+   pump run at tt (time step too small). That pump is not adopted; a bleeder is a convergence aid rather
+   than a design, and the idle nodes need a defined state of their own, such as a park device that ties
+   each open leg's source node to its rail.
 
 Up source short of headroom
    A plain mirrored up source lost 6 to 12% at vctrl = vdd - 0.15 V at ss, with 0.15 V of headroom at 85 °C.
@@ -511,8 +508,7 @@ Amplifier output range
 
 Floating pump nodes at ff and -40 °C
    Per-leg switch nodes and stacked leg drivers left nodes floating with the switches open, and the operating
-   point failed. The legs then shared their switch nodes and enabled their switches through pass gates, until
-   the pump's current in lock needed per-leg nodes again, now held by bleeders (Pump current in lock at ff).
+   point failed. The legs now share their switch nodes and enable their switches through pass gates.
 
 Pump current against code
    With a shared switch but no per-leg enable, the switch drop depended on the code (+8% at trim 0, -3% at
@@ -608,15 +604,6 @@ Correction judged on the filter's ripple
    points, so cycles with the right charge counted as wrong. The bench now judges the filter's charge,
    C1 v(mid) + C2 v(vctrl), whose change over a cycle is the pump's net charge.
 
-Correction judged against zero
-   The correction figure took the sign of each cycle's error against zero. Once the loop's static offset
-   passed the 5 ps threshold, a smooth recovery that overshot past that offset read as wrong corrections: at
-   ss, 85 °C on the first clock path the last three cycles of a recovery from -33.0 to -5.2 ps were judged
-   wrong while the run without the step sat at -7.2 ps, and lock, spur and power were withheld. The bench now
-   judges each cycle's error less the unstepped run's against the difference of the two runs' filter charges.
-   The tools' tests hold a case of a -12 ps offset with an overshoot past it (the rule against zero counts 5
-   wrong, the new rule none) and a case of a real wrong-way correction.
-
 Loop slewed the wrong way at start
    In the first bring-up the divider's power-up edge set dn before the first reference edge, so the PFD saw
    fb a whole cycle early (dn high for 3.9 ns a cycle) and the loop slewed through a cycle slip. The loop
@@ -698,11 +685,3 @@ Pump deck without an operating point after the bias split grew
    (transient op, time step too small), in the model bench and in the loop bench's step parameters, which
    stopped both. The unused copies now run into ground, as in the oscillator benches, and the same deck then
    solved (rerun outside CI).
-
-Converter pole too fast to fit at ss with low passives
-   At ss with rscale and cscale at 0.8, vcn reached 85% of its step about 16 ps after the middle of the
-   vtune ramp, too few samples for the fit, and the loop bench stopped in its step parameters although vcp's
-   pole (8.4 GHz) had fitted (``signoff sim`` outside CI). A node that rises too fast for the fit now gives a
-   lower bound from its 85% crossing, and is set aside only where that bound is at least twice the other
-   node's fitted pole (17.8 GHz there); a fast node alone, or one near the fitted pole, still stops the
-   bench. The rerun at that crossing completed.
