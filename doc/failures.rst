@@ -182,7 +182,7 @@ Kv low at ff and 85 °C
    and 3.78 GHz/V (cascoded swing copy, smaller bleed), 2.19, 2.87 and 3.25 (with an slvt pair), 2.22, 2.81 and
    3.29 (a 20 µA bleed), 2.17 to 2.75 at ff and 2.65 to 3.62 at ss (the pair's currents fed crosswise into the
    swing amplifier, so the target rises with vtune), and 2.69, 3.02 and 3.09 (that feed with tuning legs 1.625
-   times larger). Made up as the cell with 0.3 pF on the pair's outputs, it lost the mismatch bench's seed
+   times larger). Made up as the cell with 0.3 pF on the pair's outputs, the last lost the mismatch bench's seed
    swing at ss (0.268 V, the reference reading 0.340 V there); with Rswing 1.5% higher it gave, in
    ``signoff sim`` outside CI, Kv 2.96, 3.15 and 2.70 GHz/V, spans of 28.5, 32.4 and 26.0%, seed swing 0.2915 V
    at ss, jitter 2.91 ps at ss, drift 5.26% at ss and 0.51% at ff, and every loop row at ff. Its clean-clone
@@ -479,8 +479,8 @@ Pump current in lock at ff
    longer than a pulse in lock. The loop bench's model now takes the pulse current at the trim (agreement
    4.2% at ff in a ``signoff sim`` outside CI), and two ring points 25 mV either side of vmid, since at ss
    three points 0.1 V apart put Kv 15% above the ring's slope at the lock point (6.0% at ff with both). The
-   pump itself is not mended yet: its bias pass devices must be sized with the leg, and the model and
-   margin benches still use held currents.
+   pump itself is not mended yet (Pump legs on their own nodes without an operating point), and the model
+   and margin benches still use held currents.
 
 Pump legs on their own nodes without an operating point
    Sizing each leg's bias pass devices with the leg brought trim 24 at ff to 1.00 and 1.02 of its held-on
@@ -490,9 +490,9 @@ Pump legs on their own nodes without an operating point
    its trim bit on its switch gates alone gave 2.6, 3.0 and 2.9% from the held-on current at trims 14 and 24
    at tt, ss and ff (``signoff sim`` of a pump deck with the detector, outside CI), with trims 0 to 2 still 6
    to 10% high. Its idle source nodes hang on leakage, and ngspice found no operating point at -40 °C
-   without a bleeder to the rail on each: 1 GΩ failed in the pump deck at ss, 300 MΩ in the loop bench's
-   preset state at ss (clean-clone CI run of a working tree, stopped there), and 100 MΩ in the model bench's
-   pump run at tt (time step too small). That pump is not adopted; a bleeder is a convergence aid rather
+   without a bleeder to the rail on each: 1 GΩ failed in the pump deck at ss (``signoff sim`` outside CI),
+   300 MΩ in the loop bench's preset state at ss (clean-clone CI run of 57661f3), and 100 MΩ in the model
+   bench's pump run at tt, time step too small (clean-clone CI run of e3d2eb5, stopped there). That pump is not adopted; a bleeder is a convergence aid rather
    than a design, and the idle nodes need a defined state of their own, such as a park device that ties
    each open leg's source node to its rail.
 
@@ -604,6 +604,15 @@ Correction judged on the filter's ripple
    points, so cycles with the right charge counted as wrong. The bench now judges the filter's charge,
    C1 v(mid) + C2 v(vctrl), whose change over a cycle is the pump's net charge.
 
+Correction judged against zero
+   The loop bench takes the sign of each cycle's error after the step against zero, so once a static offset
+   passes the 5 ps threshold, a recovery that overshoots past that offset reads as wrong corrections; at
+   ss, 85 °C on an earlier clock path three such cycles withheld lock, spur and power. On this clock path the
+   loop bench at the four crossings (``signoff sim`` outside CI) judged no cycle wrong, but the static offset
+   at ff with passives +20% was +4.95 ps, at the threshold. A judge of the stepped run's error less the
+   unstepped run's, against the difference of their filter charges, with tests of an offset and a real
+   wrong-way case, was written but is not landed yet.
+
 Loop slewed the wrong way at start
    In the first bring-up the divider's power-up edge set dn before the first reference edge, so the PFD saw
    fb a whole cycle early (dn high for 3.9 ns a cycle) and the loop slewed through a cycle slip. The loop
@@ -685,3 +694,10 @@ Pump deck without an operating point after the bias split grew
    (transient op, time step too small), in the model bench and in the loop bench's step parameters, which
    stopped both. The unused copies now run into ground, as in the oscillator benches, and the same deck then
    solved (rerun outside CI).
+
+Converter pole too fast to fit at ss with low passives
+   At ss with rscale and cscale at 0.8, vcn reached 85% of its step about 16 ps after the middle of the
+   vtune ramp, too few samples for the pole fit, and the loop bench stopped in its step parameters although
+   vcp's pole (8.4 GHz) had fitted (``signoff sim`` outside CI). Not mended in the landed bench. A fit that
+   sets a fast node aside where its bound from the 85% crossing is at least twice the other node's fitted
+   pole let that run complete, with every row met except ``oscillator_fit`` (0.250% against 0.2%).
