@@ -24,8 +24,8 @@ RANGE_STEP = 1.08          # the converter's nominal current step from one range
 SEARCH_BAND = 8          # the range search counts band 8 on vmid
 IREF = 20e-6             # iref is 20 uA / rscale, from a source with 1 MOhm in parallel
 DRIFT_TEMPS = (-40, 25, 85)
-CONVERTER_NODES = ("amp", "amid", "atail", "replica", "rtail", "vref", "vrefraw", "vswing", "vswingraw", "cp_enb",
-                   "tuned", "dummy", "sa", "sb", "pbias", "ig", "fixraw", "fix")
+CONVERTER_NODES = ("amp", "amid", "atail", "replica", "rtail", "vref", "vrefraw", "vswing", "vswingraw", "swingc",
+                   "vcas", "vcasm", "cp_enb", "tuned", "dummy", "sa", "sb", "pbias", "ig", "fixraw", "fix")
 DRIFT_SUPPLIES = (0.665, 0.70, 0.735)
 STEP = 5e-12
 SETTLE = 1.0e-9          # ring start-up from the kick, left out of the frequency
