@@ -51,7 +51,7 @@ Ntune tuned vtune sa vss nmos_slvt l=42n nfin=2048 asej=2.9901e-12 adej=2.9901e-
 Nvmid dummy vref sb vss nmos_slvt l=42n nfin=2048 asej=2.9901e-12 adej=2.9901e-12 psej=1.1070e-04 pdej=1.1070e-04
 Ndummy dummy dummy vdd vdd pmos_lvt l=42n nfin=160 asej=2.3360e-13 adej=2.3360e-13 psej=8.7480e-06 pdej=8.7480e-06 $ holds the other drain near the tuned one, and its current feeds the swing amplifier
 Nsum tuned tuned vdd vdd pmos_lvt l=42n nfin=160 asej=2.3360e-13 adej=2.3360e-13 psej=8.7480e-06 pdej=8.7480e-06 $ the tuning current alone, 240 uA at vmid, so its noise is a fifth of a full-current stage's
-Ctuned tuned vdd {0.3p*cscale} $ a pole near 2 GHz, which smooths the pair's fast overshoot on vcn into one the pole fit resolves
+Ctuned tuned vdd {0.3p*cscale} $ a pole near 2 GHz, far above the loop's 9 MHz, which damps a 35% overshoot of vcn after a vtune step
 Cdummy dummy vdd {0.3p*cscale} $ matched to Ctuned, so the swing amplifier sees both currents alike
 
 * fixed current, through a PMOS line filtered against the noise of every stage before it
