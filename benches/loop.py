@@ -289,14 +289,23 @@ def control_state(corner, trim, static, filter_voltages, name, nodeset=None):
     runs, which start from it because the whole core's operating point does not converge.
 
     filter_voltages holds vctrl and the filter's middle node while the point is solved; None leaves them free.
-    At ss and -40 C a trim with the pump's 8-unit leg on (8 and 10) found no point where trim 7 did, and trim
-    7's solution as the first guess then solved it, so a point that fails is solved from HINT_TRIM's."""
+    Whether a point converges depends on the solver's first guess, and no one guess serves every corner and
+    trim. At ss and -40 C a trim with the pump's 8-unit leg on (8 and 10) found no point where trim 7 did, and
+    trim 7's solution as the first guess then solved it; the preset at trim 13 found none from the enabled
+    pump's solution or from trim 7's, and solved with no guess. So a point that fails is solved again with no
+    guess, and then from HINT_TRIM's solution."""
     try:
         return solved_state(corner, trim, static, filter_voltages, name, nodeset)
     except common.BenchError as error:
-        if trim == HINT_TRIM:
-            raise
-        print(f"{name} at trim {trim} solved from trim {HINT_TRIM}'s: {error}", file=sys.stderr, flush=True)
+        print(f"{name} at trim {trim}: {error}", file=sys.stderr, flush=True)
+    if nodeset:
+        try:
+            return solved_state(corner, trim, static, filter_voltages, f"{name}_unguessed", None)
+        except common.BenchError as error:
+            print(f"{name} at trim {trim} with no first guess: {error}", file=sys.stderr, flush=True)
+    if trim == HINT_TRIM:
+        raise common.BenchError(f"the control path's operating point {name} did not converge at trim {trim}")
+    print(f"{name} at trim {trim} solved from trim {HINT_TRIM}'s", file=sys.stderr, flush=True)
     hint = control_state(corner, HINT_TRIM, static, filter_voltages, f"{name}_trim{HINT_TRIM}", nodeset)
     return solved_state(corner, trim, static, filter_voltages, name, {**(nodeset or {}), **hint})
 

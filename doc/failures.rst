@@ -353,6 +353,14 @@ Control path without an operating point at trims 8 and 10
    converter), while the same points at trim 7 converged. The bench now solves a control point that fails
    from trim 7's solution, which then converges (both cases tried on the failing decks outside CI).
 
+Preset state without an operating point at trim 13
+   With the converter whose swing target rises with vtune, the calibration at ss picks trim 13, and there
+   the loop bench's preset state found no operating point from the enabled pump's solution or from trim 7's
+   (a singular matrix at the pump's idle leg nodes, then time step too small in the transient op), so the
+   bench stopped (``signoff sim`` outside CI). The same deck with no first guess solved. A point that fails
+   is now solved again with no guess before trim 7's solution is tried. In the rerun at ss the preset state
+   solved with no guess and the locked state from trim 7's, and the bench ran whole.
+
 Locked control path without an operating point at ss
    With the converter's iref copy in the control path (``irefclock``), the locked operating point at ss and
    -40 °C did not converge, and the loop bench stopped there. The bench now takes that node from the preset
@@ -492,9 +500,12 @@ Pump legs on their own nodes without an operating point
    to 10% high. Its idle source nodes hang on leakage, and ngspice found no operating point at -40 °C
    without a bleeder to the rail on each: 1 GΩ failed in the pump deck at ss (``signoff sim`` outside CI),
    300 MΩ in the loop bench's preset state at ss (clean-clone CI run of 57661f3), and 100 MΩ in the model
-   bench's pump run at tt, time step too small (clean-clone CI run of e3d2eb5, stopped there). That pump is not adopted; a bleeder is a convergence aid rather
-   than a design, and the idle nodes need a defined state of their own, such as a park device that ties
-   each open leg's source node to its rail.
+   bench's pump run at tt, time step too small (clean-clone CI run of e3d2eb5, stopped there). Both runs had
+   the converter whose swing target rises with vtune, with which the calibration at ss picks trim 13, and
+   there the present pump's preset state fails from the same first guesses too (Preset state without an
+   operating point at trim 13), so the 300 MΩ failure may not come from the bleeders; it was not rerun. That
+   pump is not adopted. A bleeder is a convergence aid rather than a design, and the idle nodes need a
+   defined state of their own, such as a park device that ties each open leg's source node to its rail.
 
 Up source short of headroom
    A plain mirrored up source lost 6 to 12% at vctrl = vdd - 0.15 V at ss, with 0.15 V of headroom at 85 °C.
