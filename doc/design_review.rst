@@ -218,9 +218,10 @@ what covers them now:
        against 2.5, and the power lines added to 20.5 mW.
      - serious
      - Ring eight times, D2S four times, buffers twice, each at the same current density.
-     - The ``mismatch`` bench: 1.40, 2.02 and 1.44 ps worst spacing and 0.34, 0.48 and 0.32 ps a crossing at
-       tt, ss and ff (met, clean-clone CI run of 38fda52).
-       ``power``: 13.73 mW at tt (met), and 11.60 and 17.41 mW at ss and ff from the unstepped run in lock. The D2S runs at a lower current (40-fin tail, about 1 mA) for the same offset.
+     - The ``mismatch`` bench: 1.42, 1.98 and 1.49 ps worst spacing and 0.35, 0.48 and 0.33 ps a crossing at
+       tt, ss and ff (met, clean-clone CI run of 9440758). ``power``: 14.01 mW at tt (met), and 11.66 and
+       17.64 mW at ss and ff from the unstepped run in lock. The D2S runs at a lower current (40-fin tail,
+       about 1 mA) for the same offset.
    * - R15
      - A noise-filtered converter reference read before it settles mis-sets range and band, and nothing
        recovers since loss of lock is armed only after a lock.
@@ -236,9 +237,9 @@ what covers them now:
      - minor
      - The converter's jitter line is 2.0 ps and the ring's 0.9 ps, 2.8 ps in all.
      - The ``model`` bench's jitter by source at every corner, with the converter's split by device: the
-       converter gives 1.61, 2.42 and 1.02 ps at tt, ss and ff against its 2 ps line and the ring 1.11 to
-       1.23 ps against 0.9 (row ``jitter`` met at every corner, 2.61, 3.66 and 2.01 ps, clean-clone CI run of
-       38fda52).
+       converter gives 1.66, 2.06 and 1.23 ps at tt, ss and ff against its 2 ps line and the ring 1.12 to
+       1.25 ps against 0.9 (row ``jitter`` met at every corner, 2.52, 3.10 and 2.15 ps, clean-clone CI run of
+       9440758).
 
 The ring's regime at the slow corner was reviewed the same way, with probe runs of the clock path at ss and
 -40 °C over bands and ranges. Its findings and what covers them now:
@@ -259,7 +260,7 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - The oscillator benches count the divider's periods on the ring at every point, and the divider deck
        runs at 1.1 times the fastest search trial that they measure.
      - Rows ``osc_divide``, ``order_divide``, ``edges_divide`` and its crossing and doubled-wire rows: every fb
-       period of 16 ring cycles at every point, at every corner and crossing (clean-clone CI run of 38fda52,
+       period of 16 ring cycles at every point, at every corner and crossing (clean-clone CI run of 9440758,
        with the divider's held start released while ph0 is low). The ``divider`` deck at 7.17 GHz, 1.1 times
        the 6.52 GHz of that first trial (``divider_count``, met).
    * - R18
@@ -270,10 +271,10 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
        has three bits at about 1.08 a step with a successive-approximation range search.
      - Rows ``ring_swing`` (``osc``, every corner) and ``ring_swing_ss_hot``, ``ring_swing_ff_cold``,
        ``ring_swing_ss_low_passives`` and ``ring_swing_ff_high_passives`` (``edges``): the lowest swing over the
-       sixteen bands of the searched range and the next one up, 0.359, 0.334 and 0.340 V at tt, ss and
-       ff (clean-clone CI run of 38fda52); 0.362, 0.359, 0.328 and 0.358 V at ss hot, ff cold, ss with
-       passives -20% and ff with passives +20%. Under mismatch the least swing of twenty seeds is 0.349,
-       0.317 and 0.352 V (``mismatch_swing``, met), with the converter's iref diode and swing-reference copy
+       sixteen bands of the searched range and the next one up, 0.333, 0.320 and 0.338 V at tt, ss and
+       ff (clean-clone CI run of 9440758); 0.359, 0.352, 0.332 and 0.361 V at ss hot, ff cold, ss with
+       passives -20% and ff with passives +20%. Under mismatch the least swing of twenty seeds is 0.333,
+       0.292 and 0.352 V (``mismatch_swing``, met), with the converter's iref diode and swing-reference copy
        sized against offset.
    * - R19
      - Headroom was budgeted at the ss corner, where the current is not largest.
@@ -282,31 +283,42 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - The ``edges`` bench's headroom point (range 7, band 15, vtune at vdd - 0.15 V) at every corner and at
        ss with passives -20%: rows ``headroom_top_range``, ``headroom_swing_ss``, ``headroom_tail_ss``,
        ``headroom_rails_ss`` and their ``_low_passives`` rows. At ss with passives -20% (clean-clone CI
-       run of 38fda52): 7.79 GHz, 0.368 V of swing, 0.164 V across the tail, vcn and vcp 0.273 V inside the
+       run of 9440758): 7.57 GHz, 0.386 V of swing, 0.145 V across the tail, vcn and vcp 0.281 V inside the
        rails.
    * - R20
      - Spur and power were read from a run still recovering from its step, and the core started off N·fref.
      - serious
      - The in-lock runs start with vctrl moved by the fit's residual over Kv, and spur and power come from
        the run with no step, with its spread and static offset printed beside them.
-     - The ``loop`` bench at every corner: the core starts within 0.02% of N·fref (read over the unstepped
-       run's hold), and ``reference_spur`` (-64.6, -63.9 and -65.8 dBc, met) and the power come from the
-       unstepped run (clean-clone CI run of 38fda52).
+     - The ``loop`` bench at every corner: the core starts within 0.03% of N·fref (read over the unstepped
+       run's hold), and ``reference_spur`` (-74.0, -75.3 and -66.4 dBc, met) and the power come from the
+       unstepped run (clean-clone CI run of 9440758).
    * - R21
      - The whole loop is about 800 devices, so CI cannot carry it, and its transistor runs had no budget of
        their own.
      - serious
      - CI runs the two-run substitute at every corner with the transistor runs in their own budget line, and
        the settling run's cost at ss is cut.
-     - The README's bench-cost table and CI's measured time. In the clean-clone CI run of 38fda52 the
-       settling run took 7.3 to 7.9 minutes of one core a corner and the three transistor runs, with ten
-       reference cycles after the step, 20.7 to 21.3. Not met: the whole run cost 368 core-minutes in 48
+     - The README's bench-cost table and CI's measured time. In the clean-clone CI run of 9440758 the
+       settling run took 6.9 to 7.3 minutes of one core a corner and the three transistor runs, with ten
+       reference cycles after the step, 18.5 to 19.2. Not met: the whole run cost 346 core-minutes in 49.5
        minutes against the 240 aimed at (``ci_cost`` pending).
    * - R22
      - Kv at ff (1.8 to 1.9 GHz/V) is a second cause, the swing amplifier running out of range, not the slow
        corner's.
      - minor
-     - Its own fix in the converter.
-     - Not built yet (``kv_low`` and ``band_span`` pending: 1.81 GHz/V and 18.8% at ff in the clean-clone CI
-       run of 38fda52). A fix in the converter raised the jitter at tt over 4 ps when the converter ran at a
-       quarter of its present current and was not adopted; it has not been tried on the present converter.
+     - The converter's swing copy cascoded, so the target no longer reads high hot, a 20 µA bleed on vcp
+       instead of 320 µA, an slvt tuning pair, and the pair's currents fed crosswise into the swing
+       amplifier with tuning legs 1.6 times larger, so the swing target rises with vtune.
+     - Rows ``kv_low``, ``kv_high`` and ``band_span`` (``osc``): Kv 2.96, 3.15 and 2.70 GHz/V and spans of
+       28.5, 32.4 and 26.0% at tt, ss and ff, and ``frequency_over_temperature`` (``edges``) 2.55, 5.26 and
+       0.51% (all met, clean-clone CI run of 9440758).
+   * - R23
+     - In lock the pump gives 0.70 of its held-on current at ff, so the model's bandwidth at ff stands on a
+       current that the loop does not see.
+     - serious
+     - Not built yet: every code to give its held-on current within 5% in lock, and the model and margin
+       benches to take the current through the detector.
+     - Not covered yet (``pump_pulse_current`` pending). At the trims that the calibration picks now the
+       loop bench's block run gives 0.92, 0.79 and 0.97 of the held-on up current at tt, ss and ff
+       (clean-clone CI run of 9440758).

@@ -185,9 +185,11 @@ Kv low at ff and 85 °C
    times larger). Made up as the cell with 0.3 pF on the pair's outputs, the last lost the mismatch bench's seed
    swing at ss (0.268 V, the reference reading 0.340 V there); with Rswing 1.5% higher it gave, in
    ``signoff sim`` outside CI, Kv 2.96, 3.15 and 2.70 GHz/V, spans of 28.5, 32.4 and 26.0%, seed swing 0.2915 V
-   at ss, jitter 2.91 ps at ss, drift 5.26% at ss and 0.51% at ff, and every loop row at ff. Its clean-clone
-   CI run stopped on the pump tried beside it (Pump legs on their own nodes without an operating point), so it
-   is not landed yet.
+   at ss, jitter 2.91 ps at ss, drift 5.26% at ss and 0.51% at ff, and every loop row at ff. Its first
+   clean-clone CI run stopped on the pump tried beside it (Pump legs on their own nodes without an operating
+   point). It is now the converter, with the previous pump, and in the clean-clone CI run of 9440758 it gives
+   Kv 2.96, 3.15 and 2.70 GHz/V, spans of 28.5, 32.4 and 26.0% and a drift of 2.55, 5.26 and 0.51% at tt,
+   ss and ff, with every other row met but the flow's.
 
 Converter noise from the filter on the mirrors' gate line
    The first iref-biased converter with noise filters put a 400 kΩ, 0.5 pF filter on the gate line of the

@@ -30,58 +30,56 @@ findings and `doc/failures.rst` the design failures met so far.
 
 ## Results
 
-Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit 38fda52, from
-the schematic or, where the run says so, from the loop model; none comes from a layout. A bold figure misses
-its limit and stands in `signoff/pending` with its reason. The corners are tt (0.70 V, 25 °C), ss (0.665 V,
--40 °C, passives +20%) and ff (0.735 V, 85 °C, passives -20%); at this supply the low-threshold devices run
-faster hot, so slow is cold and fast is hot.
+Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit 9440758, from
+the schematic or, where the run says so, from the loop model; none comes from a layout. The corners are tt
+(0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff (0.735 V, 85 °C, passives -20%); at this supply
+the low-threshold devices run faster hot, so slow is cold and fast is hot.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Range picked by the range search |  | 5 | 6 | 2 | osc, schematic |
-| Lowest covered frequency (GHz) | ≤ 3.5 | 2.643 | 2.567 | 2.772 | osc, schematic |
-| Highest covered frequency (GHz) | ≥ 4.5 | 5.621 | 5.659 | 5.251 | osc, schematic |
-| Adjacent-band overlap (%) | ≥ 20 | 86.9 | 88.3 | 79.0 | osc, schematic |
-| Ring's lowest single-ended swing (V) | ≥ 0.276 (project) | 0.359 | 0.334 | 0.340 | osc, schematic |
-| Largest band step (%) | ≤ 5 (project) | 4.65 | 4.59 | 4.57 | osc, schematic |
-| Kv near vmid (GHz/V) | 2.5 to 3.5 (project) | 2.92 | **3.62** | **1.81** | osc, schematic |
-| Band span (% of its centre) | ≥ 25 (project) | 29.0 | 31.1 | **18.8** | osc, schematic |
-| Frequency over -40 to 85 °C at a fixed setting (%) | ≤ 6 (project) | 3.16 | **6.57** | 5.26 | edges, schematic |
-| Supply pushing (%/%) | ≤ 1 (project) | 0.01 | 0.12 | 0.18 | edges, schematic |
-| Bandwidth over the three rates (MHz), least | ≥ 6 | 8.12 | 8.52 | 8.22 | model |
-| Bandwidth over the three rates (MHz), largest | ≤ 15 | 9.34 | 9.33 | 9.49 | model |
-| Phase margin (deg) | ≥ 55 | 66.9 | 65.9 | 65.3 | model |
-| Integrated jitter, estimate (ps rms) | ≤ 4 (stretch 3) | 2.61 | 3.66 | 2.01 | model, from .noise and impulse sensitivity |
-| Lock time, worst case (µs) | ≤ 4 | 1.73 | 1.95 | 1.66 | model |
-| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.0828 | 1.0620 | 0.0099 | loop, settling run |
-| Reference spur (dBc) | ≤ -35 | -64.6 | -63.9 | -65.8 | loop, unstepped transistor run in lock |
-| Power, all phases loaded (mW) | ≤ 20 at tt | 13.73 | 11.60 | 17.41 | loop, unstepped transistor run in lock |
-| Model against transistors, step response (%) | ≤ 20 | 7.4 | 6.5 | 6.8 | loop, two transistor runs and the model |
-| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.395 | 2.02 | 1.435 | mismatch, schematic |
-| Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.07 | 48.16 | 47.93 | mismatch, schematic |
-| Highest duty cycle, 20 seeds (%) | ≤ 55 | 49.65 | 50.62 | 49.41 | mismatch, schematic |
-| Lowest swing of the 20 seeds (V) | ≥ 0.276 (project) | 0.349 | 0.317 | 0.352 | mismatch, schematic |
+| Range picked by the range search |  | 5 | 6 | 3 | osc, schematic |
+| Lowest covered frequency (GHz) | ≤ 3.5 | 2.600 | 2.418 | 2.730 | osc, schematic |
+| Highest covered frequency (GHz) | ≥ 4.5 | 5.569 | 5.477 | 5.597 | osc, schematic |
+| Adjacent-band overlap (%) | ≥ 20 | 87.3 | 89.2 | 85.8 | osc, schematic |
+| Ring's lowest single-ended swing (V) | ≥ 0.276 (project) | 0.333 | 0.320 | 0.338 | osc, schematic |
+| Largest band step (%) | ≤ 5 (project) | 4.60 | 4.59 | 4.58 | osc, schematic |
+| Kv near vmid (GHz/V) | 2.5 to 3.5 (project) | 2.96 | 3.15 | 2.70 | osc, schematic |
+| Band span (% of its centre) | ≥ 25 (project) | 28.5 | 32.4 | 26.0 | osc, schematic |
+| Frequency over -40 to 85 °C at a fixed setting (%) | ≤ 6 (project) | 2.55 | 5.26 | 0.51 | edges, schematic |
+| Supply pushing (%/%) | ≤ 1 (project) | 0.17 | 0.12 | 0.14 | edges, schematic |
+| Bandwidth over the three rates (MHz), least | ≥ 6 | 8.14 | 8.17 | 8.36 | model |
+| Bandwidth over the three rates (MHz), largest | ≤ 15 | 9.11 | 8.95 | 8.53 | model |
+| Phase margin (deg) | ≥ 55 | 66.9 | 66.2 | 65.2 | model |
+| Integrated jitter, estimate (ps rms) | ≤ 4 (stretch 3) | 2.52 | 3.10 | 2.15 | model, from .noise and impulse sensitivity |
+| Lock time, worst case (µs) | ≤ 4 | 1.73 | 1.98 | 1.66 | model |
+| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.244 | 1.371 | 0.007 | loop, settling run |
+| Reference spur (dBc) | ≤ -35 | -74.0 | -75.3 | -66.4 | loop, unstepped transistor run in lock |
+| Power, all phases loaded (mW) | ≤ 20 at tt | 14.01 | 11.66 | 17.64 | loop, unstepped transistor run in lock |
+| Model against transistors, step response (%) | ≤ 20 | 5.0 | 4.2 | 7.3 | loop, two transistor runs and the model |
+| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.415 | 1.979 | 1.492 | mismatch, schematic |
+| Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.06 | 48.09 | 47.91 | mismatch, schematic |
+| Highest duty cycle, 20 seeds (%) | ≤ 55 | 49.78 | 51.25 | 49.43 | mismatch, schematic |
+| Lowest swing of the 20 seeds (V) | ≥ 0.276 (project) | 0.333 | 0.292 | 0.352 | mismatch, schematic |
 
 The model's agreement is taken on the response to a 25 ps step: two transistor runs of the whole core start
 together in lock, one with the step and one without, and their difference over the ten reference cycles
-after the step is the transistors' response, which the model makes the same way.
+after the step is the transistors' response, which the model makes the same way. The jitter meets its 4 ps
+limit at every corner, and the 3 ps stretch at tt and ff.
 
-The run ended SIGNOFF OPEN with exit 0 in 48 minutes: the lock check passed, 78 of 85 spec items passed,
-and the failing items are exactly the rows in `signoff/pending`.
+The run ended SIGNOFF OPEN with exit 0 in 49.5 minutes: the lock check passed, 82 of 85 spec items passed,
+and the failing items are exactly the flow rows in `signoff/pending`.
 
 What is open, each with its reason in `signoff/pending`:
-- Kv near vmid is 1.81 GHz/V at ff (so a band spans 18.8% of its centre) because the swing amplifier runs
-  out of range there (R22), and 3.62 GHz/V at ss, where the ring at -40 °C is more sensitive to vcp.
-- The frequency at a fixed setting moves 6.57% over temperature at ss (3.16% at tt, 5.26% at ff).
-- In lock the pump gives 0.70 of its held-on current at ff; the model and margin benches still use the held
-  currents.
-- CI's cost, 368 core-minutes, is over the 240 aimed at (the benches' own figures below).
+- In lock the pump gives 0.79 to 0.82 of its held-on current at ss (trim 13), 0.91 to 0.92 at tt and 0.95 to 0.97
+  at ff, and the model and margin benches still use the held currents.
+- CI's cost, 346 core-minutes, is over the 240 aimed at (the benches' own figures below).
 - The controller's ORFS flow with its slack and routing rows, the transistor loop at N = 14 and 18, and the
-  four planted faults are not built yet; the oscillator, loop and model benches have not been run whole at
+  four planted faults are not built yet. The oscillator, loop and model benches have not been run whole at
   the crossings on this clock path (`make crossings`), nor has `make doubled-wire`.
 
-The whole loop on transistors (`make whole-loop`) was last run on the first iref-biased clock path (commit
-19f65d7), where it locked from the preset at every corner; it has not been run on this one.
+The whole loop on transistors (`make whole-loop`) locks from the preset at tt on this clock path (a run of
+commit 31996ad, whose circuits are those of the CI run): PFD error -99.7 ps when cp_en rises, within 5 ps after 471 ns, lock error 0.28 ps over its last 20
+cycles, spur -65.8 dBc, 14.01 mW, 76.6 core-minutes.
 
 ## Commands
 
@@ -125,18 +123,20 @@ slots, one a core, and the loop bench's runs are served first. The measured colu
 
 | Bench | Runs a corner | Budget, three corners | Measured |
 |---|---|---|---|
-| `osc` | range search (3 or 4 points), 48 oscillator points and 16 one range up, Kv, each on to a complete fb period | 48 | **21.8 + 23.4 + 22.4 = 67.6** |
-| `edges` | range search, band ends and the swing over 32 bands at 4 crossings, band ends with doubled wires at 3 corners, 6 drift points at each corner, the headroom point in every run (10 runs) | 18 | **58.4** |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **3.7 + 3.5 + 3.7 = 10.8** |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **3.8 + 3.7 + 3.8 = 11.2** |
-| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the model | 40 | **16.2 + 16.7 + 15.9 = 48.8** |
-| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 54 | **22.6 + 22.5 + 19.3 = 64.4** |
-| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **14.9 + 14.8 + 14.0 = 43.7** |
-| `loop`, transistor runs | one 24 ns open run and two 82 ns runs in lock of the whole core | 32 | **20.7 + 21.1 + 21.3 = 63.1** |
+| `osc` | range search (3 or 4 points), 48 oscillator points and 16 one range up, Kv, each on to a complete fb period | 48 | **22.1 + 21.3 + 20.7 = 64.1** |
+| `edges` | range search, band ends and the swing over 32 bands at 4 crossings, band ends with doubled wires at 3 corners, 6 drift points at each corner, the headroom point in every run (10 runs) | 18 | **62.1** |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | 2.5 + 2.7 + 2.6 = 7.8 |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **2.8 + 2.9 + 3.1 = 8.7** |
+| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the model | 40 | **16.1 + 15.0 + 15.6 = 46.7** |
+| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 54 | **20.8 + 20.5 + 19.4 = 60.7** |
+| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **12.7 + 13.6 + 12.6 = 38.9** |
+| `loop`, transistor runs | one 24 ns open run and two 82 ns runs in lock of the whole core | 32 | **18.8 + 18.5 + 19.2 = 56.5** |
 | `logic` | Icarus reset test and 473 cases of the logic bench | 1 | 0.1 |
-| all (the whole run, 48 minutes) | | 240 | **368** (without the block decks) |
+| all (the whole run, 49.5 minutes) | | 240 | **346** (without the block decks) |
 
-The run took 48 minutes on 8 cores, under the 60 that CI must stay under and over the 30 aimed at.
+The `edges` bench's cost is 5.1 core-minutes at tt, 27.9 at ss and 29.0 at ff, since the crossings run
+with the corners (ss at 85 °C 11.2, ss with passives -20% 11.6, ff at -40 °C 16.0, ff with passives +20%
+7.6). The run took 49.5 minutes on 8 cores, under the 60 that CI must stay under and over the 30 aimed at.
 
 ## Layout
 
