@@ -70,8 +70,8 @@ The run ended SIGNOFF OPEN with exit 0 in 49.5 minutes: the lock check passed, 8
 and the failing items are exactly the flow rows in `signoff/pending`.
 
 What is open, each with its reason in `signoff/pending`:
-- In lock the pump gives 0.79 to 0.82 of its held-on current at ss (trim 13), 0.91 to 0.92 at tt and 0.95 to 0.97
-  at ff, and the model and margin benches still use the held currents.
+- In lock the pump gives 0.79 to 0.82 of its held-on current at ss (trim 13), 0.91 to 0.92 at tt and 0.95
+  to 0.97 at ff, and the model and margin benches still use the held currents.
 - CI's cost, 346 core-minutes, is over the 240 aimed at (the benches' own figures below).
 - The controller's ORFS flow with its slack and routing rows, the transistor loop at N = 14 and 18, and the
   four planted faults are not built yet. The oscillator, loop and model benches have not been run whole at
