@@ -191,6 +191,13 @@ Kv low at ff and 85 °C
    Kv 2.96, 3.15 and 2.70 GHz/V, spans of 28.5, 32.4 and 26.0% and a drift of 2.55, 5.26 and 0.51% at tt,
    ss and ff, with every other row met but the flow's.
 
+Kv and band span short at ss and 85 °C
+   With the converter whose swing target rises with vtune, ``make crossings`` gave Kv near vmid of 2.496 GHz/V
+   and a least band span of 22.1% at ss, 85 °C (range 6), against the project's 2.5 GHz/V and 25%, while the
+   other three crossings gave 2.85 to 3.31 GHz/V and 27.4 to 35.9%. The loop at that crossing still locks
+   with every loop row met, and the model's bandwidth is 7.76 MHz at least. Which of the swing feed and the
+   tuning pair's slope takes the gain there was not split. Not mended.
+
 Converter noise from the filter on the mirrors' gate line
    The first iref-biased converter with noise filters put a 400 kΩ, 0.5 pF filter on the gate line of the
    tuning pair's tails and the fixed current. The resistor's own noise then reached those gates in full below
@@ -714,3 +721,17 @@ Converter pole too fast to fit at ss with low passives
    vcp's pole (8.4 GHz) had fitted (``signoff sim`` outside CI). Not mended in the landed bench. A fit that
    sets a fast node aside where its bound from the 85% crossing is at least twice the other node's fitted
    pole let that run complete, with every row met except ``oscillator_fit`` (0.250% against 0.2%).
+
+Settling run stopped at ff and -40 °C
+   In ``make crossings`` on the converter whose swing target rises with vtune, the loop bench at ff, -40 °C
+   ran its transistor runs and then stopped in the settling run, time step too small at 124.7 ns with the
+   trouble on the reference node. The run uses gear with a 10 ps step limit, which held at every corner and
+   at the other crossings. Not mended.
+
+Control path without an operating point at ss with low passives
+   In the same ``make crossings``, at ss with rscale and cscale at 0.8, the loop bench's preset state with
+   the pump enabled, which has no first guess, found no operating point at the calibrated trim 14 nor at
+   trim 7 (transient op, time step too small at the first point, on the reference node), so the bench
+   stopped before any loop run. The cause was not split. The pump's open legs leave stack nodes held by
+   leakage alone, which made the other control points hard to solve (Preset state without an operating point
+   at trim 13). Not mended.

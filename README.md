@@ -74,12 +74,16 @@ What is open, each with its reason in `signoff/pending`:
   to 0.97 at ff, and the model and margin benches still use the held currents.
 - CI's cost, 346 core-minutes, is over the 240 aimed at (the benches' own figures below).
 - The controller's ORFS flow with its slack and routing rows, the transistor loop at N = 14 and 18, and the
-  four planted faults are not built yet. The oscillator, loop and model benches have not been run whole at
-  the crossings on this clock path (`make crossings`), nor has `make doubled-wire`.
+  four planted faults are not built yet.
+- `make crossings` on this clock path gives Kv of 2.496 GHz/V and a band span of 22.1% at ss, 85 °C, just
+  short of the project's rows, and the loop bench stops at ff, -40 °C (settling run) and at ss with passives
+  -20% (operating point); the figures are in the datasheet. `make doubled-wire` has not been rerun on this
+  clock path.
 
-The whole loop on transistors (`make whole-loop`) locks from the preset at tt on this clock path (a run of
-commit 31996ad, whose circuits are those of the CI run): PFD error -99.7 ps when cp_en rises, within 5 ps after 471 ns, lock error 0.28 ps over its last 20
-cycles, spur -65.8 dBc, 14.01 mW, 76.6 core-minutes.
+The whole loop on transistors (`make whole-loop`) locks from the preset at every corner on this clock path
+(runs of commits 31996ad at tt and 9440758 at ss and ff, the circuits of the CI run): within 5 ps after 471,
+548 and 208 ns, lock errors of 0.28, 1.09 and 0.01 ps over the last 20 cycles, spurs of -65.8, -68.5 and
+-66.4 dBc, 14.01, 11.66 and 17.64 mW, about 78 core-minutes a corner.
 
 ## Commands
 
