@@ -312,7 +312,8 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
        amplifier with tuning legs 1.6 times larger, so the swing target rises with vtune.
      - Rows ``kv_low``, ``kv_high`` and ``band_span`` (``osc``): Kv 2.96, 3.15 and 2.70 GHz/V and spans of
        28.5, 32.4 and 26.0% at tt, ss and ff, and ``frequency_over_temperature`` (``edges``) 2.55, 5.26 and
-       0.51% (all met, clean-clone CI run of 9440758).
+       0.51% (all met, clean-clone CI run of 9440758). At the crossing of ss and 85 °C ``make crossings``
+       gives 2.496 GHz/V and 22.1%, just short (``crossings_run`` pending).
    * - R23
      - In lock the pump gives 0.70 of its held-on current at ff, so the model's bandwidth at ff stands on a
        current that the loop does not see.
