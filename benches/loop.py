@@ -620,8 +620,10 @@ def run():
                                           "--from", HOLD_IN_LOCK, "--to", stop))
     common.report("divide_count_min", counts["count_min"])
     common.report("divide_count_max", counts["count_max"])
-    corrections = common.values(common.measure("correction", path, "--ref", "v(ref)", "--fb", "v(fb)", "--control",
-                                               "filter_charge", "--level", level, "--threshold",
+    # judged on the step response, the stepped run against the unstepped one, so that a static offset past the
+    # threshold does not make the loop's overshoot past it read as a wrong correction
+    corrections = common.values(common.measure("correction", path, "--flat", flat, "--ref", "v(ref)", "--fb", "v(fb)",
+                                               "--control", "filter_charge", "--level", level, "--threshold",
                                                CORRECTION_THRESHOLD, "--from", stepped - 1.5 * TREF, "--to", stop))
     common.report("corrections_judged", corrections["judged"])
     common.report("corrections_wrong", corrections["wrong"])

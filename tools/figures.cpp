@@ -187,27 +187,61 @@ double value_at(const std::vector<double>& time, const std::vector<double>& valu
     return value[i - 1] + share * (value[i] - value[i - 1]);
 }
 
+struct CycleMove {
+    double reference;
+    double error;
+    double move;
+};
+
+// Each reference cycle's change of the control, taken between the midpoints around its edge so that the pump
+// pulse lies wholly inside
+std::vector<CycleMove> cycle_moves(const Response& run)
+{
+    std::vector<CycleMove> moves;
+    const std::vector<PhaseError>& errors = run.errors;
+    for (std::size_t k = 1; k + 1 < errors.size(); ++k) {
+        double before = value_at(run.time, run.control, (errors[k - 1].reference + errors[k].reference) / 2);
+        double after = value_at(run.time, run.control, (errors[k].reference + errors[k + 1].reference) / 2);
+        moves.push_back({errors[k].reference, errors[k].error, after - before});
+    }
+    return moves;
+}
+
 } // namespace
 
-// Each reference cycle's change of the control voltage, taken between the midpoints around its edge so that
-// the pump pulse lies wholly inside. A late fb (positive error) must raise the control voltage.
-Figures corrections(const std::vector<PhaseError>& errors, const std::vector<double>& time,
-                    const std::vector<double>& control, double threshold)
+// The step response: each cycle's error in the stepped run less the unstepped run's, against the difference of
+// the two runs' control moves in that cycle. A static offset and the unstepped run's own drift are in both runs,
+// so they cancel. A late fb (positive difference) must raise the control against the unstepped run.
+Figures corrections(const Response& stepped, const Response& flat, double threshold)
 {
-    require_edges(errors.size(), 3, "correction, reference");
+    require_edges(stepped.errors.size(), 3, "correction, stepped reference");
+    require_edges(flat.errors.size(), 3, "correction, unstepped reference");
 
+    std::vector<CycleMove> moves = cycle_moves(stepped);
+    std::vector<CycleMove> flat_moves = cycle_moves(flat);
+    if (moves.size() != flat_moves.size())
+        throw std::runtime_error("correction: the stepped run has " + std::to_string(moves.size() + 2) +
+                                 " reference edges in the window and the unstepped run " +
+                                 std::to_string(flat_moves.size() + 2));
+
+    // a phase step moves the reference edge far less than a quarter period, so each pair must be that close
+    double quarter = (stepped.errors.back().reference - stepped.errors.front().reference) /
+                     (stepped.errors.size() - 1) / 4;
     double judged = 0, wrong = 0;
-    for (std::size_t k = 1; k + 1 < errors.size(); ++k) {
-        if (std::abs(errors[k].error) < threshold)
+    for (std::size_t k = 0; k < moves.size(); ++k) {
+        if (std::abs(moves[k].reference - flat_moves[k].reference) > quarter)
+            throw std::runtime_error("correction: the reference edges at " + text(moves[k].reference) + " and " +
+                                     text(flat_moves[k].reference) + " s of the two runs do not pair up");
+        double error = moves[k].error - flat_moves[k].error;
+        if (std::abs(error) < threshold)
             continue;
-        double before = value_at(time, control, (errors[k - 1].reference + errors[k].reference) / 2);
-        double after = value_at(time, control, (errors[k].reference + errors[k + 1].reference) / 2);
         judged += 1;
-        if ((after - before) * errors[k].error <= 0)
+        if ((moves[k].move - flat_moves[k].move) * error <= 0)
             wrong += 1;
     }
     if (judged == 0)
-        throw std::runtime_error("correction: no reference cycle has an error of " + text(threshold) + " s or more");
+        throw std::runtime_error("correction: no reference cycle has a step response of " + text(threshold) +
+                                 " s or more");
     return {{"judged", judged}, {"wrong", wrong}};
 }
 

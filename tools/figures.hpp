@@ -30,8 +30,13 @@ Figures lock_figures(const std::vector<PhaseError>& errors, std::size_t last, st
 
 Figures divide_counts(const std::vector<double>& clock, const std::vector<double>& divided,
                       std::optional<int> expect = std::nullopt);
-Figures corrections(const std::vector<PhaseError>& errors, const std::vector<double>& time,
-                    const std::vector<double>& control, double threshold);
+struct Response {
+    std::vector<PhaseError> errors;
+    std::vector<double> time;
+    std::vector<double> control;
+};
+
+Figures corrections(const Response& stepped, const Response& flat, double threshold);
 
 Figures spur(const std::vector<double>& rises, double fref);
 Figures power(const std::vector<double>& time, const std::vector<double>& current, const Window& window,

@@ -22,7 +22,7 @@ const char* const usage =
     "  spacing     FILE --signals S0,S1,...,S7 --level V [--ideal SECONDS]\n"
     "  phase-error FILE --ref S --fb S --level V [--last K] [--at T] [--table]\n"
     "  count       FILE --clock S --divided D --level V [--expect N]\n"
-    "  correction  FILE --ref S --fb S --control C --level V --threshold SECONDS\n"
+    "  correction  FILE --flat FILE --ref S --fb S --control C --level V --threshold SECONDS\n"
     "  spur        FILE --signal S --level V --fref HZ\n"
     "  power       FILE --signal I --vdd V\n"
     "  levels      FILE --signal S\n"
@@ -218,15 +218,20 @@ void run_count(const Arguments& args)
     print(divide_counts(edges(args, wave, "clock").rises, edges(args, wave, "divided").rises, ratio));
 }
 
+Response response(const Arguments& args, const std::string& path)
+{
+    Waveform wave = read_waveform(path);
+    return {phase_errors(edges(args, wave, "ref").rises, edges(args, wave, "fb").rises), wave.time(),
+            wave.signal(args.text("control"))};
+}
+
 void run_correction(const Arguments& args)
 {
     double threshold = args.number("threshold");
     if (!(threshold >= 0))
         throw UsageError("--threshold must not be negative");
 
-    Waveform wave = read_waveform(args.file);
-    std::vector<PhaseError> errors = phase_errors(edges(args, wave, "ref").rises, edges(args, wave, "fb").rises);
-    print(corrections(errors, wave.time(), wave.signal(args.text("control")), threshold));
+    print(corrections(response(args, args.file), response(args, args.text("flat")), threshold));
 }
 
 void run_spur(const Arguments& args)
@@ -259,7 +264,7 @@ const std::map<std::string, Command> commands = {
     {"spacing", {{"signals", "level", "ideal", "from", "to"}, {}, run_spacing}},
     {"phase-error", {{"ref", "fb", "level", "last", "at", "from", "to"}, {"table"}, run_phase_error}},
     {"count", {{"clock", "divided", "level", "expect", "from", "to"}, {}, run_count}},
-    {"correction", {{"ref", "fb", "control", "level", "threshold", "from", "to"}, {}, run_correction}},
+    {"correction", {{"flat", "ref", "fb", "control", "level", "threshold", "from", "to"}, {}, run_correction}},
     {"spur", {{"signal", "level", "fref", "from", "to"}, {}, run_spur}},
     {"power", {{"signal", "vdd", "from", "to"}, {}, run_power}},
     {"levels", {{"signal", "from", "to"}, {}, run_levels}},

@@ -228,6 +228,13 @@ std::string committed(const std::string& name)
     return (cases / name).string();
 }
 
+Run correction(const std::string& stepped, const std::string& flat, const std::string& control,
+               const std::string& threshold)
+{
+    return succeed({"correction", input(stepped), "--flat", input(flat), "--ref", "v(ref)", "--fb", "v(fb)",
+                    "--control", control, "--level", level, "--threshold", threshold});
+}
+
 // Eight phases 31.25 ps apart at 4 GHz, each with its own shift and high time
 struct Phases {
     double shift[8] = {};
@@ -345,12 +352,85 @@ void write_corrections()
                          return staircase(t, [&](int n) { return (n == 37 ? -1e-3 : 1e-3) * sign(cycle_error(n)); });
                      }}},
                    164 * ns, 1 * ps, 8 * ps);
+
+    // the unstepped run for the cases above: no error and no control move
+    auto still = [](double) { return 0.35; };
+    write_waveform("correction_flat.txt",
+                   {{"v(ref)", feedback([](int) { return 0.0; })}, {"v(fb)", feedback([](int) { return 0.0; })},
+                    {"v(right)", still}, {"v(flipped)", still}, {"v(wrong_first)", still}, {"v(wrong_last)", still}},
+                   164 * ns, 1 * ps, 8 * ps);
+}
+
+// A phase step on a loop with a static offset of -12 ps and a still filter charge. The reference steps 25 ps late
+// at cycle 3, and the recovery overshoots the offset by up to 6 ps.
+const int step_cycle = 3;
+const std::vector<double> step_response = {-25, -17, -9, -3, 2, 6, 5, 3, 1};
+
+double flat_error(int)
+{
+    return -12 * ps;
+}
+
+double flat_move(int)
+{
+    return 0.0;
+}
+
+double response(int n)
+{
+    std::size_t k = std::size_t(n - step_cycle);
+    return n >= step_cycle && k < step_response.size() ? step_response[k] * ps : 0.0;
+}
+
+// the charge follows the step response at 50 uV a picosecond
+double response_move(int n)
+{
+    return 0.05e-3 * response(n) / ps;
+}
+
+double stepped_reference(int n)
+{
+    return n >= step_cycle ? 25 * ps : 0.0;
+}
+
+void write_step()
+{
+    auto charge = [](const std::function<double(int)>& move) {
+        return [move](double t) { return staircase(t, move); };
+    };
+    write_waveform("step_flat.txt",
+                   {{"v(ref)", feedback([](int) { return 0.0; })}, {"v(fb)", feedback(flat_error)},
+                    {"v(charge)", charge(flat_move)}, {"v(wrong_way)", charge(flat_move)}},
+                   164 * ns, 1 * ps, 8 * ps);
+    // wrong_way raises the charge in the second cycle after the step, while fb still leads by 17 ps more
+    write_waveform("step.txt",
+                   {{"v(ref)", feedback(stepped_reference)},
+                    {"v(fb)", feedback([](int n) { return stepped_reference(n) + flat_error(n) + response(n); })},
+                    {"v(charge)", charge([](int n) { return flat_move(n) + response_move(n); })},
+                    {"v(wrong_way)", charge([](int n) {
+                         return flat_move(n) + (n == step_cycle + 1 ? -1 : 1) * response_move(n);
+                     })}},
+                   164 * ns, 1 * ps, 8 * ps);
+}
+
+// The cycles of the step response that the former rule, each error's sign against zero, counted wrong in the
+// stepped run
+int wrong_against_zero()
+{
+    int wrong = 0;
+    for (int n = step_cycle; n < step_cycle + int(step_response.size()); ++n) {
+        double error = flat_error(n) + response(n);
+        if (std::abs(error) >= 5 * ps && (flat_move(n) + response_move(n)) * error <= 0)
+            ++wrong;
+    }
+    return wrong;
 }
 
 void write_inputs()
 {
     write_counts();
     write_corrections();
+    write_step();
 
     write_waveform("square.txt",
                    {{"v(clk)", square(40 * ps, 250 * ps, 125 * ps, 40)},
@@ -768,34 +848,53 @@ const std::vector<Case> all_cases = {
 
     // correction sign
     {"correction_right", [] {
-         Run result = succeed({"correction", input("correction.txt"), "--ref", "v(ref)", "--fb", "v(fb)", "--control",
-                               "v(right)", "--level", level, "--threshold", "5e-12"});
+         Run result = correction("correction.txt", "correction_flat.txt", "v(right)", "5e-12");
          near(result, "judged", 25, 0);
          near(result, "wrong", 0, 0);
      }},
     {"correction_flipped", [] {
-         Run result = succeed({"correction", input("correction.txt"), "--ref", "v(ref)", "--fb", "v(fb)", "--control",
-                               "v(flipped)", "--level", level, "--threshold", "5e-12"});
+         Run result = correction("correction.txt", "correction_flat.txt", "v(flipped)", "5e-12");
          near(result, "wrong", 25, 0);
      }},
     {"correction_wrong_first", [] {
-         Run result = succeed({"correction", input("correction.txt"), "--ref", "v(ref)", "--fb", "v(fb)", "--control",
-                               "v(wrong_first)", "--level", level, "--threshold", "5e-12"});
+         Run result = correction("correction.txt", "correction_flat.txt", "v(wrong_first)", "5e-12");
          near(result, "wrong", 1, 0);
      }},
     {"correction_wrong_last", [] {
-         Run result = succeed({"correction", input("correction.txt"), "--ref", "v(ref)", "--fb", "v(fb)", "--control",
-                               "v(wrong_last)", "--level", level, "--threshold", "5e-12"});
+         Run result = correction("correction.txt", "correction_flat.txt", "v(wrong_last)", "5e-12");
+         near(result, "wrong", 1, 0);
+     }},
+    {"correction_overshoot_past_offset", [] {
+         if (wrong_against_zero() != 5)
+             throw Failure("the signs against zero find " + std::to_string(wrong_against_zero()) +
+                           " wrong cycles in the overshoot, not 5");
+         Run result = correction("step.txt", "step_flat.txt", "v(charge)", "5e-12");
+         near(result, "judged", 5, 0);
+         near(result, "wrong", 0, 0);
+     }},
+    {"correction_wrong_way_after_step", [] {
+         Run result = correction("step.txt", "step_flat.txt", "v(wrong_way)", "5e-12");
+         near(result, "judged", 5, 0);
          near(result, "wrong", 1, 0);
      }},
     {"fail_correction_no_control", [] {
-         fails({"correction", input("correction.txt"), "--ref", "v(ref)", "--fb", "v(fb)", "--control", "v(vctrl)",
-                "--level", level, "--threshold", "5e-12"},
+         fails({"correction", input("correction.txt"), "--flat", input("correction_flat.txt"), "--ref", "v(ref)",
+                "--fb", "v(fb)", "--control", "v(vctrl)", "--level", level, "--threshold", "5e-12"},
                "v(vctrl)");
      }},
-    {"fail_correction_nothing_judged", [] {
+    {"fail_correction_no_flat_run", [] {
          fails({"correction", input("correction.txt"), "--ref", "v(ref)", "--fb", "v(fb)", "--control", "v(right)",
-                "--level", level, "--threshold", "30e-12"},
+                "--level", level, "--threshold", "5e-12"},
+               "--flat");
+     }},
+    {"fail_correction_runs_unpaired", [] {
+         fails({"correction", input("step.txt"), "--flat", input("step_flat.txt"), "--ref", "v(ref)", "--fb", "v(fb)",
+                "--control", "v(charge)", "--level", level, "--threshold", "5e-12", "--to", "82.01e-9"},
+               "reference edges in the window");
+     }},
+    {"fail_correction_nothing_judged", [] {
+         fails({"correction", input("correction.txt"), "--flat", input("correction_flat.txt"), "--ref", "v(ref)",
+                "--fb", "v(fb)", "--control", "v(right)", "--level", level, "--threshold", "30e-12"},
                "no reference cycle");
      }},
     {"fail_count_fractional_expect", [] {

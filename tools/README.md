@@ -27,7 +27,7 @@ Every waveform command takes `--from T` and `--to T` in seconds to restrict the 
 | `spacing FILE` | `--signals S0,...,S7 --level V [--ideal SECONDS]` | `spacing_0_ps` to `spacing_7_ps`, `spacing_error_ps`, `period_s`, `duty_min_pct`, `duty_max_pct` |
 | `phase-error FILE` | `--ref S --fb S --level V [--last K] [--at T] [--table]` | `edges`, `mean_error_ps`, `lock_error_ps`, and `error_at_ps` with `--at` |
 | `count FILE` | `--clock S --divided D --level V [--expect N]` | `periods`, `count_min`, `count_max`: clock rises in each divided period, and with `--expect`, `wrong`, the periods of any other count than N |
-| `correction FILE` | `--ref S --fb S --control C --level V --threshold SECONDS` | `judged`, the cycles with an error of at least the threshold, and `wrong`, those whose control voltage moved the wrong way (a late fb must raise it) |
+| `correction FILE` | `--flat FILE --ref S --fb S --control C --level V --threshold SECONDS` | `judged`, the cycles whose step response is at least the threshold, and `wrong`, those whose control moved the wrong way against the unstepped run (a late fb must raise it) |
 | `spur FILE` | `--signal S --level V --fref HZ` | `spur_dbc`, `ref_periods` |
 | `power FILE` | `--signal I --vdd V` | `current_a`, `power_w`, `power_mw` |
 | `levels FILE` | `--signal S` | `low_v`, `high_v`: the lowest and highest value in the window |
@@ -42,6 +42,8 @@ Frequency is the average over the whole cycles from the first to the last rising
 For spacing, each rising edge of phase k is paired with the next rising edge of phase k+1, and phase 7 pairs with phase 0. `spacing_K_ps` is the mean over the cycles, while `spacing_error_ps` is the largest departure of any single spacing from the ideal. The ideal defaults to the mean period of the first phase over eight, and `--ideal 31.25e-12` holds the spacing to the specification's 31.25 ps whatever the measured period. The duty figures here cover every cycle of all eight phases.
 
 For the phase error, each rising reference edge is paired with the nearest rising feedback edge, and the error is the feedback edge minus the reference edge, so a positive error means that the feedback is late. The mean and the lock error (the largest departure from that mean) are taken over the last K errors, 20 by default, and fewer than K edges fails. `--table` prints `t_ref error` rows in seconds instead, for plots and the comparison with the loop model.
+
+The correction is judged on a phase step, from two runs that start from the same state: FILE with the step and `--flat FILE` without it. Each reference cycle's control move is taken between the midpoints around its edge, so the pump pulse lies wholly inside. The cycles of the two runs are paired in order, and every pair of reference edges must lie within a quarter period. The step response of a cycle is the stepped run's error less the unstepped run's, and a cycle is judged when it reaches the threshold. It is wrong when the difference of the two runs' control moves does not have the same sign. A static offset and the unstepped run's own drift are in both runs and cancel, so a loop that overshoots past its offset on the way back is not counted wrong, as it would be if each error were judged against zero.
 
 The reference spur is found from the rising edges of the output. We keep the edges that span the largest whole number of reference periods from the first one, fit a straight line t_n = t0 + n*T by least squares, and take the phase deviation phi_n = 2*pi*(t_n - t0 - n*T)/T. Its single-bin DFT at fref, with the edge times as sample times, gives the modulation index beta, and each narrow-band FM sideband is then 20*log10(beta/2) dBc. Note that the line fit absorbs a little of every tone. Over P reference periods, a tone of index beta_k at k*fref moves beta by at most about 0.6*beta_k/(k*P²). For the tone at fref itself that is 0.05 dB over 10 periods, so windows shorter than 10 reference periods should be avoided.
 
