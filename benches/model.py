@@ -4,6 +4,7 @@ import concurrent.futures
 import math
 import re
 import subprocess
+import sys
 import threading
 from pathlib import Path
 
@@ -44,9 +45,11 @@ PFD_MEASURED = 2
 # converter: a small vtune step with the ring running, fitted on the converter's outputs
 POLE_STEP = 0.03
 POLE_STEP_AT = 2.5e-9
+POLE_EDGE = 10e-12
 POLE_STOP = 4.5e-9
 POLE_FIT = (0.15, 0.85)   # part of the response that the exponential is fitted on
 POLE_LEAST_MV = 1.0
+FAST_MARGIN = 2.0         # a node too fast to fit is set aside only this far above the other node's pole
 
 
 class Parameters(dict):
@@ -450,15 +453,39 @@ def measure_pole(corner, band, code):
     stepped = waveform(common.workdir() / name / "pole_step.txt")
     # Where the replica holds vcp against its limit (hot, with the controlled loads nearly off) vcp does not
     # follow the step, and vcn alone carries it.
-    poles = {node: single_pole(flat, stepped, f"v(xclock.{node})", node) for node in ("vcn", "vcp")}
-    poles = {node: pole for node, pole in poles.items() if pole is not None}
-    if not poles:
+    poles, fast = {}, {}
+    for node in ("vcn", "vcp"):
+        try:
+            pole = single_pole(flat, stepped, f"v(xclock.{node})", node)
+        except FastRise as rise:
+            fast[node] = rise
+            continue
+        if pole is not None:
+            poles[node] = pole
+    if not poles and not fast:
         raise common.BenchError("neither vcn nor vcp moved for the vtune step")
+
+    # At ss with the passives 20% low vcn settles within about 20 ps, too fast to fit, while vcp's pole
+    # is fitted. The model keeps the slower pole, so a node whose bound lies well above the fitted one is set
+    # aside; on its own, or near the fitted pole, it still stops the bench.
+    for node, rise in fast.items():
+        if not poles or rise.least_hz < FAST_MARGIN * min(poles.values()):
+            raise rise
+        print(f"{rise}; the slower pole is kept", file=sys.stderr, flush=True)
     return min(poles.values()), poles
 
 
+class FastRise(common.BenchError):
+    """A step response that reaches 85% of its step too soon for the fit, with the least pole that allows."""
+
+    def __init__(self, node, least_hz):
+        super().__init__(f"the step response of {node} rises too fast to fit, with a pole above "
+                         f"{least_hz / 1e9:.3g} GHz")
+        self.least_hz = least_hz
+
+
 def pole_pulse(amplitude):
-    return f"0 {amplitude} {POLE_STEP_AT:.4e} 10p 10p 1 2"
+    return f"0 {amplitude} {POLE_STEP_AT:.4e} {POLE_EDGE:.0e} {POLE_EDGE:.0e} 1 2"
 
 
 def single_pole(flat, stepped, signal, node):
@@ -488,7 +515,14 @@ def single_pole(flat, stepped, signal, node):
         if t > POLE_STEP_AT and share >= POLE_FIT[0]:
             points.append((t, math.log(1 - share)))
     if len(points) < 10:
-        raise common.BenchError(f"the step response of {node} has too few samples to fit")
+        # A single pole driven by the step's ramp is at 85% of its step no sooner than 1.9 time constants after
+        # the ramp's middle, so the time from there to that crossing bounds the pole from below.
+        crossing = next((t for t, v in zip(centre, response)
+                         if t > POLE_STEP_AT and (v - before) / step > POLE_FIT[1]), None)
+        if crossing is None:
+            raise common.BenchError(f"the step response of {node} has too few samples to fit")
+        rise = crossing - POLE_STEP_AT - POLE_EDGE / 2
+        raise FastRise(node, math.log(1 / (1 - POLE_FIT[1])) / (2 * math.pi * rise))
     count = len(points)
     mean_t = sum(t for t, _ in points) / count
     mean_y = sum(y for _, y in points) / count
@@ -581,7 +615,8 @@ def write_parameters(path, corner, filter_rc, taps, pump, detector, poles, point
         "half is the current of the up legs' drains, read by a 0 V source, the dn half the rest",
         f"with cp_en low the leakage is {pump['leak_up_off']:.4g} A (up) and {pump['leak_dn_off']:.4g} A (dn)",
         "converter pole " + " and ".join(f"{pole:.4g} Hz on {node}" for node, pole in sorted(both.items())) +
-        ", the slower is kept" + ("" if len(both) == 2 else "; the other node did not move"),
+        ", the slower is kept" + ("" if len(both) == 2 else "; the other node did not move or rose faster than "
+                                 "the fit resolves"),
     ]
     params.update({"vdd_v": corner["vdd"], "temp_c": corner["temp"], "rscale": corner["rscale"],
                    "cscale": corner["cscale"], "tref_s": TREF, "filter_r_ohm": r, "filter_c1_f": c1,
