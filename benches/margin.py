@@ -1,4 +1,5 @@
-"""Bench margin: the open loop at N = 16 from the calibrated band's Kv, the pump at its trim and the filter as drawn."""
+"""Bench margin: the open loop at N = 16 from the calibrated band's Kv, the pump's current in lock at its trim and the
+filter as drawn."""
 import subprocess
 
 import common
@@ -16,10 +17,17 @@ def run():
     common.report("kv_ghz_per_v", fit["slope"] / 1e9)
 
     resistance, first, ripple = model.filter_values(corner)
-    jobs = [(1, lambda: model.measure_pump(corner, VMID, codes=(trim,))), (1, lambda: model.measure_pole(corner, band, code))]
-    pump, (pole, _) = model.in_parallel(jobs)
-    icp = (pump[f"up{trim}"] + pump[f"dn{trim}"]) / 2
+
+    # the pump through the detector, as the loop sees it in lock; the pulse run starts from the held run's state
+    def pump_at_trim():
+        held = model.measure_pump(corner, VMID, codes=(trim,))
+        return held, model.measure_pulses(corner, VMID, trim)
+
+    jobs = [(1, pump_at_trim), (1, lambda: model.measure_pole(corner, band, code))]
+    (held, pulses), (pole, _) = model.in_parallel(jobs)
+    icp = (pulses["up"] + pulses["dn"]) / 2
     common.report("icp_ua", icp * 1e6)
+    common.report("icp_held_ua", (held[f"up{trim}"] + held[f"dn{trim}"]) / 2 * 1e6)
     common.report("converter_pole_mhz", pole / 1e6)
     common.report("ripple_pf", ripple * 1e12)
 
