@@ -317,7 +317,7 @@ def measure_pump(corner, vmid, codes=PUMP_CODES):
     return currents
 
 
-def measure_pulses(corner, vmid, trim):
+def measure_pulses(corner, vmid, trim, run_name="pump_pulses"):
     """Up and dn current at one trim code as the loop sees it in lock: the charge that each half gains for
     PULSE_ERROR more of the detector's pulse, over PULSE_ERROR. Runs after measure_pump, whose operating point it
     starts from."""
@@ -344,7 +344,7 @@ def measure_pulses(corner, vmid, trim):
                   f"echo up{name} = $&up{name}", f"echo all{name} = $&all{name}", "destroy all"]
     # trap at the default tolerances collapsed its step at the first pulse at ff
     lines += [".options method=gear reltol=5e-4 chgtol=1e-16", ".control", *steps, ".endc", ".end"]
-    found = common.values(common.ngspice("\n".join(lines) + "\n", "pump_pulses", 10, "pump"))
+    found = common.values(common.ngspice("\n".join(lines) + "\n", run_name, 10, "pump"))
     missing = [name for name in ("uplate", "upearly", "alllate", "allearly") if name not in found]
     if missing:
         raise common.BenchError(f"the pump's pulse run printed no {missing[0]}")
@@ -758,6 +758,13 @@ def run():
         table[other] = [measured.get((other, vtune), measured[(nearest, vtune)] * scale) for vtune in RING_POINTS]
     scaled = [other for other in range(osc.BANDS) if other not in full]
 
+    # the trims that the model's calibration picks, from a first parameter file on the held currents
+    path = folder / "model_params.txt"
+    write_parameters(path, corner, filter_rc, taps, pump, detector, (pole, poles), RING_POINTS, table,
+                     (code, by_range), [])
+    picked = model_trims(path)
+    pump, shares = pulse_table(corner, taps["vmid_v"], pump, picked)
+
     # parameter file
     comments = [
         f"corner {corner['name']}, ring table at range {code}, the range search's choice at N = 16: bands "
@@ -768,8 +775,12 @@ def run():
         f"band {osc.SEARCH_BAND} measured on vmid at every range; another range's table is this one scaled by "
         f"that band's ratio",
         f"bands nearest 8 N counts at vmid at range {code}: {landing[14]}, {landing[16]} and {landing[18]} at "
-        f"N = 14, 16 and 18"]
-    path = folder / "model_params.txt"
+        f"N = 14, 16 and 18",
+        "pump in lock: every code's held-on current times the mean over trims " +
+        " and ".join(str(trim) for trim in shares) + " (the lowest and highest that the calibration picks) of the "
+        f"current of both halves through the detector, fb {PULSE_ERROR * 1e12:.0f} ps late or early, over the held "
+        "one; by half: " +
+        "; ".join(f"trim {trim} {ratios['up']:.4f} (up) and {ratios['dn']:.4f} (dn)" for trim, ratios in shares.items())]
     write_parameters(path, corner, filter_rc, taps, pump, detector, (pole, poles), RING_POINTS, table,
                      (code, by_range), comments)
 
@@ -791,6 +802,43 @@ def run():
         raise common.BenchError(sources)
     run_model("jitter", path, *sources)
     converter_by_device(path)
+
+
+def model_trims(path):
+    """The trims that the model's calibration picks at N = 14, 16 and 18 from a parameter file."""
+    done = subprocess.run([str(MODEL), "analyse", str(path)], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                          cwd=common.workdir())
+    figures = common.values(done.stdout)
+    names = [f"trim_N{n}" for n in N_RATES]
+    if done.returncode != 0 or any(name not in figures for name in names):
+        raise common.BenchError(f"octaphase_model analyse gave no trims: {done.stderr.strip() or 'no figures'}")
+    return [int(figures[name]) for name in names]
+
+
+def pulse_table(corner, vmid, held, picked):
+    """The pump table as the loop sees it in lock. The currents through the detector are measured at the lowest and
+    highest trim that the calibration picks, and every code's held-on current is scaled by the mean ratio of the two
+    halves together to their held ones. Returns the table and the ratios by trim.
+
+    One ratio for both halves keeps the held currents' matching. Split by half, the pulse run's figures differ from
+    the pump deck's by about 4% at tt, with opposite signs for up and dn, while the sum agrees within 0.3%."""
+    trims = sorted({min(picked), max(picked)})
+    found = in_parallel([(1, lambda trim=trim: measure_pulses(corner, vmid, trim, f"pump_pulses_trim{trim}"))
+                         for trim in trims])
+    shares = {trim: {direction: pulses[direction] / held_current(held, direction, trim) for direction in ("up", "dn")}
+              for trim, pulses in zip(trims, found)}
+    sums = [(pulses["up"] + pulses["dn"]) / (held_current(held, "up", trim) + held_current(held, "dn", trim))
+            for trim, pulses in zip(trims, found)]
+    scale = sum(sums) / len(sums)
+    common.report("param_pulse_scale", scale)
+    pump = dict(held)
+    for direction in ("up", "dn"):
+        for other in {*PUMP_CODES, NOMINAL_TRIM}:
+            pump[f"{direction}{other}"] = held[f"{direction}{other}"] * scale
+    for trim, ratios in shares.items():
+        print(f"pump through the detector at trim {trim}: {ratios['up']:.4f} (up) and {ratios['dn']:.4f} (dn) of the "
+              "held-on current", flush=True)
+    return pump, shares
 
 
 def converter_by_device(path):
