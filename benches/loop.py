@@ -33,6 +33,7 @@ SETTLED_PS = 5.0          # settling ends when the error stays this close to its
 
 HOLD_IN_LOCK = 16e-9      # transistor run: pump off while the ring and divider start
 WARM_CYCLES = 5           # pump running in lock before the phase step, past its start-up charge
+START_CYCLES = 2          # comparisons after cp_en rises whose filter charge is the pump's start-up charge
 STEP_SHIFT = 25e-12       # the reference is delayed this much at the step, so fb leads by as much more
 CYCLES_AFTER_STEP = 10    # the specification's substitute: ten reference cycles on transistors after the step
 LOCKED_CYCLES = 10        # the last cycles of the transistor run, which must hold lock for spur and power
@@ -641,6 +642,15 @@ def run():
     flat_rows = error_table(flat, level)
     last = [error for _, error in flat_rows[-LOCKED_CYCLES:]]
     common.report("static_drift_ps", (last[-1] - last[0]) * 1e12)
+
+    # the filter charge of the first START_CYCLES comparisons after cp_en rises, started in lock, and the errors
+    # over the warm cycles before the step
+    start = value_at(flat, "filter_charge", ref_edge - TREF / 2)
+    common.report("start_charge_fc", 1e15 * (value_at(flat, "filter_charge", ref_edge + (START_CYCLES - 0.5) * TREF) -
+                                            start))
+    warm = [error for time, error in flat_rows if ref_edge - TREF / 4 < time < step_edge(ref_edge) - TREF / 4]
+    common.report("warm_error_min_ps", min(warm) * 1e12)
+    common.report("warm_error_max_ps", max(warm) * 1e12)
 
     # the loop model's response to the same step, against the transistors'
     measured.result()
