@@ -25,6 +25,10 @@ START_ERROR = -100e-12    # fb ahead of ref when cp_en rises, so the detector se
 # One length at every corner: a band 1% off 4 GHz leaves a 600 ns overdamped tail, and at ss a 400 ns run
 # made first and then again at 700 ns put two of the bench's longest runs in a row
 SETTLE_BEHAVIOURAL = (700e-9,)
+# The settling run's reltol, and the one it is run again at where its step collapses: at 5e-4 the step
+# collapsed at ff and -40 C where an fb edge met a detector reset (124.7 ns), and at 1e-4 that deck ran through
+# for about a third more processor time, so only a run that stops pays for it.
+SETTLE_RELTOL = (5e-4, 1e-4)
 SETTLE_MINUTES = 60       # the ss run takes about 20 minutes of one core, and a loaded machine must not time it out
 SETTLED_MARGIN = 10       # cycles after settling, besides the LOCK_CYCLES that the lock error is taken over
 SETTLE_WHOLE = 700e-9        # as the settling run: a band 1% off 4 GHz leaves a 600 ns overdamped tail
@@ -195,7 +199,7 @@ def bench_head(title, ref_delay, step=None, stop=None, vdd=None, split=False):
             "iref iref 0 {20u/rscale}", "rirefshunt iref 0 1meg"]
 
 
-def run_lines(stop, step, probes, measures=(), tight=False):
+def run_lines(stop, step, probes, measures=(), tight=False, reltol=SETTLE_RELTOL[0]):
     """Every run starts from the .ic set of its deck (uic), which holds the supplies and the control path's
     operating point, because the whole core's operating point does not converge and the control path's own
     does not at ff either, with the detector and the behavioural oscillator attached."""
@@ -206,7 +210,8 @@ def run_lines(stop, step, probes, measures=(), tight=False):
     # settling run's steps came 1e-17 s apart, which ten digits wrote as equal times).
     # abstol is 10 pA, a quarter of the pump's smallest leakage (37 pA at ss and -40 C): with the default 1 pA
     # Newton took 7.3 iterations a time point at -40 C against 3.2 at 25 C, and the run cost three times as much.
-    options = " method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-11" if tight else " method=trap"
+    # reltol is 5e-4, and a run whose step collapses is run again at SETTLE_RELTOL's second value (settling_run).
+    options = f" method=gear reltol={reltol:g} chgtol=1e-16 abstol=1e-11" if tight else " method=trap"
     return [f".options{options}", f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", ".control",
             "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "run", *measures,
             f"wrdata loop.txt {' '.join(probes)}",
@@ -235,7 +240,7 @@ def preset_start(corner, code, band, trim, pump_on):
     return drive(corner, static, stepped, HOLD)
 
 
-def behavioural_deck(corner, code, band, trim, fit, state, ref_delay, pump_on, stop):
+def behavioural_deck(corner, code, band, trim, fit, state, ref_delay, pump_on, stop, reltol):
     lines = bench_head("Octaphase loop, settling run with the oscillator and dividers behavioural", ref_delay)
     lines.append(f".include {common.ROOT / 'benches' / 'behavioural' / 'oscillator.sp'}")
     lines += preset_start(corner, code, band, trim, pump_on)
@@ -248,7 +253,8 @@ def behavioural_deck(corner, code, band, trim, fit, state, ref_delay, pump_on, s
     measures = bias_measures("", HOLD - BIAS_LEAD) + [
         f"meas tran vctrl_end avg v(xcontrol.vctrl) from={stop - TREF:.6e} to={stop:.6e}",
         "echo vctrl_end = $&vctrl_end"]
-    lines += run_lines(stop, STEP_BEHAVIOURAL, ["v(ref)", "v(fb)", "v(xcontrol.vctrl)"], measures, tight=True)
+    lines += run_lines(stop, STEP_BEHAVIOURAL, ["v(ref)", "v(fb)", "v(xcontrol.vctrl)"], measures, tight=True,
+                       reltol=reltol)
     return "\n".join(lines) + "\n"
 
 
@@ -533,15 +539,25 @@ def run():
     locked = locked_state(corner, trim, lock_point, preset, "state_locked")
     converter = osc.converter_state([lock_point], corner["vdd"], "state_converter", code)[lock_point]
 
+    stopped_minutes = []      # processor minutes of settling runs whose step collapsed, and were run again
+
     def settling_run():
-        for length in SETTLE_BEHAVIOURAL:
-            result = open_then_closed(
-                lambda delay, pump, end, _: behavioural_deck(corner, code, band, trim, fit, preset, delay, pump, end),
-                "settling", HOLD, START_ERROR, HOLD + length, level, SETTLE_MINUTES)
-            _, _, settle = settled_after(result[1], HOLD, result[2], level)
-            if settle + (LOCK_CYCLES + SETTLED_MARGIN) * TREF <= length:
-                break
-        return result
+        for reltol in SETTLE_RELTOL:
+            try:
+                for length in SETTLE_BEHAVIOURAL:
+                    result = open_then_closed(
+                        lambda delay, pump, end, _: behavioural_deck(corner, code, band, trim, fit, preset, delay,
+                                                                     pump, end, reltol),
+                        "settling", HOLD, START_ERROR, HOLD + length, level, SETTLE_MINUTES)
+                    _, _, settle = settled_after(result[1], HOLD, result[2], level)
+                    if settle + (LOCK_CYCLES + SETTLED_MARGIN) * TREF <= length:
+                        break
+                return result, reltol
+            except common.BenchError as error:
+                if "Timestep too small" not in str(error) or reltol == SETTLE_RELTOL[-1]:
+                    raise
+                stopped_minutes.append(sum(common.RUN_MINUTES.get((str(common.workdir() / "settling"), name), 0.0)
+                                           for name in ("settling_open", "settling")))
 
     def step_edge(first):
         return first + WARM_CYCLES * TREF
@@ -606,9 +622,10 @@ def run():
                   target)
 
     # the settling run's figures
-    _, settling_path, settling_edge, settling_log = settled.result()
+    (_, settling_path, settling_edge, settling_log), settling_reltol = settled.result()
+    common.report("settling_reltol", settling_reltol)
     common.report("settling_core_minutes", common.run_minutes("settling_open", "settling") +
-                  common.run_minutes("settling", "settling"), 3)
+                  common.run_minutes("settling", "settling") + sum(stopped_minutes), 3)
     bias_errors.append(check_biases(settling_log, preset, "settling"))
     common.report("bias_error_mv", max(bias_errors) * 1e3)
     lock, _ = settling(settling_path, HOLD, settling_edge, level)
