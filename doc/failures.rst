@@ -516,6 +516,24 @@ Pump legs on their own nodes without an operating point
    pump is not adopted. A bleeder is a convergence aid rather than a design, and the idle nodes need a
    defined state of their own, such as a park device that ties each open leg's source node to its rail.
 
+Parked pump legs without an operating point at ss
+   A third pump kept each leg's own switch and stack nodes, put its lower devices' gates on iref and vbp
+   directly and its upper devices' gates through pass devices sized with the leg, and parked an off leg's
+   switches on and its upper gates at the rails, so an off leg's nodes sit at a rail. In the pump deck with a
+   second pump behind the detector (fb 25 ps late and early, trims 7 to 24) it gave its held-on current
+   within 3.69% at tt and 4.17% at ff (``signoff sim`` outside CI), but at ss ngspice found no operating point
+   (time step too small after gmin and source stepping). An on leg whose switches are open leaves its source
+   and middle nodes on leakage alone, which at -40 °C is too little for the solver. That pump is not adopted,
+   and the pump in CI is the one with the shared stack node.
+
+Bandwidth at the slow crossings on the pump's current in lock
+   Once the model bench took the pump's current through the detector, ``bandwidth_low`` fell to 5.27 MHz at
+   ss and 85 °C and to 5.97 MHz at ss with passives -20% (``signoff sim`` of the model bench at the crossings
+   on e5b82e0, outside CI), where the held currents had given 7.76 and 8.16 MHz. At ss and 85 °C the
+   calibration picks trim 18, which turns the 16-unit leg on, and the pump gives 0.668 of its held-on current
+   in lock; with passives -20% it gives 0.712 at trims 13 and 14. The cause is the pump's, and the fix waits
+   for a pump that gives its held-on current in lock (``pump_pulse_current`` pending).
+
 Up source short of headroom
    A plain mirrored up source lost 6 to 12% at vctrl = vdd - 0.15 V at ss, with 0.15 V of headroom at 85 °C.
    A replica unit and an amplifier now set the up-source bias so that one up unit matches one down unit with
@@ -718,15 +736,21 @@ Pump deck without an operating point after the bias split grew
 Converter pole too fast to fit at ss with low passives
    At ss with rscale and cscale at 0.8, vcn reached 85% of its step about 16 ps after the middle of the
    vtune ramp, too few samples for the pole fit, and the loop bench stopped in its step parameters although
-   vcp's pole (8.4 GHz) had fitted (``signoff sim`` outside CI). Not mended in the landed bench. A fit that
-   sets a fast node aside where its bound from the 85% crossing is at least twice the other node's fitted
-   pole let that run complete, with every row met except ``oscillator_fit`` (0.250% against 0.2%).
+   vcp's pole (8.4 GHz) had fitted (``signoff sim`` outside CI). The fit now sets a fast node aside where its
+   bound from the 85% crossing is at least twice the other node's fitted pole. With it that run completed,
+   with every row met except ``oscillator_fit`` (0.250% against 0.2%); the crossing now stops earlier, at the
+   preset state (Control path without an operating point at ss with low passives).
 
 Settling run stopped at ff and -40 °C
    In ``make crossings`` on the converter whose swing target rises with vtune, the loop bench at ff, -40 °C
    ran its transistor runs and then stopped in the settling run, time step too small at 124.7 ns with the
    trouble on the reference node. The run uses gear with a 10 ps step limit, which held at every corner and
-   at the other crossings. Not mended.
+   at the other crossings. The step collapsed where an fb edge met a detector reset, and the same deck at
+   abstol 1 pA collapsed at the same kind of event at 40.7 ns. At reltol 1e-4 instead of 5e-4, and also with
+   a 5 ps step limit, it ran through (ngspice on the stored deck, outside the bench), for about a third more
+   processor time. A settling run whose step collapses is now run again at reltol 1e-4, so that only such a
+   run pays for it. With that, ``signoff sim`` of the loop bench at ff, -40 °C on commit a956c5a ran through
+   and met every row (the settling run 20 core-minutes with the stopped one, the bench 70).
 
 Control path without an operating point at ss with low passives
    In the same ``make crossings``, at ss with rscale and cscale at 0.8, the loop bench's preset state with

@@ -30,7 +30,7 @@ findings and `doc/failures.rst` the design failures met so far.
 
 ## Results
 
-Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit 9440758, from
+Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit a956c5a, from
 the schematic or, where the run says so, from the loop model; none comes from a layout. The corners are tt
 (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff (0.735 V, 85 °C, passives -20%); at this supply
 the low-threshold devices run faster hot, so slow is cold and fast is hot.
@@ -47,11 +47,11 @@ the low-threshold devices run faster hot, so slow is cold and fast is hot.
 | Band span (% of its centre) | ≥ 25 (project) | 28.5 | 32.4 | 26.0 | osc, schematic |
 | Frequency over -40 to 85 °C at a fixed setting (%) | ≤ 6 (project) | 2.55 | 5.26 | 0.51 | edges, schematic |
 | Supply pushing (%/%) | ≤ 1 (project) | 0.17 | 0.12 | 0.14 | edges, schematic |
-| Bandwidth over the three rates (MHz), least | ≥ 6 | 8.14 | 8.17 | 8.36 | model |
-| Bandwidth over the three rates (MHz), largest | ≤ 15 | 9.11 | 8.95 | 8.53 | model |
-| Phase margin (deg) | ≥ 55 | 66.9 | 66.2 | 65.2 | model |
-| Integrated jitter, estimate (ps rms) | ≤ 4 (stretch 3) | 2.52 | 3.10 | 2.15 | model, from .noise and impulse sensitivity |
-| Lock time, worst case (µs) | ≤ 4 | 1.73 | 1.98 | 1.66 | model |
+| Bandwidth over the three rates (MHz), least | ≥ 6 | 7.49 | 6.67 | 8.04 | model, pump through the detector |
+| Bandwidth over the three rates (MHz), largest | ≤ 15 | 8.39 | 7.31 | 8.20 | model, pump through the detector |
+| Phase margin (deg) | ≥ 55 | 67.4 | 68.1 | 65.0 | model, pump through the detector |
+| Integrated jitter, estimate (ps rms) | ≤ 4 (stretch 3) | 2.63 | 3.42 | 2.20 | model, from .noise and impulse sensitivity |
+| Lock time, worst case (µs) | ≤ 4 | 1.73 | 1.99 | 1.66 | model |
 | Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.244 | 1.371 | 0.007 | loop, settling run |
 | Reference spur (dBc) | ≤ -35 | -74.0 | -75.3 | -66.4 | loop, unstepped transistor run in lock |
 | Power, all phases loaded (mW) | ≤ 20 at tt | 14.01 | 11.66 | 17.64 | loop, unstepped transistor run in lock |
@@ -61,24 +61,26 @@ the low-threshold devices run faster hot, so slow is cold and fast is hot.
 | Highest duty cycle, 20 seeds (%) | ≤ 55 | 49.78 | 51.25 | 49.43 | mismatch, schematic |
 | Lowest swing of the 20 seeds (V) | ≥ 0.276 (project) | 0.333 | 0.292 | 0.352 | mismatch, schematic |
 
-The model's agreement is taken on the response to a 25 ps step: two transistor runs of the whole core start
-together in lock, one with the step and one without, and their difference over the ten reference cycles
-after the step is the transistors' response, which the model makes the same way. The jitter meets its 4 ps
-limit at every corner, and the 3 ps stretch at tt and ff.
+The model takes the pump's current as the detector's pulses give it in lock, and so do the open-loop
+figures. The model's agreement is taken on the response to a 25 ps step: two transistor runs of the whole
+core start together in lock, one with the step and one without, and their difference over the ten reference
+cycles after the step is the transistors' response, which the model makes the same way. The jitter meets its
+4 ps limit at every corner, and the 3 ps stretch at tt and ff.
 
-The run ended SIGNOFF OPEN with exit 0 in 49.5 minutes: the lock check passed, 82 of 85 spec items passed,
+The run ended SIGNOFF OPEN with exit 0 in 93.6 minutes: the lock check passed, 82 of 85 spec items passed,
 and the failing items are exactly the flow rows in `signoff/pending`.
 
 What is open, each with its reason in `signoff/pending`:
 - In lock the pump gives 0.79 to 0.82 of its held-on current at ss (trim 13), 0.91 to 0.92 at tt and 0.95
-  to 0.97 at ff, and the model and margin benches still use the held currents.
-- CI's cost, 346 core-minutes, is over the 240 aimed at (the benches' own figures below).
+  to 0.97 at ff. With that current the least bandwidth is 6.67 MHz at ss, and at the crossings of ss with
+  85 °C and with passives -20% it falls to 5.27 and 5.97 MHz, under the 6 MHz limit.
+- `make crossings` also gives Kv of 2.496 GHz/V and a band span of 22.1% at ss, 85 °C, just short of the
+  project's rows, and the loop bench stops at ss with passives -20% (no operating point for its preset
+  state). `make doubled-wire` has not been rerun on this clock path.
+- CI's cost, 715 core-minutes in 93.6 minutes, is over the 240 core-minutes aimed at and over the 60 minutes
+  that CI must stay under (the benches' own figures below).
 - The controller's ORFS flow with its slack and routing rows, the transistor loop at N = 14 and 18, and the
   four planted faults are not built yet.
-- `make crossings` on this clock path gives Kv of 2.496 GHz/V and a band span of 22.1% at ss, 85 °C, just
-  short of the project's rows, and the loop bench stops at ff, -40 °C (settling run) and at ss with passives
-  -20% (operating point); the figures are in the datasheet. `make doubled-wire` has not been rerun on this
-  clock path.
 
 The whole loop on transistors (`make whole-loop`) locks from the preset at every corner on this clock path
 (runs of commits 31996ad at tt and 9440758 at ss and ff, the circuits of the CI run): within 5 ps after 471,
@@ -127,20 +129,26 @@ slots, one a core, and the loop bench's runs are served first. The measured colu
 
 | Bench | Runs a corner | Budget, three corners | Measured |
 |---|---|---|---|
-| `osc` | range search (3 or 4 points), 48 oscillator points and 16 one range up, Kv, each on to a complete fb period | 48 | **22.1 + 21.3 + 20.7 = 64.1** |
-| `edges` | range search, band ends and the swing over 32 bands at 4 crossings, band ends with doubled wires at 3 corners, 6 drift points at each corner, the headroom point in every run (10 runs) | 18 | **62.1** |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | 2.5 + 2.7 + 2.6 = 7.8 |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **2.8 + 2.9 + 3.1 = 8.7** |
-| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the model | 40 | **16.1 + 15.0 + 15.6 = 46.7** |
-| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 54 | **20.8 + 20.5 + 19.4 = 60.7** |
-| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **12.7 + 13.6 + 12.6 = 38.9** |
-| `loop`, transistor runs | one 24 ns open run and two 82 ns runs in lock of the whole core | 32 | **18.8 + 18.5 + 19.2 = 56.5** |
-| `logic` | Icarus reset test and 473 cases of the logic bench | 1 | 0.1 |
-| all (the whole run, 49.5 minutes) | | 240 | **346** (without the block decks) |
+| `osc` | range search (3 or 4 points), 48 oscillator points and 16 one range up, Kv, each on to a complete fb period | 48 | **45.8 + 46.3 + 46.1 = 138.2** |
+| `edges` | range search, band ends and the swing over 32 bands at 4 crossings, band ends with doubled wires at 3 corners, 6 drift points at each corner, the headroom point in every run (10 runs) | 18 | **116.4** |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **4.8 + 5.3 + 4.9 = 15.0** |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **6.2 + 6.4 + 6.5 = 19.0** |
+| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 40 | **36.8 + 34.5 + 38.8 = 110.1** |
+| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 54 | **42.1 + 45.2 + 40.8 = 128.1** |
+| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **26.4 + 28.5 + 23.8 = 78.7** |
+| `loop`, transistor runs | one 24 ns open run and two 82 ns runs in lock of the whole core | 32 | **37.3 + 38.7 + 33.4 = 109.4** |
+| `logic` | Icarus reset test and 473 cases of the logic bench | 1 | 0.2 |
+| all (the whole run, 93.6 minutes) | | 240 | **715** (without the block decks) |
 
-The `edges` bench's cost is 5.1 core-minutes at tt, 27.9 at ss and 29.0 at ff, since the crossings run
-with the corners (ss at 85 °C 11.2, ss with passives -20% 11.6, ff at -40 °C 16.0, ff with passives +20%
-7.6). The run took 49.5 minutes on 8 cores, under the 60 that CI must stay under and over the 30 aimed at.
+The `edges` bench's cost is 10.0 core-minutes at tt, 53.0 at ss and 53.4 at ff, since the crossings and
+the doubled wires run with the corners (tt 5.2 and doubled wires 4.8; ss 4.9, doubled wires 5.1, ss at
+85 °C 21.3 and ss with passives -20% 21.8; ff 5.4, doubled wires 5.0, ff at -40 °C 29.1 and ff with
+passives +20% 13.9). The run took 93.6 minutes on 8 cores, over the 60 that CI must stay under and under
+its hard limit of 120. The `osc`, `order`, `edges` and `mismatch` benches, whose decks are those of the
+previous CI run (commit 9440758, 346 core-minutes in 49.5 minutes), took 1.9 to 2.2 times the processor
+minutes that they took there, so the machine of this run was about twice as slow. The `model` bench took
+2.4 times, with its runs of the pump through the detector added, and the `margin` and `loop` benches 2.2
+and 2.0 times.
 
 ## Layout
 
