@@ -31,6 +31,7 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) abor
 
 
 RUN_MINUTES = {}          # processor minutes of each ngspice run, by (folder, name)
+RUN_LIST_LOCK = threading.Lock()
 
 
 class BenchError(RuntimeError):
@@ -157,6 +158,9 @@ def ngspice(deck_text, name, minutes=60, subfolder=None):
         process.stdout.close()
     process.returncode = os.waitstatus_to_exitcode(status)
     RUN_MINUTES[(str(folder), name)] = (usage.ru_utime + usage.ru_stime) / 60
+    with RUN_LIST_LOCK, open(workdir() / "run_minutes.txt", "a") as listing:
+        listing.write(f"{folder.relative_to(workdir()) if folder != workdir() else '.'} {name} "
+                      f"{RUN_MINUTES[(str(folder), name)]:.3f}\n")
     if timed_out:
         raise BenchError(f"ngspice run {name} had not finished after {minutes} minutes")
     log.write_text(output)
