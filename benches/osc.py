@@ -732,21 +732,25 @@ def run_edges():
 
 def run_crossing(corner, code, divide, swing):
     """The band range's ends at a crossing, with every band at vmid of the searched range and the next one up for
-    the ring's swing where swing is set. The doubled-wire runs take the ends alone."""
+    the ring's swing where swing is set. The doubled-wire runs take the ends alone. The divider is judged on the
+    ends, the lowest and highest frequencies of the range; the swing's other points stop at SWING_STOP, since a
+    complete fb period would take them past it."""
     top = BANDS - 1
-    middle = range(BANDS) if swing else (0, top)
-    runs = [(0, MARGIN), *((band, VMID) for band in middle), (top, corner["vdd"] - MARGIN)]
+    ends = [(0, MARGIN), (0, VMID), (top, VMID), (top, corner["vdd"] - MARGIN)]
+    inner = [(band, VMID) for band in range(1, top)] if swing else []
     levels = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        main = pool.submit(frequencies, runs, "osc_edges", corner, True, code, None, divide, levels)
-        upper = pool.submit(swing_points, corner, code + 1, divide, levels) if swing and code + 1 < RANGES else None
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        main = pool.submit(frequencies, ends, "osc_edges", corner, True, code, None, divide, levels)
+        middle = pool.submit(frequencies, inner, "osc_inner", corner, True, code, None, None, levels,
+                             SWING_STOP) if inner else None
+        upper = pool.submit(swing_points, corner, code + 1, None, levels) if swing and code + 1 < RANGES else None
         found = main.result()
+        between = middle.result() if middle else []
         above = upper.result() if upper else []
     if swing:
         at_vmid = {key: value for key, value in levels.items() if key[2] == VMID}
-        report_swing(at_vmid, [value for value in found[1:-1] + above if not live(value)])
-    for name, value in zip(("band0_low_ghz", "band0_vmid_ghz", f"band{top}_vmid_ghz", f"band{top}_high_ghz"),
-                           (found[0], found[1], found[-2], found[-1])):
+        report_swing(at_vmid, [value for value in found[1:3] + between + above if not live(value)])
+    for name, value in zip(("band0_low_ghz", "band0_vmid_ghz", f"band{top}_vmid_ghz", f"band{top}_high_ghz"), found):
         report_point(name, value)
 
 
