@@ -24,7 +24,8 @@ def timed(deck, name):
 
 def ring_deck(step):
     lines = [common.deck_head("Octaphase ring of four with its D2S loads, speed"), common.include("ring"),
-             *osc.bench_cells(), f".ic v(ph0)={{vdd}} v(ph4)={{vdd-0.3}}", ".options method=trap",
+             common.include("pll_clock"),
+             *osc.bench_cells(), f".ic v(xclock.r0)={{vdd}} v(xclock.r4)={{vdd-0.3}}", ".options method=trap",
              f".tran {step:.0e} {SIMULATED:.1e} 0 {step:.0e} uic", ".control", "run", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -34,7 +35,8 @@ def core_deck(step):
     lines = loop.bench_head("Octaphase core, speed", loop.FIRST_REF)
     lines += loop.preset_start(corner, 1, 8, 14, False)
     lines += loop.core_lines()
-    lines += [f".ic v(xcore.r0)=0 v(xcore.r4)={{vdd}}", ".options method=trap",
+    vdd = corner["vdd"]
+    lines += [f".ic v(vdd)={vdd} v(vdrive)={vdd} v(xcore.xclock.r0)=0 v(xcore.xclock.r4)={vdd}", ".options method=trap",
               f".tran {step:.0e} {SIMULATED:.1e} 0 {step:.0e} uic", ".control", "run", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
