@@ -218,8 +218,8 @@ what covers them now:
        against 2.5, and the power lines added to 20.5 mW.
      - serious
      - Ring eight times, D2S four times, buffers twice, each at the same current density.
-     - The ``mismatch`` bench: 1.42, 1.98 and 1.49 ps worst spacing and 0.35, 0.48 and 0.33 ps a crossing at
-       tt, ss and ff (met, clean-clone CI run of a956c5a). ``power``: 14.01 mW at tt (met), and 11.66 and
+     - The ``mismatch`` bench: 1.40, 1.98 and 1.49 ps worst spacing and 0.35, 0.48 and 0.32 ps a crossing at
+       tt, ss and ff (met, clean-clone CI run of 5408e2c). ``power``: 14.01 mW at tt (met), and 11.66 and
        17.64 mW at ss and ff from the unstepped run in lock. The D2S runs at a lower current (40-fin tail,
        about 1 mA) for the same offset.
    * - R15
@@ -230,7 +230,7 @@ what covers them now:
        rises, and a lock not declared within 2 µs of cp_en recalibrates once, then sets cal_fail.
      - The logic bench's cases of a slow bias, a lock that never comes and a watchdog retry that locks (all
        pass), the ``model`` bench's lock time with the wait and the range search (1.66 to 1.99 µs,
-       clean-clone CI run of a956c5a), and the ``startup`` deck with the converter's iref line,
+       clean-clone CI run of 5408e2c), and the ``startup`` deck with the converter's iref line,
        fixed-current line and references bypassed (``startup_settle``, 154.8 ns at ss, met).
    * - R16
      - A 1 mW converter costs about 2 ps of jitter, not 1.
@@ -239,7 +239,7 @@ what covers them now:
      - The ``model`` bench's jitter by source at every corner, with the converter's split by device: the
        converter gives 1.73, 2.27 and 1.26 ps at tt, ss and ff against its 2 ps line and the ring 1.16 to
        1.36 ps against 0.9 (row ``jitter`` met at every corner, 2.63, 3.42 and 2.20 ps, clean-clone CI run of
-       a956c5a). Not met at ss: the converter's 2 ps line there.
+       5408e2c). Not met at ss: the converter's 2 ps line there.
 
 The ring's regime at the slow corner was reviewed the same way, with probe runs of the clock path at ss and
 -40 °C over bands and ranges. Its findings and what covers them now:
@@ -257,12 +257,13 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - The divider deck ran 7 GHz, below 1.1 times the range search's first trial at ss, -40 °C with
        passives -20% (6.53 GHz), and a divider that drops edges walks the search up to cal_fail.
      - minor
-     - The oscillator benches count the divider's periods on the ring at every point, and the divider deck
-       runs at 1.1 times the fastest search trial that they measure.
+     - The oscillator benches count the divider's periods on the ring, every range search trial among them,
+       and the divider deck runs at 1.1 times the fastest search trial that they measure.
      - Rows ``osc_divide``, ``order_divide``, ``edges_divide`` and its crossing and doubled-wire rows: every fb
-       period of 16 ring cycles at every point, at every corner and crossing (clean-clone CI run of a956c5a,
-       with the divider's held start released while ph0 is low). The ``divider`` deck at 7.17 GHz, 1.1 times
-       the 6.52 GHz of that first trial (``divider_count``, met).
+       period of 16 ring cycles at every point of the ``osc`` and ``order`` benches and at the range search,
+       drift, headroom and band-end points of the ``edges`` bench, at every corner and crossing (clean-clone
+       CI run of 5408e2c, with the divider's held start released while ph0 is low). The ``divider`` deck at
+       7.17 GHz, 1.1 times the 6.52 GHz of that first trial (``divider_count``, met).
    * - R18
      - The band legs carry about 1.9 times the base's loads per tail fin, so the upper bands lose swing at
        ss and -40 °C.
@@ -272,7 +273,7 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - Rows ``ring_swing`` (``osc``, every corner) and ``ring_swing_ss_hot``, ``ring_swing_ff_cold``,
        ``ring_swing_ss_low_passives`` and ``ring_swing_ff_high_passives`` (``edges``): the lowest swing over the
        sixteen bands of the searched range and the next one up, 0.333, 0.320 and 0.338 V at tt, ss and
-       ff (clean-clone CI run of a956c5a); 0.359, 0.352, 0.332 and 0.361 V at ss hot, ff cold, ss with
+       ff (clean-clone CI run of 5408e2c); 0.359, 0.352, 0.332 and 0.361 V at ss hot, ff cold, ss with
        passives -20% and ff with passives +20%. Under mismatch the least swing of twenty seeds is 0.333,
        0.292 and 0.352 V (``mismatch_swing``, met), with the converter's iref diode and swing-reference copy
        sized against offset.
@@ -283,7 +284,7 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - The ``edges`` bench's headroom point (range 7, band 15, vtune at vdd - 0.15 V) at every corner and at
        ss with passives -20%: rows ``headroom_top_range``, ``headroom_swing_ss``, ``headroom_tail_ss``,
        ``headroom_rails_ss`` and their ``_low_passives`` rows. At ss with passives -20% (clean-clone CI
-       run of a956c5a): 7.57 GHz, 0.386 V of swing, 0.145 V across the tail, vcn and vcp 0.281 V inside the
+       run of 5408e2c): 7.57 GHz, 0.386 V of swing, 0.145 V across the tail, vcn and vcp 0.281 V inside the
        rails.
    * - R20
      - Spur and power were read from a run still recovering from its step, and the core started off N·fref.
@@ -292,18 +293,18 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
        the run with no step, with its spread and static offset printed beside them.
      - The ``loop`` bench at every corner: the core starts within 0.03% of N·fref (read over the unstepped
        run's hold), and ``reference_spur`` (-74.0, -75.3 and -66.4 dBc, met) and the power come from the
-       unstepped run (clean-clone CI run of a956c5a).
+       unstepped run (clean-clone CI run of 5408e2c).
    * - R21
      - The whole loop is about 800 devices, so CI cannot carry it, and its transistor runs had no budget of
        their own.
      - serious
      - CI runs the two-run substitute at every corner with the transistor runs in their own budget line, and
        the settling run's cost at ss is cut.
-     - The README's bench-cost table and CI's measured time. In the clean-clone CI run of a956c5a the
-       settling run took 12.9 to 15.6 minutes of one core a corner and the three transistor runs, with ten
-       reference cycles after the step, 33.4 to 38.7, on a machine that ran the unchanged benches about
-       twice as slowly as the run before. Not met: the whole run cost 715 core-minutes in 93.6 minutes
-       against the 240 aimed at and over the 60 minutes that CI must stay under (``ci_cost`` pending).
+     - The README's bench-cost table and CI's measured time. In the clean-clone CI run of 5408e2c the
+       settling run took 10.4 to 12.1 minutes of one core a corner and the three transistor runs, with ten
+       reference cycles after the step, 27.9 to 30.4. Not met: the whole run cost 557 core-minutes in 72.7
+       minutes against the 240 aimed at and over the 60 minutes that CI must stay under (``ci_cost``
+       pending).
    * - R22
      - Kv at ff (1.8 to 1.9 GHz/V) is a second cause, the swing amplifier running out of range, not the slow
        corner's.
@@ -313,7 +314,7 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
        amplifier with tuning legs 1.6 times larger, so the swing target rises with vtune.
      - Rows ``kv_low``, ``kv_high`` and ``band_span`` (``osc``): Kv 2.96, 3.15 and 2.70 GHz/V and spans of
        28.5, 32.4 and 26.0% at tt, ss and ff, and ``frequency_over_temperature`` (``edges``) 2.55, 5.26 and
-       0.51% (all met, clean-clone CI run of a956c5a). At the crossing of ss and 85 °C ``make crossings``
+       0.51% (all met, clean-clone CI run of 5408e2c). At the crossing of ss and 85 °C ``make crossings``
        gives 2.496 GHz/V and 22.1%, just short (``crossings_run`` pending).
    * - R23
      - In lock the pump gives 0.70 of its held-on current at ff, so the model's bandwidth at ff stands on a
@@ -323,6 +324,6 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
        the calibration picks. Not built yet: every code to give its held-on current within 5% in lock.
      - Partly covered. ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` are judged on the current
        through the detector, 0.918, 0.809 and 0.958 of the held-on current at tt, ss and ff (least bandwidth
-       7.49, 6.67 and 8.04 MHz, clean-clone CI run of a956c5a). The pump itself is not mended
+       7.49, 6.67 and 8.04 MHz, clean-clone CI run of 5408e2c). The pump itself is not mended
        (``pump_pulse_current`` pending), and at the crossings of ss with 85 °C and with passives -20% the
        least bandwidth falls to 5.27 and 5.97 MHz (``crossings_run`` pending).

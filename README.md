@@ -30,7 +30,7 @@ findings and `doc/failures.rst` the design failures met so far.
 
 ## Results
 
-Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit a956c5a, from
+Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit 5408e2c, from
 the schematic or, where the run says so, from the loop model; none comes from a layout. The corners are tt
 (0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff (0.735 V, 85 °C, passives -20%); at this supply
 the low-threshold devices run faster hot, so slow is cold and fast is hot.
@@ -56,7 +56,7 @@ the low-threshold devices run faster hot, so slow is cold and fast is hot.
 | Reference spur (dBc) | ≤ -35 | -74.0 | -75.3 | -66.4 | loop, unstepped transistor run in lock |
 | Power, all phases loaded (mW) | ≤ 20 at tt | 14.01 | 11.66 | 17.64 | loop, unstepped transistor run in lock |
 | Model against transistors, step response (%) | ≤ 20 | 5.0 | 4.2 | 7.3 | loop, two transistor runs and the model |
-| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.415 | 1.979 | 1.492 | mismatch, schematic |
+| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.401 | 1.978 | 1.491 | mismatch, schematic |
 | Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.06 | 48.09 | 47.91 | mismatch, schematic |
 | Highest duty cycle, 20 seeds (%) | ≤ 55 | 49.78 | 51.25 | 49.43 | mismatch, schematic |
 | Lowest swing of the 20 seeds (V) | ≥ 0.276 (project) | 0.333 | 0.292 | 0.352 | mismatch, schematic |
@@ -67,7 +67,7 @@ core start together in lock, one with the step and one without, and their differ
 cycles after the step is the transistors' response, which the model makes the same way. The jitter meets its
 4 ps limit at every corner, and the 3 ps stretch at tt and ff.
 
-The run ended SIGNOFF OPEN with exit 0 in 93.6 minutes: the lock check passed, 82 of 85 spec items passed,
+The run ended SIGNOFF OPEN with exit 0 in 72.7 minutes: the lock check passed, 82 of 85 spec items passed,
 and the failing items are exactly the flow rows in `signoff/pending`.
 
 What is open, each with its reason in `signoff/pending`:
@@ -77,7 +77,7 @@ What is open, each with its reason in `signoff/pending`:
 - `make crossings` also gives Kv of 2.496 GHz/V and a band span of 22.1% at ss, 85 °C, just short of the
   project's rows, and the loop bench stops at ss with passives -20% (no operating point for its preset
   state). `make doubled-wire` has not been rerun on this clock path.
-- CI's cost, 715 core-minutes in 93.6 minutes, is over the 240 core-minutes aimed at and over the 60 minutes
+- CI's cost, 557 core-minutes in 72.7 minutes, is over the 240 core-minutes aimed at and over the 60 minutes
   that CI must stay under (the benches' own figures below).
 - The controller's ORFS flow with its slack and routing rows, the transistor loop at N = 14 and 18, and the
   four planted faults are not built yet.
@@ -129,26 +129,31 @@ slots, one a core, and the loop bench's runs are served first. The measured colu
 
 | Bench | Runs a corner | Budget, three corners | Measured |
 |---|---|---|---|
-| `osc` | range search (3 or 4 points), 48 oscillator points and 16 one range up, Kv, each on to a complete fb period | 48 | **45.8 + 46.3 + 46.1 = 138.2** |
-| `edges` | range search, band ends and the swing over 32 bands at 4 crossings, band ends with doubled wires at 3 corners, 6 drift points at each corner, the headroom point in every run (10 runs) | 18 | **116.4** |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **4.8 + 5.3 + 4.9 = 15.0** |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **6.2 + 6.4 + 6.5 = 19.0** |
-| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 40 | **36.8 + 34.5 + 38.8 = 110.1** |
-| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 54 | **42.1 + 45.2 + 40.8 = 128.1** |
-| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **26.4 + 28.5 + 23.8 = 78.7** |
-| `loop`, transistor runs | one 24 ns open run and two 82 ns runs in lock of the whole core | 32 | **37.3 + 38.7 + 33.4 = 109.4** |
+| `osc` | range search (3 or 4 points), 48 oscillator points and 16 one range up, Kv, each on to a complete fb period | 48 | **38.0 + 37.9 + 38.0 = 113.9** |
+| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **87.7** |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **4.7 + 4.6 + 4.4 = 13.6** |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **5.9 + 5.9 + 5.8 = 17.7** |
+| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 40 | **29.8 + 27.9 + 31.0 = 88.7** |
+| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 54 | **28.3 + 29.7 + 28.0 = 86.0** |
+| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **20.5 + 21.8 + 20.0 = 62.3** |
+| `loop`, transistor runs | one 24 ns open run and two 82 ns runs in lock of the whole core | 32 | **28.5 + 27.9 + 30.4 = 86.8** |
 | `logic` | Icarus reset test and 473 cases of the logic bench | 1 | 0.2 |
-| all (the whole run, 93.6 minutes) | | 240 | **715** (without the block decks) |
+| all (the whole run, 72.7 minutes) | | 240 | **557** (without the block decks) |
 
-The `edges` bench's cost is 10.0 core-minutes at tt, 53.0 at ss and 53.4 at ff, since the crossings and
-the doubled wires run with the corners (tt 5.2 and doubled wires 4.8; ss 4.9, doubled wires 5.1, ss at
-85 °C 21.3 and ss with passives -20% 21.8; ff 5.4, doubled wires 5.0, ff at -40 °C 29.1 and ff with
-passives +20% 13.9). The run took 93.6 minutes on 8 cores, over the 60 that CI must stay under and under
-its hard limit of 120. The `osc`, `order`, `edges` and `mismatch` benches, whose decks are those of the
-previous CI run (commit 9440758, 346 core-minutes in 49.5 minutes), took 1.9 to 2.2 times the processor
-minutes that they took there, so the machine of this run was about twice as slow. The `model` bench took
-2.4 times, with its runs of the pump through the detector added, and the `margin` and `loop` benches 2.2
-and 2.0 times.
+The `edges` bench's cost is 9.1 core-minutes at tt, 39.0 at ss and 39.7 at ff, since the crossings and the
+doubled wires run with the corners (tt 4.8 and doubled wires 4.3; ss 4.4, doubled wires 4.0, ss at 85 °C 14.5
+and ss with passives -20% 16.0; ff 4.6, doubled wires 4.0, ff at -40 °C 21.3 and ff with passives +20% 9.8).
+At a crossing the divider is judged on the range search and the band-end points, and the inner bands and the
+next range up, which serve the swing rows alone, stop at 3.0 ns. The mismatch bench's full runs end at 3.0 ns,
+eight cycles at 4 GHz after the start-up, at a 2 ps step.
+
+Each bench's folder lists its ngspice runs with their processor minutes (`run_minutes.txt`). Over the whole
+run they add up to 553 core-minutes: oscillator points of the clock path 310 (56%), the loop's three
+transistor runs of the whole core 87 (16%), the mismatch seeds' runs 70 (13%), the settling runs 33 (6%),
+and block, noise and operating-point runs 52 (9%). The run took 72.7 minutes on 8 cores, over the 60 that CI
+must stay under and under its hard limit of 120. Processor minutes follow the machine's speed of the moment:
+the `osc` bench, whose decks are unchanged since the previous CI run (commit a956c5a, 715 core-minutes in
+93.6 minutes), took 0.83 of its processor minutes there.
 
 ## Layout
 
