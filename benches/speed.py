@@ -36,7 +36,8 @@ def core_deck(step):
     lines += loop.preset_start(corner, 1, 8, 14, False)
     lines += loop.core_lines()
     vdd = corner["vdd"]
-    lines += [f".ic v(vdd)={vdd} v(vdrive)={vdd} v(xcore.xclock.r0)=0 v(xcore.xclock.r4)={vdd}", ".options method=trap",
+    lines += [f".ic v(vdd)={vdd} v(vdrive)={vdd} v(xcore.xclock.r0)=0 v(xcore.xclock.r4)={vdd}",
+              ".options method=trap",
               f".tran {step:.0e} {SIMULATED:.1e} 0 {step:.0e} uic", ".control", "run", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
