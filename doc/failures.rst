@@ -759,3 +759,11 @@ Control path without an operating point at ss with low passives
    stopped before any loop run. The cause was not split. The pump's open legs leave stack nodes held by
    leakage alone, which made the other control points hard to solve (Preset state without an operating point
    at trim 13). Not mended.
+
+Speed bench stopped on its own decks
+   ``make speed`` stopped at its first run: its ring deck instantiated ``pll_clock`` without including it, and
+   its core deck set ``.ic`` on ring nodes named as they were before the ring moved into ``pll_clock``. The
+   ring deck now includes the level and kicks ``xclock.r0`` and ``xclock.r4``, and the core deck
+   ``xcore.xclock.r0`` and ``xcore.xclock.r4`` with its supplies started. ``signoff sim`` of the bench at tt
+   runs through; the datasheet's simulation cost table keeps its earlier figures, since this run shared the
+   machine with other runs.
