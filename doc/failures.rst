@@ -765,5 +765,5 @@ Speed bench stopped on its own decks
    its core deck set ``.ic`` on ring nodes named as they were before the ring moved into ``pll_clock``. The
    ring deck now includes the level and kicks ``xclock.r0`` and ``xclock.r4``, and the core deck
    ``xcore.xclock.r0`` and ``xcore.xclock.r4`` with its supplies started. ``signoff sim`` of the bench at tt
-   runs through; the datasheet's simulation cost table keeps its earlier figures, since this run shared the
-   machine with other runs.
+   runs through. Its figures were not checked against the datasheet's simulation cost table, which keeps its
+   earlier figures, and whether its ring deck oscillates was not looked at.
