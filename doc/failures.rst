@@ -526,6 +526,19 @@ Parked pump legs without an operating point at ss
    and middle nodes on leakage alone, which at -40 °C is too little for the solver. That pump is not adopted,
    and the pump in CI is the one with the shared stack node.
 
+Current-steering pump without an operating point at ss
+   A fourth pump kept every leg's current devices on at all times, their gates straight on iref and vbp,
+   and steered each leg's current through a drain-side switch pair into vctrl or into a dummy node that a
+   five-transistor follower holds at vctrl (1 pF on the node); an off leg steers into the dummy for good.
+   Through the detector it gave 1.005 to 1.028 of its held-on current at tt, ss, ff, ss at 85 °C, ss with
+   passives -20% and ff at -40 °C, with bandwidths of 9.2 to 9.7 MHz (``signoff sim`` of the margin bench
+   outside CI, on a branch outside the project). It is not adopted: the loop bench's preset state at ss found
+   no operating point, with the per-leg gating logic as the cause (tying the legs' switch gates to their
+   idle levels let it solve), and with a 20 ps step limit the pump deck at ss and the held-current runs at
+   tt stopped, time step too small a few tens of ps after a source edge; 5 or 10 ps steps ran through. The
+   up half gave 1.05 to 1.07 of its held-on current and the down half 0.96 to 0.98, whose cause was not
+   split, and the follower's tail (56 µA at tt) is short of the highest trims held on.
+
 Bandwidth at the slow crossings on the pump's current in lock
    Once the model bench took the pump's current through the detector, ``bandwidth_low`` fell to 5.27 MHz at
    ss and 85 °C and to 5.97 MHz at ss with passives -20% (``signoff sim`` of the model bench at the crossings
