@@ -532,7 +532,8 @@ Current-steering pump without an operating point at ss
    five-transistor follower holds at vctrl (1 pF on the node); an off leg steers into the dummy for good.
    Through the detector it gave 1.005 to 1.028 of its held-on current at tt, ss, ff, ss at 85 °C, ss with
    passives -20% and ff at -40 °C, with bandwidths of 9.2 to 9.7 MHz (``signoff sim`` of the margin bench
-   outside CI, on a branch outside the project). It is not adopted: the loop bench's preset state at ss found
+   outside CI, on a branch outside the project; the tt figure with an earlier sizing of the two largest
+   legs' drivers, since the final one stopped there in its held-current run). It is not adopted: the loop bench's preset state at ss found
    no operating point, with the per-leg gating logic as the cause (tying the legs' switch gates to their
    idle levels let it solve), and with a 20 ps step limit the pump deck at ss and the held-current runs at
    tt stopped, time step too small a few tens of ps after a source edge; 5 or 10 ps steps ran through. The
