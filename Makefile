@@ -4,7 +4,7 @@ CONFIG  := signoff/octaphase.toml
 
 CORNER  ?= tt
 
-.PHONY: all setup tools model test tools-test model-test signoff loop whole-loop osc mismatch crossings doubled-wire tables speed plots clean
+.PHONY: all setup tools model test tools-test model-test signoff loop whole-loop osc mismatch flow crossings doubled-wire tables speed plots clean
 
 all: tools model
 
@@ -24,9 +24,12 @@ tools-test: tools
 model-test: model
 	$(MAKE) -C model test
 
-# The test command of the README: measurement and model tests, then the whole sign-off run
+# The test command of the README: measurement and model tests, the open items, then the whole sign-off run.
+# signoff's verdict covers its own rows only, so the project's open items are printed here.
 test: setup
 	$(MAKE) tools-test model-test
+	@echo "Open items (signoff/pending):"
+	@sed -e '/^#/d' -e '/^$$/d' -e 's/  */ /' signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
 signoff: tools model
@@ -49,6 +52,10 @@ osc: tools
 # Twenty fixed seeds of threshold offset on the clock path, at the typical corner
 mismatch: tools
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt
+
+# The controller through ORFS and its routed timing at the slow and fast libraries, as CI runs it
+flow: setup
+	$(SIGNOFF) sim $(CONFIG) flow
 
 # The doubled-wire rerun, outside CI: the clock path's wire loads doubled (delay cells, D2S, phase buffers and
 # their routes), then every wire load doubled for comparison, each with the whole loop at tt. A failing bench

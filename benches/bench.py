@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Octaphase command benches: python3 benches/bench.py osc|edges|order|loop|wholeloop|model|margin|mismatch|logic|speed"""
+"""Octaphase command benches:
+python3 benches/bench.py osc|edges|order|loop|wholeloop|model|margin|mismatch|logic|flow|speed"""
 import sys
 from pathlib import Path
 
@@ -49,6 +50,11 @@ def logic():
     bench.run()
 
 
+def flow():
+    import flow as bench
+    bench.run()
+
+
 def speed():
     import speed as bench
     common.NICENESS = 0
@@ -62,4 +68,5 @@ def wholeloop():
 
 
 if __name__ == "__main__":
-    common.main({"osc": osc, "edges": edges, "order": order, "loop": loop, "wholeloop": wholeloop, "model": model, "margin": margin, "mismatch": mismatch, "logic": logic, "speed": speed})
+    common.main({"osc": osc, "edges": edges, "order": order, "loop": loop, "wholeloop": wholeloop, "model": model,
+                 "margin": margin, "mismatch": mismatch, "logic": logic, "flow": flow, "speed": speed})
