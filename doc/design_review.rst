@@ -22,7 +22,9 @@ the covering part is not built yet, or misses, the row says so and the item stan
        converter pole and half a reference period of delay.
      - The ``model`` bench: bandwidth, phase margin and damping at N = 14, 16 and 18 after the trim, at
        every corner, from block runs at that corner (rows ``bandwidth_low``, ``bandwidth_high``,
-       ``phase_margin``). The crossings: not run yet (pending).
+       ``phase_margin``). The planted fault ``ripple_capacitor_tenfold`` (C2 typed 2.5 pF) fails the
+       ``margin`` bench's ``phase_margin_n16`` (36.0, 34.1 and 38.9 deg at tt, ss and ff against 55, in the
+       clean-clone CI run of 89386e4). The crossings: ``make crossings`` (``crossings_run`` pending).
    * - R2
      - Counting divider outputs over 128 cycles gave D = 11 to 31, so the trim rounding and count
        quantisation spread the loop gain from 0.72 to 1.40 of nominal.
@@ -39,15 +41,18 @@ the covering part is not built yet, or misses, the row says so and the item stan
      - Oscillator targets at vmid (band 0 at most 3.4 GHz, band 15 at least 4.65 GHz) at every corner.
      - The ``osc`` bench prints both vmid figures, held by the project's rows ``band0_vmid`` and
        ``band15_vmid``, and the ``edges`` bench holds them at the crossings, where two of the four miss
-       (pending). The search at band 0 and band 15: the ``logic`` bench.
+       (pending). The search at band 0 and band 15: the ``logic`` bench, which the planted fault
+       ``band_search_comparison`` (the search's too_fast comparison inverted) fails with 1307 failed
+       checks (clean-clone CI run of 89386e4).
    * - R4
      - A band leg drawn at the weight of the one below still left 25% overlap, so the planted fault could
        not fail a minimum-overlap row.
      - serious
      - Overlap is (top of b - bottom of b+1) / span of b, and 0 where band b+1's centre is not above band
        b's.
-     - Now: ``measure bands`` computes it, with tests of a non-monotonic table. The planted fault itself:
-       not built yet (pending).
+     - ``measure bands`` computes it, with tests of a non-monotonic table, and the planted fault
+       ``band_leg_weight`` (leg 3 drawn with leg 2's sizes) fails the ``order`` bench's ``band_order_78``
+       with an overlap of 0% at tt, ss and ff (clean-clone CI run of 89386e4).
    * - R5
      - An 8-fin input pair gives about 1.0 ps per crossing, so the worst of 160 spacings would be near
        4.7 ps against 2.5 ps.
@@ -87,7 +92,7 @@ the covering part is not built yet, or misses, the row says so and the item stan
      - 0.8% count resolution, a final trial of b and b+1, span of at least 25%, lock held through 8% drift,
        loss of lock armed only after the first lock.
      - Span: ``osc`` prints ``span_pct``. The search resolution and a drift of 8% after lock: the
-       ``logic`` bench.
+       ``logic`` bench, which fails under the planted fault ``band_search_comparison``.
    * - R10
      - At ss with R = 12 kOhm at 85 C and Kv = 4 GHz/V the resistor and converter jitter lines use up the
        stretch margin.
@@ -210,9 +215,13 @@ what covers them now:
      - The step and no-step runs start together, each fault is aimed at a short bench, and the benches
        have core-minute budgets that add up to 240.
      - The ``loop`` bench runs both transistor runs at once, beside the settling run. The ``order`` bench
-       (bands 7 and 8 alone, row ``band_order_78``) and the ``margin`` bench (phase margin at N = 16,
-       row ``phase_margin_n16``) are the short benches for the band-leg and ripple-capacitor faults. The
-       README's bench table gives each bench's budget and measured cost, and CI's own time.
+       (bands 7 and 8 alone, row ``band_order_78``) and the ``margin`` bench (phase margin at N = 16, row
+       ``phase_margin_n16``) are the short benches for the band-leg and ripple-capacitor faults, which cost
+       8.3 and 10.6 core-minutes over the three corners in the clean-clone CI run of 89386e4; the search fault
+       reruns the ``logic`` bench and the SDC fault the ``flow`` bench (0.5 and 12.2 core-minutes). That run
+       took 54.6 minutes. The README's bench table gives each bench's and each fault's budget and measured
+       cost. Not met: with the flow and the faults the budgets add up to 278, over the 240 (``ci_cost``
+       pending).
    * - R14
      - Six times the ring and four times the D2S leave 0.50 ps a crossing, about 2.4 ps worst spacing
        against 2.5, and the power lines added to 20.5 mW.
@@ -300,11 +309,10 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - serious
      - CI runs the two-run substitute at every corner with the transistor runs in their own budget line, and
        the settling run's cost at ss is cut.
-     - The README's bench-cost table and CI's measured time. In the clean-clone CI run of 5408e2c the
-       settling run took 10.4 to 12.1 minutes of one core a corner and the three transistor runs, with ten
-       reference cycles after the step, 27.9 to 30.4. Not met: the whole run cost 557 core-minutes in 72.7
-       minutes against the 240 aimed at and over the 60 minutes that CI must stay under (``ci_cost``
-       pending).
+     - The README's bench-cost table and CI's measured time. In the clean-clone CI run of 89386e4 the
+       settling run took 5.2 to 5.7 minutes of one core a corner and the three transistor runs, with ten
+       reference cycles after the step, 17.1 to 17.5. Not met: the whole run cost 342 core-minutes in
+       54.6 minutes against the 240 aimed at (``ci_cost`` pending).
    * - R22
      - Kv at ff (1.8 to 1.9 GHz/V) is a second cause, the swing amplifier running out of range, not the slow
        corner's.
@@ -327,3 +335,25 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
        7.49, 6.67 and 8.04 MHz, clean-clone CI run of 5408e2c). The pump itself is not mended
        (``pump_pulse_current`` pending), and at the crossings of ss with 85 °C and with passives -20% the
        least bandwidth falls to 5.27 and 5.97 MHz (``crossings_run`` pending).
+
+The controller's physical flow turned up one more case. It is kept here with its fix:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The first SDC bounded rst_n with a maximum delay but gave it no input delay, so every path from the
+       reset input was left unclocked and untimed.
+     - minor
+     - rst_n has an input delay of 0 against clk beside its 1 ns bound, and the ``flow`` bench fails on any
+       ``check_setup`` warning.
+     - The ``flow`` bench's rows ``setup_slack``, ``hold_slack`` and ``route_violations`` (0.0828 ns,
+       0.0175 ns and none), and the planted fault ``sdc_period_in_ns`` (the reference period written as 4
+       in the ps SDC), which fails ``setup_slack`` at -2.357 ns, both in the clean-clone CI run of
+       89386e4.

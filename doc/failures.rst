@@ -781,3 +781,19 @@ Speed bench stopped on its own decks
    ``xcore.xclock.r0`` and ``xcore.xclock.r4`` with its supplies started. ``signoff sim`` of the bench at tt
    runs through. Its figures were not checked against the datasheet's simulation cost table, which keeps its
    earlier figures, and whether its ring deck oscillates was not looked at.
+
+Controller
+----------
+
+Reset input left untimed by the first constraints
+   The first SDC bounded rst_n with a maximum delay but gave it no input delay, so OpenSTA left every path
+   from it unclocked and ``check_setup`` reported one input port without ``set_input_delay``. rst_n now has
+   an input delay of 0 against clk beside its 1 ns bound, and the ``flow`` bench fails on any
+   ``check_setup`` warning, so a constraint that leaves a path untimed cannot pass as slack.
+
+Planted search fault not built into the controller
+   The first run of the inverted band-search comparison, on a copy of the project whose build was copied in
+   after the patch, reported no failure of the logic bench: the copy's Verilated model was newer than the
+   patched RTL, so ``make -C model`` did not rebuild it, and the bench ran the correct controller. The fault's
+   build is now ``make -B -C model``, which rebuilds whatever the times say; with it the logic bench reports
+   1307 failed checks (``signoff sim`` of the patched copy).

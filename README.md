@@ -25,15 +25,17 @@ pump to the measured oscillator gain and watches lock.
 Every analog block is a hand-written SPICE subcircuit in `circuits/`, simulated as a schematic with junction
 areas and estimated wire loads (ASAP7 has no analog layout here). The controller is `rtl/octaphase_ctrl.sv`,
 and the loop model in `model/` runs it, Verilated, inside an event-driven model of the analog loop. The
-datasheet (`doc/datasheet.rst`) describes every block and bench; `doc/design_review.rst` keeps the review's
-findings and `doc/failures.rst` the design failures met so far.
+controller goes through the kit's stock ORFS flow (`flow/`) to a routed block, timed at the slow and fast
+libraries. The datasheet (`doc/datasheet.rst`) describes every block and bench; `doc/design_review.rst` keeps
+the review's findings and `doc/failures.rst` the design failures met so far.
 
 ## Results
 
-Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit 5408e2c, from
-the schematic or, where the run says so, from the loop model; none comes from a layout. The corners are tt
-(0.70 V, 25 °C), ss (0.665 V, -40 °C, passives +20%) and ff (0.735 V, 85 °C, passives -20%); at this supply
-the low-threshold devices run faster hot, so slow is cold and fast is hot.
+Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit 89386e4, from
+the schematic or, where the run says so, from the loop model. The controller's slack comes from its routed
+layout with extracted parasitics; no analog block has a layout. The corners are tt (0.70 V, 25 °C), ss (0.665
+V, -40 °C, passives +20%) and ff (0.735 V, 85 °C, passives -20%); at this supply the low-threshold devices run
+faster hot, so slow is cold and fast is hot.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -60,27 +62,31 @@ the low-threshold devices run faster hot, so slow is cold and fast is hot.
 | Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.06 | 48.09 | 47.91 | mismatch, schematic |
 | Highest duty cycle, 20 seeds (%) | ≤ 55 | 49.78 | 51.25 | 49.43 | mismatch, schematic |
 | Lowest swing of the 20 seeds (V) | ≥ 0.276 (project) | 0.333 | 0.292 | 0.352 | mismatch, schematic |
+| Setup slack, slow and fast libraries, 5% derate (ns) | ≥ 0 | 0.0828 | | | flow, routed controller |
+| Hold slack, slow and fast libraries, 5% derate (ns) | ≥ 0 | 0.0175 | | | flow, routed controller |
+| Detailed routing violations | 0 | 0 | | | flow, routed controller |
 
-The model takes the pump's current as the detector's pulses give it in lock, and so do the open-loop
-figures. The model's agreement is taken on the response to a 25 ps step: two transistor runs of the whole
-core start together in lock, one with the step and one without, and their difference over the ten reference
-cycles after the step is the transistors' response, which the model makes the same way. The jitter meets its
-4 ps limit at every corner, and the 3 ps stretch at tt and ff.
+The model takes the pump's current as the detector's pulses give it in lock, and so do the open-loop figures.
+The model's agreement is taken on the response to a 25 ps step: two transistor runs of the whole core start
+together in lock, one with the step and one without, and their difference over the ten reference cycles after
+the step is the transistors' response, which the model makes the same way. The jitter meets its 4 ps limit at
+every corner, and the 3 ps stretch at tt and ff. The flow's rows are one run that times the routed controller
+at the kit's slow and fast libraries (SS at 0.63 V and 100 °C, FF at 0.77 V and 25 °C), so they stand in the
+tt column alone.
 
-The run ended SIGNOFF OPEN with exit 0 in 72.7 minutes: the lock check passed, 82 of 85 spec items passed,
-and the failing items are exactly the flow rows in `signoff/pending`.
-
-What is open, each with its reason in `signoff/pending`:
+The run ended SIGNOFF PASS with exit 0 in 54.6 minutes: the lock check passed, 85 of 85 spec items
+passed, and each of the four planted faults failed its row (below). signoff's verdict covers the rows that it
+holds. The project's own open items, under keys without a colon in `signoff/pending`, are outside it, and
+`make test` prints them before the run. They are:
 - In lock the pump gives 0.79 to 0.82 of its held-on current at ss (trim 13), 0.91 to 0.92 at tt and 0.95
   to 0.97 at ff. With that current the least bandwidth is 6.67 MHz at ss, and at the crossings of ss with
   85 °C and with passives -20% it falls to 5.27 and 5.97 MHz, under the 6 MHz limit.
 - `make crossings` also gives Kv of 2.496 GHz/V and a band span of 22.1% at ss, 85 °C, just short of the
   project's rows, and the loop bench stops at ss with passives -20% (no operating point for its preset
   state). `make doubled-wire` has not been rerun on this clock path.
-- CI's cost, 557 core-minutes in 72.7 minutes, is over the 240 core-minutes aimed at and over the 60 minutes
-  that CI must stay under (the benches' own figures below).
-- The controller's ORFS flow with its slack and routing rows, the transistor loop at N = 14 and 18, and the
-  four planted faults are not built yet.
+- CI's cost, 342 core-minutes in 54.6 minutes, is over the 240 core-minutes aimed at (the benches'
+  own figures below).
+- The transistor loop at N = 14 and 18 is not built yet.
 
 The whole loop on transistors (`make whole-loop`) locks from the preset at every corner on this clock path
 (runs of commits 31996ad at tt and 9440758 at ss and ff, the circuits of the CI run): within 5 ps after 471,
@@ -93,67 +99,79 @@ On a fresh machine with the ASAP7 kit, ngspice 45 and `signoff` on the path:
 
 ```
 make whole-loop     # main job: the whole transistor loop from the preset to lock at 4 GHz, typical corner
-make test           # the test command: measurement and model tests, then signoff run on every row
+make test           # the test command: measurement and model tests, the open items, then signoff run
 ```
 
-Both first run `tools/setup.sh`, which installs the Debian packages that the build and the benches use
-(g++, make, Python with numpy, Icarus Verilog, Verilator) where they are missing and fails at once if a tool
-or the kit is not there; `.ci/run` runs the same script and then `make test`.
+Both first run `tools/setup.sh`, which installs the Debian packages that the build and the benches use (g++,
+make, patch, Python with numpy, Icarus Verilog, Verilator) where they are missing and fails at once if a tool,
+the kit or ORFS (`FLOW_HOME`, with Yosys, OpenROAD and KLayout) is not there; `.ci/run` runs the same script
+and then `make test`.
 
 `make whole-loop CORNER=ss` (or `ff`) runs the whole loop at another corner. `make loop` runs the loop bench
-as CI does at the typical corner, `make osc` the oscillator bench, `make mismatch` the mismatch bench,
-`make crossings` the oscillator, loop and model benches at the four crossings of the corners, and
-`make speed` measures ngspice's speed on this kit. `make doubled-wire` reruns the `osc`, `loop`, `model` and
-`mismatch` benches at every corner and the whole loop at tt with the clock path's wire loads doubled, then
-with every wire load doubled, and `make tables` writes the datasheet's table of the margins' shifts from
-those runs.
+as CI does at the typical corner, `make osc` the oscillator bench, `make mismatch` the mismatch bench, `make
+crossings` the oscillator, loop and model benches at the four crossings of the corners, and `make speed`
+measures ngspice's speed on this kit, and `make flow` runs the controller through ORFS as CI does. `make
+doubled-wire` reruns the `osc`, `loop`, `model` and `mismatch` benches at every corner and the whole loop at
+tt with the clock path's wire loads doubled, then with every wire load doubled, and `make tables` writes the
+datasheet's table of the margins' shifts from those runs.
 
 The project needs the `signoff` command, the project's sign-off tool, installed on the machine. Only its last
-line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending`, the run ends `SIGNOFF OPEN`.
+line `SIGNOFF PASS` means signed off. A row of its own standing in `signoff/pending` (a key with a colon)
+makes the run end `SIGNOFF OPEN`. The project's own items there (keys without a colon) are not part of its
+verdict, so the run can end `SIGNOFF PASS` while they are open, as the last CI run did; `make test` prints
+them first.
 
 ## What CI runs
 
 `.ci/run` installs what the build uses, builds the measurement tool and the model from source, runs their
-tests and then `signoff run signoff/octaphase.toml`, which runs every bench at tt, ss and ff and the `edges`
-bench at the four crossings and with doubled clock-path wires. The whole transistor loop takes longer than
-the 30 minutes a corner that CI allows, so CI runs the specification's two-run substitute in the `loop`
-bench: a 700 ns settling run with the detector, pump, filter and mux on transistors and the converter, ring
-and dividers behavioural (fitted to the calibration's oscillator runs at that corner), and beside it one
-open run and two runs in lock of the whole core on transistors, one of them with a 25 ps step of the
-reference. The run without the step gives the spur and the power.
+tests, prints the open items of `signoff/pending` and then `signoff run signoff/octaphase.toml`, which runs
+every bench at tt, ss and ff, the `edges` bench at the four crossings and with doubled clock-path wires, the
+`logic` and `flow` benches once, and then the four planted faults of `tests/faults/`, each on a copy of the
+project with its row rerun at every corner. The whole transistor loop takes longer than the 30 minutes a
+corner that CI allows, so CI runs the specification's two-run substitute in the `loop` bench: a 700 ns
+settling run with the detector, pump, filter and mux on transistors and the converter, ring and dividers
+behavioural (fitted to the calibration's oscillator runs at that corner), and beside it one open run and two
+runs in lock of the whole core on transistors, one of them with a 25 ps step of the reference. The run without
+the step gives the spur and the power.
 
-CI aims at 30 minutes on 8 cores, 240 core-minutes, and must stay under 60. Each bench has a budget in
-core-minutes for the three corners together and prints its own cost (`core_minutes`, processor time of the
-bench and every process it waited for) at every corner. Every ngspice run first takes one of the machine's
-slots, one a core, and the loop bench's runs are served first. The measured column is from the run above.
+CI aims at 30 minutes on 8 cores, 240 core-minutes, and must stay under 60. Each bench and each fault has a
+budget in core-minutes for the three corners together and prints its own cost (`core_minutes`, processor time
+of the bench and every process it waited for) at every corner. Every ngspice run first takes one of the
+machine's slots, one a core, and the loop bench's runs are served first. The flow runs ORFS on one core beside
+them. The measured column is from the run above.
 
 | Bench | Runs a corner | Budget, three corners | Measured |
 |---|---|---|---|
-| `osc` | range search (3 or 4 points), 48 oscillator points and 16 one range up, Kv, each on to a complete fb period | 48 | **38.0 + 37.9 + 38.0 = 113.9** |
-| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **87.7** |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **4.7 + 4.6 + 4.4 = 13.6** |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **5.9 + 5.9 + 5.8 = 17.7** |
-| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 40 | **29.8 + 27.9 + 31.0 = 88.7** |
-| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 54 | **28.3 + 29.7 + 28.0 = 86.0** |
-| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **20.5 + 21.8 + 20.0 = 62.3** |
-| `loop`, transistor runs | one 24 ns open run and two 82 ns runs in lock of the whole core | 32 | **28.5 + 27.9 + 30.4 = 86.8** |
-| `logic` | Icarus reset test and 473 cases of the logic bench | 1 | 0.2 |
-| all (the whole run, 72.7 minutes) | | 240 | **557** (without the block decks) |
+| `osc` | range search (3 or 4 points), 48 oscillator points and 16 one range up, Kv, each on to a complete fb period | 48 | **19.2 + 18.3 + 19.6 = 57.1** |
+| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **51.3** |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **2.8 + 2.9 + 2.8 = 8.6** |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **3.7 + 3.4 + 3.6 = 10.7** |
+| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 40 | **15.1 + 13.7 + 14.4 = 43.2** |
+| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 54 | 16.2 + 16.5 + 15.7 = 48.4 |
+| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **10.0 + 10.8 + 10.1 = 30.9** |
+| `loop`, transistor runs | one 24 ns open run and two 82 ns runs in lock of the whole core | 32 | **17.1 + 17.4 + 17.5 = 52.0** |
+| `logic` | Icarus reset test and 473 cases of the logic bench, once | 1 | 0.1 |
+| `flow` | ORFS from synthesis to the routed block, then timing at two libraries, once | 8 | 8.2 |
+| fault `ripple_capacitor_tenfold` | the `margin` bench on the patched copy | 10 | **3.8 + 3.7 + 3.1 = 10.6** |
+| fault `band_leg_weight` | the `order` bench on the patched copy | 8 | **2.8 + 2.8 + 2.8 = 8.3** |
+| fault `band_search_comparison` | the model rebuilt, then the `logic` bench, once | 1 | 0.5 |
+| fault `sdc_period_in_ns` | the `flow` bench on the patched copy, once | 12 | **12.2** |
+| all (the whole run, 54.6 minutes) | | 240 | **342** (without the block decks) |
 
-The `edges` bench's cost is 9.1 core-minutes at tt, 39.0 at ss and 39.7 at ff, since the crossings and the
-doubled wires run with the corners (tt 4.8 and doubled wires 4.3; ss 4.4, doubled wires 4.0, ss at 85 °C 14.5
-and ss with passives -20% 16.0; ff 4.6, doubled wires 4.0, ff at -40 °C 21.3 and ff with passives +20% 9.8).
+The `edges` bench's cost is 5.4 core-minutes at tt, 22.9 at ss and 22.9 at ff, since the crossings and the
+doubled wires run with the corners (tt 2.8 and doubled wires 2.6; ss 2.8, doubled wires 2.7, ss at 85 °C 8.3
+and ss with passives -20% 9.2; ff 2.9, doubled wires 2.5, ff at -40 °C 12.1 and ff with passives +20% 5.5).
 At a crossing the divider is judged on the range search and the band-end points, and the inner bands and the
 next range up, which serve the swing rows alone, stop at 3.0 ns. The mismatch bench's full runs end at 3.0 ns,
 eight cycles at 4 GHz after the start-up, at a 2 ps step.
 
-Each bench's folder lists its ngspice runs with their processor minutes (`run_minutes.txt`). Over the whole
-run they add up to 553 core-minutes: oscillator points of the clock path 310 (56%), the loop's three
-transistor runs of the whole core 87 (16%), the mismatch seeds' runs 70 (13%), the settling runs 33 (6%),
-and block, noise and operating-point runs 52 (9%). The run took 72.7 minutes on 8 cores, over the 60 that CI
-must stay under and under its hard limit of 120. Processor minutes follow the machine's speed of the moment:
-the `osc` bench, whose decks are unchanged since the previous CI run (commit a956c5a, 715 core-minutes in
-93.6 minutes), took 0.83 of its processor minutes there.
+Each bench's folder lists its ngspice runs with their processor minutes (`run_minutes.txt`). Over the rows'
+benches they add up to 300 core-minutes: oscillator points of the clock path 166 (55%), the loop's three
+transistor runs of the whole core 52 (17%), the mismatch seeds' runs 41 (14%), the settling runs 16 (5%),
+and block, noise and operating-point runs 26 (9%). The faults add 32 core-minutes to the rows' 311; they
+start together once the rows are done, and the flow of `sdc_period_in_ns` on its single core ends the run. The
+run took 54.6 minutes on 8 cores, under the 60 that CI must stay under, and 342 core-minutes, over the
+240 aimed at. The budgets above add up to 278 with the flow and the faults.
 
 ## Layout
 
@@ -162,8 +180,10 @@ the `osc` bench, whose decks are unchanged since the previous CI run (commit a95
 | `circuits/` | one subcircuit a file, and the levels above (`ring`, `pll_clock`, `pll_core`) |
 | `rtl/` | the controller `octaphase_ctrl` and its Icarus tests |
 | `model/` | the event-driven C++ loop model, its tests and the self-checking logic bench |
+| `flow/` | the controller's ORFS configuration, SDC, post-tree repair step and routed timing script |
 | `benches/` | the bench script (`bench.py`) with its benches, block decks, bring-up models in `behavioural/` |
 | `tools/` | C++ measurement code and its tests, and `setup.sh`, the install step of the build and of CI |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failure notes, plots |
 | `tests/cases/` | the project's own test inputs |
+| `tests/faults/` | the planted faults, each a patch that `signoff run` applies to a copy of the project |
