@@ -31,7 +31,7 @@ the review's findings and `doc/failures.rst` the design failures met so far.
 
 ## Results
 
-Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit 89386e4, from
+Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit 702eb47, from
 the schematic or, where the run says so, from the loop model. The controller's slack comes from its routed
 layout with extracted parasitics; no analog block has a layout. The corners are tt (0.70 V, 25 °C), ss (0.665
 V, -40 °C, passives +20%) and ff (0.735 V, 85 °C, passives -20%); at this supply the low-threshold devices run
@@ -74,7 +74,7 @@ every corner, and the 3 ps stretch at tt and ff. The flow's rows are one run tha
 at the kit's slow and fast libraries (SS at 0.63 V and 100 °C, FF at 0.77 V and 25 °C), so they stand in the
 tt column alone.
 
-The run ended SIGNOFF PASS with exit 0 in 54.6 minutes: the lock check passed, 85 of 85 spec items
+The run ended SIGNOFF PASS with exit 0 in 59.4 minutes: the lock check passed, 85 of 85 spec items
 passed, and each of the four planted faults failed its row (below). signoff's verdict covers the rows that it
 holds. The project's own open items, under keys without a colon in `signoff/pending`, are outside it, and
 `make test` prints them before the run. They are:
@@ -84,7 +84,7 @@ holds. The project's own open items, under keys without a colon in `signoff/pend
 - `make crossings` also gives Kv of 2.496 GHz/V and a band span of 22.1% at ss, 85 °C, just short of the
   project's rows, and the loop bench stops at ss with passives -20% (no operating point for its preset
   state). `make doubled-wire` has not been rerun on this clock path.
-- CI's cost, 342 core-minutes in 54.6 minutes, is over the 240 core-minutes aimed at (the benches'
+- CI's cost, 390 core-minutes in 59.4 minutes, is over the 240 core-minutes aimed at (the benches'
   own figures below).
 - The transistor loop at N = 14 and 18 is not built yet.
 
@@ -142,36 +142,36 @@ them. The measured column is from the run above.
 
 | Bench | Runs a corner | Budget, three corners | Measured |
 |---|---|---|---|
-| `osc` | range search (3 or 4 points), 48 oscillator points and 16 one range up, Kv, each on to a complete fb period | 48 | **19.2 + 18.3 + 19.6 = 57.1** |
-| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **51.3** |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **2.8 + 2.9 + 2.8 = 8.6** |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **3.7 + 3.4 + 3.6 = 10.7** |
-| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 40 | **15.1 + 13.7 + 14.4 = 43.2** |
-| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 54 | 16.2 + 16.5 + 15.7 = 48.4 |
-| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **10.0 + 10.8 + 10.1 = 30.9** |
-| `loop`, transistor runs | one 24 ns open run and two 82 ns runs in lock of the whole core | 32 | **17.1 + 17.4 + 17.5 = 52.0** |
+| `osc` | range search (3 or 4 points), 48 oscillator points and 16 one range up, Kv, each on to a complete fb period | 48 | **23.8 + 23.4 + 24.1 = 71.3** |
+| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **57.1** |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **3.1 + 3.0 + 3.0 = 9.0** |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **4.3 + 4.0 + 4.0 = 12.2** |
+| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 40 | **18.0 + 17.1 + 18.1 = 53.2** |
+| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 54 | 17.8 + 18.0 + 17.6 = 53.4 |
+| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **12.6 + 12.3 + 12.2 = 37.1** |
+| `loop`, transistor runs | one 24 ns open run and two 82 ns runs in lock of the whole core | 32 | **17.6 + 17.6 + 19.6 = 54.8** |
 | `logic` | Icarus reset test and 473 cases of the logic bench, once | 1 | 0.1 |
-| `flow` | ORFS from synthesis to the routed block, then timing at two libraries, once | 8 | 8.2 |
-| fault `ripple_capacitor_tenfold` | the `margin` bench on the patched copy | 10 | **3.8 + 3.7 + 3.1 = 10.6** |
-| fault `band_leg_weight` | the `order` bench on the patched copy | 8 | **2.8 + 2.8 + 2.8 = 8.3** |
-| fault `band_search_comparison` | the model rebuilt, then the `logic` bench, once | 1 | 0.5 |
-| fault `sdc_period_in_ns` | the `flow` bench on the patched copy, once | 12 | **12.2** |
-| all (the whole run, 54.6 minutes) | | 240 | **342** (without the block decks) |
+| `flow` | ORFS from synthesis to the routed block, then timing at two libraries, once | 8 | **8.7** |
+| fault `ripple_capacitor_tenfold` | the `margin` bench on the patched copy | 10 | **3.9 + 4.1 + 3.3 = 11.3** |
+| fault `band_leg_weight` | the `order` bench on the patched copy | 8 | **3.2 + 3.1 + 2.4 = 8.7** |
+| fault `band_search_comparison` | the model rebuilt, then the `logic` bench, once | 1 | 0.7 |
+| fault `sdc_period_in_ns` | the `flow` bench on the patched copy, once | 12 | **12.7** |
+| all (the whole run, 59.4 minutes) | | 240 | **390** (without the block decks) |
 
-The `edges` bench's cost is 5.4 core-minutes at tt, 22.9 at ss and 22.9 at ff, since the crossings and the
-doubled wires run with the corners (tt 2.8 and doubled wires 2.6; ss 2.8, doubled wires 2.7, ss at 85 °C 8.3
-and ss with passives -20% 9.2; ff 2.9, doubled wires 2.5, ff at -40 °C 12.1 and ff with passives +20% 5.5).
+The `edges` bench's cost is 5.6 core-minutes at tt, 25.6 at ss and 25.8 at ff, since the crossings and the
+doubled wires run with the corners (tt 3.0 and doubled wires 2.6; ss 3.0, doubled wires 2.9, ss at 85 °C 9.2
+and ss with passives -20% 10.5; ff 3.1, doubled wires 2.8, ff at -40 °C 13.8 and ff with passives +20% 6.2).
 At a crossing the divider is judged on the range search and the band-end points, and the inner bands and the
 next range up, which serve the swing rows alone, stop at 3.0 ns. The mismatch bench's full runs end at 3.0 ns,
 eight cycles at 4 GHz after the start-up, at a 2 ps step.
 
 Each bench's folder lists its ngspice runs with their processor minutes (`run_minutes.txt`). Over the rows'
-benches they add up to 300 core-minutes: oscillator points of the clock path 166 (55%), the loop's three
-transistor runs of the whole core 52 (17%), the mismatch seeds' runs 41 (14%), the settling runs 16 (5%),
-and block, noise and operating-point runs 26 (9%). The faults add 32 core-minutes to the rows' 311; they
-start together once the rows are done, and the flow of `sdc_period_in_ns` on its single core ends the run. The
-run took 54.6 minutes on 8 cores, under the 60 that CI must stay under, and 342 core-minutes, over the
-240 aimed at. The budgets above add up to 278 with the flow and the faults.
+benches they add up to 346 core-minutes: oscillator points of the clock path 196 (57%), the loop's three
+transistor runs of the whole core 55 (16%), the mismatch seeds' runs 44 (13%), block, noise and
+operating-point runs 31 (9%), and the settling runs 20 (6%). The faults add 33 core-minutes to the rows' 357;
+they start together once the rows are done, and the flow of `sdc_period_in_ns` on its single core ends the
+run. The run took 59.4 minutes on 8 cores, just under the 60 that CI must stay under, and 390 core-minutes,
+over the 240 aimed at. The budgets above add up to 278 with the flow and the faults.
 
 ## Layout
 
