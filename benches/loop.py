@@ -36,7 +36,7 @@ LOCK_CYCLES = 20
 SETTLED_PS = 5.0          # settling ends when the error stays this close to its final mean
 
 HOLD_IN_LOCK = 16e-9      # transistor run: pump off while the ring and divider start
-WARM_CYCLES = 5           # pump running in lock before the phase step, past its start-up charge
+WARM_CYCLES = 3           # pump running in lock before the phase step, past its start-up charge
 START_CYCLES = 2          # comparisons after cp_en rises whose filter charge is the pump's start-up charge
 STEP_SHIFT = 25e-12       # the reference is delayed this much at the step, so fb leads by as much more
 CYCLES_AFTER_STEP = 10    # the specification's substitute: ten reference cycles on transistors after the step

@@ -28,10 +28,16 @@ CONVERTER_NODES = ("amp", "amid", "atail", "replica", "rtail", "vref", "vrefraw"
                    "vcas", "vcasm", "cp_enb", "tuned", "dummy", "sa", "sb", "pbias", "ig", "fixraw", "fix")
 DRIFT_SUPPLIES = (0.665, 0.70, 0.735)
 STEP = 5e-12
-SETTLE = 1.0e-9          # ring start-up from the kick, left out of the frequency
-STOP = 4.2e-9            # thirteen cycles at 4 GHz after SETTLE, five down to 1.6 GHz
+# Ring start-up from the kick, left out of the frequency. Over the 69 points of an osc bench run at tt, six cycles
+# from 0.6 ns gave the frequency of six cycles from 1.0 ns within 0.18% (the scatter of the ring's period from one
+# cycle to the next; -0.008% on average), and from 0.6 ns vcn and vcp moved by 0.06 mV at most and the ring's low
+# level by under 0.1 mV against a window from 1.0 ns.
+SETTLE = 0.6e-9
+STOP = 4.2e-9            # fourteen cycles at 4 GHz after SETTLE, five down to 1.4 GHz
 LEAST_CYCLES = 5
-SWING_STOP = 3.0e-9      # eight cycles at 4 GHz after SETTLE, five down to 2.5 GHz
+RISES_AFTER_SETTLE = LEAST_CYCLES + 2   # a run that gives a frequency alone halts at this many ph0 rises, a
+                                        # cycle more than it needs, so a rise on its last sample still leaves five
+SWING_STOP = 3.0e-9      # nine cycles at 4 GHz after SETTLE, five down to 2.1 GHz
 CONVERTER_DRIFT = 1e-3   # vcn and vcp must move less than this over the window
 HOLD_RELEASE = 0.3e-9    # vcn and vcp are held at their operating point until then
 SIGNAL = "v(ph0)"
@@ -219,10 +225,11 @@ def converter_values(found, prefix, vtune):
         raise common.BenchError(f"the converter's operating point at vtune {vtune:.3f} V was not printed") from None
 
 
-def deck(runs, vdd, vtune, state, name, code=0, header=None, divider=False):
+def deck(runs, vdd, vtune, state, name, code=0, header=None, divider=False, halt=True):
     """One session at one vtune and range code that steps through (band, settle, stop, step) runs and writes each
     run's waveform to its own file. divider holds the divider's start state and runs each run on to two fb
-    edges."""
+    edges; otherwise a run halts at RISES_AFTER_SETTLE rises of ph0 where halt is set, and runs to its stop where
+    not."""
     lines = [common.deck_head(f"Octaphase oscillator bench, {name}", header), common.include("ring"),
              common.include("pll_clock")]
     lines += bench_cells()
@@ -237,25 +244,64 @@ def deck(runs, vdd, vtune, state, name, code=0, header=None, divider=False):
     setting = [f"alter vtune dc={vtune:.4f}"]
     setting += [f"alter vrangebit{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(RANGE_BITS)]
     lines += [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
-    if not divider:
-        lines += setting
     files = []
     probes = PROBES + ("v(fb)",) if divider else PROBES
     for index, (band, settle, stop, step) in enumerate(runs):
         # A run halted by stop stays pending, and the next run's stop at its window's end would then be refused
         # as a breakpoint in the past, so each run starts from a reset circuit with its settings made again.
-        if divider:
-            lines += (["reset"] if index else []) + setting
+        lines += (["reset"] if index else []) + setting
         for bit in range(4):
             lines.append(f"alter vbit{bit} dc={vdd if (band >> bit) & 1 else 0}")
         files.append(f"{name}_{index:02d}.txt")
         if divider:
             lines += run_to_fb_edges(step, settle, stop, vdd / 2)
+        elif halt:
+            lines += run_to_ring_rises(step, settle, stop, vdd / 2)
         else:
             lines.append(f"tran {step:.3e} {stop:.4e} uic")
         lines += [f"wrdata {files[-1]} {' '.join(probes)}", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", files
+
+
+def run_to_ring_rises(step, settle, stop, level):
+    """A transient that halts once ph0 has risen RISES_AFTER_SETTLE times after settle, or at stop where it has
+    not. The halts are on ph0's own crossings, which set no breakpoint, so every sample up to the last is as a run
+    to stop would have it. The rises are counted from the samples with vector sums, as in run_to_fb_edges."""
+    count = [f"let ringhigh = v(ph0) gt {level:.4f}",
+             "let samples = length(time)",
+             "let ringrise = ringhigh[1,samples-1] gt ringhigh[0,samples-2]",
+             f"let ringinside = ringrise and (time[1,samples-1] ge {settle:.4e})",
+             "let ringrises = mean(ringinside) * length(ringinside)",
+             "let ringnow = ringhigh[samples-1]",
+             "let ended = time[samples-1]"]
+    return [f"stop when v(ph0) > {level:.4f}",
+            f"tran {step:.3e} {stop:.4e} uic",
+            *count,
+            f"while (ringrises lt {RISES_AFTER_SETTLE - 0.5}) and (ended lt {stop * (1 - 1e-6):.6e})",
+            "  delete all",
+            "  if ringnow gt 0.5",
+            f"    stop when v(ph0) < {level:.4f}",
+            "    resume",
+            "    delete all",
+            "  end",
+            f"  stop when v(ph0) > {level:.4f}",
+            "  resume",
+            *(f"  {line}" for line in count),
+            "end",
+            "delete all"]
+
+
+def last_time(path):
+    """The time of a waveform file's last sample, where a run that halted early ends."""
+    with open(path, "rb") as file:
+        file.seek(0, os.SEEK_END)
+        file.seek(max(0, file.tell() - 4096))
+        rows = [row for row in file.read().decode().split("\n") if row.strip()]
+    try:
+        return float(rows[-1].split()[0])
+    except (IndexError, ValueError):
+        raise common.BenchError(f"{path} ends in no sample") from None
 
 
 def run_to_fb_edges(step, settle, stop, level):
@@ -401,7 +447,7 @@ def fitted_change(times, values):
     return slope * (times[-1] - times[0])
 
 
-def sessions(runs, name, corner, state, code=0, header=None, divider=False):
+def sessions(runs, name, corner, state, code=0, header=None, divider=False, halt=True):
     """Run {vtune: [(band, settle, stop, step)]} as sessions of at most SESSION_RUNS runs at one vtune, at most
     WORKERS at once, each in its own folder, and return {(band, vtune): (path, settle, stop)}."""
     jobs = []
@@ -410,7 +456,7 @@ def sessions(runs, name, corner, state, code=0, header=None, divider=False):
             for part in range(0, len(every), SESSION_RUNS):
                 points = every[part:part + SESSION_RUNS]
                 session = f"{name}_v{group}" + (f"_{part // SESSION_RUNS}" if len(every) > SESSION_RUNS else "")
-                text, files = deck(points, corner["vdd"], vtune, state[vtune], session, code, header, divider)
+                text, files = deck(points, corner["vdd"], vtune, state[vtune], session, code, header, divider, halt)
                 jobs.append((vtune, points, session, files, pool.submit(common.ngspice, text, session, 60, session)))
         for *_, future in jobs:
             future.result()
@@ -421,7 +467,8 @@ def sessions(runs, name, corner, state, code=0, header=None, divider=False):
             path = folder / session / file
             if not path.exists():
                 raise common.BenchError(f"run {name} wrote no waveform for band {band} at vtune {vtune:.3f} V")
-            found[(band, vtune)] = (path, settle, stop)
+            # a run that halted before its stop is measured up to its last sample
+            found[(band, vtune)] = (path, settle, min(stop, last_time(path)))
     return found
 
 
@@ -467,13 +514,14 @@ def divided(path, level):
 
 
 def frequencies(runs, name, corner=None, dead_allowed=False, code=0, header=None, divide=None, levels=None,
-                stop=STOP):
+                stop=STOP, halt=True):
     """Frequency in Hz of each (band, vtune) run at range code, after the start-up, over LEAST_CYCLES cycles or
     more. A run with too few cycles is rerun once with a longer window; one still short is a Dead point where
     dead_allowed, and fails the bench otherwise. header, where given, replaces the corner's header file, and
     corner then holds the vdd that it sets. divide, a Divide, judges the fb periods of every point. levels, a
     dict, gains the ring_levels of every live point as {(code, band, vtune): figures}. stop ends the first
-    window."""
+    window; a point without divide halts at RISES_AFTER_SETTLE rises where halt is set, and runs to stop where
+    not."""
     corner = corner or common.corner()
     folder = common.workdir()
     for old in folder.glob(f"{name}_*.txt"):
@@ -486,7 +534,7 @@ def frequencies(runs, name, corner=None, dead_allowed=False, code=0, header=None
     found = {}
     again = {}
     divider = divide is not None
-    for (band, vtune), (path, settle, stop) in sessions(first, name, corner, state, code, header, divider).items():
+    for (band, vtune), (path, settle, stop) in sessions(first, name, corner, state, code, header, divider, halt).items():
         cycles, frequency = measured(path, band, vtune, settle, stop, level)
         if cycles >= LEAST_CYCLES:
             found[(band, vtune)] = frequency
@@ -507,7 +555,7 @@ def frequencies(runs, name, corner=None, dead_allowed=False, code=0, header=None
 
     if again:
         for (band, vtune), (path, settle, stop) in sessions(again, f"{name}_long", corner, state, code, header,
-                                                            divider).items():
+                                                            divider, halt).items():
             cycles, frequency = measured(path, band, vtune, settle, stop, level)
             if divider:
                 divide.add(band, vtune, code, divided(path, level) if cycles >= LEAST_CYCLES else None)
@@ -629,14 +677,20 @@ def run():
     trials = {}
     code = searched_range(corner, divide, trials)
 
-    # every band at the window's ends and at vmid, and beside them every band at vmid one range up for the swing
+    # Every band at the window's ends and at vmid, and beside them every band at vmid one range up for the swing.
+    # The divider is judged at the band range's ends, its lowest and highest frequencies, as at the crossings;
+    # the other points give a frequency and a swing alone, and halt once they have them.
     runs = [(band, vtune) for band in range(BANDS) for vtune in window]
+    ends = [(0, window[0]), (0, VMID), (BANDS - 1, VMID), (BANDS - 1, window[2])]
+    inner = [point for point in runs if point not in ends]
     levels = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        main = pool.submit(frequencies, runs, "osc_bands", corner, True, code, None, divide, levels)
-        upper = pool.submit(swing_points, corner, code + 1, divide, levels) if code + 1 < RANGES else None
-        found = main.result()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        edge = pool.submit(frequencies, ends, "osc_ends", corner, True, code, None, divide, levels)
+        main = pool.submit(frequencies, inner, "osc_bands", corner, True, code, None, None, levels)
+        upper = pool.submit(swing_points, corner, code + 1, None, levels) if code + 1 < RANGES else None
+        measured_points = dict(zip(ends, edge.result())) | dict(zip(inner, main.result()))
         above = upper.result() if upper else []
+    found = [measured_points[point] for point in runs]
     report_swing(levels, [value for value in found + above if not live(value)])
     table = {band: found[3 * band:3 * band + 3] for band in range(BANDS)}
     path = common.workdir() / "osc_points.txt"
@@ -670,7 +724,7 @@ def run():
 
     candidates = [band for band in table if live(table[band][1])]
     if candidates:
-        kv(corner, code, table, candidates, divide)
+        kv(corner, code, table, candidates)
     else:
         common.withhold("kv_ghz_per_v", "no band oscillates at vmid")
     divide.report()
@@ -697,11 +751,13 @@ def report_swing(levels, dead):
     common.report("swing_max_v", max(figures["swing"] for figures in levels.values()))
 
 
-def kv(corner, code, table, candidates, divide):
-    """Kv of the band nearest the target, from two runs either side of vmid."""
+def kv(corner, code, table, candidates):
+    """Kv of the band nearest the target, from two runs either side of vmid. Both run on to STOP, fourteen cycles
+    at 4 GHz, and do not halt at six: their frequencies differ by about 3%, so each one's scatter comes about 35
+    times larger into Kv."""
     band = min(candidates, key=lambda b: abs(table[b][1] - TARGET))
     low, high = frequencies([(band, VMID - KV_OFFSET), (band, VMID + KV_OFFSET)], "osc_kv", corner, dead_allowed=True,
-                            code=code, divide=divide)
+                            code=code, halt=False)
     common.report("band_4ghz", band)
     common.report("f_4ghz_band_vmid_ghz", table[band][1] / 1e9)
     if live(low) and live(high):

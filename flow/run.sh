@@ -6,7 +6,9 @@ set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="$(mkdir -p "$1" && cd "$1" && pwd)"
 : "${FLOW_HOME:?FLOW_HOME is not set}"
-orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1)
+# Four threads, since the detailed router takes most of the flow's time: a run of the flow bench with four gave
+# every figure to its last digit as CI's run with one did, and routed in 1.5 minutes against 5.8
+orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=4)
 export OCTAPHASE_ROOT="$root"
 
 "${orfs[@]}" finish > "$work/flow.log" 2>&1
