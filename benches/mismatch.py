@@ -25,7 +25,11 @@ MOST_FULL_RUNS = 3
 BAND_STEPS = 3           # bands a seed may move from the nominal one
 STEP = 2e-12             # runs whose phases are measured
 SEARCH_STEP = 5e-12      # runs that give a frequency alone, 50 steps a cycle at 4 GHz
-SETTLE = osc.SETTLE      # the ring's start-up from the kick, as in the osc bench
+# The ring's start-up and the converter's settling, left out of every window, earlier than the osc bench's
+# SETTLE: this bench runs at tt, ss and ff alone, near 4 GHz, and in the clean-clone CI run of 4a31ace a
+# straight-line fit of vcn or vcp from 0.6 ns moved 0.55 mV at most over any run (ff, range 2, band 8 of the
+# nominal search; 0.06 mV at tt and 0.03 at ss), against osc.CONVERTER_DRIFT's 1 mV.
+SETTLE = 0.6e-9
 STOP = 2.6e-9            # eight cycles at 4 GHz after the start-up
 SEARCH_STOP = 2.2e-9     # six and a half cycles at 4 GHz after the start-up
 PHASES = tuple(f"v(ph{k})" for k in range(8))

@@ -28,16 +28,16 @@ CONVERTER_NODES = ("amp", "amid", "atail", "replica", "rtail", "vref", "vrefraw"
                    "vcas", "vcasm", "cp_enb", "tuned", "dummy", "sa", "sb", "pbias", "ig", "fixraw", "fix")
 DRIFT_SUPPLIES = (0.665, 0.70, 0.735)
 STEP = 5e-12
-# Ring start-up from the kick, left out of the frequency. Over the 69 points of an osc bench run at tt, six cycles
-# from 0.6 ns gave the frequency of six cycles from 1.0 ns within 0.18% (the scatter of the ring's period from one
-# cycle to the next; -0.008% on average), and from 0.6 ns vcn and vcp moved by 0.06 mV at most and the ring's low
-# level by under 0.1 mV against a window from 1.0 ns.
-SETTLE = 0.6e-9
-STOP = 4.2e-9            # fourteen cycles at 4 GHz after SETTLE, five down to 1.4 GHz
+# The ring's start-up from the kick and the converter's settling, left out of every window. Once the hold opens
+# (HOLD_RELEASE), vcp settles from the converter's own operating point to its level in the running clock path, up
+# to 2.8 mV away, with a time constant of about 0.3 ns. At ff with passives +20% (range 4, the edges bench in the
+# clean-clone CI run of 4a31ace) a straight-line fit of vcp moved 1.1 mV from 1.0 ns over the cycles at which a
+# frequency-only run halts, against the 1 mV of CONVERTER_DRIFT, and 0.55 mV from 1.2 ns.
+SETTLE = 1.2e-9
+STOP = 4.2e-9            # twelve cycles at 4 GHz after SETTLE, five down to 1.7 GHz
 LEAST_CYCLES = 5
 RISES_AFTER_SETTLE = LEAST_CYCLES + 2   # a run that gives a frequency alone halts at this many ph0 rises, a
                                         # cycle more than it needs, so a rise on its last sample still leaves five
-SWING_STOP = 3.0e-9      # nine cycles at 4 GHz after SETTLE, five down to 2.1 GHz
 CONVERTER_DRIFT = 1e-3   # vcn and vcp must move less than this over the window
 HOLD_RELEASE = 0.3e-9    # vcn and vcp are held at their operating point until then
 SIGNAL = "v(ph0)"
@@ -731,9 +731,9 @@ def run():
 
 
 def swing_points(corner, code, divide, levels):
-    """Every band at vmid at one range code, for the ring's swing alone, over a shorter window."""
+    """Every band at vmid at one range code, for the ring's swing alone."""
     return frequencies([(band, VMID) for band in range(BANDS)], f"swing_range{code}", corner, dead_allowed=True,
-                       code=code, divide=divide, levels=levels, stop=SWING_STOP)
+                       code=code, divide=divide, levels=levels)
 
 
 def report_swing(levels, dead):
@@ -789,16 +789,16 @@ def run_edges():
 def run_crossing(corner, code, divide, swing):
     """The band range's ends at a crossing, with every band at vmid of the searched range and the next one up for
     the ring's swing where swing is set. The doubled-wire runs take the ends alone. The divider is judged on the
-    ends, the lowest and highest frequencies of the range; the swing's other points stop at SWING_STOP, since a
-    complete fb period would take them past it."""
+    ends, the lowest and highest frequencies of the range; the swing's other points halt once they have their
+    cycles."""
     top = BANDS - 1
     ends = [(0, MARGIN), (0, VMID), (top, VMID), (top, corner["vdd"] - MARGIN)]
     inner = [(band, VMID) for band in range(1, top)] if swing else []
     levels = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         main = pool.submit(frequencies, ends, "osc_edges", corner, True, code, None, divide, levels)
-        middle = pool.submit(frequencies, inner, "osc_inner", corner, True, code, None, None, levels,
-                             SWING_STOP) if inner else None
+        middle = pool.submit(frequencies, inner, "osc_inner", corner, True, code, None, None, levels) \
+            if inner else None
         upper = pool.submit(swing_points, corner, code + 1, None, levels) if swing and code + 1 < RANGES else None
         found = main.result()
         between = middle.result() if middle else []

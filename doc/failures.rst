@@ -774,6 +774,19 @@ Control path without an operating point at ss with low passives
    leakage alone, which made the other control points hard to solve (Preset state without an operating point
    at trim 13). Not mended.
 
+Shortened oscillator windows inside the converter's settling
+   To cut CI's cost, the oscillator points that give a frequency alone were made to halt at six cycles and
+   to leave out 0.6 ns of start-up instead of 1 ns (0.6 ns had held at tt: six cycles from there gave the
+   frequency of six cycles from 1.0 ns within 0.18%, with vcn and vcp moving 0.06 mV). In the clean-clone CI
+   run of 4a31ace the ``model`` bench at ff (band 8 at range 0) and the ``edges`` bench at ff with passives
+   +20% (range 4, its range search) then stopped on the converter check, vcn or vcp moving 2.12 and 1.84 mV
+   over the window. Once the hold opens, vcp settles from the converter's own operating point to its level in
+   the running clock path, 2.3 to 2.8 mV higher at ff, with a time constant of about 0.3 ns, and a short
+   window early in that tail fits a steeper line than the 3.2 ns windows did (from 1.0 ns, 1.1 mV over a
+   halted point's cycles against 0.70 mV up to 4.2 ns). The oscillator benches now leave out 1.2 ns (0.55 mV
+   there). The mismatch bench keeps 0.6 ns, where its runs moved 0.55 mV at most in that CI run. The hold
+   value itself, the converter's operating point without the ring, is not mended.
+
 Speed bench stopped on its own decks
    ``make speed`` stopped at its first run: its ring deck instantiated ``pll_clock`` without including it, and
    its core deck set ``.ic`` on ring nodes named as they were before the ring moved into ``pll_clock``. The
