@@ -31,7 +31,7 @@ the review's findings and `doc/failures.rst` the design failures met so far.
 
 ## Results
 
-Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit 702eb47, from
+Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit 7ff9f1d, from
 the schematic or, where the run says so, from the loop model. The controller's slack comes from its routed
 layout with extracted parasitics; no analog block has a layout. The corners are tt (0.70 V, 25 °C), ss (0.665
 V, -40 °C, passives +20%) and ff (0.735 V, 85 °C, passives -20%); at this supply the low-threshold devices run
@@ -41,27 +41,27 @@ faster hot, so slow is cold and fast is hot.
 |---|---|---|---|---|---|
 | Range picked by the range search |  | 5 | 6 | 3 | osc, schematic |
 | Lowest covered frequency (GHz) | ≤ 3.5 | 2.600 | 2.418 | 2.730 | osc, schematic |
-| Highest covered frequency (GHz) | ≥ 4.5 | 5.569 | 5.477 | 5.597 | osc, schematic |
-| Adjacent-band overlap (%) | ≥ 20 | 87.3 | 89.2 | 85.8 | osc, schematic |
+| Highest covered frequency (GHz) | ≥ 4.5 | 5.570 | 5.477 | 5.598 | osc, schematic |
+| Adjacent-band overlap (%) | ≥ 20 | 87.2 | 89.2 | 85.8 | osc, schematic |
 | Ring's lowest single-ended swing (V) | ≥ 0.276 (project) | 0.333 | 0.320 | 0.338 | osc, schematic |
-| Largest band step (%) | ≤ 5 (project) | 4.60 | 4.59 | 4.58 | osc, schematic |
-| Kv near vmid (GHz/V) | 2.5 to 3.5 (project) | 2.96 | 3.15 | 2.70 | osc, schematic |
-| Band span (% of its centre) | ≥ 25 (project) | 28.5 | 32.4 | 26.0 | osc, schematic |
-| Frequency over -40 to 85 °C at a fixed setting (%) | ≤ 6 (project) | 2.55 | 5.26 | 0.51 | edges, schematic |
-| Supply pushing (%/%) | ≤ 1 (project) | 0.17 | 0.12 | 0.14 | edges, schematic |
-| Bandwidth over the three rates (MHz), least | ≥ 6 | 7.49 | 6.67 | 8.04 | model, pump through the detector |
-| Bandwidth over the three rates (MHz), largest | ≤ 15 | 8.39 | 7.31 | 8.20 | model, pump through the detector |
-| Phase margin (deg) | ≥ 55 | 67.4 | 68.1 | 65.0 | model, pump through the detector |
-| Integrated jitter, estimate (ps rms) | ≤ 4 (stretch 3) | 2.63 | 3.42 | 2.20 | model, from .noise and impulse sensitivity |
-| Lock time, worst case (µs) | ≤ 4 | 1.73 | 1.99 | 1.66 | model |
-| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.244 | 1.371 | 0.007 | loop, settling run |
-| Reference spur (dBc) | ≤ -35 | -74.0 | -75.3 | -66.4 | loop, unstepped transistor run in lock |
+| Largest band step (%) | ≤ 5 (project) | 4.59 | 4.59 | 4.56 | osc, schematic |
+| Kv near vmid (GHz/V) | 2.5 to 3.5 (project) | 2.94 | 3.16 | 2.71 | osc, schematic |
+| Band span (% of its centre) | ≥ 25 (project) | 28.6 | 32.4 | 26.0 | osc, schematic |
+| Frequency over -40 to 85 °C at a fixed setting (%) | ≤ 6 (project) | 2.48 | 5.27 | 0.50 | edges, schematic |
+| Supply pushing (%/%) | ≤ 1 (project) | 0.16 | 0.12 | 0.13 | edges, schematic |
+| Bandwidth over the three rates (MHz), least | ≥ 6 | 7.85 | 6.61 | 8.06 | model, pump through the detector |
+| Bandwidth over the three rates (MHz), largest | ≤ 15 | 8.40 | 7.29 | 8.67 | model, pump through the detector |
+| Phase margin (deg) | ≥ 55 | 67.4 | 68.2 | 65.1 | model, pump through the detector |
+| Integrated jitter, estimate (ps rms) | ≤ 4 (stretch 3) | 2.84 | 3.42 | 2.21 | model, from .noise and impulse sensitivity |
+| Lock time, worst case (µs) | ≤ 4 | 1.72 | 1.99 | 1.66 | model |
+| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.241 | 1.432 | 0.004 | loop, settling run |
+| Reference spur (dBc) | ≤ -35 | -75.4 | -75.2 | -67.4 | loop, unstepped transistor run in lock |
 | Power, all phases loaded (mW) | ≤ 20 at tt | 14.01 | 11.66 | 17.64 | loop, unstepped transistor run in lock |
-| Model against transistors, step response (%) | ≤ 20 | 5.0 | 4.2 | 7.3 | loop, two transistor runs and the model |
-| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.401 | 1.978 | 1.491 | mismatch, schematic |
-| Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.06 | 48.09 | 47.91 | mismatch, schematic |
-| Highest duty cycle, 20 seeds (%) | ≤ 55 | 49.78 | 51.25 | 49.43 | mismatch, schematic |
-| Lowest swing of the 20 seeds (V) | ≥ 0.276 (project) | 0.333 | 0.292 | 0.352 | mismatch, schematic |
+| Model against transistors, step response (%) | ≤ 20 | 3.9 | 3.7 | 10.9 | loop, two transistor runs and the model |
+| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.392 | 1.972 | 1.501 | mismatch, schematic |
+| Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.07 | 48.11 | 47.91 | mismatch, schematic |
+| Highest duty cycle, 20 seeds (%) | ≤ 55 | 49.77 | 51.25 | 49.43 | mismatch, schematic |
+| Lowest swing of the 20 seeds (V) | ≥ 0.276 (project) | 0.333 | 0.291 | 0.352 | mismatch, schematic |
 | Setup slack, slow and fast libraries, 5% derate (ns) | ≥ 0 | 0.0828 | | | flow, routed controller |
 | Hold slack, slow and fast libraries, 5% derate (ns) | ≥ 0 | 0.0175 | | | flow, routed controller |
 | Detailed routing violations | 0 | 0 | | | flow, routed controller |
@@ -74,17 +74,17 @@ every corner, and the 3 ps stretch at tt and ff. The flow's rows are one run tha
 at the kit's slow and fast libraries (SS at 0.63 V and 100 °C, FF at 0.77 V and 25 °C), so they stand in the
 tt column alone.
 
-The run ended SIGNOFF PASS with exit 0 in 59.4 minutes: the lock check passed, 85 of 85 spec items
+The run ended SIGNOFF PASS with exit 0 in 37.1 minutes: the lock check passed, 85 of 85 spec items
 passed, and each of the four planted faults failed its row (below). signoff's verdict covers the rows that it
 holds. The project's own open items, under keys without a colon in `signoff/pending`, are outside it, and
 `make test` prints them before the run. They are:
 - In lock the pump gives 0.79 to 0.82 of its held-on current at ss (trim 13), 0.91 to 0.92 at tt and 0.95
-  to 0.97 at ff. With that current the least bandwidth is 6.67 MHz at ss, and at the crossings of ss with
+  to 0.97 at ff. With that current the least bandwidth is 6.61 MHz at ss, and at the crossings of ss with
   85 °C and with passives -20% it falls to 5.27 and 5.97 MHz, under the 6 MHz limit.
 - `make crossings` also gives Kv of 2.496 GHz/V and a band span of 22.1% at ss, 85 °C, just short of the
   project's rows, and the loop bench stops at ss with passives -20% (no operating point for its preset
   state). `make doubled-wire` has not been rerun on this clock path.
-- CI's cost, 390 core-minutes in 59.4 minutes, is over the 240 core-minutes aimed at (the benches'
+- CI's cost, 263 core-minutes in 37.1 minutes, is over the 240 core-minutes aimed at (the benches'
   own figures below).
 - The transistor loop at N = 14 and 18 is not built yet.
 
@@ -137,41 +137,43 @@ the step gives the spur and the power.
 CI aims at 30 minutes on 8 cores, 240 core-minutes, and must stay under 60. Each bench and each fault has a
 budget in core-minutes for the three corners together and prints its own cost (`core_minutes`, processor time
 of the bench and every process it waited for) at every corner. Every ngspice run first takes one of the
-machine's slots, one a core, and the loop bench's runs are served first. The flow runs ORFS on one core beside
-them. The measured column is from the run above.
+machine's slots, one a core, and the loop bench's runs are served first. The flow runs ORFS on four threads
+beside them. The measured column is from the run above.
 
 | Bench | Runs a corner | Budget, three corners | Measured |
 |---|---|---|---|
-| `osc` | range search (3 or 4 points), 48 oscillator points and 16 one range up, Kv, each on to a complete fb period | 48 | **23.8 + 23.4 + 24.1 = 71.3** |
-| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **57.1** |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **3.1 + 3.0 + 3.0 = 9.0** |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **4.3 + 4.0 + 4.0 = 12.2** |
-| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 40 | **18.0 + 17.1 + 18.1 = 53.2** |
-| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 54 | 17.8 + 18.0 + 17.6 = 53.4 |
-| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **12.6 + 12.3 + 12.2 = 37.1** |
-| `loop`, transistor runs | one 24 ns open run and two 82 ns runs in lock of the whole core | 32 | **17.6 + 17.6 + 19.6 = 54.8** |
+| `osc` | range search (3 or 4 points) and the band range's 4 end points on to a complete fb period, 44 more oscillator points and 16 one range up halted at six cycles, 2 Kv points | 36 | 12.0 + 11.8 + 11.7 = 35.5 |
+| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **40.3** |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | 2.2 + 2.3 + 2.3 = 6.8 |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | 2.7 + 2.6 + 2.7 = 7.9 |
+| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 32 | 11.1 + 10.7 + 10.2 = 32.0 |
+| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 36 | 11.9 + 12.3 + 11.3 = 35.5 |
+| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | 9.2 + 9.7 + 8.8 = 27.7 |
+| `loop`, transistor runs | one 24 ns open run and two 74 ns runs in lock of the whole core | 32 | **12.7 + 12.5 + 12.9 = 38.1** |
 | `logic` | Icarus reset test and 473 cases of the logic bench, once | 1 | 0.1 |
-| `flow` | ORFS from synthesis to the routed block, then timing at two libraries, once | 8 | **8.7** |
-| fault `ripple_capacitor_tenfold` | the `margin` bench on the patched copy | 10 | **3.9 + 4.1 + 3.3 = 11.3** |
-| fault `band_leg_weight` | the `order` bench on the patched copy | 8 | **3.2 + 3.1 + 2.4 = 8.7** |
-| fault `band_search_comparison` | the model rebuilt, then the `logic` bench, once | 1 | 0.7 |
-| fault `sdc_period_in_ns` | the `flow` bench on the patched copy, once | 12 | **12.7** |
-| all (the whole run, 59.4 minutes) | | 240 | **390** (without the block decks) |
+| `flow` | ORFS from synthesis to the routed block on four threads, then timing at two libraries, once | 8 | 7.4 |
+| fault `ripple_capacitor_tenfold` | the `margin` bench on the patched copy | 10 | 2.8 + 2.9 + 2.6 = 8.3 |
+| fault `band_leg_weight` | the `order` bench on the patched copy | 8 | 2.6 + 2.5 + 2.6 = 7.7 |
+| fault `band_search_comparison` | the model rebuilt, then the `logic` bench, once | 1 | 0.5 |
+| fault `sdc_period_in_ns` | the `flow` bench on the patched copy, once | 12 | **14.9** |
+| all (the whole run, 37.1 minutes) | | 240 | **263** (without the block decks) |
 
-The `edges` bench's cost is 5.6 core-minutes at tt, 25.6 at ss and 25.8 at ff, since the crossings and the
-doubled wires run with the corners (tt 3.0 and doubled wires 2.6; ss 3.0, doubled wires 2.9, ss at 85 °C 9.2
-and ss with passives -20% 10.5; ff 3.1, doubled wires 2.8, ff at -40 °C 13.8 and ff with passives +20% 6.2).
-At a crossing the divider is judged on the range search and the band-end points, and the inner bands and the
-next range up, which serve the swing rows alone, stop at 3.0 ns. The mismatch bench's full runs end at 3.0 ns,
-eight cycles at 4 GHz after the start-up, at a 2 ps step.
+The three corners are given in the order tt, ss, ff. The `edges` bench's cost is 4.3 core-minutes at tt, 17.9
+at ss and 18.1 at ff, since the crossings and the doubled wires run with the corners (tt 2.2 and doubled wires
+2.1; ss 2.1, doubled wires 2.1, ss at 85 °C 6.7 and ss with passives -20% 7.0; ff 2.3, doubled wires 2.1, ff
+at -40 °C 9.2 and ff with passives +20% 4.5). An oscillator point whose divider is not judged, which gives a
+frequency and the ring's swing alone, halts at ph0's seventh rise after its 1.2 ns start-up; the points whose
+divider count is judged (range search, band-range ends, drift, headroom, bands 7 and 8) run on until fb has
+risen twice. The mismatch bench's full runs end at 2.6 ns, eight cycles at 4 GHz after its 0.6 ns start-up,
+at a 2 ps step. The in-lock runs give the pump three reference cycles before the step and ten after it.
 
 Each bench's folder lists its ngspice runs with their processor minutes (`run_minutes.txt`). Over the rows'
-benches they add up to 346 core-minutes: oscillator points of the clock path 196 (57%), the loop's three
-transistor runs of the whole core 55 (16%), the mismatch seeds' runs 44 (13%), block, noise and
-operating-point runs 31 (9%), and the settling runs 20 (6%). The faults add 33 core-minutes to the rows' 357;
-they start together once the rows are done, and the flow of `sdc_period_in_ns` on its single core ends the
-run. The run took 59.4 minutes on 8 cores, just under the 60 that CI must stay under, and 390 core-minutes,
-over the 240 aimed at. The budgets above add up to 278 with the flow and the faults.
+benches they add up to 223 core-minutes: oscillator points of the clock path 114 (51%), the loop's three
+transistor runs of the whole core 38 (17%), the mismatch seeds' runs 30 (13%), block, noise and
+operating-point runs 25 (11%), and the settling runs 16 (7%). The faults add 31 core-minutes to the rows' 231;
+they start together once the rows are done, and took 6.5 minutes of the run. The run took 37.1 minutes on 8
+cores and 263 core-minutes, over the 240 aimed at. The budgets above add up to 240 with the flow and the
+faults; the `edges` bench, the loop's transistor runs and the SDC fault are over theirs.
 
 ## Layout
 
