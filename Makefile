@@ -4,7 +4,8 @@ CONFIG  := signoff/octaphase.toml
 
 CORNER  ?= tt
 
-.PHONY: all setup tools model test tools-test model-test signoff loop whole-loop osc mismatch flow crossings doubled-wire tables speed plots clean
+.PHONY: all setup tools model test tools-test model-test signoff loop whole-loop osc mismatch flow crossings doubled-wire \
+	clkwire2 wire2 wholeloop-clkwire2 wholeloop-wire2 tables speed plots clean
 
 all: tools model
 
@@ -59,12 +60,16 @@ flow: setup
 
 # The doubled-wire rerun, outside CI: the clock path's wire loads doubled (delay cells, D2S, phase buffers and
 # their routes), then every wire load doubled for comparison, each with the whole loop at tt. A failing bench
-# does not stop the others; every figure and failure is in each folder's spec/table.md and logs.
-doubled-wire: tools model
-	-$(SIGNOFF) sim $(CONFIG) osc loop model mismatch --corner tt,ss,ff --at clkwire=2 --out build/signoff/clkwire2
-	-$(SIGNOFF) sim $(CONFIG) wholeloop --corner tt --at clkwire=2 --out build/signoff/wholeloop_clkwire2
-	-$(SIGNOFF) sim $(CONFIG) osc loop model mismatch --corner tt,ss,ff --at wire=2 --out build/signoff/wire2
-	-$(SIGNOFF) sim $(CONFIG) wholeloop --corner tt --at wire=2 --out build/signoff/wholeloop_wire2
+# does not stop the others; every figure and failure is in each folder's spec/table.md and logs. The four parts
+# can run at once (make -j 4 doubled-wire), since every ngspice run takes one of the machine's slots.
+doubled-wire: clkwire2 wholeloop-clkwire2 wire2 wholeloop-wire2
+
+clkwire2 wire2: tools model
+	-$(SIGNOFF) sim $(CONFIG) osc loop model mismatch --corner tt,ss,ff --at $(subst 2,,$@)=2 --out build/signoff/$@
+
+wholeloop-clkwire2 wholeloop-wire2: tools model
+	-$(SIGNOFF) sim $(CONFIG) wholeloop --corner tt --at $(subst 2,,$(subst wholeloop-,,$@))=2 \
+		--out build/signoff/$(subst -,_,$@)
 
 # The oscillator, loop and model benches at the four crossings of the corners, outside CI: the other diagonal of
 # temperature, and the passives against the process

@@ -267,12 +267,8 @@ def deck(runs, vdd, vtune, state, name, code=0, header=None, divider=False, halt
 def run_to_ring_rises(step, settle, stop, level):
     """A transient that halts once ph0 has risen RISES_AFTER_SETTLE times after settle, or at stop where it has
     not. The halts are on ph0's own crossings, which set no breakpoint, so every sample up to the last is as a run
-    to stop would have it. The rises are counted from the samples with vector sums, as in run_to_fb_edges."""
-    count = [f"let ringhigh = v(ph0) gt {level:.4f}",
-             "let samples = length(time)",
-             "let ringrise = ringhigh[1,samples-1] gt ringhigh[0,samples-2]",
-             f"let ringinside = ringrise and (time[1,samples-1] ge {settle:.4e})",
-             "let ringrises = mean(ringinside) * length(ringinside)",
+    to stop would have it."""
+    count = [*ring_rise_count(settle, level),
              "let ringnow = ringhigh[samples-1]",
              "let ended = time[samples-1]"]
     return [f"stop when v(ph0) > {level:.4f}",
@@ -292,6 +288,16 @@ def run_to_ring_rises(step, settle, stop, level):
             "delete all"]
 
 
+def ring_rise_count(settle, level):
+    """Control lines that count ph0's rises after settle in ringrises, from the samples with vector sums, since a
+    failed meas prints an error that voids the run."""
+    return ["let samples = length(time)",
+            f"let ringhigh = v(ph0) gt {level:.4f}",
+            "let ringrise = ringhigh[1,samples-1] gt ringhigh[0,samples-2]",
+            f"let ringinside = ringrise and (time[1,samples-1] ge {settle:.4e})",
+            "let ringrises = mean(ringinside) * length(ringinside)"]
+
+
 def last_time(path):
     """The time of a waveform file's last sample, where a run that halted early ends."""
     with open(path, "rb") as file:
@@ -307,8 +313,7 @@ def last_time(path):
 def run_to_fb_edges(step, settle, stop, level):
     """A transient that releases the divider on a ph0 low half-cycle, halts at stop and then, where the ring gave
     LEAST_CYCLES rises in its window, resumes until fb has risen twice after HOLD_RELEASE. The halt at stop leaves
-    every sample up to stop as a run that ends there would have them. The rises are counted from the samples with
-    vector sums, since a failed meas prints an error that voids the run."""
+    every sample up to stop as a run that ends there would have them."""
     reach = settle + (stop - settle) * DIVIDE_REACH
     # stop is set from the first step too, so the window's end is a breakpoint of the whole run
     return ["alter vd_release dc=1",
@@ -316,11 +321,7 @@ def run_to_fb_edges(step, settle, stop, level):
             f"stop when time > {stop:.4e}",
             f"tran {step:.3e} {max(stop, reach):.4e} uic",
             *divider_release(stop, level),
-            "let samples = length(time)",
-            f"let ringhigh = v(ph0) gt {level:.4f}",
-            "let ringrise = ringhigh[1,samples-1] gt ringhigh[0,samples-2]",
-            f"let ringinside = ringrise and (time[1,samples-1] ge {settle:.4e})",
-            "let ringrises = mean(ringinside) * length(ringinside)",
+            *ring_rise_count(settle, level),
             f"let fbhigh = v(fb) gt {level:.4f}",
             "let fbrise = fbhigh[1,samples-1] gt fbhigh[0,samples-2]",
             f"let fbinside = fbrise and (time[1,samples-1] ge {HOLD_RELEASE:.4e})",

@@ -8,8 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = {"normal": ["build/signoff/octaphase"],
-        "clock": ["build/signoff/clkwire2", "build/signoff/clkwire2_rerun"],
-        "every": ["build/signoff/wire2", "build/signoff/wire2_rerun"]}
+        "clock": ["build/signoff/clkwire2"],
+        "every": ["build/signoff/wire2"]}
 BENCHES = ("osc", "loop", "model", "mismatch")
 CORNERS = ("tt", "ss", "ff")
 
