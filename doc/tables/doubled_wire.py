@@ -15,11 +15,11 @@ CORNERS = ("tt", "ss", "ff")
 
 
 def rows():
-    """Every row that the rerun benches judge, in the order of the configuration, with its limits."""
+    """Every row that the rerun benches judge, stretch goals too, in the order of the configuration."""
     found = []
     for name in ("signoff/octaphase.limits.toml", "signoff/octaphase.toml"):
         for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
-            if row["figure"].split(".")[0] in BENCHES and not row.get("at") and not row.get("stretch"):
+            if row["figure"].split(".")[0] in BENCHES and not row.get("at"):
                 found.append(row)
     return found
 
@@ -66,6 +66,8 @@ def main():
              "     - All wires x2", "     - Margin, normal", "     - Margin, clock x2", "     - Shift"]
     for row in rows():
         limit = (f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}") + f" {row.get('unit', '')}"
+        if row.get("stretch"):
+            limit = f"{limit.strip()} (stretch)"
         for corner in row.get("corners", CORNERS):
             values = {key: run.get((row["figure"], corner)) for key, run in runs.items()}
             if not any(values.values()):

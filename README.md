@@ -83,7 +83,7 @@ holds. The project's own open items, under keys without a colon in `signoff/pend
   85 °C and with passives -20% it falls to 5.27 and 5.97 MHz, under the 6 MHz limit.
 - `make crossings` also gives Kv of 2.496 GHz/V and a band span of 22.1% at ss, 85 °C, just short of the
   project's rows, and the loop bench stops at ss with passives -20% (no operating point for its preset
-  state). `make doubled-wire` has not been rerun on this clock path.
+  state).
 - CI's cost, 263 core-minutes in 37.1 minutes, is over the 240 core-minutes aimed at (the benches'
   own figures below).
 - The transistor loop at N = 14 and 18 is not built yet.
@@ -92,6 +92,11 @@ The whole loop on transistors (`make whole-loop`) locks from the preset at every
 (runs of commits 31996ad at tt and 9440758 at ss and ff, the circuits of the CI run): within 5 ps after 471,
 548 and 208 ns, lock errors of 0.28, 1.09 and 0.01 ps over the last 20 cycles, spurs of -65.8, -68.5 and
 -66.4 dBc, 14.01, 11.66 and 17.64 mW, about 78 core-minutes a corner.
+
+With the clock path's wire loads doubled, and again with every wire load doubled (`make doubled-wire` on
+commit 5c9c39f, the circuits of the CI run), every row of the `osc`, `loop`, `model` and `mismatch` benches
+is met at every corner and the whole loop locks from the preset at tt. The largest shift is the reference spur,
+-65.9 dBc at tt against -75.4. The datasheet tabulates each row's margin with both settings.
 
 ## Commands
 
@@ -112,8 +117,9 @@ as CI does at the typical corner, `make osc` the oscillator bench, `make mismatc
 crossings` the oscillator, loop and model benches at the four crossings of the corners, and `make speed`
 measures ngspice's speed on this kit, and `make flow` runs the controller through ORFS as CI does. `make
 doubled-wire` reruns the `osc`, `loop`, `model` and `mismatch` benches at every corner and the whole loop at
-tt with the clock path's wire loads doubled, then with every wire load doubled, and `make tables` writes the
-datasheet's table of the margins' shifts from those runs.
+tt with the clock path's wire loads doubled, then with every wire load doubled (`make -j 4 doubled-wire` runs
+the four parts at once, 57 minutes on 8 cores), and `make tables` writes the datasheet's table of the margins'
+shifts from those runs and CI's run folder.
 
 The project needs the `signoff` command, the project's sign-off tool, installed on the machine. Only its last
 line `SIGNOFF PASS` means signed off. A row of its own standing in `signoff/pending` (a key with a colon)
