@@ -24,7 +24,7 @@ the covering part is not built yet, or misses, the row says so and the item stan
        every corner, from block runs at that corner (rows ``bandwidth_low``, ``bandwidth_high``,
        ``phase_margin``). The planted fault ``ripple_capacitor_tenfold`` (C2 typed 2.5 pF) fails the
        ``margin`` bench's ``phase_margin_n16`` (35.9, 34.1 and 38.9 deg at tt, ss and ff against 55, in the
-       clean-clone CI run of 7ff9f1d). The crossings: ``make crossings`` (``crossings_run`` pending).
+       clean-clone CI run of adbf423). The crossings: ``make crossings`` (``crossings_run`` pending).
    * - R2
      - Counting divider outputs over 128 cycles gave D = 11 to 31, so the trim rounding and count
        quantisation spread the loop gain from 0.72 to 1.40 of nominal.
@@ -44,7 +44,7 @@ the covering part is not built yet, or misses, the row says so and the item stan
        wires doubled, all met in CI. With every wire doubled the ``osc`` bench meets both at every corner
        (``make doubled-wire`` on 5c9c39f, outside CI). The search at band 0 and band 15: the ``logic`` bench, which the planted fault
        ``band_search_comparison`` (the search's too_fast comparison inverted) fails with 1307 failed
-       checks (clean-clone CI run of 7ff9f1d).
+       checks (clean-clone CI run of adbf423).
    * - R4
      - A band leg drawn at the weight of the one below still left 25% overlap, so the planted fault could
        not fail a minimum-overlap row.
@@ -53,7 +53,7 @@ the covering part is not built yet, or misses, the row says so and the item stan
        b's.
      - ``measure bands`` computes it, with tests of a non-monotonic table, and the planted fault
        ``band_leg_weight`` (leg 3 drawn with leg 2's sizes) fails the ``order`` bench's ``band_order_78``
-       with an overlap of 0% at tt, ss and ff (clean-clone CI run of 7ff9f1d).
+       with an overlap of 0% at tt, ss and ff (clean-clone CI run of adbf423).
    * - R5
      - An 8-fin input pair gives about 1.0 ps per crossing, so the worst of 160 spacings would be near
        4.7 ps against 2.5 ps.
@@ -218,10 +218,10 @@ what covers them now:
      - The ``loop`` bench runs both transistor runs at once, beside the settling run. The ``order`` bench
        (bands 7 and 8 alone, row ``band_order_78``) and the ``margin`` bench (phase margin at N = 16, row
        ``phase_margin_n16``) are the short benches for the band-leg and ripple-capacitor faults, which cost
-       7.7 and 8.3 core-minutes over the three corners in the clean-clone CI run of 7ff9f1d; the search fault
-       reruns the ``logic`` bench and the SDC fault the ``flow`` bench (0.5 and 14.9 core-minutes). That run
+       6.7 and 7.8 core-minutes over the three corners in the clean-clone CI run of adbf423; the search fault
+       reruns the ``logic`` bench and the SDC fault the ``flow`` bench (0.4 and 13.8 core-minutes). That run
        took 37.1 minutes. The README's bench table gives each bench's and each fault's budget and measured
-       cost; the budgets add up to 240 with the flow and the faults. Not met: the run cost 263
+       cost; the budgets add up to 240 with the flow and the faults. Not met: the run cost 261
        core-minutes, over the 240 (``ci_cost`` pending).
    * - R14
      - Six times the ring and four times the D2S leave 0.50 ps a crossing, about 2.4 ps worst spacing
@@ -272,7 +272,7 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - Rows ``osc_divide``, ``order_divide``, ``edges_divide`` and its crossing and doubled-wire rows: every fb
        period of 16 ring cycles at the range search and band-end points of the ``osc`` bench, at every point
        of the ``order`` bench and at the range search, drift, headroom and band-end points of the ``edges``
-       bench, at every corner and crossing (clean-clone CI run of 7ff9f1d; the ``osc`` bench judged every
+       bench, at every corner and crossing (clean-clone CI run of adbf423; the ``osc`` bench judged every
        point until then, every fb period of 16 in the run of 5408e2c). The ``divider`` deck at 7.17 GHz, 1.1
        times the 6.52 GHz of that first trial (``divider_count``, met).
    * - R18
@@ -311,10 +311,10 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - serious
      - CI runs the two-run substitute at every corner with the transistor runs in their own budget line, and
        the settling run's cost at ss is cut.
-     - The README's bench-cost table and CI's measured time. In the clean-clone CI run of 7ff9f1d the
-       settling run took 5.05 to 5.52 minutes of one core a corner and the three transistor runs, with three
-       reference cycles of the pump before the step and ten after it, 12.5 to 12.9. Not met: the whole run
-       cost 263 core-minutes in 37.1 minutes against the 240 aimed at (``ci_cost`` pending).
+     - The README's bench-cost table and CI's measured time. In the clean-clone CI run of adbf423 the
+       settling run took 5.10 to 5.70 minutes of one core a corner and the three transistor runs, with three
+       reference cycles of the pump before the step and ten after it, 13.0 to 13.3. Not met: the whole run
+       cost 261 core-minutes in 37.1 minutes against the 240 aimed at (``ci_cost`` pending).
    * - R22
      - Kv at ff (1.8 to 1.9 GHz/V) is a second cause, the swing amplifier running out of range, not the slow
        corner's.
@@ -358,4 +358,4 @@ The controller's physical flow turned up one more case. It is kept here with its
      - The ``flow`` bench's rows ``setup_slack``, ``hold_slack`` and ``route_violations`` (0.0828 ns,
        0.0175 ns and none), and the planted fault ``sdc_period_in_ns`` (the reference period written as 4
        in the ps SDC), which fails ``setup_slack`` at -2.357 ns, both in the clean-clone CI run of
-       7ff9f1d.
+       adbf423.

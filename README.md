@@ -31,7 +31,7 @@ the review's findings and `doc/failures.rst` the design failures met so far.
 
 ## Results
 
-Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit 7ff9f1d, from
+Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit adbf423, from
 the schematic or, where the run says so, from the loop model. The controller's slack comes from its routed
 layout with extracted parasitics; no analog block has a layout. The corners are tt (0.70 V, 25 °C), ss (0.665
 V, -40 °C, passives +20%) and ff (0.735 V, 85 °C, passives -20%); at this supply the low-threshold devices run
@@ -84,7 +84,7 @@ holds. The project's own open items, under keys without a colon in `signoff/pend
 - `make crossings` also gives Kv of 2.496 GHz/V and a band span of 22.1% at ss, 85 °C, just short of the
   project's rows, and the loop bench stops at ss with passives -20% (no operating point for its preset
   state).
-- CI's cost, 263 core-minutes in 37.1 minutes, is over the 240 core-minutes aimed at (the benches'
+- CI's cost, 261 core-minutes in 37.1 minutes, is over the 240 core-minutes aimed at (the benches'
   own figures below).
 - The transistor loop at N = 14 and 18 is not built yet.
 
@@ -148,26 +148,26 @@ beside them. The measured column is from the run above.
 
 | Bench | Runs a corner | Budget, three corners | Measured |
 |---|---|---|---|
-| `osc` | range search (3 or 4 points) and the band range's 4 end points on to a complete fb period, 44 more oscillator points and 16 one range up halted at six cycles, 2 Kv points | 36 | 12.0 + 11.8 + 11.7 = 35.5 |
-| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **40.3** |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | 2.2 + 2.3 + 2.3 = 6.8 |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | 2.7 + 2.6 + 2.7 = 7.9 |
-| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 32 | 11.1 + 10.7 + 10.2 = 32.0 |
-| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 36 | 11.9 + 12.3 + 11.3 = 35.5 |
-| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | 9.2 + 9.7 + 8.8 = 27.7 |
-| `loop`, transistor runs | one 24 ns open run and two 74 ns runs in lock of the whole core | 32 | **12.7 + 12.5 + 12.9 = 38.1** |
+| `osc` | range search (3 or 4 points) and the band range's 4 end points on to a complete fb period, 44 more oscillator points and 16 one range up halted at six cycles, 2 Kv points | 36 | 11.6 + 11.9 + 11.8 = 35.3 |
+| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **41.2** |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | 2.4 + 2.4 + 2.4 = 7.1 |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | 2.7 + 2.6 + 2.6 = 7.9 |
+| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 32 | 11.0 + 10.1 + 10.0 = 31.1 |
+| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 36 | 11.4 + 11.8 + 11.3 = 34.5 |
+| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | 9.1 + 9.8 + 9.0 = 27.9 |
+| `loop`, transistor runs | one 24 ns open run and two 74 ns runs in lock of the whole core | 32 | **13.0 + 13.3 + 13.3 = 39.6** |
 | `logic` | Icarus reset test and 473 cases of the logic bench, once | 1 | 0.1 |
-| `flow` | ORFS from synthesis to the routed block on four threads, then timing at two libraries, once | 8 | 7.4 |
-| fault `ripple_capacitor_tenfold` | the `margin` bench on the patched copy | 10 | 2.8 + 2.9 + 2.6 = 8.3 |
-| fault `band_leg_weight` | the `order` bench on the patched copy | 8 | 2.6 + 2.5 + 2.6 = 7.7 |
-| fault `band_search_comparison` | the model rebuilt, then the `logic` bench, once | 1 | 0.5 |
-| fault `sdc_period_in_ns` | the `flow` bench on the patched copy, once | 12 | **14.9** |
-| all (the whole run, 37.1 minutes) | | 240 | **263** (without the block decks) |
+| `flow` | ORFS from synthesis to the routed block on four threads, then timing at two libraries, once | 8 | 7.3 |
+| fault `ripple_capacitor_tenfold` | the `margin` bench on the patched copy | 10 | 2.6 + 2.6 + 2.6 = 7.8 |
+| fault `band_leg_weight` | the `order` bench on the patched copy | 8 | 2.2 + 2.2 + 2.2 = 6.7 |
+| fault `band_search_comparison` | the model rebuilt, then the `logic` bench, once | 1 | 0.4 |
+| fault `sdc_period_in_ns` | the `flow` bench on the patched copy, once | 12 | **13.8** |
+| all (the whole run, 37.1 minutes) | | 240 | **261** (without the block decks) |
 
-The three corners are given in the order tt, ss, ff. The `edges` bench's cost is 4.3 core-minutes at tt, 17.9
-at ss and 18.1 at ff, since the crossings and the doubled wires run with the corners (tt 2.2 and doubled wires
-2.1; ss 2.1, doubled wires 2.1, ss at 85 °C 6.7 and ss with passives -20% 7.0; ff 2.3, doubled wires 2.1, ff
-at -40 °C 9.2 and ff with passives +20% 4.5). An oscillator point whose divider is not judged, which gives a
+The three corners are given in the order tt, ss, ff. The `edges` bench's cost is 4.6 core-minutes at tt, 18.0
+at ss and 18.7 at ff, since the crossings and the doubled wires run with the corners (tt 2.4 and doubled wires
+2.2; ss 2.2, doubled wires 2.3, ss at 85 °C 6.4 and ss with passives -20% 7.1; ff 2.5, doubled wires 2.2, ff
+at -40 °C 9.5 and ff with passives +20% 4.5). An oscillator point whose divider is not judged, which gives a
 frequency and the ring's swing alone, halts at ph0's seventh rise after its 1.2 ns start-up; the points whose
 divider count is judged (range search, band-range ends, drift, headroom, bands 7 and 8) run on until fb has
 risen twice. The mismatch bench's full runs end at 2.6 ns, eight cycles at 4 GHz after its 0.6 ns start-up,
@@ -175,10 +175,10 @@ at a 2 ps step. The in-lock runs give the pump three reference cycles before the
 
 Each bench's folder lists its ngspice runs with their processor minutes (`run_minutes.txt`). Over the rows'
 benches they add up to 223 core-minutes: oscillator points of the clock path 114 (51%), the loop's three
-transistor runs of the whole core 38 (17%), the mismatch seeds' runs 30 (13%), block, noise and
-operating-point runs 25 (11%), and the settling runs 16 (7%). The faults add 31 core-minutes to the rows' 231;
-they start together once the rows are done, and took 6.5 minutes of the run. The run took 37.1 minutes on 8
-cores and 263 core-minutes, over the 240 aimed at. The budgets above add up to 240 with the flow and the
+transistor runs of the whole core 40 (18%), the mismatch seeds' runs 29 (13%), block, noise and
+operating-point runs 24 (11%), and the settling runs 16 (7%). The faults add 29 core-minutes to the rows' 232;
+they start together once the rows are done, and took 6.0 minutes of the run. The run took 37.1 minutes on 8
+cores and 261 core-minutes, over the 240 aimed at. The budgets above add up to 240 with the flow and the
 faults; the `edges` bench, the loop's transistor runs and the SDC fault are over theirs.
 
 ## Layout
