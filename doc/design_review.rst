@@ -42,9 +42,9 @@ the covering part is not built yet, or misses, the row says so and the item stan
      - The ``osc`` bench prints both vmid figures, held by the project's rows ``band0_vmid`` and
        ``band15_vmid``, and the ``edges`` bench holds them at the four crossings and with the clock path's
        wires doubled, all met in CI. With every wire doubled the ``osc`` bench meets both at every corner
-       (``make doubled-wire`` on 5c9c39f, outside CI). The search at band 0 and band 15: the ``logic`` bench, which the planted fault
-       ``band_search_comparison`` (the search's too_fast comparison inverted) fails with 1307 failed
-       checks (clean-clone CI run of adbf423).
+       (``make doubled-wire`` on 5c9c39f, outside CI). The search at band 0 and band 15: the ``logic`` bench,
+       which the planted fault ``band_search_comparison`` (the search's too_fast comparison inverted) fails
+       with 1307 failed checks (clean-clone CI run of adbf423).
    * - R4
      - A band leg drawn at the weight of the one below still left 25% overlap, so the planted fault could
        not fail a minimum-overlap row.
