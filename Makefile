@@ -4,7 +4,7 @@ CONFIG  := signoff/octaphase.toml
 
 CORNER  ?= tt
 
-.PHONY: all setup tools model test tools-test model-test signoff loop whole-loop osc mismatch flow crossings doubled-wire \
+.PHONY: all setup tools model test tools-test model-test signoff loop whole-loop osc mismatch flow crossings held doubled-wire \
 	clkwire2 wire2 wholeloop-clkwire2 wholeloop-wire2 tables speed plots clean
 
 all: tools model
@@ -78,6 +78,11 @@ crossings: tools model
 	-$(SIGNOFF) sim $(CONFIG) osc loop model --corner ff --at temp=-40 --out build/signoff/crossing_ff_cold
 	-$(SIGNOFF) sim $(CONFIG) osc loop model --corner ss --at rscale=0.8 --at cscale=0.8 --out build/signoff/crossing_ss_low_passives
 	-$(SIGNOFF) sim $(CONFIG) osc loop model --corner ff --at rscale=1.2 --at cscale=1.2 --out build/signoff/crossing_ff_high_passives
+
+# The loop calibrated at one end of -40 to 85 C and held at the other, beside the loop run where it was calibrated,
+# at N = 14, 16 and 18 and every corner; CI runs the held loops at ss alone
+held: tools model
+	-$(SIGNOFF) sim $(CONFIG) heldends --corner tt,ss,ff --out build/signoff/held
 
 # ngspice speed on the kit, for the datasheet's simulation cost table
 speed: tools

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Octaphase command benches:
-python3 benches/bench.py osc|edges|order|loop|wholeloop|model|margin|mismatch|logic|flow|speed"""
+python3 benches/bench.py osc|edges|order|loop|wholeloop|model|margin|held|heldends|mismatch|logic|flow|speed"""
 import sys
 from pathlib import Path
 
@@ -40,6 +40,16 @@ def margin():
     bench.run()
 
 
+def held():
+    import held as bench
+    bench.run()
+
+
+def heldends():
+    import held as bench
+    bench.run(same_end=True)
+
+
 def mismatch():
     import mismatch as bench
     bench.run()
@@ -69,4 +79,5 @@ def wholeloop():
 
 if __name__ == "__main__":
     common.main({"osc": osc, "edges": edges, "order": order, "loop": loop, "wholeloop": wholeloop, "model": model,
-                 "margin": margin, "mismatch": mismatch, "logic": logic, "flow": flow, "speed": speed})
+                 "margin": margin, "held": held, "heldends": heldends,
+                 "mismatch": mismatch, "logic": logic, "flow": flow, "speed": speed})

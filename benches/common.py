@@ -87,6 +87,25 @@ def deck_head(title, header=None):
     return head
 
 
+def header_at(name, temp=None, vdd=None):
+    """A copy of the corner's header in the bench's folder with its temperature or supply changed, for a point
+    away from the corner's own; returns its path."""
+    original = env("SIGNOFF_HEADER")
+    text = open(original).read()
+    if temp is not None:
+        text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"{original} has {count} .temp lines, not one")
+    if vdd is not None:
+        text, count = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"{original} has {count} vdd lines, not one")
+    path = workdir() / f"{name}.spice"
+    path.write_text(f"* {name}: {original} at" + (f" {temp:g} C" if temp is not None else "") +
+                    (f" {vdd:g} V" if vdd is not None else "") + "\n" + text)
+    return str(path)
+
+
 def include(cell):
     """A level above the leaf cells (ring, core), included from the bench's own deck."""
     return f".include {ROOT / 'circuits' / (cell + '.sp')}\n"

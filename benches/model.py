@@ -257,11 +257,12 @@ def measure_mux(corner, filter_rc):
 
 # Charge pump: each code up alone and dn alone, then the leakage
 
-def measure_pump(corner, vmid, codes=PUMP_CODES):
-    """Up and dn current of each code and of the nominal trim at vmid, and the leakage."""
+def pump_operating_point(corner, vmid, header=None, folder="pump"):
+    """The pump deck with vctrl held at vmid, and its operating point at the nominal trim as .nodeset lines, which
+    measure_pulses also reads from the folder."""
     vdd = corner["vdd"]
-    lines = [common.deck_head(f"Octaphase model bench, charge pump at vmid, {corner['name']}"), *supplies_and_iref(),
-             *split_pump()]
+    lines = [common.deck_head(f"Octaphase model bench, charge pump at vmid, {corner['name']}", header),
+             *supplies_and_iref(), *split_pump()]
     for bit in range(5):
         lines += driven(f"trim{bit}", "dc 0")
     lines += driven("en", f"dc {vdd}")
@@ -273,12 +274,19 @@ def measure_pump(corner, vmid, codes=PUMP_CODES):
 
     # Every operating point below starts from the nominal code's, because some codes' own fail at -40 C.
     state = lines + control_block([*trim_alters(vdd, NOMINAL_TRIM), "op", "wrdata pump_state.txt all"])
-    common.ngspice("\n".join(state) + "\n", "pump_state", 10, "pump")
-    rows = (common.workdir() / "pump" / "pump_state.txt").read_text().splitlines()
+    common.ngspice("\n".join(state) + "\n", "pump_state", 10, folder)
+    rows = (common.workdir() / folder / "pump_state.txt").read_text().splitlines()
     if len(rows) < 2:
         raise common.BenchError("the pump's operating point wrote no node voltages")
-    lines += [f".nodeset v({node})={float(value):.6f}" for node, value in zip(rows[0].split(), rows[1].split())
-              if "#" not in node and node != "time"]
+    return lines + [f".nodeset v({node})={float(value):.6f}" for node, value in zip(rows[0].split(), rows[1].split())
+                    if "#" not in node and node != "time"]
+
+
+def measure_pump(corner, vmid, codes=PUMP_CODES, header=None, folder="pump"):
+    """Up and dn current of each code and of the nominal trim at vmid, and the leakage. header, where given,
+    replaces the corner's header file; the runs go in folder."""
+    vdd = corner["vdd"]
+    lines = pump_operating_point(corner, vmid, header, folder)
 
     # i(vctrl) is all the pump's current into vctrl, i(vsplit) the up half's
     steps = []
@@ -297,7 +305,7 @@ def measure_pump(corner, vmid, codes=PUMP_CODES):
         steps += [f"alter ven_set dc={level}", "op", "let leakup = i(vsplit)", "let leakall = i(vctrl)",
                   f"echo leakup_{state} = $&leakup", f"echo leakall_{state} = $&leakall", "destroy all"]
     lines += control_block(steps)
-    found = common.values(common.ngspice("\n".join(lines) + "\n", "pump", 10, "pump"))
+    found = common.values(common.ngspice("\n".join(lines) + "\n", "pump", 10, folder))
 
     def value(name):
         if name not in found:
@@ -317,13 +325,13 @@ def measure_pump(corner, vmid, codes=PUMP_CODES):
     return currents
 
 
-def measure_pulses(corner, vmid, trim, run_name="pump_pulses"):
+def measure_pulses(corner, vmid, trim, run_name="pump_pulses", header=None, folder="pump"):
     """Up and dn current at one trim code as the loop sees it in lock: the charge that each half gains for
-    PULSE_ERROR more of the detector's pulse, over PULSE_ERROR. Runs after measure_pump, whose operating point it
-    starts from."""
+    PULSE_ERROR more of the detector's pulse, over PULSE_ERROR. Runs after measure_pump or pump_operating_point with
+    the same header and folder, and starts from that operating point."""
     vdd = corner["vdd"]
     stop = PFD_FIRST_EDGE + PULSE_CYCLES * TREF
-    lines = [common.deck_head(f"Octaphase model bench, charge pump through the detector, {corner['name']}"),
+    lines = [common.deck_head(f"Octaphase model bench, charge pump through the detector, {corner['name']}", header),
              *supplies_and_iref(), *split_pump(),
              *detector_and_pump(vdd, trim, vmid, f"pulse({clock_pulse(vdd, 0.0)})", split=True),
              f".ic v(xdetector.xu)={vdd} v(xdetector.xd)={vdd} v(xdetector.qbu)={vdd} v(xdetector.qbd)={vdd} "
@@ -331,7 +339,7 @@ def measure_pulses(corner, vmid, trim, run_name="pump_pulses"):
 
     # The nominal code's operating point as the solver's first guess, as for the currents held on; the drivers of
     # upb and dn are not in this deck, where the detector drives them.
-    rows = (common.workdir() / "pump" / "pump_state.txt").read_text().splitlines()
+    rows = (common.workdir() / folder / "pump_state.txt").read_text().splitlines()
     lines += [f".nodeset v({node})={float(value):.6f}" for node, value in zip(rows[0].split(), rows[1].split())
               if "#" not in node and node != "time" and not node.startswith(("xupb_drive", "xdn_drive", "upb_set",
                                                                                "dn_set"))]
@@ -344,7 +352,7 @@ def measure_pulses(corner, vmid, trim, run_name="pump_pulses"):
                   f"echo up{name} = $&up{name}", f"echo all{name} = $&all{name}", "destroy all"]
     # trap at the default tolerances collapsed its step at the first pulse at ff
     lines += [".options method=gear reltol=5e-4 chgtol=1e-16", ".control", *steps, ".endc", ".end"]
-    found = common.values(common.ngspice("\n".join(lines) + "\n", run_name, 10, "pump"))
+    found = common.values(common.ngspice("\n".join(lines) + "\n", run_name, 10, folder))
     missing = [name for name in ("uplate", "upearly", "alllate", "allearly") if name not in found]
     if missing:
         raise common.BenchError(f"the pump's pulse run printed no {missing[0]}")
@@ -427,12 +435,12 @@ def measure_pfd(corner, vmid):
 
 # Converter: a small step of vtune with the ring running on the band of N = 16
 
-def measure_pole(corner, band, code):
-    """The converter's pole in Hz on vcn and vcp, the slower of the two first."""
+def measure_pole(corner, band, code, header=None, name="pole"):
+    """The converter's pole in Hz on vcn and vcp, the slower of the two first. header, where given, replaces the
+    corner's header file; the runs go in a folder called name."""
     vdd = corner["vdd"]
-    name = "pole"
-    state = osc.converter_state([VMID], vdd, name, code)[VMID]
-    lines = [common.deck_head(f"Octaphase model bench, converter pole with the ring's load, {corner['name']}"),
+    state = osc.converter_state([VMID], vdd, name, code, header)[VMID]
+    lines = [common.deck_head(f"Octaphase model bench, converter pole with the ring's load, {corner['name']}", header),
              common.include("ring"), common.include("pll_clock")]
     lines += [line for line in osc.bench_cells() if not line.startswith("vtune ")]
     lines += [f"vtune vtune tunestep dc {VMID}", f"vstep tunestep 0 pulse({pole_pulse(0)})",

@@ -845,22 +845,15 @@ def own_corner(corner):
 def run_drift(corner, code, divide):
     """Band 8 on vmid at the searched range, held while the temperature runs over DRIFT_TEMPS and, at the corner's
     temperature, while vdd runs over DRIFT_SUPPLIES, at the corner's process and passives."""
-    original = common.env("SIGNOFF_HEADER")
-    text = open(original).read()
     points = sorted({(temp, corner["vdd"]) for temp in DRIFT_TEMPS} |
                     {(corner["temp"], vdd) for vdd in DRIFT_SUPPLIES})
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for index, (temp, vdd) in enumerate(points):
-            header = common.workdir() / f"drift_header_{index}.spice"
-            changed, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.M)
-            changed, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", changed, flags=re.M)
-            if count != 1 or supplies != 1:
-                raise common.BenchError(f"{original} has {count} .temp and {supplies} vdd lines, not one of each")
-            header.write_text(f"* drift point {temp:g} C, {vdd:g} V\n" + changed)
+            header = common.header_at(f"drift_header_{index}", temp, vdd)
             setting = dict(corner, temp=temp, vdd=vdd)
             jobs[(temp, vdd)] = pool.submit(frequencies, [(SEARCH_BAND, VMID)], f"drift{index}", setting, True, code,
-                                            str(header), divide)
+                                            header, divide)
 
         found = {point: job.result()[0] for point, job in jobs.items()}
     for (temp, vdd), value in sorted(found.items()):
