@@ -93,7 +93,8 @@ the covering part is not built yet, or misses, the row says so and the item stan
      - 0.8% count resolution, a final trial of b and b+1, span of at least 25%, lock held through 8% drift,
        loss of lock armed only after the first lock.
      - Span: ``osc`` prints ``span_pct``. The search resolution and a drift of 8% after lock: the
-       ``logic`` bench, which fails under the planted fault ``band_search_comparison``.
+       ``logic`` bench, which fails under the planted fault ``band_search_comparison``, on a typed parameter
+       set. On the transistor curve the ``held`` bench misses at ss (see R11).
    * - R10
      - At ss with R = 12 kOhm at 85 C and Kv = 4 GHz/V the resistor and converter jitter lines use up the
        stretch margin.
@@ -201,7 +202,9 @@ what covers them now:
        seventeen recorded attempts, one of which meets 6% everywhere but costs band 15 at ss) and
        ``supply_pushing`` (0.08 to 0.57 %/%, met) at band 8, vmid and the searched range, and the logic
        bench's four drift cases of 6% both ways from each end of the landing error at N = 18 and 0.665 V
-       (pass).
+       (pass). The ``held`` bench calibrates at one end of -40 to 85 °C and holds the codes at the other: at ss
+       the held loop has 4.17 MHz at N = 16 and no lock point at N = 18 (``held_bandwidth_low`` and
+       ``held_reach``, pending).
    * - R12
      - The headroom was budgeted at 85 °C, the old slow corner, while the slowest case is now ss, 0.665 V
        and -40 °C with range 3 and band 15.

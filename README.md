@@ -52,6 +52,11 @@ faster hot, so slow is cold and fast is hot.
 | Bandwidth over the three rates (MHz), least | ≥ 6 | 7.85 | 6.61 | 8.06 | model, pump through the detector |
 | Bandwidth over the three rates (MHz), largest | ≤ 15 | 8.40 | 7.29 | 8.67 | model, pump through the detector |
 | Phase margin (deg) | ≥ 55 | 67.4 | 68.2 | 65.1 | model, pump through the detector |
+| Held loops without a lock point | 0 | | **1** | | held, schematic |
+| Held loops' bandwidth (MHz), least | ≥ 6 | | **4.17** | | held, model on the schematic's figures |
+| Held loops' bandwidth (MHz), largest | ≤ 15 | | 8.47 | | held, model on the schematic's figures |
+| Held loops' phase margin (deg), least | ≥ 55 | | 66.8 | | held, model on the schematic's figures |
+| Held loops' swing at the lock point (V), least | ≥ 0.276 (project) | | 0.331 | | held, schematic |
 | Integrated jitter, estimate (ps rms) | ≤ 4 (stretch 3) | 2.84 | 3.42 | 2.21 | model, from .noise and impulse sensitivity |
 | Lock time, worst case (µs) | ≤ 4 | 1.72 | 1.99 | 1.66 | model |
 | Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.241 | 1.432 | 0.004 | loop, settling run |
@@ -70,9 +75,12 @@ The model takes the pump's current as the detector's pulses give it in lock, and
 The model's agreement is taken on the response to a 25 ps step: two transistor runs of the whole core start
 together in lock, one with the step and one without, and their difference over the ten reference cycles after
 the step is the transistors' response, which the model makes the same way. The jitter meets its 4 ps limit at
-every corner, and the 3 ps stretch at tt and ff. The flow's rows are one run that times the routed controller
-at the kit's slow and fast libraries (SS at 0.63 V and 100 °C, FF at 0.77 V and 25 °C), so they stand in the
-tt column alone.
+every corner, and the 3 ps stretch at tt and ff. A held loop is calibrated by the controller's rules at -40 or
+85 °C, at N = 14, 16 or 18, and keeps its band, range and trim at the other end. CI runs the six held loops at
+ss, where the ring moves most over temperature. `make held` runs them at every corner, and at tt and ff they
+meet every held row (least bandwidth 6.37 and 7.04 MHz, least margin 67.8 and 64.5 deg, outside CI). The
+flow's rows are one run that times the routed controller at the kit's slow and fast libraries (SS at 0.63 V
+and 100 °C, FF at 0.77 V and 25 °C), so they stand in the tt column alone.
 
 The run ended SIGNOFF PASS with exit 0 in 37.1 minutes: the lock check passed, 85 of 85 spec items
 passed, and each of the four planted faults failed its row (below). signoff's verdict covers the rows that it
@@ -115,11 +123,12 @@ and then `make test`.
 `make whole-loop CORNER=ss` (or `ff`) runs the whole loop at another corner. `make loop` runs the loop bench
 as CI does at the typical corner, `make osc` the oscillator bench, `make mismatch` the mismatch bench, `make
 crossings` the oscillator, loop and model benches at the four crossings of the corners, and `make speed`
-measures ngspice's speed on this kit, and `make flow` runs the controller through ORFS as CI does. `make
-doubled-wire` reruns the `osc`, `loop`, `model` and `mismatch` benches at every corner and the whole loop at
-tt with the clock path's wire loads doubled, then with every wire load doubled (`make -j 4 doubled-wire` runs
-the four parts at once, 57 minutes on 8 cores), and `make tables` writes the datasheet's table of the margins'
-shifts from those runs and CI's run folder.
+measures ngspice's speed on this kit, and `make flow` runs the controller through ORFS as CI does. `make held`
+runs the held loops at tt, ss and ff beside the loops run at the end where they were calibrated (about 20
+minutes on 8 cores). `make doubled-wire` reruns the `osc`, `loop`, `model` and `mismatch` benches at every
+corner and the whole loop at tt with the clock path's wire loads doubled, then with every wire load doubled
+(`make -j 4 doubled-wire` runs the four parts at once, 57 minutes on 8 cores), and `make tables` writes the
+datasheet's table of the margins' shifts from those runs and CI's run folder.
 
 The project needs the `signoff` command, the project's sign-off tool, installed on the machine. Only its last
 line `SIGNOFF PASS` means signed off. A row of its own standing in `signoff/pending` (a key with a colon)
@@ -131,14 +140,14 @@ them first.
 
 `.ci/run` installs what the build uses, builds the measurement tool and the model from source, runs their
 tests, prints the open items of `signoff/pending` and then `signoff run signoff/octaphase.toml`, which runs
-every bench at tt, ss and ff, the `edges` bench at the four crossings and with doubled clock-path wires, the
-`logic` and `flow` benches once, and then the four planted faults of `tests/faults/`, each on a copy of the
-project with its row rerun at every corner. The whole transistor loop takes longer than the 30 minutes a
-corner that CI allows, so CI runs the specification's two-run substitute in the `loop` bench: a 700 ns
-settling run with the detector, pump, filter and mux on transistors and the converter, ring and dividers
-behavioural (fitted to the calibration's oscillator runs at that corner), and beside it one open run and two
-runs in lock of the whole core on transistors, one of them with a 25 ps step of the reference. The run without
-the step gives the spur and the power.
+every bench at tt, ss and ff but the `held` bench, which runs at ss alone, the `edges` bench at the four
+crossings and with doubled clock-path wires, the `logic` and `flow` benches once, and then the four planted
+faults of `tests/faults/`, each on a copy of the project with its row rerun at every corner. The whole
+transistor loop takes longer than the 30 minutes a corner that CI allows, so CI runs the specification's
+two-run substitute in the `loop` bench: a 700 ns settling run with the detector, pump, filter and mux on
+transistors and the converter, ring and dividers behavioural (fitted to the calibration's oscillator runs at
+that corner), and beside it one open run and two runs in lock of the whole core on transistors, one of them
+with a 25 ps step of the reference. The run without the step gives the spur and the power.
 
 CI aims at 30 minutes on 8 cores, 240 core-minutes, and must stay under 60. Each bench and each fault has a
 budget in core-minutes for the three corners together and prints its own cost (`core_minutes`, processor time
@@ -154,6 +163,7 @@ beside them. The measured column is from the run above.
 | `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | 2.7 + 2.6 + 2.6 = 7.9 |
 | `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 32 | 11.0 + 10.1 + 10.0 = 31.1 |
 | `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 36 | 11.4 + 11.8 + 11.3 = 34.5 |
+| `held` (ss alone) | six calibrations at -40 and 85 °C sharing their points (about 40 points), 2 to 4 points of each held curve and 2 Kv points, the pump through the detector at each lock point, 2 converter poles | 30 | 28.4 |
 | `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | 9.1 + 9.8 + 9.0 = 27.9 |
 | `loop`, transistor runs | one 24 ns open run and two 74 ns runs in lock of the whole core | 32 | **13.0 + 13.3 + 13.3 = 39.6** |
 | `logic` | Icarus reset test and 473 cases of the logic bench, once | 1 | 0.1 |
