@@ -1,6 +1,5 @@
 """Bench held: the loop calibrated at one end of -40 to 85 C, its codes held while the die moves to the other end."""
 import concurrent.futures
-import subprocess
 import sys
 
 import calibration
@@ -85,7 +84,8 @@ def run(same_end=False):
     figures = {}
     for case, icp in zip(locked, currents):
         lock = locks[case]
-        figures[case] = dict(lock, icp=icp, **open_loop(icp, lock["kv"], case.n, filter_rc, poles[case.measured]))
+        margin = model.open_loop(icp, lock["kv"], case.n, filter_rc, poles[case.measured])
+        figures[case] = dict(lock, icp=icp, bw=margin["bw_mhz"], pm=margin["pm_deg"])
         for name, value in (("range", case.code), ("band", case.band), ("trim", case.trim),
                             ("vtune_v", lock["vtune"]), ("kv_ghz_per_v", lock["kv"] / 1e9), ("icp_ua", icp * 1e6),
                             ("swing_v", lock["swing"]), ("bw_mhz", figures[case]["bw"]),
@@ -146,21 +146,6 @@ def pump(case, vtune, setting, header):
     model.pump_operating_point(setting, vtune, header, folder)
     pulses = model.measure_pulses(setting, vtune, case.trim, "pump_pulses", header, folder)
     return (pulses["up"] + pulses["dn"]) / 2
-
-
-def open_loop(icp, kv, n, filter_rc, pole):
-    """Unity-gain frequency in MHz and phase margin of the open loop, from the loop model."""
-    if not model.MODEL.exists():
-        raise common.BenchError(f"{model.MODEL} is missing; build it with make -C model")
-    resistance, first, ripple = filter_rc
-    options = {"icp": icp, "kv": kv, "n": n, "r": resistance, "c1": first, "c2": ripple, "pole": pole, "tref": TREF}
-    words = [word for name, value in options.items() for word in (f"--{name}", f"{value:.7g}")]
-    done = subprocess.run([str(model.MODEL), "margin", *words], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                          text=True, cwd=common.workdir())
-    figures = common.values(done.stdout)
-    if done.returncode != 0 or "pm_deg" not in figures or "bw_mhz" not in figures:
-        raise common.BenchError(f"octaphase_model margin failed: {done.stderr.strip() or 'no margin figure'}")
-    return {"bw": figures["bw_mhz"], "pm": figures["pm_deg"]}
 
 
 def summary(cases, figures, prefix):

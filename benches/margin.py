@@ -1,10 +1,8 @@
 """Bench margin: the open loop at N = 16 from the calibrated band's Kv, the pump's current in lock at its trim and the
 filter as drawn."""
-import subprocess
-
 import common
 import model
-from calibration import N, TREF, VMID, calibrate
+from calibration import N, VMID, calibrate
 
 
 def run():
@@ -15,8 +13,6 @@ def run():
     common.report("trim", trim)
     common.report("gain_count", difference)
     common.report("kv_ghz_per_v", fit["slope"] / 1e9)
-
-    resistance, first, ripple = model.filter_values(corner)
 
     # the pump through the detector, as the loop sees it in lock; the pulse run starts from the held run's state
     def pump_at_trim():
@@ -29,17 +25,9 @@ def run():
     common.report("icp_ua", icp * 1e6)
     common.report("icp_held_ua", (held[f"up{trim}"] + held[f"dn{trim}"]) / 2 * 1e6)
     common.report("converter_pole_mhz", pole / 1e6)
-    common.report("ripple_pf", ripple * 1e12)
+    filter_rc = model.filter_values(corner)
+    common.report("ripple_pf", filter_rc[2] * 1e12)
 
-    if not model.MODEL.exists():
-        raise common.BenchError(f"{model.MODEL} is missing; build it with make -C model")
-    options = {"icp": icp, "kv": fit["slope"], "n": N, "r": resistance, "c1": first, "c2": ripple, "pole": pole,
-               "tref": TREF}
-    words = [word for name, value in options.items() for word in (f"--{name}", f"{value:.7g}")]
-    done = subprocess.run([str(model.MODEL), "margin", *words], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                          text=True, cwd=common.workdir())
-    figures = common.values(done.stdout)
-    if done.returncode != 0 or "pm_deg" not in figures:
-        raise common.BenchError(f"octaphase_model margin failed: {done.stderr.strip() or 'no margin figure'}")
+    figures = model.open_loop(icp, fit["slope"], N, filter_rc, pole)
     for name in ("bw_mhz", "pm_deg", "damping"):
         common.report(name, figures[name])

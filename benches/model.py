@@ -871,6 +871,22 @@ def converter_by_device(path):
           flush=True)
 
 
+def open_loop(icp, kv, n, filter_rc, pole):
+    """bw_mhz, pm_deg and damping of the open loop at one locked point, from octaphase_model margin with the filter's
+    R, C1 and C2, the converter's pole and half a reference period of delay."""
+    if not MODEL.exists():
+        raise common.BenchError(f"{MODEL} is missing; build it with make -C model")
+    resistance, first, ripple = filter_rc
+    options = {"icp": icp, "kv": kv, "n": n, "r": resistance, "c1": first, "c2": ripple, "pole": pole, "tref": TREF}
+    words = [word for name, value in options.items() for word in (f"--{name}", f"{value:.7g}")]
+    done = subprocess.run([str(MODEL), "margin", *words], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                          cwd=common.workdir())
+    figures = common.values(done.stdout)
+    if done.returncode != 0 or any(name not in figures for name in ("bw_mhz", "pm_deg", "damping")):
+        raise common.BenchError(f"octaphase_model margin failed: {done.stderr.strip() or 'no margin figure'}")
+    return figures
+
+
 def run_model(command, *arguments):
     """One model command; its figures go to stdout as they are."""
     done = subprocess.run([str(MODEL), command, *map(str, arguments)], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
