@@ -225,8 +225,8 @@ what covers them now:
        reruns the ``logic`` bench and the SDC fault the ``flow`` bench (0.4 and 13.8 core-minutes). That run
        took 37.1 minutes. The README's bench table gives each bench's and each fault's budget and measured
        cost; the budgets add up to 270 with the flow, the faults and the ``held`` bench. Not met: the run
-       cost 261 core-minutes, over the 240, and the clean-clone CI run of 42ea4ff, with the ``held`` bench, 624
-       core-minutes in 88.8 minutes on a machine that ran every bench 1.9 to 2.8 times slower (``ci_cost``
+       cost 261 core-minutes, over the 240, and the clean-clone CI run of e578258, with the ``held`` bench, 574
+       core-minutes in 79.0 minutes on a machine that ran every bench 1.8 to 2.5 times slower (``ci_cost``
        pending).
    * - R14
      - Six times the ring and four times the D2S leave 0.50 ps a crossing, about 2.4 ps worst spacing
@@ -319,8 +319,8 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - The README's bench-cost table and CI's measured time. In the clean-clone CI run of adbf423 the
        settling run took 5.10 to 5.70 minutes of one core a corner and the three transistor runs, with three
        reference cycles of the pump before the step and ten after it, 13.0 to 13.3. Not met: the whole run
-       cost 261 core-minutes in 37.1 minutes against the 240 aimed at, and the clean-clone CI run of 42ea4ff
-       624 core-minutes in 88.8 minutes on a slower machine (``ci_cost`` pending).
+       cost 261 core-minutes in 37.1 minutes against the 240 aimed at, and the clean-clone CI run of e578258
+       574 core-minutes in 79.0 minutes on a slower machine (``ci_cost`` pending).
    * - R22
      - Kv at ff (1.8 to 1.9 GHz/V) is a second cause, the swing amplifier running out of range, not the slow
        corner's.

@@ -800,7 +800,7 @@ Loop held over temperature at ss
    loop calibrated at -40 °C and held at 85 °C runs 3.3 to 5.8% slower on vmid, inside the 6% that the
    ``edges`` bench allows, but its curve flattens above about 0.5 V, where vcn stops near 0.32 V (0.3225 V at
    0.55 V and 0.3227 V at 0.625 V for band 7 at range 7). In the ``held`` bench at ss (clean-clone CI run of
-   42ea4ff) the held loop locks at 0.40 V with Kv 1.86 GHz/V at N = 14 (5.32 MHz) and at 0.44 V with
+   e578258) the held loop locks at 0.40 V with Kv 1.86 GHz/V at N = 14 (5.32 MHz) and at 0.44 V with
    1.53 GHz/V at N = 16 (4.17 MHz), against 6 MHz, and at N = 18, where the calibration ends on range 7, the
    top code, band 7 reaches 4.493 GHz at most, so that loop has no lock point. The ``edges`` bench measured
    the drift as a frequency change at band 8 and vmid, and the logic bench's drift cases run on a typed

@@ -31,7 +31,7 @@ the review's findings and `doc/failures.rst` the design failures met so far.
 
 ## Results
 
-Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit 42ea4ff, from
+Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit e578258, from
 the schematic or, where the run says so, from the loop model. The controller's slack comes from its routed
 layout with extracted parasitics; no analog block has a layout. The corners are tt (0.70 V, 25 °C), ss (0.665
 V, -40 °C, passives +20%) and ff (0.735 V, 85 °C, passives -20%); at this supply the low-threshold devices run
@@ -82,8 +82,9 @@ meet every held row (least bandwidth 6.37 and 7.04 MHz, least margin 67.8 and 64
 flow's rows are one run that times the routed controller at the kit's slow and fast libraries (SS at 0.63 V
 and 100 °C, FF at 0.77 V and 25 °C), so they stand in the tt column alone.
 
-The run ended SIGNOFF OPEN with exit 0 in 88.8 minutes: the lock check passed, 88 of 90 spec items passed, and
-each of the four planted faults failed its row (below). The two items that missed, `held_reach` and
+The run ended SIGNOFF OPEN with exit 0 in 79.0 minutes: 88 of 90 spec items passed, and each of the four
+planted faults failed its row (below). Its clone was not beside the locked files, so signoff's lock check had
+nothing to compare; `signoff lock` in the project passes. The two items that missed, `held_reach` and
 `held_bandwidth_low`, stand in `signoff/pending` with their reasons. At ss a loop calibrated at -40 °C and
 held at 85 °C locks with 4.17 MHz at N = 16 and 5.32 MHz at N = 14, and at N = 18 band 7 at range 7, the top
 code, reaches 4.493 GHz at most, so that loop has no lock point. Every figure of the rows that the run of
@@ -96,7 +97,7 @@ They are:
 - `make crossings` also gives Kv of 2.496 GHz/V and a band span of 22.1% at ss, 85 °C, just short of the
   project's rows, and the loop bench stops at ss with passives -20% (no operating point for its preset
   state).
-- CI's cost, 624 core-minutes in 88.8 minutes on a machine that ran the benches 1.9 to 2.8 times slower than
+- CI's cost, 574 core-minutes in 79.0 minutes on a machine that ran the benches 1.8 to 2.5 times slower than
   the one of the run of adbf423 (261 core-minutes in 37.1 minutes), is over the 240 core-minutes aimed at and
   over the 60 minutes that it must stay under (the benches' own figures below).
 - The transistor loop at N = 14 and 18 is not built yet.
@@ -162,43 +163,43 @@ beside them. The measured column is from the run above.
 
 | Bench | Runs a corner | Budget, three corners | Measured |
 |---|---|---|---|
-| `osc` | range search (3 or 4 points) and the band range's 4 end points on to a complete fb period, 44 more oscillator points and 16 one range up halted at six cycles, 2 Kv points | 36 | **27.1 + 27.9 + 26.7 = 81.7** |
-| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **111.5** |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **6.6 + 6.9 + 6.5 = 20.0** |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **7.7 + 7.5 + 6.9 = 22.1** |
-| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 32 | **23.7 + 23.1 + 22.4 = 69.2** |
-| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 36 | **23.5 + 24.4 + 25.2 = 73.1** |
-| `held` (ss alone) | six calibrations at -40 and 85 °C sharing their points (about 40 points), 2 to 4 points of each held curve and 2 Kv points, the pump through the detector at each lock point, 2 converter poles | 30 | **35.1** |
-| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **19.0 + 21.4 + 17.6 = 58.0** |
-| `loop`, transistor runs | one 24 ns open run and two 74 ns runs in lock of the whole core | 32 | **26.7 + 27.7 + 25.8 = 80.2** |
+| `osc` | range search (3 or 4 points) and the band range's 4 end points on to a complete fb period, 44 more oscillator points and 16 one range up halted at six cycles, 2 Kv points | 36 | **29.2 + 28.3 + 29.0 = 86.5** |
+| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **76.6** |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **4.3 + 4.4 + 4.2 = 12.9** |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **4.7 + 4.6 + 4.6 = 13.9** |
+| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 32 | **24.8 + 24.7 + 22.3 = 71.8** |
+| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 36 | **25.6 + 26.5 + 22.7 = 74.8** |
+| `held` (ss alone) | six calibrations at -40 and 85 °C sharing their points (about 40 points), 2 to 4 points of each held curve and 2 Kv points, the pump through the detector at each lock point, 2 converter poles | 30 | 28.8 |
+| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **18.5 + 21.4 + 16.9 = 56.8** |
+| `loop`, transistor runs | one 24 ns open run and two 74 ns runs in lock of the whole core | 32 | **28.8 + 27.8 + 24.8 = 81.4** |
 | `logic` | Icarus reset test and 473 cases of the logic bench, once | 1 | 0.2 |
-| `flow` | ORFS from synthesis to the routed block on four threads, then timing at two libraries, once | 8 | **14.5** |
-| fault `ripple_capacitor_tenfold` | the `margin` bench on the patched copy | 10 | **5.9 + 5.9 + 4.5 = 16.3** |
-| fault `band_leg_weight` | the `order` bench on the patched copy | 8 | **4.9 + 4.9 + 4.6 = 14.4** |
+| `flow` | ORFS from synthesis to the routed block on four threads, then timing at two libraries, once | 8 | **15.2** |
+| fault `ripple_capacitor_tenfold` | the `margin` bench on the patched copy | 10 | **5.0 + 5.0 + 4.8 = 14.8** |
+| fault `band_leg_weight` | the `order` bench on the patched copy | 8 | **4.2 + 4.3 + 4.9 = 13.4** |
 | fault `band_search_comparison` | the model rebuilt, then the `logic` bench, once | 1 | 0.9 |
-| fault `sdc_period_in_ns` | the `flow` bench on the patched copy, once | 12 | **26.3** |
-| all (the whole run, 88.8 minutes) | | 270 | **624** (without the block decks) |
+| fault `sdc_period_in_ns` | the `flow` bench on the patched copy, once | 12 | **26.5** |
+| all (the whole run, 79.0 minutes) | | 270 | **574** (without the block decks) |
 
-The three corners are given in the order tt, ss, ff. The `edges` bench's cost is 12.4 core-minutes at tt, 45.6
-at ss and 53.5 at ff, since the crossings and the doubled wires run with the corners (tt 6.6 and doubled wires
-5.7; ss 6.7, doubled wires 6.2, ss at 85 °C 14.0 and ss with passives -20% 18.7; ff 7.0, doubled wires 6.5, ff
-at -40 °C 27.1 and ff with passives +20% 13.0). An oscillator point whose divider is not judged, which gives a
+The three corners are given in the order tt, ss, ff. The `edges` bench's cost is 8.4 core-minutes at tt, 33.9
+at ss and 34.3 at ff, since the crossings and the doubled wires run with the corners (tt 4.3 and doubled wires
+4.1; ss 4.2, doubled wires 3.8, ss at 85 °C 12.3 and ss with passives -20% 13.6; ff 4.4, doubled wires 4.0, ff
+at -40 °C 17.8 and ff with passives +20% 8.1). An oscillator point whose divider is not judged, which gives a
 frequency and the ring's swing alone, halts at ph0's seventh rise after its 1.2 ns start-up; the points whose
 divider count is judged (range search, band-range ends, drift, headroom, bands 7 and 8) run on until fb has
 risen twice. The mismatch bench's full runs end at 2.6 ns, eight cycles at 4 GHz after its 0.6 ns start-up, at
 a 2 ps step. The in-lock runs give the pump three reference cycles before the step and ten after it.
 
 Each bench's folder lists its ngspice runs with their processor minutes (`run_minutes.txt`). Over the rows'
-benches they add up to 547 core-minutes: oscillator points of the clock path 309 (57%, the held bench's 35
-among them), the loop's three transistor runs of the whole core 80 (15%), block, noise and operating-point
-runs 64 (12%), the mismatch seeds' runs 60 (11%), and the settling runs 33 (6%). The faults add 58
-core-minutes to the rows' 566; they start together once the rows are done, and took 11.8 minutes of the run.
-The run took 88.8 minutes on 8 cores and 624 core-minutes. This machine ran the benches slower than the one of
-the run of adbf423: every bench's cost rose by 1.9 to 2.8 times, and the `margin` bench at tt on adbf423
-itself took 8.2 core-minutes here with nothing else running, against 2.7 in that run. The held bench started
-last, after the order and margin benches, and ran alone for its last minutes. The budgets above add up to 270
-with the held bench, over the 240 aimed at, and every bench but the logic bench and the search fault is over
-its own on this machine.
+benches they add up to 499 core-minutes: oscillator points of the clock path 265 (53%, the held bench's 29
+among them), the loop's three transistor runs of the whole core 81 (16%), the mismatch seeds' runs 61 (12%),
+block, noise and operating-point runs 58 (12%), and the settling runs 33 (7%). The faults add 56 core-minutes
+to the rows' 519; they start together once the rows are done, and took 11.8 minutes of the run. The run took
+79.0 minutes on 8 cores and 574 core-minutes. This machine ran the benches slower than the one of the run of
+adbf423: every bench's cost rose by 1.8 to 2.5 times, and the `margin` bench at tt on adbf423 itself took 8.2
+core-minutes here with nothing else running, against 2.7 in that run. The held bench's rows come first among
+the project's rows, so signoff starts it beside the edges bench, and it ended before the rows did. The budgets
+above add up to 270 with the held bench, over the 240 aimed at, and every bench but the held and logic benches
+and the search fault is over its own on this machine.
 
 ## Layout
 
