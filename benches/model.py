@@ -340,9 +340,9 @@ def measure_pulses(corner, vmid, trim, run_name="pump_pulses", header=None, fold
     # The nominal code's operating point as the solver's first guess, as for the currents held on; the drivers of
     # upb and dn are not in this deck, where the detector drives them.
     rows = (common.workdir() / folder / "pump_state.txt").read_text().splitlines()
-    lines += [f".nodeset v({node})={float(value):.6f}" for node, value in zip(rows[0].split(), rows[1].split())
-              if "#" not in node and node != "time" and not node.startswith(("xupb_drive", "xdn_drive", "upb_set",
-                                                                               "dn_set"))]
+    guesses = [f".nodeset v({node})={float(value):.6f}" for node, value in zip(rows[0].split(), rows[1].split())
+               if "#" not in node and node != "time" and not node.startswith(("xupb_drive", "xdn_drive", "upb_set",
+                                                                                "dn_set"))]
 
     window = f"from={stop - PULSE_MEASURED * TREF - TREF / 4:.6e} to={stop - TREF / 4:.6e}"
     steps = []
@@ -351,8 +351,19 @@ def measure_pulses(corner, vmid, trim, run_name="pump_pulses", header=None, fold
                   f"meas tran up{name} integ i(vsplit) {window}", f"meas tran all{name} integ i(vctrl) {window}",
                   f"echo up{name} = $&up{name}", f"echo all{name} = $&all{name}", "destroy all"]
     # trap at the default tolerances collapsed its step at the first pulse at ff
-    lines += [".options method=gear reltol=5e-4 chgtol=1e-16", ".control", *steps, ".endc", ".end"]
-    found = common.values(common.ngspice("\n".join(lines) + "\n", run_name, 10, folder))
+    tail = [".options method=gear reltol=5e-4 chgtol=1e-16", ".control", *steps, ".endc", ".end"]
+    # At tt and -40 C the operating point at trim 12 failed from the nominal code's guess and solved from none,
+    # so a run whose operating point fails from the guess runs once more without it; a second failure stands.
+    try:
+        log = common.ngspice("\n".join(lines + guesses + tail) + "\n", run_name, 10, folder)
+    except common.BenchError:
+        failed = (common.workdir() / folder / f"{run_name}.log").read_text()
+        if "operating point could not be simulated" not in failed:
+            raise
+        print(f"pump pulses at code {trim}: no operating point from the nominal code's guess; run again without it",
+              file=sys.stderr, flush=True)
+        log = common.ngspice("\n".join(lines + tail) + "\n", f"{run_name}_unguessed", 10, folder)
+    found = common.values(log)
     missing = [name for name in ("uplate", "upearly", "alllate", "allearly") if name not in found]
     if missing:
         raise common.BenchError(f"the pump's pulse run printed no {missing[0]}")

@@ -44,13 +44,17 @@ Nsbypassp vswingraw cp_en vswing vdd pmos_lvt l=21n nfin=64 asej=9.3440e-14 adej
 * tuning pair, degenerated so its gain holds over temperature; at vmid it splits evenly at any temperature
 * The pair is slvt so that its sources sit about 60 mV higher and the tails stay saturated at ss cold. With
 * lvt the tails sat near 0.1 V there and the relative tuning slope was 14% above tt's, against 7% now.
+* The drains' diodes and every mirror of the tuning current are slvt and four times the first cut's fins, so
+* the tuned node sits about 0.15 V higher and Ntune stays out of triode up to vtune near 0.55 V at ss and 85 C.
+* With lvt at a quarter of the fins Ntune's drain met its source near 0.5 V there, the curve went flat and a
+* loop calibrated at -40 C had no tuning left above its lock point at 85 C.
 Ntaila sa ig vss vss nmos_lvt l=42n nfin=480 asej=7.0080e-13 adej=7.0080e-13 psej=2.6028e-05 pdej=2.6028e-05 $ 240 uA a side; the converter's noise referred to vtune falls as the square root of its current
 Ntailb sb ig vss vss nmos_lvt l=42n nfin=480 asej=7.0080e-13 adej=7.0080e-13 psej=2.6028e-05 pdej=2.6028e-05
 Rdegen sa sb {1.025k*rscale} $ gm R/2 near 3.6, for Kv near 3 GHz/V
 Ntune tuned vtune sa vss nmos_slvt l=42n nfin=2048 asej=2.9901e-12 adej=2.9901e-12 psej=1.1070e-04 pdej=1.1070e-04 $ wide and long against flicker; sources near 0.16 V at ss cold
 Nvmid dummy vref sb vss nmos_slvt l=42n nfin=2048 asej=2.9901e-12 adej=2.9901e-12 psej=1.1070e-04 pdej=1.1070e-04
-Ndummy dummy dummy vdd vdd pmos_lvt l=42n nfin=160 asej=2.3360e-13 adej=2.3360e-13 psej=8.7480e-06 pdej=8.7480e-06 $ holds the other drain near the tuned one, and its current feeds the swing amplifier
-Nsum tuned tuned vdd vdd pmos_lvt l=42n nfin=160 asej=2.3360e-13 adej=2.3360e-13 psej=8.7480e-06 pdej=8.7480e-06 $ the tuning current alone, 240 uA at vmid, so its noise is a fifth of a full-current stage's
+Ndummy dummy dummy vdd vdd pmos_slvt l=42n nfin=640 asej=9.3440e-13 adej=9.3440e-13 psej=3.4668e-05 pdej=3.4668e-05 $ matched to Nsum, so it holds the other drain near the tuned one; its current feeds the swing amplifier
+Nsum tuned tuned vdd vdd pmos_slvt l=42n nfin=640 asej=9.3440e-13 adej=9.3440e-13 psej=3.4668e-05 pdej=3.4668e-05 $ the tuning current alone, 240 uA at vmid, so its noise is a fifth of a full-current stage's; weak inversion at 0.4 uA a fin keeps its drop low
 Ctuned tuned vdd {0.3p*cscale} $ a pole near 2 GHz, far above the loop's 9 MHz, which damps a 35% overshoot of vcn after a vtune step
 Cdummy dummy vdd {0.3p*cscale} $ matched to Ctuned, so the swing amplifier sees both currents alike
 
@@ -68,18 +72,18 @@ Nfbypassp fixraw cp_en fix vdd pmos_lvt l=21n nfin=64 asej=9.3440e-14 adej=9.344
 * The legs are switched at their drains, since a switch in a gate line adds its own noise.
 Nfix0 vcn fix sf0 vdd pmos_lvt l=42n nfin=776 asej=1.1330e-12 adej=1.1330e-12 psej=4.2012e-05 pdej=4.2012e-05 $ 0.97 mA, two thirds of the vcn current at vmid
 Rsf0 vdd sf0 {88.9*rscale}
-Ntune0 vcn tuned vdd vdd pmos_lvt l=42n nfin=312 asej=4.5552e-13 adej=4.5552e-13 psej=1.6956e-05 pdej=1.6956e-05 $ 1.95 times the tuning current, against the swing's share of Kv below
+Ntune0 vcn tuned vdd vdd pmos_slvt l=42n nfin=1248 asej=1.8221e-12 adej=1.8221e-12 psej=6.7500e-05 pdej=6.7500e-05 $ 1.95 times the tuning current, against the swing's share of Kv below
 Nfix1 leg1 fix sf1 vdd pmos_lvt l=42n nfin=60 asej=8.7600e-14 adej=8.7600e-14 psej=3.3480e-06 pdej=3.3480e-06 $ 8% of the base leg's vmid current with Ntune1
 Rsf1 vdd sf1 {1.15k*rscale}
-Ntune1 leg1 tuned vdd vdd pmos_lvt l=42n nfin=26 asej=3.7960e-14 adej=3.7960e-14 psej=1.5120e-06 pdej=1.5120e-06
+Ntune1 leg1 tuned vdd vdd pmos_slvt l=42n nfin=104 asej=1.5184e-13 adej=1.5184e-13 psej=5.7240e-06 pdej=5.7240e-06
 Nswitch1 leg1 rangeb0 vcn vdd pmos_lvt l=21n nfin=64 asej=9.3440e-14 adej=9.3440e-14 psej=3.5640e-06 pdej=3.5640e-06
 Nfix2 leg2 fix sf2 vdd pmos_lvt l=42n nfin=132 asej=1.9272e-13 adej=1.9272e-13 psej=7.2360e-06 pdej=7.2360e-06 $ 16.6%
 Rsf2 vdd sf2 {0.5227k*rscale}
-Ntune2 leg2 tuned vdd vdd pmos_lvt l=42n nfin=52 asej=7.5920e-14 adej=7.5920e-14 psej=2.9160e-06 pdej=2.9160e-06
+Ntune2 leg2 tuned vdd vdd pmos_slvt l=42n nfin=208 asej=3.0368e-13 adej=3.0368e-13 psej=1.1340e-05 pdej=1.1340e-05
 Nswitch2 leg2 rangeb1 vcn vdd pmos_lvt l=21n nfin=128 asej=1.8688e-13 adej=1.8688e-13 psej=7.0200e-06 pdej=7.0200e-06
 Nfix3 leg3 fix sf3 vdd pmos_lvt l=42n nfin=10 asej=1.4600e-14 adej=1.4600e-14 psej=6.4800e-07 pdej=6.4800e-07 $ 1.3%, on for codes 3 and 7, through two switches in series
 Rsf3 vdd sf3 {6.9k*rscale}
-Ntune3 leg3 tuned vdd vdd pmos_lvt l=42n nfin=6 asej=8.7600e-15 adej=8.7600e-15 psej=4.3200e-07 pdej=4.3200e-07
+Ntune3 leg3 tuned vdd vdd pmos_slvt l=42n nfin=24 asej=3.5040e-14 adej=3.5040e-14 psej=1.4040e-06 pdej=1.4040e-06
 Nswitch3a leg3 rangeb0 leg3m vdd pmos_lvt l=21n nfin=32 asej=4.6720e-14 adej=4.6720e-14 psej=1.8360e-06 pdej=1.8360e-06
 Nswitch3b leg3m rangeb1 vcn vdd pmos_lvt l=21n nfin=32 asej=4.6720e-14 adej=4.6720e-14 psej=1.8360e-06 pdej=1.8360e-06
 Nvcn vcn vcn vss vss nmos_lvt l=42n nfin=848 asej=1.2381e-12 adej=1.2381e-12 psej=4.5900e-05 pdej=4.5900e-05 $ with Nvcnb 3.2 times a cell's 360 base tail fins, so band 8 at range 0 stays under 4.3 GHz at ss with passives -20%
@@ -101,8 +105,8 @@ Nainb amp replica atail vdd pmos_lvt l=42n nfin=1024 asej=1.4950e-12 adej=1.4950
 * The tuning pair's two currents enter the mirror crosswise, so the swing target rises about 11% over the
 * vtune window. The ring's frequency follows its swing most at ss cold and least at ff hot, so this takes
 * the most Kv where the current path gives the most, and the tuning legs above are larger to make up for it.
-Ninjt amid tuned vdd vdd pmos_lvt l=42n nfin=48 asej=7.0080e-14 adej=7.0080e-14 psej=2.7000e-06 pdej=2.7000e-06 $ 0.3 of Nsum, for about 0.09 V of swing a volt of vtune at tt
-Ninjd amp dummy vdd vdd pmos_lvt l=42n nfin=48 asej=7.0080e-14 adej=7.0080e-14 psej=2.7000e-06 pdej=2.7000e-06 $ matched to Ninjt, so the two cancel at vmid
+Ninjt amid tuned vdd vdd pmos_slvt l=42n nfin=192 asej=2.8032e-13 adej=2.8032e-13 psej=1.0476e-05 pdej=1.0476e-05 $ 0.3 of Nsum, for about 0.09 V of swing a volt of vtune at tt
+Ninjd amp dummy vdd vdd pmos_slvt l=42n nfin=192 asej=2.8032e-13 adej=2.8032e-13 psej=1.0476e-05 pdej=1.0476e-05 $ matched to Ninjt, so the two cancel at vmid
 Namir amid amid vss vss nmos_lvt l=42n nfin=320 asej=4.6720e-13 adej=4.6720e-13 psej=1.7388e-05 pdej=1.7388e-05
 Namirb amp amid vss vss nmos_lvt l=42n nfin=320 asej=4.6720e-13 adej=4.6720e-13 psej=1.7388e-05 pdej=1.7388e-05
 Nvcpsink vcp amp vss vss nmos_lvt l=42n nfin=320 asej=4.6720e-13 adej=4.6720e-13 psej=1.7388e-05 pdej=1.7388e-05

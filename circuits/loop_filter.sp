@@ -1,6 +1,6 @@
 * Loop filter with preset switches
 .subckt loop_filter vctrl vpreset preset vss
-R1 vctrl mid {10k*rscale}
+R1 vctrl mid {12.5k*rscale} $ 6.5 to 12.1 MHz over the corners and rates, run where calibrated or held at the other end of -40 to 85 C; 10k gave 5.3 MHz at ss
 C1 mid vss {12p*cscale}
 C2 vctrl vss {0.25p*cscale}
 
