@@ -18,13 +18,13 @@ the covering part is not built yet, or misses, the row says so and the item stan
      - At ff (passives -20%) with the loop gain 0.75 of nominal, phase margin fell to 51.6 deg and damping
        to 0.66 with the first filter; ss failed at the high gain end.
      - serious
-     - Filter R = 10 kOhm, C1 = 12 pF, C2 = 0.25 pF (``circuits/loop_filter.sp``); margin read with the
+     - Filter R = 12.5 kOhm, C1 = 12 pF, C2 = 0.25 pF (``circuits/loop_filter.sp``); margin read with the
        converter pole and half a reference period of delay.
      - The ``model`` bench: bandwidth, phase margin and damping at N = 14, 16 and 18 after the trim, at
        every corner, from block runs at that corner (rows ``bandwidth_low``, ``bandwidth_high``,
        ``phase_margin``). The planted fault ``ripple_capacitor_tenfold`` (C2 typed 2.5 pF) fails the
-       ``margin`` bench's ``phase_margin_n16`` (35.9, 34.1 and 38.9 deg at tt, ss and ff against 55, in the
-       clean-clone CI run of adbf423). The crossings: ``make crossings`` (``crossings_run`` pending).
+       ``margin`` bench's ``phase_margin_n16`` (30.1, 29.1 and 33.9 deg at tt, ss and ff against 55, in the
+       clean-clone CI run of d259c56). The crossings: ``make crossings`` (``crossings_run`` pending).
    * - R2
      - Counting divider outputs over 128 cycles gave D = 11 to 31, so the trim rounding and count
        quantisation spread the loop gain from 0.72 to 1.40 of nominal.
@@ -44,7 +44,7 @@ the covering part is not built yet, or misses, the row says so and the item stan
        wires doubled, all met in CI. With every wire doubled the ``osc`` bench meets both at every corner
        (``make doubled-wire`` on 5c9c39f, outside CI). The search at band 0 and band 15: the ``logic`` bench,
        which the planted fault ``band_search_comparison`` (the search's too_fast comparison inverted) fails
-       with 1307 failed checks (clean-clone CI run of adbf423).
+       with 1307 failed checks (clean-clone CI run of d259c56).
    * - R4
      - A band leg drawn at the weight of the one below still left 25% overlap, so the planted fault could
        not fail a minimum-overlap row.
@@ -53,7 +53,7 @@ the covering part is not built yet, or misses, the row says so and the item stan
        b's.
      - ``measure bands`` computes it, with tests of a non-monotonic table, and the planted fault
        ``band_leg_weight`` (leg 3 drawn with leg 2's sizes) fails the ``order`` bench's ``band_order_78``
-       with an overlap of 0% at tt, ss and ff (clean-clone CI run of adbf423).
+       with an overlap of 0% at tt, ss and ff (clean-clone CI run of d259c56).
    * - R5
      - An 8-fin input pair gives about 1.0 ps per crossing, so the worst of 160 spacings would be near
        4.7 ps against 2.5 ps.
@@ -94,15 +94,17 @@ the covering part is not built yet, or misses, the row says so and the item stan
        loss of lock armed only after the first lock.
      - Span: ``osc`` prints ``span_pct``. The search resolution and a drift of 8% after lock: the
        ``logic`` bench, which fails under the planted fault ``band_search_comparison``, on a typed parameter
-       set. On the transistor curve the ``held`` bench misses at ss (see R11).
+       set. On the transistor curve, the ``held`` bench in the clean-clone CI run of d259c56 (see R11).
    * - R10
      - At ss with R = 12 kOhm at 85 C and Kv = 4 GHz/V the resistor and converter jitter lines use up the
        stretch margin.
      - moderate
      - Kv near vmid held to 2.5 to 3.5 GHz/V; both lines budgeted at 1.0 ps.
-     - Kv: ``osc`` prints ``kv_ghz_per_v``, held by the project's rows ``kv_low`` and ``kv_high``. It
-       misses at ss (2.24) and ff (5.84). Jitter by source: the ``model`` bench prints each source's share.
-       The converter's share is about 1.0 ps after its branches were made 56 times wider (1.04 ps at ss).
+     - Kv: ``osc`` prints ``kv_ghz_per_v``, held by the project's rows ``kv_low`` and ``kv_high`` (2.94,
+       3.20 and 2.83 GHz/V at tt, ss and ff, met in the clean-clone CI run of d259c56). Jitter by source: the
+       ``model`` bench prints each source's share. In that run the resistor gives 0.78, 0.95 and 0.72 ps and
+       the converter 1.63, 2.35 and 1.24 ps, so the converter's 1.0 ps line is not met; the total meets 4 ps
+       (2.72, 3.73 and 2.30 ps) and misses the 3 ps stretch at ss.
 
 A second reading of the plan found one more case, worked by hand. It holds for the plan as written and is
 kept here with its fix.
@@ -198,13 +200,13 @@ what covers them now:
        10.3% of tuning room left.
      - serious
      - The frequency at a fixed band, range and vtune moves 6% or less end to end from -40 to 85 °C.
-     - ``edges`` rows ``frequency_over_temperature`` (6.10% at tt, 12.16% at ss, 5.84% at ff, pending with
-       seventeen recorded attempts, one of which meets 6% everywhere but costs band 15 at ss) and
-       ``supply_pushing`` (0.08 to 0.57 %/%, met) at band 8, vmid and the searched range, and the logic
-       bench's four drift cases of 6% both ways from each end of the landing error at N = 18 and 0.665 V
-       (pass). The ``held`` bench calibrates at one end of -40 to 85 °C and holds the codes at the other: at ss
-       the held loop has 4.17 MHz at N = 16 and no lock point at N = 18 (``held_bandwidth_low`` and
-       ``held_reach``, pending).
+     - ``edges`` rows ``frequency_over_temperature`` (1.31, 4.71 and 1.36% at tt, ss and ff) and
+       ``supply_pushing`` (0.11 to 0.15 %/%) at band 8, vmid and the searched range, and the logic bench's
+       four drift cases of 6% both ways from each end of the landing error at N = 18 and 0.665 V, all met in
+       the clean-clone CI run of d259c56. The ``held`` bench in that run calibrates at one end of -40 to 85 °C
+       and holds the codes at the other at ss: every held loop locks, with 6.51 to 9.43 MHz and 63.96 deg or
+       more (rows ``held_reach``, ``held_bandwidth_low``, ``held_bandwidth_high``, ``held_phase_margin`` and
+       ``held_swing``); ``make held`` gives 8.14 to 12.12 MHz at tt and 8.30 to 11.21 MHz at ff.
    * - R12
      - The headroom was budgeted at 85 °C, the old slow corner, while the slowest case is now ss, 0.665 V
        and -40 °C with range 3 and band 15.
@@ -221,21 +223,20 @@ what covers them now:
      - The ``loop`` bench runs both transistor runs at once, beside the settling run. The ``order`` bench
        (bands 7 and 8 alone, row ``band_order_78``) and the ``margin`` bench (phase margin at N = 16, row
        ``phase_margin_n16``) are the short benches for the band-leg and ripple-capacitor faults, which cost
-       6.7 and 7.8 core-minutes over the three corners in the clean-clone CI run of adbf423; the search fault
-       reruns the ``logic`` bench and the SDC fault the ``flow`` bench (0.4 and 13.8 core-minutes). That run
-       took 37.1 minutes. The README's bench table gives each bench's and each fault's budget and measured
-       cost; the budgets add up to 270 with the flow, the faults and the ``held`` bench. Not met: the run
-       cost 261 core-minutes, over the 240, and the clean-clone CI run of e578258, with the ``held`` bench, 574
-       core-minutes in 79.0 minutes on a machine that ran every bench 1.8 to 2.5 times slower (``ci_cost``
-       pending).
+       12.7 and 13.8 core-minutes over the three corners in the clean-clone CI run of d259c56; the search
+       fault reruns the ``logic`` bench and the SDC fault the ``flow`` bench (0.7 and 20.9 core-minutes). The
+       faults took 9.5 minutes of that run, which took 59.3 minutes. The README's bench table gives each
+       bench's and each fault's budget and measured cost; the budgets add up to 270 with the flow, the faults
+       and the ``held`` bench. Not met: the run cost 428 core-minutes, over the 240, and the whole ``.ci/run``
+       took 60.2 minutes, over the 60 (``ci_cost`` pending).
    * - R14
      - Six times the ring and four times the D2S leave 0.50 ps a crossing, about 2.4 ps worst spacing
        against 2.5, and the power lines added to 20.5 mW.
      - serious
      - Ring eight times, D2S four times, buffers twice, each at the same current density.
-     - The ``mismatch`` bench: 1.40, 1.98 and 1.49 ps worst spacing and 0.35, 0.48 and 0.32 ps a crossing at
-       tt, ss and ff (met, clean-clone CI run of 5408e2c). ``power``: 14.01 mW at tt (met), and 11.66 and
-       17.64 mW at ss and ff from the unstepped run in lock. The D2S runs at a lower current (40-fin tail,
+     - The ``mismatch`` bench: 1.34, 1.99 and 1.35 ps worst spacing and 0.34, 0.50 and 0.32 ps a crossing at
+       tt, ss and ff (met, clean-clone CI run of d259c56). ``power``: 13.69 mW at tt (met), and 11.68 and
+       17.36 mW at ss and ff from the unstepped run in lock. The D2S runs at a lower current (40-fin tail,
        about 1 mA) for the same offset.
    * - R15
      - A noise-filtered converter reference read before it settles mis-sets range and band, and nothing
@@ -244,17 +245,17 @@ what covers them now:
      - The first count waits 200 ns after reset release, the filter's bypass stays closed until cp_en
        rises, and a lock not declared within 2 µs of cp_en recalibrates once, then sets cal_fail.
      - The logic bench's cases of a slow bias, a lock that never comes and a watchdog retry that locks (all
-       pass), the ``model`` bench's lock time with the wait and the range search (1.66 to 1.99 µs,
-       clean-clone CI run of 5408e2c), and the ``startup`` deck with the converter's iref line,
+       pass), the ``model`` bench's lock time with the wait and the range search (1.68 to 2.18 µs,
+       clean-clone CI run of d259c56), and the ``startup`` deck with the converter's iref line,
        fixed-current line and references bypassed (``startup_settle``, 154.8 ns at ss, met).
    * - R16
      - A 1 mW converter costs about 2 ps of jitter, not 1.
      - minor
      - The converter's jitter line is 2.0 ps and the ring's 0.9 ps, 2.8 ps in all.
      - The ``model`` bench's jitter by source at every corner, with the converter's split by device: the
-       converter gives 1.73, 2.27 and 1.26 ps at tt, ss and ff against its 2 ps line and the ring 1.16 to
-       1.36 ps against 0.9 (row ``jitter`` met at every corner, 2.63, 3.42 and 2.20 ps, clean-clone CI run of
-       5408e2c). Not met at ss: the converter's 2 ps line there.
+       converter gives 1.63, 2.35 and 1.24 ps at tt, ss and ff against its 2 ps line and the ring 1.07 to
+       1.24 ps against 0.9 (row ``jitter`` met at every corner, 2.72, 3.73 and 2.30 ps, clean-clone CI run of
+       d259c56). Not met at ss: the converter's 2 ps line there.
 
 The ring's regime at the slow corner was reviewed the same way, with probe runs of the clock path at ss and
 -40 °C over bands and ranges. Its findings and what covers them now:
@@ -277,8 +278,7 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - Rows ``osc_divide``, ``order_divide``, ``edges_divide`` and its crossing and doubled-wire rows: every fb
        period of 16 ring cycles at the range search and band-end points of the ``osc`` bench, at every point
        of the ``order`` bench and at the range search, drift, headroom and band-end points of the ``edges``
-       bench, at every corner and crossing (clean-clone CI run of adbf423; the ``osc`` bench judged every
-       point until then, every fb period of 16 in the run of 5408e2c). The ``divider`` deck at 7.17 GHz, 1.1
+       bench, at every corner and crossing (clean-clone CI run of d259c56). The ``divider`` deck at 7.17 GHz, 1.1
        times the 6.52 GHz of that first trial (``divider_count``, met).
    * - R18
      - The band legs carry about 1.9 times the base's loads per tail fin, so the upper bands lose swing at
@@ -288,10 +288,10 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
        has three bits at about 1.08 a step with a successive-approximation range search.
      - Rows ``ring_swing`` (``osc``, every corner) and ``ring_swing_ss_hot``, ``ring_swing_ff_cold``,
        ``ring_swing_ss_low_passives`` and ``ring_swing_ff_high_passives`` (``edges``): the lowest swing over the
-       sixteen bands of the searched range and the next one up, 0.333, 0.320 and 0.338 V at tt, ss and
-       ff (clean-clone CI run of 5408e2c); 0.359, 0.352, 0.332 and 0.361 V at ss hot, ff cold, ss with
-       passives -20% and ff with passives +20%. Under mismatch the least swing of twenty seeds is 0.333,
-       0.292 and 0.352 V (``mismatch_swing``, met), with the converter's iref diode and swing-reference copy
+       sixteen bands of the searched range and the next one up, 0.332, 0.318 and 0.335 V at tt, ss and
+       ff (clean-clone CI run of d259c56); 0.358, 0.352, 0.334 and 0.363 V at ss hot, ff cold, ss with
+       passives -20% and ff with passives +20%. Under mismatch the least swing of twenty seeds is 0.338,
+       0.286 and 0.350 V (``mismatch_swing``, met), with the converter's iref diode and swing-reference copy
        sized against offset.
    * - R19
      - Headroom was budgeted at the ss corner, where the current is not largest.
@@ -300,7 +300,7 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - The ``edges`` bench's headroom point (range 7, band 15, vtune at vdd - 0.15 V) at every corner and at
        ss with passives -20%: rows ``headroom_top_range``, ``headroom_swing_ss``, ``headroom_tail_ss``,
        ``headroom_rails_ss`` and their ``_low_passives`` rows. At ss with passives -20% (clean-clone CI
-       run of 5408e2c): 7.57 GHz, 0.386 V of swing, 0.145 V across the tail, vcn and vcp 0.281 V inside the
+       run of d259c56): 7.73 GHz, 0.396 V of swing, 0.133 V across the tail, vcn and vcp 0.281 V inside the
        rails.
    * - R20
      - Spur and power were read from a run still recovering from its step, and the core started off N·fref.
@@ -308,19 +308,19 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - The in-lock runs start with vctrl moved by the fit's residual over Kv, and spur and power come from
        the run with no step, with its spread and static offset printed beside them.
      - The ``loop`` bench at every corner: the core starts within 0.03% of N·fref (read over the unstepped
-       run's hold), and ``reference_spur`` (-74.0, -75.3 and -66.4 dBc, met) and the power come from the
-       unstepped run (clean-clone CI run of 5408e2c).
+       run's hold), and ``reference_spur`` (-67.7, -74.1 and -67.3 dBc, met) and the power come from the
+       unstepped run (clean-clone CI run of d259c56).
    * - R21
      - The whole loop is about 800 devices, so CI cannot carry it, and its transistor runs had no budget of
        their own.
      - serious
      - CI runs the two-run substitute at every corner with the transistor runs in their own budget line, and
        the settling run's cost at ss is cut.
-     - The README's bench-cost table and CI's measured time. In the clean-clone CI run of adbf423 the
-       settling run took 5.10 to 5.70 minutes of one core a corner and the three transistor runs, with three
-       reference cycles of the pump before the step and ten after it, 13.0 to 13.3. Not met: the whole run
-       cost 261 core-minutes in 37.1 minutes against the 240 aimed at, and the clean-clone CI run of e578258
-       574 core-minutes in 79.0 minutes on a slower machine (``ci_cost`` pending).
+     - The README's bench-cost table and CI's measured time. In the clean-clone CI run of d259c56 the
+       settling run took 6.8 to 7.1 minutes of one core a corner and the three transistor runs, with three
+       reference cycles of the pump before the step and ten after it, 19.2 to 19.8. Not met: the whole run
+       cost 428 core-minutes against the 240 aimed at, and 60.2 minutes for the whole ``.ci/run`` against the
+       60 that it must stay under (``ci_cost`` pending).
    * - R22
      - Kv at ff (1.8 to 1.9 GHz/V) is a second cause, the swing amplifier running out of range, not the slow
        corner's.
@@ -328,10 +328,11 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - The converter's swing copy cascoded, so the target no longer reads high hot, a 20 µA bleed on vcp
        instead of 320 µA, an slvt tuning pair, and the pair's currents fed crosswise into the swing
        amplifier with tuning legs 1.6 times larger, so the swing target rises with vtune.
-     - Rows ``kv_low``, ``kv_high`` and ``band_span`` (``osc``): Kv 2.96, 3.15 and 2.70 GHz/V and spans of
-       28.5, 32.4 and 26.0% at tt, ss and ff, and ``frequency_over_temperature`` (``edges``) 2.55, 5.26 and
-       0.51% (all met, clean-clone CI run of 5408e2c). At the crossing of ss and 85 °C ``make crossings``
-       gives 2.496 GHz/V and 22.1%, just short (``crossings_run`` pending).
+     - Rows ``kv_low``, ``kv_high`` and ``band_span`` (``osc``): Kv 2.94, 3.20 and 2.83 GHz/V and spans of
+       31.4, 34.5 and 30.2% at tt, ss and ff, and ``frequency_over_temperature`` (``edges``) 1.31, 4.71 and
+       1.36% (all met, clean-clone CI run of d259c56). At the crossing of ss and 85 °C ``make crossings``
+       gave 2.496 GHz/V and 22.1%, just short, on the circuits before d259c56 (``crossings_run`` pending,
+       not rerun).
    * - R23
      - In lock the pump gives 0.70 of its held-on current at ff, so the model's bandwidth at ff stands on a
        current that the loop does not see.
@@ -339,10 +340,16 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - The ``model`` and ``margin`` benches take the pump's current through the detector at the trims that
        the calibration picks. Not built yet: every code to give its held-on current within 5% in lock.
      - Partly covered. ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` are judged on the current
-       through the detector, 0.918, 0.809 and 0.958 of the held-on current at tt, ss and ff (least bandwidth
-       7.49, 6.67 and 8.04 MHz, clean-clone CI run of 5408e2c). The pump itself is not mended
-       (``pump_pulse_current`` pending), and at the crossings of ss with 85 °C and with passives -20% the
-       least bandwidth falls to 5.27 and 5.97 MHz (``crossings_run`` pending).
+       through the detector, 0.924, 0.807 and 0.960 of the held-on current at tt, ss and ff (least bandwidth
+       9.04, 8.98 and 10.12 MHz, clean-clone CI run of d259c56). The pump itself is not mended
+       (``pump_pulse_current`` pending): its 16-unit leg gives 0.50 to 0.55 at ss. With R at 10 kOhm the
+       crossings of ss with 85 °C and with passives -20% gave 5.27 and 5.97 MHz (``crossings_run`` pending,
+       not rerun).
+   * - R24
+     - At ss, calibrated at -40 °C and held at 85 °C, a loop lost its tuning room (4.17 MHz).
+     - serious
+     - slvt tuning mirrors at four times the fins; R 12.5 kOhm.
+     - ``held`` rows (CI, d259c56), ``make held``.
 
 The controller's physical flow turned up one more case. It is kept here with its fix:
 
@@ -364,4 +371,4 @@ The controller's physical flow turned up one more case. It is kept here with its
      - The ``flow`` bench's rows ``setup_slack``, ``hold_slack`` and ``route_violations`` (0.0828 ns,
        0.0175 ns and none), and the planted fault ``sdc_period_in_ns`` (the reference period written as 4
        in the ps SDC), which fails ``setup_slack`` at -2.357 ns, both in the clean-clone CI run of
-       adbf423.
+       d259c56.

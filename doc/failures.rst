@@ -797,15 +797,34 @@ Speed bench stopped on its own decks
 
 Loop held over temperature at ss
    The controller calibrates once and holds band, range and trim while the die's temperature moves. At ss a
-   loop calibrated at -40 °C and held at 85 °C runs 3.3 to 5.8% slower on vmid, inside the 6% that the
-   ``edges`` bench allows, but its curve flattens above about 0.5 V, where vcn stops near 0.32 V (0.3225 V at
-   0.55 V and 0.3227 V at 0.625 V for band 7 at range 7). In the ``held`` bench at ss (clean-clone CI run of
-   e578258) the held loop locks at 0.40 V with Kv 1.86 GHz/V at N = 14 (5.32 MHz) and at 0.44 V with
-   1.53 GHz/V at N = 16 (4.17 MHz), against 6 MHz, and at N = 18, where the calibration ends on range 7, the
-   top code, band 7 reaches 4.493 GHz at most, so that loop has no lock point. The ``edges`` bench measured
-   the drift as a frequency change at band 8 and vmid, and the logic bench's drift cases run on a typed
-   parameter set whose tuning curve still rises 2.3 GHz/V at 0.6 V, so neither saw the tuning room left at the
-   lock point. Not mended; the ``held`` rows stand in ``signoff/pending``.
+   loop calibrated at -40 °C and held at 85 °C missed in the ``held`` bench (clean-clone CI run of e578258):
+   it locked at 0.44 V with Kv 1.53 GHz/V at N = 16 (4.17 MHz against 6), and at N = 18, where the
+   calibration ends on range 7, the top code, band 7 reached 4.493 GHz at most, so that loop had no lock point.
+   The ``edges`` bench measured the drift as a frequency change at band 8 and vmid, and the logic bench's drift
+   cases run on a typed parameter set, so neither saw the tuning room left at the lock point.
+   Cause, from DC sweeps of the converter at ss, 0.665 V and 85 °C: the tuned node sat one lvt diode drop
+   below vdd (0.34 V at vtune 0.5 V) while Ntune's source rose with vtune, so Ntune's drain met its source near
+   0.5 V (17 mV apart there) and vcn stopped near 0.32 V. Fix: the summing diode, its dummy and every mirror of
+   the tuning current in pmos_slvt at four times the fins, so the tuned node sits about 0.15 V higher (0.48 V at
+   0.5 V) and Ntune keeps 0.13 V there; band 7 at range 7 then reaches 4.52 GHz at 0.45 V at 85 °C. The same
+   change lifted band 15 at vmid at ff with passives +20% and 0.665 V from 4.643 to 4.706 GHz (``edges`` at ff
+   with ``--at vdd=0.665``, outside CI), which met the project's 4.65 GHz there.
+   A second cause stood behind the first: with the tuning room back the held loops at ss still gave 5.30 MHz
+   at N = 18 and 5.71 at N = 16 (``signoff sim`` of the ``held`` bench, outside CI), because at ss Kv at the
+   lock point at 85 °C is 0.63 to 0.74 of Kv where the loop was calibrated at -40 °C (the tuning pair gives
+   about 11% less current a volt hot, the ring about 10% less frequency for the current, and the lock point
+   moves up the curve), while the trim is set cold. Raising the controller's gain constant from 36 to 46 was
+   tried and dropped: the trims rose to 16 to 22 and turned on the pump's 16-unit leg, which gives 0.50 to 0.55
+   of its held-on current through the detector at ss, so the least bandwidth at ss fell to 6.26 MHz and the
+   jitter at ss rose to 4.61 ps against 4 (``model`` bench, outside CI). The filter resistor went from 10 to
+   12.5 kΩ instead, which lifts every loop's bandwidth by about a quarter and leaves the trims where they were;
+   the figures are in the datasheet's held section.
+
+Pump pulse run without an operating point at tt and -40 °C
+   With the converter's new mirrors the calibration at tt and -40 °C picks trim 12, and ``make held`` at tt
+   stopped on the pump's run through the detector there, with vctrl at 0.336 V: the operating point failed from
+   the nominal code's solution as a first guess ("trouble with node iref") and solved without it. That run now runs once more without the guess
+   when its operating point fails from it; a second failure still fails the bench.
 
 Controller
 ----------

@@ -31,7 +31,7 @@ the review's findings and `doc/failures.rst` the design failures met so far.
 
 ## Results
 
-Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit e578258, from
+Every figure comes from the `signoff run` of a clean-clone `.ci/run` (empty HOME) of commit d259c56, from
 the schematic or, where the run says so, from the loop model. The controller's slack comes from its routed
 layout with extracted parasitics; no analog block has a layout. The corners are tt (0.70 V, 25 °C), ss (0.665
 V, -40 °C, passives +20%) and ff (0.735 V, 85 °C, passives -20%); at this supply the low-threshold devices run
@@ -39,34 +39,34 @@ faster hot, so slow is cold and fast is hot.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Range picked by the range search |  | 5 | 6 | 3 | osc, schematic |
-| Lowest covered frequency (GHz) | ≤ 3.5 | 2.600 | 2.418 | 2.730 | osc, schematic |
-| Highest covered frequency (GHz) | ≥ 4.5 | 5.570 | 5.477 | 5.598 | osc, schematic |
-| Adjacent-band overlap (%) | ≥ 20 | 87.2 | 89.2 | 85.8 | osc, schematic |
-| Ring's lowest single-ended swing (V) | ≥ 0.276 (project) | 0.333 | 0.320 | 0.338 | osc, schematic |
-| Largest band step (%) | ≤ 5 (project) | 4.59 | 4.59 | 4.56 | osc, schematic |
-| Kv near vmid (GHz/V) | 2.5 to 3.5 (project) | 2.94 | 3.16 | 2.71 | osc, schematic |
-| Band span (% of its centre) | ≥ 25 (project) | 28.6 | 32.4 | 26.0 | osc, schematic |
-| Frequency over -40 to 85 °C at a fixed setting (%) | ≤ 6 (project) | 2.48 | 5.27 | 0.50 | edges, schematic |
-| Supply pushing (%/%) | ≤ 1 (project) | 0.16 | 0.12 | 0.13 | edges, schematic |
-| Bandwidth over the three rates (MHz), least | ≥ 6 | 7.85 | 6.61 | 8.06 | model, pump through the detector |
-| Bandwidth over the three rates (MHz), largest | ≤ 15 | 8.40 | 7.29 | 8.67 | model, pump through the detector |
-| Phase margin (deg) | ≥ 55 | 67.4 | 68.2 | 65.1 | model, pump through the detector |
-| Held loops without a lock point | 0 | | **1** | | held, schematic |
-| Held loops' bandwidth (MHz), least | ≥ 6 | | **4.17** | | held, model on the schematic's figures |
-| Held loops' bandwidth (MHz), largest | ≤ 15 | | 8.47 | | held, model on the schematic's figures |
-| Held loops' phase margin (deg), least | ≥ 55 | | 66.8 | | held, model on the schematic's figures |
-| Held loops' swing at the lock point (V), least | ≥ 0.276 (project) | | 0.331 | | held, schematic |
-| Integrated jitter, estimate (ps rms) | ≤ 4 (stretch 3) | 2.84 | 3.42 | 2.21 | model, from .noise and impulse sensitivity |
-| Lock time, worst case (µs) | ≤ 4 | 1.72 | 1.99 | 1.66 | model |
-| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.241 | 1.432 | 0.004 | loop, settling run |
-| Reference spur (dBc) | ≤ -35 | -75.4 | -75.2 | -67.4 | loop, unstepped transistor run in lock |
-| Power, all phases loaded (mW) | ≤ 20 at tt | 14.01 | 11.66 | 17.64 | loop, unstepped transistor run in lock |
-| Model against transistors, step response (%) | ≤ 20 | 3.9 | 3.7 | 10.9 | loop, two transistor runs and the model |
-| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.392 | 1.972 | 1.501 | mismatch, schematic |
-| Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.07 | 48.11 | 47.91 | mismatch, schematic |
-| Highest duty cycle, 20 seeds (%) | ≤ 55 | 49.77 | 51.25 | 49.43 | mismatch, schematic |
-| Lowest swing of the 20 seeds (V) | ≥ 0.276 (project) | 0.333 | 0.291 | 0.352 | mismatch, schematic |
+| Range picked by the range search |  | 4 | 6 | 2 | osc, schematic |
+| Lowest covered frequency (GHz) | ≤ 3.5 | 2.435 | 2.436 | 2.581 | osc, schematic |
+| Highest covered frequency (GHz) | ≥ 4.5 | 5.367 | 5.633 | 5.505 | osc, schematic |
+| Adjacent-band overlap (%) | ≥ 20 | 88.4 | 89.9 | 87.8 | osc, schematic |
+| Ring's lowest single-ended swing (V) | ≥ 0.276 (project) | 0.332 | 0.318 | 0.335 | osc, schematic |
+| Largest band step (%) | ≤ 5 (project) | 4.63 | 4.58 | 4.53 | osc, schematic |
+| Kv near vmid (GHz/V) | 2.5 to 3.5 (project) | 2.94 | 3.20 | 2.83 | osc, schematic |
+| Band span (% of its centre) | ≥ 25 (project) | 31.4 | 34.5 | 30.2 | osc, schematic |
+| Frequency over -40 to 85 °C at a fixed setting (%) | ≤ 6 (project) | 1.31 | 4.71 | 1.36 | edges, schematic |
+| Supply pushing (%/%) | ≤ 1 (project) | 0.15 | 0.11 | 0.13 | edges, schematic |
+| Bandwidth over the three rates (MHz), least | ≥ 6 | 9.04 | 8.98 | 10.12 | model, pump through the detector |
+| Bandwidth over the three rates (MHz), largest | ≤ 15 | 9.94 | 9.46 | 10.43 | model, pump through the detector |
+| Phase margin (deg) | ≥ 55 | 65.7 | 63.9 | 65.9 | model, pump through the detector |
+| Held loops without a lock point | 0 | | 0 | | held, schematic |
+| Held loops' bandwidth (MHz), least | ≥ 6 | | 6.51 | | held, model on the schematic's figures |
+| Held loops' bandwidth (MHz), largest | ≤ 15 | | 9.43 | | held, model on the schematic's figures |
+| Held loops' phase margin (deg), least | ≥ 55 | | 64.0 | | held, model on the schematic's figures |
+| Held loops' swing at the lock point (V), least | ≥ 0.276 (project) | | 0.328 | | held, schematic |
+| Integrated jitter, estimate (ps rms) | ≤ 4 (stretch 3) | 2.72 | 3.73 | 2.30 | model, from .noise and impulse sensitivity |
+| Lock time, worst case (µs) | ≤ 4 | 1.88 | 2.18 | 1.68 | model |
+| Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.875 | 0.428 | 0.047 | loop, settling run |
+| Reference spur (dBc) | ≤ -35 | -67.7 | -74.1 | -67.3 | loop, unstepped transistor run in lock |
+| Power, all phases loaded (mW) | ≤ 20 at tt | 13.69 | 11.68 | 17.36 | loop, unstepped transistor run in lock |
+| Model against transistors, step response (%) | ≤ 20 | 5.1 | 3.5 | 7.1 | loop, two transistor runs and the model |
+| Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.338 | 1.992 | 1.349 | mismatch, schematic |
+| Lowest duty cycle, 20 seeds (%) | ≥ 45 | 48.01 | 48.11 | 47.97 | mismatch, schematic |
+| Highest duty cycle, 20 seeds (%) | ≤ 55 | 49.64 | 51.48 | 49.44 | mismatch, schematic |
+| Lowest swing of the 20 seeds (V) | ≥ 0.276 (project) | 0.338 | 0.286 | 0.350 | mismatch, schematic |
 | Setup slack, slow and fast libraries, 5% derate (ns) | ≥ 0 | 0.0828 | | | flow, routed controller |
 | Hold slack, slow and fast libraries, 5% derate (ns) | ≥ 0 | 0.0175 | | | flow, routed controller |
 | Detailed routing violations | 0 | 0 | | | flow, routed controller |
@@ -78,38 +78,36 @@ the step is the transistors' response, which the model makes the same way. The j
 every corner, and the 3 ps stretch at tt and ff. A held loop is calibrated by the controller's rules at -40 or
 85 °C, at N = 14, 16 or 18, and keeps its band, range and trim at the other end. CI runs the six held loops at
 ss, where the ring moves most over temperature. `make held` runs them at every corner, and at tt and ff they
-meet every held row (least bandwidth 6.37 and 7.04 MHz, least margin 67.8 and 64.5 deg, outside CI). The
-flow's rows are one run that times the routed controller at the kit's slow and fast libraries (SS at 0.63 V
-and 100 °C, FF at 0.77 V and 25 °C), so they stand in the tt column alone.
+meet every held row (least bandwidth 8.14 and 8.30 MHz, least margin 63.0 and 65.6 deg, `make held` outside CI
+on the circuits of d259c56). The flow's rows are one run that times the routed controller at the kit's slow
+and fast libraries (SS at 0.63 V and 100 °C, FF at 0.77 V and 25 °C), so they stand in the tt column alone.
 
-The run ended SIGNOFF OPEN with exit 0 in 79.0 minutes: 88 of 90 spec items passed, and each of the four
-planted faults failed its row (below). Its clone was not beside the locked files, so signoff's lock check had
-nothing to compare; `signoff lock` in the project passes. The two items that missed, `held_reach` and
-`held_bandwidth_low`, stand in `signoff/pending` with their reasons. At ss a loop calibrated at -40 °C and
-held at 85 °C locks with 4.17 MHz at N = 16 and 5.32 MHz at N = 14, and at N = 18 band 7 at range 7, the top
-code, reaches 4.493 GHz at most, so that loop has no lock point. Every figure of the rows that the run of
-adbf423 held equals that run's. signoff's verdict covers the rows that it holds. The project's own open items,
-under keys without a colon in `signoff/pending`, are outside it, and `make test` prints them before the run.
-They are:
-- In lock the pump gives 0.79 to 0.82 of its held-on current at ss (trim 13), 0.91 to 0.92 at tt and 0.95
-  to 0.97 at ff. With that current the least bandwidth is 6.61 MHz at ss, and at the crossings of ss with
-  85 °C and with passives -20% it falls to 5.27 and 5.97 MHz, under the 6 MHz limit.
-- `make crossings` also gives Kv of 2.496 GHz/V and a band span of 22.1% at ss, 85 °C, just short of the
-  project's rows, and the loop bench stops at ss with passives -20% (no operating point for its preset
-  state).
-- CI's cost, 574 core-minutes in 79.0 minutes on a machine that ran the benches 1.8 to 2.5 times slower than
-  the one of the run of adbf423 (261 core-minutes in 37.1 minutes), is over the 240 core-minutes aimed at and
-  over the 60 minutes that it must stay under (the benches' own figures below).
+The run ended SIGNOFF PASS with exit 0 in 59.3 minutes: 90 of 90 spec items passed, each of the four
+planted faults failed its row (below), and signoff's lock check passed, with the clone beside the locked
+files. signoff's verdict covers the rows that it holds. The project's own open items, under keys without a
+colon in `signoff/pending`, are outside it, and `make test` prints them before the run. They are:
+- In lock the pump gives 0.79 to 0.82 of its held-on current at ss (trims 12 and 13), 0.92 to 0.93 at tt and
+  0.95 to 0.97 at ff. Its 16-unit leg is the worst, 0.50 to 0.55 at ss (outside CI), so the loops calibrated
+  at 85 °C at ss, whose trims of 16 and 17 turn it on, run at 7.07 to 7.61 MHz against 8.42 to 8.76 MHz for
+  those calibrated at -40 °C (`make held`).
+- `make crossings` was last run on the circuits before d259c56: it gave Kv of 2.496 GHz/V and a band span of
+  22.1% at ss, 85 °C, just short of the project's rows, a least bandwidth of 5.27 and 5.97 MHz at the
+  crossings of ss with 85 °C and with passives -20% (with R at 10 kΩ), and no operating point for the loop
+  bench's preset state at ss with passives -20%. It has not been rerun.
+- CI's cost, 428 core-minutes and 60.2 minutes for the whole `.ci/run`, is over the 240 core-minutes aimed at
+  and over the 60 minutes that it must stay under (the benches' own figures below).
 - The transistor loop at N = 14 and 18 is not built yet.
 
-The whole loop on transistors (`make whole-loop`) locks from the preset at every corner on this clock path
-(runs of commits 31996ad at tt and 9440758 at ss and ff, the circuits of the CI run): within 5 ps after 471,
-548 and 208 ns, lock errors of 0.28, 1.09 and 0.01 ps over the last 20 cycles, spurs of -65.8, -68.5 and
--66.4 dBc, 14.01, 11.66 and 17.64 mW, about 78 core-minutes a corner.
+The whole loop on transistors (`make whole-loop`) locked from the preset at every corner on the circuits
+before the converter's tuning mirrors and the filter resistor changed (runs of commits 31996ad at tt and
+9440758 at ss and ff): within 5 ps after 471, 548 and 208 ns, lock errors of 0.28, 1.09 and 0.01 ps over the
+last 20 cycles, spurs of -65.8, -68.5 and -66.4 dBc, 14.01, 11.66 and 17.64 mW, about 78 core-minutes a
+corner. It has not been rerun on the circuits of d259c56.
 
 With the clock path's wire loads doubled, and again with every wire load doubled (`make doubled-wire` on
-commit 5c9c39f, the circuits of the CI run), every row of the `osc`, `loop`, `model` and `mismatch` benches
-is met at every corner and the whole loop locks from the preset at tt. The largest shift is the reference spur,
+commit 5c9c39f, the circuits before the converter's tuning mirrors and the filter resistor changed, not rerun
+since), every row of the `osc`, `loop`, `model` and `mismatch` benches is met at every corner and the whole
+loop locks from the preset at tt. The largest shift is the reference spur,
 -65.9 dBc at tt against -75.4. The datasheet tabulates each row's margin with both settings.
 
 ## Commands
@@ -163,43 +161,43 @@ beside them. The measured column is from the run above.
 
 | Bench | Runs a corner | Budget, three corners | Measured |
 |---|---|---|---|
-| `osc` | range search (3 or 4 points) and the band range's 4 end points on to a complete fb period, 44 more oscillator points and 16 one range up halted at six cycles, 2 Kv points | 36 | **29.2 + 28.3 + 29.0 = 86.5** |
-| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **76.6** |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **4.3 + 4.4 + 4.2 = 12.9** |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **4.7 + 4.6 + 4.6 = 13.9** |
-| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 32 | **24.8 + 24.7 + 22.3 = 71.8** |
-| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 36 | **25.6 + 26.5 + 22.7 = 74.8** |
-| `held` (ss alone) | six calibrations at -40 and 85 °C sharing their points (about 40 points), 2 to 4 points of each held curve and 2 Kv points, the pump through the detector at each lock point, 2 converter poles | 30 | 28.8 |
-| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **18.5 + 21.4 + 16.9 = 56.8** |
-| `loop`, transistor runs | one 24 ns open run and two 74 ns runs in lock of the whole core | 32 | **28.8 + 27.8 + 24.8 = 81.4** |
-| `logic` | Icarus reset test and 473 cases of the logic bench, once | 1 | 0.2 |
-| `flow` | ORFS from synthesis to the routed block on four threads, then timing at two libraries, once | 8 | **15.2** |
-| fault `ripple_capacitor_tenfold` | the `margin` bench on the patched copy | 10 | **5.0 + 5.0 + 4.8 = 14.8** |
-| fault `band_leg_weight` | the `order` bench on the patched copy | 8 | **4.2 + 4.3 + 4.9 = 13.4** |
-| fault `band_search_comparison` | the model rebuilt, then the `logic` bench, once | 1 | 0.9 |
-| fault `sdc_period_in_ns` | the `flow` bench on the patched copy, once | 12 | **26.5** |
-| all (the whole run, 79.0 minutes) | | 270 | **574** (without the block decks) |
+| `osc` | range search (3 or 4 points) and the band range's 4 end points on to a complete fb period, 44 more oscillator points and 16 one range up halted at six cycles, 2 Kv points | 36 | **18.0 + 18.4 + 19.3 = 55.7** |
+| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **65.2** |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **4.3 + 4.1 + 4.4 = 12.9** |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **4.8 + 4.8 + 4.6 = 14.2** |
+| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 32 | **15.1 + 15.8 + 15.6 = 46.5** |
+| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 36 | **18.3 + 18.2 + 17.6 = 54.1** |
+| `held` (ss alone) | six calibrations at -40 and 85 °C sharing their points (about 40 points), 2 to 4 points of each held curve and 2 Kv points, the pump through the detector at each lock point, 2 converter poles | 30 | 25.2 |
+| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **13.4 + 12.8 + 12.1 = 38.3** |
+| `loop`, transistor runs | one 24 ns open run and two 74 ns runs in lock of the whole core | 32 | **19.3 + 19.2 + 19.8 = 58.3** |
+| `logic` | Icarus reset test and 473 cases of the logic bench, once | 1 | 0.1 |
+| `flow` | ORFS from synthesis to the routed block on four threads, then timing at two libraries, once | 8 | **9.6** |
+| fault `ripple_capacitor_tenfold` | the `margin` bench on the patched copy | 10 | **4.5 + 4.5 + 4.8 = 13.8** |
+| fault `band_leg_weight` | the `order` bench on the patched copy | 8 | **4.3 + 4.3 + 4.2 = 12.7** |
+| fault `band_search_comparison` | the model rebuilt, then the `logic` bench, once | 1 | 0.7 |
+| fault `sdc_period_in_ns` | the `flow` bench on the patched copy, once | 12 | **20.9** |
+| all (the whole run, 59.3 minutes) | | 270 | **428** (without the block decks) |
 
-The three corners are given in the order tt, ss, ff. The `edges` bench's cost is 8.4 core-minutes at tt, 33.9
-at ss and 34.3 at ff, since the crossings and the doubled wires run with the corners (tt 4.3 and doubled wires
-4.1; ss 4.2, doubled wires 3.8, ss at 85 °C 12.3 and ss with passives -20% 13.6; ff 4.4, doubled wires 4.0, ff
-at -40 °C 17.8 and ff with passives +20% 8.1). An oscillator point whose divider is not judged, which gives a
+The three corners are given in the order tt, ss, ff. The `edges` bench's cost is 6.8 core-minutes at tt, 29.9
+at ss and 28.6 at ff, since the crossings and the doubled wires run with the corners (tt 3.7 and doubled wires
+3.1; ss 3.5, doubled wires 3.6, ss at 85 °C 10.9 and ss with passives -20% 11.8; ff 4.2, doubled wires 3.3, ff
+at -40 °C 14.5 and ff with passives +20% 6.7). An oscillator point whose divider is not judged, which gives a
 frequency and the ring's swing alone, halts at ph0's seventh rise after its 1.2 ns start-up; the points whose
 divider count is judged (range search, band-range ends, drift, headroom, bands 7 and 8) run on until fb has
 risen twice. The mismatch bench's full runs end at 2.6 ns, eight cycles at 4 GHz after its 0.6 ns start-up, at
 a 2 ps step. The in-lock runs give the pump three reference cycles before the step and ten after it.
 
 Each bench's folder lists its ngspice runs with their processor minutes (`run_minutes.txt`). Over the rows'
-benches they add up to 499 core-minutes: oscillator points of the clock path 265 (53%, the held bench's 29
-among them), the loop's three transistor runs of the whole core 81 (16%), the mismatch seeds' runs 61 (12%),
-block, noise and operating-point runs 58 (12%), and the settling runs 33 (7%). The faults add 56 core-minutes
-to the rows' 519; they start together once the rows are done, and took 11.8 minutes of the run. The run took
-79.0 minutes on 8 cores and 574 core-minutes. This machine ran the benches slower than the one of the run of
-adbf423: every bench's cost rose by 1.8 to 2.5 times, and the `margin` bench at tt on adbf423 itself took 8.2
-core-minutes here with nothing else running, against 2.7 in that run. The held bench's rows come first among
-the project's rows, so signoff starts it beside the edges bench, and it ended before the rows did. The budgets
-above add up to 270 with the held bench, over the 240 aimed at, and every bench but the held and logic benches
-and the search fault is over its own on this machine.
+benches they add up to 368 core-minutes: the loop bench's 96 (its three transistor runs of the whole core 58
+of them and the settling runs 21), the edges bench's 65, the osc bench's 55, the mismatch bench's 53, the
+model bench's 46, the held bench's 25, and the margin and order benches' 14 and 13. The faults add 48
+core-minutes to the rows' 380; they start together once the rows are done, and took 9.5 minutes of the run.
+The run took 59.3 minutes on 8 cores (60.2 minutes for the whole `.ci/run`) and 428 core-minutes, on a
+machine that ran the benches faster than the one of the run of e578258 (574 core-minutes in 79.0 minutes)
+and slower than the one of the run of adbf423 (261 core-minutes in 37.1 minutes). The held bench's rows come
+first among the project's rows, so signoff starts it beside the edges bench, and it ended before the rows did.
+The budgets above add up to 270 with the held bench, over the 240 aimed at, and every bench but the held and
+logic benches and the search fault is over its own on this machine.
 
 ## Layout
 
