@@ -823,8 +823,9 @@ Loop held over temperature at ss
 Pump pulse run without an operating point at tt and -40 °C
    With the converter's new mirrors the calibration at tt and -40 °C picks trim 12, and ``make held`` at tt
    stopped on the pump's run through the detector there, with vctrl at 0.336 V: the operating point failed from
-   the nominal code's solution as a first guess ("trouble with node iref") and solved without it. That run now runs once more without the guess
-   when its operating point fails from it; a second failure still fails the bench.
+   the nominal code's solution as a first guess ("trouble with node iref") and solved without it. That run now
+   runs once more without the guess when its operating point fails from it; a second failure still fails the
+   bench.
 
 Controller
 ----------
