@@ -55,7 +55,7 @@ Ntune tuned vtune sa vss nmos_slvt l=42n nfin=2048 asej=2.9901e-12 adej=2.9901e-
 Nvmid dummy vref sb vss nmos_slvt l=42n nfin=2048 asej=2.9901e-12 adej=2.9901e-12 psej=1.1070e-04 pdej=1.1070e-04
 Ndummy dummy dummy vdd vdd pmos_slvt l=42n nfin=640 asej=9.3440e-13 adej=9.3440e-13 psej=3.4668e-05 pdej=3.4668e-05 $ matched to Nsum, so it holds the other drain near the tuned one; its current feeds the swing amplifier
 Nsum tuned tuned vdd vdd pmos_slvt l=42n nfin=640 asej=9.3440e-13 adej=9.3440e-13 psej=3.4668e-05 pdej=3.4668e-05 $ the tuning current alone, 240 uA at vmid, so its noise is a fifth of a full-current stage's; weak inversion at 0.4 uA a fin keeps its drop low
-Ctuned tuned vdd {0.3p*cscale} $ a pole near 2 GHz, far above the loop's 9 MHz, which damps a 35% overshoot of vcn after a vtune step
+Ctuned tuned vdd {0.3p*cscale} $ the converter's pole at 2.9 to 3.6 GHz at the corners and 1.7 GHz at ss and 85 C, far above the loop's 6.5 to 12 MHz; it damped a 35% overshoot of vcn after a vtune step in the lvt first cut, not rerun since
 Cdummy dummy vdd {0.3p*cscale} $ matched to Ctuned, so the swing amplifier sees both currents alike
 
 * fixed current, through a PMOS line filtered against the noise of every stage before it
