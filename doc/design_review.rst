@@ -330,9 +330,8 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
        amplifier with tuning legs 1.6 times larger, so the swing target rises with vtune.
      - Rows ``kv_low``, ``kv_high`` and ``band_span`` (``osc``): Kv 2.94, 3.20 and 2.83 GHz/V and spans of
        31.4, 34.5 and 30.2% at tt, ss and ff, and ``frequency_over_temperature`` (``edges``) 1.31, 4.71 and
-       1.36% (all met, clean-clone CI run of d259c56). At the crossing of ss and 85 °C ``make crossings``
-       gave 2.496 GHz/V and 22.1%, just short, on the circuits before d259c56 (``crossings_run`` pending,
-       not rerun).
+       1.36% (all met, clean-clone CI run of d259c56). At the crossing of ss and 85 °C ``make crossings`` on
+       these circuits gives 2.569 GHz/V and a span of 24.67%, just short (``crossings_run`` pending).
    * - R23
      - In lock the pump gives 0.70 of its held-on current at ff, so the model's bandwidth at ff stands on a
        current that the loop does not see.
@@ -342,9 +341,9 @@ The ring's regime at the slow corner was reviewed the same way, with probe runs 
      - Partly covered. ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` are judged on the current
        through the detector, 0.924, 0.807 and 0.960 of the held-on current at tt, ss and ff (least bandwidth
        9.04, 8.98 and 10.12 MHz, clean-clone CI run of d259c56). The pump itself is not mended
-       (``pump_pulse_current`` pending): its 16-unit leg gives 0.50 to 0.55 at ss. With R at 10 kOhm the
-       crossings of ss with 85 °C and with passives -20% gave 5.27 and 5.97 MHz (``crossings_run`` pending,
-       not rerun).
+       (``pump_pulse_current`` pending): its 16-unit leg gives 0.50 to 0.55 at ss. At the crossing of ss and
+       85 °C the least bandwidth is 6.73 MHz; at ss with passives -20% the model bench stops on the pump
+       deck's operating point (``crossings_run`` pending).
    * - R24
      - At ss, calibrated at -40 °C and held at 85 °C, a loop lost its tuning room (4.17 MHz).
      - serious

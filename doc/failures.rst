@@ -826,6 +826,9 @@ Pump pulse run without an operating point at tt and -40 °C
    the nominal code's solution as a first guess ("trouble with node iref") and solved without it. That run now
    runs once more without the guess when its operating point fails from it; a second failure still fails the
    bench.
+   The held-on pump deck (``measure_pump``) fails the same way at ss with passives -20% in ``make crossings``
+   on the circuits of d259c56, so the ``model`` and ``loop`` benches stop there; not mended yet
+   (``crossings_run`` pending).
 
 Controller
 ----------

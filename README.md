@@ -90,10 +90,10 @@ colon in `signoff/pending`, are outside it, and `make test` prints them before t
   0.95 to 0.97 at ff. Its 16-unit leg is the worst, 0.50 to 0.55 at ss (outside CI), so the loops calibrated
   at 85 °C at ss, whose trims of 16 and 17 turn it on, run at 7.07 to 7.61 MHz against 8.42 to 8.76 MHz for
   those calibrated at -40 °C (`make held`).
-- `make crossings` was last run on the circuits before d259c56: it gave Kv of 2.496 GHz/V and a band span of
-  22.1% at ss, 85 °C, just short of the project's rows, a least bandwidth of 5.27 and 5.97 MHz at the
-  crossings of ss with 85 °C and with passives -20% (with R at 10 kΩ), and no operating point for the loop
-  bench's preset state at ss with passives -20%. It has not been rerun.
+- `make crossings` on these circuits (outside CI): at ss, 85 °C the band span is 24.67% against the
+  project's 25% (Kv 2.569 GHz/V, bandwidth 6.73 to 7.12 MHz and the loop bench meet their rows), and at ss
+  with passives -20% the model and loop benches stop, since the pump deck finds no operating point at -40 °C
+  from its first guess. The two ff crossings meet every row.
 - CI's cost, 428 core-minutes and 60.2 minutes for the whole `.ci/run`, is over the 240 core-minutes aimed at
   and over the 60 minutes that it must stay under (the benches' own figures below).
 - The transistor loop at N = 14 and 18 is not built yet.
