@@ -94,7 +94,7 @@ colon in `signoff/pending`, are outside it, and `make test` prints them before t
   project's 25% (Kv 2.569 GHz/V, bandwidth 6.73 to 7.12 MHz and the loop bench meet their rows), and at ss
   with passives -20% the model and loop benches stop, since the pump deck finds no operating point at -40 °C
   from its first guess. The two ff crossings meet every row.
-- CI's cost, 428 core-minutes and 60.2 minutes for the whole `.ci/run`, is over the 240 core-minutes aimed at
+- CI's cost, 442 core-minutes and 61.2 minutes for the whole `.ci/run` of 3a1e546, is over the 240 core-minutes aimed at
   and over the 60 minutes that it must stay under (the benches' own figures below).
 - The transistor loop at N = 14 and 18 is not built yet.
 
@@ -161,43 +161,41 @@ beside them. The measured column is from the run above.
 
 | Bench | Runs a corner | Budget, three corners | Measured |
 |---|---|---|---|
-| `osc` | range search (3 or 4 points) and the band range's 4 end points on to a complete fb period, 44 more oscillator points and 16 one range up halted at six cycles, 2 Kv points | 36 | **18.0 + 18.4 + 19.3 = 55.7** |
-| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **65.2** |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **4.3 + 4.1 + 4.4 = 12.9** |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **4.8 + 4.8 + 4.6 = 14.2** |
-| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 32 | **15.1 + 15.8 + 15.6 = 46.5** |
-| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 36 | **18.3 + 18.2 + 17.6 = 54.1** |
-| `held` (ss alone) | six calibrations at -40 and 85 °C sharing their points (about 40 points), 2 to 4 points of each held curve and 2 Kv points, the pump through the detector at each lock point, 2 converter poles | 30 | 25.2 |
-| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **13.4 + 12.8 + 12.1 = 38.3** |
-| `loop`, transistor runs | one 24 ns open run and two 74 ns runs in lock of the whole core | 32 | **19.3 + 19.2 + 19.8 = 58.3** |
+| `osc` | range search (3 or 4 points) and the band range's 4 end points on to a complete fb period, 44 more oscillator points and 16 one range up halted at six cycles, 2 Kv points | 36 | **20.1 + 19.1 + 20.7 = 59.9** |
+| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **60.9** |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **3.6 + 3.5 + 3.6 = 10.8** |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **3.7 + 3.7 + 3.6 = 11.1** |
+| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 32 | **16.9 + 17.9 + 16.7 = 51.5** |
+| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 36 | **19.9 + 20.6 + 17.9 = 58.4** |
+| `held` (ss alone) | six calibrations at -40 and 85 °C sharing their points (about 40 points), 2 to 4 points of each held curve and 2 Kv points, the pump through the detector at each lock point, 2 converter poles | 30 | 24.5 |
+| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **14.8 + 14.7 + 15.1 = 44.6** |
+| `loop`, transistor runs | one 24 ns open run and two 74 ns runs in lock of the whole core | 32 | **22.4 + 22.7 + 21.0 = 66.1** |
 | `logic` | Icarus reset test and 473 cases of the logic bench, once | 1 | 0.1 |
-| `flow` | ORFS from synthesis to the routed block on four threads, then timing at two libraries, once | 8 | **9.6** |
-| fault `ripple_capacitor_tenfold` | the `margin` bench on the patched copy | 10 | **4.5 + 4.5 + 4.8 = 13.8** |
-| fault `band_leg_weight` | the `order` bench on the patched copy | 8 | **4.3 + 4.3 + 4.2 = 12.7** |
-| fault `band_search_comparison` | the model rebuilt, then the `logic` bench, once | 1 | 0.7 |
-| fault `sdc_period_in_ns` | the `flow` bench on the patched copy, once | 12 | **20.9** |
-| all (the whole run, 59.3 minutes) | | 270 | **428** (without the block decks) |
+| `flow` | ORFS from synthesis to the routed block on four threads, then timing at two libraries, once | 8 | **11.6** |
+| fault `ripple_capacitor_tenfold` | the `margin` bench on the patched copy | 10 | **4.1 + 4.0 + 4.0 = 12.1** |
+| fault `band_leg_weight` | the `order` bench on the patched copy | 8 | **3.3 + 3.3 + 3.7 = 10.3** |
+| fault `band_search_comparison` | the model rebuilt, then the `logic` bench, once | 1 | 0.5 |
+| fault `sdc_period_in_ns` | the `flow` bench on the patched copy, once | 12 | **19.3** |
+| all (the whole run, 60.2 minutes) | | 270 | **442** (without the block decks) |
 
-The three corners are given in the order tt, ss, ff. The `edges` bench's cost is 6.8 core-minutes at tt, 29.9
-at ss and 28.6 at ff, since the crossings and the doubled wires run with the corners (tt 3.7 and doubled wires
-3.1; ss 3.5, doubled wires 3.6, ss at 85 °C 10.9 and ss with passives -20% 11.8; ff 4.2, doubled wires 3.3, ff
-at -40 °C 14.5 and ff with passives +20% 6.7). An oscillator point whose divider is not judged, which gives a
+The three corners are given in the order tt, ss, ff. The measured column is from the clean-clone `.ci/run` of
+3a1e546 (circuits and benches of d259c56; every figure of its rows equals that run's). The `edges` bench's
+cost is 6.5 core-minutes at tt, 27.3 at ss and 27.1 at ff, since the crossings and the doubled wires run with
+the corners (tt 3.5 and doubled wires 3.0; ss 3.5, doubled wires 3.2, ss at 85 °C 9.6 and ss with passives
+-20% 11.0; ff 3.5, doubled wires 3.2, ff at -40 °C 13.6 and ff with passives +20% 6.8). An oscillator point whose divider is not judged, which gives a
 frequency and the ring's swing alone, halts at ph0's seventh rise after its 1.2 ns start-up; the points whose
 divider count is judged (range search, band-range ends, drift, headroom, bands 7 and 8) run on until fb has
 risen twice. The mismatch bench's full runs end at 2.6 ns, eight cycles at 4 GHz after its 0.6 ns start-up, at
 a 2 ps step. The in-lock runs give the pump three reference cycles before the step and ten after it.
 
-Each bench's folder lists its ngspice runs with their processor minutes (`run_minutes.txt`). Over the rows'
-benches they add up to 368 core-minutes: the loop bench's 96 (its three transistor runs of the whole core 58
-of them and the settling runs 21), the edges bench's 65, the osc bench's 55, the mismatch bench's 53, the
-model bench's 46, the held bench's 25, and the margin and order benches' 14 and 13. The faults add 48
-core-minutes to the rows' 380; they start together once the rows are done, and took 9.5 minutes of the run.
-The run took 59.3 minutes on 8 cores (60.2 minutes for the whole `.ci/run`) and 428 core-minutes, on a
-machine that ran the benches faster than the one of the run of e578258 (574 core-minutes in 79.0 minutes)
-and slower than the one of the run of adbf423 (261 core-minutes in 37.1 minutes). The held bench's rows come
-first among the project's rows, so signoff starts it beside the edges bench, and it ended before the rows did.
-The budgets above add up to 270 with the held bench, over the 240 aimed at, and every bench but the held and
-logic benches and the search fault is over its own on this machine.
+Each bench's folder lists its ngspice runs with their processor minutes (`run_minutes.txt`). In the run of
+3a1e546 the rows' benches took 400 core-minutes (the loop bench 111, of which its three transistor runs of
+the whole core 66 and the settling runs 24) and the faults 42; the faults start together once the rows are
+done and took 8.6 minutes. The signoff run took 60.2 minutes on 8 cores (61.2 for the whole `.ci/run`, with
+nothing else running) and 442 core-minutes; the run of d259c56 took 59.3 minutes (60.2 for `.ci/run`) and
+428 core-minutes. The held bench's rows come first among the project's rows, so signoff starts it beside the
+edges bench. The budgets above add up to 270 with the held bench, over the 240 aimed at, and every bench but
+the held and logic benches and the search fault is over its own.
 
 ## Layout
 
