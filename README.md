@@ -60,7 +60,7 @@ faster hot, so slow is cold and fast is hot.
 | Integrated jitter, estimate (ps rms) | ≤ 4 (stretch 3) | 2.72 | 3.73 | 2.30 | model, from .noise and impulse sensitivity |
 | Lock time, worst case (µs) | ≤ 4 | 1.88 | 2.18 | 1.68 | model |
 | Lock error at the PFD, last 20 cycles (ps) | ≤ 5 | 0.875 | 0.428 | 0.047 | loop, settling run |
-| Reference spur (dBc) | ≤ -35 | -67.7 | -74.1 | -67.3 | loop, unstepped transistor run in lock |
+| Reference spur (dBc) | ≤ -35 | -67.7 | -74.1 | -67.3 | loop, unstepped transistor run in lock; at ss this run reads about 6 dB below the whole loop settled from the preset (-68.5 dBc, `make whole-loop` on the circuits before d259c56) |
 | Power, all phases loaded (mW) | ≤ 20 at tt | 13.69 | 11.68 | 17.36 | loop, unstepped transistor run in lock |
 | Model against transistors, step response (%) | ≤ 20 | 5.1 | 3.5 | 7.1 | loop, two transistor runs and the model |
 | Adjacent phase spacing error, 20 seeds (ps) | ≤ 2.5 | 1.338 | 1.992 | 1.349 | mismatch, schematic |
