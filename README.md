@@ -94,8 +94,10 @@ colon in `signoff/pending`, are outside it, and `make test` prints them before t
   project's 25% (Kv 2.569 GHz/V, bandwidth 6.73 to 7.12 MHz and the loop bench meet their rows), and at ss
   with passives -20% the model and loop benches stop, since the pump deck finds no operating point at -40 °C
   from its first guess. The two ff crossings meet every row.
-- CI's cost, 442 core-minutes and 61.2 minutes for the whole `.ci/run` of 3a1e546, is over the 240 core-minutes aimed at
-  and over the 60 minutes that it must stay under (the benches' own figures below).
+- CI's cost, 454 core-minutes and 63.2 minutes for the whole `.ci/run` in the last clean-clone run of f389bb0,
+  is over the 240 core-minutes aimed at and over the 60 minutes that it must stay under; an earlier
+  clean-clone run of the same commit took 57.4 minutes, so CI sits at about the 60 minutes (the benches' own
+  figures below).
 - The transistor loop at N = 14 and 18 is not built yet.
 
 The whole loop on transistors (`make whole-loop`) locked from the preset at every corner on the circuits
@@ -157,45 +159,47 @@ CI aims at 30 minutes on 8 cores, 240 core-minutes, and must stay under 60. Each
 budget in core-minutes for the three corners together and prints its own cost (`core_minutes`, processor time
 of the bench and every process it waited for) at every corner. Every ngspice run first takes one of the
 machine's slots, one a core, and the loop bench's runs are served first. The flow runs ORFS on four threads
-beside them. The measured column is from the run above.
+beside them.
 
 | Bench | Runs a corner | Budget, three corners | Measured |
 |---|---|---|---|
-| `osc` | range search (3 or 4 points) and the band range's 4 end points on to a complete fb period, 44 more oscillator points and 16 one range up halted at six cycles, 2 Kv points | 36 | **20.1 + 19.1 + 20.7 = 59.9** |
-| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **60.9** |
-| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **3.6 + 3.5 + 3.6 = 10.8** |
-| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **3.7 + 3.7 + 3.6 = 11.1** |
-| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 32 | **16.9 + 17.9 + 16.7 = 51.5** |
-| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 36 | **19.9 + 20.6 + 17.9 = 58.4** |
-| `held` (ss alone) | six calibrations at -40 and 85 °C sharing their points (about 40 points), 2 to 4 points of each held curve and 2 Kv points, the pump through the detector at each lock point, 2 converter poles | 30 | 24.5 |
-| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **14.8 + 14.7 + 15.1 = 44.6** |
-| `loop`, transistor runs | one 24 ns open run and two 74 ns runs in lock of the whole core | 32 | **22.4 + 22.7 + 21.0 = 66.1** |
+| `osc` | range search (3 or 4 points) and the band range's 4 end points on to a complete fb period, 44 more oscillator points and 16 one range up halted at six cycles, 2 Kv points | 36 | **18.4 + 18.4 + 18.4 = 55.2** |
+| `edges` | range search and the headroom point in every run (10 runs), 6 drift points at each corner, band ends with doubled wires at 3 corners, and at 4 crossings the band ends with the swing over 32 bands | 18 | **66.6** |
+| `order` | range search and 6 oscillator points, bands 7 and 8 | 8 | **3.5 + 3.4 + 3.5 = 10.4** |
+| `margin` | calibration, the pump at the trim, the converter pole, the open loop | 8 | **4.4 + 4.0 + 4.6 = 13.0** |
+| `model` | 2 edge points and 8 range points, 15 at vmid, 6 to 12 more, the pole, noise and block runs, the pump through the detector at two trims, the model | 32 | **15.3 + 17.7 + 16.6 = 49.6** |
+| `mismatch` | nominal band search and a six-point tuning curve, then 20 seeds, each retuned by short runs and a full run | 36 | **19.7 + 18.8 + 18.6 = 57.1** |
+| `held` (ss alone) | six calibrations at -40 and 85 °C sharing their points (about 40 points), 2 to 4 points of each held curve and 2 Kv points, the pump through the detector at each lock point, 2 converter poles | 30 | 27.3 |
+| `loop`, all but the transistor runs | calibration, the 700 ns settling run, the model's step parameters | 30 | **14.3 + 13.5 + 14.4 = 42.2** |
+| `loop`, transistor runs | one 24 ns open run and two 74 ns runs in lock of the whole core | 32 | **22.1 + 22.0 + 24.1 = 68.2** |
 | `logic` | Icarus reset test and 473 cases of the logic bench, once | 1 | 0.1 |
-| `flow` | ORFS from synthesis to the routed block on four threads, then timing at two libraries, once | 8 | **11.6** |
-| fault `ripple_capacitor_tenfold` | the `margin` bench on the patched copy | 10 | **4.1 + 4.0 + 4.0 = 12.1** |
-| fault `band_leg_weight` | the `order` bench on the patched copy | 8 | **3.3 + 3.3 + 3.7 = 10.3** |
-| fault `band_search_comparison` | the model rebuilt, then the `logic` bench, once | 1 | 0.5 |
-| fault `sdc_period_in_ns` | the `flow` bench on the patched copy, once | 12 | **19.3** |
-| all (the whole run, 60.2 minutes) | | 270 | **442** (without the block decks) |
+| `flow` | ORFS from synthesis to the routed block on four threads, then timing at two libraries, once | 8 | **14.1** |
+| fault `ripple_capacitor_tenfold` | the `margin` bench on the patched copy | 10 | **5.0 + 4.6 + 4.7 = 14.3** |
+| fault `band_leg_weight` | the `order` bench on the patched copy | 8 | **4.0 + 3.9 + 4.2 = 12.1** |
+| fault `band_search_comparison` | the model rebuilt, then the `logic` bench, once | 1 | 0.8 |
+| fault `sdc_period_in_ns` | the `flow` bench on the patched copy, once | 12 | **23.1** |
+| all (the whole run, 62.2 minutes) | | 270 | **454** (without the block decks) |
 
-The three corners are given in the order tt, ss, ff. The measured column is from the clean-clone `.ci/run` of
-3a1e546 (circuits and benches of d259c56; every figure of its rows equals that run's). The `edges` bench's
-cost is 6.5 core-minutes at tt, 27.3 at ss and 27.1 at ff, since the crossings and the doubled wires run with
-the corners (tt 3.5 and doubled wires 3.0; ss 3.5, doubled wires 3.2, ss at 85 °C 9.6 and ss with passives
--20% 11.0; ff 3.5, doubled wires 3.2, ff at -40 °C 13.6 and ff with passives +20% 6.8). An oscillator point whose divider is not judged, which gives a
+The three corners are given in the order tt, ss, ff. The measured column is from the last clean-clone
+`.ci/run` of f389bb0 (circuits and benches of d259c56; every figure of its rows equals that run's). The
+`edges` bench's cost is 6.9 core-minutes at tt, 29.6 at ss and 30.1 at ff, since the crossings and the doubled
+wires run with the corners (tt 3.8 and doubled wires 3.1; ss 3.2, doubled wires 3.5, ss at 85 °C 11.9 and ss
+with passives -20% 11.0; ff 3.5, doubled wires 3.4, ff at -40 °C 15.3 and ff with passives +20% 7.9). An oscillator point whose divider is not judged, which gives a
 frequency and the ring's swing alone, halts at ph0's seventh rise after its 1.2 ns start-up; the points whose
 divider count is judged (range search, band-range ends, drift, headroom, bands 7 and 8) run on until fb has
 risen twice. The mismatch bench's full runs end at 2.6 ns, eight cycles at 4 GHz after its 0.6 ns start-up, at
 a 2 ps step. The in-lock runs give the pump three reference cycles before the step and ten after it.
 
-Each bench's folder lists its ngspice runs with their processor minutes (`run_minutes.txt`). In the run of
-3a1e546 the rows' benches took 400 core-minutes (the loop bench 111, of which its three transistor runs of
-the whole core 66 and the settling runs 24) and the faults 42; the faults start together once the rows are
-done and took 8.6 minutes. The signoff run took 60.2 minutes on 8 cores (61.2 for the whole `.ci/run`, with
-nothing else running) and 442 core-minutes; the run of d259c56 took 59.3 minutes (60.2 for `.ci/run`) and
-428 core-minutes. The held bench's rows come first among the project's rows, so signoff starts it beside the
-edges bench. The budgets above add up to 270 with the held bench, over the 240 aimed at, and every bench but
-the held and logic benches and the search fault is over its own.
+Each bench's folder lists its ngspice runs with their processor minutes (`run_minutes.txt`). In the last
+clean-clone run of f389bb0 the rows' benches took 404 core-minutes (the loop bench 110, of which its three
+transistor runs of the whole core 68 and the settling runs 24.5) and the faults 50; the faults start together
+once the rows are done and took 10.4 minutes. The signoff run took 62.2 minutes on 8 cores (63.2 for the whole
+`.ci/run`, with nothing else running) and 454 core-minutes. The clean-clone run of the same commit just before
+it took 56.7 minutes of signoff run (57.4 for `.ci/run`; its bench folders were not kept, so its core-minutes
+are not given), and the run of 3a1e546 on the same circuits 60.2 minutes (61.2 for `.ci/run`) and 442
+core-minutes. The held bench's rows come first among the project's rows, so signoff starts it beside the edges
+bench. The budgets above add up to 270 with the held bench, over the 240 aimed at, and every bench but the
+held and logic benches and the search fault is over its own.
 
 ## Layout
 
